@@ -1,0 +1,51 @@
+# armorlane build
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CORNER ?= tt
+CHANNEL := build/channel/channel.sp
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: setup channel lane match ctle deskew test signoff pending tables budget train layout datasheet clean
+
+# Python environment
+$(VENV)/stamp: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+setup: $(VENV)/stamp
+
+# Channel ladder and its plot
+$(CHANNEL): model/channel.py $(VENV)/stamp
+	$(PY) model/channel.py build/channel --plot doc/figures/channel_loss.png
+
+channel: $(CHANNEL)
+
+# Benches at one corner
+lane match ctle deskew: $(CHANNEL)
+	signoff sim signoff/armorlane.toml $@ --corner $(CORNER)
+
+# Tests, then sign-off of every configuration
+test: $(CHANNEL)
+	$(PY) -m pytest
+	$(MAKE) --no-print-directory signoff
+
+signoff: $(CHANNEL)
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@$(MAKE) --no-print-directory pending
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# Not built yet; each stands in signoff/pending
+tables budget train layout datasheet:
+	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

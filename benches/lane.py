@@ -1,0 +1,311 @@
+#!/usr/bin/env python3
+"""Transistor lane bench."""
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import compare, energy, eye, prbs, waves  # noqa: E402
+
+UI = 500e-12
+BIT_RATE = 1 / UI
+PERIOD = 2 * UI
+WORDS = 12
+SEEDS = {"victim": 0x7F, "left": 0x35, "right": 0x5A}
+
+# Codes fixed until training lands
+CODES = {
+    "ctle": (7, "highest boost; the front end's AC sweep through channel1 gave the widest linear eye at code 7"),
+    "delay": (40, "puts the slicer clock near the eye centre in the typical lane run"),
+    "trim_even": (32, "zero correction; offset calibration comes with training"),
+    "trim_odd": (32, "zero correction; offset calibration comes with training"),
+}
+
+# Bench timing
+SOURCE_RESISTANCE = 100
+EDGE = 50e-12
+TX_RESET_RELEASE = 2.2e-9
+# Words change 3.5 ns after the clock edge that follows reset release, then every 4 ns
+DATA_LAUNCH = 1.75e-9
+# Neighbours switch with the victim at the pads: clock edge to ck1g, mux and driver
+NEIGHBOUR_PHASE = 0.65e-9
+RX_RESET_RELEASE = 14.4e-9
+SETTLE = 4e-9
+CAPTURES = 17
+
+# Parents of the listed cells
+PARENTS = ["tx_clkdiv", "tx_serializer", "rx_frontend"]
+
+# Blocks grouped by supply for the energy figure
+SUPPLIES = ["vdd_tx", "vdd_rx", "vdd_delay", "vdd_clock", "vdd_other"]
+OWN = ["vdd_tx", "vdd_rx", "vdd_delay"]
+SHARED = ["vdd_clock"]
+
+
+def pwl(times_values):
+    return " ".join(f"{t:.4e} {v:.4g}" for t, v in times_values)
+
+
+def bit_pwl(bits, start, step, vdd, edge=EDGE):
+    """PWL of a bit sequence, one bit per step, changing at start + k*step with real edges."""
+    points = [(0.0, vdd * bits[0])]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            t = start + k * step
+            points += [(t - edge / 2, vdd * bits[k - 1]), (t + edge / 2, vdd * bits[k])]
+    return pwl(points)
+
+
+def code_sources(prefix, nodes, value, width, vdd):
+    lines = []
+    for bit in range(width):
+        level = vdd if (value >> bit) & 1 else 0
+        lines.append(f"v{prefix}{bit} {nodes}{bit} 0 {level}")
+    return lines
+
+
+def drop_subcircuits(netlist, names):
+    """Remove the named subcircuits from a netlist, so stand-ins can replace them."""
+    out, skipping = [], False
+    for line in netlist.splitlines():
+        head = line.split()
+        if head and head[0].lower() == ".subckt" and head[1].lower() in names:
+            skipping = True
+        if not skipping:
+            out.append(line)
+        if head and head[0].lower() == ".ends" and skipping:
+            skipping = False
+    return "\n".join(out)
+
+
+def build_deck(header, netlist, channel, vdd, stop, standins):
+    victim_bits = prbs.prbs7(WORDS * 16, SEEDS["victim"])
+    victim_bytes = prbs.gearbox_bytes(prbs.pack_words(victim_bits))
+    neighbour_bits = {side: prbs.prbs7(WORDS * 16 + 64, SEEDS[side]) for side in ("left", "right")}
+    trim_even, trim_odd = CODES["trim_even"][0], CODES["trim_odd"][0]
+
+    lines = [f"* armorlane lane, {len(victim_bits)} bits of PRBS7",
+             f".include {header}",
+             f".include {netlist}",
+             f".include {channel}",
+             f".include {ROOT}/benches/fixtures/rx_delay_input.sp"]
+    for name in PARENTS:
+        if name not in standins:
+            lines.append(f".include {ROOT}/circuits/{name}.sp")
+    for name in standins:
+        lines.append(f".include {ROOT}/benches/standins/{name}.sp")
+
+    # Supplies by group
+    for supply in SUPPLIES:
+        lines.append(f"v{supply} {supply} 0 {vdd}")
+
+    # Clock and reset sources
+    lines.append(f"vclock clock_source 0 pulse(0 {vdd} {UI / 2 - EDGE / 2:.4e} {EDGE} {EDGE} "
+                 f"{UI - EDGE:.4e} {PERIOD})")
+    lines.append("rclock clock_source clock_in " + str(SOURCE_RESISTANCE))
+    lines.append(f"vtx_reset tx_reset_source 0 pwl(0 {vdd} {TX_RESET_RELEASE:.4e} {vdd} "
+                 f"{TX_RESET_RELEASE + EDGE:.4e} 0)")
+    lines.append(f"rtx_reset tx_reset_source tx_reset {SOURCE_RESISTANCE}")
+    lines.append(f"vrx_reset rx_reset_source 0 pwl(0 {vdd} {RX_RESET_RELEASE:.4e} {vdd} "
+                 f"{RX_RESET_RELEASE + EDGE:.4e} 0)")
+    lines.append(f"rrx_reset rx_reset_source rx_reset {SOURCE_RESISTANCE}")
+
+    # Transmit dividers and forwarded clock
+    lines.append("xtx_clkdiv clock_in tx_reset ck1g ck1gb ck500 ck500b ck250 ck250b ck125 vdd_clock 0 tx_clkdiv")
+    lines.append("xtx_clock_mux vdd_clock 0 ck1g ck1gb clock_serial vdd_clock 0 tx_mux2")
+    lines.append("xtx_clock_driver clock_serial clock_tx_pad vdd_clock 0 tx_driver")
+
+    # Select pins of the other 15 serializers, and the RTL clock inputs
+    for net, load in (("ck1g", 105), ("ck1gb", 105), ("ck500", 180), ("ck500b", 180), ("ck250", 380),
+                      ("ck250b", 360), ("ck125", 20)):
+        lines.append(f"cbus_{net} {net} 0 {load}f")
+
+    # Victim serializer data, launched after each ck250 rising edge
+    for bit in range(8):
+        levels = [(word >> bit) & 1 for word in victim_bytes]
+        lines.append(f"vdata{bit} data_source{bit} 0 pwl({bit_pwl(levels, DATA_LAUNCH, 4 * PERIOD, vdd)})")
+        lines.append(f"rdata{bit} data_source{bit} data{bit} {SOURCE_RESISTANCE}")
+    data = " ".join(f"data{bit}" for bit in range(8))
+    lines.append(f"xtx_serializer {data} ck1g ck1gb ck500 ck500b ck250 ck250b victim_serial vdd_tx 0 tx_serializer")
+    lines.append("xtx_victim victim_serial victim_tx_pad vdd_tx 0 tx_driver")
+
+    # Neighbours on their own PRBS
+    for side in ("left", "right"):
+        bits = neighbour_bits[side]
+        lines.append(f"v{side}_data {side}_source 0 pwl({bit_pwl(bits, NEIGHBOUR_PHASE, UI, vdd)})")
+        lines.append(f"r{side}_data {side}_source {side}_serial {SOURCE_RESISTANCE}")
+        lines.append(f"xtx_{side} {side}_serial {side}_tx_pad vdd_other 0 tx_driver")
+
+    # Channels
+    lines.append("xchannel left_tx_pad victim_tx_pad right_tx_pad left_rx_pad victim_rx_pad right_rx_pad 0 channel3")
+    lines.append("xclock_channel clock_tx_pad clock_rx_pad 0 channel1")
+
+    # Receive front ends
+    for name, supply in (("victim", "vdd_rx"), ("left", "vdd_other"), ("right", "vdd_other"),
+                         ("clock", "vdd_clock")):
+        lines.append(f"xesd_{name} {name}_rx_pad {supply} 0 io_esd")
+        lines.append(f"x{name}_frontend {name}_rx_pad {name}_out {name}_tia ctle2 ctle1 ctle0 {supply} 0 rx_frontend")
+    lines += code_sources("ctle", "ctle", CODES["ctle"][0], 3, vdd)
+    for side in ("left", "right"):
+        lines.append(f"x{side}_s2d {side}_out 0 {side}_outp {side}_outn vdd_other 0 rx_s2d")
+
+    # Forwarded clock to the slicers
+    lines.append("xclock_s2d clock_out rx_ck rx_ckb vdd_clock 0 rx_clk_s2d")
+    lines.append("xclock_buffer rx_ck rx_ckb ck_tree ckb_tree vdd_clock 0 rx_clkbuf")
+    lines.append("xrx_div ck_tree rx_reset ck250_rx ck125_rx vdd_clock 0 rx_div")
+    code = " ".join(f"code{bit}" for bit in reversed(range(7)))
+    lines.append(f"xdelay ck_tree ckb_tree {code} ck_d ckb_d vdd_delay 0 rx_delay")
+    lines += code_sources("code", "code", CODES["delay"][0], 7, vdd)
+    lines.append("xdelay_others ck_tree ckb_tree vdd_other 0 rx_delay_inputs")
+
+    # Victim data path
+    lines.append("xs2d victim_out 0 outp outn vdd_rx 0 rx_s2d")
+    even = " ".join(f"trim_even{bit}" for bit in reversed(range(6)))
+    odd = " ".join(f"trim_odd{bit}" for bit in reversed(range(6)))
+    lines.append(f"xslicer_even outp outn ck_d {even} d_even d_evenb vdd_rx 0 rx_slicer")
+    lines.append(f"xslicer_odd outp outn ckb_d {odd} d_odd d_oddb vdd_rx 0 rx_slicer")
+    lines += code_sources("trim_even", "trim_even", trim_even, 6, vdd)
+    lines += code_sources("trim_odd", "trim_odd", trim_odd, 6, vdd)
+    q = " ".join(f"q{bit}" for bit in reversed(range(8)))
+    lines.append(f"xdemux d_even d_odd ck_d rx_reset {q} ck4 vdd_rx 0 rx_demux")
+    for bit in range(8):
+        lines.append(f"cfifo{bit} q{bit} 0 5f")
+    lines.append("cfifo_clock ck4 0 10f")
+
+    # Run
+    vectors = ["v(outp)", "v(outn)", "v(ck4)", "v(ck_d)", "v(victim_tia)", "v(victim_out)", "v(clock_out)"]
+    vectors += [f"v(q{bit})" for bit in range(8)]
+    vectors += [f"i(v{supply})" for supply in SUPPLIES]
+    # KLU is twice as fast as the default solver on this deck
+    lines += [".options klu",
+              f".tran 5p {stop:.4e}",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "run",
+              "wrdata lane.txt " + " ".join(vectors),
+              ".endc",
+              ".end"]
+    bits = {"victim": victim_bits, **neighbour_bits}
+    return "\n".join(lines) + "\n", bits
+
+
+def received_words(data, vdd):
+    """Words of the demux, captured on the falling edges of ck4 after the receive reset."""
+    time = data["time"]
+    captures = waves.crossings(time, data["v(ck4)"], vdd / 2, -1)
+    captures = captures[captures > RX_RESET_RELEASE + 2 * PERIOD]
+    if len(captures) < 4:
+        raise ValueError(f"only {len(captures)} ck4 capture edges after reset")
+    words = []
+    for at in captures:
+        word = 0
+        for bit in range(8):
+            if waves.sample(time, data[f"v(q{bit})"], at) > vdd / 2:
+                word |= 1 << bit
+        words.append(word)
+    return words, captures
+
+
+def analyse(data, bits, vdd, stop):
+    figures = {}
+    words, captures = received_words(data, vdd)
+    received = compare.words_to_bits(words)
+    errors, compared, latency = compare.align_and_count(bits["victim"], received, len(bits["victim"]) - len(received))
+    figures["bit_errors"] = errors
+    figures["bits_compared"] = compared
+
+    # Eye at the slicer input, after settling
+    time = data["time"]
+    differential = data["v(outp)"] - data["v(outn)"]
+    t_first = RX_RESET_RELEASE - SETTLE
+    count = int((min(stop, time[-1]) - t_first) / UI) - 2
+    height, width, centre, _ = eye.eye_opening(time, differential, bits["victim"], UI, t_first, count,
+                                               (0, len(bits["victim"]) - count - 1))
+    figures["eye_height_mv"] = height * 1e3
+    figures["eye_width_ui"] = width
+
+    # Where the even slicer samples, against the eye centre
+    samples = waves.crossings(time, data["v(ck_d)"], vdd / 2, +1)
+    samples = samples[samples > centre]
+    offset = (samples[0] - centre + UI / 2) % UI - UI / 2
+    figures["sampling_offset_ps"] = offset * 1e12
+
+    # Energy from supply currents
+    t_from, t_to = captures[0], captures[-1]
+    power = {s: energy.average_power(time, data[f"i(v{s})"], vdd, t_from, t_to) for s in SUPPLIES}
+    figures["energy_pj_per_bit"] = energy.energy_per_bit(
+        sum(power[s] for s in OWN), sum(power[s] for s in SHARED), BIT_RATE) * 1e12
+    for supply in OWN + SHARED:
+        figures[f"power_{supply}_mw"] = power[supply] * 1e3
+    return figures, latency
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--standins", default="", help="comma-separated blocks to replace by behavioural stand-ins")
+    parser.add_argument("--channel", default=str(ROOT / "build/channel/channel.sp"))
+    parser.add_argument("--analyse", metavar="FOLDER", help="measure an earlier run's lane.txt again, without simulating")
+    args = parser.parse_args()
+    standins = [name for name in args.standins.split(",") if name]
+    if args.analyse:
+        run = Path(args.analyse)
+        settings = json.loads((run / "lane.json").read_text())
+        vdd, stop = settings["vdd"], settings["stop"]
+        bits = {name: np.array(value, dtype=np.uint8) for name, value in settings["bits"].items()}
+    else:
+        vdd, stop, bits, run = simulate(args, standins)
+
+    data = waves.read_wrdata(run / "lane.txt")
+    if data["time"][-1] < stop * 0.999:
+        sys.exit(f"lane: simulation stopped at {data['time'][-1] * 1e9:.2f} ns of {stop * 1e9:.0f} ns")
+    figures, offset = analyse(data, bits, vdd, stop)
+    print(f"lane: first received bit is bit {offset} of the sent stream")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def simulate(args, standins):
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist_path = os.environ["SIGNOFF_NETLIST"]
+        run = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ["SIGNOFF_CORNER"]
+    except KeyError as missing:
+        sys.exit(f"lane: {missing} is not set; run the lane through signoff (make lane)")
+    if not Path(args.channel).is_file():
+        sys.exit(f"lane: {args.channel} is missing; make channel first")
+
+    # Cells, less those replaced by stand-ins
+    netlist = drop_subcircuits(Path(netlist_path).read_text(), set(standins))
+    (run / "lane_cells.spice").write_text(netlist)
+    (run / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+
+    stop = RX_RESET_RELEASE + (CAPTURES + 2.5) * 4 * PERIOD
+    deck, bits = build_deck(header, run / "lane_cells.spice", args.channel, vdd, stop, standins)
+    (run / "lane.sp").write_text(deck)
+    settings = {"vdd": vdd, "stop": stop, "bits": {name: value.tolist() for name, value in bits.items()}}
+    (run / "lane.json").write_text(json.dumps(settings))
+    for name, (value, reason) in CODES.items():
+        print(f"lane: {name} code {value}: {reason}")
+    if standins:
+        print("lane: behavioural stand-ins for " + ", ".join(standins))
+    print(f"lane: simulating {len(bits['victim'])} bits at {corner}, {stop * 1e9:.0f} ns", flush=True)
+    result = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=run, capture_output=True, text=True)
+    (run / "lane.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*(error|fatal)", result.stdout + result.stderr, re.I | re.M):
+        sys.exit(f"lane: ngspice failed (exit {result.returncode}); see {run / 'lane.log'}")
+    return vdd, stop, bits, run
+
+
+if __name__ == "__main__":
+    main()

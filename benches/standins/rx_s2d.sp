@@ -1,0 +1,10 @@
+* Single-to-differential stand-in
+.subckt rx_s2d in cal outp outn vdd vss
+vtrip trip vss 0.9
+eplus rawp trip in trip 1.5
+eminus rawn trip in trip -1.5
+rp rawp outp 1k
+cp outp vss 30f
+rn rawn outn 1k
+cn outn vss 30f
+.ends

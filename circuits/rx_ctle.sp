@@ -1,0 +1,75 @@
+* Inverter CTLE with switched high-pass branches
+.subckt rx_ctle in out ctle2 ctle1 ctle0 vdd vss
+
+* main transconductor
+xmain_n sum in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ 2 unit inverters set the DC gain; the unit trip point is within 9 mV of rx_tia's
+xmain_p sum in vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 $ Wp/Wn of 5 in every unit puts the trip point near mid-rail
+
+* trip-point bias
+xbias_n bias bias bias_sn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 $ 4 units keep the bias near 190 ohm against the coupling-cap current
+xbias_p bias bias bias_sp vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 $ unit ratio, so the bias is the high-pass units' own trip point
+xbias_en bias_sn vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 $ always-on copy of a branch enable, same source drop as the branches
+xbias_ep bias_sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4 $ always-on copy of a branch enable
+xcbias bias vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6.1 pF, holds the bias against the coupling-cap current above 300 MHz
+
+* high-pass branch of ctle0
+xhigh_n0 sum gate_n0 source_n0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ 2 units, binary weight of ctle0
+xenable_n0 source_n0 ctle0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ rail switch with full gate drive; the bias copies its 25 to 40 mV drop
+xkeep_n0 source_n0 ctle0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size, holds a disabled source at vdd; a floating source stalled the transient
+xcouple_n0 gate_n0 in sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93 $ 19 fF, 6 times the NMOS gate
+xreturn_n0 gate_n0 bias vss sky130_fd_pr__res_high_po_0p35 l=7.08 $ 8 kohm at tt, zero near 1 GHz with the coupling cap
+xhigh_p0 sum gate_p0 source_p0 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 $ 2 units, binary weight of ctle0
+xenable_p0 source_p0 ctle0_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 $ rail switch with full gate drive; the bias copies its 25 to 40 mV drop
+xkeep_p0 source_p0 ctle0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, holds a disabled source at vss
+xcouple_p0 gate_p0 in sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65 $ 46 fF, 2.5 times the PMOS gate
+xreturn_p0 gate_p0 bias vss sky130_fd_pr__res_high_po_0p35 l=1.75 $ 2.7 kohm at tt, same time constant as the NMOS path
+
+* high-pass branch of ctle1
+xhigh_n1 sum gate_n1 source_n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 $ 4 units, binary weight of ctle1
+xenable_n1 source_n1 ctle1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 $ rail switch with full gate drive; the bias copies its 25 to 40 mV drop
+xkeep_n1 source_n1 ctle1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size, holds a disabled source at vdd; a floating source stalled the transient
+xcouple_n1 gate_n1 in sky130_fd_pr__cap_mim_m3_1 w=4.21 l=4.21 $ 38 fF, 6 times the NMOS gate
+xreturn_n1 gate_n1 bias vss sky130_fd_pr__res_high_po_0p35 l=3.06 $ 4 kohm at tt, zero near 1 GHz with the coupling cap
+xhigh_p1 sum gate_p1 source_p1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 $ 4 units, binary weight of ctle1
+xenable_p1 source_p1 ctle1_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4 $ rail switch with full gate drive; the bias copies its 25 to 40 mV drop
+xkeep_p1 source_p1 ctle1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, holds a disabled source at vss
+xcouple_p1 gate_p1 in sky130_fd_pr__cap_mim_m3_1 w=6.63 l=6.63 $ 92 fF, 2.5 times the PMOS gate
+xreturn_p1 gate_p1 bias vss sky130_fd_pr__res_high_po_0p69 l=1.75 $ 1.4 kohm at tt, same time constant as the NMOS path
+
+* high-pass branch of ctle2
+xhigh_n2 sum gate_n2 source_n2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 $ 8 units, binary weight of ctle2
+xenable_n2 source_n2 ctle2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 $ rail switch with full gate drive; the bias copies its 25 to 40 mV drop
+xkeep_n2 source_n2 ctle2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size, holds a disabled source at vdd; a floating source stalled the transient
+xcouple_n2 gate_n2 in sky130_fd_pr__cap_mim_m3_1 w=6.01 l=6.01 $ 76 fF, 6 times the NMOS gate
+xreturn_n2 gate_n2 bias vss sky130_fd_pr__res_high_po_0p35 l=1.04 $ 2 kohm at tt, zero near 1 GHz with the coupling cap
+xhigh_p2 sum gate_p2 source_p2 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=16 $ 8 units, binary weight of ctle2
+xenable_p2 source_p2 ctle2_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=8 $ rail switch with full gate drive; the bias copies its 25 to 40 mV drop
+xkeep_p2 source_p2 ctle2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, holds a disabled source at vss
+xcouple_p2 gate_p2 in sky130_fd_pr__cap_mim_m3_1 w=9.44 l=9.44 $ 184 fF, 2.5 times the PMOS gate
+xreturn_p2 gate_p2 bias vss sky130_fd_pr__res_high_po_1p41 l=1.73 $ 0.68 kohm at tt, same time constant as the NMOS path
+
+* shunt-feedback load
+xload_n out sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 $ 8 units give the summing node a low input resistance
+xload_p out sum vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=16 $ unit ratio puts the output at the trip point
+xfeedback sum out vss sky130_fd_pr__res_high_po_1p41 l=1.50 $ 0.62 kohm at tt, DC gain about 1.2 with the main stage
+
+* code inverters
+xinvert0_n ctle0_b ctle0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, static control
+xinvert0_p ctle0_b ctle0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size, static control
+xinvert1_n ctle1_b ctle1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, static control
+xinvert1_p ctle1_b ctle1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size, static control
+xinvert2_n ctle2_b ctle2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, static control
+xinvert2_p ctle2_b ctle2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size, static control
+
+* wire estimates
+cw_in in vss 10f
+cw_sum sum vss 10f
+cw_out out vss 6f
+cw_bias bias vss 6f
+cw_gate_n0 gate_n0 vss 1f
+cw_gate_n1 gate_n1 vss 1f
+cw_gate_n2 gate_n2 vss 2f
+cw_gate_p0 gate_p0 vss 2f
+cw_gate_p1 gate_p1 vss 2f
+cw_gate_p2 gate_p2 vss 3f
+.ends rx_ctle

@@ -1,0 +1,115 @@
+Plan review
+===========
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each row below
+is a failing case that they showed, its severity, the fix now in the plan, and the test or run that covers it. A row
+whose test belongs to later work says so, and its part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The two 1:4 demuxes of a wire divided their own slicer clocks with no reset, so the odd half could start a
+       state late and pair bits out of order, which no word rotation repairs.
+     - Serious
+     - One synchronously reset /2 and /4 in ``rx_demux`` serves both halves.
+     - ``tests/test_demux.py`` starts the demux from each of its four divider states; the lane resets the dividers
+       before it compares.
+   * - R2
+     - One 250 MHz clock captured 32 demux outputs of unrelated phase, so some always sat in the capture window.
+     - Serious
+     - A 4-entry FIFO per wire, written on the wire's ``ck4`` and read on ``ck250``.
+     - Later work: the logic bench sweeps every wire's ``ck4`` phase. Pending.
+   * - R3
+     - PRBS7 marks no word boundary, so alignment locks on any rotation.
+     - Serious
+     - The framing word 16'h00FF, and a search of all 16 rotations.
+     - Later work: the logic bench offsets each wire by 0 to 15 bits. Pending.
+   * - R4
+     - The sequencer ran on clocks derived from the forwarded clock, so a missing clock stopped its time-out.
+     - Serious
+     - Sequencer and registers on the APB clock, and a clock-present detector.
+     - Later work: a logic-bench case with no forwarded clock. Pending.
+   * - R5
+     - A constant 0 satisfies the PRBS7 recurrence, so a stuck wire passed the self-synchronising checker.
+     - Serious
+     - The checker counts every run of more than 7 equal bits as an error.
+     - ``measure/prbs.py`` counts such runs (``tests/test_measure.py``); the RTL checker is later work. Pending.
+   * - R6
+     - A code written in one step moves the delay by up to 860 ps at ss and swallows clock edges.
+     - Serious
+     - The loop moves a code by one step per word clock; dividers and FIFOs are reset once codes are final.
+     - The deskew bench ramps the code end to end and counts output against input edges (row
+       ``deskew_ramp_edges``); the loop's one-step rule is later work. Pending.
+   * - R7
+     - A twofold ff-to-ss spread was assumed, so 6 bits could not give both 25 ps steps at ss and 600 ps at ff.
+     - Serious
+     - A 7-bit code over 128 thermometer unit loads, budgeted for a threefold spread.
+     - The deskew rows at every corner.
+   * - R8
+     - An open transmitter end reflects near-end crosstalk and the receiver's echo back into the receiver.
+     - Serious
+     - An AC back-termination at the transmitter pad, and a channel that carries near-end crosstalk.
+     - The lane with both neighbours toggling; the crosstalk row from the model is later work. Pending.
+   * - R9
+     - The model's 1e-12 statistical eye cannot match a noiseless transient.
+     - Serious
+     - For agreement the model replays the lane's exact sequences with no noise and no jitter.
+     - Later work: the agreement rows. Pending.
+   * - R10
+     - Return loss at 250 MHz drifts to about -9.3 dB at ss for a stage centred at tt.
+     - Moderate
+     - Input resistance of 50 to 62 ohm and 400 MHz or more held at ss, with a -11 dB target there.
+     - The return-loss row at every corner (``match``).
+   * - R11
+     - Shorting the slicer inputs trims the slicer only, not the DC-coupled ``rx_s2d``.
+     - Moderate
+     - In calibration ``rx_s2d`` ties its input to a replica inverter's trip point.
+     - Later work: the offset bench with ``rx_s2d`` and mismatch. Pending.
+   * - R12
+     - The trim code's width, step and range disagreed between parts of the plan.
+     - Minor
+     - One definition: 6-bit offset binary at 1.5 mV per step.
+     - The trim step measured on the slicer against 1.5 mV (see the design notes); a test against the model is
+       later work. Pending.
+
+Second review
+-------------
+
+A second reading of the plan found three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Alignment finds a valid rotation on every wire but cannot see that one wire delivers its word a whole word
+       clock after another, so every bus word is wrong with no flag.
+     - Serious
+     - A distinct marker word sent on all wires at once among the framing words, and a per-wire whole-word delay
+       that lines the markers up.
+     - Later work: the logic bench compares whole 256-bit words. Pending.
+   * - S2
+     - No check ran DRC or LVS on the drawn front end, and the benches simulated its schematic.
+     - Serious
+     - A configuration of kind analog for ``rx_frontend``, and lane, match, ctle and agreement on the netlist
+       extracted in the same run, failing where it is missing.
+     - Later work: the layout of ``rx_frontend``. Pending.
+   * - S3
+     - No launch or capture edge was defined between the transistor blocks and the RTL.
+     - Serious
+     - ``rx_demux`` changes ``q`` after ``ck4`` rises and the FIFO captures on ``ck4`` falling; the transmit RTL
+       launches on ``ck250`` rising into the serializer's stated window.
+     - The demux test checks the window at tt; the lane captures on ``ck4`` falling. The flow's constraints from
+       the simulated delays are later work. Pending.

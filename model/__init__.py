@@ -1,0 +1,1 @@
+# armorlane link and channel models

@@ -1,0 +1,171 @@
+# Lane measurement tests
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import compare, energy, eye, prbs, waves
+
+CASES = Path(__file__).parent / "cases"
+UI = 500e-12
+
+
+def nrz(bits, ui, rise, amplitude, delay, step=1e-12, edge_shift=None):
+    """NRZ waveform of +-amplitude with linear edges centred on the bit boundaries."""
+    bits = np.asarray(bits, dtype=int)
+    time = np.arange(0, (len(bits) + 2) * ui, step)
+    value = np.full_like(time, amplitude * (2 * bits[0] - 1))
+    for k in range(1, len(bits)):
+        if bits[k] == bits[k - 1]:
+            continue
+        centre = delay + k * ui + (edge_shift(k) if edge_shift else 0.0)
+        target = amplitude * (2 * bits[k] - 1)
+        ramp = np.clip((time - centre) / rise + 0.5, 0, 1)
+        value = np.where(time >= centre - rise / 2, -target + 2 * target * ramp, value)
+    return time, value
+
+
+# PRBS7
+def test_prbs7_known_start_and_balance():
+    bits = prbs.prbs7(254)
+    assert "".join(map(str, bits[:14])) == "11111110000001"
+    assert np.array_equal(bits[:127], bits[127:])
+    assert bits[:127].sum() == 64
+
+
+def test_prbs7_checker_passes_prbs_and_flags_stuck_wires():
+    assert prbs.self_sync_errors(prbs.prbs7(300, seed=0x35)) == 0
+    assert prbs.self_sync_errors(np.zeros(64, dtype=np.uint8)) > 0
+    assert prbs.self_sync_errors(np.ones(64, dtype=np.uint8)) > 0
+
+
+def test_prbs7_rejects_zero_seed():
+    with pytest.raises(ValueError):
+        prbs.prbs7(10, seed=0)
+
+
+def test_gearbox_order_round_trip():
+    bits = prbs.prbs7(160)
+    words = prbs.pack_words(bits)
+    assert words[0] & 1 == bits[0] and (words[0] >> 15) & 1 == bits[15]
+    serial = prbs.serial_from_bytes(prbs.gearbox_bytes(words))
+    assert np.array_equal(serial, bits)
+    with pytest.raises(ValueError):
+        prbs.pack_words(bits[:15])
+
+
+# ngspice output
+def test_read_wrdata_good():
+    data = waves.read_wrdata(CASES / "wrdata_good.txt")
+    assert list(data) == ["time", "v(a)", "i(vdd)"]
+    assert data["v(a)"][1] == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("name", ["wrdata_truncated.txt", "wrdata_garbled.txt", "missing.txt"])
+def test_read_wrdata_bad_input_fails(name):
+    with pytest.raises((ValueError, OSError)):
+        waves.read_wrdata(CASES / name)
+
+
+def test_crossings_direction_and_time():
+    time = np.linspace(0, 4e-9, 4001)
+    value = 0.9 - 0.9 * np.cos(2 * np.pi * 1e9 * time)
+    rising = waves.crossings(time, value, 0.9, +1)
+    falling = waves.crossings(time, value, 0.9, -1)
+    assert rising[0] == pytest.approx(0.25e-9, abs=1e-13)
+    assert falling[0] == pytest.approx(0.75e-9, abs=1e-13)
+
+
+# Bit compare
+def test_compare_finds_latency_and_errors():
+    sent = prbs.prbs7(200)
+    received = sent[5:150].copy()
+    received[50] ^= 1
+    errors, count, offset = compare.align_and_count(sent, received, 20)
+    assert (errors, offset) == (1, 5)
+    assert count == 145
+
+
+def test_compare_keeps_first_of_equal_offsets():
+    sent = np.tile(prbs.prbs7(127), 2)
+    errors, _, offset = compare.align_and_count(sent, sent[3:130], 140)
+    assert (errors, offset) == (0, 3)
+
+
+def test_compare_counts_inverted_stream_as_errors():
+    sent = prbs.prbs7(200)
+    errors, _, _ = compare.align_and_count(sent, 1 - sent, 20)
+    assert errors > 40
+
+
+def test_compare_empty_fails():
+    with pytest.raises(ValueError):
+        compare.align_and_count(prbs.prbs7(10), [], 4)
+
+
+def test_words_to_bits_order():
+    assert list(compare.words_to_bits([0b00000110])) == [0, 1, 1, 0, 0, 0, 0, 0]
+
+
+# Eye
+def test_eye_known_height_width_and_lag():
+    bits = prbs.prbs7(140)
+    time, value = nrz(bits, UI, rise=100e-12, amplitude=0.05, delay=1.2e-9,
+                      edge_shift=lambda k: 40e-12 if k % 2 else -40e-12)
+    height, width, best_time, _ = eye.eye_opening(time, value, bits, UI, t_first=5.05e-9, count=110, skip_range=(0, 20))
+    assert height == pytest.approx(0.1, rel=0.02)
+    assert width == pytest.approx(1 - 80e-12 / UI, abs=0.03)
+    assert (best_time - 1.2e-9 - UI / 2 + UI / 2) % UI - UI / 2 == pytest.approx(0, abs=10e-12)
+
+
+def test_eye_scales_with_amplitude_and_ignores_offset():
+    bits = prbs.prbs7(140)
+    time, value = nrz(bits, UI, rise=100e-12, amplitude=0.1, delay=0.3e-9)
+    height, _, _, _ = eye.eye_opening(time, value + 0.02, bits, UI, 5e-9, 120, (0, 20))
+    assert height == pytest.approx(0.2, rel=0.02)
+
+
+@pytest.mark.parametrize("where", [20, 100])
+def test_eye_worst_bit_anywhere_sets_height(where):
+    bits = prbs.prbs7(140)
+    time, value = nrz(bits, UI, rise=100e-12, amplitude=0.05, delay=0.3e-9)
+    index = next(k for k in range(where, 140) if bits[k] == 1 and bits[k - 1] == 1 and bits[k + 1] == 1)
+    centre = 0.3e-9 + (index + 0.5) * UI
+    value = value - 0.03 * (np.abs(time - centre) < 0.5 * UI)
+    height, _, _, _ = eye.eye_opening(time, value, bits, UI, 2e-9, 120, (0, 20))
+    assert height == pytest.approx(0.07, rel=0.03)
+
+
+def test_eye_wrong_polarity_fails():
+    bits = prbs.prbs7(140)
+    time, value = nrz(bits, UI, rise=100e-12, amplitude=0.05, delay=0.3e-9)
+    with pytest.raises(ValueError):
+        eye.eye_opening(time, -value, bits, UI, 5e-9, 120, (0, 20))
+
+
+def test_eye_window_outside_span_fails():
+    bits = prbs.prbs7(140)
+    time, value = nrz(bits, UI, rise=100e-12, amplitude=0.05, delay=0.3e-9)
+    with pytest.raises(ValueError):
+        eye.eye_opening(time, value, bits, UI, 5e-9, 200, (0, 20))
+
+
+# Energy
+def test_energy_known_answer():
+    time = np.linspace(0, 10e-9, 101)
+    own = energy.average_power(time, np.full_like(time, -1e-3), 1.8, 1e-9, 9e-9)
+    shared = energy.average_power(time, np.full_like(time, -16e-3), 1.8, 1e-9, 9e-9)
+    assert own == pytest.approx(1.8e-3)
+    assert energy.energy_per_bit(own, shared, 2e9) == pytest.approx(1.8e-12)
+
+
+def test_energy_window_average_of_a_step():
+    time = np.array([0, 5e-9, 5e-9 + 1e-15, 10e-9])
+    current = np.array([-1e-3, -1e-3, -3e-3, -3e-3])
+    assert energy.average_power(time, current, 1.0, 0, 10e-9) == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_energy_window_outside_fails():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(ValueError):
+        energy.average_power(time, -np.ones(11), 1.8, 5e-9, 20e-9)

@@ -1,0 +1,118 @@
+# Design notes
+
+These notes record each design failure met while the lane was built, with its cause and fix, and the order in
+which the lane was brought up. Figures here are from the schematic with wire estimates, noiseless and without
+mismatch, unless a note says otherwise. Block figures come from working runs made while each block was designed;
+the scripts of those runs are not kept in the project, so only the benches in `benches/` and the tests in `tests/`
+reproduce figures. The design record of each block is in `doc/blocks/`.
+
+## Lane bring-up
+
+The transmit logic (`tx_div2`, `tx_mux2`, `tx_clkdiv`, `tx_serializer`) was benched alone first and went into the
+lane as transistors from the start. The lane was then closed at tt with behavioural stand-ins
+(`benches/standins/`) for the driver, the ESD pair and every receive block, and the stand-ins were swapped for
+transistors in this order:
+
+| Step | Transistor blocks added | Result at tt |
+|---|---|---|
+| 1 | transmit logic, all else stand-ins | 0 errors in 152 bits, after the three fixes below |
+| 2 | `tx_driver`, `io_esd` | 0 errors in 152 bits |
+| 3 | `rx_tia`, `rx_ctle` | did not finish: the transient stalled near 0.4 ns |
+| 4 | every remaining block at once | see the lane figures in the README |
+
+Step 3 was not repeated in isolation. Once every receive block existed, the whole transistor lane was run and the
+stall was traced there (the `io_esd` entry below).
+
+## Failures and fixes
+
+**Lane bench**
+
+- The first bit compare took the received stream as the later one and searched latency the wrong way, so a
+  correct stand-in lane showed 40 errors in 87 bits. The compare now searches the offset of the received stream
+  into the sent one, with a test in each order.
+- The stand-in delay line, a terminated transmission line, halved the clock swing at the slicers. The stand-in now
+  buffers both ends.
+- An AC-coupled clock stage with a 40 ns time constant (the first stand-in) was still settling from the operating
+  point, where the forwarded clock sits at one level. The clock's crossings drifted by about 2.5 ps a period and its
+  duty cycle was 72 %, so the odd slicer sampled on edges (18 errors in 152 bits). The lane now releases the
+  receive reset after the clock path has settled, and the real `rx_clk_s2d` has a 10 ns time constant.
+- The first data launch, 0.6 ns after the nominal clock edge, fell 50 ps ahead of the window that `tx_serializer`
+  needs (0 to 2.5 ns after `ck250` rises). The bench now changes each word 3.5 ns after the clock edge that
+  follows reset release, as the serializer's timing rule gives.
+- The default sparse solver took 50 s for 0.6 ns of a lane with three front ends. KLU (`.options klu`) halves it;
+  the lane has no `.noise` analysis, where KLU is unsafe.
+
+**io_esd**
+
+- With the plain `diode_pw2nd_05v5` and `diode_pd2nw_05v5`, whose series resistance is 0.6 nohm, the whole lane
+  stopped at 26 ps with "timestep too small" at the pd2nw diode of a neighbour's pad, and without KLU it crawled at
+  about a minute per 0.6 ns. The kit's ESD flavour of the same diodes adds a 1.1 ohm access resistance and scales
+  the area by 1.54. The block now uses it with the area divided by 1.54, so the junctions and the capacitance are
+  unchanged, and the same deck runs 10 times faster.
+
+**Transmitter** (`doc/blocks/tx.md`)
+
+- The first divider was clocked by the buffered `ck1gb`, so the 1 Gb/s data changed inside the next `ck1g` high
+  half and the output glitched. The divider is now clocked from the input buffer, with four delay inverters ahead of
+  the `ck1g` and `ck1gb` final stages.
+- A 7/3 um final inverter gave only 0.36 mA, because the PMOS is about 500 ohm in triode. It is now 24/5.5 um,
+  about 150 ohm each way, with a shorter RS.
+- The clock pad duty cycle was 53 % from skew between `ck1g` and `ck1gb`. Cross-coupled pairs at three points of
+  the 1 GHz chain fixed it.
+- RS as a short `res_xhigh_po_1p41` drove the kit's voltage coefficient negative at ss, and the operating point
+  landed on a false solution with the pad at -1.65 V. RS is now `res_xhigh_po_5p73`, 5 um long.
+- `m=` on a subcircuit instance was not honoured for kit MOSFETs, so the back-termination uses two instances and
+  the benches model the other serializers' select loads as capacitors or device-level `m`.
+
+**Front end** (`doc/blocks/frontend.md`)
+
+- A long PMOS in `rx_tia` passed about 15 nA/um at mid-rail, because the kit's `pfet_01v8` threshold is near 1 V at
+  long L. The stage now has a long NMOS and a minimum-length PMOS.
+- With a 0.18 um PMOS, RF reached 1.1 kohm at ss and `tia_out` swung ±0.47 V, beyond the headroom budget. The
+  0.15 um PMOS gives A0 near 8 and RF of 530 ohm.
+- A main CTLE transconductor copied from `rx_tia`'s long NMOS showed a gain rising 2 dB per octave above 1 GHz from
+  the long device's drain charge. The CTLE is now built from one short unit inverter, whose trip point tracks
+  `rx_tia`'s within 7 mV.
+- Coupling caps returned to the bias node added 1 to 2 dB of boost at code 0. Code 0 now turns the branches off,
+  and the bias node has 6.1 pF of MIM.
+- A disabled branch left a source floating, and one transient stopped at 98 ns. Keepers now hold those sources at
+  a rail.
+- The code switches the strength of the high-pass branches, not their corner, because a switch at mid-rail is
+  about 10 kohm per um in this kit and cannot make the 100 to 300 ohm steps a switched corner needs.
+
+**Slicer and single-to-differential stages** (`doc/blocks/slicer.md`)
+
+- A cross-coupled NAND latch took 390 to 440 ps at ss. It was replaced by a set/reset-driven latch with keepers.
+- A capacitive trim was 17 mV per fF, so one minimum unit was several steps. The trim steers binary-weighted
+  current units instead.
+- Trim units switched in the drain, and long units, moved the threshold the wrong way. The switch is now in the
+  source and L is 0.35 um.
+- The trim bias moved 0.3 V in each evaluation. It now carries 0.5 pF of MIM.
+- A plain binary array of 64 units per side slowed the decision to 376 ps at ss. The fine bits swap a wide and a
+  narrow unit instead (272 ps).
+- The latch outputs loaded directly gave 2.1 mV of hysteresis. A buffer per pull-up brought it to 0.06 mV.
+- An `rx_s2d` built from inverters unlike the CTLE's gave a 36 mV output offset that calibration cannot see. Every
+  inverter of `rx_s2d` now uses the CTLE's unit.
+
+**Demux and receive divider** (`doc/blocks/demux.md`)
+
+- `rx_div` on ck rising gave `ck250` a 52.6 % duty cycle from the skew of its internal clock phases. It now runs on
+  ck falling.
+
+**Channel** (`doc/blocks/channel.md`)
+
+- The first conductor law gave far-end crosstalk near -37 dB with coupling taken from a lossless estimate, because
+  the internal inductance dilutes the inductive coupling. kL and kC are now tuned on the full lossy solution.
+- Pinning the ladder's DC resistance left a 0.15 dB error in far-end crosstalk. R0 is now free in the fit, at the
+  cost of 0.58 dB of DC loss instead of 0.43 dB.
+
+## Open findings
+
+- The CTLE output sits up to 11 mV from `rx_s2d`'s replica trip point across corners and codes, which is -33 to
+  +42 mV at the slicer input in mission mode. Offset calibration ties `rx_s2d`'s input to its replica, so it cannot
+  see this part. It stands in `signoff/pending`.
+- The loss from DC to 1 GHz at `tia_out` through the channel and the back-termination is 14.8 dB at tt and 16.6 dB at
+  ss, not the 10 dB of the budget, because the back-termination takes about half the current above 600 MHz. The
+  lane therefore runs the CTLE at its highest code.
+- The slicer trim step where the coarse and fine bits meet (code 31 to 32) goes back by 0.86 mV at ss and leaves a
+  5.3 mV gap at ff. The trim search must tolerate this.
