@@ -23,28 +23,19 @@ vcode0 code0 0 pwl(0 0)
 * clock buffer with the lane's load: one line, 15 input replicas and rx_div
 xbuffer ck_in ckb_in ck_tree ckb_tree vdd 0 rx_clkbuf
 xline ck_tree ckb_tree code6 code5 code4 code3 code2 code1 code0 ck_d ckb_d vdd 0 rx_delay
-xother_lines ck_tree ckb_tree vdd 0 delay_input m=15
+* m= on a subcircuit instance is ignored for the kit's MOSFETs, so the replica carries m=15 on its devices
+.include $ROOT/benches/fixtures/rx_delay_input.sp
+xother_lines ck_tree ckb_tree vdd 0 rx_delay_inputs
 xdivider ck_tree vdd 0 clock_input
 
 * two slicer clocks and one demux clock on each output
-xslicers ck_d vdd 0 slicer_clock m=2
-xslicersb ckb_d vdd 0 slicer_clock m=2
+xslicer_even ck_d vdd 0 slicer_clock
+xslicer_even2 ck_d vdd 0 slicer_clock
+xslicer_odd ckb_d vdd 0 slicer_clock
+xslicer_odd2 ckb_d vdd 0 slicer_clock
 xdemux ck_d vdd 0 clock_input
 xdemuxb ckb_d vdd 0 clock_input
 
-* first stage of rx_delay, with its node load near mid code
-.subckt delay_input ck ckb vdd vss
-xan a1 ck vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xap a1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xbn b1 ckb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xbp b1 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xkan b1 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkap b1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xkbn a1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkbp a1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-ca1 a1 vss 15f
-cb1 b1 vss 15f
-.ends delay_input
 
 * clock pins of rx_slicer: tail and four precharge devices on one swinging node
 .subckt slicer_clock ck vdd vss

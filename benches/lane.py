@@ -24,9 +24,18 @@ SEEDS = {"victim": 0x7F, "left": 0x35, "right": 0x5A}
 # Codes fixed until training lands
 CODES = {
     "ctle": (7, "highest boost; the front end's AC sweep through channel1 gave the widest linear eye at code 7"),
-    "delay": (40, "puts the slicer clock near the eye centre in the typical lane run"),
     "trim_even": (32, "zero correction; offset calibration comes with training"),
     "trim_odd": (32, "zero correction; offset calibration comes with training"),
+}
+
+# Delay code per corner, fixed until training lands
+DELAY_CODES = {
+    "tt": (80, "moves the even slicer's clock from 224 ps after the eye centre to 52 ps before the next one, "
+               "from the sampling offset of a typical lane run at code 40 and 6.9 ps per step"),
+    "ss": (62, "moves the even slicer's clock 153 ps earlier, from the sampling offset of an ss lane run at code 80 "
+               "and 8.7 ps per step"),
+    "ff": (72, "moves the even slicer's clock 45 ps earlier, from the sampling offset of an ff lane run at code 80 "
+               "and 5.8 ps per step"),
 }
 
 # Bench timing
@@ -37,7 +46,7 @@ TX_RESET_RELEASE = 2.2e-9
 DATA_LAUNCH = 1.75e-9
 # Neighbours switch with the victim at the pads: clock edge to ck1g, mux and driver
 NEIGHBOUR_PHASE = 0.65e-9
-RX_RESET_RELEASE = 14.4e-9
+RX_RESET_RELEASE = 20.4e-9
 SETTLE = 4e-9
 CAPTURES = 17
 
@@ -86,7 +95,7 @@ def drop_subcircuits(netlist, names):
     return "\n".join(out)
 
 
-def build_deck(header, netlist, channel, vdd, stop, standins):
+def build_deck(header, netlist, channel, vdd, stop, standins, delay_code):
     victim_bits = prbs.prbs7(WORDS * 16, SEEDS["victim"])
     victim_bytes = prbs.gearbox_bytes(prbs.pack_words(victim_bits))
     neighbour_bits = {side: prbs.prbs7(WORDS * 16 + 64, SEEDS[side]) for side in ("left", "right")}
@@ -163,15 +172,16 @@ def build_deck(header, netlist, channel, vdd, stop, standins):
     lines.append("xrx_div ck_tree rx_reset ck250_rx ck125_rx vdd_clock 0 rx_div")
     code = " ".join(f"code{bit}" for bit in reversed(range(7)))
     lines.append(f"xdelay ck_tree ckb_tree {code} ck_d ckb_d vdd_delay 0 rx_delay")
-    lines += code_sources("code", "code", CODES["delay"][0], 7, vdd)
+    lines += code_sources("code", "code", delay_code, 7, vdd)
     lines.append("xdelay_others ck_tree ckb_tree vdd_other 0 rx_delay_inputs")
 
     # Victim data path
-    lines.append("xs2d victim_out 0 outp outn vdd_rx 0 rx_s2d")
+    # The front end inverts, so the slicers take rx_s2d's outputs crossed.
+    lines.append("xs2d victim_out 0 slicer_n slicer_p vdd_rx 0 rx_s2d")
     even = " ".join(f"trim_even{bit}" for bit in reversed(range(6)))
     odd = " ".join(f"trim_odd{bit}" for bit in reversed(range(6)))
-    lines.append(f"xslicer_even outp outn ck_d {even} d_even d_evenb vdd_rx 0 rx_slicer")
-    lines.append(f"xslicer_odd outp outn ckb_d {odd} d_odd d_oddb vdd_rx 0 rx_slicer")
+    lines.append(f"xslicer_even slicer_p slicer_n ck_d {even} d_even d_evenb vdd_rx 0 rx_slicer")
+    lines.append(f"xslicer_odd slicer_p slicer_n ckb_d {odd} d_odd d_oddb vdd_rx 0 rx_slicer")
     lines += code_sources("trim_even", "trim_even", trim_even, 6, vdd)
     lines += code_sources("trim_odd", "trim_odd", trim_odd, 6, vdd)
     q = " ".join(f"q{bit}" for bit in reversed(range(8)))
@@ -181,7 +191,7 @@ def build_deck(header, netlist, channel, vdd, stop, standins):
     lines.append("cfifo_clock ck4 0 10f")
 
     # Run
-    vectors = ["v(outp)", "v(outn)", "v(ck4)", "v(ck_d)", "v(victim_tia)", "v(victim_out)", "v(clock_out)"]
+    vectors = ["v(slicer_p)", "v(slicer_n)", "v(ck4)", "v(ck_d)", "v(victim_tia)", "v(victim_out)", "v(clock_out)"]
     vectors += [f"v(q{bit})" for bit in range(8)]
     vectors += [f"i(v{supply})" for supply in SUPPLIES]
     # KLU is twice as fast as the default solver on this deck
@@ -225,7 +235,7 @@ def analyse(data, bits, vdd, stop):
 
     # Eye at the slicer input, after settling
     time = data["time"]
-    differential = data["v(outp)"] - data["v(outn)"]
+    differential = data["v(slicer_p)"] - data["v(slicer_n)"]
     t_first = RX_RESET_RELEASE - SETTLE
     count = int((min(stop, time[-1]) - t_first) / UI) - 2
     height, width, centre, _ = eye.eye_opening(time, differential, bits["victim"], UI, t_first, count,
@@ -291,12 +301,16 @@ def simulate(args, standins):
     (run / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
     stop = RX_RESET_RELEASE + (CAPTURES + 2.5) * 4 * PERIOD
-    deck, bits = build_deck(header, run / "lane_cells.spice", args.channel, vdd, stop, standins)
+    if corner not in DELAY_CODES:
+        sys.exit(f"lane: no delay code for corner {corner}")
+    delay_code, delay_reason = DELAY_CODES[corner]
+    deck, bits = build_deck(header, run / "lane_cells.spice", args.channel, vdd, stop, standins, delay_code)
     (run / "lane.sp").write_text(deck)
     settings = {"vdd": vdd, "stop": stop, "bits": {name: value.tolist() for name, value in bits.items()}}
     (run / "lane.json").write_text(json.dumps(settings))
     for name, (value, reason) in CODES.items():
         print(f"lane: {name} code {value}: {reason}")
+    print(f"lane: delay code {delay_code}: {delay_reason}")
     if standins:
         print("lane: behavioural stand-ins for " + ", ".join(standins))
     print(f"lane: simulating {len(bits['victim'])} bits at {corner}, {stop * 1e9:.0f} ns", flush=True)

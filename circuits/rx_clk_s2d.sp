@@ -3,7 +3,7 @@
 
 * AC coupling and self-bias at a replica trip point
 xcouple bias_in in sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, 93 % of the swing reaches the first gate
-xbiasres bias_in ref vss sky130_fd_pr__res_high_po_0p35 l=50 $ 50 kohm, corner 16 MHz against the 1 GHz clock
+xbiasres bias_in ref vss sky130_fd_pr__res_high_po_0p35 l=12.5 $ 12.5 kohm: corner 64 MHz against the 1 GHz clock, and a 2.5 ns time constant so the clock settles within 10 ns of starting
 xrepn ref ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xlim1n
 xrepp ref ref vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of xlim1p
 

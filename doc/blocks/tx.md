@@ -18,9 +18,10 @@ change while sel is low.
 Each rank's data must change while its select is low, so each divider toggles on the edge that ends
 the high half of the faster select: the 500 MHz divider toggles on the falling edge of the input clock
 (it is clocked by the input buffer output cka, ahead of the 1 GHz buffers), and the 250 MHz divider is
-clocked by ck500b. Four extra inverters ahead of the ck1g/ck1gb final stages delay ck1g so that the
-1 Gb/s data change lands in the middle of the ck1g low half. The 125 MHz divider toggles on ck250
-rising and serves only the RTL.
+clocked by ck500b. Two extra inverters in each 1 GHz path delay ck1g and ck1gb so that the 1 Gb/s
+data change lands in the middle of the ck1g low half. Cross-coupled inverter pairs at three points of
+the two 1 GHz paths hold ck1g and ck1gb within 2 ps (tt), 9 ps (ss) and 6 ps (ff) of each other.
+The 125 MHz divider toggles on ck250 rising and serves only the RTL.
 
 The first-rank inputs are paired (d0 d4, d2 d6, d1 d5, d3 d7 into muxes a, b, c, d; a and b into the
 even second-rank mux, c and d into the odd one), so a word leaves the wire as d0, d1, .. d7.
@@ -59,18 +60,23 @@ the ck falling edge at R+1.5 ns, then every 4 ns. The ck250 pin lags that ck fal
 | ff | 0.71 |
 
 Data inputs. d0..d7 of a word may change between 0 and 2.5 ns after a ck250 rising edge, measured
-at the ck250 pin (50 %), at every corner. In input-clock terms, a fixed launch 2.0 ns after the ck
-falling edge that makes ck250 rise (that is R+3.5 ns+4k ns) lands 1.10 ns (tt), 0.86 ns (ss) and 1.29 ns
-(ff) after the ck250 pin edge; benches/tx.sp uses this launch. The pass region was bisected (25 to
-50 ps steps, 64 bits per point) on the previous revision of the cells: relative to the ck250 pin edge
-it ran from -0.150 to +2.850 ns at tt, -0.175 to +2.631 ns at ss and -0.100 to +3.038 ns at ff. On the
-final cells the two limits of the rule, 0 and +2.5 ns, were run again at all three corners with no errors.
-A word presented at the first ck250 rising edge after reset is sent whole: the d1-side latches of the
-first rank close on that edge.
+at the ck250 pin (50 %), at every corner. The pass region was bisected on the final cells (64 bits per
+point, 40 to 60 ps resolution) with data edges of 100 ps through 1 kohm:
+
+| Corner | earliest change (ns after the ck250 pin edge) | latest change |
+|---|---|---|
+| tt | -0.150 (fails at -0.188) | +2.900 (fails at +2.950) |
+| ss | -0.188 (fails at -0.225) | +2.650 (fails at +2.700) |
+| ff | -0.113 (fails at -0.150) | +3.100 (fails at +3.150) |
+
+The rule's limits, 0 and +2.5 ns, were also run at each corner with no errors. In input-clock terms the
+common pass region is 0.95 to 3.79 ns after the ck falling edge that makes ck250 rise (R+1.5 ns+4k ns).
+benches/tx.sp launches at 2.0 ns after that edge, which is 1.10 ns (tt), 0.86 ns (ss) and 1.29 ns (ff)
+after the ck250 pin edge.
 
 First bit. The word launched after the first ck250 rising edge (R+1.5 ns+t250) leaves first, d0 first.
-Its d0 starts at the data pad on the ck1g rising edge that follows R+5 ns, measured 5.60 ns (tt),
-5.76 ns (ss) and 5.48 ns (ff) after R. Bits before that carry the latches' start-up contents and
+Its d0 leaves on the ck1g rising edge produced by the ck rising edge at R+5 ns and starts at the data
+pad 5.60 ns (tt), 5.76 ns (ss) and 5.48 ns (ff) after R. Bits before that carry the latches' start-up contents and
 must be ignored.
 
 Loads assumed. tx_clkdiv holds a 150 fF wire estimate on each of its six select outputs for the clock
@@ -82,7 +88,7 @@ wire again.
 
 ## Measured figures
 
-benches/tx.sp through `signoff sim build/work/tx/tx.toml tx` (cells tx_div2, tx_mux2, tx_driver),
+benches/tx.sp through `signoff sim` on a working configuration (cells tx_div2, tx_mux2, tx_driver),
 schematic with wire estimates, launch 2 ns after the nominal ck250 edge, 128 PRBS7 bits
 (b[n] = b[n-6] xor b[n-7], seeded with ones), load 55 ohm to 0.9 V with 150 fF on each pad.
 
@@ -120,8 +126,8 @@ At ss the load source is 0.9 V against vdd/2 = 0.855 V, so the high and low curr
 - The first divider was clocked by the buffered ck1gb and drove ck500 through three stages: the
   1 Gb/s data changed 600 ps after ck1g fell, inside the next ck1g high half, and the output glitched.
   Fix: clock that divider from the input buffer output cka, two-stage ck500/ck250 buffers, wider
-  divider output devices, and four delay inverters ahead of the ck1g/ck1gb final stages. The data now
-  changes 219 ps (tt), 285 ps (ss) and 166 ps (ff) after ck1g falls.
+  divider output devices, and two delay inverters in each 1 GHz path. On that revision the data changed
+  219 ps (tt), 285 ps (ss) and 166 ps (ff) after ck1g fell, inside a 500 ps low half.
 - A 7/3 um final inverter gave 0.36/0.40 mA at tt: the pfet has about 500 ohm on in triode. Fix:
   24/5.5 um (about 150 ohm each way) and a shorter RS.
 - The clock pad duty was 53 % and the data edges spread 37 ps at tt: ck1gb fell 19 ps early and rose
@@ -141,10 +147,9 @@ At ss the load source is 0.9 V against vdd/2 = 0.855 V, so the high and low curr
 
 ## What was run and what was not
 
-Run: the bench at tt, ss and ff (figures above); the launch window bisected at three corners on the
-previous revision and its limits rerun on the final cells; the reset release points listed above; a
-tt run with 15 real serializers in place of the replica capacitors, which agreed with the
-capacitor bench within 12 ps on ck250 (910 against 898 ps), 1 ps on the clock pad delay and 1.3 % on
-the tx_clkdiv current (3.37 against 3.33 mA), with no bit errors. Not run: mismatch,
-layout or extraction, the real channel and receiver (the load is an ideal 0.9 V source), io_esd on the
+Run: the bench at tt, ss and ff (figures above); the launch window bisected at three corners; the
+reset release points listed above; a tt run with 15 real serializers in place of the replica
+capacitors, which agreed with the capacitor bench within 12 ps on ck250 (910 against 898 ps), 1 ps on
+the clock pad delay and 1.3 % on the tx_clkdiv current (3.37 against 3.33 mA), with no bit errors.
+Not run: mismatch, layout or extraction, the real channel and receiver (the load is an ideal 0.9 V source), io_esd on the
 pad, supply noise, and the lane with 16 wires switching together.

@@ -21,11 +21,11 @@ The high-pass path is split into three branches weighted 2, 4 and 8 units, enabl
 
 The code weights the high-pass transconductance rather than moving the RC corner. A switch at mid-rail in this kit is about 10 kohm for each um of width (transmission gate, 1 um NMOS with 2 um PMOS: 9.7 kohm at tt, 10.3 kohm at ss), so a resistor string with bypass switches could not reach the 100 to 300 ohm segments that the PMOS path needs. The rail switches see a full 1.8 V gate drive. Their 25 to 40 mV source drop is copied by always-on switches in the bias replica.
 
-The bias replica is four units with a 6.1 pF MIM decoupling cap. The coupling caps push their current into this node, which adds a low-frequency shelf whenever a branch is on: at ss and code 7 it adds 0.7 dB at 30 MHz and 1.6 dB at 100 MHz, and nothing at 1 GHz (compared with an ideal bias, build/work/frontend/runs/ctle_bigcb.sp). Doubling the replica to eight units only takes 0.4 dB off at 100 MHz for 0.33 mA more, so it stays at four. The same current is why code 0 turns the branches off instead of shorting their gates to the bias.
+The bias replica is four units with a 6.1 pF MIM decoupling cap. The coupling caps push their current into this node, which adds a low-frequency shelf whenever a branch is on: at ss and code 7 it adds 0.7 dB at 30 MHz and 1.6 dB at 100 MHz, and nothing at 1 GHz (compared with an ideal bias, a design-time script that is not kept). Doubling the replica to eight units only takes 0.4 dB off at 100 MHz for 0.33 mA more, so it stays at four. The same current is why code 0 turns the branches off instead of shorting their gates to the bias.
 
 ## Figures
 
-From `signoff sim build/work/frontend/frontend.toml BENCH --corner C` (benches/match.sp and benches/ctle.sp) with the real rx_s2d as load (its version with the CTLE's unit ratio, 4/8 um input switch and 2.7 kohm feedback), schematic with wire estimates:
+From `signoff sim` of benches/match.sp and benches/ctle.sp with the real rx_s2d as load (its version with the CTLE's unit ratio, 4/8 um input switch and 2.7 kohm feedback), schematic with wire estimates:
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -35,7 +35,7 @@ From `signoff sim build/work/frontend/frontend.toml BENCH --corner C` (benches/m
 | boost_low_db, code 0 | 0.19 | 0.27 | 0.12 | 1 max at ss (target 0.5) |
 | boost_high_db, code 7 | 10.05 | 10.88 | 8.84 | 7 min at ss (target 8) |
 
-Boost at 1 GHz over 1 MHz for codes 0 to 7 (build/work/frontend/py/fe.py, ideal AC current into 150 fF at the pad, same netlists):
+Boost at 1 GHz over 1 MHz for codes 0 to 7 (a design-time script that is not kept, ideal AC current into 150 fF at the pad, same netlists):
 
 | Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
@@ -45,9 +45,9 @@ Boost at 1 GHz over 1 MHz for codes 0 to 7 (build/work/frontend/py/fe.py, ideal 
 
 The steps are monotonic but shrink from 2.4 dB to 0.9 dB at ss, because the code adds transconductance linearly and the boost grows as its logarithm.
 
-io_esd capacitance at vdd/2, AC at 10 MHz to 1 GHz (build/work/frontend/esdc_*.sp): 48.7 fF at tt, 56.3 fF at ss, 41.2 fF at ff, with a 4 fF wire estimate.
+io_esd capacitance at vdd/2, AC at 10 MHz to 1 GHz (a design-time script that is not kept): 48.7 fF at tt, 56.3 fF at ss, 41.2 fF at ff, with a 4 fF wire estimate.
 
-Operating point (build/work/frontend/cur3_*.sp: pad with 100 fF and io_esd, real rx_s2d on its own supply):
+Operating point (a design-time script that is not kept: pad with 100 fF and io_esd, real rx_s2d on its own supply):
 
 | Corner | rx_tia | rx_ctle code 0 | rx_ctle code 7 | Trip point at the pad | out, code 0 and 7 | rx_s2d replica |
 |---|---|---|---|---|---|---|
@@ -59,7 +59,7 @@ The output differs from rx_s2d's replica trip point by -10 to +11 mV, which rx_s
 
 ## Transient at tt
 
-2 Gb/s PRBS7 (254 bits, eye over the last 127) from a 0/1.8 V PWL with 60 ps edges through a 2 kohm res_high_po, into 100 fF, io_esd and rx_frontend loaded by the real rx_s2d (build/work/frontend/py/tran.py, eyes by py/eyefix.py with the waveform's mean as threshold). Transient runs are noiseless. The channel case puts channel1 (with its pads) and a copy of the transmitter's back-termination (50 ohm and 5 pF, io_esd) between the resistor and the receiver.
+2 Gb/s PRBS7 (254 bits, eye over the last 127) from a 0/1.8 V PWL with 60 ps edges through a 2 kohm res_high_po, into 100 fF, io_esd and rx_frontend loaded by the real rx_s2d (a design-time script that is not kept, eyes by py/eyefix.py with the waveform's mean as threshold). Transient runs are noiseless. The channel case puts channel1 (with its pads) and a copy of the transmitter's back-termination (50 ohm and 5 pF, io_esd) between the resistor and the receiver.
 
 | Case | pad | tia_out | out |
 |---|---|---|---|
@@ -72,7 +72,7 @@ Without a channel, code 7 over-equalizes (overshoot on every edge), and long run
 
 ## CTLE code for the lane
 
-Through the project's channel1 with a copy of the transmitter's pad network (RS, 50 ohm and 5 pF back-termination, io_esd), the loss from DC to 1 GHz at tia_out is 14.8 dB at tt, 16.6 dB at ss and 13.6 dB at ff, not the 10 dB of the budget. The back-termination takes about half of the transmitter current above 600 MHz, which the budget did not count. A linear peak-distortion eye from the AC response (build/work/frontend/py/chan_ac.py, real rx_s2d) grows with the code up to 7 at every corner (code 4, 6, 7: tt 187, 271, 305 mV; ss 107, 182, 209 mV; ff 255, 344, 381 mV), and the tt transient confirms code 7 (324 mV, 0.83 UI at out) against code 4 (193 mV, 0.72 UI). Use code 7. More boost (larger branches or a lower corner) did not raise the linear eye at ss.
+Through the project's channel1 with a copy of the transmitter's pad network (RS, 50 ohm and 5 pF back-termination, io_esd), the loss from DC to 1 GHz at tia_out is 14.8 dB at tt, 16.6 dB at ss and 13.6 dB at ff, not the 10 dB of the budget. The back-termination takes about half of the transmitter current above 600 MHz, which the budget did not count. A linear peak-distortion eye from the AC response (a design-time script that is not kept, real rx_s2d) grows with the code up to 7 at every corner (code 4, 6, 7: tt 187, 271, 305 mV; ss 107, 182, 209 mV; ff 255, 344, 381 mV), and the tt transient confirms code 7 (324 mV, 0.83 UI at out) against code 4 (193 mV, 0.72 UI). Use code 7. More boost (larger branches or a lower corner) did not raise the linear eye at ss.
 
 ## Design failures met
 
@@ -86,6 +86,6 @@ Through the project's channel1 with a copy of the transmitter's pad network (RS,
 
 ## Not done
 
-- Until rx_s2d existed the runs used build/work/frontend/s2d_standin.sp (about 30 fF). Every figure above was rerun with the real cell.
+- Until rx_s2d existed the runs used a stand-in load of about 30 fF. Every figure above was rerun with the real cell.
 - Transients ran at tt only, without noise and without neighbours. The channel transient used channel1 and a copy of the transmitter's pad network, not tx_driver itself.
 - No mismatch run. The CTLE's output level relies on the unit trip points matching, and its offset against rx_s2d's replica is not trimmed by the slicer calibration.

@@ -56,8 +56,8 @@ Average supply current per rx_demux with PRBS7 data, over 8 ns after release, in
 ## Runs
 
 - `pytest tests/test_demux.py` (8 tests, about 30 s): rx_demux at tt from each of the four divider states set by .ic on x1.div4_slaveb, x1.div4, x1.div4_late_slaveb and x1.div4_late (reset_sync set to 0). It checks that each start state first raises ck4 on a different ck edge (0, 3, 2, 1), so the .ic took. rst is then held for 3 cycles and released, and the 2 words after release must equal the sent PRBS7 bits in order with the boundary given above. It also checks the ck4 falling capture window (q stable from 300 ps before to 300 ps after, measured about 1.8 ns each side), that q does not move before ck4 rises, and that the current is below 400 uA. rx_div runs at tt, ss and ff: periods 4 ns and 8 ns within 5 ps after reset, duty within 2 %, outputs low during reset, first rise one ck period after the release edge. The decoder tests feed a missing, truncated, garbled and empty output file, a shifted and a swapped word, and a sine with known crossings.
-- `python tests/test_demux.py --corner CORNER --folder build/work/demux/run_CORNER` for tt, ss and ff gave the corner figures above (all four start states pass at every corner).
-- The slicer-delay limits come from build/work/demux/sweep.py, and the internal margins from build/work/demux/internal.py (both import the test module).
+- `python tests/test_demux.py --corner CORNER` with a working folder for tt, ss and ff gave the corner figures above (all four start states pass at every corner).
+- The slicer-delay limits and the internal margins come from design-time scripts that are not kept (both imported the test module).
 - Not run: mismatch, supply noise, a stopped ck, or rst released asynchronously near the sampling edge. In that last case a 2-bit Johnson counter can only land in a legal state, so the word boundary moves by one ck period and the bits stay in order.
 
 ## Design failures met

@@ -44,7 +44,7 @@ The forwarded clock is AC coupled through 200 fF of MIM (xcouple) and self-biase
 
 ## Measured figures
 
-Schematic with wire estimates, from the scripts in build/work/slicer/ (not signoff benches). All runs are noiseless, without mismatch.
+Schematic with wire estimates, from design-time scripts that are not kept (not signoff benches). All runs are noiseless, without mismatch.
 
 ### rx_s2d (s2d_ac.py, s2d_tran.py)
 
