@@ -259,25 +259,51 @@ def analyse(data, bits, vdd, stop):
     return figures, latency
 
 
+def plot_eye(data, figures, path, source):
+    """Fold the slicer input over two UI from the eye window on."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    time = data["time"]
+    keep = time > RX_RESET_RELEASE - SETTLE
+    differential = (data["v(slicer_p)"] - data["v(slicer_n)"])[keep] * 1e3
+    folded = np.mod(time[keep] - time[keep][0], 2 * UI) * 1e12
+    figure, axes = plt.subplots(figsize=(5, 3.5), dpi=100)
+    axes.plot(folded, differential, ",", color="tab:blue", alpha=0.4)
+    axes.set_xlabel("time in two UI (ps)")
+    axes.set_ylabel("slicer input, differential (mV)")
+    axes.set_title(f"height {figures['eye_height_mv']:.0f} mV, width {figures['eye_width_ui']:.2f} UI", fontsize=9)
+    axes.grid(alpha=0.3)
+    figure.text(0.01, 0.01, f"transistor lane on schematics, {source}", fontsize=6)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--standins", default="", help="comma-separated blocks to replace by behavioural stand-ins")
     parser.add_argument("--channel", default=str(ROOT / "build/channel/channel.sp"))
     parser.add_argument("--analyse", metavar="FOLDER", help="measure an earlier run's lane.txt again, without simulating")
+    parser.add_argument("--plot", metavar="PNG", help="also draw the eye at the slicer input")
     args = parser.parse_args()
     standins = [name for name in args.standins.split(",") if name]
     if args.analyse:
         run = Path(args.analyse)
         settings = json.loads((run / "lane.json").read_text())
         vdd, stop = settings["vdd"], settings["stop"]
+        label = f"{settings.get('corner', 'unknown corner')}, delay code {settings.get('delay_code', 'unknown')}"
         bits = {name: np.array(value, dtype=np.uint8) for name, value in settings["bits"].items()}
     else:
         vdd, stop, bits, run = simulate(args, standins)
+        label = "this run"
 
     data = waves.read_wrdata(run / "lane.txt")
     if data["time"][-1] < stop * 0.999:
         sys.exit(f"lane: simulation stopped at {data['time'][-1] * 1e9:.2f} ns of {stop * 1e9:.0f} ns")
     figures, offset = analyse(data, bits, vdd, stop)
+    if args.plot:
+        plot_eye(data, figures, args.plot, label)
     print(f"lane: first received bit is bit {offset} of the sent stream")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -306,7 +332,8 @@ def simulate(args, standins):
     delay_code, delay_reason = DELAY_CODES[corner]
     deck, bits = build_deck(header, run / "lane_cells.spice", args.channel, vdd, stop, standins, delay_code)
     (run / "lane.sp").write_text(deck)
-    settings = {"vdd": vdd, "stop": stop, "bits": {name: value.tolist() for name, value in bits.items()}}
+    settings = {"vdd": vdd, "stop": stop, "corner": corner, "delay_code": delay_code,
+                "bits": {name: value.tolist() for name, value in bits.items()}}
     (run / "lane.json").write_text(json.dumps(settings))
     for name, (value, reason) in CODES.items():
         print(f"lane: {name} code {value}: {reason}")

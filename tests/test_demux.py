@@ -9,7 +9,10 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SUPPLY = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
+sys.path.insert(0, str(ROOT / "benches"))
+import corner as kit  # noqa: E402
+
+SUPPLY = {name: settings["vdd"] for name, settings in kit.CORNERS.items()}
 
 # bench timing (s)
 PERIOD = 1e-9
@@ -88,7 +91,7 @@ def write_demux_deck(folder, corner, slicer_delay, instance):
     stop = rise_time(stop_cycle)
     lines = [
         "* demux bench",
-        f".include {ROOT}/build/headers/{corner}.spice",
+        f".include {kit.write_header(folder, corner)}",
         f".include {ROOT}/circuits/rx_demux.sp",
         "vsupply vdd 0 {vdd}",
         f"vck ck_source 0 pulse(0 {vdd} {FIRST_RISE:.4e} {EDGE:.3e} {EDGE:.3e} "
@@ -368,7 +371,7 @@ def write_div_deck(folder, corner):
     stop = rise_time(stop_cycle)
     lines = [
         "* divider bench",
-        f".include {ROOT}/build/headers/{corner}.spice",
+        f".include {kit.write_header(folder, corner)}",
         f".include {ROOT}/circuits/rx_div.sp",
         "vsupply vdd 0 {vdd}",
         f"vck ck_source 0 pulse(0 {vdd} {FIRST_RISE:.4e} {EDGE:.3e} {EDGE:.3e} "

@@ -18,10 +18,14 @@ transistors in this order:
 | 1 | transmit logic, all else stand-ins | 0 errors in 152 bits, after the three fixes below |
 | 2 | `tx_driver`, `io_esd` | 0 errors in 152 bits |
 | 3 | `rx_tia`, `rx_ctle` | did not finish: the transient stalled near 0.4 ns |
-| 4 | every remaining block at once | see the lane figures in the README |
+| 4 | every remaining block at once | stalled at 26 ps, then 57 errors in 152 bits, then 0 errors after the fixes below |
 
 Step 3 was not repeated in isolation. Once every receive block existed, the whole transistor lane was run and the
-stall was traced there (the `io_esd` entry below).
+stall was traced there (the `io_esd` entry below). The first run of the whole lane that finished (delay code 40)
+had an open eye only in the inverted sense and 57 errors in 152 bits. With the slicer inputs crossed and the clock
+path settled it gave 0 errors in 152 bits at tt and ff at delay code 80, and 25 errors at ss, where the slicer
+clock sat 153 ps after the eye centre. The delay codes in `benches/lane.py` were then set per corner from those
+sampling offsets.
 
 ## Failures and fixes
 
@@ -39,6 +43,15 @@ stall was traced there (the `io_esd` entry below).
 - The first data launch, 0.6 ns after the nominal clock edge, fell 50 ps ahead of the window that `tx_serializer`
   needs (0 to 2.5 ns after `ck250` rises). The bench now changes each word 3.5 ns after the clock edge that
   follows reset release, as the serializer's timing rule gives.
+- The front end inverts (the shunt-feedback stage inverts and the CTLE does not restore it), so the first whole
+  lane decided every bit inverted and the eye measure refused the waveform. The slicers now take `rx_s2d`'s
+  outputs crossed, and the eye is measured on the slicer's own inputs.
+- `rx_clk_s2d` was AC coupled with a 10 ns time constant. From the operating point, where the forwarded clock sits
+  at one level, the recovered clock drifted by 2 to 5 ps a period for 30 ns and its duty cycle started near 60 %,
+  which broke the odd bits. The bias resistor is now 12.5 kohm (2.5 ns, a 64 MHz corner), and the lane releases
+  the receive reset 20 ns after start.
+- The first whole lane sampled 224 ps after the eye centre at delay code 40. Code 80 puts it 1 ps from the centre
+  at tt.
 - The default sparse solver took 50 s for 0.6 ns of a lane with three front ends. KLU (`.options klu`) halves it;
   the lane has no `.noise` analysis, where KLU is unsafe.
 
@@ -48,7 +61,14 @@ stall was traced there (the `io_esd` entry below).
   stopped at 26 ps with "timestep too small" at the pd2nw diode of a neighbour's pad, and without KLU it crawled at
   about a minute per 0.6 ns. The kit's ESD flavour of the same diodes adds a 1.1 ohm access resistance and scales
   the area by 1.54. The block now uses it with the area divided by 1.54, so the junctions and the capacitance are
-  unchanged, and the same deck runs 10 times faster.
+  unchanged, and the same three-front-end deck runs about nine times faster (2.9 s against 25.7 s for 0.6 ns, both with KLU).
+
+**Deskew bench**
+
+- `m=` on a subcircuit instance is ignored for the kit's MOSFETs (checked with a one-device deck), so the first
+  deskew bench loaded `rx_clkbuf` with one delay-line input instead of 15 and each clock phase with one slicer
+  instead of two. The replica now carries `m=15` on its devices (`benches/fixtures/rx_delay_input.sp`, shared with
+  the lane) and the slicer clock loads are separate instances.
 
 **Transmitter** (`doc/blocks/tx.md`)
 
@@ -105,6 +125,12 @@ stall was traced there (the `io_esd` entry below).
   the internal inductance dilutes the inductive coupling. kL and kC are now tuned on the full lossy solution.
 - Pinning the ladder's DC resistance left a 0.15 dB error in far-end crosstalk. R0 is now free in the fit, at the
   cost of 0.58 dB of DC loss instead of 0.43 dB.
+
+## Netlists written by script
+
+The first drafts of `rx_ctle`, `rx_demux`, `rx_div` and `rx_delay`, whose cells repeat one flop or unit many times,
+were typed out by short scripts that are not kept. The netlists in `circuits/` are the source from then on and are
+edited by hand.
 
 ## Open findings
 
