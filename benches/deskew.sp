@@ -23,7 +23,7 @@ vcode0 code0 0 pwl(0 0)
 * clock buffer with the lane's load: one line, 15 input replicas and rx_div
 xbuffer ck_in ckb_in ck_tree ckb_tree vdd 0 rx_clkbuf
 xline ck_tree ckb_tree code6 code5 code4 code3 code2 code1 code0 ck_d ckb_d vdd 0 rx_delay
-* m= on a subcircuit instance is ignored for the kit's MOSFETs, so the replica carries m=15 on its devices
+* m= on a subcircuit instance scaled a kit MOSFET's charge but not its DC current in a one-device check, so the replica carries m=15 on its devices
 .include $ROOT/benches/fixtures/rx_delay_input.sp
 xother_lines ck_tree ckb_tree vdd 0 rx_delay_inputs
 xdivider ck_tree vdd 0 clock_input

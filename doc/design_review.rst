@@ -45,13 +45,13 @@ whose test belongs to later work says so, and its part stands in ``signoff/pendi
      - A code written in one step moves the delay by up to 860 ps at ss and swallows clock edges.
      - Serious
      - The loop moves a code by one step per word clock; dividers and FIFOs are reset once codes are final.
-     - The deskew bench ramps the code end to end and counts output against input edges (row
-       ``deskew_ramp_edges``); the loop's one-step rule is later work. Pending.
+     - The deskew bench ramps the code from 0 to 127 and back, one step per 8 ns, and counts output against
+       input edges (row ``deskew_ramp_edges``, at every corner). The loop's one-step rule is later work. Pending.
    * - R7
      - A twofold ff-to-ss spread was assumed, so 6 bits could not give both 25 ps steps at ss and 600 ps at ff.
      - Serious
      - A 7-bit code over 128 thermometer unit loads, budgeted for a threefold spread.
-     - The deskew rows at every corner.
+     - The deskew rows at every corner (``deskew``).
    * - R8
      - An open transmitter end reflects near-end crosstalk and the receiver's echo back into the receiver.
      - Serious
@@ -76,8 +76,8 @@ whose test belongs to later work says so, and its part stands in ``signoff/pendi
      - The trim code's width, step and range disagreed between parts of the plan.
      - Minor
      - One definition: 6-bit offset binary at 1.5 mV per step.
-     - The trim step measured on the slicer against 1.5 mV (see the design notes); a test against the model is
-       later work. Pending.
+     - Later work: a test of the trim step measured on the slicer against the model's. During design the step
+       measured 1.58 mV at tt (a script that is not kept). Pending.
 
 Second review
 -------------

@@ -21,7 +21,7 @@ Photodiodes" (Patel, Sharif-Bakhtiar and Chan Carusone, IEEE JSSC 2022), Section
 
 ## Blocks
 
-Every block is a hand-written SPICE subcircuit in `circuits/`, with the reason for each size beside the device.
+Every block is a SPICE subcircuit in `circuits/`, one block a file, with the reason for each size beside the device.
 Supplies are `vdd` and `vss` on every block and follow the signal ports.
 
 | Block | Signal ports | What it does |
@@ -43,12 +43,52 @@ Supplies are `vdd` and `vss` on every block and follow the signal ports.
 | `rx_delay` | ck ckb code6 .. code0 ck_d ckb_d | 7-bit delay line of 128 unit loads |
 | `rx_div` | ck rst ck250 ck125 | clocks for the receive RTL |
 
+The design record of each block, with its sizing, timing rules and design-time figures, is in `doc/blocks/`, and
+each design failure met so far has a note in `doc/design_notes.md`. The plan's review and the test that covers
+each of its cases are in `doc/design_review.rst`.
+
 The channel is not IP. `model/channel.py` writes it as a coupled three-line RLGC ladder with skin and dielectric
 branches, fitted to a scikit-rf description of the line (`build/channel/channel.sp`, generated).
 
 ## Results
 
-RESULTS
+The figures below come from one run of `make test` in a clean clone (the CI script), except the CTLE boost at tt
+and ff (`make ctle`) and the deskew figures at ff (`make deskew CORNER=ff`), which the rows of that run did not
+print. All are from the schematics with junction areas and estimated wire loads. `rx_frontend` is not drawn yet, so
+nothing here is from an extracted layout. Transient runs are noiseless and prove no error rate, and each lane run
+compares 152 bits.
+
+| Row | Specification | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| PRBS7 errors, neighbours toggling | 0 | 0 of 152 | 0 of 152 | 0 of 152 | `lane` |
+| Eye height at the slicer input, differential | 80 mV or more at ss | 833 mV | 546 mV | 1143 mV | `lane` |
+| Eye width at the slicer input | 0.5 UI or more at ss (0.65 stretch) | 0.82 UI | 0.73 UI | 0.82 UI | `lane` |
+| Energy per bit, with the clock path's share | 60 pJ/bit or less at tt (30 stretch) | 8.4 pJ/bit | 7.5 pJ/bit | 11.2 pJ/bit | `lane` |
+| Return loss to 250 MHz, 50 ohm, pad and ESD | -10 dB or better | -13.3 dB | -12.5 dB | -12.1 dB | `match` |
+| CTLE boost at 1 GHz, code 0 | 1 dB or less at ss | 0.19 dB | 0.27 dB | 0.12 dB | `ctle` |
+| CTLE boost at 1 GHz, code 7 | 7 dB or more at ss | 10.0 dB | 10.9 dB | 8.8 dB | `ctle` |
+| Deskew range | 600 ps or more | 881 ps | 1104 ps | DESKEW_RANGE_FF | `deskew` |
+| Largest deskew step | 25 ps or less | 7.3 ps | 9.0 ps | DESKEW_STEP_FF | `deskew` |
+| Smallest deskew step (monotonic) | 0 ps or more | 6.5 ps | 8.3 ps | DESKEW_MIN_FF | `deskew` |
+| Clock edges lost while the code ramps | 0 (own row) | 0 | 0 | DESKEW_EDGES_FF | `deskew` |
+
+The lane runs at fixed codes until training lands: CTLE code 7, slicer trims at 32 (no correction), and a delay
+code per corner (80 at tt, 62 at ss, 72 at ff) set from the sampling offset that an earlier lane run measured at
+that corner. With those codes the even slicer samples within 3 ps of the eye centre at every corner. The lane
+bench prints each code and its reason.
+
+Not yet built, and listed in `signoff/pending` with the reason: the slicer offset bench with mismatch, the NumPy
+link model (crosstalk penalty and the model's agreement with the transistors), the SystemVerilog logic with its
+training loops, cocotb bench and reset test, its OpenROAD flow, the layout of `rx_frontend`, and the `tables`,
+`budget`, `train`, `layout` and `datasheet` targets.
+
+![Eye at the slicer input, slow corner](doc/figures/lane_eye_ss.png)
+
+The eyes at ss (above) and tt (`doc/figures/lane_eye_tt.png`) were drawn by `benches/lane.py --plot` from the lane
+folders of that run.
+
+The channel's loss and crosstalk are in `doc/figures/channel_loss.png` (-3.0 dB, far-end crosstalk -26 dB and
+near-end crosstalk -21 dB at 1 GHz, from the ladder in ngspice).
 
 ## Set-up and use
 
@@ -65,4 +105,12 @@ Other targets run one bench at one corner: `make match`, `make ctle` and `make d
 `ff`). The targets `tables`, `budget`, `train`, `layout` and `datasheet` are not built yet and say so.
 
 Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending`, which
-`make test` prints.
+`make test` prints. A whole `make test` takes over an hour on 8 cores, most of it in the deskew bench at ff and its
+rerun under the planted fault, which is more than the 30 minutes that CI aims at.
+
+The lane bench, `benches/lane.py`, builds its deck from the netlists that `signoff` hands it, runs ngspice and
+prints `bit_errors`, `bits_compared`, `eye_height_mv`, `eye_width_ui` and `energy_pj_per_bit`, with the sampling
+offset and the power of each supply group. To measure an earlier run again and draw its eye, give it the run's
+folder:
+
+    .venv/bin/python benches/lane.py --analyse build/signoff/armorlane.sim.lane/spec/lane/tt --plot eye.png

@@ -65,9 +65,9 @@ sampling offsets.
 
 **Deskew bench**
 
-- `m=` on a subcircuit instance is ignored for the kit's MOSFETs (checked with a one-device deck), so the first
-  deskew bench loaded `rx_clkbuf` with one delay-line input instead of 15 and each clock phase with one slicer
-  instead of two. The replica now carries `m=15` on its devices (`benches/fixtures/rx_delay_input.sp`, shared with
+- `m=` on a subcircuit instance is not reliable for the kit's MOSFETs: in a one-device deck it left the DC current
+  unscaled, while a gate-charge check scaled correctly. The first deskew bench used it for the other 15 delay-line
+  inputs and for the two slicer clocks on each phase. The replica now carries `m=15` on its devices (`benches/fixtures/rx_delay_input.sp`, shared with
   the lane) and the slicer clock loads are separate instances.
 
 **Transmitter** (`doc/blocks/tx.md`)

@@ -21,7 +21,7 @@ A full 128-line thermometer decoder was not used. It needs a three-input gate fo
 
 The measured spread of the step from ff to ss is 1.5, not the threefold spread that was budgeted for gate delay. At ss the higher threshold and the lower supply shrink the voltage range over which a unit holds charge, which offsets much of the weaker drive. The unit was therefore sized for range at ff (740 ps against 600 ps), and the step at ss (9 ps) is far inside 25 ps.
 
-Output drivers (n 0.84 / p 1.68, then n 2.0 / p 4.5 um) drive the slicer and demux clocks, with cross-coupled keepers after each stage. The p/n ratio of 2.25 in the last stage puts the crossing of ck_d and ckb_d at mid-rail.
+Output drivers (n 0.84 / p 1.68, then n 2.0 / p 4.5 um) drive the slicer and demux clocks, with cross-coupled keepers after each stage. The p/n ratio of 2.25 in the last stage puts the crossing of ck_d and ckb_d near mid-rail.
 
 ### Ports
 
@@ -37,12 +37,13 @@ ck_out follows ck and ck_d follows ck (neither inverts). Each rx_delay input is 
 - Delay from the rx_delay inputs to ck_d rising: 1396 to 2277 ps tt, 1846 to 2950 ps ss, 1099 to 1839 ps ff (code 0 to 127).
 - The code must move by one step per word clock (review R6). The ramp in the bench, 0 to 127 and back at one step per 8 ns, lost or added no edge at any corner.
 - The loads in the bench are conservative: each output carries two slicer clock inputs and one demux clock input, while the lane puts one slicer and the demux on ck_d and one slicer on ckb_d.
-- The lane's stand-in for the 15 other delay-line inputs (benches/fixtures/rx_delay_input.sp, 10 fF per pin) can be replaced by the `delay_input` replica in benches/deskew.sp: the first chain stage with its keepers and 15 fF on each stage node.
 - With the line in the lane, its 496 transistors add to the quadratic subcircuit expansion of the lane deck.
+- Supply current of one rx_delay at 1 GHz, from a short local transient of the same deck with separate supplies: 1.38 mA at code 0 and 2.14 mA at code 127 (tt), 1.36 and 2.08 mA (ss), 1.43 and 2.26 mA (ff). rx_clkbuf with its whole load draws 0.72 mA (tt).
+- Edges (10 to 90 %): ck_out 103 ps tt, 124 ps ss, 86 ps ff; ck_d into two slicer clocks and the demux 175 ps tt, 205 ps ss, 150 ps ff. A faster ck_d edge needs a larger oa2/ob2.
 
 ## Bench
 
-benches/deskew.sp drives rx_clkbuf from two 1 GHz pulse sources (60 ps edges) through the rx_clk_s2d output inverters (n 1 / p 2 um). rx_clkbuf carries one real rx_delay, 15 replicas of its input stage (one instance with m=15) and an rx_div input replica. Each rx_delay output carries two replicas of the rx_slicer clock pins (tail nfet of 12 um and four precharge pfets of 2 um on one swinging node) and one rx_demux clock-input inverter.
+benches/deskew.sp drives rx_clkbuf from two 1 GHz pulse sources (60 ps edges) through the rx_clk_s2d output inverters (n 1 / p 2 um). rx_clkbuf carries one real rx_delay, a replica of the input stage of the 15 other lines (benches/fixtures/rx_delay_input.sp: the first chain stage with its keepers, devices at m=15, and the stage-node load) and an rx_div input replica. Each rx_delay output carries two replicas of the rx_slicer clock pins (tail nfet of 12 um and four precharge pfets of 2 um on one swinging node) and one rx_demux clock-input inverter.
 
 For every code the control section sets the seven code sources to 0 or vdd with `alter`, runs a transient with a 10 ps maximum step to just past the second clock cycle at the output, and measures the delay of the second rising edge of ck_d (from ck) and of ckb_d (from ckb). Every measure starts at -1, and a code whose measures did not all succeed is counted as a failure, in which case no figure is printed. range_ps is the smaller of the two outputs' code 127 less code 0, and max_step_ps and min_step_ps are the extremes of both outputs' steps.
 
@@ -52,7 +53,7 @@ The bench also prints duty_min_pct, duty_max_pct (ck_d high time over all codes)
 
 ## Figures
 
-Schematic, with `ROOT=/work/main signoff sim build/work/deskew/deskew.toml deskew --corner C` (cells rx_clkbuf and rx_delay, deck benches/deskew.sp).
+Schematic, from `signoff sim` of benches/deskew.sp on a working configuration (cells rx_clkbuf and rx_delay).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -64,6 +65,8 @@ Schematic, with `ROOT=/work/main signoff sim build/work/deskew/deskew.toml deske
 | skew_max_ps | 4.2 | 7.5 | 7.2 |
 | runtime of the deck | 865 s | 948 s | 1667 s |
 
+The tt run was repeated after the 15 input replicas moved to benches/fixtures/rx_delay_input.sp and the slicer replicas to four separate instances (915 s). Every figure and the clock timing at the rx_delay inputs came out identical, so the replicas carried the same load in both versions.
+
 Delay of ck_d against code (ps):
 
 | Code | 0 | 16 | 32 | 48 | 64 | 80 | 96 | 112 | 127 |
@@ -74,7 +77,17 @@ Delay of ck_d against code (ps):
 
 The steps are flat within about 0.5 ps at each corner, with no peak at the carries (largest ck_d step 7.30 ps at 117 to 118 tt, 8.99 ps at 80 to 81 ss, 6.25 ps at 31 to 32 ff).
 
-FAULT_PLACEHOLDER
+## Planted fault
+
+tests/faults/rx_delay_swapped_weight.patch wires the decoder's nb1 inverter to code0 instead of code1, so code 1 turns on two units and code 2 one. It was applied with `patch -p1` to a copy of rx_delay.sp, rx_clkbuf.sp and the deck under the run folder, never to the project.
+
+| Corner | min_step_ps with the fault | max_step_ps with the fault | min_step_ps without |
+|---|---|---|---|
+| tt | -7.31 | 14.34 | 6.51 |
+| ss | -8.89 | 17.74 | 8.27 |
+| ff | -6.19 | 11.92 | 5.28 |
+
+The tt run used the whole deck (900 s). To save time, the ss and ff runs used the deck with the ramp cut to 3 ns (about 560 s each); the per-code part, which gives min_step_ps, was unchanged.
 
 ## Design failures met
 
@@ -89,5 +102,5 @@ FAULT_PLACEHOLDER
 ## Not done
 
 - The runtime is above the few minutes that were asked for (14 to 28 minutes a corner). Measuring the first clock cycle instead of the second, and a larger step in the ramp, are the next things to try.
-- rx_clkbuf has no bench of its own; its figures here come only through the deskew deck.
+- rx_clkbuf has no bench of its own; its figures here come through the deskew deck and the short local run for currents and edges.
 - No mismatch run: the monotonic argument assumes identical units within a stage.
