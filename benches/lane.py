@@ -44,7 +44,7 @@ EDGE = 50e-12
 TX_RESET_RELEASE = 2.2e-9
 # Words change 3.5 ns after the clock edge that follows reset release, then every 4 ns
 DATA_LAUNCH = 1.75e-9
-# Neighbours switch with the victim at the pads: clock edge to ck1g, mux and driver
+# Neighbour bits change 0.4 ns after each source clock edge, an estimate of the victim's ck1g, mux and driver delay
 NEIGHBOUR_PHASE = 0.65e-9
 RX_RESET_RELEASE = 20.4e-9
 SETTLE = 4e-9
@@ -244,10 +244,8 @@ def analyse(data, bits, vdd, stop):
     figures["eye_width_ui"] = width
 
     # Where the even slicer samples, against the eye centre
-    samples = waves.crossings(time, data["v(ck_d)"], vdd / 2, +1)
-    samples = samples[samples > centre]
-    offset = (samples[0] - centre + UI / 2) % UI - UI / 2
-    figures["sampling_offset_ps"] = offset * 1e12
+    edges = waves.crossings(time, data["v(ck_d)"], vdd / 2, +1)
+    figures["sampling_offset_ps"] = eye.sampling_offset(edges, centre, UI) * 1e12
 
     # Energy from supply currents
     t_from, t_to = captures[0], captures[-1]

@@ -64,3 +64,11 @@ def eye_opening(time, value, bits, ui, t_first, count, skip_range, phases=100, p
     width = min(right - left + 1, phases) / phases
     middle = phase + shifts[(left + right) // 2]
     return height, width, t_first + middle * ui / phases, skip
+
+
+def sampling_offset(edges, centre, ui):
+    """Time from the eye centre to the first sampling edge after it, wrapped into [-ui/2, ui/2)."""
+    later = np.asarray(edges)[np.asarray(edges) > centre]
+    if later.size == 0:
+        raise ValueError("no sampling edge after the eye centre")
+    return (later[0] - centre + ui / 2) % ui - ui / 2

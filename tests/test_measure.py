@@ -150,6 +150,17 @@ def test_eye_window_outside_span_fails():
         eye.eye_opening(time, value, bits, UI, 5e-9, 200, (0, 20))
 
 
+def test_sampling_offset_late_and_early():
+    edges = np.array([1.0e-9, 2.0e-9, 3.0e-9])
+    assert eye.sampling_offset(edges, 0.9e-9, UI) == pytest.approx(100e-12)
+    assert eye.sampling_offset(edges, 1.2e-9, UI) == pytest.approx(-200e-12)
+
+
+def test_sampling_offset_without_edges_fails():
+    with pytest.raises(ValueError):
+        eye.sampling_offset(np.array([1e-9]), 2e-9, UI)
+
+
 # Energy
 def test_energy_known_answer():
     time = np.linspace(0, 10e-9, 101)
