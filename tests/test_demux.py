@@ -10,7 +10,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 import corner as kit  # noqa: E402
+from measure import prbs  # noqa: E402
+from measure.waves import crossings  # noqa: E402
 
 SUPPLY = {name: settings["vdd"] for name, settings in kit.CORNERS.items()}
 
@@ -35,15 +38,9 @@ def log(text):
     print(text, flush=True)
 
 
-def prbs7(count, seed=0x5A):
-    """PRBS7 (x^7 + x^6 + 1) bits."""
-    state = seed & 0x7F
-    bits = []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits.append(new)
-    return bits
+def prbs7(count):
+    """PRBS7 bits as a list, for word compares."""
+    return prbs.prbs7(count, seed=0x5A).tolist()
 
 
 def rise_time(k):
@@ -160,17 +157,6 @@ def read_table(path, columns, stop):
     if data[-1, 0] < stop * (1 - 1e-6):
         raise ValueError(f"{path}: ends at {data[-1, 0]:.4e} s, expected {stop:.4e} s")
     return {name: data[:, k] for k, name in enumerate(columns)}
-
-
-def crossings(t, v, level, direction):
-    """Interpolated times where v crosses level, rising (+1) or falling (-1)."""
-    above = v > level
-    if direction > 0:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = v[index], v[index + 1]
-    return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
 
 
 def value_at(t, v, when):
