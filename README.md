@@ -67,10 +67,14 @@ compares 152 bits.
 | Return loss to 250 MHz, 50 ohm, pad and ESD | -10 dB or better | -13.3 dB | -12.5 dB | -12.1 dB | `match` |
 | CTLE boost at 1 GHz, code 0 | 1 dB or less at ss | 0.19 dB | 0.27 dB | 0.12 dB | `ctle` |
 | CTLE boost at 1 GHz, code 7 | 7 dB or more at ss | 10.0 dB | 10.9 dB | 8.8 dB | `ctle` |
-| Deskew range | 600 ps or more | 881 ps | 1104 ps | DESKEW_RANGE_FF | `deskew` |
-| Largest deskew step | 25 ps or less | 7.3 ps | 9.0 ps | DESKEW_STEP_FF | `deskew` |
-| Smallest deskew step (monotonic) | 0 ps or more | 6.5 ps | 8.3 ps | DESKEW_MIN_FF | `deskew` |
-| Clock edges lost while the code ramps | 0 (own row) | 0 | 0 | DESKEW_EDGES_FF | `deskew` |
+| Deskew range | 600 ps or more | 881 ps | 1104 ps | 740 ps | `deskew` |
+| Largest deskew step | 25 ps or less | 7.3 ps | 9.0 ps | 6.2 ps | `deskew` |
+| Smallest deskew step (monotonic) | 0 ps or more | 6.5 ps | 8.3 ps | 5.5 ps | `deskew` |
+| Clock edges lost while the code ramps | 0 (own row) | 0 | 0 | 0 | `deskew` |
+
+The planted fault `tests/faults/rx_delay_swapped_weight.patch` swaps the weights of code bits 0 and 1 in the delay
+line's decoder. In that run's fault rerun it drove the smallest deskew step to -7.3 ps at tt and -8.9 ps at ss; the
+ff rerun was cut off by the old 30-minute limit, which the deskew bench now raises to 60 minutes.
 
 The lane runs at fixed codes until training lands: CTLE code 7, slicer trims at 32 (no correction), and a delay
 code per corner (80 at tt, 62 at ss, 72 at ff) set from the sampling offset that an earlier lane run measured at
@@ -105,8 +109,8 @@ Other targets run one bench at one corner: `make match`, `make ctle` and `make d
 `ff`). The targets `tables`, `budget`, `train`, `layout` and `datasheet` are not built yet and say so.
 
 Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending`, which
-`make test` prints. A whole `make test` takes over an hour on 8 cores, most of it in the deskew bench at ff and its
-rerun under the planted fault, which is more than the 30 minutes that CI aims at.
+`make test` prints. A whole `make test` takes over an hour on 8 cores, most of it in the deskew bench at ff (32 minutes
+alone) and its rerun under the planted fault, which is more than the 30 minutes that CI aims at.
 
 The lane bench, `benches/lane.py`, builds its deck from the netlists that `signoff` hands it, runs ngspice and
 prints `bit_errors`, `bits_compared`, `eye_height_mv`, `eye_width_ui` and `energy_pj_per_bit`, with the sampling
