@@ -15,7 +15,7 @@ rx_div uses the same flops and reset. A 2-bit Johnson counter gives ck250, and a
 | rx_demux | d_even d_odd ck rst q7 q6 q5 q4 q3 q2 q1 q0 ck4 vdd vss |
 | rx_div | ck rst ck250 ck125 vdd vss |
 
-### Timing rules for the integrator
+### Timing rules for the lane
 
 | Rule | Value |
 |---|---|

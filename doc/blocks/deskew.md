@@ -32,7 +32,7 @@ Output drivers (n 0.84 / p 1.68, then n 2.0 / p 4.5 um) drive the slicer and dem
 
 ck_out follows ck and ck_d follows ck (neither inverts). Each rx_delay input is one chain inverter (n 0.84 / p 1.68 um) with a keeper pair on its output.
 
-### Notes for the integrator
+### Notes for the lane
 
 - Delay from the rx_delay inputs to ck_d rising: 1396 to 2277 ps tt, 1846 to 2950 ps ss, 1099 to 1839 ps ff (code 0 to 127).
 - The code must move by one step per word clock (review R6). The ramp in the bench, 0 to 127 and back at one step per 8 ns, lost or added no edge at any corner.

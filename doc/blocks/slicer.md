@@ -34,7 +34,7 @@ Raising the code by one lowers the threshold (the value of inp - inn at which q 
 
 ### rx_clk_s2d
 
-The forwarded clock is AC coupled through 200 fF of MIM (xcouple) and self-biased through 50 kohm of res_high_po (xbiasres) to ref, the trip point of a replica of the first inverter. Three limiting inverters follow (2/6, 2/6 and 4/12 um). The signal then splits into two paths: three inverters to ck, and an always-on pass gate plus two inverters to ckb. Weak cross-coupled inverters between the second stages of the two paths align the crossings. The last stages (8/24 um) drive 30 fF each.
+The forwarded clock is AC coupled through 200 fF of MIM (xcouple) and self-biased through 12.5 kohm of res_high_po (xbiasres) to ref (50 kohm in the design-time runs below; the lane lowered it so the clock settles within 10 ns of starting), the trip point of a replica of the first inverter. Three limiting inverters follow (2/6, 2/6 and 4/12 um). The signal then splits into two paths: three inverters to ck, and an always-on pass gate plus two inverters to ckb. Weak cross-coupled inverters between the second stages of the two paths align the crossings. The last stages (8/24 um) drive 30 fF each.
 
 | Port | Direction | Notes |
 |---|---|---|

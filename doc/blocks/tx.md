@@ -42,7 +42,7 @@ tx_driver is a pre-driver, a final inverter of about 150 ohm each way, RS of res
 | tx_serializer | d0 d1 d2 d3 d4 d5 d6 d7 ck1g ck1gb ck500 ck500b ck250 ck250b y vdd vss |
 | tx_driver | d pad vdd vss |
 
-## Timing rules for the integrator
+## Timing rules for the lane
 
 Reset. rst is asynchronous and active high; all three dividers hold q=0 while it is high. Release it
 (50 % at the tx_clkdiv pin) between 0.2 ns before and 0.4 ns after a rising edge R of the input clock
