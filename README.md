@@ -114,7 +114,9 @@ alone) and its rerun under the planted fault, which is more than the 30 minutes 
 
 The lane bench, `benches/lane.py`, builds its deck from the netlists that `signoff` hands it, runs ngspice and
 prints `bit_errors`, `bits_compared`, `eye_height_mv`, `eye_width_ui` and `energy_pj_per_bit`, with the sampling
-offset and the power of each supply group. To measure an earlier run again and draw its eye, give it the run's
-folder:
+offset and the power of each supply group. `--standins tx_driver,rx_frontend,...` replaces the named blocks by the
+behavioural stand-ins in `benches/standins/`, which served the lane's bring-up and are never in the sign-off cell
+list. `benches/tx.sp` is the transmitter's own bench (serializer and driver into a fixed receiver load); it is not
+in the sign-off configuration. To measure an earlier run again and draw its eye, give it the run's folder:
 
     .venv/bin/python benches/lane.py --analyse build/signoff/armorlane.sim.lane/spec/lane/tt --plot eye.png
