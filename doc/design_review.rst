@@ -113,3 +113,81 @@ A second reading of the plan found three more cases.
        launches on ``ck250`` rising into the serializer's stated window.
      - The demux test checks the window at tt; the lane captures on ``ck4`` falling. The flow's constraints from
        the simulated delays are later work. Pending.
+
+Review of the first lane
+------------------------
+
+The first lane (transistors at tt, ss and ff on fixed codes) was read as netlists and waveforms, its benches and
+measurement code were mutated, and its short benches and lane were run at corners that the three locked corners do
+not cover. A case whose fix belongs to later work says so, and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At ss, -40 °C, 1.71 V the self-biased regular-threshold inverters of the front end run near subthreshold:
+       return loss -8.56 dB, transimpedance 40 ohm at 1 GHz, and the lane's clock never reaches ``ck4``.
+     - Serious
+     - A bias that holds across temperature and supply.
+     - Later work: the crossings run and the crossings configuration. Pending (``crossings``).
+   * - V2
+     - The whole chain's offset at the slicer input reaches +161 mV at sf, 125 °C, 1.89 V, beyond the ±47 mV trim,
+       and the replica calibration cannot see it.
+     - Serious
+     - Calibration that centres the threshold in the received eye over the whole chain.
+     - The lane prints ``threshold_margin_mv`` at every corner. Its 40 mV row and the calibration on data are
+       later work. Pending (``chain_offset``).
+   * - V3
+     - The two neighbours' PRBS7 were shifted copies, so every simultaneous edge pair opposed and their crosstalk
+       cancelled.
+     - Serious
+     - Neighbour sequences under which all four pairings of simultaneous edges occur.
+     - The lane counts the pairings on the neighbours' pads and fails if one is missing (``measure/pairings``
+       tests).
+   * - V4
+     - The code behind every lane figure was untested: five mutations at once left every test passing.
+     - Serious
+     - Tests of the analysis end to end.
+     - ``tests/test_lane.py`` runs ``analyse()`` on a synthetic lane with planted errors, a known eye and known
+       currents, and a run cut short must fail.
+   * - V5
+     - The delay codes were fitted on the lane's own earlier runs.
+     - Serious
+     - Codes from the logic trained on the model.
+     - Later work until the lane trains itself. Pending (``training``).
+   * - V6
+     - The channel's pulse test compared the ladder with itself, so a doubled resistance passed.
+     - Moderate
+     - Compare the ladder with the scikit-rf line's S21.
+     - ``tests/test_channel.py``.
+   * - V7
+     - The eye measure floats its threshold, so an offset eye reads as open.
+     - Moderate
+     - A threshold margin at the trained phase and the slicer's real threshold.
+     - ``threshold_margin_mv`` from the lane, with tests in ``tests/test_measure.py``.
+   * - V8
+     - The deskew bench read each code cold, drove the clock buffer weakly and let a lost and an added edge cancel.
+     - Moderate
+     - One ramp transient in steady state, the real drive, lost and added edges counted apart.
+     - ``benches/deskew.sp`` and its rows at every corner.
+   * - V9
+     - CI took over an hour.
+     - Moderate
+     - The deskew and lane costs above.
+     - The CI run's time, recorded in the README.
+   * - V10
+     - ``m=`` on an instance of the project's own subcircuit does not reach the kit devices inside.
+     - Minor
+     - Multipliers on the device lines.
+     - Design notes; every multiplier in ``circuits/`` sits on a kit device line.
+   * - V11
+     - ``io_esd`` has no rail clamp, and the TIA gate sits on the pad with no secondary resistor.
+     - Minor
+     - None yet: the specification budgets 150 fF of pad and ESD and names no charged-device level.
+     - Not analysed. Pending (``esd_cdm``).
