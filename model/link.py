@@ -1,0 +1,571 @@
+# Link model of one wire and its two neighbours
+import dataclasses
+import json
+import math
+import pathlib
+
+import numpy as np
+import skrf
+from scipy.signal import fftconvolve
+from scipy.special import ndtri
+
+from model import channel
+
+CODES = tuple(str(code) for code in range(8))
+JITTER_RMS = 5e-12
+SAMPLES_PER_UI = 500
+WINDOW_UI = 256
+LEAD_UI = 8
+IO_ESD = 50e-15
+
+# tx_driver design record: back-termination and series resistor
+BACK_TERMINATION_OHM = 50.0
+BACK_TERMINATION_F = 5e-12
+
+
+def _array(section, key, path):
+    value = section.get(key)
+    if value is None:
+        raise ValueError(f"parameters: missing {path}{key}")
+    try:
+        array = np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"parameters: {path}{key} is not a list of numbers") from None
+    if array.ndim != 1 or array.size < 2:
+        raise ValueError(f"parameters: {path}{key} needs a list of at least two numbers")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"parameters: {path}{key} holds a value that is not finite")
+    return array
+
+
+def _number(section, key, path, positive=False):
+    value = section.get(key)
+    if value is None:
+        raise ValueError(f"parameters: missing {path}{key}")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"parameters: {path}{key} is not a finite number")
+    if positive and value <= 0:
+        raise ValueError(f"parameters: {path}{key} must be positive")
+    return float(value)
+
+
+def _section(parameters, key):
+    value = parameters.get(key)
+    if not isinstance(value, dict):
+        raise ValueError(f"parameters: missing section {key}")
+    return value
+
+
+def _grid(section, key, path):
+    frequency = _array(section, key, path)
+    if frequency[0] < 0 or np.any(np.diff(frequency) <= 0):
+        raise ValueError(f"parameters: {path}{key} must rise from zero or above")
+    return frequency
+
+
+def _same_length(reference, name, *arrays):
+    for key, array in arrays:
+        if array.size != reference.size:
+            raise ValueError(f"parameters: {key} has {array.size} points, {name} has {reference.size}")
+
+
+@dataclasses.dataclass
+class Parameters:
+    """Block figures of one corner, checked."""
+    corner: str
+    ui: float
+    launch: float
+    step_time: np.ndarray
+    step_open: np.ndarray
+    driver_frequency: np.ndarray
+    driver_impedance: np.ndarray
+    receiver_frequency: np.ndarray
+    input_impedance: np.ndarray
+    transimpedance: dict
+    receiver_offset: float
+    noise_density: np.ndarray
+    trim_codes: np.ndarray
+    trim_offsets: np.ndarray
+    trim_step: float
+    decision: float
+    delay_codes: np.ndarray
+    clock_rise: np.ndarray
+    delay_step: float
+    made_by: str
+    io_esd: float
+    calibration_noise: float = None
+
+
+def load_parameters(source):
+    """Parameters from a JSON path or a dict; any missing or garbled entry raises ValueError."""
+    if isinstance(source, (str, pathlib.Path)):
+        text = pathlib.Path(source).read_text()
+        try:
+            data = json.loads(text)
+        except json.JSONDecodeError as error:
+            raise ValueError(f"{source}: not valid JSON ({error})") from None
+    else:
+        data = source
+    if not isinstance(data, dict):
+        raise ValueError("parameters: the top level must be an object")
+
+    for key in ("corner", "made_by"):
+        if not isinstance(data.get(key), str):
+            raise ValueError(f"parameters: missing {key}")
+    ui = _number(data, "ui_s", "", positive=True)
+
+    # driver
+    driver = _section(data, "driver")
+    step_time = _array(driver, "step_time_s", "driver.")
+    step_open = _array(driver, "step_open_v", "driver.")
+    _same_length(step_time, "driver.step_time_s", ("driver.step_open_v", step_open))
+    if np.any(np.diff(step_time) <= 0):
+        raise ValueError("parameters: driver.step_time_s must rise")
+    if abs(step_open[-1] - step_open[0]) <= 0:
+        raise ValueError("parameters: driver.step_open_v has no step")
+    driver_frequency = _grid(driver, "frequency_hz", "driver.")
+    real = _array(driver, "impedance_real_ohm", "driver.")
+    imag = _array(driver, "impedance_imag_ohm", "driver.")
+    _same_length(driver_frequency, "driver.frequency_hz",
+                 ("driver.impedance_real_ohm", real), ("driver.impedance_imag_ohm", imag))
+    if np.any(real <= 0):
+        raise ValueError("parameters: driver.impedance_real_ohm must be positive (a passive source)")
+
+    # receiver
+    receiver = _section(data, "receiver")
+    receiver_frequency = _grid(receiver, "frequency_hz", "receiver.")
+    input_real = _array(receiver, "input_impedance_real_ohm", "receiver.")
+    input_imag = _array(receiver, "input_impedance_imag_ohm", "receiver.")
+    noise = _array(receiver, "noise_input_a_per_rthz", "receiver.")
+    _same_length(receiver_frequency, "receiver.frequency_hz",
+                 ("receiver.input_impedance_real_ohm", input_real),
+                 ("receiver.input_impedance_imag_ohm", input_imag),
+                 ("receiver.noise_input_a_per_rthz", noise))
+    if np.any(noise < 0):
+        raise ValueError("parameters: receiver.noise_input_a_per_rthz must not be negative")
+    table = receiver.get("transimpedance")
+    if not isinstance(table, dict):
+        raise ValueError("parameters: missing receiver.transimpedance")
+    transimpedance = {}
+    for code in CODES:
+        if not isinstance(table.get(code), dict):
+            raise ValueError(f"parameters: missing receiver.transimpedance.{code}")
+        path = f"receiver.transimpedance.{code}."
+        code_real = _array(table[code], "real_ohm", path)
+        code_imag = _array(table[code], "imag_ohm", path)
+        _same_length(receiver_frequency, "receiver.frequency_hz",
+                     (path + "real_ohm", code_real), (path + "imag_ohm", code_imag))
+        transimpedance[int(code)] = code_real + 1j * code_imag
+    receiver_offset = _number(receiver, "offset_v", "receiver.")
+
+    # slicer
+    slicer = _section(data, "slicer")
+    trim_codes = _array(slicer, "trim_codes", "slicer.")
+    trim_offsets = _array(slicer, "offset_v", "slicer.")
+    _same_length(trim_codes, "slicer.trim_codes", ("slicer.offset_v", trim_offsets))
+    if not {31, 32} <= set(int(code) for code in trim_codes):
+        raise ValueError("parameters: slicer.trim_codes must hold 31 and 32")
+    if np.any(np.diff(trim_codes) <= 0):
+        raise ValueError("parameters: slicer.trim_codes must rise")
+
+    # clock
+    clock = _section(data, "clock")
+    delay_codes = _array(clock, "delay_codes", "clock.")
+    clock_rise = _array(clock, "ck_d_rise_s", "clock.")
+    _same_length(delay_codes, "clock.delay_codes", ("clock.ck_d_rise_s", clock_rise))
+    if np.any(np.diff(delay_codes) <= 0):
+        raise ValueError("parameters: clock.delay_codes must rise")
+
+    return Parameters(
+        corner=data["corner"], ui=ui, launch=_number(driver, "launch_s", "driver."),
+        step_time=step_time, step_open=step_open - step_open[0],
+        driver_frequency=driver_frequency, driver_impedance=real + 1j * imag,
+        receiver_frequency=receiver_frequency, input_impedance=input_real + 1j * input_imag,
+        transimpedance=transimpedance, receiver_offset=receiver_offset, noise_density=noise,
+        trim_codes=trim_codes, trim_offsets=trim_offsets,
+        trim_step=_number(slicer, "trim_step_v", "slicer.", positive=True),
+        decision=_number(slicer, "decision_s", "slicer.", positive=True),
+        delay_codes=delay_codes, clock_rise=clock_rise,
+        delay_step=_number(clock, "delay_step_s", "clock.", positive=True),
+        made_by=data["made_by"],
+        io_esd=_number(receiver, "io_esd_f", "receiver.") if "io_esd_f" in receiver else IO_ESD,
+        calibration_noise=_number(slicer, "noise_v", "slicer.") if "noise_v" in slicer else None)
+
+
+def interpolate_complex(frequency, grid, values, taper=False):
+    """Complex values on `frequency` by magnitude and unwrapped phase, linear in frequency.
+
+    Below the first point the magnitude is held and the phase goes to the nearest multiple of pi at DC.
+    Above the last point the magnitude and phase are held, or with `taper` the magnitude falls to zero
+    by twice the last frequency along a raised cosine.
+    """
+    magnitude = np.abs(values)
+    phase = np.unwrap(np.angle(values))
+    if grid[0] > 0:
+        grid = np.concatenate([[0.0], grid])
+        magnitude = np.concatenate([[magnitude[0]], magnitude])
+        phase = np.concatenate([[np.pi * np.round(phase[0] / np.pi)], phase])
+    result = np.interp(frequency, grid, magnitude) * np.exp(1j * np.interp(frequency, grid, phase))
+    if taper:
+        top = grid[-1]
+        above = frequency > top
+        fraction = np.clip((frequency[above] - top) / top, 0, 1)
+        result[above] *= 0.5 * (1 + np.cos(np.pi * fraction))
+    return result
+
+
+def settle_step(time, value):
+    """Step record extended to its final value when its tail still moves.
+
+    The tail is taken as one exponential through three points of the last third of the record
+    (Aitken extrapolation), which a back-terminated driver's open-circuit step follows.
+    Returns time, value and the final value.
+    """
+    span = time[-1] - time[0]
+    points = time[-1] - np.array([2, 1, 0]) * span / 6
+    v1, v2, v3 = np.interp(points, time, value)
+    swing = np.ptp(value)
+    if abs(v3 - v2) < 1e-4 * swing:
+        return time, value, v3
+    ratio = (v3 - v2) / (v2 - v1)
+    if not 0 < ratio < 0.95:
+        raise ValueError("driver step does not settle within its record and its tail is not one exponential")
+    final = v3 + (v3 - v2) * ratio / (1 - ratio)
+    tau = (span / 6) / -np.log(ratio)
+    extra = time[-1] + np.linspace(0, 30 * tau, 301)[1:]
+    tail = final - (final - v3) * np.exp(-(extra - time[-1]) / tau)
+    return np.concatenate([time, extra]), np.concatenate([value, tail]), final
+
+
+def gaussian_q(ber):
+    """Q such that the upper Gaussian tail beyond Q sigma is `ber`."""
+    return -ndtri(ber)
+
+
+def statistical_eye_from_pulses(time, victim, aggressors, ui, noise_rms, jitter_rms=JITTER_RMS, ber=1e-12,
+                                phase_step=2):
+    """Eye at `ber` from a victim pulse and aggressor pulses sampled on one uniform time grid.
+
+    Each bit and each aggressor bit is +-1 with equal odds, so the sample is
+    y = a0 p0/2 + sum_m a_m c_m/2 + n, with c_m the cursors of every pulse at the sampling time.
+    The distribution of the sum comes from its characteristic function, prod cos(w c_m / 2) exp(-(w sigma)^2 / 2).
+    Gaussian clock jitter mixes the error probabilities of neighbouring sampling times.
+    Returns height and width at `ber`, the contour and the bathtub.
+    """
+    step = time[1] - time[0]
+    per_ui = int(round(ui / step))
+    if abs(per_ui * step - ui) > 1e-3 * step:
+        raise ValueError("the time grid must hold a whole number of samples per UI")
+    polarity = 1.0 if victim.max() >= -victim.min() else -1.0
+    victim = polarity * np.asarray(victim)
+    aggressors = [polarity * np.asarray(pulse) for pulse in aggressors]
+    peak = int(np.argmax(victim))
+
+    # sampling times: two UI around the peak, plus the jitter's reach
+    reach = int(math.ceil(8 * jitter_rms / step / phase_step)) * phase_step
+    offsets = np.arange(-per_ui - reach, per_ui + reach + 1, phase_step)
+    at = peak + offsets
+    cursors = np.arange(-(at.min() // per_ui), (len(victim) - 1 - at.max()) // per_ui + 1)
+    if cursors.size == 0:
+        raise ValueError("pulse record too short for two UI around its peak")
+    index = at[:, None] + per_ui * cursors[None, :]
+    main = victim[at]
+    terms = [np.where(cursors[None, :] == 0, 0.0, victim[index])]
+    terms += [pulse[index] for pulse in aggressors]
+    terms = np.concatenate(terms, axis=1)
+    largest = np.abs(terms).max(axis=0)
+    terms = terms[:, largest > 1e-4 * abs(victim[peak])]
+
+    # distribution of the interference and noise
+    spread = 0.5 * np.abs(terms).sum(axis=1).max() + 9 * noise_rms
+    spread = max(spread, 1e-6 * abs(victim[peak]))
+    bins = 4096
+    width = 2.4 * spread / bins
+    smoothing = np.hypot(noise_rms, 3 * width)
+    if noise_rms == 0 and terms.shape[1] == 0:
+        smoothing = 0.0
+    omega = 2 * np.pi * np.fft.fftfreq(bins, d=width)
+    levels = (np.arange(bins) - bins // 2) * width
+    cdf = np.empty((len(at), bins))
+    for start in range(0, len(at), 64):
+        block = slice(start, start + 64)
+        spectrum = np.tile(np.exp(-0.5 * (omega * smoothing) ** 2), (len(at[block]), 1))
+        for column in terms[block].T:
+            spectrum *= np.cos(np.outer(column / 2, omega))
+        probability = np.fft.fftshift(np.fft.ifft(spectrum, axis=1).real, axes=1)
+        cdf[block] = np.cumsum(np.clip(probability, 0, None), axis=1)
+    cdf /= cdf[:, -1:]
+
+    def below(row, level):
+        """P(interference + noise < level) at sampling rows `row`."""
+        position = (level - levels[0]) / width
+        low = np.clip(np.floor(position).astype(int), 0, bins - 1)
+        high = np.clip(low + 1, 0, bins - 1)
+        fraction = np.clip(position - low, 0, 1)
+        value = cdf[row, low] * (1 - fraction) + cdf[row, high] * fraction
+        return np.where(position < 0, 0.0, np.where(position >= bins - 1, 1.0, value))
+
+    # jitter weights
+    if jitter_rms > 0:
+        shifts = np.arange(-reach, reach + 1, phase_step)
+        weights = np.exp(-0.5 * (shifts * step / jitter_rms) ** 2)
+        weights /= weights.sum()
+    else:
+        shifts, weights = np.array([0]), np.array([1.0])
+    rows = np.nonzero(np.abs(offsets) <= per_ui)[0]
+    neighbours = rows[:, None] + (shifts // phase_step)[None, :]
+
+    def error(level):
+        """P(a one reads below `level`) at each output row, over the jitter."""
+        return (below(neighbours, level[:, None] - main[neighbours] / 2) * weights).sum(axis=1)
+
+    # upper contour by bisection; the zero level is the mirror image
+    low = np.full(len(rows), -main.max())
+    high = np.full(len(rows), main.max())
+    for _ in range(50):
+        middle = (low + high) / 2
+        passed = error(middle) <= ber
+        low = np.where(passed, middle, low)
+        high = np.where(passed, high, middle)
+    upper = low
+    bathtub = error(np.zeros(len(rows)))
+
+    # height and width at the best time
+    height_each = 2 * upper
+    best = int(np.argmax(height_each))
+    open_rows = height_each > 0
+    left = right = best
+    if open_rows[best]:
+        while left > 0 and open_rows[left - 1]:
+            left -= 1
+        while right < len(rows) - 1 and open_rows[right + 1]:
+            right += 1
+        width_ui = (right - left + 1) * phase_step * step / ui
+        centre = time[at[rows[(left + right) // 2]]]
+    else:
+        width_ui = 0.0
+        centre = time[at[rows[best]]]
+    sample_time = time[at[rows]]
+    opening = (float(sample_time[left]), float(sample_time[right])) if open_rows[best] else (None, None)
+    return dict(height_v=max(height_each[best], 0.0) * 1.0, width_ui=min(width_ui, 1.0),
+                centre_s=float(centre), best_s=float(sample_time[best]), open_s=opening, polarity=polarity,
+                main_v=float(main[rows[best]]), noise_rms_v=noise_rms, jitter_rms_s=jitter_rms, ber=ber,
+                time_s=sample_time, upper_v=polarity * upper, lower_v=-polarity * upper, bathtub=bathtub)
+
+
+class Link:
+    """Victim wire with both neighbours, from block figures and the substrate line."""
+
+    def __init__(self, parameters, line=None, jitter_rms=JITTER_RMS, ctle_code=7, without_termination=False):
+        self.parameters = parameters
+        self.line = line or channel.Line()
+        self.jitter_rms = jitter_rms
+        self.ctle_code = ctle_code
+        self.ui = parameters.ui
+        self.step = self.ui / SAMPLES_PER_UI
+        self.count = WINDOW_UI * SAMPLES_PER_UI
+        self.time = (np.arange(self.count) - LEAD_UI * SAMPLES_PER_UI) * self.step
+        self.frequency = np.fft.rfftfreq(self.count, self.step)
+        top = 2 * min(parameters.driver_frequency[-1], parameters.receiver_frequency[-1])
+        self.band = self.frequency <= top
+        self._source()
+        self._terminations(without_termination)
+        self._cache = {}
+
+    @classmethod
+    def from_parameters(cls, source, **options):
+        return cls(load_parameters(source), **options)
+
+    def without_back_termination(self):
+        """The same link with the transmitter's AC back-termination taken off its pad admittance.
+
+        The termination is a shunt at the pad, so the driver's Norton current stays as it was.
+        """
+        return Link(self.parameters, self.line, self.jitter_rms, self.ctle_code, without_termination=True)
+
+    def _source(self):
+        """Norton current of the driver per frequency, for a step from the ck1g edge at time zero."""
+        p = self.parameters
+        time, value, final = settle_step(p.step_time, p.step_open)
+        self.swing = final
+        crossing = time[np.argmax(value >= final / 2)]
+        shift = p.launch - crossing
+        step = np.interp(self.time, time + shift, value, left=0.0, right=final)
+        self.edge_spectrum = np.fft.rfft(np.diff(step, prepend=0.0))[self.band]
+
+    def _terminations(self, without_termination):
+        p = self.parameters
+        f = self.frequency[self.band]
+        self.driver_admittance = 1 / interpolate_complex(f, p.driver_frequency, p.driver_impedance)
+        self.receiver_admittance = 1 / interpolate_complex(f, p.receiver_frequency, p.input_impedance)
+        self.source_admittance = self.driver_admittance
+        self.norton = self.edge_spectrum * self.source_admittance
+        if without_termination:
+            termination = 1 / (BACK_TERMINATION_OHM + 1 / (2j * np.pi * np.maximum(f, 1.0) * BACK_TERMINATION_F))
+            self.driver_admittance = self.driver_admittance - termination
+
+        # the line's own pads hold the pad total less io_esd, which the receiver figures include
+        pads = dataclasses.replace(self.line, pad_capacitance=self.line.pad_capacitance - p.io_esd)
+        if pads.pad_capacitance < 0:
+            raise ValueError("io_esd capacitance exceeds the pad total")
+        grid = np.maximum(f, self.frequency[1] * 1e-3)
+        network = channel.target_network(pads, skrf.Frequency.from_f(grid, unit="hz"))
+        self.channel_admittance = skrf.network.s2y(network.s, z0=channel.PORT_IMPEDANCE)
+
+    def transimpedance(self, code):
+        p = self.parameters
+        return interpolate_complex(self.frequency[self.band], p.receiver_frequency, p.transimpedance[code],
+                                   taper=True)
+
+    def pad_currents(self):
+        """Victim pad current into the receiver per ampere of each driver's Norton current (left, victim, right)."""
+        admittance = self.channel_admittance.copy()
+        index = np.arange(3)
+        admittance[:, index, index] += self.driver_admittance[:, None]
+        admittance[:, index + 3, index + 3] += self.receiver_admittance[:, None]
+        far_victim = np.linalg.inv(admittance)[:, 4, :3]
+        return far_victim * self.receiver_admittance[:, None]
+
+    def pulse(self, code=None):
+        """Slicer-input response of one UI pulse on each line: time, victim, left, right."""
+        code = self.ctle_code if code is None else code
+        key = ("pulse", code)
+        if key not in self._cache:
+            spectrum = np.zeros((len(self.frequency), 3), complex)
+            spectrum[self.band] = (self.pad_currents() * (self.norton * self.transimpedance(code))[:, None])
+            derivative = np.fft.irfft(spectrum, n=self.count, axis=0)
+            step = np.cumsum(derivative, axis=0)
+            pulse = step - np.roll(step, SAMPLES_PER_UI, axis=0)
+            pulse[:SAMPLES_PER_UI] = step[:SAMPLES_PER_UI]
+            self._cache[key] = (self.time, pulse[:, 1], pulse[:, 0], pulse[:, 2])
+        return self._cache[key]
+
+    def noise_rms(self, code=None):
+        """Slicer-input noise, the input-referred current density through the transimpedance."""
+        p = self.parameters
+        code = self.ctle_code if code is None else code
+        density = (p.noise_density * np.abs(p.transimpedance[code])) ** 2
+        return float(np.sqrt(np.trapezoid(density, p.receiver_frequency)))
+
+    def statistical_eye(self, code=None, toggling=True, ber=1e-12):
+        code = self.ctle_code if code is None else code
+        key = ("eye", code, toggling, ber)
+        if key not in self._cache:
+            time, victim, left, right = self.pulse(code)
+            aggressors = [left, right] if toggling else []
+            self._cache[key] = statistical_eye_from_pulses(time, victim, aggressors, self.ui, self.noise_rms(code),
+                                                           self.jitter_rms, ber)
+        return self._cache[key]
+
+    def xtalk_penalty_pct(self, code=None, ber=1e-12):
+        """Eye height lost to toggling neighbours at `ber`, in % of the quiet eye."""
+        quiet = self.statistical_eye(code, toggling=False, ber=ber)["height_v"]
+        toggling = self.statistical_eye(code, toggling=True, ber=ber)["height_v"]
+        if quiet <= 0:
+            return 100.0
+        return 100 * (quiet - toggling) / quiet
+
+    def replay(self, code, victim_bits, left_bits, right_bits, start_s=0.0, history=None, offset=True):
+        """Noiseless slicer input for exact bit sequences, the first bit launched at start_s.
+
+        Bits before the first are `history` (a dict of arrays per line, or None to repeat each
+        sequence once, as a periodic pattern does). The chain's offset is added unless offset is False.
+        """
+        time, *pulses = self.pulse(code)
+        sequences = [np.asarray(bits, dtype=np.uint8) for bits in (victim_bits, left_bits, right_bits)]
+        lengths = {len(bits) for bits in sequences}
+        if len(lengths) != 1 or 0 in lengths:
+            raise ValueError("victim and neighbour sequences must have one common, non-zero length")
+        if any(np.any(bits > 1) for bits in sequences):
+            raise ValueError("bits must be 0 or 1")
+        length = lengths.pop()
+        names = ("victim", "left", "right")
+        before = [bits if history is None else np.asarray(history[name], dtype=np.uint8)
+                  for bits, name in zip(sequences, names)]
+        lead = {len(bits) for bits in before}
+        if len(lead) != 1:
+            raise ValueError("history sequences must share one length")
+        lead = lead.pop()
+
+        total = (lead + length) * SAMPLES_PER_UI + len(time)
+        waveform = np.zeros(total)
+        for bits, prior, pulse in zip(sequences, before, pulses):
+            symbols = np.concatenate([prior, bits]).astype(float) - 0.5
+            impulses = np.zeros(total - len(time) + 1)
+            impulses[::SAMPLES_PER_UI][:len(symbols)] = symbols
+            waveform += fftconvolve(impulses, pulse)[:total]
+        if offset:
+            waveform += self.parameters.receiver_offset
+        stamps = start_s + (np.arange(total) - lead * SAMPLES_PER_UI) * self.step + time[0]
+        keep = (stamps >= start_s) & (stamps <= start_s + (length + 8) * self.ui)
+        return stamps[keep], waveform[keep]
+
+    def eye_centre(self, code=None):
+        """Victim eye centre, seconds after the ck1g edge that launches the bit."""
+        return self.statistical_eye(code, toggling=True)["centre_s"]
+
+    def clock_rise(self, delay_code):
+        p = self.parameters
+        if not p.delay_codes[0] <= delay_code <= p.delay_codes[-1]:
+            raise ValueError(f"delay code {delay_code} outside {p.delay_codes[0]:g} to {p.delay_codes[-1]:g}")
+        return float(np.interp(delay_code, p.delay_codes, p.clock_rise))
+
+    def sampling_phase(self, delay_code, code=None):
+        """Even slicer's clock against the victim eye centre, in seconds.
+
+        Even bits start on ck1g rising edges, one clock period (2 UI) apart, so the phase is taken
+        modulo 2 UI, with the wrap placed so that the middle delay code lies within +-1 UI and the
+        phase rises with the code.
+        """
+        p = self.parameters
+        period = 2 * self.ui
+        centre = self.eye_centre(code)
+        middle = np.interp((p.delay_codes[0] + p.delay_codes[-1]) / 2, p.delay_codes, p.clock_rise) - centre
+        turns = np.floor((middle + self.ui) / period)
+        return self.clock_rise(delay_code) - centre - turns * period
+
+    def slicer_threshold(self, trim):
+        """Slicer threshold against its trim code: the fitted step about code 32, the 31 to 32 step as measured."""
+        p = self.parameters
+        trim = np.asarray(trim)
+        at_32 = np.interp(32, p.trim_codes, p.trim_offsets)
+        at_31 = np.interp(31, p.trim_codes, p.trim_offsets)
+        carry_error = (at_31 - at_32) - p.trim_step
+        return at_32 - (trim - 32) * p.trim_step + np.where(trim <= 31, carry_error, 0.0)
+
+    def budget(self, code=None, ber=1e-12):
+        """Link budget of the victim at `ber`."""
+        code = self.ctle_code if code is None else code
+        p = self.parameters
+        f = self.frequency[self.band]
+        at_ghz = int(np.argmin(np.abs(f - 1e9)))
+        line = channel.crosstalk(channel.target_network(self.line, skrf.Frequency(1e9, 1e9, 1, unit="hz")), 1e9)
+        currents = self.pad_currents()
+        to_pad = np.abs(currents[:, 1] * self.source_admittance)
+        zt = self.transimpedance(code)
+        time, victim, left, right = self.pulse(code)
+        quiet = self.statistical_eye(code, toggling=False, ber=ber)
+        toggling = self.statistical_eye(code, toggling=True, ber=ber)
+        peak = int(np.argmax(np.abs(victim)))
+        cursor_index = peak + SAMPLES_PER_UI * np.arange(-(peak // SAMPLES_PER_UI),
+                                                          (len(victim) - 1 - peak) // SAMPLES_PER_UI + 1)
+        isi = np.abs(victim[cursor_index]).sum() - abs(victim[peak])
+        crosstalk = np.abs(left[cursor_index]).sum() + np.abs(right[cursor_index]).sum()
+        noise = self.noise_rms(code)
+        return {
+            "corner": p.corner, "ctle_code": code, "ber": ber, "made_by": p.made_by,
+            "channel_s21_db_1ghz": line["s21_db"], "channel_fext_db_1ghz": line["fext_db"],
+            "channel_next_db_1ghz": line["next_db"],
+            "driver_swing_v": self.swing,
+            "signal_current_dc_a": 0.5 * self.swing * to_pad[0],
+            "source_to_pad_loss_db_1ghz": 20 * np.log10(to_pad[at_ghz] / to_pad[0]),
+            "transimpedance_dc_ohm": abs(zt[0]), "transimpedance_1ghz_ohm": abs(zt[at_ghz]),
+            "receiver_boost_db_1ghz": 20 * np.log10(abs(zt[at_ghz]) / abs(zt[0])),
+            "pulse_peak_v": abs(victim[peak]), "isi_sum_v": isi, "crosstalk_sum_v": crosstalk,
+            "noise_rms_v": noise, "noise_input_rms_a": noise / abs(zt[0]),
+            "jitter_rms_s": self.jitter_rms, "receiver_offset_v": p.receiver_offset,
+            "quiet_height_v": quiet["height_v"], "quiet_width_ui": quiet["width_ui"],
+            "toggling_height_v": toggling["height_v"], "toggling_width_ui": toggling["width_ui"],
+            "xtalk_penalty_pct": self.xtalk_penalty_pct(code, ber),
+            "margin_v": toggling["height_v"] / 2 - abs(p.receiver_offset),
+        }

@@ -1,0 +1,112 @@
+# Receiver decisions for the training bench
+import numpy as np
+
+from model.link import SAMPLES_PER_UI
+
+BITS_PER_CYCLE = 8
+LATENCY_CYCLES = 2
+DELAY_CODES = 128
+
+
+class Receiver:
+    """Slicer decisions of every wire, one 250 MHz cycle a call, from the link model's pulses."""
+
+    def __init__(self, link, wires=16, seed=0, skew_s=None, offsets_v=None, ctle_code=None):
+        self.link = link
+        self.wires = wires
+        self.code = link.ctle_code if ctle_code is None else ctle_code
+        self.random = np.random.default_rng(seed)
+        self.skew = np.zeros(wires) if skew_s is None else np.asarray(skew_s, dtype=float)
+        self.offsets = np.zeros((wires, 2)) if offsets_v is None else np.asarray(offsets_v, dtype=float)
+        if self.skew.shape != (wires,) or self.offsets.shape != (wires, 2):
+            raise ValueError(f"skew_s needs shape ({wires},) and offsets_v ({wires}, 2)")
+        parameters = link.parameters
+        self.noise = link.noise_rms(self.code)
+        self.calibration_noise = parameters.calibration_noise or self.noise
+        self.chain_offset = parameters.receiver_offset
+        self._cursors()
+
+        # symbol history, oldest first; idle zeros before the first cycle
+        self.history = np.full((wires, self.span + BITS_PER_CYCLE * (LATENCY_CYCLES + 1)), -0.5)
+        self.cycle = 0
+
+    def _cursors(self):
+        """Cursor tables of victim and neighbours for every wire and delay code."""
+        time, victim, left, right = self.link.pulse(self.code)
+        step = time[1] - time[0]
+        centre = self.link.eye_centre(self.code)
+        phases = np.array([self.link.sampling_phase(code, self.code) for code in range(DELAY_CODES)])
+        sample = centre + phases[None, :] + self.skew[:, None]
+        start = np.rint((sample - time[0]) / step).astype(int)
+
+        # cursors that matter, from the latest future bit the pulse reaches to its tail
+        largest = np.maximum.reduce([np.abs(victim), np.abs(left), np.abs(right)])
+        significant = np.nonzero(largest > 1e-4 * np.abs(victim).max())[0]
+        earliest = int(np.floor((significant[0] - start.max()) / SAMPLES_PER_UI))
+        latest = int(np.ceil((significant[-1] - start.min()) / SAMPLES_PER_UI))
+        lookahead = -earliest
+        if lookahead > BITS_PER_CYCLE * LATENCY_CYCLES:
+            raise ValueError(f"sampling point reaches {lookahead} bits ahead, beyond the model's latency")
+        offsets = np.arange(earliest, latest + 1)
+        index = start[:, :, None] + SAMPLES_PER_UI * offsets[None, None, :]
+        inside = (index >= 0) & (index < len(victim))
+        index = np.clip(index, 0, len(victim) - 1)
+        self.offsets_ui = offsets
+        self.span = len(offsets)
+        self.lookahead = lookahead
+        self.tables = [np.where(inside, pulse[index], 0.0) for pulse in (victim, left, right)]
+
+    def _samples(self, delay_codes):
+        """Noiseless slicer input of the 8 bits that leave this cycle, per wire."""
+        codes = np.asarray(delay_codes, dtype=int)
+        if codes.shape != (self.wires,) or codes.min() < 0 or codes.max() >= DELAY_CODES:
+            raise ValueError(f"delay_codes needs {self.wires} codes from 0 to {DELAY_CODES - 1}")
+        wire = np.arange(self.wires)
+        victim, left, right = (table[wire, codes] for table in self.tables)
+
+        # bit j reads sum over m of cursor(m) * symbol(j - m); the newest bits sit at the end
+        end = self.history.shape[1] - BITS_PER_CYCLE * LATENCY_CYCLES
+        positions = end - BITS_PER_CYCLE + np.arange(BITS_PER_CYCLE)
+        taps = positions[:, None] - self.offsets_ui[None, :]
+        own = self.history[:, taps]
+        below = np.zeros_like(own)
+        above = np.zeros_like(own)
+        below[1:] = own[:-1]
+        above[:-1] = own[1:]
+        return (np.einsum("wbk,wk->wb", own, victim) + np.einsum("wbk,wk->wb", below, left)
+                + np.einsum("wbk,wk->wb", above, right))
+
+    def step(self, sent, delay_codes, trims, calibration=False):
+        """Decisions of one cycle: the demux word of every wire, bit 0 first, LATENCY_CYCLES late."""
+        sent = np.asarray(sent)
+        trims = np.asarray(trims, dtype=int)
+        if sent.shape != (self.wires, BITS_PER_CYCLE) or np.any((sent != 0) & (sent != 1)):
+            raise ValueError(f"sent needs shape ({self.wires}, {BITS_PER_CYCLE}) of 0 and 1")
+        if trims.shape != (self.wires, 2) or trims.min() < 0 or trims.max() > 63:
+            raise ValueError(f"trims needs shape ({self.wires}, 2) of codes 0 to 63")
+        self.history = np.concatenate([self.history[:, BITS_PER_CYCLE:], sent - 0.5], axis=1)
+        self.cycle += 1
+
+        # even and odd slicers alternate along the word
+        threshold = self.offsets + self.link.slicer_threshold(trims)
+        threshold = np.repeat(threshold, BITS_PER_CYCLE // 2, axis=1).reshape(self.wires, 2, -1)
+        threshold = threshold.transpose(0, 2, 1).reshape(self.wires, BITS_PER_CYCLE)
+        if calibration:
+            signal = self.calibration_noise * self.random.standard_normal((self.wires, BITS_PER_CYCLE))
+        else:
+            signal = self._samples(delay_codes) + self.chain_offset
+            signal += self.noise * self.random.standard_normal((self.wires, BITS_PER_CYCLE))
+        return (signal > threshold).astype(np.uint8)
+
+    def eye_codes(self, wire):
+        """First and last delay code whose sampling point lies inside the model's eye at 1e-12, or None."""
+        eye = self.link.statistical_eye(self.code, toggling=True)
+        if eye["open_s"][0] is None:
+            return None, None
+        centre = self.link.eye_centre(self.code)
+        inside = [code for code in range(DELAY_CODES)
+                  if eye["open_s"][0] <= centre + self.link.sampling_phase(code, self.code) + self.skew[wire]
+                  <= eye["open_s"][1]]
+        if not inside:
+            return None, None
+        return inside[0], inside[-1]
