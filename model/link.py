@@ -7,7 +7,7 @@ import pathlib
 import numpy as np
 import skrf
 from scipy.signal import fftconvolve
-from scipy.special import ndtri
+from scipy.special import ndtr, ndtri
 
 from model import channel
 
@@ -248,7 +248,8 @@ def statistical_eye_from_pulses(time, victim, aggressors, ui, noise_rms, jitter_
 
     Each bit and each aggressor bit is +-1 with equal odds, so the sample is
     y = a0 p0/2 + sum_m a_m c_m/2 + n, with c_m the cursors of every pulse at the sampling time.
-    The distribution of the sum comes from its characteristic function, prod cos(w c_m / 2) exp(-(w sigma)^2 / 2).
+    The distribution of the sum comes from its characteristic function, prod cos(w c_m / 2), with each c_m / 2
+    rounded to a voltage lattice, times that of the Gaussian noise.
     Gaussian clock jitter mixes the error probabilities of neighbouring sampling times.
     Returns height and width at `ber`, the contour and the bathtub.
     """
@@ -276,34 +277,35 @@ def statistical_eye_from_pulses(time, victim, aggressors, ui, noise_rms, jitter_
     largest = np.abs(terms).max(axis=0)
     terms = terms[:, largest > 1e-4 * abs(victim[peak])]
 
-    # distribution of the interference and noise
+    # distribution of the interference and noise, on a lattice so that no ringing reaches the tails
     spread = 0.5 * np.abs(terms).sum(axis=1).max() + 9 * noise_rms
     spread = max(spread, 1e-6 * abs(victim[peak]))
     bins = 4096
     width = 2.4 * spread / bins
-    smoothing = np.hypot(noise_rms, 3 * width)
-    if noise_rms == 0 and terms.shape[1] == 0:
-        smoothing = 0.0
+    halves = np.round(terms / 2 / width) * width
     omega = 2 * np.pi * np.fft.fftfreq(bins, d=width)
     levels = (np.arange(bins) - bins // 2) * width
+    if noise_rms > 0:
+        edges = (np.arange(bins + 1) - bins // 2 - 0.5) * width / noise_rms
+        kernel = np.diff(ndtr(edges))
+        noise = np.fft.fft(np.fft.ifftshift(kernel)).real
+    else:
+        noise = np.ones(bins)
     cdf = np.empty((len(at), bins))
     for start in range(0, len(at), 64):
         block = slice(start, start + 64)
-        spectrum = np.tile(np.exp(-0.5 * (omega * smoothing) ** 2), (len(at[block]), 1))
-        for column in terms[block].T:
-            spectrum *= np.cos(np.outer(column / 2, omega))
+        spectrum = np.tile(noise, (len(at[block]), 1))
+        for column in halves[block].T:
+            spectrum *= np.cos(np.outer(column, omega))
         probability = np.fft.fftshift(np.fft.ifft(spectrum, axis=1).real, axes=1)
         cdf[block] = np.cumsum(np.clip(probability, 0, None), axis=1)
     cdf /= cdf[:, -1:]
 
     def below(row, level):
         """P(interference + noise < level) at sampling rows `row`."""
-        position = (level - levels[0]) / width
-        low = np.clip(np.floor(position).astype(int), 0, bins - 1)
-        high = np.clip(low + 1, 0, bins - 1)
-        fraction = np.clip(position - low, 0, 1)
-        value = cdf[row, low] * (1 - fraction) + cdf[row, high] * fraction
-        return np.where(position < 0, 0.0, np.where(position >= bins - 1, 1.0, value))
+        lower = np.ceil((level - levels[0]) / width - 1e-9).astype(int) - 1
+        value = cdf[row, np.clip(lower, 0, bins - 1)]
+        return np.where(lower < 0, 0.0, np.where(lower >= bins - 1, 1.0, value))
 
     # jitter weights
     if jitter_rms > 0:
@@ -388,7 +390,8 @@ class Link:
         p = self.parameters
         time, value, final = settle_step(p.step_time, p.step_open)
         self.swing = final
-        crossing = time[np.argmax(value >= final / 2)]
+        after = int(np.argmax(value >= final / 2))
+        crossing = np.interp(final / 2, value[after - 1:after + 1], time[after - 1:after + 1])
         shift = p.launch - crossing
         step = np.interp(self.time, time + shift, value, left=0.0, right=final)
         self.edge_spectrum = np.fft.rfft(np.diff(step, prepend=0.0))[self.band]
