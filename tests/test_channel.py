@@ -1,11 +1,12 @@
 # Coupled channel model tests
 import dataclasses
+import pathlib
 
 import numpy as np
 import pytest
 import skrf
 
-from measure.waves import read_wrdata
+from measure.waves import crossings, read_wrdata
 from model import channel
 
 SWEEP = skrf.Frequency(10e6, 5e9, 500, unit="hz")
@@ -43,35 +44,56 @@ def test_loss_and_crosstalk_at_1ghz(ladder):
     assert np.allclose(s, np.swapaxes(s, 1, 2), atol=1e-6)
 
 
-def test_pulse_matches_fft_of_s21(netlist, tmp_path):
-    width, edge, start = 500e-12, 30e-12, 1e-9
-    fine = skrf.Frequency(0, 50e9, 1001, unit="hz")
-    print("running ngspice .ac on channel1, DC to 50 GHz")
-    s21 = channel.simulate_sparameters(netlist, "channel1", channel.port_names(1), fine,
-                                       tmp_path / "ac").s[:, 1, 0]
-    time, expected = channel.pulse_response(fine.f, s21, width, edge, start)
-
-    print("running ngspice transient on channel1")
+def ladder_pulse(netlist, folder, width, edge, start, stop=8e-9):
+    """channel1 transient between 50 ohm ends, with the io_esd stand-ins that bring each pad to 150 fF."""
     deck = [
         "* channel1 pulse", f".include {netlist}",
         f"v1 s 0 pulse(0 1 {start:g} {edge:g} {edge:g} {width - edge:g} 20n)",
-        "rs s a 50", "x1 a b 0 channel1", "rl b 0 50",
+        "rs s a 50", f"ca a 0 {IO_ESD:g}", "x1 a b 0 channel1", f"cb b 0 {IO_ESD:g}", "rl b 0 50",
         ".control", "set wr_singlescale", "set wr_vecnames",
-        "tran 1p 8n", "wrdata pulse.txt v(b)", ".endc", ".end", "",
+        f"tran 1p {stop:g}", "wrdata pulse.txt v(b)", ".endc", ".end", "",
     ]
-    channel.run_ngspice(tmp_path, "pulse.sp", "\n".join(deck))
-    wave = read_wrdata(tmp_path / "pulse.txt")
-    inside = time <= 8e-9
-    simulated = np.interp(time[inside], wave["time"], wave["v(b)"])
+    channel.run_ngspice(folder, "pulse.sp", "\n".join(deck))
+    wave = read_wrdata(pathlib.Path(folder) / "pulse.txt")
+    return wave["time"], wave["v(b)"]
 
+
+def assert_pulse_matches_line(netlist, folder, label):
+    """Ladder transient against an FFT of the scikit-rf line's S21 with its pads, not the ladder's own AC."""
+    width, edge, start = 500e-12, 30e-12, 1e-9
+    fine = np.linspace(0, 50e9, 2001)
+    grid = fine.copy()
+    grid[0] = 1e3
+    s21 = channel.target_line(channel.Line(), skrf.Frequency.from_f(grid, unit="hz")).s[:, 1, 0]
+    time, expected = channel.pulse_response(fine, s21, width, edge, start)
+
+    print(f"running ngspice transient on channel1 ({label})")
+    wave_time, wave = ladder_pulse(netlist, folder, width, edge, start)
+    inside = time <= 8e-9
+    simulated = np.interp(time[inside], wave_time, wave)
     peak = expected.max()
     error = np.abs(simulated - expected[inside]).max() / peak
-    print(f"peak: transient {simulated.max() * 1e3:.1f} mV, FFT {peak * 1e3:.1f} mV; "
+    print(f"{label}: peak {simulated.max() * 1e3:.1f} mV, scikit-rf line {peak * 1e3:.1f} mV; "
           f"worst difference {error * 100:.2f} % of peak")
-    assert 0.2 < peak < 0.5
+    assert 0.3 < peak < 0.5
     assert simulated.max() == pytest.approx(peak, rel=0.02)
     assert error < 0.03
-    assert time[np.argmax(simulated)] == pytest.approx(time[np.argmax(expected)], abs=20e-12)
+    rise = crossings(time[inside], simulated, peak / 2)[0]
+    assert rise == pytest.approx(crossings(time, expected, peak / 2)[0], abs=5e-12)
+
+
+def test_pulse_matches_fft_of_line_s21(netlist, tmp_path):
+    assert_pulse_matches_line(netlist, tmp_path, "ladder")
+
+
+def test_doubled_resistance_fails_the_pulse_comparison(tmp_path):
+    line = channel.Line()
+    doubled = dataclasses.replace(line, dc_resistance=2 * line.dc_resistance,
+                                  skin_resistance=2 * line.skin_resistance)
+    path = channel.write_netlist(tmp_path / "doubled.sp", doubled, channel.fit_ladder(doubled), io_esd=IO_ESD)
+    with pytest.raises(AssertionError):
+        assert_pulse_matches_line(path, tmp_path, "ladder with doubled resistance")
+    print("doubled resistance caught")
 
 
 def test_ladder_follows_target(ladder):

@@ -83,7 +83,8 @@ All at 50 ohm ports with 150 fF at each end, from the ngspice-45 .ac run of chan
 | Ladder against target, abs(S21) | 0.019 dB worst to 2 GHz, 0.106 dB to 5 GHz |
 | Ladder against target, FEXT and NEXT | 0.038 and 0.050 dB to 2 GHz |
 | Modal target against scikit-rf DistributedCircuit, single line | 1e-14 |
-| 500 ps pulse, 30 ps edges, channel1, transient against FFT of the ladder's S21 | peak 409.2 against 409.3 mV, worst difference 0.13 % of peak |
+| 500 ps pulse, 30 ps edges, channel1 with 50 fF io_esd stand-ins, transient against FFT of the scikit-rf line's S21 with its 150 fF pads | peak 409.3 against 410.6 mV, worst difference 2.44 % of peak (on the rising edge), limit 3 % |
+| The same with the line resistance doubled (a ladder fitted to twice Rdc and Rs) | peak 343.9 mV, worst difference 34.8 %, caught by the test |
 
 For a 1 V, 500 ps pulse with 30 ps edges from 50 ohm into 50 ohm on all ends (FFT of the ladder's S-parameters, DC to 50 GHz), the victim peaks at 407 mV. Each neighbour's far-end pulse peaks at -72 mV at its edges and gives -3.4 mV at the victim's peak. Each neighbour's near-end pulse peaks at 41 mV and gives -27 mV at the victim's peak.
 
