@@ -43,8 +43,12 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+# Link budget and statistical eye from the model
+budget: $(VENV)/stamp
+	$(PY) -m model.budget $(or $(PARAMETERS),tests/cases/parameters_$(CORNER).json) --plot doc/figures/budget_eye.png
+
 # Not built yet; each stands in signoff/pending
-tables budget train layout datasheet:
+tables train layout datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

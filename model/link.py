@@ -544,7 +544,7 @@ class Link:
         at_ghz = int(np.argmin(np.abs(f - 1e9)))
         line = channel.crosstalk(channel.target_network(self.line, skrf.Frequency(1e9, 1e9, 1, unit="hz")), 1e9)
         currents = self.pad_currents()
-        to_pad = np.abs(currents[:, 1] * self.source_admittance)
+        to_pad = np.abs(currents[:, 1])
         zt = self.transimpedance(code)
         time, victim, left, right = self.pulse(code)
         quiet = self.statistical_eye(code, toggling=False, ber=ber)
@@ -560,7 +560,7 @@ class Link:
             "channel_s21_db_1ghz": line["s21_db"], "channel_fext_db_1ghz": line["fext_db"],
             "channel_next_db_1ghz": line["next_db"],
             "driver_swing_v": self.swing,
-            "signal_current_dc_a": 0.5 * self.swing * to_pad[0],
+            "signal_current_dc_a": 0.5 * self.swing * abs(currents[0, 1] * self.source_admittance[0]),
             "source_to_pad_loss_db_1ghz": 20 * np.log10(to_pad[at_ghz] / to_pad[0]),
             "transimpedance_dc_ohm": abs(zt[0]), "transimpedance_1ghz_ohm": abs(zt[at_ghz]),
             "receiver_boost_db_1ghz": 20 * np.log10(abs(zt[at_ghz]) / abs(zt[0])),

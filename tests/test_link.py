@@ -2,6 +2,7 @@
 import copy
 import dataclasses
 import json
+import subprocess
 
 import numpy as np
 import pytest
@@ -330,3 +331,28 @@ def test_handwritten_file_is_current(tmp_path):
     assert json.loads(fresh.read_text()) == json.loads(HANDWRITTEN.read_text())
     assert next(iter(json.loads(HANDWRITTEN.read_text()))) == "about"
     print(f"{HANDWRITTEN.name} matches its generator")
+
+
+def termination_nets(path):
+    """Nets on the far side of tx_driver's back-termination capacitors."""
+    lines = [text.split() for text in path.read_text().splitlines() if text.startswith("xct")]
+    if not lines:
+        raise ValueError(f"{path}: no back-termination capacitors")
+    return {words[2] for words in lines}
+
+
+def test_open_termination_fault_leaves_the_pad_unterminated(tmp_path):
+    root = handwritten_parameters.CASES.parents[1]
+    patch = root / "tests/faults/tx_driver_open_termination.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    copy_root = tmp_path / "copy"
+    (copy_root / "circuits").mkdir(parents=True)
+    (copy_root / "circuits/tx_driver.sp").write_text((root / "circuits/tx_driver.sp").read_text())
+    print("applying tests/faults/tx_driver_open_termination.patch to a copy")
+    result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy_root, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    intact = termination_nets(root / "circuits/tx_driver.sp")
+    broken = termination_nets(copy_root / "circuits/tx_driver.sp")
+    print(f"termination capacitors return to {sorted(intact)} intact, {sorted(broken)} with the fault")
+    assert intact == {"vss"}
+    assert "vss" not in broken
