@@ -56,12 +56,15 @@ whose test belongs to later work says so, and its part stands in ``signoff/pendi
      - An open transmitter end reflects near-end crosstalk and the receiver's echo back into the receiver.
      - Serious
      - An AC back-termination at the transmitter pad, and a channel that carries near-end crosstalk.
-     - The lane with both neighbours toggling; the crosstalk row from the model is later work. Pending.
+     - The lane with both neighbours toggling. ``tests/test_link.py`` shows that the model's penalty rises when the
+       back-termination is removed, ``make budget`` prints both, and ``tests/faults/tx_driver_open_termination.patch``
+       opens it in the schematic. The model bench that prints the crosstalk row is later work. Pending.
    * - R9
      - The model's 1e-12 statistical eye cannot match a noiseless transient.
      - Serious
      - For agreement the model replays the lane's exact sequences with no noise and no jitter.
-     - Later work: the agreement rows. Pending.
+     - ``Link.replay`` gives the noiseless slicer input for exact sequences (``tests/test_link.py``). The agreement
+       rows in the lane bench are later work. Pending.
    * - R10
      - Return loss at 250 MHz drifts to about -9.3 dB at ss for a stage centred at tt.
      - Moderate

@@ -368,7 +368,7 @@ class Link:
         self.count = WINDOW_UI * SAMPLES_PER_UI
         self.time = (np.arange(self.count) - LEAD_UI * SAMPLES_PER_UI) * self.step
         self.frequency = np.fft.rfftfreq(self.count, self.step)
-        top = 2 * min(parameters.driver_frequency[-1], parameters.receiver_frequency[-1])
+        top = min(2 * parameters.driver_frequency[-1], 2 * parameters.receiver_frequency[-1], 100e9)
         self.band = self.frequency <= top
         self._source()
         self._terminations(without_termination)
@@ -386,15 +386,25 @@ class Link:
         return Link(self.parameters, self.line, self.jitter_rms, self.ctle_code, without_termination=True)
 
     def _source(self):
-        """Norton current of the driver per frequency, for a step from the ck1g edge at time zero."""
+        """Driver step spectrum, placed so that its short-circuit current crosses 50 % at launch_s.
+
+        The short-circuit current is the open-circuit step through the driver's admittance. With the
+        back-termination the open-circuit step creeps up over tens of nanoseconds, while the current
+        steps within the edge, so the current marks the launch.
+        """
         p = self.parameters
         time, value, final = settle_step(p.step_time, p.step_open)
         self.swing = final
-        after = int(np.argmax(value >= final / 2))
-        crossing = np.interp(final / 2, value[after - 1:after + 1], time[after - 1:after + 1])
+        step = np.interp(self.time, time, value, left=0.0, right=final)
+        edge = np.fft.rfft(np.diff(step, prepend=0.0))[self.band]
+        admittance = 1 / interpolate_complex(self.frequency[self.band], p.driver_frequency, p.driver_impedance)
+        spectrum = np.zeros(len(self.frequency), complex)
+        spectrum[self.band] = edge * admittance
+        current = np.cumsum(np.fft.irfft(spectrum, n=self.count))
+        after = int(np.argmax(current >= current[-1] / 2))
+        crossing = np.interp(current[-1] / 2, current[after - 1:after + 1], self.time[after - 1:after + 1])
         shift = p.launch - crossing
-        step = np.interp(self.time, time + shift, value, left=0.0, right=final)
-        self.edge_spectrum = np.fft.rfft(np.diff(step, prepend=0.0))[self.band]
+        self.edge_spectrum = edge * np.exp(-2j * np.pi * self.frequency[self.band] * shift)
 
     def _terminations(self, without_termination):
         p = self.parameters
@@ -469,7 +479,7 @@ class Link:
         return 100 * (quiet - toggling) / quiet
 
     def replay(self, code, victim_bits, left_bits, right_bits, start_s=0.0, history=None, offset=True):
-        """Noiseless slicer input for exact bit sequences, the first bit launched at start_s.
+        """Noiseless slicer input for exact bit sequences, the first bit launched by the ck1g edge at start_s.
 
         Bits before the first are `history` (a dict of arrays per line, or None to repeat each
         sequence once, as a periodic pattern does). The chain's offset is added unless offset is False.

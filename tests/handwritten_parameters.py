@@ -18,7 +18,7 @@ TERMINATION_CAPACITANCE = 5.0e-12
 PAD_WIRE = 20e-15                 # pad and termination wire estimates
 SUPPLY = 1.8
 EDGE_10_90 = 40e-12               # 26 and 24 ps from 20 to 80 %
-INTERNAL_LAUNCH = 210e-12         # ck1g to the final inverter's 50 %, 229 ps to the loaded pad less its RC
+INTERNAL_LAUNCH = 210e-12         # ck1g to the short-circuit current's 50 %: 229 ps to the loaded pad less its RC
 
 # rx_tia, rx_ctle and rx_s2d at tt
 FEEDBACK_RESISTANCE = 530.0
@@ -98,8 +98,6 @@ def parameters(terminated=True):
     frequency = np.geomspace(1e6, 20e9, 241)
     impedance = driver_impedance(frequency, terminated)
     step_time, step_open = open_step(terminated)
-    final = step_open[-1]
-    crossing = np.interp(final / 2, step_open[step_open < final * 0.999], step_time[step_open < final * 0.999])
     input_impedance, _ = receiver(frequency, 0)
     transimpedance = {}
     for code in range(8):
@@ -115,7 +113,9 @@ def parameters(terminated=True):
                    + ("" if terminated else ", back-termination removed"),
         "ui_s": 5e-10,
         "driver": {
-            "launch_s": float(crossing),
+            "launch_s": INTERNAL_LAUNCH,
+            "launch_definition": "ck1g rising edge to 50 % of the short-circuit pad current step",
+            "step_time_origin": "ck1g rising edge",
             "step_time_s": step_time.tolist(), "step_open_v": step_open.tolist(),
             "frequency_hz": frequency.tolist(),
             "impedance_real_ohm": impedance.real.tolist(), "impedance_imag_ohm": impedance.imag.tolist(),

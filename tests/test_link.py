@@ -356,3 +356,24 @@ def test_open_termination_fault_leaves_the_pad_unterminated(tmp_path):
     print(f"termination capacitors return to {sorted(intact)} intact, {sorted(broken)} with the fault")
     assert intact == {"vss"}
     assert "vss" not in broken
+
+
+def test_launch_places_the_pulse_whatever_the_record_origin():
+    model = Link(link.load_parameters(flat_parameters()), line=lossless())
+    moved = flat_parameters()
+    moved["driver"]["step_time_s"] = (np.array(moved["driver"]["step_time_s"]) + 3e-9).tolist()
+    later = flat_parameters()
+    later["driver"]["launch_s"] += 100e-12
+    _, victim, _, _ = model.pulse(0)
+    _, victim_moved, _, _ = Link(link.load_parameters(moved), line=lossless()).pulse(0)
+    time, victim_later, _, _ = Link(link.load_parameters(later), line=lossless()).pulse(0)
+    shift = crossing_time(time, victim_later) - crossing_time(time, victim)
+    print(f"record moved by 3 ns: largest change {np.abs(victim_moved - victim).max() * 1e3:.3f} mV; "
+          f"launch 100 ps later moves the pulse by {shift * 1e12:.1f} ps")
+    assert np.abs(victim_moved - victim).max() < 1e-3
+    assert shift == pytest.approx(100e-12, abs=1e-12)
+
+
+def crossing_time(time, pulse):
+    after = int(np.argmax(pulse >= pulse.max() / 2))
+    return np.interp(pulse.max() / 2, pulse[after - 1:after + 1], time[after - 1:after + 1])
