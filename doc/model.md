@@ -1,0 +1,99 @@
+# Link model
+
+The link model predicts what one wire's slicers see when both neighbours switch. It is written in NumPy in
+`model/link.py` and takes every block figure from the parameters file that `model/blocks.py` writes at one corner.
+The channel comes from `model/channel.py`, as the exact coupled three-line solution (the scikit-rf line with skin
+and dielectric loss), not as the ladder.
+
+## How it works
+
+All three transmitters sit at the same end of the bus. Each is a Norton source, the open-circuit pad step through
+the driver's pad admittance, in parallel with that admittance. Each receiver end is loaded by the receiver's input
+impedance, which includes io_esd, so the line's own pads hold the 150 fF total less io_esd. One nodal solve of the
+six ends per frequency gives the current into the victim's receiver from each of the three drivers. Near-end
+crosstalk reflects from the victim's own transmitter end through the real driver admittance, so an open
+back-termination shows up as extra crosstalk at the receiver. The receiver's transimpedance for the chosen CTLE
+code turns that current into the differential slicer input, with the sign that the lane's crossed rx_s2d outputs
+give.
+
+The step response comes from an inverse FFT over a 128 ns window at 1 ps, and the pulse of one UI is the step
+less the step one UI later. Time zero is the ck1g rising edge that launches the bit. The driver's record is
+placed so that its short-circuit current crosses 50 % at `launch_s`, which is the launch that `model/blocks.py`
+measures. With the back-termination the open-circuit step creeps up over tens of nanoseconds while the current
+steps within the edge, so the current marks the launch. A record that has not settled is extended by one
+exponential through its last third.
+
+The statistical eye treats every victim bit and every neighbour bit as an independent ±1. At each sampling time
+the sum of the other cursors has the characteristic function ∏ cos(ω c/2). Each half cursor is rounded to a
+voltage lattice of 4096 steps, so the transform gives the exact lattice distribution with no ringing in its
+tails, and the front end's noise is convolved in as a discrete Gaussian. The noise is the input-referred current
+density integrated through the transimpedance. Clock jitter of 5 ps rms mixes the error probabilities of
+neighbouring sampling times. The eye height at a BER is twice the level where a one's error probability reaches
+that BER, and the width is the span of sampling times where the mid threshold meets it. The numerical floor of
+the error probability is near 1e-15.
+
+`replay` sums the pulses for exact bit sequences with no noise and no jitter, for the comparison with the
+transistor lane. `sampling_phase` places the even slicer's clock, from the clock path's ck_d delays, against the
+centre of the eye at 1e-12 with neighbours toggling. Even bits start on ck1g rising edges, so the phase is taken
+modulo 2 UI, wrapped so that the middle delay code lies within ±1 UI.
+
+`model/training.py` samples the same pulses for the logic bench. Each call takes one 250 MHz cycle of 8 bits on
+16 wires and returns the demux words two cycles later. The sampling time of each wire follows its delay code, so
+a move of a whole UI shifts the stream as it does in the transistors. Each decision adds seeded Gaussian noise
+and compares against the slicer's threshold, which is the wire's own offset plus the trim curve: the fitted step
+about code 32, with the step from 31 to 32 as measured. In calibration the input is noise alone.
+
+## Interfaces
+
+| Call | Returns |
+|---|---|
+| `Link.from_parameters(path_or_dict)` | the link; a missing, garbled or inconsistent entry raises `ValueError` |
+| `link.pulse(code)` | time, victim, left and right pulses at the victim's slicer input (V) |
+| `link.statistical_eye(code, toggling, ber=1e-12)` | `height_v`, `width_ui`, `centre_s`, `open_s`, contours and bathtub |
+| `link.xtalk_penalty_pct(code)` | eye height lost to toggling neighbours at 1e-12, in % of the quiet eye |
+| `link.replay(code, victim, left, right, start_s)` | time and noiseless slicer input, the first bit launched at `start_s` |
+| `link.sampling_phase(delay_code)` | even slicer's clock minus the eye centre (s) |
+| `link.budget(code)` | the figures that `make budget` prints |
+| `link.without_back_termination()` | the same link with 50 ohm and 5 pF taken off the driver's pad admittance |
+| `Receiver(link, wires, seed, skew_s, offsets_v)` | the training receiver |
+| `receiver.step(sent, delay_codes, trims, calibration)` | the demux words of this cycle, two cycles late |
+| `receiver.eye_codes(wire)` | first and last delay code that samples inside the eye at 1e-12 |
+
+## Link budget
+
+`make budget CORNER=tt` prints the budget from `tests/cases/parameters_tt.json` and draws the eye and bathtub to
+`doc/figures/budget_eye.png`. `make budget PARAMETERS=file.json` takes any other parameters file. The script
+also prints the penalty with the back-termination removed.
+
+The figures below come from `tests/cases/parameters_handwritten_tt.json`, a hand-written test input that
+`tests/handwritten_parameters.py` builds from the design-time figures of the block records at tt. They are model
+figures on typed-in inputs, not from a block simulation, and they show how the model behaves, not the design.
+
+| Figure at tt, CTLE code 7 | Model on the hand-written input |
+|---|---|
+| Signal current at DC | ±0.448 mA |
+| Transimpedance at DC and 1 GHz | 1860 and 1947 ohm |
+| Noise at the slicer input | 2.33 mV rms |
+| Eye height and width at 1e-12, neighbours quiet | 1209 mV, 0.81 UI |
+| Eye height and width at 1e-12, neighbours toggling | 943 mV, 0.60 UI |
+| Crosstalk penalty | 22.0 % |
+| Crosstalk penalty, back-termination removed | 37.3 % |
+
+The hand-written receiver is linear, so its eye is larger than the transistor lane's (833 mV at tt), in which
+rx_s2d compresses.
+
+## Planted fault
+
+`tests/faults/tx_driver_open_termination.patch` returns the back-termination's MIM capacitors to the pad instead
+of vss, which leaves the termination open. On the hand-written input, taking the termination off the driver's
+admittance raises the penalty from 22.0 % to 37.3 %, above the specification's 30 %. A driver recomputed by hand
+as RS alone (1.95 kohm with 20 fF of wire) gives the same 37.3 %.
+
+## Limits of the model
+
+- It is linear. rx_s2d's compression, the trip point of the receive pad against the far transmitter's mid-level
+  and the chain's offset at codes other than the one measured are not modelled beyond `offset_v`.
+- Rising and falling edges are taken as mirror images, and the odd slicer samples exactly one UI after the even.
+- Edge wires 0 and 15 see the same line as the others, with their missing neighbour silent.
+- In calibration the receiver uses `slicer.noise_v` if the parameters hold it, and otherwise the front end's
+  noise at the slicer input, which overstates the noise of rx_s2d and the slicer alone.
