@@ -349,7 +349,7 @@ def statistical_eye_from_pulses(time, victim, aggressors, ui, noise_rms, jitter_
         centre = time[at[rows[best]]]
     sample_time = time[at[rows]]
     opening = (float(sample_time[left]), float(sample_time[right])) if open_rows[best] else (None, None)
-    return dict(height_v=max(height_each[best], 0.0) * 1.0, width_ui=min(width_ui, 1.0),
+    return dict(height_v=float(max(height_each[best], 0.0)), width_ui=float(min(width_ui, 1.0)),
                 centre_s=float(centre), best_s=float(sample_time[best]), open_s=opening, polarity=polarity,
                 main_v=float(main[rows[best]]), noise_rms_v=noise_rms, jitter_rms_s=jitter_rms, ber=ber,
                 time_s=sample_time, upper_v=polarity * upper, lower_v=-polarity * upper, bathtub=bathtub)
@@ -370,8 +370,8 @@ class Link:
         self.frequency = np.fft.rfftfreq(self.count, self.step)
         top = min(2 * parameters.driver_frequency[-1], 2 * parameters.receiver_frequency[-1], 100e9)
         self.band = self.frequency <= top
-        self._source()
         self._terminations(without_termination)
+        self._source()
         self._cache = {}
 
     @classmethod
@@ -397,14 +397,14 @@ class Link:
         self.swing = final
         step = np.interp(self.time, time, value, left=0.0, right=final)
         edge = np.fft.rfft(np.diff(step, prepend=0.0))[self.band]
-        admittance = 1 / interpolate_complex(self.frequency[self.band], p.driver_frequency, p.driver_impedance)
         spectrum = np.zeros(len(self.frequency), complex)
-        spectrum[self.band] = edge * admittance
+        spectrum[self.band] = edge * self.source_admittance
         current = np.cumsum(np.fft.irfft(spectrum, n=self.count))
         after = int(np.argmax(current >= current[-1] / 2))
         crossing = np.interp(current[-1] / 2, current[after - 1:after + 1], self.time[after - 1:after + 1])
         shift = p.launch - crossing
         self.edge_spectrum = edge * np.exp(-2j * np.pi * self.frequency[self.band] * shift)
+        self.norton = self.edge_spectrum * self.source_admittance
 
     def _terminations(self, without_termination):
         p = self.parameters
@@ -412,7 +412,6 @@ class Link:
         self.driver_admittance = 1 / interpolate_complex(f, p.driver_frequency, p.driver_impedance)
         self.receiver_admittance = 1 / interpolate_complex(f, p.receiver_frequency, p.input_impedance)
         self.source_admittance = self.driver_admittance
-        self.norton = self.edge_spectrum * self.source_admittance
         if without_termination:
             termination = 1 / (BACK_TERMINATION_OHM + 1 / (2j * np.pi * np.maximum(f, 1.0) * BACK_TERMINATION_F))
             self.driver_admittance = self.driver_admittance - termination
