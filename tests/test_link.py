@@ -377,3 +377,29 @@ def test_launch_places_the_pulse_whatever_the_record_origin():
 def crossing_time(time, pulse):
     after = int(np.argmax(pulse >= pulse.max() / 2))
     return np.interp(pulse.max() / 2, pulse[after - 1:after + 1], time[after - 1:after + 1])
+
+
+def test_inverting_receiver_keeps_the_eye_and_flips_the_pulse():
+    upright = Link(link.load_parameters(flat_parameters()), line=lossless(0.05))
+    inverted = Link(link.load_parameters(flat_parameters(transimpedance_ohm=-100.0)), line=lossless(0.05))
+    _, victim, left, _ = upright.pulse(0)
+    _, victim_inverted, left_inverted, _ = inverted.pulse(0)
+    eye = upright.statistical_eye(0, toggling=True)
+    eye_inverted = inverted.statistical_eye(0, toggling=True)
+    print(f"inverting receiver: peak {victim_inverted.min() * 1e3:.0f} mV against {victim.max() * 1e3:.0f} mV, "
+          f"eye {eye_inverted['height_v'] * 1e3:.1f} against {eye['height_v'] * 1e3:.1f} mV")
+    assert np.allclose(victim_inverted, -victim) and np.allclose(left_inverted, -left)
+    assert eye_inverted["polarity"] == -1 and eye["polarity"] == 1
+    assert eye_inverted["height_v"] == pytest.approx(eye["height_v"], rel=1e-6)
+
+
+def test_unsettled_step_is_extended_by_its_exponential():
+    time = np.linspace(0, 20e-9, 2001)
+    value = 1.8 * (1 - 0.975 * np.exp(-time / 10e-9))
+    extended_time, extended, final = link.settle_step(time, value)
+    print(f"step cut at two time constants: final {final:.4f} V (expect 1.8000), record to "
+          f"{extended_time[-1] * 1e9:.0f} ns")
+    assert final == pytest.approx(1.8, rel=1e-3)
+    assert extended_time[-1] > 200e-9
+    with pytest.raises(ValueError):
+        link.settle_step(time, 1.8 * time / time[-1])
