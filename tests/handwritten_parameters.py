@@ -65,7 +65,8 @@ def receiver(frequency, code):
 
 
 def noise_density(frequency):
-    """Input-referred current density of the shunt-feedback stage (Section II-C of the linear TIA paper, eq. 1)."""
+    """Input-referred current density of the shunt-feedback stage, after eq. (1) of "A 112-Gb/s -8.2-dBm
+    Sensitivity 4-PAM Linear TIA in 16-nm CMOS With Co-Packaged Photodiodes", Section II-C."""
     thermal = BOLTZMANN_4KT / FEEDBACK_RESISTANCE
     channel = BOLTZMANN_4KT * (2 * np.pi * frequency * INPUT_CAPACITANCE) ** 2 / TIA_TRANSCONDUCTANCE
     return np.sqrt(thermal + BOLTZMANN_4KT / (TIA_TRANSCONDUCTANCE * FEEDBACK_RESISTANCE ** 2) + channel)
