@@ -1,0 +1,129 @@
+// Receive word path of one wire
+module armorlane_rx_lane (
+    input  logic        ck250,
+    input  logic        reset_byte,
+    input  logic [7:0]  byte_in,
+
+    input  logic        ck125,
+    input  logic        reset_word,
+    input  logic [3:0]  rotation,
+    input  logic [1:0]  word_delay,
+    input  logic        count_clear,
+    input  logic        count_enable,
+
+    output logic [15:0] word_out,
+    output logic [7:0]  error_count,
+    output logic [6:0]  ones_even,
+    output logic [6:0]  ones_odd,
+    output logic        framing_seen,
+    output logic        marker_seen
+);
+
+    localparam logic [15:0] FRAMING_WORD = 16'h00FF;
+    localparam logic [15:0] MARKER_WORD  = 16'hA5C3;
+
+    // Byte pairs, older byte low
+    logic [15:0] pair;
+
+    always_ff @(posedge ck250 or posedge reset_byte) begin
+        if (reset_byte) pair <= '0;
+        else            pair <= {byte_in, pair[15:8]};
+    end
+
+    // Word history, older word low
+    logic [15:0] word_now, word_before;
+
+    always_ff @(posedge ck125 or posedge reset_word) begin
+        if (reset_word) begin
+            word_now    <= '0;
+            word_before <= '0;
+        end else begin
+            word_now    <= pair;
+            word_before <= word_now;
+        end
+    end
+
+    // 16-position rotation
+    logic [31:0] history;
+    logic [15:0] rotated;
+
+    assign history = {word_now, word_before};
+    assign rotated = history[rotation +: 16];
+
+    assign framing_seen = (rotated == FRAMING_WORD);
+    assign marker_seen  = (rotated == MARKER_WORD);
+
+    // Whole-word delay
+    logic [15:0] delayed [3];
+
+    always_ff @(posedge ck125 or posedge reset_word) begin
+        if (reset_word) begin
+            delayed[0] <= '0;
+            delayed[1] <= '0;
+            delayed[2] <= '0;
+        end else begin
+            delayed[0] <= rotated;
+            delayed[1] <= delayed[0];
+            delayed[2] <= delayed[1];
+        end
+    end
+
+    always_comb begin
+        case (word_delay)
+            2'd0:    word_out = rotated;
+            2'd1:    word_out = delayed[0];
+            2'd2:    word_out = delayed[1];
+            default: word_out = delayed[2];
+        endcase
+    end
+
+    // PRBS7 checker on the received stream, the eight bits before the word in stream[7:0]
+    logic [23:0] stream;
+    logic [15:0] errors;
+    logic [4:0]  error_sum;
+
+    assign stream = {word_now, word_before[15:8]};
+
+    // A recurrence miss, or the eighth equal bit in a row: PRBS7 never holds eight equal bits,
+    // so a stuck or idle wire counts an error on every bit
+    always_comb begin
+        error_sum = 5'd0;
+        for (int i = 0; i < 16; i++) begin
+            logic miss, run;
+            miss = stream[8+i] ^ stream[8+i-6] ^ stream[8+i-7];
+            run  = (stream[i+1 +: 8] == 8'h00) || (stream[i+1 +: 8] == 8'hFF);
+            errors[i] = miss | run;
+            error_sum = error_sum + {4'd0, errors[i]};
+        end
+    end
+
+    // Ones density of each slicer, even bits from the even slicer
+    logic [3:0] even_sum, odd_sum;
+
+    always_comb begin
+        even_sum = 4'd0;
+        odd_sum  = 4'd0;
+        for (int i = 0; i < 8; i++) begin
+            even_sum = even_sum + {3'd0, word_now[2*i]};
+            odd_sum  = odd_sum  + {3'd0, word_now[2*i+1]};
+        end
+    end
+
+    // Window counters
+    always_ff @(posedge ck125 or posedge reset_word) begin
+        if (reset_word) begin
+            error_count <= '0;
+            ones_even   <= '0;
+            ones_odd    <= '0;
+        end else if (count_clear) begin
+            error_count <= '0;
+            ones_even   <= '0;
+            ones_odd    <= '0;
+        end else if (count_enable) begin
+            error_count <= (error_count > 8'd239) ? 8'd255 : error_count + {3'd0, error_sum};
+            ones_even   <= ones_even + {3'd0, even_sum};
+            ones_odd    <= ones_odd + {3'd0, odd_sum};
+        end
+    end
+
+endmodule

@@ -1,0 +1,385 @@
+// Offset, deskew and alignment loops
+module armorlane_rx_train #(
+    parameter int WIRES        = 16,
+    parameter int SETTLE_WORDS = 7,
+    parameter int COUNT_WORDS  = 8
+) (
+    input  logic                  clock,
+    input  logic                  reset,
+
+    // Command from the sequencer, request already synchronised
+    input  logic [2:0]            command,
+    input  logic                  request,
+    output logic                  acknowledge,
+    input  logic [7*WIRES-1:0]    load_delay,
+    input  logic [12*WIRES-1:0]   load_trims,
+
+    // Lane counters and word detectors
+    input  logic [8*WIRES-1:0]    error_count,
+    input  logic [7*WIRES-1:0]    ones_even,
+    input  logic [7*WIRES-1:0]    ones_odd,
+    input  logic [WIRES-1:0]      framing_seen,
+    input  logic [WIRES-1:0]      marker_seen,
+    output logic                  count_clear,
+    output logic                  count_enable,
+
+    // Codes to the analog, wire w: delay [7w+6:7w], even trim [12w+5:12w], odd trim [12w+11:12w+6]
+    output logic [7*WIRES-1:0]    delay_code,
+    output logic [12*WIRES-1:0]   trims,
+    output logic                  cal,
+
+    // Alignment of each lane
+    output logic [4*WIRES-1:0]    rotation,
+    output logic [2*WIRES-1:0]    word_delay,
+    output logic                  aligned,
+
+    // Results
+    output logic [2*WIRES-1:0]    offset_flags,
+    output logic [WIRES-1:0]      window_flags,
+    output logic [WIRES-1:0]      align_flags,
+    output logic [7*WIRES-1:0]    window_start,
+    output logic [8*WIRES-1:0]    window_width
+);
+
+    localparam logic [2:0] COMMAND_LOAD  = 3'd1;
+    localparam logic [2:0] COMMAND_CAL   = 3'd2;
+    localparam logic [2:0] COMMAND_SWEEP = 3'd3;
+    localparam logic [2:0] COMMAND_ALIGN = 3'd4;
+    localparam int SLICERS = 2 * WIRES;
+
+    typedef enum logic [4:0] {
+        IDLE, LOAD_WAIT,
+        CAL_TRIAL, CAL_DECIDE, CHECK_TRIAL, CHECK_DECIDE, CAL_END,
+        SWEEP_HOME, SWEEP_UPDATE, SWEEP_CENTRE, SWEEP_RAMP,
+        ALIGN_ROTATE, ALIGN_CHECK, ALIGN_SWEPT, MARK_START, MARK_WAIT, MARK_COLLECT, MARK_DELAY,
+        MEASURE_SETTLE, MEASURE_COUNT, FINISH
+    } state_t;
+
+    state_t state, return_state;
+    logic [7:0] timer;
+    logic [6:0] step;
+    logic [1:0] attempt;
+    logic [1:0] marker_count;
+
+    logic [7*WIRES-1:0]   target;
+    logic [6*SLICERS-1:0] search_code, best_code;
+    logic [6*SLICERS-1:0] best_distance;
+    logic [8*WIRES-1:0]   run_length;
+    logic [7*WIRES-1:0]   run_start;
+    logic [WIRES-1:0]     locked, seen;
+    logic [2*WIRES-1:0]   arrival;
+
+    assign count_clear  = (state == MEASURE_SETTLE);
+    assign count_enable = (state == MEASURE_COUNT);
+
+    // Ones of one slicer in the last window
+    function automatic logic [6:0] ones_of(input int slicer, input logic [7*WIRES-1:0] even,
+                                           input logic [7*WIRES-1:0] odd);
+        return (slicer % 2 == 0) ? even[7*(slicer/2) +: 7] : odd[7*(slicer/2) +: 7];
+    endfunction
+
+    // Distance of a ones count from half of the window
+    function automatic logic [5:0] imbalance(input logic [6:0] ones);
+        return (ones >= 7'd32) ? 6'(ones - 7'd32) : 6'(7'd32 - ones);
+    endfunction
+
+    // Codes of the linear check: the search result, one below, one above
+    function automatic logic [5:0] check_code(input logic [5:0] code, input logic [6:0] index);
+        if (index == 7'd1) return (code == 6'd0) ? code : code - 6'd1;
+        if (index == 7'd2) return (code == 6'd63) ? code : code + 6'd1;
+        return code;
+    endfunction
+
+    logic all_arrived;
+    always_comb begin
+        all_arrived = 1'b1;
+        for (int w = 0; w < WIRES; w++)
+            if (delay_code[7*w +: 7] != target[7*w +: 7]) all_arrived = 1'b0;
+    end
+
+    always_ff @(posedge clock or posedge reset) begin
+        if (reset) begin
+            state         <= IDLE;
+            return_state  <= IDLE;
+            timer         <= '0;
+            step          <= '0;
+            attempt       <= '0;
+            marker_count  <= '0;
+            acknowledge   <= 1'b0;
+            target        <= {WIRES{7'd64}};
+            delay_code    <= {WIRES{7'd64}};
+            trims         <= {SLICERS{6'd32}};
+            cal           <= 1'b0;
+            search_code   <= '0;
+            best_code     <= '0;
+            best_distance <= '0;
+            run_length    <= '0;
+            run_start     <= '0;
+            locked        <= '0;
+            seen          <= '0;
+            arrival       <= '0;
+            rotation      <= '0;
+            word_delay    <= '0;
+            aligned       <= 1'b0;
+            offset_flags  <= '0;
+            window_flags  <= '0;
+            align_flags   <= '0;
+            window_start  <= '0;
+            window_width  <= '0;
+        end else begin
+
+            // Delay codes move one step per word clock
+            for (int w = 0; w < WIRES; w++) begin
+                if (delay_code[7*w +: 7] < target[7*w +: 7])
+                    delay_code[7*w +: 7] <= delay_code[7*w +: 7] + 7'd1;
+                else if (delay_code[7*w +: 7] > target[7*w +: 7])
+                    delay_code[7*w +: 7] <= delay_code[7*w +: 7] - 7'd1;
+            end
+
+            case (state)
+
+                // Command start
+                IDLE: if (request != acknowledge) begin
+                    case (command)
+                        COMMAND_LOAD: begin
+                            target <= load_delay;
+                            trims  <= load_trims;
+                            state  <= LOAD_WAIT;
+                        end
+                        COMMAND_CAL: begin
+                            cal          <= 1'b1;
+                            search_code  <= '0;
+                            offset_flags <= '0;
+                            step         <= 7'd5;
+                            state        <= CAL_TRIAL;
+                        end
+                        COMMAND_SWEEP: begin
+                            target       <= '0;
+                            run_length   <= '0;
+                            run_start    <= '0;
+                            window_start <= '0;
+                            window_width <= '0;
+                            window_flags <= '0;
+                            state        <= SWEEP_HOME;
+                        end
+                        COMMAND_ALIGN: begin
+                            aligned     <= 1'b0;
+                            locked      <= '0;
+                            word_delay  <= '0;
+                            align_flags <= '0;
+                            attempt     <= '0;
+                            step        <= '0;
+                            state       <= ALIGN_ROTATE;
+                        end
+                        default: state <= FINISH;
+                    endcase
+                end
+
+                LOAD_WAIT: if (all_arrived) state <= FINISH;
+
+                // Window of SETTLE_WORDS then COUNT_WORDS counted words
+                MEASURE_SETTLE: begin
+                    if (timer == 8'd0) begin
+                        timer <= 8'(COUNT_WORDS - 1);
+                        state <= MEASURE_COUNT;
+                    end else timer <= timer - 8'd1;
+                end
+
+                MEASURE_COUNT: begin
+                    if (timer == 8'd0) state <= return_state;
+                    else timer <= timer - 8'd1;
+                end
+
+                // Successive approximation of every trim at once
+                CAL_TRIAL: begin
+                    for (int s = 0; s < SLICERS; s++)
+                        trims[6*s +: 6] <= search_code[6*s +: 6] | (6'd1 << step[2:0]);
+                    timer        <= 8'(SETTLE_WORDS - 1);
+                    return_state <= CAL_DECIDE;
+                    state        <= MEASURE_SETTLE;
+                end
+
+                CAL_DECIDE: begin
+                    for (int s = 0; s < SLICERS; s++)
+                        if (ones_of(s, ones_even, ones_odd) > 7'd32)
+                            search_code[6*s +: 6] <= search_code[6*s +: 6] | (6'd1 << step[2:0]);
+                    if (step == 7'd0) state <= CHECK_TRIAL;
+                    else begin
+                        step  <= step - 7'd1;
+                        state <= CAL_TRIAL;
+                    end
+                end
+
+                // Linear check of the neighbouring codes, for the step between 31 and 32
+                CHECK_TRIAL: begin
+                    for (int s = 0; s < SLICERS; s++)
+                        trims[6*s +: 6] <= check_code(search_code[6*s +: 6], step);
+                    timer        <= 8'(SETTLE_WORDS - 1);
+                    return_state <= CHECK_DECIDE;
+                    state        <= MEASURE_SETTLE;
+                end
+
+                CHECK_DECIDE: begin
+                    for (int s = 0; s < SLICERS; s++) begin
+                        logic [5:0] distance;
+                        distance = imbalance(ones_of(s, ones_even, ones_odd));
+                        if (step == 7'd0 || distance < best_distance[6*s +: 6]) begin
+                            best_code[6*s +: 6]     <= trims[6*s +: 6];
+                            best_distance[6*s +: 6] <= distance;
+                        end
+                    end
+                    if (step == 7'd2) state <= CAL_END;
+                    else begin
+                        step  <= step + 7'd1;
+                        state <= CHECK_TRIAL;
+                    end
+                end
+
+                // A slicer still unbalanced at an end code is out of range
+                CAL_END: begin
+                    for (int s = 0; s < SLICERS; s++) begin
+                        trims[6*s +: 6] <= best_code[6*s +: 6];
+                        offset_flags[s] <= (best_code[6*s +: 6] == 6'd0 || best_code[6*s +: 6] == 6'd63)
+                                           && best_distance[6*s +: 6] > 6'd16;
+                    end
+                    cal   <= 1'b0;
+                    state <= FINISH;
+                end
+
+                // Deskew: every code from 0 up, one step per word clock
+                SWEEP_HOME: if (all_arrived) begin
+                    step         <= '0;
+                    timer        <= 8'(SETTLE_WORDS - 1);
+                    return_state <= SWEEP_UPDATE;
+                    state        <= MEASURE_SETTLE;
+                end
+
+                SWEEP_UPDATE: begin
+                    for (int w = 0; w < WIRES; w++) begin
+                        logic [7:0] length;
+                        logic [6:0] start;
+                        length = run_length[8*w +: 8] + 8'd1;
+                        start  = (run_length[8*w +: 8] == 8'd0) ? step : run_start[7*w +: 7];
+                        if (error_count[8*w +: 8] == 8'd0) begin
+                            run_length[8*w +: 8] <= length;
+                            run_start[7*w +: 7]  <= start;
+                            if (length > window_width[8*w +: 8]) begin
+                                window_width[8*w +: 8] <= length;
+                                window_start[7*w +: 7] <= start;
+                            end
+                        end else run_length[8*w +: 8] <= '0;
+                    end
+                    if (step == 7'd127) state <= SWEEP_CENTRE;
+                    else begin
+                        step         <= step + 7'd1;
+                        target       <= {WIRES{step + 7'd1}};
+                        timer        <= 8'(SETTLE_WORDS - 1);
+                        return_state <= SWEEP_UPDATE;
+                        state        <= MEASURE_SETTLE;
+                    end
+                end
+
+                // Centre of the widest error-free window
+                SWEEP_CENTRE: begin
+                    for (int w = 0; w < WIRES; w++) begin
+                        logic [7:0] half;
+                        half = (window_width[8*w +: 8] - 8'd1) >> 1;
+                        target[7*w +: 7] <= (window_width[8*w +: 8] == 8'd0)
+                                            ? 7'd64 : window_start[7*w +: 7] + half[6:0];
+                        window_flags[w]  <= (window_width[8*w +: 8] < 8'd4);
+                    end
+                    state <= SWEEP_RAMP;
+                end
+
+                SWEEP_RAMP: if (all_arrived) state <= FINISH;
+
+                // Alignment: one rotation at a time on every wire not yet locked
+                ALIGN_ROTATE: begin
+                    for (int w = 0; w < WIRES; w++)
+                        if (!locked[w]) rotation[4*w +: 4] <= step[3:0];
+                    timer <= 8'd1;
+                    state <= ALIGN_CHECK;
+                end
+
+                ALIGN_CHECK: begin
+                    locked <= locked | framing_seen;
+                    if (timer != 8'd0) timer <= timer - 8'd1;
+                    else if (step == 7'd15) state <= ALIGN_SWEPT;
+                    else begin
+                        step  <= step + 7'd1;
+                        state <= ALIGN_ROTATE;
+                    end
+                end
+
+                ALIGN_SWEPT: begin
+                    step <= '0;
+                    if (&locked) begin
+                        attempt <= '0;
+                        state   <= MARK_START;
+                    end else if (attempt == 2'd3) begin
+                        align_flags <= ~locked;
+                        state       <= FINISH;
+                    end else begin
+                        attempt <= attempt + 2'd1;
+                        state   <= ALIGN_ROTATE;
+                    end
+                end
+
+                // Marker arrival on each wire, counted from the first
+                MARK_START: begin
+                    seen         <= '0;
+                    arrival      <= '0;
+                    marker_count <= 2'd1;
+                    timer        <= 8'd255;
+                    state        <= MARK_WAIT;
+                end
+
+                MARK_WAIT: begin
+                    if (|marker_seen) begin
+                        seen  <= marker_seen;
+                        state <= MARK_COLLECT;
+                    end else if (timer == 8'd0) begin
+                        align_flags <= '1;
+                        state       <= FINISH;
+                    end else timer <= timer - 8'd1;
+                end
+
+                MARK_COLLECT: begin
+                    for (int w = 0; w < WIRES; w++)
+                        if (marker_seen[w] && !seen[w]) arrival[2*w +: 2] <= marker_count;
+                    seen <= seen | marker_seen;
+                    if (&(seen | marker_seen)) state <= MARK_DELAY;
+                    else if (marker_count == 2'd3) begin
+                        if (attempt == 2'd3) begin
+                            align_flags <= ~(seen | marker_seen);
+                            state       <= FINISH;
+                        end else begin
+                            attempt <= attempt + 2'd1;
+                            state   <= MARK_START;
+                        end
+                    end else marker_count <= marker_count + 2'd1;
+                end
+
+                // Whole-word delays that line the markers up
+                MARK_DELAY: begin
+                    logic [1:0] latest;
+                    latest = 2'd0;
+                    for (int w = 0; w < WIRES; w++)
+                        if (arrival[2*w +: 2] > latest) latest = arrival[2*w +: 2];
+                    for (int w = 0; w < WIRES; w++)
+                        word_delay[2*w +: 2] <= latest - arrival[2*w +: 2];
+                    aligned <= 1'b1;
+                    state   <= FINISH;
+                end
+
+                FINISH: begin
+                    acknowledge <= request;
+                    state       <= IDLE;
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+endmodule
