@@ -1,0 +1,246 @@
+"""Training and data cases of the logic bench, closed around the receiver model."""
+import json
+import os
+from pathlib import Path
+
+import cocotb
+import numpy as np
+
+from lane_bench import (ALIGN, CTLE, STATE_CLOCK, TIMEOUT, UI_S, WIRES, FaultyWires, Lane, default_standin,
+                        eye_centres, ideal_trims, make_receiver, model_source, write_json)
+
+TRIM_STEP_V = 1.5e-3
+
+
+def skews_with_late_wire(seed, late_wire=6):
+    """Each wire 0 to 15 bits late in a shuffled order, one wire a whole word more."""
+    bits = np.random.default_rng(seed).permutation(WIRES).astype(float)
+    bits[late_wire] += 16
+    return bits * UI_S
+
+
+def offsets(seed, spread_v=30e-3):
+    return np.random.default_rng(seed + 7).uniform(-spread_v, spread_v, (WIRES, 2))
+
+
+def finish(dut, lane, case, checks, details):
+    """Log each check, record the case and fail it on any miss or any code moved too far."""
+    checks["codes_move_one_step_per_word_clock"] = not lane.violations
+    details["step_violations"] = lane.violations[:10]
+    details["model"] = model_source()
+    details["cycles_250mhz"] = lane.cycles
+    for name, passed in checks.items():
+        dut._log.info("%s: %s %s", case, name, "ok" if passed else "MISS")
+    write_json(f"{case}.json", {"checks": checks, "details": details})
+    missed = [name for name, passed in checks.items() if not passed]
+    assert not missed, f"{case}: missed {missed}; details {details}"
+
+
+@cocotb.test()
+async def test_training_converges(dut):
+    """Full training: every sampling point inside the model's eye, trims near the offsets, bus words intact."""
+    seed = 11
+    receiver = make_receiver(seed, skew_s=skews_with_late_wire(seed), offsets_v=offsets(seed),
+                             standin=default_standin(seed))
+    lane = Lane(dut, receiver, trace=bool(os.environ.get("ARMORLANE_TRACE")))
+    await lane.reset(phases_ps=[(w * 250 + 37) % 4000 for w in range(WIRES)])
+    lane.start(cocotb)
+    result = await lane.train()
+    dut._log.info("training: %s", {k: result[k] for k in ("done", "timed_out", "delay", "trims")})
+
+    inside = []
+    for wire in range(WIRES):
+        window = receiver.eye_codes(wire)
+        inside.append(window is not None and window[0] <= result["delay"][wire] <= window[1])
+    checks = {"done": result["done"] and not result["timed_out"],
+              "no_flags": not (result["offset_flags"] or result["window_flags"] or result["align_flags"]),
+              "sampling_points_inside_eye": all(inside)}
+    details = {"result": result, "eye_codes": [receiver.eye_codes(w) for w in range(WIRES)]}
+
+    # Offset left after the trims, where the model exposes its trim curve
+    link = getattr(receiver, "link", None)
+    if hasattr(link, "correction_v"):
+        residual = receiver.offsets_v - link.correction_v(np.array(result["trims"]))
+        details["residual_offset_mv"] = np.round(residual * 1e3, 2).tolist()
+        checks["trims_within_two_steps"] = bool(np.all(np.abs(residual) <= 2 * TRIM_STEP_V))
+
+    bus = await lane.bus_check(48, seed)
+    checks["bus_words_after_training"] = bus["match"]
+    details["bus"] = bus
+
+    if lane.trace is not None:
+        np.savez(os.environ["ARMORLANE_TRACE"],
+                 time_ns=np.array([t[0] for t in lane.trace]),
+                 codes=np.array([t[1] for t in lane.trace]),
+                 trims=np.array([t[2] for t in lane.trace]),
+                 errors=np.array([t[3] for t in lane.trace]),
+                 calibration=np.array([t[4] for t in lane.trace]),
+                 eye_codes=np.array([receiver.eye_codes(w) for w in range(WIRES)]),
+                 source=model_source())
+    finish(dut, lane, "training_converges", checks, details)
+
+
+@cocotb.test()
+async def test_flag_offset_beyond_range(dut):
+    """Slicers offset by 60 mV against a trim range of 47 mV end flagged, the others not."""
+    seed = 12
+    offset_v = offsets(seed, 20e-3)
+    offset_v[3, 0] = 60e-3
+    offset_v[10, 1] = -60e-3
+    receiver = make_receiver(seed, offsets_v=offset_v, standin=default_standin(seed))
+    lane = Lane(dut, receiver)
+    await lane.reset()
+    lane.start(cocotb)
+    await lane.restore(eye_centres(receiver), [(32, 32)] * WIRES)
+    result = await lane.train(skip_deskew=True)
+    expected = (1 << (2 * 3)) | (1 << (2 * 10 + 1))
+    checks = {"finished": result["done"] and not result["timed_out"],
+              "flagged_exactly": result["offset_flags"] == expected,
+              "end_codes": result["trims"][3][0] == 63 and result["trims"][10][1] == 0}
+    finish(dut, lane, "flag_offset_beyond_range", checks,
+           {"offset_flags": hex(result["offset_flags"]), "expected": hex(expected), "trims": result["trims"]})
+
+
+@cocotb.test()
+async def test_flag_closed_eye(dut):
+    """A wire with no open code ends flagged by the deskew window."""
+    seed = 13
+    receiver = FaultyWires(make_receiver(seed, standin=default_standin(seed)), closed=[5], seed=seed)
+    lane = Lane(dut, receiver)
+    await lane.reset()
+    lane.start(cocotb)
+    result = await lane.train(skip_cal=True)
+    checks = {"finished": result["done"] and not result["timed_out"],
+              "window_flag_on_wire_5_only": result["window_flags"] == 1 << 5,
+              "align_flags_only_on_wire_5": result["align_flags"] & ~(1 << 5) == 0}
+    finish(dut, lane, "flag_closed_eye", checks,
+           {"window_flags": hex(result["window_flags"]), "windows": result["window"]})
+
+
+@cocotb.test()
+async def test_flag_stuck_wires(dut):
+    """A wire stuck at 0 and one stuck at 1 fail the checker at every code and end flagged."""
+    seed = 14
+    receiver = FaultyWires(make_receiver(seed, standin=default_standin(seed)), stuck={9: 0, 12: 1}, seed=seed)
+    lane = Lane(dut, receiver)
+    await lane.reset()
+    lane.start(cocotb)
+    result = await lane.train(skip_cal=True)
+    checks = {"finished": result["done"] and not result["timed_out"],
+              "window_flags_on_wires_9_and_12": result["window_flags"] == (1 << 9) | (1 << 12),
+              "no_window_on_stuck_wires": result["window"][9][1] == 0 and result["window"][12][1] == 0}
+    finish(dut, lane, "flag_stuck_wires", checks,
+           {"window_flags": hex(result["window_flags"]), "windows": result["window"]})
+
+
+@cocotb.test()
+async def test_flag_no_clock(dut):
+    """With no forwarded clock the sequencer ends in the time-out flag, on the APB clock alone."""
+    receiver = make_receiver(15, standin=default_standin(15))
+    lane = Lane(dut, receiver)
+    await lane.reset(forward_clock=False)
+    lane.start(cocotb)
+    await lane.rx_write(TIMEOUT, 4096)
+    result = await lane.train(limit=8192)
+    checks = {"finished": result["finished"],
+              "timed_out": result["timed_out"] and not result["done"],
+              "in_clock_wait": result["timeout_state"] == STATE_CLOCK,
+              "no_clock_seen": not result["clock_present"],
+              "demux_held_in_reset": dut.demux_reset.value == 1}
+    finish(dut, lane, "flag_no_clock", checks, {"status": hex(result["status"])})
+
+
+@cocotb.test()
+async def test_ck4_phase_sweep(dut):
+    """Every wire's ck4 at 16 phases across a whole ck250 period: whole bus words, no slip."""
+    seed = 16
+    receiver = make_receiver(seed, standin=default_standin(seed))
+    lane = Lane(dut, receiver)
+    await lane.reset()
+    lane.start(cocotb)
+    await lane.restore(eye_centres(receiver), [(32, 32)] * WIRES)
+    checks, details = {}, {}
+    for shift in range(16):
+        phases = [((wire + shift) % 16) * 250 + 37 for wire in range(WIRES)]
+        dut.phase_ps.value = sum(p << (13 * w) for w, p in enumerate(phases))
+        lane.after_framing = 0
+        result = await lane.train(skip_cal=True, skip_deskew=True)
+        bus = await lane.bus_check(24, seed + shift)
+        checks[f"shift_{shift}"] = result["done"] and bus["match"]
+        details[f"shift_{shift}"] = {"done": result["done"], "bus": bus}
+    finish(dut, lane, "ck4_phase_sweep", checks, details)
+
+
+@cocotb.test()
+async def test_bus_words_skewed(dut):
+    """Wires 0 to 15 bits apart and one a whole word late deliver whole 256-bit words."""
+    seed = 17
+    receiver = make_receiver(seed, skew_s=skews_with_late_wire(seed, late_wire=9), standin=default_standin(seed))
+    lane = Lane(dut, receiver)
+    await lane.reset(phases_ps=[(w * 731) % 4000 for w in range(WIRES)])
+    lane.start(cocotb)
+    await lane.restore(eye_centres(receiver), [(32, 32)] * WIRES)
+    result = await lane.train(skip_cal=True, skip_deskew=True)
+    bus = await lane.bus_check(64, seed)
+    checks = {"done": result["done"], "aligned": result["aligned"], "bus_words_equal": bus["match"],
+              "word_delay_used": max(result["word_delay"]) > 0}
+    finish(dut, lane, "bus_words_skewed", checks,
+           {"rotation": result["rotation"], "word_delay": result["word_delay"], "bus": bus})
+
+
+@cocotb.test()
+async def test_code_steps(dut):
+    """Written codes far from the present ones reach their values one step per word clock."""
+    seed = 18
+    receiver = make_receiver(seed, standin=default_standin(seed))
+    lane = Lane(dut, receiver)
+    await lane.reset()
+    lane.start(cocotb)
+    targets = [0 if w % 2 else 127 for w in range(WIRES)]
+    await lane.restore(targets, [(0, 63)] * WIRES)
+    result = await lane.train(skip_cal=True, skip_deskew=True)
+    codes = [int(c) for c in lane_fields(dut)]
+    checks = {"finished": result["finished"], "codes_reached": codes == targets,
+              "trims_written": result["trims"] == [(0, 63)] * WIRES}
+    finish(dut, lane, "code_steps", checks, {"codes": codes})
+
+
+def lane_fields(dut):
+    value = dut.delay_code.value.to_unsigned()
+    return [(value >> (7 * w)) & 0x7F for w in range(WIRES)]
+
+
+@cocotb.test(skip=not os.environ.get("ARMORLANE_TRAIN_OUT"))
+async def train_corner(dut):
+    """Train the RTL around one corner's model and write wire 0's codes with their reasons."""
+    parameters = json.loads(Path(os.environ["ARMORLANE_TRAIN_PARAMETERS"]).read_text())
+    seed = 21
+    source = model_source()
+    standin = parameters.get("standin") or default_standin(seed)
+    receiver = make_receiver(seed, offsets_v=None, standin=standin, parameters=parameters)
+    lane = Lane(dut, receiver)
+    await lane.reset()
+    lane.start(cocotb)
+    result = await lane.train()
+    ctle = (await lane.rx_read(CTLE)) & 7
+    alignment = await lane.rx_read(ALIGN)
+    corner = parameters.get("corner", "unknown")
+    where = (f"the RTL trained in Icarus around model/training.py at {corner}" if source == "model" else
+             f"the RTL trained in Icarus around the bench's stand-in model (tests/logic/standin_training.py), "
+             f"not a model of {corner}")
+    window = result["window"][0]
+    ok = result["done"] and not result["timed_out"]
+    codes = {
+        "corner": corner, "source": source, "trained": ok, "wire": 0,
+        "delay_code": [result["delay"][0],
+                       f"centre of the widest error-free window, codes {window[0]} to {window[0] + window[1] - 1}, "
+                       f"from {where}"],
+        "trim_even": [result["trims"][0][0], f"offset calibration of the even slicer, from {where}"],
+        "trim_odd": [result["trims"][0][1], f"offset calibration of the odd slicer, from {where}"],
+        "ctle": [ctle, "CTLE register at its reset value; training does not set the CTLE code"],
+        "flags": {"offset": hex(result["offset_flags"]), "window": hex(result["window_flags"]),
+                  "align": hex(result["align_flags"]), "timed_out": result["timed_out"]},
+        "rotation": alignment & 0xF,
+    }
+    Path(os.environ["ARMORLANE_TRAIN_OUT"]).write_text(json.dumps(codes, indent=1))
+    assert ok and not lane.violations, f"training did not finish cleanly: {codes['flags']}"
