@@ -22,6 +22,7 @@ CASES = [
     "test_ck4_phase_sweep",
     "test_bus_words_skewed",
     "test_code_steps",
+    "test_tx_order",
 ]
 FLAG_CASES = [case for case in CASES if case.startswith("test_flag_")]
 RESET_CASES = ["test_reset_outputs_known"]

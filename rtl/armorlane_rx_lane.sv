@@ -79,35 +79,30 @@ module armorlane_rx_lane (
 
     // PRBS7 checker on the received stream, the eight bits before the word in stream[7:0]
     logic [23:0] stream;
-    logic [15:0] errors;
+    logic [22:0] equal_1;
+    logic [21:0] equal_2;
+    logic [16:0] equal_7;
+    logic [15:0] misses, runs;
     logic [4:0]  error_sum;
 
     assign stream = {word_now, word_before[15:8]};
 
-    // A recurrence miss, or the eighth equal bit in a row: PRBS7 never holds eight equal bits,
-    // so a stuck or idle wire counts an error on every bit
-    always_comb begin
-        error_sum = 5'd0;
-        for (int i = 0; i < 16; i++) begin
-            logic miss, run;
-            miss = stream[8+i] ^ stream[8+i-6] ^ stream[8+i-7];
-            run  = (stream[i+1 +: 8] == 8'h00) || (stream[i+1 +: 8] == 8'hFF);
-            errors[i] = miss | run;
-            error_sum = error_sum + {4'd0, errors[i]};
-        end
-    end
+    // Recurrence b[n] = b[n-6] xor b[n-7]
+    assign misses = stream[23:8] ^ stream[17:2] ^ stream[16:1];
+
+    // Eight equal bits in a row, which PRBS7 never holds: a stuck or idle wire counts every bit
+    assign equal_1 = ~(stream[23:1] ^ stream[22:0]);
+    assign equal_2 = equal_1[22:1] & equal_1[21:0];
+    assign equal_7 = equal_2[16:0] & equal_2[18:2] & equal_2[20:4] & equal_1[22:6];
+    assign runs    = equal_7[16:1];
+
+    assign error_sum = 5'($countones(misses | runs));
 
     // Ones density of each slicer, even bits from the even slicer
     logic [3:0] even_sum, odd_sum;
 
-    always_comb begin
-        even_sum = 4'd0;
-        odd_sum  = 4'd0;
-        for (int i = 0; i < 8; i++) begin
-            even_sum = even_sum + {3'd0, word_now[2*i]};
-            odd_sum  = odd_sum  + {3'd0, word_now[2*i+1]};
-        end
-    end
+    assign even_sum = 4'($countones(word_now & 16'h5555));
+    assign odd_sum  = 4'($countones(word_now & 16'hAAAA));
 
     // Window counters
     always_ff @(posedge ck125 or posedge reset_word) begin

@@ -38,14 +38,6 @@ module armorlane_tx #(
         7'h03, 7'h63, 7'h17, 7'h50, 7'h4E, 7'h64, 7'h51, 7'h7F
     };
 
-    // Sixteen PRBS7 bits, x^7 + x^6 + 1, and the state that follows
-    function automatic logic [22:0] prbs_advance(input logic [6:0] state);
-        logic [22:0] bits;
-        bits[6:0] = state;
-        for (int i = 0; i < 16; i++) bits[7+i] = bits[1+i] ^ bits[i];
-        return bits;
-    endfunction
-
     // Domain resets
     logic reset_apb, reset_word, reset_byte;
     armorlane_reset_sync apb_reset  (.clock(pclk),  .reset_in(~reset_n), .reset_out(reset_apb));
@@ -85,13 +77,15 @@ module armorlane_tx #(
     logic [16*WIRES-1:0] word;
     logic                word_toggle;
 
-    always_comb begin
-        for (int w = 0; w < WIRES; w++) begin
-            logic [22:0] bits;
-            bits = prbs_advance(prbs_state[7*w +: 7]);
-            prbs_words[16*w +: 16] = bits[22:7];
-            prbs_next[7*w +: 7]    = bits[22:16];
-        end
+    // Sixteen bits of x^7 + x^6 + 1 per word, b[n] = b[n-6] xor b[n-7], six at a time
+    for (genvar w = 0; w < WIRES; w++) begin : prbs
+        logic [22:0] bits;
+        assign bits[6:0]   = prbs_state[7*w +: 7];
+        assign bits[12:7]  = bits[6:1]   ^ bits[5:0];
+        assign bits[18:13] = bits[12:7]  ^ bits[11:6];
+        assign bits[22:19] = bits[16:13] ^ bits[15:12];
+        assign prbs_words[16*w +: 16] = bits[22:7];
+        assign prbs_next[7*w +: 7]    = bits[22:16];
     end
 
     always_ff @(posedge ck125 or posedge reset_word) begin

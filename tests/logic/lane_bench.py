@@ -2,6 +2,7 @@
 import json
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -98,6 +99,7 @@ class Lane:
         self.trace = [] if trace else None
         self.violations = []
         self.cycles = 0
+        self.python_s = 0.0
         self.rx_lock = Lock()
         self.tx_lock = Lock()
         self.after_framing = PRBS
@@ -158,6 +160,7 @@ class Lane:
         last_change = np.full(WIRES, -10)
         while True:
             await RisingEdge(dut.ck250)
+            begun = time.perf_counter()
             self.cycles += 1
             sent_bytes = dut.tx_bytes.value.to_unsigned().to_bytes(WIRES, "little")
             sent = np.unpackbits(np.frombuffer(sent_bytes, dtype=np.uint8), bitorder="little").reshape(WIRES, 8)
@@ -181,6 +184,7 @@ class Lane:
             if self.trace is not None and self.cycles % 2 == 0:
                 errors = fields(dut.rx.error_count.value.to_unsigned(), 8, WIRES)
                 self.trace.append((self.cycles * 4.0, codes, trims.copy(), errors, int(calibration)))
+            self.python_s += time.perf_counter() - begun
 
     def start(self, cocotb):
         cocotb.start_soon(self.loop())

@@ -29,6 +29,7 @@ def finish(dut, lane, case, checks, details):
     details["step_violations"] = lane.violations[:10]
     details["model"] = model_source()
     details["cycles_250mhz"] = lane.cycles
+    details["bench_python_s"] = round(lane.python_s, 2)
     for name, passed in checks.items():
         dut._log.info("%s: %s %s", case, name, "ok" if passed else "MISS")
     write_json(f"{case}.json", {"checks": checks, "details": details})
@@ -244,3 +245,71 @@ async def train_corner(dut):
     }
     Path(os.environ["ARMORLANE_TRAIN_OUT"]).write_text(json.dumps(codes, indent=1))
     assert ok and not lane.violations, f"training did not finish cleanly: {codes['flags']}"
+
+
+@cocotb.test()
+async def test_tx_order(dut):
+    """Transmit bytes in the lane bench's order: mission words, PRBS7 on every wire, framing with its marker."""
+    from cocotb.triggers import RisingEdge
+
+    from lane_bench import FRAMING, MISSION, PRBS
+    from measure import prbs
+
+    lane = Lane(dut, make_receiver(19, standin=default_standin(19)))
+    await lane.reset()
+    rng = np.random.default_rng(19)
+    checks, details = {}, {}
+
+    async def collect(mode, cycles, words=None):
+        await lane.tx_mode(mode)
+        for _ in range(8):
+            await RisingEdge(dut.ck125)
+        sent, stream = [], []
+        for cycle in range(cycles):
+            await RisingEdge(dut.ck250)
+            stream.append(dut.tx_bytes.value.to_unsigned())
+            if words is not None and cycle % 2 == 0:
+                word = int.from_bytes(rng.integers(0, 256, 32, dtype=np.uint8).tobytes(), "little")
+                dut.tx_data.value = word
+                sent.append(word)
+        return sent, stream
+
+    def wire_bytes(stream, wire):
+        return [(value >> (8 * wire)) & 0xFF for value in stream]
+
+    # Mission: each wire's bytes are prbs.gearbox_bytes of its words, low byte first
+    sent, stream = await collect(MISSION, 64, words=True)
+    matched = []
+    for wire in range(WIRES):
+        words = [(word >> (16 * wire)) & 0xFFFF for word in sent]
+        expected = prbs.gearbox_bytes(words)
+        got = wire_bytes(stream, wire)
+        matched.append(any(got[start:start + 40] == expected[first:first + 40]
+                           for start in range(0, 8) for first in range(0, 8)))
+    checks["mission_low_byte_first"] = all(matched)
+
+    # PRBS7: error-free to the reference checker on every wire, and not the same phase on neighbours
+    _, stream = await collect(PRBS, 80)
+    errors, phases = [], []
+    reference = prbs.prbs7(127 * 2, 0x7F)
+    for wire in range(WIRES):
+        bits = prbs.serial_from_bytes(wire_bytes(stream, wire))
+        errors.append(prbs.self_sync_errors(bits[16:]))
+        phases.append(next((k for k in range(127) if np.array_equal(reference[k:k + 32], bits[16:48])), None))
+    checks["prbs7_every_wire"] = all(e == 0 for e in errors)
+    checks["prbs7_phases_differ"] = None not in phases and len(set(phases)) == WIRES
+    details["prbs_errors"] = errors
+    details["prbs_phases"] = phases
+
+    # Framing: 16'h00FF on all wires at once, the marker once every 64 words
+    _, stream = await collect(FRAMING, 140)
+    lows = [wire_bytes(stream, w) for w in range(WIRES)]
+    checks["framing_same_on_all_wires"] = all(lows[w] == lows[0] for w in range(WIRES))
+    pairs = [(lows[0][k] | (lows[0][k + 1] << 8)) for k in range(0, 136, 2)]
+    pairs_odd = [(lows[0][k] | (lows[0][k + 1] << 8)) for k in range(1, 137, 2)]
+    words = pairs if 0x00FF in pairs else pairs_odd
+    markers = [k for k, word in enumerate(words) if word == 0xA5C3]
+    checks["framing_words"] = set(words) == {0x00FF, 0xA5C3}
+    checks["marker_every_64_words"] = len(markers) >= 1 and all(b - a == 64 for a, b in zip(markers, markers[1:]))
+    details["markers"] = markers
+    finish(dut, lane, "tx_order", checks, details)
