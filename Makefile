@@ -43,8 +43,12 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+# Logic bench and its training trace
+train: $(VENV)/stamp
+	$(PY) benches/logic.py --plot doc/figures/training_trace.png
+
 # Not built yet; each stands in signoff/pending
-tables budget train layout datasheet:
+tables budget layout datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

@@ -1,0 +1,105 @@
+"""Logic bench: its results reader, a short run, and the planted checker fault."""
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic  # noqa: E402
+
+PYTHON = str(ROOT / ".venv" / "bin" / "python") if (ROOT / ".venv" / "bin" / "python").exists() else sys.executable
+NAMES = ["test_training_converges", "test_flag_offset_beyond_range", "test_flag_no_clock"]
+
+
+def figures(output):
+    found = {}
+    for line in output.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ", 1)
+            found[name.strip()] = int(value)
+    return found
+
+
+def test_reader_good_file():
+    cases, missing = logic.read_results(CASES / "logic_results_good.xml", NAMES)
+    assert cases == {name: True for name in NAMES}
+    assert missing == []
+
+
+def test_reader_failing_file():
+    cases, _ = logic.read_results(CASES / "logic_results_failing.xml", NAMES)
+    assert cases == {"test_training_converges": False, "test_flag_offset_beyond_range": True,
+                     "test_flag_no_clock": False}
+
+
+def test_reader_garbled_file():
+    with pytest.raises(logic.ResultsError):
+        logic.read_results(CASES / "logic_results_garbled.xml", NAMES)
+
+
+def test_reader_missing_file(tmp_path):
+    with pytest.raises(logic.ResultsError):
+        logic.read_results(tmp_path / "none.xml", NAMES)
+
+
+def test_reader_case_that_did_not_run_fails():
+    cases, missing = logic.read_results(CASES / "logic_results_good.xml", NAMES + ["test_flag_stuck_wires"])
+    assert cases["test_flag_stuck_wires"] is False
+    assert missing == ["test_flag_stuck_wires"]
+
+
+def test_reset_record():
+    assert logic.read_reset_count(CASES / "logic_reset_good.json") == 3
+    with pytest.raises(logic.ResultsError):
+        logic.read_reset_count(CASES / "logic_reset_garbled.json")
+    with pytest.raises(logic.ResultsError):
+        logic.read_reset_count(CASES / "none.json")
+
+
+def test_summary_counts_failures_and_flagged_cases():
+    cases = {name: True for name in logic.CASES}
+    cases["test_flag_closed_eye"] = False
+    cases["test_ck4_phase_sweep"] = False
+    result = logic.summarise(cases, {"test_reset_outputs_known": False}, 2)
+    assert result == {"failures": 3, "failed_calibrations_flagged": len(logic.FLAG_CASES) - 1,
+                      "reset_unknown_outputs": 2}
+
+
+def test_short_run(tmp_path):
+    """The no-clock case and the reset test in Icarus, read back through the results files."""
+    print("logic: short run of the no-clock case and the reset test")
+    run = subprocess.run([PYTHON, str(ROOT / "benches" / "logic.py"), "--build", str(tmp_path),
+                          "--cases", "test_flag_no_clock"], capture_output=True, text=True, timeout=600)
+    print(run.stdout)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert figures(run.stdout) == {"failures": 0, "failed_calibrations_flagged": 1, "reset_unknown_outputs": 0}
+
+
+def test_fault_applies():
+    patch = ROOT / "tests" / "faults" / "rx_checker_no_runs.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    run = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+
+def test_fault_is_caught(tmp_path):
+    """Under the planted checker fault the stuck-wire case fails."""
+    print("logic: stuck-wire case on a copy with the checker fault")
+    copy = tmp_path / "copy"
+    for folder in ("rtl", "benches", "measure", "tests"):
+        shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests" / "faults" / "rx_checker_no_runs.patch"
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    run = subprocess.run([PYTHON, str(copy / "benches" / "logic.py"), "--build", str(tmp_path / "build"),
+                          "--cases", "test_flag_stuck_wires"], capture_output=True, text=True, timeout=900,
+                         env={**os.environ, "ARMORLANE_STANDIN": "1"})
+    print(run.stdout)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert figures(run.stdout)["failures"] > 0
