@@ -144,6 +144,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", default=str(ROOT / "build" / "logic"))
     parser.add_argument("--cases", nargs="*", default=CASES, help="a subset of the cases")
+    parser.add_argument("--parameters", help="a corner's parameters JSON for model/training.py; "
+                                             "without it the cases run on the bench's stand-in")
     parser.add_argument("--plot", help="draw the training trace of training_converges to this PNG")
     parser.add_argument("--train", metavar="PARAMETERS", help="train at one corner's parameters")
     parser.add_argument("--out", help="codes JSON written by --train")
@@ -166,6 +168,9 @@ def main():
         for old in output.glob("*.json"):
             old.unlink()
         environment = {"ARMORLANE_OUTPUT": str(output)}
+        if args.parameters:
+            environment["ARMORLANE_PARAMETERS"] = str(Path(args.parameters).resolve())
+        print(f"logic: receiver model {'at ' + args.parameters if args.parameters else 'stand-in'}")
         if args.plot:
             environment["ARMORLANE_TRACE"] = str(build / "trace.npz")
 

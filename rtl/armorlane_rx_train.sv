@@ -97,6 +97,32 @@ module armorlane_rx_train #(
             if (delay_code[7*w +: 7] != target[7*w +: 7]) all_arrived = 1'b0;
     end
 
+    // Imbalance of each slicer in the last window
+    logic [6*SLICERS-1:0] distance;
+    always_comb begin
+        for (int s = 0; s < SLICERS; s++)
+            distance[6*s +: 6] = imbalance(ones_of(s, ones_even, ones_odd));
+    end
+
+    // Error-free run of each wire if the last window was clean, and the centre of its widest window
+    logic [8*WIRES-1:0] run_next;
+    logic [7*WIRES-1:0] start_next, centre;
+    always_comb begin
+        for (int w = 0; w < WIRES; w++) begin
+            run_next[8*w +: 8]   = run_length[8*w +: 8] + 8'd1;
+            start_next[7*w +: 7] = (run_length[8*w +: 8] == 8'd0) ? step : run_start[7*w +: 7];
+            centre[7*w +: 7]     = window_start[7*w +: 7] + 7'((window_width[8*w +: 8] - 8'd1) >> 1);
+        end
+    end
+
+    // Latest marker arrival
+    logic [1:0] latest;
+    always_comb begin
+        latest = 2'd0;
+        for (int w = 0; w < WIRES; w++)
+            if (arrival[2*w +: 2] > latest) latest = arrival[2*w +: 2];
+    end
+
     always_ff @(posedge clock or posedge reset) begin
         if (reset) begin
             state         <= IDLE;
@@ -221,11 +247,9 @@ module armorlane_rx_train #(
 
                 CHECK_DECIDE: begin
                     for (int s = 0; s < SLICERS; s++) begin
-                        logic [5:0] distance;
-                        distance = imbalance(ones_of(s, ones_even, ones_odd));
-                        if (step == 7'd0 || distance < best_distance[6*s +: 6]) begin
+                        if (step == 7'd0 || distance[6*s +: 6] < best_distance[6*s +: 6]) begin
                             best_code[6*s +: 6]     <= trims[6*s +: 6];
-                            best_distance[6*s +: 6] <= distance;
+                            best_distance[6*s +: 6] <= distance[6*s +: 6];
                         end
                     end
                     if (step == 7'd2) state <= CAL_END;
@@ -256,16 +280,12 @@ module armorlane_rx_train #(
 
                 SWEEP_UPDATE: begin
                     for (int w = 0; w < WIRES; w++) begin
-                        logic [7:0] length;
-                        logic [6:0] start;
-                        length = run_length[8*w +: 8] + 8'd1;
-                        start  = (run_length[8*w +: 8] == 8'd0) ? step : run_start[7*w +: 7];
                         if (error_count[8*w +: 8] == 8'd0) begin
-                            run_length[8*w +: 8] <= length;
-                            run_start[7*w +: 7]  <= start;
-                            if (length > window_width[8*w +: 8]) begin
-                                window_width[8*w +: 8] <= length;
-                                window_start[7*w +: 7] <= start;
+                            run_length[8*w +: 8] <= run_next[8*w +: 8];
+                            run_start[7*w +: 7]  <= start_next[7*w +: 7];
+                            if (run_next[8*w +: 8] > window_width[8*w +: 8]) begin
+                                window_width[8*w +: 8] <= run_next[8*w +: 8];
+                                window_start[7*w +: 7] <= start_next[7*w +: 7];
                             end
                         end else run_length[8*w +: 8] <= '0;
                     end
@@ -282,10 +302,7 @@ module armorlane_rx_train #(
                 // Centre of the widest error-free window
                 SWEEP_CENTRE: begin
                     for (int w = 0; w < WIRES; w++) begin
-                        logic [7:0] half;
-                        half = (window_width[8*w +: 8] - 8'd1) >> 1;
-                        target[7*w +: 7] <= (window_width[8*w +: 8] == 8'd0)
-                                            ? 7'd64 : window_start[7*w +: 7] + half[6:0];
+                        target[7*w +: 7] <= (window_width[8*w +: 8] == 8'd0) ? 7'd64 : centre[7*w +: 7];
                         window_flags[w]  <= (window_width[8*w +: 8] < 8'd4);
                     end
                     state <= SWEEP_RAMP;
@@ -362,10 +379,6 @@ module armorlane_rx_train #(
 
                 // Whole-word delays that line the markers up
                 MARK_DELAY: begin
-                    logic [1:0] latest;
-                    latest = 2'd0;
-                    for (int w = 0; w < WIRES; w++)
-                        if (arrival[2*w +: 2] > latest) latest = arrival[2*w +: 2];
                     for (int w = 0; w < WIRES; w++)
                         word_delay[2*w +: 2] <= latest - arrival[2*w +: 2];
                     aligned <= 1'b1;

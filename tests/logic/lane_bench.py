@@ -30,7 +30,7 @@ STATE_CLOCK = 1
 
 
 def model_source():
-    """The model the bench closes its loops around: model.training once it exists, else the stand-in."""
+    """The model the bench closes its loops around: model.training at a corner's parameters, else the stand-in."""
     if os.environ.get("ARMORLANE_STANDIN") == "1":
         return "standin"
     try:
@@ -41,14 +41,27 @@ def model_source():
 
 
 def make_receiver(seed, skew_s=None, offsets_v=None, standin=None, parameters=None):
-    """A Receiver at one corner: the model's from its parameters, or the stand-in from typed values."""
-    if model_source() == "model" and parameters is not None:
+    """A Receiver: model.training's at a corner's parameters when it exists, else the stand-in from typed values.
+
+    Parameters come from the argument or from ARMORLANE_PARAMETERS (a parameters JSON). Named parameters with no
+    model to read them are an error, so a run never falls back to the stand-in unnoticed."""
+    parameters = parameters or os.environ.get("ARMORLANE_PARAMETERS")
+    if isinstance(parameters, dict) and "standin" in parameters:
+        standin, parameters = parameters["standin"], None
+    if parameters:
+        if model_source() != "model":
+            raise RuntimeError("corner parameters given, but model/training.py is not there to read them")
         from model.link import Link
         from model.training import Receiver
         link = Link.from_parameters(parameters)
         return Receiver(link, wires=WIRES, seed=seed, skew_s=skew_s, offsets_v=offsets_v)
     link = standin_training.StandinLink(**(standin or default_standin(seed)))
     return standin_training.Receiver(link, wires=WIRES, seed=seed, skew_s=skew_s, offsets_v=offsets_v)
+
+
+def receiver_source():
+    """What the cases ran on, for their records."""
+    return "model" if os.environ.get("ARMORLANE_PARAMETERS") else "standin"
 
 
 def default_standin(seed):
@@ -103,6 +116,7 @@ class Lane:
         self.rx_lock = Lock()
         self.tx_lock = Lock()
         self.after_framing = PRBS
+        self.crossings_before = int(dut.crossing_violations.value)
 
     # APB
     async def _apb(self, prefix, address, data=None):
@@ -250,12 +264,6 @@ class Lane:
                                      for k in compared) for latency in range(1, settle))]
         return {"match": False, "latency_words": None, "words": words, "wires_without_match": mismatched,
                 "valid": all(valid[k] for k in compared)}
-
-
-def ideal_trims(receiver_offsets, step=1.5e-3):
-    """Trim codes that cancel the given offsets, for a restore."""
-    codes = np.clip(np.round(np.asarray(receiver_offsets) / step) + 32, 0, 63).astype(int)
-    return [tuple(row) for row in codes]
 
 
 def eye_centres(receiver):

@@ -58,6 +58,9 @@ module tb_armorlane;
         .rx_data(rx_data), .rx_valid(rx_valid), .framing_wanted(framing_wanted)
     );
 
+    // Reads too close to a write, counted over all wires
+    integer crossing_violations = 0;
+
     // The model's word of the last cycle, taken mid-cycle after the bench wrote it
     logic [8*WIRES-1:0] feed_held = '0;
     always @(negedge ck250) feed_held = feed;
@@ -78,6 +81,15 @@ module tb_armorlane;
 
         assign ck4[w] = ck4_running & ~demux_reset;
         assign demux_q[8*w +: 8] = q;
+
+        // FIFO crossing: an entry read on ck250 must have been written at least 1 ns before,
+        // which an RTL simulation with no setup time would not notice otherwise
+        real written_at [4];
+        always @(negedge ck4[w])
+            if (!rx.lanes[w].fifo.reset_write) written_at[rx.lanes[w].fifo.write_index] = $realtime;
+        always @(posedge ck250)
+            if (rx.lanes[w].fifo.running && $realtime - written_at[rx.lanes[w].fifo.read_index] < 1.0)
+                crossing_violations = crossing_violations + 1;
     end
 
 endmodule

@@ -7,7 +7,8 @@ import cocotb
 import numpy as np
 
 from lane_bench import (ALIGN, CTLE, STATE_CLOCK, TIMEOUT, UI_S, WIRES, FaultyWires, Lane, default_standin,
-                        eye_centres, ideal_trims, make_receiver, model_source, write_json)
+                        eye_centres, make_receiver, model_source, receiver_source,
+                        write_json)
 
 TRIM_STEP_V = 1.5e-3
 
@@ -26,8 +27,11 @@ def offsets(seed, spread_v=30e-3):
 def finish(dut, lane, case, checks, details):
     """Log each check, record the case and fail it on any miss or any code moved too far."""
     checks["codes_move_one_step_per_word_clock"] = not lane.violations
+    crossings = int(dut.crossing_violations.value) - lane.crossings_before
+    checks["fifo_reads_clear_of_writes"] = crossings == 0
+    details["fifo_crossing_violations"] = crossings
     details["step_violations"] = lane.violations[:10]
-    details["model"] = model_source()
+    details["model"] = receiver_source()
     details["cycles_250mhz"] = lane.cycles
     details["bench_python_s"] = round(lane.python_s, 2)
     for name, passed in checks.items():
@@ -77,7 +81,7 @@ async def test_training_converges(dut):
                  errors=np.array([t[3] for t in lane.trace]),
                  calibration=np.array([t[4] for t in lane.trace]),
                  eye_codes=np.array([receiver.eye_codes(w) for w in range(WIRES)]),
-                 source=model_source())
+                 source=receiver_source())
     finish(dut, lane, "training_converges", checks, details)
 
 
@@ -216,9 +220,11 @@ async def train_corner(dut):
     """Train the RTL around one corner's model and write wire 0's codes with their reasons."""
     parameters = json.loads(Path(os.environ["ARMORLANE_TRAIN_PARAMETERS"]).read_text())
     seed = 21
-    source = model_source()
-    standin = parameters.get("standin") or default_standin(seed)
-    receiver = make_receiver(seed, offsets_v=None, standin=standin, parameters=parameters)
+    source = "standin" if "standin" in parameters or model_source() != "model" else "model"
+    if source == "model":
+        receiver = make_receiver(seed, parameters=parameters)
+    else:
+        receiver = make_receiver(seed, standin=parameters.get("standin") or default_standin(seed))
     lane = Lane(dut, receiver)
     await lane.reset()
     lane.start(cocotb)
