@@ -111,13 +111,18 @@ def plot_trace(trace, png):
         axes[2].plot(time_us, data["errors"][:, wire], linewidth=0.6)
     axes[0].set_ylabel("delay code")
     axes[1].set_ylabel("even slicer trim")
-    axes[2].set_ylabel("checker errors\nin the window")
+    axes[2].set_ylabel("checker errors of the\nlast window (128 bits)")
     axes[2].set_xlabel("time (us)")
     source = str(data["source"])
     axes[0].set_title(f"Training of the 16 wires, RTL in Icarus around the "
                       f"{'model' if source == 'model' else 'bench stand-in model'} (case training_converges)")
+    calibrating = time_us[data["calibration"] == 1]
     for axis in axes:
         axis.grid(alpha=0.3)
+        if len(calibrating):
+            axis.axvspan(calibrating[0], calibrating[-1], color="grey", alpha=0.15)
+    if len(calibrating):
+        axes[1].text(calibrating[0], axes[1].get_ylim()[1], " offset calibration", va="top", fontsize=8)
     figure.tight_layout()
     Path(png).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(png, dpi=110)

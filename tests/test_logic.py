@@ -103,3 +103,32 @@ def test_fault_is_caught(tmp_path):
     print(run.stdout)
     assert run.returncode == 0, run.stdout + run.stderr
     assert figures(run.stdout)["failures"] > 0
+
+
+def test_train_writes_codes(tmp_path):
+    """--train on typed stand-in values writes wire 0's codes, each with a reason, inside the stand-in's eye."""
+    import json
+
+    import numpy as np
+
+    sys.path.insert(0, str(ROOT / "tests" / "logic"))
+    import standin_training
+
+    print("logic: training around the stand-in at typed values")
+    parameters = CASES / "logic_train_standin.json"
+    out = tmp_path / "codes.json"
+    run = subprocess.run([PYTHON, str(ROOT / "benches" / "logic.py"), "--build", str(tmp_path / "build"),
+                          "--train", str(parameters), "--out", str(out)],
+                         capture_output=True, text=True, timeout=900, env={**os.environ, "ARMORLANE_STANDIN": "1"})
+    print(run.stdout)
+    assert run.returncode == 0, run.stdout + run.stderr
+    codes = json.loads(out.read_text())
+    assert codes["source"] == "standin" and codes["trained"]
+    for key in ("delay_code", "trim_even", "trim_odd", "ctle"):
+        value, reason = codes[key]
+        assert isinstance(value, int) and len(reason) > 20
+    assert "stand-in" in codes["delay_code"][1]
+    typed = json.loads(parameters.read_text())["standin"]
+    link = standin_training.StandinLink(**{k: np.array(v) if isinstance(v, list) else v for k, v in typed.items()})
+    first, last = standin_training.Receiver(link).eye_codes(0)
+    assert first <= codes["delay_code"][0] <= last

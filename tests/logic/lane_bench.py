@@ -110,6 +110,8 @@ class Lane:
         self.dut = dut
         self.receiver = receiver
         self.trace = [] if trace else None
+        self.counting = False
+        self.window_errors = np.zeros(WIRES, dtype=int)
         self.violations = []
         self.cycles = 0
         self.python_s = 0.0
@@ -195,9 +197,13 @@ class Lane:
             packed = np.packbits(received.reshape(-1), bitorder="little").tobytes()
             dut.feed.value = int.from_bytes(packed, "little")
 
+            # Trace: codes each word clock, and the error count of each finished window
             if self.trace is not None and self.cycles % 2 == 0:
-                errors = fields(dut.rx.error_count.value.to_unsigned(), 8, WIRES)
-                self.trace.append((self.cycles * 4.0, codes, trims.copy(), errors, int(calibration)))
+                counting = dut.rx.count_enable.value == 1
+                if self.counting and not counting:
+                    self.window_errors = fields(dut.rx.error_count.value.to_unsigned(), 8, WIRES)
+                self.counting = counting
+                self.trace.append((self.cycles * 4.0, codes, trims.copy(), self.window_errors, int(calibration)))
             self.python_s += time.perf_counter() - begun
 
     def start(self, cocotb):
