@@ -91,9 +91,14 @@ def run_module(runner, build, module, cases, results, extra_env):
         if folder not in sys.path:
             sys.path.insert(0, folder)
     environment = dict(extra_env)
-    runner.test(test_module=module, hdl_toplevel=TOP, testcase=cases, seed=SEED, build_dir=build,
-                test_dir=build, results_xml=str(results), extra_env=environment,
-                log_file=build / f"{module}.log")
+    # Under pytest the runner judges the results itself and exits; this bench reads them instead
+    os.environ.pop("PYTEST_CURRENT_TEST", None)
+    try:
+        runner.test(test_module=module, hdl_toplevel=TOP, testcase=cases, seed=SEED, build_dir=build,
+                    test_dir=build, results_xml=str(results), extra_env=environment,
+                    log_file=build / f"{module}.log")
+    except SystemExit as error:
+        raise ResultsError(f"the simulator of {module} exited with {error.code}") from error
 
 
 def plot_trace(trace, png):
