@@ -16,6 +16,7 @@ SEED = 1
 CASES = [
     "test_training_converges",
     "test_flag_offset_beyond_range",
+    "test_offset_carry_step",
     "test_flag_closed_eye",
     "test_flag_stuck_wires",
     "test_flag_no_clock",

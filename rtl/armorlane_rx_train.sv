@@ -337,8 +337,10 @@ module armorlane_rx_train #(
                         align_flags <= ~locked;
                         state       <= FINISH;
                     end else begin
-                        attempt <= attempt + 2'd1;
-                        state   <= ALIGN_ROTATE;
+                        // Sweeps count once framing has reached some wire; before that the
+                        // sequencer's time-out ends the wait for the far transmitter
+                        if (|locked) attempt <= attempt + 2'd1;
+                        state <= ALIGN_ROTATE;
                     end
                 end
 

@@ -107,6 +107,30 @@ async def test_flag_offset_beyond_range(dut):
 
 
 @cocotb.test()
+async def test_offset_carry_step(dut):
+    """Offsets around a trim curve that steps back between codes 31 and 32 end within 1 mV."""
+    seed = 20
+    offset_v = np.random.default_rng(seed).permutation(np.linspace(-4e-3, 4e-3, 2 * WIRES)).reshape(WIRES, 2)
+    standin = {**default_standin(seed), "carry_v": -2.5e-3}
+    receiver = make_receiver(seed, offsets_v=offset_v, standin=standin)
+    lane = Lane(dut, receiver)
+    await lane.reset()
+    lane.start(cocotb)
+    await lane.restore(eye_centres(receiver), [(32, 32)] * WIRES)
+    result = await lane.train(skip_deskew=True)
+    checks = {"finished": result["done"] and not result["timed_out"], "no_flags": result["offset_flags"] == 0}
+    details = {"trims": result["trims"]}
+    link = getattr(receiver, "link", None)
+    if hasattr(link, "correction_v"):
+        residual = offset_v - link.correction_v(np.array(result["trims"]))
+        details["residual_offset_mv"] = np.round(residual * 1e3, 2).tolist()
+        checks["residual_within_1_mv"] = bool(np.all(np.abs(residual) <= 1.0e-3))
+    else:
+        checks["stand_in_trim_curve"] = False
+    finish(dut, lane, "offset_carry_step", checks, details)
+
+
+@cocotb.test()
 async def test_flag_closed_eye(dut):
     """A wire with no open code ends flagged by the deskew window."""
     seed = 13
