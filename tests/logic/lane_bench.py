@@ -95,6 +95,18 @@ class FaultyWires:
         return self.receiver.eye_codes(wire)
 
 
+def delay_step_s(receiver):
+    """Delay line step of the corner's parameters, or of the stand-in."""
+    for variable in ("ARMORLANE_PARAMETERS", "ARMORLANE_TRAIN_PARAMETERS"):
+        path = os.environ.get(variable)
+        if path:
+            parameters = json.loads(Path(path).read_text())
+            if "clock" in parameters:
+                return float(parameters["clock"]["delay_step_s"])
+    inner = getattr(receiver, "receiver", receiver)
+    return float(getattr(getattr(inner, "link", None), "delay_step_s", 7e-12))
+
+
 def fields(value, width, count):
     return np.array([(value >> (width * i)) & ((1 << width) - 1) for i in range(count)], dtype=int)
 
@@ -119,6 +131,9 @@ class Lane:
         self.tx_lock = Lock()
         self.after_framing = PRBS
         self.crossings_before = int(dut.crossing_violations.value)
+
+        # Each demux clock moves with its delay code by the model's step
+        dut.code_step_fs.value = int(round(delay_step_s(receiver) * 1e15))
 
     # APB
     async def _apb(self, prefix, address, data=None):
