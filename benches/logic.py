@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Logic bench: cocotb cases on Icarus around the receiver model, and the reset test."""
+"""Logic bench."""
 import argparse
 import json
 import os

@@ -1,4 +1,4 @@
-"""Logic bench: its results reader, a short run, and the planted checker fault."""
+"""Logic bench tests."""
 import os
 import shutil
 import subprocess

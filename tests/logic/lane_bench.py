@@ -1,4 +1,4 @@
-"""Lane bench parts shared by the cocotb tests: model choice, APB, the model loop and checks."""
+"""Shared parts of the logic bench."""
 import json
 import os
 import sys

@@ -1,4 +1,4 @@
-"""Bench stand-in for model/training.py's Receiver, used until the model lands."""
+"""Stand-in receiver for the logic bench."""
 import numpy as np
 
 UI_S = 5e-10

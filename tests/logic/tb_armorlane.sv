@@ -1,4 +1,4 @@
-// Logic bench top: both ends, clocks and the demux hand-off
+// Logic bench top
 `timescale 1ns / 1ps
 module tb_armorlane;
 

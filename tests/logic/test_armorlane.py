@@ -1,4 +1,4 @@
-"""Training and data cases of the logic bench, closed around the receiver model."""
+"""Logic bench cases."""
 import json
 import os
 from pathlib import Path

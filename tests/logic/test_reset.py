@@ -1,4 +1,4 @@
-"""Reset test: no unknown output on either end after reset, with and without the forwarded clock."""
+"""Logic reset test."""
 import json
 import os
 from pathlib import Path
