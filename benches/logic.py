@@ -22,6 +22,7 @@ CASES = [
     "test_flag_no_clock",
     "test_ck4_phase_sweep",
     "test_bus_words_skewed",
+    "test_framing_late",
     "test_code_steps",
     "test_tx_order",
 ]

@@ -47,7 +47,6 @@ module armorlane_rx #(
 
     // Lanes
     logic [8*WIRES-1:0]  fifo_data;
-    logic [WIRES-1:0]    fifo_running;
     logic [16*WIRES-1:0] lane_words;
     logic [8*WIRES-1:0]  error_count;
     logic [7*WIRES-1:0]  ones_even, ones_odd;
@@ -60,7 +59,7 @@ module armorlane_rx #(
         armorlane_rx_fifo fifo (
             .ck4(ck4[w]), .q(demux_q[8*w +: 8]),
             .ck250(ck250), .reset(reset_fifo),
-            .data(fifo_data[8*w +: 8]), .running(fifo_running[w])
+            .data(fifo_data[8*w +: 8]), .running()
         );
         armorlane_rx_lane lane (
             .ck250(ck250), .reset_byte(reset_byte), .byte_in(fifo_data[8*w +: 8]),

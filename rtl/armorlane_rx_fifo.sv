@@ -28,9 +28,8 @@ module armorlane_rx_fifo (
         end
     end
 
-    always_ff @(negedge ck4) begin
-        if (!reset_write) entries[write_index] <= q;
-    end
+    // Entries need no reset: nothing is read before the first write is seen
+    always_ff @(negedge ck4) entries[write_index] <= q;
 
     // Read side
     logic       reset_read;

@@ -48,7 +48,7 @@ module armorlane_rx_lane (
     logic [15:0] rotated;
 
     assign history = {word_now, word_before};
-    assign rotated = history[rotation +: 16];
+    assign rotated = history[{1'b0, rotation} +: 16];
 
     assign framing_seen = (rotated == FRAMING_WORD);
     assign marker_seen  = (rotated == MARKER_WORD);
@@ -77,24 +77,22 @@ module armorlane_rx_lane (
         endcase
     end
 
-    // PRBS7 checker on the received stream, the eight bits before the word in stream[7:0]
-    logic [23:0] stream;
-    logic [22:0] equal_1;
-    logic [21:0] equal_2;
-    logic [16:0] equal_7;
+    // PRBS7 checker on the received stream, stream[k] the bit k - 8 places from the word's first
+    logic [23:1] stream;
+    logic [22:1] equal_1;
+    logic [20:1] equal_2;
     logic [15:0] misses, runs;
     logic [4:0]  error_sum;
 
-    assign stream = {word_now, word_before[15:8]};
+    assign stream = {word_now, word_before[15:9]};
 
     // Recurrence b[n] = b[n-6] xor b[n-7]
     assign misses = stream[23:8] ^ stream[17:2] ^ stream[16:1];
 
     // Eight equal bits in a row, which PRBS7 never holds: a stuck or idle wire counts every bit
-    assign equal_1 = ~(stream[23:1] ^ stream[22:0]);
-    assign equal_2 = equal_1[22:1] & equal_1[21:0];
-    assign equal_7 = equal_2[16:0] & equal_2[18:2] & equal_2[20:4] & equal_1[22:6];
-    assign runs    = equal_7[16:1];
+    assign equal_1 = ~(stream[23:2] ^ stream[22:1]);
+    assign equal_2 = equal_1[21:2] & equal_1[20:1];
+    assign runs    = equal_2[16:1] & equal_2[18:3] & equal_2[20:5] & equal_1[22:7];
 
     assign error_sum = 5'($countones(misses | runs));
 

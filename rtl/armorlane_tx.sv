@@ -71,8 +71,8 @@ module armorlane_tx #(
     );
 
     // Word sources
-    logic [7*WIRES-1:0]  prbs_state;
-    logic [16*WIRES-1:0] prbs_words, prbs_next;
+    logic [7*WIRES-1:0]  prbs_state, prbs_next;
+    logic [16*WIRES-1:0] prbs_words;
     logic [5:0]          frame_count;
     logic [16*WIRES-1:0] word;
     logic                word_toggle;

@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 import numpy as np
-from cocotb.triggers import ClockCycles, Lock, RisingEdge
+from cocotb.triggers import ClockCycles, Lock, RisingEdge, Timer
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
@@ -27,6 +27,7 @@ MISSION, PRBS, FRAMING = 0, 1, 2
 
 # Sequencer states
 STATE_CLOCK = 1
+STATE_ALIGN = 9
 
 
 def model_source():
@@ -40,12 +41,13 @@ def model_source():
     return "model"
 
 
-def make_receiver(seed, skew_s=None, offsets_v=None, standin=None, parameters=None):
+def make_receiver(seed, skew_s=None, offsets_v=None, standin=None, parameters=None, standin_only=False):
     """A Receiver: model.training's at a corner's parameters when it exists, else the stand-in from typed values.
 
     Parameters come from the argument or from ARMORLANE_PARAMETERS (a parameters JSON). Named parameters with no
-    model to read them are an error, so a run never falls back to the stand-in unnoticed."""
-    parameters = parameters or os.environ.get("ARMORLANE_PARAMETERS")
+    model to read them are an error, so a run never falls back to the stand-in unnoticed. A case that needs a
+    made-up trim curve asks for the stand-in alone."""
+    parameters = None if standin_only else parameters or os.environ.get("ARMORLANE_PARAMETERS")
     if isinstance(parameters, dict) and "standin" in parameters:
         standin, parameters = parameters["standin"], None
     if parameters:
@@ -130,6 +132,7 @@ class Lane:
         self.rx_lock = Lock()
         self.tx_lock = Lock()
         self.after_framing = PRBS
+        self.framing_delay_ns = 0
         self.crossings_before = int(dut.crossing_violations.value)
 
         # Each demux clock moves with its delay code by the model's step
@@ -181,8 +184,10 @@ class Lane:
         dut = self.dut
         while True:
             await dut.framing_wanted.value_change
-            wanted = dut.framing_wanted.value
-            await self.tx_mode(FRAMING if wanted == 1 else self.after_framing)
+            wanted = dut.framing_wanted.value == 1
+            if wanted and self.framing_delay_ns:
+                await Timer(self.framing_delay_ns, unit="ns")
+            await self.tx_mode(FRAMING if wanted else self.after_framing)
 
     # One model step per 250 MHz cycle, and the one-step rule on every cycle
     async def loop(self):

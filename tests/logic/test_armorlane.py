@@ -6,7 +6,7 @@ from pathlib import Path
 import cocotb
 import numpy as np
 
-from lane_bench import (ALIGN, CTLE, STATE_CLOCK, TIMEOUT, UI_S, WIRES, FaultyWires, Lane, default_standin,
+from lane_bench import (ALIGN, CTLE, STATE_ALIGN, STATE_CLOCK, TIMEOUT, UI_S, WIRES, FaultyWires, Lane, default_standin,
                         eye_centres, make_receiver, model_source, receiver_source,
                         write_json)
 
@@ -62,8 +62,9 @@ async def test_training_converges(dut):
               "sampling_points_inside_eye": all(inside)}
     details = {"result": result, "eye_codes": [receiver.eye_codes(w) for w in range(WIRES)]}
 
-    # Offset left after the trims, where the model exposes its trim curve
+    # Offset left after the trims, on the stand-in's trim curve; on the model the lane's threshold margin holds it
     link = getattr(receiver, "link", None)
+    details["residual_check"] = "stand-in trim curve" if hasattr(link, "correction_v") else "lane threshold margin"
     if hasattr(link, "correction_v"):
         residual = receiver.offsets_v - link.correction_v(np.array(result["trims"]))
         details["residual_offset_mv"] = np.round(residual * 1e3, 2).tolist()
@@ -112,21 +113,17 @@ async def test_offset_carry_step(dut):
     seed = 20
     offset_v = np.random.default_rng(seed).permutation(np.linspace(-4e-3, 4e-3, 2 * WIRES)).reshape(WIRES, 2)
     standin = {**default_standin(seed), "carry_v": -2.5e-3}
-    receiver = make_receiver(seed, offsets_v=offset_v, standin=standin)
+    # A made-up trim curve, so the stand-in even when corner parameters are given
+    receiver = make_receiver(seed, offsets_v=offset_v, standin=standin, standin_only=True)
     lane = Lane(dut, receiver)
     await lane.reset()
     lane.start(cocotb)
     await lane.restore(eye_centres(receiver), [(32, 32)] * WIRES)
     result = await lane.train(skip_deskew=True)
-    checks = {"finished": result["done"] and not result["timed_out"], "no_flags": result["offset_flags"] == 0}
-    details = {"trims": result["trims"]}
-    link = getattr(receiver, "link", None)
-    if hasattr(link, "correction_v"):
-        residual = offset_v - link.correction_v(np.array(result["trims"]))
-        details["residual_offset_mv"] = np.round(residual * 1e3, 2).tolist()
-        checks["residual_within_1_mv"] = bool(np.all(np.abs(residual) <= 1.0e-3))
-    else:
-        checks["stand_in_trim_curve"] = False
+    residual = offset_v - receiver.link.correction_v(np.array(result["trims"]))
+    checks = {"finished": result["done"] and not result["timed_out"], "no_flags": result["offset_flags"] == 0,
+              "residual_within_1_mv": bool(np.all(np.abs(residual) <= 1.0e-3))}
+    details = {"trims": result["trims"], "residual_offset_mv": np.round(residual * 1e3, 2).tolist()}
     finish(dut, lane, "offset_carry_step", checks, details)
 
 
@@ -218,6 +215,23 @@ async def test_bus_words_skewed(dut):
 
 
 @cocotb.test()
+async def test_framing_late(dut):
+    """Framing that reaches the receiver 6 us after it asked still aligns every wire."""
+    seed = 22
+    receiver = make_receiver(seed, skew_s=skews_with_late_wire(seed, late_wire=2), standin=default_standin(seed))
+    lane = Lane(dut, receiver)
+    lane.framing_delay_ns = 6000
+    await lane.reset()
+    lane.start(cocotb)
+    await lane.restore(eye_centres(receiver), [(32, 32)] * WIRES)
+    result = await lane.train(skip_cal=True, skip_deskew=True)
+    bus = await lane.bus_check(32, seed)
+    checks = {"done": result["done"] and not result["timed_out"], "no_align_flags": result["align_flags"] == 0,
+              "bus_words_equal": bus["match"]}
+    finish(dut, lane, "framing_late", checks, {"align_flags": hex(result["align_flags"]), "bus": bus})
+
+
+@cocotb.test()
 async def test_code_steps(dut):
     """Written codes far from the present ones reach their values one step per word clock."""
     seed = 18
@@ -227,11 +241,19 @@ async def test_code_steps(dut):
     lane.start(cocotb)
     targets = [0 if w % 2 else 127 for w in range(WIRES)]
     await lane.restore(targets, [(0, 63)] * WIRES)
+
+    # Those codes and trims close every eye: alignment waits for framing until the time-out, or flags
+    # the wires once a random word has passed for framing on one of them
+    await lane.rx_write(TIMEOUT, 3000)
     result = await lane.train(skip_cal=True, skip_deskew=True)
     codes = [int(c) for c in lane_fields(dut)]
+    trims = [((t >> 12 * w) & 63, (t >> (12 * w + 6)) & 63) for t in [dut.trims.value.to_unsigned()]
+             for w in range(WIRES)]
     checks = {"finished": result["finished"], "codes_reached": codes == targets,
-              "trims_written": result["trims"] == [(0, 63)] * WIRES}
-    finish(dut, lane, "code_steps", checks, {"codes": codes})
+              "trims_written": trims == [(0, 63)] * WIRES,
+              "ended_without_alignment": not result["aligned"] and (
+                  (result["timed_out"] and result["timeout_state"] == STATE_ALIGN) or result["align_flags"] != 0)}
+    finish(dut, lane, "code_steps", checks, {"codes": codes, "status": hex(result["status"])})
 
 
 def lane_fields(dut):
