@@ -66,7 +66,7 @@ module armorlane_rx_train #(
     logic [6*SLICERS-1:0] best_distance;
     logic [8*WIRES-1:0]   run_length;
     logic [7*WIRES-1:0]   run_start;
-    logic [WIRES-1:0]     locked, seen;
+    logic [WIRES-1:0]     locked, seen, framing_before;
     logic [2*WIRES-1:0]   arrival;
 
     assign count_clear  = (state == MEASURE_SETTLE);
@@ -141,8 +141,9 @@ module armorlane_rx_train #(
             best_distance <= '0;
             run_length    <= '0;
             run_start     <= '0;
-            locked        <= '0;
-            seen          <= '0;
+            locked         <= '0;
+            seen           <= '0;
+            framing_before <= '0;
             arrival       <= '0;
             rotation      <= '0;
             word_delay    <= '0;
@@ -318,13 +319,17 @@ module armorlane_rx_train #(
                     state <= ALIGN_CHECK;
                 end
 
+                // Framing in two words in a row, so that noise seldom passes for it
                 ALIGN_CHECK: begin
-                    locked <= locked | framing_seen;
+                    framing_before <= framing_seen;
                     if (timer != 8'd0) timer <= timer - 8'd1;
-                    else if (step == 7'd15) state <= ALIGN_SWEPT;
                     else begin
-                        step  <= step + 7'd1;
-                        state <= ALIGN_ROTATE;
+                        locked <= locked | (framing_before & framing_seen);
+                        if (step == 7'd15) state <= ALIGN_SWEPT;
+                        else begin
+                            step  <= step + 7'd1;
+                            state <= ALIGN_ROTATE;
+                        end
                     end
                 end
 

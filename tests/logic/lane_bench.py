@@ -231,7 +231,7 @@ class Lane:
         cocotb.start_soon(self.far_end())
 
     # Training through the registers
-    async def train(self, skip_cal=False, skip_deskew=False, poll=64, limit=40000):
+    async def train(self, skip_cal=False, skip_deskew=False, poll=64, limit=40000, full=True):
         await self.tx_mode(PRBS)
         await self.rx_write(CONTROL, 1 | (int(skip_cal) << 1) | (int(skip_deskew) << 2))
         waited = 0
@@ -240,10 +240,10 @@ class Lane:
             waited += poll
             status = await self.rx_read(STATUS)
             if not status & 0x10 and (status & 0x20 or status & 0x40):
-                return await self.results(status)
-        return await self.results(await self.rx_read(STATUS), finished=False)
+                return await self.results(status, full=full)
+        return await self.results(await self.rx_read(STATUS), finished=False, full=full)
 
-    async def results(self, status, finished=True):
+    async def results(self, status, finished=True, full=True):
         out = {"finished": finished, "status": status, "busy": bool(status & 0x10), "done": bool(status & 0x20),
                "timed_out": bool(status & 0x40), "clock_present": bool(status & 0x80),
                "aligned": bool(status & 0x100), "timeout_state": (status >> 12) & 0xF,
@@ -251,6 +251,8 @@ class Lane:
         wire_flags = await self.rx_read(WIRE_FLAGS)
         out["window_flags"] = wire_flags & 0xFFFF
         out["align_flags"] = wire_flags >> 16
+        if not full:
+            return out
         out["delay"] = [await self.rx_read(DELAY + 4 * w) for w in range(WIRES)]
         trims = [await self.rx_read(TRIM + 4 * w) for w in range(WIRES)]
         out["trims"] = [(t & 0x3F, (t >> 8) & 0x3F) for t in trims]

@@ -190,7 +190,7 @@ async def test_ck4_phase_sweep(dut):
         phases = [((wire + shift) % 16) * 250 + 37 for wire in range(WIRES)]
         dut.phase_ps.value = sum(p << (13 * w) for w, p in enumerate(phases))
         lane.after_framing = 0
-        result = await lane.train(skip_cal=True, skip_deskew=True)
+        result = await lane.train(skip_cal=True, skip_deskew=True, full=False)
         bus = await lane.bus_check(24, seed + shift)
         checks[f"shift_{shift}"] = result["done"] and bus["match"]
         details[f"shift_{shift}"] = {"done": result["done"], "bus": bus}
@@ -244,7 +244,7 @@ async def test_code_steps(dut):
 
     # Those codes and trims close every eye: alignment waits for framing until the time-out, or flags
     # the wires once a random word has passed for framing on one of them
-    await lane.rx_write(TIMEOUT, 3000)
+    await lane.rx_write(TIMEOUT, 600)
     result = await lane.train(skip_cal=True, skip_deskew=True)
     codes = [int(c) for c in lane_fields(dut)]
     trims = [((t >> 12 * w) & 63, (t >> (12 * w + 6)) & 63) for t in [dut.trims.value.to_unsigned()]
