@@ -86,6 +86,7 @@ def test_fault_applies():
     assert patch.read_text().startswith("Deliberate test bug")
     run = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
+    assert "fuzz" not in run.stdout and "offset" not in run.stdout, run.stdout
 
 
 def test_fault_is_caught(tmp_path):
