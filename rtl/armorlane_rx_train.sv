@@ -90,6 +90,7 @@ module armorlane_rx_train #(
         return code;
     endfunction
 
+    // Every code at its target
     logic all_arrived;
     always_comb begin
         all_arrived = 1'b1;
