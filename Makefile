@@ -47,8 +47,12 @@ pending:
 budget: $(VENV)/stamp
 	$(PY) -m model.budget $(or $(PARAMETERS),tests/cases/parameters_$(CORNER).json) --plot doc/figures/budget_eye.png
 
+# Logic bench and its training trace
+train: $(VENV)/stamp
+	$(PY) benches/logic.py --plot doc/figures/training_trace.png
+
 # Not built yet; each stands in signoff/pending
-tables train layout datasheet:
+tables layout datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

@@ -1,0 +1,367 @@
+"""Logic bench cases."""
+import json
+import os
+from pathlib import Path
+
+import cocotb
+import numpy as np
+
+from lane_bench import (ALIGN, CTLE, STATE_ALIGN, STATE_CLOCK, TIMEOUT, UI_S, WIRES, FaultyWires, Lane, default_standin,
+                        eye_centres, make_receiver, model_source, receiver_source,
+                        write_json)
+
+TRIM_STEP_V = 1.5e-3
+
+
+def skews_with_late_wire(seed, late_wire=6):
+    """Each wire 0 to 15 bits late in a shuffled order, one wire a whole word more."""
+    bits = np.random.default_rng(seed).permutation(WIRES).astype(float)
+    bits[late_wire] += 16
+    return bits * UI_S
+
+
+def offsets(seed, spread_v=30e-3):
+    return np.random.default_rng(seed + 7).uniform(-spread_v, spread_v, (WIRES, 2))
+
+
+def finish(dut, lane, case, checks, details):
+    """Log each check, record the case and fail it on any miss or any code moved too far."""
+    checks["codes_move_one_step_per_word_clock"] = not lane.violations
+    crossings = int(dut.crossing_violations.value) - lane.crossings_before
+    checks["fifo_reads_clear_of_writes"] = crossings == 0
+    details["fifo_crossing_violations"] = crossings
+    details["step_violations"] = lane.violations[:10]
+    details["model"] = receiver_source()
+    details["cycles_250mhz"] = lane.cycles
+    details["bench_python_s"] = round(lane.python_s, 2)
+    for name, passed in checks.items():
+        dut._log.info("%s: %s %s", case, name, "ok" if passed else "MISS")
+    write_json(f"{case}.json", {"checks": checks, "details": details})
+    missed = [name for name, passed in checks.items() if not passed]
+    assert not missed, f"{case}: missed {missed}; details {details}"
+
+
+@cocotb.test()
+async def test_training_converges(dut):
+    """Full training: every sampling point inside the model's eye, trims near the offsets, bus words intact."""
+    seed = 11
+    receiver = make_receiver(seed, skew_s=skews_with_late_wire(seed), offsets_v=offsets(seed),
+                             standin=default_standin(seed))
+    lane = Lane(dut, receiver, trace=bool(os.environ.get("ARMORLANE_TRACE")))
+    await lane.reset(phases_ps=[(w * 250 + 37) % 4000 for w in range(WIRES)])
+    lane.start(cocotb)
+    result = await lane.train()
+    dut._log.info("training: %s", {k: result[k] for k in ("done", "timed_out", "delay", "trims")})
+
+    inside = []
+    for wire in range(WIRES):
+        window = receiver.eye_codes(wire)
+        inside.append(window is not None and window[0] <= result["delay"][wire] <= window[1])
+    checks = {"done": result["done"] and not result["timed_out"],
+              "no_flags": not (result["offset_flags"] or result["window_flags"] or result["align_flags"]),
+              "sampling_points_inside_eye": all(inside)}
+    details = {"result": result, "eye_codes": [receiver.eye_codes(w) for w in range(WIRES)]}
+
+    # Offset left after the trims, on the stand-in's trim curve; on the model the lane's threshold margin holds it
+    link = getattr(receiver, "link", None)
+    details["residual_check"] = "stand-in trim curve" if hasattr(link, "correction_v") else "lane threshold margin"
+    if hasattr(link, "correction_v"):
+        residual = receiver.offsets_v - link.correction_v(np.array(result["trims"]))
+        details["residual_offset_mv"] = np.round(residual * 1e3, 2).tolist()
+        checks["trims_within_two_steps"] = bool(np.all(np.abs(residual) <= 2 * TRIM_STEP_V))
+
+    bus = await lane.bus_check(48, seed)
+    checks["bus_words_after_training"] = bus["match"]
+    details["bus"] = bus
+
+    if lane.trace is not None:
+        np.savez(os.environ["ARMORLANE_TRACE"],
+                 time_ns=np.array([t[0] for t in lane.trace]),
+                 codes=np.array([t[1] for t in lane.trace]),
+                 trims=np.array([t[2] for t in lane.trace]),
+                 errors=np.array([t[3] for t in lane.trace]),
+                 calibration=np.array([t[4] for t in lane.trace]),
+                 eye_codes=np.array([receiver.eye_codes(w) for w in range(WIRES)]),
+                 source=receiver_source())
+    finish(dut, lane, "training_converges", checks, details)
+
+
+@cocotb.test()
+async def test_flag_offset_beyond_range(dut):
+    """Slicers offset by 60 mV against a trim range of 47 mV end flagged, the others not."""
+    seed = 12
+    offset_v = offsets(seed, 20e-3)
+    offset_v[3, 0] = 60e-3
+    offset_v[10, 1] = -60e-3
+    receiver = make_receiver(seed, offsets_v=offset_v, standin=default_standin(seed))
+    lane = Lane(dut, receiver)
+    await lane.reset()
+    lane.start(cocotb)
+    await lane.restore(eye_centres(receiver), [(32, 32)] * WIRES)
+    result = await lane.train(skip_deskew=True)
+    expected = (1 << (2 * 3)) | (1 << (2 * 10 + 1))
+    checks = {"finished": result["done"] and not result["timed_out"],
+              "flagged_exactly": result["offset_flags"] == expected,
+              "end_codes": result["trims"][3][0] == 63 and result["trims"][10][1] == 0}
+    finish(dut, lane, "flag_offset_beyond_range", checks,
+           {"offset_flags": hex(result["offset_flags"]), "expected": hex(expected), "trims": result["trims"]})
+
+
+@cocotb.test()
+async def test_offset_carry_step(dut):
+    """Offsets around a trim curve that steps back between codes 31 and 32 end within 1 mV."""
+    seed = 20
+    offset_v = np.random.default_rng(seed).permutation(np.linspace(-4e-3, 4e-3, 2 * WIRES)).reshape(WIRES, 2)
+    standin = {**default_standin(seed), "carry_v": -2.5e-3}
+    # A made-up trim curve, so the stand-in even when corner parameters are given
+    receiver = make_receiver(seed, offsets_v=offset_v, standin=standin, standin_only=True)
+    lane = Lane(dut, receiver)
+    await lane.reset()
+    lane.start(cocotb)
+    await lane.restore(eye_centres(receiver), [(32, 32)] * WIRES)
+    result = await lane.train(skip_deskew=True)
+    residual = offset_v - receiver.link.correction_v(np.array(result["trims"]))
+    checks = {"finished": result["done"] and not result["timed_out"], "no_flags": result["offset_flags"] == 0,
+              "residual_within_1_mv": bool(np.all(np.abs(residual) <= 1.0e-3))}
+    details = {"trims": result["trims"], "residual_offset_mv": np.round(residual * 1e3, 2).tolist()}
+    finish(dut, lane, "offset_carry_step", checks, details)
+
+
+@cocotb.test()
+async def test_flag_closed_eye(dut):
+    """A wire with no open code ends flagged by the deskew window."""
+    seed = 13
+    receiver = FaultyWires(make_receiver(seed, standin=default_standin(seed)), closed=[5], seed=seed)
+    lane = Lane(dut, receiver)
+    await lane.reset()
+    lane.start(cocotb)
+    result = await lane.train(skip_cal=True)
+    checks = {"finished": result["done"] and not result["timed_out"],
+              "window_flag_on_wire_5_only": result["window_flags"] == 1 << 5,
+              "align_flags_only_on_wire_5": result["align_flags"] & ~(1 << 5) == 0}
+    finish(dut, lane, "flag_closed_eye", checks,
+           {"window_flags": hex(result["window_flags"]), "windows": result["window"]})
+
+
+@cocotb.test()
+async def test_flag_stuck_wires(dut):
+    """A wire stuck at 0 and one stuck at 1 fail the checker at every code and end flagged."""
+    seed = 14
+    receiver = FaultyWires(make_receiver(seed, standin=default_standin(seed)), stuck={9: 0, 12: 1}, seed=seed)
+    lane = Lane(dut, receiver)
+    await lane.reset()
+    lane.start(cocotb)
+    result = await lane.train(skip_cal=True)
+    checks = {"finished": result["done"] and not result["timed_out"],
+              "window_flags_on_wires_9_and_12": result["window_flags"] == (1 << 9) | (1 << 12),
+              "no_window_on_stuck_wires": result["window"][9][1] == 0 and result["window"][12][1] == 0}
+    finish(dut, lane, "flag_stuck_wires", checks,
+           {"window_flags": hex(result["window_flags"]), "windows": result["window"]})
+
+
+@cocotb.test()
+async def test_flag_no_clock(dut):
+    """With no forwarded clock the sequencer ends in the time-out flag, on the APB clock alone."""
+    receiver = make_receiver(15, standin=default_standin(15))
+    lane = Lane(dut, receiver)
+    await lane.reset(forward_clock=False)
+    lane.start(cocotb)
+    await lane.rx_write(TIMEOUT, 4096)
+    result = await lane.train(limit=8192)
+    checks = {"finished": result["finished"],
+              "timed_out": result["timed_out"] and not result["done"],
+              "in_clock_wait": result["timeout_state"] == STATE_CLOCK,
+              "no_clock_seen": not result["clock_present"],
+              "demux_held_in_reset": dut.demux_reset.value == 1}
+    finish(dut, lane, "flag_no_clock", checks, {"status": hex(result["status"])})
+
+
+@cocotb.test()
+async def test_ck4_phase_sweep(dut):
+    """Every wire's ck4 at 16 phases across a whole ck250 period: whole bus words, no slip."""
+    seed = 16
+    receiver = make_receiver(seed, standin=default_standin(seed))
+    lane = Lane(dut, receiver)
+    await lane.reset()
+    lane.start(cocotb)
+    await lane.restore(eye_centres(receiver), [(32, 32)] * WIRES)
+    checks, details = {}, {}
+    for shift in range(16):
+        phases = [((wire + shift) % 16) * 250 + 37 for wire in range(WIRES)]
+        dut.phase_ps.value = sum(p << (13 * w) for w, p in enumerate(phases))
+        lane.after_framing = 0
+        result = await lane.train(skip_cal=True, skip_deskew=True, full=False)
+        bus = await lane.bus_check(24, seed + shift)
+        checks[f"shift_{shift}"] = result["done"] and bus["match"]
+        details[f"shift_{shift}"] = {"done": result["done"], "bus": bus}
+    finish(dut, lane, "ck4_phase_sweep", checks, details)
+
+
+@cocotb.test()
+async def test_bus_words_skewed(dut):
+    """Wires 0 to 15 bits apart and one a whole word late deliver whole 256-bit words."""
+    seed = 17
+    receiver = make_receiver(seed, skew_s=skews_with_late_wire(seed, late_wire=9), standin=default_standin(seed))
+    lane = Lane(dut, receiver)
+    await lane.reset(phases_ps=[(w * 731) % 4000 for w in range(WIRES)])
+    lane.start(cocotb)
+    await lane.restore(eye_centres(receiver), [(32, 32)] * WIRES)
+    result = await lane.train(skip_cal=True, skip_deskew=True)
+    bus = await lane.bus_check(64, seed)
+    checks = {"done": result["done"], "aligned": result["aligned"], "bus_words_equal": bus["match"],
+              "word_delay_used": max(result["word_delay"]) > 0}
+    finish(dut, lane, "bus_words_skewed", checks,
+           {"rotation": result["rotation"], "word_delay": result["word_delay"], "bus": bus})
+
+
+@cocotb.test()
+async def test_framing_late(dut):
+    """Framing that reaches the receiver 6 us after it asked still aligns every wire."""
+    seed = 22
+    receiver = make_receiver(seed, skew_s=skews_with_late_wire(seed, late_wire=2), standin=default_standin(seed))
+    lane = Lane(dut, receiver)
+    lane.framing_delay_ns = 6000
+    await lane.reset()
+    lane.start(cocotb)
+    await lane.restore(eye_centres(receiver), [(32, 32)] * WIRES)
+    result = await lane.train(skip_cal=True, skip_deskew=True)
+    bus = await lane.bus_check(32, seed)
+    checks = {"done": result["done"] and not result["timed_out"], "no_align_flags": result["align_flags"] == 0,
+              "bus_words_equal": bus["match"]}
+    finish(dut, lane, "framing_late", checks, {"align_flags": hex(result["align_flags"]), "bus": bus})
+
+
+@cocotb.test()
+async def test_code_steps(dut):
+    """Written codes far from the present ones reach their values one step per word clock."""
+    seed = 18
+    receiver = make_receiver(seed, standin=default_standin(seed))
+    lane = Lane(dut, receiver)
+    await lane.reset()
+    lane.start(cocotb)
+    targets = [0 if w % 2 else 127 for w in range(WIRES)]
+    await lane.restore(targets, [(0, 63)] * WIRES)
+
+    # Those codes and trims close every eye: alignment waits for framing until the time-out, or flags
+    # the wires once a random word has passed for framing on one of them
+    await lane.rx_write(TIMEOUT, 600)
+    result = await lane.train(skip_cal=True, skip_deskew=True)
+    codes = [int(c) for c in lane_fields(dut)]
+    trims = [((t >> 12 * w) & 63, (t >> (12 * w + 6)) & 63) for t in [dut.trims.value.to_unsigned()]
+             for w in range(WIRES)]
+    checks = {"finished": result["finished"], "codes_reached": codes == targets,
+              "trims_written": trims == [(0, 63)] * WIRES,
+              "ended_without_alignment": not result["aligned"] and (
+                  (result["timed_out"] and result["timeout_state"] == STATE_ALIGN) or result["align_flags"] != 0)}
+    finish(dut, lane, "code_steps", checks, {"codes": codes, "status": hex(result["status"])})
+
+
+def lane_fields(dut):
+    value = dut.delay_code.value.to_unsigned()
+    return [(value >> (7 * w)) & 0x7F for w in range(WIRES)]
+
+
+@cocotb.test(skip=not os.environ.get("ARMORLANE_TRAIN_OUT"))
+async def train_corner(dut):
+    """Train the RTL around one corner's model and write wire 0's codes with their reasons."""
+    parameters = json.loads(Path(os.environ["ARMORLANE_TRAIN_PARAMETERS"]).read_text())
+    seed = 21
+    source = "standin" if "standin" in parameters or model_source() != "model" else "model"
+    if source == "model":
+        receiver = make_receiver(seed, parameters=parameters)
+    else:
+        receiver = make_receiver(seed, standin=parameters.get("standin") or default_standin(seed))
+    lane = Lane(dut, receiver)
+    await lane.reset()
+    lane.start(cocotb)
+    result = await lane.train()
+    ctle = (await lane.rx_read(CTLE)) & 7
+    alignment = await lane.rx_read(ALIGN)
+    corner = parameters.get("corner", "unknown")
+    where = (f"the RTL trained in Icarus around model/training.py at {corner}" if source == "model" else
+             f"the RTL trained in Icarus around the bench's stand-in model (tests/logic/standin_training.py), "
+             f"not a model of {corner}")
+    window = result["window"][0]
+    ok = result["done"] and not result["timed_out"]
+    codes = {
+        "corner": corner, "source": source, "trained": ok, "wire": 0,
+        "delay_code": [result["delay"][0],
+                       f"centre of the widest error-free window, codes {window[0]} to {window[0] + window[1] - 1}, "
+                       f"from {where}"],
+        "trim_even": [result["trims"][0][0], f"offset calibration of the even slicer, from {where}"],
+        "trim_odd": [result["trims"][0][1], f"offset calibration of the odd slicer, from {where}"],
+        "ctle": [ctle, "CTLE register at its reset value; training does not set the CTLE code"],
+        "flags": {"offset": hex(result["offset_flags"]), "window": hex(result["window_flags"]),
+                  "align": hex(result["align_flags"]), "timed_out": result["timed_out"]},
+        "rotation": alignment & 0xF,
+    }
+    Path(os.environ["ARMORLANE_TRAIN_OUT"]).write_text(json.dumps(codes, indent=1))
+    assert ok and not lane.violations, f"training did not finish cleanly: {codes['flags']}"
+
+
+@cocotb.test()
+async def test_tx_order(dut):
+    """Transmit bytes in the lane bench's order: mission words, PRBS7 on every wire, framing with its marker."""
+    from cocotb.triggers import RisingEdge
+
+    from lane_bench import FRAMING, MISSION, PRBS
+    from measure import prbs
+
+    lane = Lane(dut, make_receiver(19, standin=default_standin(19)))
+    await lane.reset()
+    rng = np.random.default_rng(19)
+    checks, details = {}, {}
+
+    async def collect(mode, cycles, words=None):
+        await lane.tx_mode(mode)
+        for _ in range(8):
+            await RisingEdge(dut.ck125)
+        sent, stream = [], []
+        for cycle in range(cycles):
+            await RisingEdge(dut.ck250)
+            stream.append(dut.tx_bytes.value.to_unsigned())
+            if words is not None and cycle % 2 == 0:
+                word = int.from_bytes(rng.integers(0, 256, 32, dtype=np.uint8).tobytes(), "little")
+                dut.tx_data.value = word
+                sent.append(word)
+        return sent, stream
+
+    def wire_bytes(stream, wire):
+        return [(value >> (8 * wire)) & 0xFF for value in stream]
+
+    # Mission: each wire's bytes are prbs.gearbox_bytes of its words, low byte first
+    sent, stream = await collect(MISSION, 64, words=True)
+    matched = []
+    for wire in range(WIRES):
+        words = [(word >> (16 * wire)) & 0xFFFF for word in sent]
+        expected = prbs.gearbox_bytes(words)
+        got = wire_bytes(stream, wire)
+        matched.append(any(got[start:start + 40] == expected[first:first + 40]
+                           for start in range(0, 8) for first in range(0, 8)))
+    checks["mission_low_byte_first"] = all(matched)
+
+    # PRBS7: error-free to the reference checker on every wire, and not the same phase on neighbours
+    _, stream = await collect(PRBS, 80)
+    errors, phases = [], []
+    reference = prbs.prbs7(127 * 2, 0x7F)
+    for wire in range(WIRES):
+        bits = prbs.serial_from_bytes(wire_bytes(stream, wire))
+        errors.append(prbs.self_sync_errors(bits[16:]))
+        phases.append(next((k for k in range(127) if np.array_equal(reference[k:k + 32], bits[16:48])), None))
+    checks["prbs7_every_wire"] = all(e == 0 for e in errors)
+    checks["prbs7_phases_differ"] = None not in phases and len(set(phases)) == WIRES
+    details["prbs_errors"] = errors
+    details["prbs_phases"] = phases
+
+    # Framing: 16'h00FF on all wires at once, the marker once every 64 words
+    _, stream = await collect(FRAMING, 140)
+    lows = [wire_bytes(stream, w) for w in range(WIRES)]
+    checks["framing_same_on_all_wires"] = all(lows[w] == lows[0] for w in range(WIRES))
+    pairs = [(lows[0][k] | (lows[0][k + 1] << 8)) for k in range(0, 136, 2)]
+    pairs_odd = [(lows[0][k] | (lows[0][k + 1] << 8)) for k in range(1, 137, 2)]
+    words = pairs if 0x00FF in pairs else pairs_odd
+    markers = [k for k, word in enumerate(words) if word == 0xA5C3]
+    checks["framing_words"] = set(words) == {0x00FF, 0xA5C3}
+    checks["marker_every_64_words"] = len(markers) >= 1 and all(b - a == 64 for a, b in zip(markers, markers[1:]))
+    details["markers"] = markers
+    finish(dut, lane, "tx_order", checks, details)
