@@ -136,7 +136,7 @@ def plot_trace(trace, png):
     print(f"trace: {png}")
 
 
-def train(parameters, out, build):
+def train(parameters, out, build, ctle=None):
     """Train the RTL at one corner and write wire 0's codes with their reasons."""
     runner = runner_for(build)
     results = build / "train.xml"
@@ -144,7 +144,8 @@ def train(parameters, out, build):
     if out.exists():
         out.unlink()
     run_module(runner, build, "test_armorlane", ["train_corner"], results,
-               {"ARMORLANE_TRAIN_PARAMETERS": str(Path(parameters).resolve()), "ARMORLANE_TRAIN_OUT": str(out)})
+               {"ARMORLANE_TRAIN_PARAMETERS": str(Path(parameters).resolve()), "ARMORLANE_TRAIN_OUT": str(out),
+                **({} if ctle is None else {"ARMORLANE_TRAIN_CTLE": str(ctle)})})
     cases, missing = read_results(results, ["train_corner"])
     if not out.is_file():
         raise ResultsError(f"training wrote no codes to {out}")
@@ -161,6 +162,7 @@ def main():
     parser.add_argument("--plot", help="draw the training trace of training_converges to this PNG")
     parser.add_argument("--train", metavar="PARAMETERS", help="train at one corner's parameters")
     parser.add_argument("--out", help="codes JSON written by --train")
+    parser.add_argument("--ctle", type=int, choices=range(8), help="CTLE code written before --train")
     args = parser.parse_args()
     build = Path(args.build).resolve()
     build.mkdir(parents=True, exist_ok=True)
@@ -170,7 +172,7 @@ def main():
             if not args.out:
                 parser.error("--train needs --out")
             print("logic: training at one corner")
-            return 0 if train(args.train, args.out, build) else 1
+            return 0 if train(args.train, args.out, build, args.ctle) else 1
 
         started = time.time()
         print("logic: building both ends and the bench top")

@@ -228,8 +228,9 @@ module armorlane_rx_train #(
                 end
 
                 CAL_DECIDE: begin
+                    // A higher trim code lowers the threshold, so a trial bit stays only while ones are too few
                     for (int s = 0; s < SLICERS; s++)
-                        if (ones_of(s, ones_even, ones_odd) > 7'd32)
+                        if (ones_of(s, ones_even, ones_odd) < 7'd32)
                             search_code[6*s +: 6] <= search_code[6*s +: 6] | (6'd1 << step[2:0]);
                     if (step == 7'd0) state <= CHECK_TRIAL;
                     else begin

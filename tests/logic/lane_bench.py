@@ -41,7 +41,8 @@ def model_source():
     return "model"
 
 
-def make_receiver(seed, skew_s=None, offsets_v=None, standin=None, parameters=None, standin_only=False):
+def make_receiver(seed, skew_s=None, offsets_v=None, standin=None, parameters=None, standin_only=False,
+                  ctle_code=None):
     """A Receiver: model.training's at a corner's parameters when it exists, else the stand-in from typed values.
 
     Parameters come from the argument or from ARMORLANE_PARAMETERS (a parameters JSON). Named parameters with no
@@ -56,7 +57,7 @@ def make_receiver(seed, skew_s=None, offsets_v=None, standin=None, parameters=No
         from model.link import Link
         from model.training import Receiver
         link = Link.from_parameters(parameters)
-        return Receiver(link, wires=WIRES, seed=seed, skew_s=skew_s, offsets_v=offsets_v)
+        return Receiver(link, wires=WIRES, seed=seed, skew_s=skew_s, offsets_v=offsets_v, ctle_code=ctle_code)
     link = standin_training.StandinLink(**(standin or default_standin(seed)))
     return standin_training.Receiver(link, wires=WIRES, seed=seed, skew_s=skew_s, offsets_v=offsets_v)
 

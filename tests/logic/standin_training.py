@@ -25,9 +25,12 @@ class StandinLink:
         return UI_S / self.delay_step_s
 
     def correction_v(self, codes):
-        """Trim correction, with the carry step between codes 31 and 32."""
+        """Trim correction, with the carry step between codes 31 and 32.
+
+        A higher code lowers rx_slicer's threshold, so the correction subtracted from the offset falls with the code.
+        """
         codes = np.asarray(codes)
-        return (codes - 32) * self.trim_step_v + self.carry_v * (codes >= 32)
+        return -((codes - 32) * self.trim_step_v + self.carry_v * (codes >= 32))
 
 
 class Receiver:

@@ -102,7 +102,7 @@ async def test_flag_offset_beyond_range(dut):
     expected = (1 << (2 * 3)) | (1 << (2 * 10 + 1))
     checks = {"finished": result["done"] and not result["timed_out"],
               "flagged_exactly": result["offset_flags"] == expected,
-              "end_codes": result["trims"][3][0] == 63 and result["trims"][10][1] == 0}
+              "end_codes": result["trims"][3][0] == 0 and result["trims"][10][1] == 63}
     finish(dut, lane, "flag_offset_beyond_range", checks,
            {"offset_flags": hex(result["offset_flags"]), "expected": hex(expected), "trims": result["trims"]})
 
@@ -267,13 +267,17 @@ async def train_corner(dut):
     parameters = json.loads(Path(os.environ["ARMORLANE_TRAIN_PARAMETERS"]).read_text())
     seed = 21
     source = "standin" if "standin" in parameters or model_source() != "model" else "model"
+    ctle_code = os.environ.get("ARMORLANE_TRAIN_CTLE")
+    ctle_code = None if ctle_code is None else int(ctle_code)
     if source == "model":
-        receiver = make_receiver(seed, parameters=parameters)
+        receiver = make_receiver(seed, parameters=parameters, ctle_code=ctle_code)
     else:
         receiver = make_receiver(seed, standin=parameters.get("standin") or default_standin(seed))
     lane = Lane(dut, receiver)
     await lane.reset()
     lane.start(cocotb)
+    if ctle_code is not None:
+        await lane.rx_write(CTLE, ctle_code)
     result = await lane.train()
     ctle = (await lane.rx_read(CTLE)) & 7
     alignment = await lane.rx_read(ALIGN)
@@ -290,7 +294,8 @@ async def train_corner(dut):
                        f"from {where}"],
         "trim_even": [result["trims"][0][0], f"offset calibration of the even slicer, from {where}"],
         "trim_odd": [result["trims"][0][1], f"offset calibration of the odd slicer, from {where}"],
-        "ctle": [ctle, "CTLE register at its reset value; training does not set the CTLE code"],
+        "ctle": [ctle, "CTLE register at its reset value; training does not set the CTLE code" if ctle_code is None
+                 else "CTLE register written before training, as given to the training run"],
         "flags": {"offset": hex(result["offset_flags"]), "window": hex(result["window_flags"]),
                   "align": hex(result["align_flags"]), "timed_out": result["timed_out"]},
         "rotation": alignment & 0xF,
