@@ -1,0 +1,250 @@
+# Block simulation parser and fit tests
+import numpy as np
+import pytest
+
+from model import blocks
+from measure import waves
+
+VDD = 1.8
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" " + " ".join(names)] + [" " + " ".join(f"{value:.8e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def square(time, delay, high_time=0.5e-9, period=1e-9, edge=40e-12, invert=False):
+    """Clock of the given period, crossing mid-rail upward at delay + k*period, with linear edges."""
+    phase = np.mod(time - delay, period)
+    value = np.select(
+        [phase < edge / 2, phase < high_time - edge / 2, phase < high_time + edge / 2, phase < period - edge / 2],
+        [0.5 + phase / edge, 1.0, 0.5 - (phase - high_time) / edge, 0.0],
+        0.5 + (phase - period) / edge)
+    value = VDD * value
+    return VDD - value if invert else value
+
+
+# Trim fit
+def test_trim_step_known_slope_in_both_orders():
+    codes = np.array([0, 16, 31, 32, 48, 63])
+    offsets = 0.002 - (codes - 32) * 1.5e-3
+    assert blocks.fit_trim_step(codes, offsets) == pytest.approx(1.5e-3, rel=1e-9)
+    assert blocks.fit_trim_step(codes[::-1], offsets[::-1]) == pytest.approx(1.5e-3, rel=1e-9)
+
+
+def test_trim_step_sign_follows_the_offset():
+    codes = np.array([0, 32, 63])
+    assert blocks.fit_trim_step(codes, (codes - 32) * 1e-3) == pytest.approx(-1e-3)
+
+
+def test_trim_step_needs_two_codes():
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_trim_step([32], [0.001])
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_trim_step([5, 5], [0.001, 0.002])
+
+
+def test_trim_thresholds_from_a_dithering_search():
+    starts = [0.0, 20e-9, 40e-9]
+    time = np.arange(0, 40e-9, 5e-12)
+    ck = square(time, 0.2e-9)
+    edges = waves.crossings(time, ck, VDD / 2, +1)
+    # the input dithers 0.3 mV around 12 mV, then around -3 mV
+    differential = np.zeros_like(time)
+    q = np.zeros_like(time)
+    for index, edge in enumerate(edges):
+        centre = 12e-3 if edge < 20e-9 else -3e-3
+        sign = 1 if index % 2 else -1
+        span = (time >= edge - 0.5e-9) & (time < edge + 0.5e-9)
+        differential[span] = centre + sign * 0.15e-3
+        q[(time >= edge + 0.2e-9) & (time < edge + 1.2e-9)] = VDD if sign > 0 else 0
+    found = blocks.trim_thresholds(time, ck, q, differential, VDD, starts, average=6)
+    assert found == pytest.approx([12e-3, -3e-3], abs=0.02e-3)
+
+
+def test_trim_thresholds_fail_when_decisions_never_change():
+    starts = [0.0, 20e-9]
+    time = np.arange(0, 20e-9, 5e-12)
+    ck = square(time, 0.2e-9)
+    with pytest.raises(blocks.BlockError, match="never changed"):
+        blocks.trim_thresholds(time, ck, np.full_like(time, VDD), np.full_like(time, 0.05), VDD, starts, average=6)
+
+
+def test_trim_thresholds_fail_while_still_moving():
+    starts = [0.0, 20e-9]
+    time = np.arange(0, 20e-9, 5e-12)
+    ck = square(time, 0.2e-9)
+    q = square(time, 0.4e-9, high_time=1e-9, period=2e-9)
+    with pytest.raises(blocks.BlockError, match="still moving"):
+        blocks.trim_thresholds(time, ck, q, time * 1e5, VDD, starts, average=6)  # 0.1 mV a ns
+
+
+# Decision time
+def decision_waves(q_rise, qb_fall, q_fall, qb_rise):
+    time = np.arange(0, 6.2e-9, 1e-12)
+    ck = square(time, 0.2e-9)
+    edges = waves.crossings(time, ck, VDD / 2, +1)
+    q = np.full_like(time, VDD)
+    qb = np.zeros_like(time)
+    inputs = [1 if k % 2 == 0 else -1 for k in range(len(edges))]
+    for index, edge in enumerate(edges[1:], start=1):
+        if inputs[index] > 0:
+            q = np.where(time > edge + q_rise, VDD, q)
+            qb = np.where(time > edge + qb_fall, 0, qb)
+        else:
+            q = np.where(time > edge + q_fall, 0, q)
+            qb = np.where(time > edge + qb_rise, VDD, qb)
+    return time, ck, q, qb, inputs
+
+
+def test_decision_takes_the_later_output_and_the_worst_kind():
+    time, ck, q, qb, inputs = decision_waves(200e-12, 180e-12, 150e-12, 170e-12)
+    found = blocks.decision_times(time, ck, q, qb, VDD, inputs)
+    assert np.mean(found["rise"]) == pytest.approx(200e-12, abs=2e-12)
+    assert np.mean(found["fall"]) == pytest.approx(170e-12, abs=2e-12)
+    assert blocks.worst(np.mean(found["rise"]), np.mean(found["fall"])) == pytest.approx(200e-12, abs=2e-12)
+    assert blocks.worst(np.mean(found["fall"]), np.mean(found["rise"])) == pytest.approx(200e-12, abs=2e-12)
+
+
+def test_decision_fails_when_q_does_not_follow():
+    time, ck, _, _, inputs = decision_waves(200e-12, 180e-12, 150e-12, 170e-12)
+    with pytest.raises(blocks.BlockError):
+        blocks.decision_times(time, ck, np.full_like(time, VDD), np.zeros_like(time), VDD, inputs)
+
+
+# Impedance and grids
+def test_impedance_of_a_known_rc(tmp_path):
+    frequency = blocks.frequency_grid()
+    resistance, capacitance = 1000.0, 1e-12
+    impedance = resistance / (1 + 2j * np.pi * frequency * resistance * capacitance)
+    write_table(tmp_path / "rc.txt", {"frequency": frequency, "z_real": impedance.real, "z_imag": impedance.imag})
+    read = blocks.read_complex(tmp_path / "rc.txt", "z_real", "z_imag")
+    corner = 1 / (2 * np.pi * resistance * capacitance)
+    assert blocks.complex_at(read, corner) == pytest.approx([500, -500], rel=2e-3)
+    assert abs(read[0]) == pytest.approx(resistance, rel=1e-3)
+
+
+def test_frequency_grid_matches_the_ac_and_noise_sweeps():
+    grid = blocks.frequency_grid()
+    assert len(grid) == 501
+    assert grid[0] == pytest.approx(1e6) and grid[-1] == pytest.approx(1e11)
+    assert grid[1] == pytest.approx(1.02329299e6, rel=1e-8)
+
+
+def test_wrong_grid_fails(tmp_path):
+    frequency = np.geomspace(1e6, 2e10, 431)
+    write_table(tmp_path / "z.txt", {"frequency": frequency, "z_real": frequency * 0, "z_imag": frequency * 0})
+    with pytest.raises(blocks.BlockError, match="grid"):
+        blocks.read_complex(tmp_path / "z.txt", "z_real", "z_imag")
+
+
+def test_missing_column_and_file_fail(tmp_path):
+    frequency = blocks.frequency_grid()
+    write_table(tmp_path / "z.txt", {"frequency": frequency, "z_real": frequency * 0})
+    with pytest.raises(blocks.BlockError, match="z_imag"):
+        blocks.read_complex(tmp_path / "z.txt", "z_real", "z_imag")
+    with pytest.raises(OSError):
+        blocks.read_complex(tmp_path / "absent.txt", "z_real", "z_imag")
+
+
+def test_truncated_table_fails(tmp_path):
+    frequency = blocks.frequency_grid()
+    write_table(tmp_path / "z.txt", {"frequency": frequency, "z_real": frequency, "z_imag": frequency})
+    text = (tmp_path / "z.txt").read_text().splitlines()
+    text[5] = " ".join(text[5].split()[:2])
+    (tmp_path / "z.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(ValueError):
+        blocks.read_complex(tmp_path / "z.txt", "z_real", "z_imag")
+
+
+# Noise
+def test_white_noise_integrates_to_density_times_root_band():
+    frequency = blocks.frequency_grid()
+    density = np.full_like(frequency, 2e-12)
+    assert blocks.integrate_density(frequency, density, 1.5e9) == pytest.approx(2e-12 * np.sqrt(1.5e9 - 1e6), rel=1e-9)
+
+
+def test_noise_band_outside_the_sweep_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.integrate_density(blocks.frequency_grid(), np.ones(501), 1e12)
+
+
+# ngspice output
+def test_figures_read_and_checked():
+    text = "noise\nblocks: offset_v = 0.0160952\nblocks: pad_v = 8.95e-01\n"
+    assert blocks.read_figures(text, ["offset_v", "pad_v"]) == {"offset_v": 0.0160952, "pad_v": 0.895}
+
+
+@pytest.mark.parametrize("text", ["blocks: offset_v = 0.01\n",
+                                  "blocks: offset_v = 0.01\nblocks: pad_v = garbage\n",
+                                  "blocks: offset_v = 0.01\nblocks: pad_v = nan\n",
+                                  "blocks: offset_v = 0.01\nblocks: offset_v = 0.02\nblocks: pad_v = 1\n",
+                                  ""])
+def test_missing_or_garbled_figures_fail(text):
+    with pytest.raises(blocks.BlockError):
+        blocks.read_figures(text, ["offset_v", "pad_v"])
+
+
+@pytest.mark.parametrize("log", ["Error: no such vector inoise_spectrum\n",
+                                 "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n",
+                                 "tran simulation(s) aborted\n",
+                                 "Error on line 12 : could not find a valid modelname\n"])
+def test_ngspice_errors_fail(log):
+    with pytest.raises(blocks.BlockError):
+        blocks.check_log("Note: Simulation executed\n" + log, 0)
+
+
+def test_ngspice_exit_code_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.check_log("all fine\n", 1)
+    blocks.check_log("Warning: xesd.xup.xd1:pdiode: IKR too small - model effect disabled!\n", 0)
+
+
+# Clock chain
+def test_chain_walks_back_through_an_inverting_stage():
+    time = np.arange(0, 12e-9, 2e-12)
+    ck1g = square(time, 0.6e-9)
+    middle = square(time, 0.6e-9 + 0.35e-9, invert=True)        # falls 350 ps after ck1g rises
+    ck_d = square(time, 0.6e-9 + 0.35e-9 + 0.5e-9 + 0.8e-9)       # rises 800 ps after middle rises
+    chains = blocks.chain_delays(time, [(ck1g, +1), (middle, +1), (ck_d, +1)], VDD, (5e-9, 11e-9))
+    assert len(chains) >= 5
+    assert [c[-1] - c[0] for c in chains] == pytest.approx([1.65e-9] * len(chains), abs=1e-12)
+
+
+def test_chain_edge_sense_decides_the_answer():
+    time = np.arange(0, 12e-9, 2e-12)
+    ck1g = square(time, 0.6e-9)
+    middle = square(time, 0.6e-9 + 0.7e-9)
+    ck_d = square(time, 0.6e-9 + 1.4e-9)
+    right = blocks.chain_delays(time, [(ck1g, +1), (middle, +1), (ck_d, +1)], VDD, (5e-9, 11e-9))
+    wrong = blocks.chain_delays(time, [(ck1g, +1), (middle, -1), (ck_d, +1)], VDD, (5e-9, 11e-9))
+    assert [c[-1] - c[0] for c in right] == pytest.approx([1.4e-9] * len(right), abs=1e-12)
+    assert [c[-1] - c[0] for c in wrong] == pytest.approx([0.4e-9] * len(wrong), abs=1e-12)
+
+
+def test_chain_launch_is_the_rising_edge_before_a_falling_one():
+    time = np.arange(0, 12e-9, 2e-12)
+    ck1g = square(time, 0.6e-9)
+    ck_d = square(time, 0.6e-9 + 0.5e-9 + 0.7e-9, invert=False)  # rises 700 ps after ck1g falls
+    chains = blocks.chain_delays(time, [(ck1g, -1), (ck_d, +1)], VDD, (5e-9, 11e-9))
+    assert [c[-1] - c[0] for c in chains] == pytest.approx([1.2e-9] * len(chains), abs=1e-12)
+
+
+def test_chain_fails_without_a_preceding_edge():
+    time = np.arange(0, 12e-9, 2e-12)
+    ck_d = square(time, 0.6e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.chain_delays(time, [(np.zeros_like(time), +1), (ck_d, +1)], VDD, (5e-9, 11e-9))
+
+
+# Launch edge
+def test_launch_edge_checks_the_data_timing():
+    time = np.arange(0, 8e-9, 2e-12)
+    ck1g = square(time, 0.63e-9)
+    assert blocks.launch_edge(time, ck1g, VDD, 3.38e-9, 3.88e-9) == pytest.approx(3.63e-9, abs=2e-12)
+    with pytest.raises(blocks.BlockError):
+        blocks.launch_edge(time, ck1g, VDD, 3.7e-9, 4.2e-9)       # d0 while ck1g is high
+    with pytest.raises(blocks.BlockError):
+        blocks.launch_edge(time, ck1g, VDD, 3.38e-9, 4.3e-9)      # d1 after ck1g fell
