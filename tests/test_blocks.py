@@ -248,3 +248,7 @@ def test_launch_edge_checks_the_data_timing():
         blocks.launch_edge(time, ck1g, VDD, 3.7e-9, 4.2e-9)       # d0 while ck1g is high
     with pytest.raises(blocks.BlockError):
         blocks.launch_edge(time, ck1g, VDD, 3.38e-9, 4.3e-9)      # d1 after ck1g fell
+
+
+def test_rounding_keeps_seven_digits_and_structure():
+    assert blocks.rounded({"a": [1.234567891e-12, 3], "b": "x"}) == {"a": [1.234568e-12, 3], "b": "x"}
