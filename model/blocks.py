@@ -27,15 +27,15 @@ SLICER_SOURCE_RESISTANCE = 300
 # since ac and noise step a partial last decade differently
 FREQUENCY_START = 1e6
 FREQUENCY_STOP = 100e9
-POINTS_PER_DECADE = 100
+POINTS_PER_DECADE = 50
 
 LANE_CTLE_CODE = 7
 LANE_TRIM = 32
 CTLE_CODES = list(range(8))
-TRIM_CODES = [0, 8, 16, 31, 32, 48, 56, 63]
+TRIM_CODES = [0, 16, 31, 32, 48, 63]
 DELAY_CODES = [0, 32, 64, 96, 127]
 
-# Search and transient lengths, all counts
+# Stimulus and transient lengths
 DECISION_INPUT = 0.010
 DRIVER_STOP = 60e-9
 DRIVER_FINE_STOP = 6e-9
@@ -47,10 +47,9 @@ CLOCK_WINDOW = 5e-9
 CLOCK_ENTRY_MARGIN = 0.8e-9
 NOISE_BAND = 1.5e9
 
-# Leaf cells the decks need from the netlist, and parents included from circuits/
+# Leaf cells the decks need from the netlist; the parents tx_clkdiv and rx_frontend come from circuits/
 LEAVES = ["tx_div2", "tx_mux2", "tx_driver", "io_esd", "rx_tia", "rx_ctle", "rx_s2d", "rx_slicer",
           "rx_clk_s2d", "rx_clkbuf", "rx_delay"]
-PARENTS = ["tx_clkdiv", "tx_serializer", "rx_frontend"]
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 TAG = "blocks:"
 
@@ -172,10 +171,13 @@ def transmit_clock(vdd, cycles=None):
     if cycles is None:
         source = f"pulse(0 {vdd} {UI / 2 - EDGE / 2:.4e} {EDGE} {EDGE} {UI - EDGE:.4e} {PERIOD})"
     else:
-        points = [(0.0, 0.0)]
+        # high from the start, so the muxes' latches are transparent at the operating point and hold known data
+        points = [(0.0, vdd)]
         for cycle in range(cycles):
             rise = UI / 2 + cycle * PERIOD
-            points += [(rise - EDGE / 2, 0), (rise + EDGE / 2, vdd), (rise + UI - EDGE / 2, vdd), (rise + UI + EDGE / 2, 0)]
+            if cycle:
+                points += [(rise - EDGE / 2, 0), (rise + EDGE / 2, vdd)]
+            points += [(rise + UI - EDGE / 2, vdd), (rise + UI + EDGE / 2, 0)]
         source = f"pwl({pwl(points)})"
     return [
         f"vclock clock_source 0 {source}",
@@ -706,8 +708,9 @@ def clock_deck(header, netlist, channel, vdd):
         "xdemux ck_d vdd 0 clock_input",
         "xslicer_odd ckb_d vdd 0 slicer_clock",
         CLOCK_PIN_LOADS,
-        "* device bypass and a 25 ps step limit both left about 3 ps of noise on the analog crossings",
-        ".options klu",
+        "* device bypass and a 25 ps step limit both left about 3 ps of noise on the analog crossings;",
+        "* reltol 2e-3 moved every delay by less than 0.5 ps at ff and saved 14 % of the time",
+        ".options klu reltol=2e-3",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -128,9 +128,9 @@ def test_impedance_of_a_known_rc(tmp_path):
 
 def test_frequency_grid_matches_the_ac_and_noise_sweeps():
     grid = blocks.frequency_grid()
-    assert len(grid) == 501
+    assert len(grid) == 251
     assert grid[0] == pytest.approx(1e6) and grid[-1] == pytest.approx(1e11)
-    assert grid[1] == pytest.approx(1.02329299e6, rel=1e-8)
+    assert grid[1] == pytest.approx(1.04712855e6, rel=1e-8)
 
 
 def test_wrong_grid_fails(tmp_path):
@@ -168,7 +168,7 @@ def test_white_noise_integrates_to_density_times_root_band():
 
 def test_noise_band_outside_the_sweep_fails():
     with pytest.raises(blocks.BlockError):
-        blocks.integrate_density(blocks.frequency_grid(), np.ones(501), 1e12)
+        blocks.integrate_density(blocks.frequency_grid(), np.ones(251), 1e12)
 
 
 # ngspice output
