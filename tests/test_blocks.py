@@ -252,3 +252,38 @@ def test_launch_edge_checks_the_data_timing():
 
 def test_rounding_keeps_seven_digits_and_structure():
     assert blocks.rounded({"a": [1.234567891e-12, 3], "b": "x"}) == {"a": [1.234568e-12, 3], "b": "x"}
+
+
+# Committed parameter files
+REQUIRED = {
+    "driver": ["launch_s", "step_time_s", "step_open_v", "frequency_hz", "impedance_real_ohm", "impedance_imag_ohm"],
+    "receiver": ["frequency_hz", "input_impedance_real_ohm", "input_impedance_imag_ohm", "transimpedance", "offset_v",
+                 "noise_input_a_per_rthz"],
+    "slicer": ["trim_codes", "offset_v", "trim_step_v", "decision_s"],
+    "clock": ["delay_codes", "ck_d_rise_s", "delay_step_s"],
+}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_committed_parameters_hold_every_key(corner):
+    import json
+    from pathlib import Path
+    parameters = json.loads((Path(__file__).parent / f"cases/parameters_{corner}.json").read_text())
+    assert next(iter(parameters)) == "generated" and corner in parameters["generated"]
+    assert parameters["corner"] == corner and "schematic" in parameters["made_by"]
+    for block, keys in REQUIRED.items():
+        for key in keys:
+            assert key in parameters[block], f"{block}.{key}"
+    receiver, driver = parameters["receiver"], parameters["driver"]
+    count = len(receiver["frequency_hz"])
+    assert sorted(receiver["transimpedance"]) == [str(code) for code in range(8)]
+    for code, value in receiver["transimpedance"].items():
+        assert len(value["real_ohm"]) == len(value["imag_ohm"]) == count
+        assert value["real_ohm"][0] > 1000, f"code {code}: a pad current into the pad must give a positive slicer input"
+    assert len(receiver["noise_input_a_per_rthz"]) == count == len(driver["impedance_real_ohm"])
+    assert len(driver["step_time_s"]) == len(driver["step_open_v"])
+    assert driver["step_open_v"][0] < 0.05 and driver["step_open_v"][-1] > 0.97 * parameters["vdd"]
+    assert parameters["slicer"]["trim_step_v"] > 0
+    assert {0, 16, 31, 32, 48, 63} <= set(parameters["slicer"]["trim_codes"])
+    assert parameters["clock"]["delay_codes"] == [0, 32, 64, 96, 127]
+    assert parameters["clock"]["delay_step_s"] > 0

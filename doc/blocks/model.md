@@ -1,0 +1,108 @@
+# Block parameters for the link model
+
+## Design
+
+`model/blocks.py` simulates the lane's blocks in five small ngspice decks at one corner and writes their figures to `parameters.json`, which the NumPy link model reads. Every deck instantiates the project's own circuits through the kit header and the leaf netlist that signoff hands a command bench, and includes `tx_clkdiv`, `rx_frontend` and the channel ladder (`channel1`) as the lane bench does. Sources have real edges behind a source resistance, and each block carries its next stage as load. Every figure comes from the schematic with junction areas and wire estimates.
+
+| Deck | Circuits | Sources and loads | Figures |
+|---|---|---|---|
+| receiver | io_esd, rx_frontend, rx_s2d, two rx_slicer at trim 32 | AC current into the pad, which biases itself; one slicer evaluating (ck high) and one precharging (ck low), each q on a copy of rx_demux's data input devices | input impedance, transimpedance at CTLE codes 0 to 7, offset at code 7, noise at code 7 |
+| slicer | rx_slicer, rx_demux data input on q | 1 GHz clock from a pulse behind 100 ohm through two inverters of rx_delay's output sizes, inputs at the receiver's common mode (from the receiver deck) behind 300 ohm each | offset at trim codes 0, 16, 31, 32, 48, 63 and the fitted step |
+| slicer_decision | the same | input 10 mV either side of the code 32 offset, alternating every cycle for 12 cycles | decision time |
+| driver | tx_clkdiv, two tx_mux2 with a tx_driver each, a third tx_driver alone | tx_clkdiv held in reset, so only its 1 GHz buffers switch, with 105 fF on ck1g and ck1gb for the other serializers. Mux inputs come from PWL sources behind 100 ohm. One pad is open and one held at mid-rail | launch, open-circuit pad step, output impedance |
+| clock | tx_clkdiv, two tx_mux2, tx_driver, channel1, io_esd, rx_frontend at code 7, rx_clk_s2d, rx_clkbuf, rx_delay | 1 GHz clock behind 100 ohm into tx_clkdiv. rx_clkbuf also carries copies of the 15 other lines' input stages and of rx_div's clock input. ck_d carries copies of the clock input devices of a slicer and of rx_demux, ckb_d those of a slicer | ck1g rising to ck_d rising at delay codes 0, 32, 64, 96, 127, and the fitted step |
+
+The AC runs and `.noise` share one frequency grid, 50 points a decade from 1 MHz to 100 GHz (251 points). The grid covers whole decades because ngspice's `ac` and `noise` step a partial last decade differently. `.noise` runs without KLU, which breaks it on this machine.
+
+The slicer is measured while clocked, because its trim bias node settles over about 15 clock cycles after any change of code. A single decision from the operating point read a threshold 1.4 mV away from the clocked one at trim 32 (tt). The trim deck therefore runs every code for 32 cycles (40 for the first) in one transient. A PWL source steps the input to the code's expected threshold, and a search integrator in the bench moves the input by 0.4 mV a cycle against each decision. The offset is the mean input at the clock edges of the window's last 16 cycles. The deck fails a code whose decisions never changed there, or whose two halves of those 16 cycles differ by more than 0.15 mV.
+
+The clock deck runs one transient of 30 ns. The front of the path, from ck1g to the rx_clkbuf output ck_tree, needs about 18 ns to settle, mostly in rx_clk_s2d's AC coupling. The delay code steps meanwhile every 5 ns (the first window is 10 ns), and for each code the deck keeps the last edge that entered rx_delay at least 0.8 ns after the step. The rx_delay unit lines were still settling 0.45 ns after a step at ss. The delay at a code is the settled front, measured over the last three cycles, plus that code's time from ck_tree to ck_d. Full-swing probes inside rx_clk_s2d and rx_delay keep every stage of the walk from ck_d back to ck1g shorter than a clock period, so each edge is matched to the one that caused it.
+
+## Conventions for the link model
+
+| Key | Meaning |
+|---|---|
+| `driver.step_open_v` on `driver.step_time_s` | open-circuit pad voltage for a rising input edge, from 0 to the supply. Time 0 is the ck1g rising edge (50 %) at the last tx_mux2's select pin, so the launch delay is already in the step. The grid is 2 ps to 3 ns and 50 ps from there to 60 ns. The rise has two parts, a fast one of about 45 mV and the 10 ns charge of the back-termination capacitor |
+| `driver.launch_s` | ck1g rising edge to 50 % of the short-circuit pad current step, pad held at mid-rail. It is for information, and adding it to `step_time_s` counts it twice |
+| `driver.impedance_*_ohm` | pad output impedance with the pad held at mid-rail, the average of the input held low and held high. The two states differ by less than 0.1 ohm at 100 MHz at tt. The channel's pad capacitance is not included |
+| `receiver.transimpedance[code]` | v(slicer inp) - v(slicer inn), the sign the lane's slicers see through the crossed rx_s2d outputs, per ampere into the pad. It is positive at low frequency, so a transmitted 1 (current into the pad) gives a positive slicer input |
+| `receiver.input_impedance_*_ohm` | v(pad) per ampere into the pad at CTLE code 7 (every code in `input_impedance_by_code`). The channel's pad capacitance is not included |
+| `receiver.offset_v` | slicer input, same sign, with no pad current at code 7. It adds to the signal |
+| `receiver.noise_input_a_per_rthz` | input-referred noise current density at code 7, from `.noise` of the slicer input against the pad current source. `noise_output_v_per_rthz` is the density at the slicer input |
+| `slicer.offset_v` | the value of inp - inn at which the decisions split evenly, clocked at 1 GHz. q is high above it, so the link model decides 1 when its slicer input exceeds it |
+| `slicer.trim_step_v` | minus the least-squares slope of `offset_v` against the code, so a higher code lowers the offset. `carry_step_v` is offset(31) - offset(32) |
+| `slicer.decision_s` | ck rising (50 %) to the later of q and qb (50 %), the slower of the q rising and q falling decisions |
+| `clock.ck_d_rise_s` | ck1g rising edge (50 %) at the clock mux's select pin to the ck_d rising edge that follows from it. The front end inverts, so that ck_d edge comes from the ck1g falling edge half a period later. `front_s` and `line_s` hold the two parts |
+| `clock.delay_step_s` | least-squares slope of `ck_d_rise_s` against the five codes |
+
+Times are in seconds, impedances in ohm, voltages in volts and currents in amperes. The file's first key says which corner made it, from the schematic.
+
+## Running it
+
+Under signoff, a command bench calls `.venv/bin/python model/blocks.py`, which reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `$SIGNOFF_DIR`, `$SIGNOFF_VDD` and `$SIGNOFF_CORNER` and writes `parameters.json` in the run folder. While you design, give the corner instead:
+
+    .venv/bin/python model/blocks.py --corner ss
+
+This writes the header with `benches/corner.py` and joins the leaf cells of `circuits/` into `build/blocks/ss/`. The command prints a line as each deck starts and ends, with its CPU time, then the figures below, and exits non-zero when a deck or a check fails. You need the channel first (`make channel`).
+
+`pytest tests/test_blocks.py` checks the parsers and fits on known inputs in under a second. It does not run ngspice.
+
+The files `tests/cases/parameters_tt.json`, `parameters_ss.json` and `parameters_ff.json` are copies of the runs below, and each says so in its first key. To make them again, run the command at each corner and copy `build/blocks/CORNER/parameters.json` over the case.
+
+## Figures
+
+Schematic, from the runs of `model/blocks.py` that made the committed cases. The tt run used the header and netlist that `signoff sim signoff/armorlane.toml lane --corner tt` wrote (that run was stopped once they were written). The ss and ff runs used `--corner`, whose header differs from signoff's only in signoff's `.option seed=1`.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Receiver input resistance at 100 MHz, code 7 (ohm) | 56.4 | 61.2 | 54.8 |
+| Transimpedance magnitude at 1 MHz, code 0 (ohm) | 2001 | 2221 | 2164 |
+| Transimpedance magnitude at 1 GHz, code 0 (ohm) | 586 | 498 | 745 |
+| Transimpedance magnitude at 1 MHz, code 7 (ohm) | 1762 | 2029 | 1784 |
+| Transimpedance magnitude at 1 GHz, code 7 (ohm) | 1624 | 1550 | 1693 |
+| Offset at the slicer input, code 7 (mV) | 16.1 | 27.2 | -42.1 |
+| Input-referred noise current, 1 MHz to 1.5 GHz (uA rms) | 1.62 | 1.93 | 1.50 |
+| Noise at the slicer input, 1 MHz to 1.5 GHz (mV rms) | 2.82 | 3.39 | 2.68 |
+| Slicer offset at trim 32 (mV) | -1.29 | -0.09 | -3.47 |
+| Slicer offset at trim 0 and 63 (mV) | 50.5, -51.7 | 57.1, -58.3 | 44.1, -46.0 |
+| Fitted trim step (mV) | 1.620 | 1.821 | 1.443 |
+| Step from trim 31 to 32 (mV) | 1.43 | -0.95 | 4.71 |
+| Decision time, 10 mV (ps) | 202 | 269 | 143 |
+| Driver launch (ps) | 217.5 | 293.4 | 166.0 |
+| Driver output impedance at 100 MHz (ohm) | 95 -290j | 88 -261j | 110 -321j |
+| Driver output impedance at 1 GHz (ohm) | 49.4 -29.9j | 57.1 -26.8j | 42.7 -33.7j |
+| Short-circuit pad current, low and high (uA) | -465, 466 | -378, 387 | -588, 576 |
+| ck1g rising to ck_d rising, code 0 (ps) | 3054 | 3697 | 2534 |
+| ck1g rising to ck_d rising, code 127 (ps) | 3933 | 4822 | 3273 |
+| Delay step, fitted (ps) | 6.92 | 8.82 | 5.82 |
+| ck1g to ck_tree, settled (ps) | 1686 | 1913 | 1461 |
+| CPU, receiver (s) | 3.7 | 2.9 | 6.8 |
+| CPU, slicer (s) | 23.5 | 22.0 | 28.6 |
+| CPU, slicer decision (s) | 4.3 | 3.7 | 3.4 |
+| CPU, driver (s) | 9.0 | 6.3 | 7.4 |
+| CPU, clock (s) | 102.7 | 77.6 | 105.3 |
+| CPU, total (s) | 143.2 | 112.7 | 151.5 |
+
+The transimpedance at 1 MHz, the sweep's lowest point, stands for its DC value. The CPU times are of ngspice alone, one thread, on a machine shared with other runs. Every corner stays under the 3 CPU minutes aimed at, though an earlier run of the clock deck alone took 131 s at ff on a busier machine.
+
+## What the figures show
+
+- At ss the offset rises by 0.95 mV from trim 31 to 32 instead of falling, so the trim is not monotonic at that carry. At ff the same step is 4.7 mV, three times the mean. The fine-trim widths were tuned at tt. Calibration can still land within a step or two of zero, but a search that assumes monotonic steps can stop at 31 or 32.
+- The fitted trim step depends on the inputs' common mode. With inputs at 0.910 V instead of the receiver's 0.897 V, the step at tt was 1.52 mV instead of 1.62 mV, about 0.5 % a millivolt.
+- The offset at the slicer input with no signal (16, 27 and -42 mV) comes from the CTLE output against rx_s2d's replica trip point. The receiver record explains why calibration does not see it. At ff it is close to the trim range (44 to -46 mV).
+- The input-referred noise integrates mostly at the top of the band, where the transimpedance falls. The noise at the slicer input is the better figure for an error-rate estimate.
+
+## Design failures met
+
+- A bisection on single decisions from the operating point gave thresholds that moved with the number of clock cycles run (45.7, 48.5 and 50.8 mV at trim 0 after 2, 4 and 8 edges, tt). The trim bias settles over about 15 cycles, hence the clocked search.
+- With a 20 ps step limit the trim run stopped at ss on a time step too small. Gear integration ran but moved the thresholds by up to 4.5 mV at ff against a 5 ps run. The deck now uses trapezoidal integration with a 15 ps limit, within 0.4 mV of the 5 ps run at ff.
+- Device bypass or a 25 ps step limit in the clock deck left about 3 ps of noise on the edges through the analog part of the path, so it keeps a 10 ps limit.
+- At ff the driver deck's mux latch came out of the operating point holding a 1, so the open pad started high. The clock now starts high, so the latch is transparent at the operating point, and the deck fails a step that does not start at 0.
+- The AC grid first ended at 20 GHz, and `noise` stepped its last partial decade differently from `ac`. The grid now ends at 100 GHz.
+
+## Not done
+
+- The slicer and the receiver run without mismatch, so every offset here is systematic.
+- The falling pad step is not simulated. The short-circuit currents of the two states differ by 0.2 % at tt and 2 % at ss and ff.
+- The receiver's noise and input impedance are at code 7 only, the lane's code.
+- The figures have not yet been compared with the transistor lane.
