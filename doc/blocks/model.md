@@ -90,6 +90,7 @@ The transimpedance at 1 MHz, the sweep's lowest point, stands for its DC value. 
 - At ss the offset rises by 0.95 mV from trim 31 to 32 instead of falling, so the trim is not monotonic at that carry. At ff the same step is 4.7 mV, three times the mean. The fine-trim widths were tuned at tt. Calibration can still land within a step or two of zero, but a search that assumes monotonic steps can stop at 31 or 32.
 - The fitted trim step depends on the inputs' common mode. With inputs at 0.910 V instead of the receiver's 0.897 V, the step at tt was 1.52 mV instead of 1.62 mV, about 0.5 % a millivolt.
 - The offset at the slicer input with no signal (16, 27 and -42 mV) comes from the CTLE output against rx_s2d's replica trip point. The receiver record explains why calibration does not see it. At ff it is close to the trim range (44 to -46 mV).
+- The time from ck_tree to ck_d (1368 to 2247 ps at tt, 1785 to 2910 ps at ss, 1074 to 1813 ps at ff for codes 0 and 127) is 25 to 60 ps shorter than in the deskew record. Its bench loads each rx_delay output with two slicer clocks and a demux clock, while this deck carries the lane's loads, and it drives rx_clkbuf through smaller inverters.
 - The input-referred noise integrates mostly at the top of the band, where the transimpedance falls. The noise at the slicer input is the better figure for an error-rate estimate.
 
 ## Design failures met
