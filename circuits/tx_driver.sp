@@ -13,12 +13,17 @@ xmfn out dn vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11
 xrs out pad vss sky130_fd_pr__res_xhigh_po_5p73 l=5 $ about 1.8 kohm plus 150 ohm on sets 0.45 mA; long and wide to keep the kit voltage coefficient far from its negative region
 
 * AC back-termination
-xrt1 pad bt vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ two in parallel give 50 ohm with heads
-xrt2 pad bt vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ two in parallel give 50 ohm with heads
-xct1 bt vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ four give 5 pF, corner near 600 MHz with 50 ohm
-xct2 bt vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ four give 5 pF
-xct3 bt vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ four give 5 pF
-xct4 bt vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ four give 5 pF
+* The line is about 70 ohm at 1 GHz and higher below, where most near-end crosstalk lies, and a lower resistance
+* steals the driver's own current; 100 ohm and 10 pF gave the least crosstalk penalty in the link model at every corner.
+xrt pad bt vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ about 100 ohm with heads
+xct1 bt vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ eight give 10 pF, corner near 160 MHz with 100 ohm
+xct2 bt vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ eight give 10 pF
+xct3 bt vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ eight give 10 pF
+xct4 bt vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ eight give 10 pF
+xct5 bt vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ eight give 10 pF
+xct6 bt vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ eight give 10 pF
+xct7 bt vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ eight give 10 pF
+xct8 bt vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ eight give 10 pF
 
 cw_dn dn vss 2f $ wire estimate
 cw_out out vss 3f $ wire estimate

@@ -37,7 +37,8 @@ DELAY_CODES = [0, 32, 64, 96, 127]
 
 # Stimulus and transient lengths
 DECISION_INPUT = 0.010
-DRIVER_STOP = 60e-9
+# the back-termination's 10 pF charges through RS with a time constant near 21 ns
+DRIVER_STOP = 200e-9
 DRIVER_FINE_STOP = 6e-9
 DRIVER_CLOCK_CYCLES = 6
 CLOCK_FIRST_WINDOW = 10e-9

@@ -19,8 +19,8 @@ LEAD_UI = 8
 IO_ESD = 50e-15
 
 # tx_driver design record: back-termination and series resistor
-BACK_TERMINATION_OHM = 50.0
-BACK_TERMINATION_F = 5e-12
+BACK_TERMINATION_OHM = 100.0
+BACK_TERMINATION_F = 10e-12
 
 
 def _array(section, key, path):

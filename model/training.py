@@ -41,7 +41,7 @@ class Receiver:
 
         # cursors that matter, from the latest future bit the pulse reaches to its tail
         largest = np.maximum.reduce([np.abs(victim), np.abs(left), np.abs(right)])
-        significant = np.nonzero(largest > 1e-4 * np.abs(victim).max())[0]
+        significant = np.nonzero(largest > 1e-5 * np.abs(victim).max())[0]
         earliest = int(np.floor((significant[0] - start.max()) / SAMPLES_PER_UI))
         latest = int(np.ceil((significant[-1] - start.min()) / SAMPLES_PER_UI))
         lookahead = -earliest

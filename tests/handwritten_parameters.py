@@ -13,8 +13,8 @@ SOURCES = ("Transmitter notes (tx_driver, measured figures at tt), Receiver fron
 
 # tx_driver at tt
 DRIVER_RESISTANCE = 1950.0        # RS about 1.8 kohm plus the final inverter's 150 ohm
-TERMINATION_RESISTANCE = 50.0
-TERMINATION_CAPACITANCE = 5.0e-12
+TERMINATION_RESISTANCE = 100.0
+TERMINATION_CAPACITANCE = 10.0e-12
 PAD_WIRE = 20e-15                 # pad and termination wire estimates
 SUPPLY = 1.8
 EDGE_10_90 = 40e-12               # 26 and 24 ps from 20 to 80 %

@@ -69,7 +69,7 @@ def test_samples_match_the_replay(link):
         samples.append(receiver._samples(codes))
     samples = np.concatenate(samples, axis=1)
     bits = np.concatenate(bits, axis=1)
-    history = {name: np.zeros(40, np.uint8) for name in ("victim", "left", "right")}
+    history = {name: np.zeros(receiver.span, np.uint8) for name in ("victim", "left", "right")}
     stamps, wave = link.replay(7, bits[1], bits[0], bits[2], start_s=0.0, history=history, offset=False)
     count = samples.shape[1] - 8 * LATENCY_CYCLES
     moments = np.arange(count) * link.ui + link.eye_centre() + link.sampling_phase(80)
