@@ -83,6 +83,14 @@ sampling offsets.
   landed on a false solution with the pad at -1.65 V. RS is now `res_xhigh_po_5p73`, 5 um long.
 - `m=` on a subcircuit instance was not honoured for kit MOSFETs, so the back-termination uses two instances and
   the benches model the other serializers' select loads as capacitors or device-level `m`.
+- The back-termination of 50 ohm and 5 pF gave a crosstalk penalty of 31 % at tt and 52 % at ss in the link model
+  (block simulations of each corner), against the specification's 30 %. The line is about 70 ohm at 1 GHz and
+  higher below, and most of the neighbours' near-end crosstalk lies below the 640 MHz corner of that termination,
+  where the transmitter end was nearly open. A lower resistance also steals more of the driver's own current. A
+  sweep of the termination in the model gave the least penalty near 100 ohm and 10 pF, which is now in the
+  driver (one resistor, eight MIM capacitors). The penalty is now 11.3 % at tt, 15.0 % at ss and 8.7 % at ff, and
+  the toggling eye at ss grew from 214 to 794 mV. The driver deck of the block simulations now runs 200 ns, because
+  the open pad charges the 10 pF through RS with a time constant near 21 ns.
 
 **Front end** (`doc/blocks/frontend.md`)
 

@@ -29,8 +29,10 @@ The forwarded clock is one more tx_mux2 with d0 at vdd and d1 at vss on ck1g/ck1
 tx_driver. Its pad rises on the ck1g rising edge, which is also the start of bits d0, d2, d4 and d6.
 
 tx_driver is a pre-driver, a final inverter of about 150 ohm each way, RS of res_xhigh_po_5p73
-(l=5 um, about 1.8 kohm) and the back-termination: two res_high_po_5p73 (l=0.5 um) in parallel, about
-50 ohm with their heads, in series with four 25 x 25 um cap_mim_m3_1 (5.0 pF) to vss.
+(l=5 um, about 1.8 kohm) and the back-termination: one res_high_po_5p73 (l=0.5 um), about 100 ohm with its
+heads, in series with eight 25 x 25 um cap_mim_m3_1 (10 pF) to vss. The values give the least crosstalk penalty
+in the link model (see the design notes). The figures below this paragraph were measured with the first
+back-termination of 50 ohm and 5 pF and were not run again.
 
 ### Ports
 
