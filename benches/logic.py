@@ -159,6 +159,8 @@ def main():
     parser.add_argument("--cases", nargs="*", default=CASES, help="a subset of the cases")
     parser.add_argument("--parameters", help="a corner's parameters JSON for model/training.py; "
                                              "without it the cases run on the bench's stand-in")
+    parser.add_argument("--corners", nargs="*", default=[], metavar="PARAMETERS",
+                        help="corner parameters JSON files at which training_converges also runs around the model")
     parser.add_argument("--plot", help="draw the training trace of training_converges to this PNG")
     parser.add_argument("--train", metavar="PARAMETERS", help="train at one corner's parameters")
     parser.add_argument("--out", help="codes JSON written by --train")
@@ -193,6 +195,19 @@ def main():
         cases, missing = read_results(build / "cases.xml", args.cases)
         for name, passed in cases.items():
             print(f"  {name}: {'pass' if passed else 'FAIL'}{' (did not run)' if name in missing else ''}")
+
+        # Training around the model at each corner's committed parameters
+        for corner_file in args.corners:
+            corner = json.loads(Path(corner_file).read_text()).get("corner", Path(corner_file).stem)
+            print(f"logic: training_converges around the model at {corner} ({corner_file})")
+            results = build / f"converges_{corner}.xml"
+            run_module(runner, build, "test_armorlane", ["test_training_converges"], results,
+                       {**environment, "ARMORLANE_PARAMETERS": str(Path(corner_file).resolve())})
+            converged, missing = read_results(results, ["test_training_converges"])
+            passed = converged["test_training_converges"]
+            cases[f"test_training_converges at {corner}"] = passed
+            print(f"  test_training_converges at {corner}: {'pass' if passed else 'FAIL'}"
+                  f"{' (did not run)' if missing else ''}")
 
         print("logic: reset test")
         run_module(runner, build, "test_reset", RESET_CASES, build / "reset.xml", environment)

@@ -4,7 +4,7 @@ import numpy as np
 from model.link import SAMPLES_PER_UI
 
 BITS_PER_CYCLE = 8
-LATENCY_CYCLES = 2
+LATENCY_CYCLES = 5
 DELAY_CODES = 128
 
 
@@ -41,9 +41,12 @@ class Receiver:
 
         # cursors that matter, from the latest future bit the pulse reaches to its tail
         largest = np.maximum.reduce([np.abs(victim), np.abs(left), np.abs(right)])
-        significant = np.nonzero(largest > 1e-5 * np.abs(victim).max())[0]
-        earliest = int(np.floor((significant[0] - start.max()) / SAMPLES_PER_UI))
-        latest = int(np.ceil((significant[-1] - start.min()) / SAMPLES_PER_UI))
+        # The tail keeps smaller cursors than the head: the back-termination's slow tail adds up over many bits,
+        # while the head's tiny ripple would only lengthen the latency.
+        head = np.nonzero(largest > 1e-4 * np.abs(victim).max())[0][0]
+        tail = np.nonzero(largest > 1e-5 * np.abs(victim).max())[0][-1]
+        earliest = int(np.floor((head - start.max()) / SAMPLES_PER_UI))
+        latest = int(np.ceil((tail - start.min()) / SAMPLES_PER_UI))
         lookahead = -earliest
         if lookahead > BITS_PER_CYCLE * LATENCY_CYCLES:
             raise ValueError(f"sampling point reaches {lookahead} bits ahead, beyond the model's latency")
@@ -99,14 +102,24 @@ class Receiver:
         return (signal > threshold).astype(np.uint8)
 
     def eye_codes(self, wire):
-        """First and last delay code whose sampling point lies inside the model's eye at 1e-12, or None."""
+        """First and last delay code of the widest run whose sampling point lies inside the model's eye at 1e-12, or None."""
         eye = self.link.statistical_eye(self.code, toggling=True)
         if eye["open_s"][0] is None:
-            return None, None
+            return None
         centre = self.link.eye_centre(self.code)
-        inside = [code for code in range(DELAY_CODES)
-                  if eye["open_s"][0] <= centre + self.link.sampling_phase(code, self.code) + self.skew[wire]
-                  <= eye["open_s"][1]]
+        ui = self.link.ui
+
+        # whole UIs of skew move the sample to another bit's eye, so only the phase within a UI counts
+        inside = []
+        for code in range(DELAY_CODES):
+            phase = self.link.sampling_phase(code, self.code) + self.skew[wire]
+            phase = (phase + ui / 2) % ui - ui / 2
+            if eye["open_s"][0] <= centre + phase <= eye["open_s"][1]:
+                inside.append(code)
         if not inside:
-            return None, None
-        return inside[0], inside[-1]
+            return None
+
+        # widest run of neighbouring codes, the first of equals
+        runs = np.split(np.array(inside), np.nonzero(np.diff(inside) > 1)[0] + 1)
+        widest = max(runs, key=len)
+        return int(widest[0]), int(widest[-1])

@@ -83,7 +83,7 @@ def test_edge_wires_have_one_neighbour(link):
     receiver = Receiver(link, seed=6)
     receiver.history[:] = -0.5
     base = receiver._samples(np.full(16, 80)).copy()
-    receiver.history[15, -20] = 0.5
+    receiver.history[15, -(8 * LATENCY_CYCLES + 4)] = 0.5
     after = receiver._samples(np.full(16, 80))
     print(f"one high bit on wire 15 moves wire 14 by {np.abs(after[14] - base[14]).max() * 1e3:.2f} mV "
           f"and wire 0 by {np.abs(after[0] - base[0]).max() * 1e3:.2f} mV")

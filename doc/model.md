@@ -38,7 +38,7 @@ centre of the eye at 1e-12 with neighbours toggling. Even bits start on ck1g ris
 modulo 2 UI, wrapped so that the middle delay code lies within ±1 UI.
 
 `model/training.py` samples the same pulses for the logic bench. Each call takes one 250 MHz cycle of 8 bits on
-16 wires and returns the demux words two cycles later. The sampling time of each wire follows its delay code, so
+16 wires and returns the demux words five cycles later (room for a wire up to 31 bits late). The sampling time of each wire follows its delay code, so
 a move of a whole UI shifts the stream as it does in the transistors. Each decision adds seeded Gaussian noise
 and compares against the slicer's threshold, which is the wire's own offset plus the trim curve: the fitted step
 about code 32, with the step from 31 to 32 as measured. In calibration the input is noise alone.
@@ -56,7 +56,7 @@ about code 32, with the step from 31 to 32 as measured. In calibration the input
 | `link.budget(code)` | the figures that `make budget` prints |
 | `link.without_back_termination()` | the same link with 50 ohm and 5 pF taken off the driver's pad admittance |
 | `Receiver(link, wires, seed, skew_s, offsets_v)` | the training receiver |
-| `receiver.step(sent, delay_codes, trims, calibration)` | the demux words of this cycle, two cycles late |
+| `receiver.step(sent, delay_codes, trims, calibration)` | the demux words of this cycle, five cycles late |
 | `receiver.eye_codes(wire)` | first and last delay code that samples inside the eye at 1e-12 |
 
 ## Link budget
