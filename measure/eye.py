@@ -10,29 +10,7 @@ def eye_opening(time, value, bits, ui, t_first, count, skip_range, phases=100, p
     middle, and skip.
     """
     bits = np.asarray(bits, dtype=float)
-    if t_first < time[0] or t_first + (count + 1) * ui > time[-1]:
-        raise ValueError("eye window outside the simulated span")
-    symbols = 2 * bits - 1
-    offsets = np.arange(phases) * ui / phases
-    grid = t_first + np.arange(count + 1)[:, None] * ui + offsets[None, :]
-    samples = np.interp(grid, time, polarity * np.asarray(value))
-
-    # Skip and phase by correlation
-    best = None
-    for skip in range(skip_range[0], skip_range[1] + 1):
-        index = np.arange(count) + skip
-        if index.min() < 0 or index.max() >= len(bits):
-            continue
-        score = symbols[index] @ samples[:count]
-        phase = int(np.argmax(score))
-        if best is None or score[phase] > best[0]:
-            best = (score[phase], skip, phase)
-    if best is None:
-        raise ValueError("no skip fits the bit sequence")
-    _, skip, phase = best
-    strength = best[0] / np.abs(samples[:count, phase] - samples[:count, phase].mean()).sum()
-    if strength < 0.5:
-        raise ValueError(f"waveform does not follow the bits in this polarity (correlation {strength:.2f})")
+    samples, skip, phase = _correlate(time, value, bits, ui, t_first, count, skip_range, phases, polarity)
 
     # Opening over two UI around that phase
     shifts = np.arange(-phases, phases)
@@ -64,6 +42,74 @@ def eye_opening(time, value, bits, ui, t_first, count, skip_range, phases=100, p
     width = min(right - left + 1, phases) / phases
     middle = phase + shifts[(left + right) // 2]
     return height, width, t_first + middle * ui / phases, skip
+
+
+def _correlate(time, value, bits, ui, t_first, count, skip_range, phases, polarity):
+    """Samples on a grid of phases per UI, and the skip and phase at which they best follow the bits."""
+    if t_first < time[0] or t_first + (count + 1) * ui > time[-1]:
+        raise ValueError("eye window outside the simulated span")
+    symbols = 2 * bits - 1
+    offsets = np.arange(phases) * ui / phases
+    grid = t_first + np.arange(count + 1)[:, None] * ui + offsets[None, :]
+    samples = np.interp(grid, time, polarity * np.asarray(value))
+
+    # Skip and phase by correlation
+    best = None
+    for skip in range(skip_range[0], skip_range[1] + 1):
+        index = np.arange(count) + skip
+        if index.min() < 0 or index.max() >= len(bits):
+            continue
+        score = symbols[index] @ samples[:count]
+        phase = int(np.argmax(score))
+        if best is None or score[phase] > best[0]:
+            best = (score[phase], skip, phase)
+    if best is None:
+        raise ValueError("no skip fits the bit sequence")
+    _, skip, phase = best
+    strength = best[0] / np.abs(samples[:count, phase] - samples[:count, phase].mean()).sum()
+    if strength < 0.5:
+        raise ValueError(f"waveform does not follow the bits in this polarity (correlation {strength:.2f})")
+    return samples, skip, phase
+
+
+def bit_alignment(time, value, bits, ui, t_first, count, skip_range, phases=100, polarity=+1):
+    """Time at which bit 0 would be best sampled, so that bit n is best sampled at that time plus n UI.
+
+    The skip and phase come from the same correlation as eye_opening's.
+    """
+    bits = np.asarray(bits, dtype=float)
+    _, skip, phase = _correlate(time, value, bits, ui, t_first, count, skip_range, phases, polarity)
+    return t_first + (phase / phases - skip) * ui
+
+
+def sampled_bits(edges, bit_zero, ui, first, stop):
+    """Index of the bit that each sampling edge takes, for bits first to stop - 1; edges outside are dropped.
+
+    Bit n is best sampled at bit_zero + n UI; an edge takes the bit whose best sampling time is nearest.
+    """
+    edges = np.asarray(edges, dtype=float)
+    index = np.rint((edges - bit_zero) / ui).astype(int)
+    keep = (index >= first) & (index < stop)
+    return edges[keep], index[keep]
+
+
+def threshold_margin(samples, labels, threshold=0.0):
+    """Smaller of (lowest sampled one minus threshold) and (threshold minus highest sampled zero).
+
+    Negative when a sample lies on the wrong side of the threshold, that is when the slicer errs.
+    """
+    samples = np.asarray(samples, dtype=float)
+    labels = np.asarray(labels)
+    if samples.ndim != 1 or samples.shape != labels.shape:
+        raise ValueError("samples and labels must be equal 1-D arrays")
+    if not np.all(np.isfinite(samples)):
+        raise ValueError("samples are not all finite")
+    if not np.all((labels == 0) | (labels == 1)):
+        raise ValueError("labels are not all 0 or 1")
+    ones, zeros = samples[labels == 1], samples[labels == 0]
+    if len(ones) == 0 or len(zeros) == 0:
+        raise ValueError("samples lack ones or zeros")
+    return min(ones.min() - threshold, threshold - zeros.max())
 
 
 def sampling_offset(edges, centre, ui):

@@ -4,13 +4,30 @@ import numpy as np
 PERIOD = 127
 
 
-def prbs7(count, seed=0x7F):
-    """Bits of x^7 + x^6 + 1, b[n] = b[n-6] xor b[n-7], starting with the seed's bits (bit 6 first)."""
+# Primitive polynomials of degree 7 as recurrence taps: b[n] is the xor of b[n - tap]
+POLYNOMIALS = {
+    "x7+x6+1": (6, 7),
+    "x7+x3+1": (3, 7),
+    "x7+x4+1": (4, 7),
+}
+
+
+def prbs7(count, seed=0x7F, polynomial="x7+x6+1"):
+    """Bits of a degree-7 PRBS, starting with the seed's bits (bit 6 first).
+
+    The default x^7 + x^6 + 1 gives b[n] = b[n-6] xor b[n-7].
+    """
     if not 0 < seed < 128:
         raise ValueError(f"PRBS7 seed must be 1..127, got {seed}")
+    if polynomial not in POLYNOMIALS:
+        raise ValueError(f"unknown PRBS7 polynomial {polynomial}")
+    taps = POLYNOMIALS[polynomial]
     bits = [(seed >> (6 - i)) & 1 for i in range(7)]
     while len(bits) < count:
-        bits.append(bits[-6] ^ bits[-7])
+        bit = 0
+        for tap in taps:
+            bit ^= bits[-tap]
+        bits.append(bit)
     return np.array(bits[:count], dtype=np.uint8)
 
 

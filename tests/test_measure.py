@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import compare, energy, eye, prbs, waves
+from measure import compare, crosstalk, energy, eye, prbs, waves
 
 CASES = Path(__file__).parent / "cases"
 UI = 500e-12
@@ -180,3 +180,111 @@ def test_energy_window_outside_fails():
     time = np.linspace(0, 10e-9, 11)
     with pytest.raises(ValueError):
         energy.average_power(time, -np.ones(11), 1.8, 5e-9, 20e-9)
+
+
+# Neighbour sequences
+@pytest.mark.parametrize("polynomial", sorted(prbs.POLYNOMIALS))
+def test_prbs7_polynomials_have_period_127(polynomial):
+    bits = prbs.prbs7(400, 0x35, polynomial)
+    assert np.array_equal(bits[:127], bits[127:254])
+    assert all(not np.array_equal(bits[:127], bits[k:k + 127]) for k in range(1, 127))
+    assert bits[:127].sum() == 64
+
+
+def test_prbs7_other_polynomial_is_not_a_shift():
+    victim = prbs.prbs7(254)
+    other = prbs.prbs7(127, 0x7F, "x7+x3+1")
+    assert all(not np.array_equal(other, victim[k:k + 127]) for k in range(127))
+
+
+def test_prbs7_unknown_polynomial_fails():
+    with pytest.raises(ValueError):
+        prbs.prbs7(10, 0x7F, "x7+x2+1")
+
+
+def test_edge_pairings_known_answer():
+    left = [0, 1, 0, 1, 0, 1, 1]
+    right = [0, 1, 0, 0, 1, 0, 1]
+    counts = crosstalk.edge_pairings(left, right)
+    assert counts == {"both rising": 1, "both falling": 1, "left rising, right falling": 1,
+                      "left falling, right rising": 1}
+
+
+def test_edge_pairings_sides_not_swapped():
+    left = [0, 1, 1, 0, 1]
+    right = [1, 0, 0, 1, 0]
+    counts = crosstalk.edge_pairings(left, right)
+    assert counts["left rising, right falling"] == 2
+    assert counts["left falling, right rising"] == 1
+    swapped = crosstalk.edge_pairings(right, left)
+    assert swapped["left rising, right falling"] == 1
+    assert swapped["left falling, right rising"] == 2
+
+
+def test_shifted_seeds_miss_the_pushing_pairings():
+    counts = crosstalk.edge_pairings(prbs.prbs7(200, 0x35), prbs.prbs7(200, 0x5A))
+    assert crosstalk.missing_pairings(counts) == ["both rising", "both falling"]
+
+
+def test_neighbour_polynomials_give_every_pairing_in_127_bits():
+    left = prbs.prbs7(127, 0x35, "x7+x3+1")
+    right = prbs.prbs7(127, 0x5A, "x7+x4+1")
+    assert crosstalk.missing_pairings(crosstalk.edge_pairings(left, right)) == []
+
+
+@pytest.mark.parametrize("left, right", [([0, 1, 2], [0, 1, 0]), ([0, 1], [0, 1, 1]), ([1], [0]),
+                                         ([0, 1, np.nan], [0, 1, 0])])
+def test_edge_pairings_garbled_input_fails(left, right):
+    with pytest.raises(ValueError):
+        crosstalk.edge_pairings(left, right)
+
+
+# Threshold margin
+def test_threshold_margin_known_answer_both_orders():
+    samples = np.array([0.12, -0.08, 0.30, -0.25, 0.20])
+    labels = np.array([1, 0, 1, 0, 1])
+    assert eye.threshold_margin(samples, labels) == pytest.approx(0.08)
+    samples = np.array([0.05, -0.08, 0.30, -0.25, 0.20])
+    assert eye.threshold_margin(samples, labels) == pytest.approx(0.05)
+
+
+def test_threshold_margin_follows_the_threshold():
+    samples = np.array([0.12, -0.08, 0.30, -0.25])
+    labels = np.array([1, 0, 1, 0])
+    assert eye.threshold_margin(samples, labels, threshold=0.02) == pytest.approx(0.10)
+    assert eye.threshold_margin(samples, labels, threshold=-0.02) == pytest.approx(0.06)
+
+
+def test_threshold_margin_negative_on_a_slicer_error():
+    samples = np.array([0.12, 0.01, 0.30, -0.25])
+    labels = np.array([1, 0, 1, 0])
+    assert eye.threshold_margin(samples, labels) == pytest.approx(-0.01)
+
+
+def test_threshold_margin_swapped_sign_is_caught():
+    samples = np.array([0.12, -0.08, 0.30, -0.25])
+    labels = np.array([1, 0, 1, 0])
+    assert eye.threshold_margin(-samples, labels) == pytest.approx(-0.30)
+    assert eye.threshold_margin(samples, 1 - labels) < 0
+
+
+@pytest.mark.parametrize("samples, labels", [([0.1, np.nan], [1, 0]), ([0.1, -0.1], [1, 2]), ([0.1, 0.2], [1, 1]),
+                                             ([0.1, -0.1, 0.2], [1, 0]), ([], [])])
+def test_threshold_margin_garbled_input_fails(samples, labels):
+    with pytest.raises(ValueError):
+        eye.threshold_margin(samples, labels)
+
+
+def test_bit_alignment_and_sampled_bits():
+    bits = prbs.prbs7(140)
+    # Edges a whole UI long, so the best phase is the bit centre alone
+    time, value = nrz(bits, UI, rise=UI, amplitude=0.05, delay=0.3e-9)
+    bit_zero = eye.bit_alignment(time, value, bits, UI, 5e-9, 110, (0, 20))
+    assert bit_zero == pytest.approx(0.3e-9 + UI / 2, abs=10e-12)
+    edges = 0.3e-9 + (np.arange(140) + 0.5) * UI + 60e-12
+    kept, index = eye.sampled_bits(edges, bit_zero, UI, 30, 120)
+    assert list(index) == list(range(30, 120))
+    assert kept[0] == pytest.approx(edges[30])
+    samples = np.interp(kept, time, value)
+    assert eye.threshold_margin(samples, bits[index]) == pytest.approx(0.05 * (1 - 2 * 60e-12 / UI), rel=0.02)
+    assert eye.threshold_margin(samples, bits[index + 1]) < 0
