@@ -13,23 +13,23 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import compare, energy, eye, prbs, waves  # noqa: E402
+from measure import compare, crosstalk, energy, eye, prbs, waves  # noqa: E402
 
 UI = 500e-12
 BIT_RATE = 1 / UI
 PERIOD = 2 * UI
 WORDS = 12
-SEEDS = {"victim": 0x7F, "left": 0x35, "right": 0x5A}
+VICTIM = (0x7F, "x7+x6+1")
+# Each neighbour runs its own PRBS7 polynomial, so their edges meet in all four pairings (seeds of one polynomial
+# give one sequence shifted, whose common edges always oppose)
+NEIGHBOURS = {"left": (0x35, "x7+x3+1"), "right": (0x5A, "x7+x4+1")}
 
-# Codes fixed until training lands
-CODES = {
-    "ctle": (7, "highest boost; the front end's AC sweep through channel1 gave the widest linear eye at code 7"),
-    "trim_even": (32, "zero correction; offset calibration comes with training"),
-    "trim_odd": (32, "zero correction; offset calibration comes with training"),
-}
+CODE_RANGES = {"ctle": 7, "trim_even": 63, "trim_odd": 63, "delay": 127}
 
-# Delay code per corner, fixed until training lands
-DELAY_CODES = {
+# Codes fixed per corner until the trained codes come in through --codes
+FIXED_CTLE = (7, "highest boost; the front end's AC sweep through channel1 gave the widest linear eye at code 7")
+FIXED_TRIM = (32, "zero correction; offset calibration comes with training")
+FIXED_DELAY = {
     "tt": (80, "moves the even slicer's clock from 224 ps after the eye centre to 52 ps before the next one, "
                "from the sampling offset of a typical lane run at code 40 and 6.9 ps per step"),
     "ss": (62, "moves the even slicer's clock 153 ps earlier, from the sampling offset of an ss lane run at code 80 "
@@ -37,6 +37,49 @@ DELAY_CODES = {
     "ff": (72, "moves the even slicer's clock 45 ps earlier, from the sampling offset of an ff lane run at code 80 "
                "and 5.8 ps per step"),
 }
+
+
+def fixed_codes(corner):
+    """The hand-set codes of a corner, each with its reason."""
+    if corner not in FIXED_DELAY:
+        raise ValueError(f"no fixed delay code for corner {corner}")
+    return {"ctle": FIXED_CTLE, "trim_even": FIXED_TRIM, "trim_odd": FIXED_TRIM, "delay": FIXED_DELAY[corner]}
+
+
+def choose_codes(path, corner):
+    """Codes from the file if one is given, otherwise the corner's fixed codes; and a line saying which."""
+    if path:
+        return read_codes(path, corner), f"codes from {path}"
+    return fixed_codes(corner), f"codes fixed by hand for {corner}, not trained"
+
+
+def read_codes(path, corner):
+    """Codes from a JSON file: each code name maps to its value and its reason."""
+    try:
+        content = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise ValueError(f"{path}: {error}") from None
+    if not isinstance(content, dict):
+        raise ValueError(f"{path}: not a JSON object")
+    if "corner" in content and content.pop("corner") != corner:
+        raise ValueError(f"{path}: codes are for another corner than {corner}")
+    unknown = set(content) - set(CODE_RANGES)
+    missing = set(CODE_RANGES) - set(content)
+    if unknown or missing:
+        raise ValueError(f"{path}: unknown codes {sorted(unknown)}, missing codes {sorted(missing)}")
+    codes = {}
+    for name, highest in CODE_RANGES.items():
+        entry = content[name]
+        if not isinstance(entry, dict) or set(entry) != {"value", "reason"}:
+            raise ValueError(f"{path}: {name} needs exactly a value and a reason")
+        value, reason = entry["value"], entry["reason"]
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= highest:
+            raise ValueError(f"{path}: {name} value {value!r} is not an integer from 0 to {highest}")
+        if not isinstance(reason, str) or not reason.strip():
+            raise ValueError(f"{path}: {name} has no reason")
+        codes[name] = (value, reason.strip())
+    return codes
+
 
 # Bench timing
 SOURCE_RESISTANCE = 100
@@ -46,9 +89,18 @@ TX_RESET_RELEASE = 2.2e-9
 DATA_LAUNCH = 1.75e-9
 # Neighbour bits change 0.4 ns after each source clock edge, an estimate of the victim's ck1g, mux and driver delay
 NEIGHBOUR_PHASE = 0.65e-9
-RX_RESET_RELEASE = 20.4e-9
+# The forwarded clock's phase at the slicers settles to within 3 ps of its final value 16 ns after start
+RX_RESET_RELEASE = 16.4e-9
 SETTLE = 4e-9
-CAPTURES = 17
+# 16 words, 128 bits compared
+CAPTURES = 14
+
+# Transient steps
+# Without a maximum, ngspice never steps further than the print step; the local truncation error sets the step
+TRAN_STEP = 5e-12
+TRAN_MAX_STEP = 50e-12
+# The truncation error tolerance, 7 by default; 10 takes about a sixth fewer steps
+TRAN_TRTOL = 10
 
 # Parents of the listed cells
 PARENTS = ["tx_clkdiv", "tx_serializer", "rx_frontend"]
@@ -57,6 +109,11 @@ PARENTS = ["tx_clkdiv", "tx_serializer", "rx_frontend"]
 SUPPLIES = ["vdd_tx", "vdd_rx", "vdd_delay", "vdd_clock", "vdd_other"]
 OWN = ["vdd_tx", "vdd_rx", "vdd_delay"]
 SHARED = ["vdd_clock"]
+
+# Vectors the figures read
+VECTORS = (["v(slicer_p)", "v(slicer_n)", "v(ck_d)", "v(ckb_d)", "v(ck4)"] + [f"v(q{bit})" for bit in range(8)]
+           + ["v(victim_serial)", "v(left_serial)", "v(right_serial)"]
+           + [f"i(v{supply})" for supply in SUPPLIES])
 
 
 def pwl(times_values):
@@ -95,17 +152,21 @@ def drop_subcircuits(netlist, names):
     return "\n".join(out)
 
 
-def build_deck(header, netlist, channel, vdd, stop, standins, delay_code):
-    victim_bits = prbs.prbs7(WORDS * 16, SEEDS["victim"])
+def build_deck(header, netlist, channel, vdd, stop, standins, codes):
+    """Deck of the whole lane; codes maps ctle, trim_even, trim_odd and delay to their values."""
+    missing = set(CODE_RANGES) - set(codes)
+    if missing:
+        raise ValueError(f"codes missing: {sorted(missing)}")
+    victim_bits = prbs.prbs7(WORDS * 16, *VICTIM)
     victim_bytes = prbs.gearbox_bytes(prbs.pack_words(victim_bits))
-    neighbour_bits = {side: prbs.prbs7(WORDS * 16 + 64, SEEDS[side]) for side in ("left", "right")}
-    trim_even, trim_odd = CODES["trim_even"][0], CODES["trim_odd"][0]
+    neighbour_bits = {side: prbs.prbs7(WORDS * 16 + 64, *NEIGHBOURS[side]) for side in ("left", "right")}
 
     lines = [f"* armorlane lane, {len(victim_bits)} bits of PRBS7",
              f".include {header}",
              f".include {netlist}",
              f".include {channel}",
-             f".include {ROOT}/benches/fixtures/rx_delay_input.sp"]
+             f".include {ROOT}/benches/fixtures/rx_delay_input.sp",
+             f".include {ROOT}/benches/fixtures/rx_div_input.sp"]
     for name in PARENTS:
         if name not in standins:
             lines.append(f".include {ROOT}/circuits/{name}.sp")
@@ -162,17 +223,18 @@ def build_deck(header, netlist, channel, vdd, stop, standins, delay_code):
                          ("clock", "vdd_clock")):
         lines.append(f"xesd_{name} {name}_rx_pad {supply} 0 io_esd")
         lines.append(f"x{name}_frontend {name}_rx_pad {name}_out {name}_tia ctle2 ctle1 ctle0 {supply} 0 rx_frontend")
-    lines += code_sources("ctle", "ctle", CODES["ctle"][0], 3, vdd)
+    lines += code_sources("ctle", "ctle", codes["ctle"], 3, vdd)
     for side in ("left", "right"):
         lines.append(f"x{side}_s2d {side}_out 0 {side}_outp {side}_outn vdd_other 0 rx_s2d")
 
     # Forwarded clock to the slicers
     lines.append("xclock_s2d clock_out rx_ck rx_ckb vdd_clock 0 rx_clk_s2d")
     lines.append("xclock_buffer rx_ck rx_ckb ck_tree ckb_tree vdd_clock 0 rx_clkbuf")
-    lines.append("xrx_div ck_tree rx_reset ck250_rx ck125_rx vdd_clock 0 rx_div")
+    # rx_div clocks only the receive logic, which is not in the deck, so its input stage stands for its load
+    lines.append("xrx_div ck_tree vdd_clock 0 rx_div_input")
     code = " ".join(f"code{bit}" for bit in reversed(range(7)))
     lines.append(f"xdelay ck_tree ckb_tree {code} ck_d ckb_d vdd_delay 0 rx_delay")
-    lines += code_sources("code", "code", delay_code, 7, vdd)
+    lines += code_sources("code", "code", codes["delay"], 7, vdd)
     lines.append("xdelay_others ck_tree ckb_tree vdd_other 0 rx_delay_inputs")
 
     # Victim data path
@@ -182,26 +244,26 @@ def build_deck(header, netlist, channel, vdd, stop, standins, delay_code):
     odd = " ".join(f"trim_odd{bit}" for bit in reversed(range(6)))
     lines.append(f"xslicer_even slicer_p slicer_n ck_d {even} d_even d_evenb vdd_rx 0 rx_slicer")
     lines.append(f"xslicer_odd slicer_p slicer_n ckb_d {odd} d_odd d_oddb vdd_rx 0 rx_slicer")
-    lines += code_sources("trim_even", "trim_even", trim_even, 6, vdd)
-    lines += code_sources("trim_odd", "trim_odd", trim_odd, 6, vdd)
+    lines += code_sources("trim_even", "trim_even", codes["trim_even"], 6, vdd)
+    lines += code_sources("trim_odd", "trim_odd", codes["trim_odd"], 6, vdd)
     q = " ".join(f"q{bit}" for bit in reversed(range(8)))
     lines.append(f"xdemux d_even d_odd ck_d rx_reset {q} ck4 vdd_rx 0 rx_demux")
     for bit in range(8):
         lines.append(f"cfifo{bit} q{bit} 0 5f")
     lines.append("cfifo_clock ck4 0 10f")
 
-    # Run
-    vectors = ["v(slicer_p)", "v(slicer_n)", "v(ck4)", "v(ck_d)", "v(victim_tia)", "v(victim_out)", "v(clock_out)"]
-    vectors += [f"v(q{bit})" for bit in range(8)]
-    vectors += [f"i(v{supply})" for supply in SUPPLIES]
+    # Run, saving only what the figures read
     # KLU is twice as fast as the default solver on this deck
+    vectors = " ".join(VECTORS)
     lines += [".options klu",
-              f".tran 5p {stop:.4e}",
+              f".options trtol={TRAN_TRTOL}",
+              f".tran {TRAN_STEP:.4g} {stop:.4e} 0 {TRAN_MAX_STEP:.4g}",
               ".control",
+              f"save {vectors}",
               "set wr_singlescale",
               "set wr_vecnames",
               "run",
-              "wrdata lane.txt " + " ".join(vectors),
+              f"wrdata lane.txt {vectors}",
               ".endc",
               ".end"]
     bits = {"victim": victim_bits, **neighbour_bits}
@@ -229,7 +291,8 @@ def analyse(data, bits, vdd, stop):
     figures = {}
     words, captures = received_words(data, vdd)
     received = compare.words_to_bits(words)
-    errors, compared, latency = compare.align_and_count(bits["victim"], received, len(bits["victim"]) - len(received))
+    victim = bits["victim"]
+    errors, compared, latency = compare.align_and_count(victim, received, len(victim) - len(received))
     figures["bit_errors"] = errors
     figures["bits_compared"] = compared
 
@@ -238,14 +301,39 @@ def analyse(data, bits, vdd, stop):
     differential = data["v(slicer_p)"] - data["v(slicer_n)"]
     t_first = RX_RESET_RELEASE - SETTLE
     count = int((min(stop, time[-1]) - t_first) / UI) - 2
-    height, width, centre, _ = eye.eye_opening(time, differential, bits["victim"], UI, t_first, count,
-                                               (0, len(bits["victim"]) - count - 1))
+    skip_range = (0, len(victim) - count - 1)
+    height, width, centre, _ = eye.eye_opening(time, differential, victim, UI, t_first, count, skip_range)
     figures["eye_height_mv"] = height * 1e3
     figures["eye_width_ui"] = width
 
-    # Where the even slicer samples, against the eye centre
-    edges = waves.crossings(time, data["v(ck_d)"], vdd / 2, +1)
-    figures["sampling_offset_ps"] = eye.sampling_offset(edges, centre, UI) * 1e12
+    # Where the even slicer samples against the eye centre, at the first edge after the receive reset, when the
+    # clock has settled
+    even_edges = waves.crossings(time, data["v(ck_d)"], vdd / 2, +1)
+    odd_edges = waves.crossings(time, data["v(ckb_d)"], vdd / 2, +1)
+    figures["sampling_offset_ps"] = eye.sampling_offset(even_edges[even_edges > RX_RESET_RELEASE], centre, UI) * 1e12
+
+    # Threshold margin of the compared bits, at each slicer's own clock edges
+    # The threshold is differential 0 at the slicer input: the trim acts inside the slicer, so its effect is not
+    # seen here
+    bit_zero = eye.bit_alignment(time, differential, victim, UI, t_first, count, skip_range)
+    edges, index = eye.sampled_bits(np.concatenate([even_edges, odd_edges]), bit_zero, UI,
+                                    latency, latency + compared)
+    if not np.array_equal(np.sort(index), np.arange(latency, latency + compared)):
+        raise ValueError("the slicer clock edges do not take each compared bit once")
+    samples = waves.sample(time, differential, edges)
+    figures["threshold_margin_mv"] = eye.threshold_margin(samples, victim[index]) * 1e3
+
+    # Neighbour edge pairings over the compared bits, on the transmit bit grid
+    grid = NEIGHBOUR_PHASE + (np.arange(int((time[-1] - NEIGHBOUR_PHASE) / UI)) + 0.5) * UI
+    sent = {name: (waves.sample(time, data[f"v({name}_serial)"], grid) > vdd / 2).astype(np.uint8)
+            for name in ("victim", "left", "right")}
+    slips, _, start = compare.align_and_count(sent["victim"], victim[latency:latency + compared],
+                                              len(grid) - compared)
+    if slips:
+        raise ValueError(f"the victim's serial data differs from the sent stream in {slips} bits")
+    pairings = crosstalk.edge_pairings(sent["left"][start:start + compared], sent["right"][start:start + compared])
+    for name, number in pairings.items():
+        figures["neighbour_edges_" + name.replace(",", "").replace(" ", "_")] = number
 
     # Energy from supply currents
     t_from, t_to = captures[0], captures[-1]
@@ -254,7 +342,7 @@ def analyse(data, bits, vdd, stop):
         sum(power[s] for s in OWN), sum(power[s] for s in SHARED), BIT_RATE) * 1e12
     for supply in OWN + SHARED:
         figures[f"power_{supply}_mw"] = power[supply] * 1e3
-    return figures, latency
+    return figures, latency, pairings
 
 
 def plot_eye(data, figures, path, source):
@@ -278,8 +366,15 @@ def plot_eye(data, figures, path, source):
     figure.savefig(path)
 
 
+def timing():
+    """Bench timing that analyse() relies on, recorded with each run."""
+    return {"rx_reset_release": RX_RESET_RELEASE, "settle": SETTLE, "neighbour_phase": NEIGHBOUR_PHASE, "ui": UI}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--codes", metavar="FILE", help="JSON of the codes ctle, trim_even, trim_odd and delay, "
+                        "each with its value and its reason; without it the fixed codes of the corner")
     parser.add_argument("--standins", default="", help="comma-separated blocks to replace by behavioural stand-ins")
     parser.add_argument("--channel", default=str(ROOT / "build/channel/channel.sp"))
     parser.add_argument("--analyse", metavar="FOLDER", help="measure an earlier run's lane.txt again, without simulating")
@@ -289,9 +384,12 @@ def main():
     if args.analyse:
         run = Path(args.analyse)
         settings = json.loads((run / "lane.json").read_text())
+        if settings.get("timing") != timing():
+            sys.exit(f"lane: {run} was run with other bench timing than this bench's")
         vdd, stop = settings["vdd"], settings["stop"]
-        label = f"{settings.get('corner', 'unknown corner')}, delay code {settings.get('delay_code', 'unknown')}"
+        label = f"{settings.get('corner', 'unknown corner')}, codes {settings.get('codes', 'unknown')}"
         bits = {name: np.array(value, dtype=np.uint8) for name, value in settings["bits"].items()}
+        print(f"lane: measuring {run} again")
     else:
         vdd, stop, bits, run = simulate(args, standins)
         label = "this run"
@@ -299,12 +397,16 @@ def main():
     data = waves.read_wrdata(run / "lane.txt")
     if data["time"][-1] < stop * 0.999:
         sys.exit(f"lane: simulation stopped at {data['time'][-1] * 1e9:.2f} ns of {stop * 1e9:.0f} ns")
-    figures, offset = analyse(data, bits, vdd, stop)
+    figures, offset, pairings = analyse(data, bits, vdd, stop)
     if args.plot:
         plot_eye(data, figures, args.plot, label)
     print(f"lane: first received bit is bit {offset} of the sent stream")
+    print("lane: threshold is differential 0 at the slicer input; the trim acts inside the slicer")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    missing = crosstalk.missing_pairings(pairings)
+    if missing:
+        sys.exit("lane: neighbours never switch together as " + "; ".join(missing) + " in the compared bits")
 
 
 def simulate(args, standins):
@@ -319,23 +421,27 @@ def simulate(args, standins):
     if not Path(args.channel).is_file():
         sys.exit(f"lane: {args.channel} is missing; make channel first")
 
+    # Codes
+    try:
+        codes, source = choose_codes(args.codes, corner)
+    except ValueError as error:
+        sys.exit(f"lane: {error}")
+    print(f"lane: {source}")
+    for name, (value, reason) in codes.items():
+        print(f"lane: {name} code {value}: {reason}")
+    values = {name: value for name, (value, _) in codes.items()}
+
     # Cells, less those replaced by stand-ins
     netlist = drop_subcircuits(Path(netlist_path).read_text(), set(standins))
     (run / "lane_cells.spice").write_text(netlist)
     (run / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
     stop = RX_RESET_RELEASE + (CAPTURES + 2.5) * 4 * PERIOD
-    if corner not in DELAY_CODES:
-        sys.exit(f"lane: no delay code for corner {corner}")
-    delay_code, delay_reason = DELAY_CODES[corner]
-    deck, bits = build_deck(header, run / "lane_cells.spice", args.channel, vdd, stop, standins, delay_code)
+    deck, bits = build_deck(header, run / "lane_cells.spice", args.channel, vdd, stop, standins, values)
     (run / "lane.sp").write_text(deck)
-    settings = {"vdd": vdd, "stop": stop, "corner": corner, "delay_code": delay_code,
+    settings = {"vdd": vdd, "stop": stop, "corner": corner, "codes": values, "timing": timing(),
                 "bits": {name: value.tolist() for name, value in bits.items()}}
     (run / "lane.json").write_text(json.dumps(settings))
-    for name, (value, reason) in CODES.items():
-        print(f"lane: {name} code {value}: {reason}")
-    print(f"lane: delay code {delay_code}: {delay_reason}")
     if standins:
         print("lane: behavioural stand-ins for " + ", ".join(standins))
     print(f"lane: simulating {len(bits['victim'])} bits at {corner}, {stop * 1e9:.0f} ns", flush=True)

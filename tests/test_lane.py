@@ -1,4 +1,8 @@
 # Lane bench measurement tests
+import json
+import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -7,6 +11,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import lane  # noqa: E402
+from measure import prbs  # noqa: E402
 
 VDD = 1.8
 
@@ -64,3 +69,292 @@ def test_bit_pwl_edges_and_levels():
 def test_drop_subcircuits_keeps_others():
     netlist = ".subckt a x\nr1 x 0 1\n.ends a\n.subckt b y\nr2 y 0 1\n.ends b\n"
     assert lane.drop_subcircuits(netlist, {"a"}) == ".subckt b y\nr2 y 0 1\n.ends b"
+
+
+# Whole analysis on a synthetic lane run
+LANE = Path(__file__).resolve().parents[1] / "benches" / "lane.py"
+STEP = 5e-12
+AMPLITUDE = 0.1            # differential slicer input of a settled one, V
+DIP = 0.03                 # one sampled one pushed towards the threshold, V
+SAMPLE_DELAY = 20e-12      # slicer clock edges after the bit centres
+LATENCY = 20               # first received bit's index in the sent stream
+SERIAL_SHIFT = 10          # victim bit n is on the transmit grid's bit n + 10
+CURRENTS = {"vdd_tx": 1e-3, "vdd_rx": 2e-3, "vdd_delay": 0.5e-3, "vdd_clock": 8e-3, "vdd_other": 3e-3}
+ENERGY_PJ = (1.8 * (1e-3 + 2e-3 + 0.5e-3) + 1.8 * 8e-3 / 16) / 2e9 * 1e12
+
+
+def square(time, first_rise, period, edge=30e-12):
+    """Clock from 0 to VDD rising at first_rise + k*period, high for half a period, with linear edges."""
+    phase = np.mod(time - first_rise + edge / 2, period)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - period / 2) / edge, 0, 1)
+    return VDD * (rise - fall)
+
+
+def digital(time, bits, first_edge, ui, edge=50e-12):
+    """Full-swing NRZ: bit k from first_edge + k*ui, bit 0 held before, the last bit held after."""
+    bits = np.asarray(bits, dtype=float)
+    position = (time - first_edge) / ui
+    index = np.clip(np.floor(position).astype(int), 0, len(bits) - 1)
+    previous = np.clip(index - 1, 0, len(bits) - 1)
+    into = (position - np.floor(position)) * ui
+    ramp = np.clip(into / edge + 0.5, 0, 1)
+    value = np.where(into < edge / 2, bits[previous] + (bits[index] - bits[previous]) * ramp, bits[index])
+    return VDD * value
+
+
+def lane_case(folder, errors=(), words=None, overhang=False, neighbours=None, cut=None, dip=DIP):
+    """Write lane.txt and lane.json of a synthetic run; return the known answers."""
+    stop = lane.RX_RESET_RELEASE + (lane.CAPTURES + 2.5) * 4 * lane.PERIOD
+    time = np.arange(0, stop + STEP / 2, STEP)
+    victim = prbs.prbs7(lane.WORDS * 16, *lane.VICTIM)
+    sides = neighbours or {side: lane.NEIGHBOURS[side] for side in ("left", "right")}
+    neighbour_bits = {side: prbs.prbs7(lane.WORDS * 16 + 64, *sides[side]) for side in ("left", "right")}
+
+    # Slicer input: bit n from bit_start + n*UI, edges 100 ps long, shifted 40 ps early and late in turn
+    t_first = lane.RX_RESET_RELEASE - lane.SETTLE
+    bit_start = t_first - 10 * lane.UI
+    differential = np.full_like(time, AMPLITUDE * (2.0 * victim[0] - 1))
+    for k in range(1, len(victim)):
+        if victim[k] != victim[k - 1]:
+            centre = bit_start + k * lane.UI + (40e-12 if k % 2 else -40e-12)
+            target = AMPLITUDE * (2.0 * victim[k] - 1)
+            ramp = np.clip((time - centre) / 100e-12 + 0.5, 0, 1)
+            differential = np.where(time >= centre - 50e-12, -target + 2 * target * ramp, differential)
+
+    # Capture words from the demux and the compared bits
+    start = lane.RX_RESET_RELEASE + 2e-9
+    count = words or int((stop - start - 2e-9) / 4e-9) + 1
+    latency = len(victim) - 8 * count + 8 if overhang else LATENCY
+    received = np.concatenate([victim, np.full(8 * count, victim[-1])])[latency:latency + 8 * count].copy()
+    for index in errors:
+        received[index] ^= 1
+
+    # One sampled one near the middle of the compared bits dips towards the threshold
+    dipped = next(n for n in range(latency + 60, latency + 8 * count) if victim[n - 1:n + 2].tolist() == [1, 1, 1])
+    centre = bit_start + (dipped + 0.5) * lane.UI
+    differential = differential - dip * (np.abs(time - centre) < 100e-12)
+
+    data = {"time": time, "v(slicer_p)": 0.9 + differential / 2, "v(slicer_n)": 0.9 - differential / 2}
+    even_rise = bit_start + 0.5 * lane.UI + SAMPLE_DELAY
+    data["v(ck_d)"] = square(time, even_rise, 2 * lane.UI)
+    data["v(ckb_d)"] = square(time, even_rise + lane.UI, 2 * lane.UI)
+    data["v(ck4)"] = np.where(np.mod(time - start, 4e-9) < 2e-9, VDD, 0.0) * (time >= start)
+    index = np.clip(np.floor((time - start - 150e-12) / 4e-9).astype(int), -1, count - 1)
+    for bit in range(8):
+        levels = np.concatenate([[0], received.reshape(count, 8)[:, bit]])
+        data[f"v(q{bit})"] = VDD * levels[index + 1]
+
+    # Transmit side: every bit on one grid from the neighbours' phase
+    data["v(victim_serial)"] = digital(time, np.concatenate([np.full(SERIAL_SHIFT, victim[0]), victim]),
+                                       lane.NEIGHBOUR_PHASE, lane.UI)
+    for side in ("left", "right"):
+        data[f"v({side}_serial)"] = digital(time, neighbour_bits[side], lane.NEIGHBOUR_PHASE, lane.UI)
+    for supply, current in CURRENTS.items():
+        data[f"i(v{supply})"] = np.full_like(time, -current)
+
+    # Files as the bench writes them
+    if cut:
+        keep = time <= cut * stop
+        data = {name: value[keep] for name, value in data.items()}
+    names = list(data)
+    np.savetxt(folder / "lane.txt", np.column_stack([data[name] for name in names]), fmt="%.9e",
+               header=" ".join(names), comments=" ")
+    settings = {"vdd": VDD, "stop": stop, "corner": "tt", "codes": {}, "timing": lane.timing(),
+                "bits": {"victim": victim.tolist(), **{s: b.tolist() for s, b in neighbour_bits.items()}}}
+    (folder / "lane.json").write_text(json.dumps(settings))
+
+    # Known pairings, counted here bit by bit
+    first = latency + SERIAL_SHIFT
+    pairings = {"both_rising": 0, "both_falling": 0, "left_rising_right_falling": 0, "left_falling_right_rising": 0}
+    for j in range(first + 1, first + 8 * count):
+        left = int(neighbour_bits["left"][j]) - int(neighbour_bits["left"][j - 1])
+        right = int(neighbour_bits["right"][j]) - int(neighbour_bits["right"][j - 1])
+        name = {(1, 1): "both_rising", (-1, -1): "both_falling", (1, -1): "left_rising_right_falling",
+                (-1, 1): "left_falling_right_rising"}.get((left, right))
+        if name:
+            pairings[name] += 1
+    return {"bits_compared": 8 * count, "bit_errors": len(errors), "eye_height_mv": 2 * AMPLITUDE * 1e3,
+            "eye_width_ui": 1 - 80e-12 / lane.UI, "threshold_margin_mv": (AMPLITUDE - dip) * 1e3, "energy_pj_per_bit": ENERGY_PJ,
+            **{"neighbour_edges_" + name: number for name, number in pairings.items()}}
+
+
+def run_lane(folder, script=LANE):
+    """Run the bench's analysis on a folder; return exit code, figures and output."""
+    result = subprocess.run([sys.executable, str(script), "--analyse", str(folder)], capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return result.returncode, figures, result.stdout + result.stderr
+
+
+def analysis_misses(folder, script=LANE):
+    """Every way the bench's analysis departs from the known answers of the synthetic cases."""
+    misses = []
+
+    # Planted errors, known eye, known currents
+    case = folder / "planted"
+    case.mkdir()
+    known = lane_case(case, errors=(5, 77, 130))
+    code, figures, output = run_lane(case, script)
+    if code != 0:
+        misses.append(f"planted case exits {code}: {output[-300:]}")
+    for name, value in known.items():
+        tolerance = {"eye_height_mv": 0.02 * value, "eye_width_ui": 0.03, "threshold_margin_mv": 1.0,
+                     "energy_pj_per_bit": 1e-3 * value}.get(name, 0)
+        if name not in figures or abs(figures[name] - value) > tolerance:
+            misses.append(f"{name} = {figures.get(name)}, known {value}")
+
+    # Captures running past the sent stream still count every captured bit
+    case = folder / "overhang"
+    case.mkdir()
+    known = lane_case(case, overhang=True)
+    code, figures, output = run_lane(case, script)
+    if figures.get("bits_compared") != known["bits_compared"] or not figures.get("bit_errors", 0) > 0:
+        misses.append(f"overhang case compares {figures.get('bits_compared')} bits with "
+                      f"{figures.get('bit_errors')} errors")
+
+    # A run cut short fails
+    case = folder / "cut"
+    case.mkdir()
+    lane_case(case, cut=0.97)
+    code, _, output = run_lane(case, script)
+    if code == 0 or "stopped at" not in output:
+        misses.append(f"cut-short run exits {code}")
+    return misses
+
+
+def test_analysis_known_answers(tmp_path):
+    assert analysis_misses(tmp_path) == []
+
+
+def test_analysis_slicer_error_gives_negative_margin(tmp_path):
+    lane_case(tmp_path, dip=AMPLITUDE + 0.02)
+    code, figures, output = run_lane(tmp_path)
+    assert code == 0, output
+    assert figures["threshold_margin_mv"] == pytest.approx(-20, abs=1)
+
+
+def test_analysis_shifted_neighbours_fail_naming_the_pairings(tmp_path):
+    lane_case(tmp_path, neighbours={"left": (0x35, "x7+x6+1"), "right": (0x5A, "x7+x6+1")})
+    code, figures, output = run_lane(tmp_path)
+    assert code != 0
+    assert "both rising; both falling" in output
+    assert figures["neighbour_edges_both_rising"] == 0
+
+
+def test_analysis_of_other_timing_fails(tmp_path):
+    lane_case(tmp_path)
+    settings = json.loads((tmp_path / "lane.json").read_text())
+    settings["timing"]["rx_reset_release"] += 1e-9
+    (tmp_path / "lane.json").write_text(json.dumps(settings))
+    code, _, output = run_lane(tmp_path)
+    assert code != 0 and "timing" in output
+
+
+ANALYSIS_FAULTS = ["lane_bit_rate_halved", "lane_compare_overlap", "lane_cut_short_unchecked",
+                   "lane_delay_supply_dropped", "lane_single_ended_eye"]
+
+
+def test_analysis_faults_all_present():
+    found = sorted(path.stem for path in (Path(__file__).parent / "faults").glob("lane_*.patch"))
+    assert found == ANALYSIS_FAULTS
+
+
+@pytest.mark.parametrize("name", ANALYSIS_FAULTS)
+def test_analysis_faults_are_caught(tmp_path, name):
+    root = Path(__file__).resolve().parents[1]
+    fault = root / "tests" / "faults" / f"{name}.patch"
+    copy = tmp_path / "copy"
+    for folder in ("benches", "measure"):
+        shutil.copytree(root / folder, copy / folder)
+    print(f"applying {fault.name}")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(fault)], cwd=copy, check=True)
+    work = tmp_path / "cases"
+    work.mkdir()
+    assert analysis_misses(work, copy / "benches" / "lane.py") != []
+
+
+# Codes from outside
+GOOD_CODES = {"ctle": {"value": 5, "reason": "widest model eye"},
+              "trim_even": {"value": 30, "reason": "offset calibration, even slicer"},
+              "trim_odd": {"value": 35, "reason": "offset calibration, odd slicer"},
+              "delay": {"value": 77, "reason": "centre of the trained eye"}}
+
+
+def test_codes_read_with_reasons(tmp_path):
+    path = tmp_path / "codes.json"
+    path.write_text(json.dumps({"corner": "tt", **GOOD_CODES}))
+    codes = lane.read_codes(path, "tt")
+    assert codes == {"ctle": (5, "widest model eye"), "trim_even": (30, "offset calibration, even slicer"),
+                     "trim_odd": (35, "offset calibration, odd slicer"), "delay": (77, "centre of the trained eye")}
+
+
+@pytest.mark.parametrize("change", [
+    {"ctle": None}, {"delay": {"value": 128, "reason": "x"}}, {"trim_even": {"value": -1, "reason": "x"}},
+    {"trim_odd": {"value": 3.0, "reason": "x"}}, {"ctle": {"value": 5, "reason": " "}}, {"ctle": {"value": 5}},
+    {"ctle": 5}, {"trim": {"value": 1, "reason": "x"}}, {"corner": "ss"}, {"delay": {"value": True, "reason": "x"}},
+])
+def test_codes_bad_file_fails(tmp_path, change):
+    content = {**GOOD_CODES, **change}
+    content = {name: value for name, value in content.items() if value is not None}
+    path = tmp_path / "codes.json"
+    path.write_text(json.dumps(content))
+    with pytest.raises(ValueError):
+        lane.read_codes(path, "tt")
+
+
+def test_codes_garbled_or_missing_file_fails(tmp_path):
+    path = tmp_path / "codes.json"
+    path.write_text("{ctle: 5")
+    with pytest.raises(ValueError):
+        lane.read_codes(path, "tt")
+    with pytest.raises(ValueError):
+        lane.read_codes(tmp_path / "none.json", "tt")
+
+
+def test_fixed_codes_per_corner():
+    assert lane.fixed_codes("ss")["delay"][0] == 62
+    assert set(lane.fixed_codes("tt")) == set(lane.CODE_RANGES)
+    with pytest.raises(ValueError):
+        lane.fixed_codes("nocorner")
+
+
+def code_levels(deck, prefix, width):
+    """Value that a deck's code sources set, bit 0 the least significant."""
+    value = 0
+    for bit in range(width):
+        line = next(line for line in deck.splitlines() if line.startswith(f"v{prefix}{bit} "))
+        value |= (float(line.split()[-1]) > VDD / 2) << bit
+    return value
+
+
+def test_deck_takes_the_given_codes():
+    codes = {"ctle": 5, "trim_even": 30, "trim_odd": 35, "delay": 77}
+    deck, _ = lane.build_deck("header.spice", "cells.spice", "channel.sp", VDD, 50e-9, [], codes)
+    assert code_levels(deck, "ctle", 3) == 5
+    assert code_levels(deck, "trim_even", 6) == 30
+    assert code_levels(deck, "trim_odd", 6) == 35
+    assert code_levels(deck, "code", 7) == 77
+    with pytest.raises(ValueError):
+        lane.build_deck("header.spice", "cells.spice", "channel.sp", VDD, 50e-9, [], {"ctle": 5})
+
+
+def test_deck_neighbours_are_not_shifted_copies():
+    _, bits = lane.build_deck("header.spice", "cells.spice", "channel.sp", VDD, 50e-9, [],
+                              {"ctle": 7, "trim_even": 32, "trim_odd": 32, "delay": 80})
+    left, right = bits["left"], bits["right"]
+    assert all(not np.array_equal(left[:127], right[k:k + 127]) for k in range(len(right) - 127))
+    assert bits["victim"][:14].tolist() == [1, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1]
+
+
+def test_choose_codes_says_where_they_come_from(tmp_path):
+    codes, source = lane.choose_codes(None, "tt")
+    assert source == "codes fixed by hand for tt, not trained"
+    assert codes["delay"][0] == 80
+    path = tmp_path / "codes.json"
+    path.write_text(json.dumps(GOOD_CODES))
+    codes, source = lane.choose_codes(str(path), "tt")
+    assert source == f"codes from {path}" and codes["delay"] == (77, "centre of the trained eye")
