@@ -197,7 +197,7 @@ def analysis_misses(folder, script=LANE):
     # Planted errors, known eye, known currents
     case = folder / "planted"
     case.mkdir()
-    known = lane_case(case, errors=(5, 77, 130))
+    known = lane_case(case, errors=(5, 40, 100))
     code, figures, output = run_lane(case, script)
     if code != 0:
         misses.append(f"planted case exits {code}: {output[-300:]}")
