@@ -87,8 +87,10 @@ EDGE = 50e-12
 TX_RESET_RELEASE = 2.2e-9
 # Words change 3.5 ns after the clock edge that follows reset release, then every 4 ns
 DATA_LAUNCH = 1.75e-9
-# Neighbour bits change 0.4 ns after each source clock edge, an estimate of the victim's ck1g, mux and driver delay
-NEIGHBOUR_PHASE = 0.65e-9
+# Each neighbour's bit pairs reach its last serializer rank 0.38 ns after each 1 ns mark, while ck1g is low at every
+# corner (ck1g falls at 0.13, 0.22 and 0.05 ns and rises at 0.63, 0.73 and 0.56 ns after it at tt, ss and ff, from a
+# tx_clkdiv run at each corner), so ck1g times the neighbours' edges as it times the victim's
+NEIGHBOUR_CHANGE = 0.38e-9
 # The forwarded clock's phase at the slicers settles to within 3 ps of its final value 16 ns after start
 RX_RESET_RELEASE = 16.4e-9
 SETTLE = 4e-9
@@ -99,8 +101,9 @@ CAPTURES = 14
 # Without a maximum, ngspice never steps further than the print step; the local truncation error sets the step
 TRAN_STEP = 5e-12
 TRAN_MAX_STEP = 50e-12
-# The truncation error tolerance, 7 by default; 10 takes about a sixth fewer steps
-TRAN_TRTOL = 10
+# The truncation error tolerance, 7 by default; 12 takes about a fifth less time, moves the eye by under 1 % and
+# delays the slicer clocks by a few ps against 7
+TRAN_TRTOL = 12
 
 # Parents of the listed cells
 PARENTS = ["tx_clkdiv", "tx_serializer", "rx_frontend"]
@@ -194,7 +197,8 @@ def build_deck(header, netlist, channel, vdd, stop, standins, codes):
     lines.append("xtx_clock_driver clock_serial clock_tx_pad vdd_clock 0 tx_driver")
 
     # Select pins of the other 15 serializers, and the RTL clock inputs
-    for net, load in (("ck1g", 105), ("ck1gb", 105), ("ck500", 180), ("ck500b", 180), ("ck250", 380),
+    # The two neighbours' last ranks are in the deck, so ck1g and ck1gb carry 13 of the 15 estimated loads
+    for net, load in (("ck1g", 91), ("ck1gb", 91), ("ck500", 180), ("ck500b", 180), ("ck250", 380),
                       ("ck250b", 360), ("ck125", 20)):
         lines.append(f"cbus_{net} {net} 0 {load}f")
 
@@ -207,11 +211,14 @@ def build_deck(header, netlist, channel, vdd, stop, standins, codes):
     lines.append(f"xtx_serializer {data} ck1g ck1gb ck500 ck500b ck250 ck250b victim_serial vdd_tx 0 tx_serializer")
     lines.append("xtx_victim victim_serial victim_tx_pad vdd_tx 0 tx_driver")
 
-    # Neighbours on their own PRBS
+    # Neighbours on their own PRBS, each through the last rank of a serializer on ck1g
     for side in ("left", "right"):
         bits = neighbour_bits[side]
-        lines.append(f"v{side}_data {side}_source 0 pwl({bit_pwl(bits, NEIGHBOUR_PHASE, UI, vdd)})")
-        lines.append(f"r{side}_data {side}_source {side}_serial {SOURCE_RESISTANCE}")
+        for half, name in ((0, "even"), (1, "odd")):
+            pairs = bit_pwl(bits[half::2], NEIGHBOUR_CHANGE, PERIOD, vdd)
+            lines.append(f"v{side}_{name} {side}_{name}_source 0 pwl({pairs})")
+            lines.append(f"r{side}_{name} {side}_{name}_source {side}_{name} {SOURCE_RESISTANCE}")
+        lines.append(f"xtx_{side}_mux {side}_even {side}_odd ck1g ck1gb {side}_serial vdd_other 0 tx_mux2")
         lines.append(f"xtx_{side} {side}_serial {side}_tx_pad vdd_other 0 tx_driver")
 
     # Channels
@@ -287,6 +294,19 @@ def received_words(data, vdd):
     return words, captures
 
 
+def edge_phase(time, value, vdd, after, against=0.0):
+    """Mean time of a bit stream's mid-swing crossings after a time, modulo one UI and against a reference phase.
+
+    The result lies in [-UI/2, UI/2); the mean is taken on the circle, so edges near the wrap do not split.
+    """
+    edges = np.concatenate([waves.crossings(time, value, vdd / 2, direction) for direction in (+1, -1)])
+    edges = edges[edges > after]
+    if len(edges) < 8:
+        raise ValueError(f"only {len(edges)} edges in a serial stream")
+    angle = 2 * np.pi * (edges - against) / UI
+    return np.arctan2(np.sin(angle).mean(), np.cos(angle).mean()) * UI / (2 * np.pi)
+
+
 def analyse(data, bits, vdd, stop):
     figures = {}
     words, captures = received_words(data, vdd)
@@ -323,10 +343,15 @@ def analyse(data, bits, vdd, stop):
     samples = waves.sample(time, differential, edges)
     figures["threshold_margin_mv"] = eye.threshold_margin(samples, victim[index]) * 1e3
 
-    # Neighbour edge pairings over the compared bits, on the transmit bit grid
-    grid = NEIGHBOUR_PHASE + (np.arange(int((time[-1] - NEIGHBOUR_PHASE) / UI)) + 0.5) * UI
-    sent = {name: (waves.sample(time, data[f"v({name}_serial)"], grid) > vdd / 2).astype(np.uint8)
-            for name in ("victim", "left", "right")}
+    # Neighbour edge pairings over the compared bits, on the victim's transmit bit grid
+    serial = {name: data[f"v({name}_serial)"] for name in ("victim", "left", "right")}
+    phase = edge_phase(time, serial["victim"], vdd, RX_RESET_RELEASE - SETTLE)
+    skew = [edge_phase(time, serial[side], vdd, RX_RESET_RELEASE - SETTLE, phase) for side in ("left", "right")]
+    figures["neighbour_skew_ps"] = max(skew, key=abs) * 1e12
+    if max(abs(value) for value in skew) > UI / 4:
+        raise ValueError(f"neighbour edges sit {figures['neighbour_skew_ps']:.0f} ps from the victim's")
+    grid = phase + (np.arange(int((time[-1] - phase) / UI)) + 0.5) * UI
+    sent = {name: (waves.sample(time, wave, grid) > vdd / 2).astype(np.uint8) for name, wave in serial.items()}
     slips, _, start = compare.align_and_count(sent["victim"], victim[latency:latency + compared],
                                               len(grid) - compared)
     if slips:
@@ -368,7 +393,7 @@ def plot_eye(data, figures, path, source):
 
 def timing():
     """Bench timing that analyse() relies on, recorded with each run."""
-    return {"rx_reset_release": RX_RESET_RELEASE, "settle": SETTLE, "neighbour_phase": NEIGHBOUR_PHASE, "ui": UI}
+    return {"rx_reset_release": RX_RESET_RELEASE, "settle": SETTLE, "neighbour_change": NEIGHBOUR_CHANGE, "ui": UI}
 
 
 def main():

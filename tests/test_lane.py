@@ -79,6 +79,7 @@ DIP = 0.03                 # one sampled one pushed towards the threshold, V
 SAMPLE_DELAY = 20e-12      # slicer clock edges after the bit centres
 LATENCY = 20               # first received bit's index in the sent stream
 SERIAL_SHIFT = 10          # victim bit n is on the transmit grid's bit n + 10
+SERIAL_PHASE = 0.37e-9     # transmit grid edges, s
 CURRENTS = {"vdd_tx": 1e-3, "vdd_rx": 2e-3, "vdd_delay": 0.5e-3, "vdd_clock": 8e-3, "vdd_other": 3e-3}
 ENERGY_PJ = (1.8 * (1e-3 + 2e-3 + 0.5e-3) + 1.8 * 8e-3 / 16) / 2e9 * 1e12
 
@@ -103,7 +104,7 @@ def digital(time, bits, first_edge, ui, edge=50e-12):
     return VDD * value
 
 
-def lane_case(folder, errors=(), words=None, overhang=False, neighbours=None, cut=None, dip=DIP):
+def lane_case(folder, errors=(), words=None, overhang=False, neighbours=None, cut=None, dip=DIP, skew=0.0):
     """Write lane.txt and lane.json of a synthetic run; return the known answers."""
     stop = lane.RX_RESET_RELEASE + (lane.CAPTURES + 2.5) * 4 * lane.PERIOD
     time = np.arange(0, stop + STEP / 2, STEP)
@@ -147,9 +148,9 @@ def lane_case(folder, errors=(), words=None, overhang=False, neighbours=None, cu
 
     # Transmit side: every bit on one grid from the neighbours' phase
     data["v(victim_serial)"] = digital(time, np.concatenate([np.full(SERIAL_SHIFT, victim[0]), victim]),
-                                       lane.NEIGHBOUR_PHASE, lane.UI)
+                                       SERIAL_PHASE, lane.UI)
     for side in ("left", "right"):
-        data[f"v({side}_serial)"] = digital(time, neighbour_bits[side], lane.NEIGHBOUR_PHASE, lane.UI)
+        data[f"v({side}_serial)"] = digital(time, neighbour_bits[side], SERIAL_PHASE + skew, lane.UI)
     for supply, current in CURRENTS.items():
         data[f"i(v{supply})"] = np.full_like(time, -current)
 
@@ -176,7 +177,7 @@ def lane_case(folder, errors=(), words=None, overhang=False, neighbours=None, cu
             pairings[name] += 1
     return {"bits_compared": 8 * count, "bit_errors": len(errors), "eye_height_mv": 2 * AMPLITUDE * 1e3,
             "eye_width_ui": 1 - 80e-12 / lane.UI, "threshold_margin_mv": (AMPLITUDE - dip) * 1e3, "energy_pj_per_bit": ENERGY_PJ,
-            **{"neighbour_edges_" + name: number for name, number in pairings.items()}}
+            "neighbour_skew_ps": skew * 1e12, **{"neighbour_edges_" + name: number for name, number in pairings.items()}}
 
 
 def run_lane(folder, script=LANE):
@@ -203,7 +204,7 @@ def analysis_misses(folder, script=LANE):
         misses.append(f"planted case exits {code}: {output[-300:]}")
     for name, value in known.items():
         tolerance = {"eye_height_mv": 0.02 * value, "eye_width_ui": 0.03, "threshold_margin_mv": 1.0,
-                     "energy_pj_per_bit": 1e-3 * value}.get(name, 0)
+                     "energy_pj_per_bit": 1e-3 * value, "neighbour_skew_ps": 1.0}.get(name, 0)
         if name not in figures or abs(figures[name] - value) > tolerance:
             misses.append(f"{name} = {figures.get(name)}, known {value}")
 
@@ -243,6 +244,26 @@ def test_analysis_shifted_neighbours_fail_naming_the_pairings(tmp_path):
     assert code != 0
     assert "both rising; both falling" in output
     assert figures["neighbour_edges_both_rising"] == 0
+
+
+def test_analysis_skewed_neighbours(tmp_path):
+    lane_case(tmp_path, skew=-60e-12)
+    code, figures, output = run_lane(tmp_path)
+    assert code == 0, output
+    assert figures["neighbour_skew_ps"] == pytest.approx(-60, abs=1)
+    lane_case(tmp_path, skew=lane.UI / 2)
+    code, _, output = run_lane(tmp_path)
+    assert code != 0 and "from the victim's" in output
+
+
+def test_edge_phase_wraps():
+    time = np.arange(0, 40e-9, 1e-12)
+    bits = prbs.prbs7(80)
+    for first_edge, expected in ((0.49e-9, -10e-12), (0.51e-9, 10e-12), (0.70e-9, 200e-12)):
+        wave = digital(time, bits, first_edge, lane.UI, edge=1e-12)
+        assert lane.edge_phase(time, wave, VDD, 2e-9) == pytest.approx(expected, abs=2e-12)
+    wave = digital(time, bits, 0.3e-9, lane.UI, edge=1e-12)
+    assert lane.edge_phase(time, wave, VDD, 2e-9, against=0.35e-9) == pytest.approx(-50e-12, abs=2e-12)
 
 
 def test_analysis_of_other_timing_fails(tmp_path):
@@ -358,3 +379,14 @@ def test_choose_codes_says_where_they_come_from(tmp_path):
     path.write_text(json.dumps(GOOD_CODES))
     codes, source = lane.choose_codes(str(path), "tt")
     assert source == f"codes from {path}" and codes["delay"] == (77, "centre of the trained eye")
+
+
+def test_deck_saves_what_the_analysis_reads():
+    deck, _ = lane.build_deck("header.spice", "cells.spice", "channel.sp", VDD, 50e-9, [],
+                              {"ctle": 7, "trim_even": 32, "trim_odd": 32, "delay": 80})
+    save = next(line for line in deck.splitlines() if line.startswith("save "))
+    for vector in ("v(left_serial)", "v(right_serial)", "v(victim_serial)", "v(ck_d)", "v(ckb_d)", "i(vvdd_delay)"):
+        assert vector in save.split()
+    for side in ("left", "right"):
+        assert f"xtx_{side}_mux {side}_even {side}_odd ck1g ck1gb {side}_serial vdd_other 0 tx_mux2" in deck
+        assert f"xtx_{side} {side}_serial {side}_tx_pad vdd_other 0 tx_driver" in deck
