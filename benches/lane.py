@@ -98,11 +98,11 @@ SETTLE = 4e-9
 CAPTURES = 14
 
 # Transient steps
-# Without a maximum, ngspice never steps further than the print step; the local truncation error sets the step
+# Without a maximum, ngspice never steps further than the print step, so the truncation error now sets the step.
+# Against a 5 ps limit and the default tolerance of 7, the eye at tt moved by under 1 % and the slicer clocks came
+# about 18 ps later, in under half the time.
 TRAN_STEP = 5e-12
 TRAN_MAX_STEP = 50e-12
-# The truncation error tolerance, 7 by default; 12 takes about a fifth less time, moves the eye by under 1 % and
-# delays the slicer clocks by a few ps against 7
 TRAN_TRTOL = 12
 
 # Parents of the listed cells
