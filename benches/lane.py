@@ -91,8 +91,10 @@ DATA_LAUNCH = 1.75e-9
 # corner (ck1g falls at 0.13, 0.22 and 0.05 ns and rises at 0.63, 0.73 and 0.56 ns after it at tt, ss and ff, from a
 # tx_clkdiv run at each corner), so ck1g times the neighbours' edges as it times the victim's
 NEIGHBOUR_CHANGE = 0.38e-9
-# The forwarded clock's phase at the slicers settles to within 3 ps of its final value 16 ns after start
-RX_RESET_RELEASE = 16.4e-9
+# Receive reset release per corner: the forwarded clock at the slicers has settled to within about 3 ps of its final
+# phase and duty cycle by then (12.5 ns at ff, 16 ns at tt, 21 ns at ss in lane runs). Other corners take the
+# longest.
+RX_RESET_RELEASE = {"tt": 16.4e-9, "ss": 20.4e-9, "ff": 12.4e-9}
 SETTLE = 4e-9
 # 16 words, 128 bits compared
 CAPTURES = 14
@@ -155,7 +157,12 @@ def drop_subcircuits(netlist, names):
     return "\n".join(out)
 
 
-def build_deck(header, netlist, channel, vdd, stop, standins, codes):
+def release_time(corner):
+    """Receive reset release of a corner."""
+    return RX_RESET_RELEASE.get(corner, max(RX_RESET_RELEASE.values()))
+
+
+def build_deck(header, netlist, channel, vdd, stop, standins, codes, release):
     """Deck of the whole lane; codes maps ctle, trim_even, trim_odd and delay to their values."""
     missing = set(CODE_RANGES) - set(codes)
     if missing:
@@ -187,8 +194,7 @@ def build_deck(header, netlist, channel, vdd, stop, standins, codes):
     lines.append(f"vtx_reset tx_reset_source 0 pwl(0 {vdd} {TX_RESET_RELEASE:.4e} {vdd} "
                  f"{TX_RESET_RELEASE + EDGE:.4e} 0)")
     lines.append(f"rtx_reset tx_reset_source tx_reset {SOURCE_RESISTANCE}")
-    lines.append(f"vrx_reset rx_reset_source 0 pwl(0 {vdd} {RX_RESET_RELEASE:.4e} {vdd} "
-                 f"{RX_RESET_RELEASE + EDGE:.4e} 0)")
+    lines.append(f"vrx_reset rx_reset_source 0 pwl(0 {vdd} {release:.4e} {vdd} {release + EDGE:.4e} 0)")
     lines.append(f"rrx_reset rx_reset_source rx_reset {SOURCE_RESISTANCE}")
 
     # Transmit dividers and forwarded clock
@@ -262,8 +268,11 @@ def build_deck(header, netlist, channel, vdd, stop, standins, codes):
     # Run, saving only what the figures read
     # KLU is twice as fast as the default solver on this deck
     vectors = " ".join(VECTORS)
+    # Source stepping finds the operating point in 500 to 1300 iterations where gmin stepping took 1500 at tt and
+    # failed twice at ff before source stepping (5100 iterations, a minute)
     lines += [".options klu",
               f".options trtol={TRAN_TRTOL}",
+              ".options gminsteps=0",
               f".tran {TRAN_STEP:.4g} {stop:.4e} 0 {TRAN_MAX_STEP:.4g}",
               ".control",
               f"save {vectors}",
@@ -277,11 +286,11 @@ def build_deck(header, netlist, channel, vdd, stop, standins, codes):
     return "\n".join(lines) + "\n", bits
 
 
-def received_words(data, vdd):
+def received_words(data, vdd, release):
     """Words of the demux, captured on the falling edges of ck4 after the receive reset."""
     time = data["time"]
     captures = waves.crossings(time, data["v(ck4)"], vdd / 2, -1)
-    captures = captures[captures > RX_RESET_RELEASE + 2 * PERIOD]
+    captures = captures[captures > release + 2 * PERIOD]
     if len(captures) < 4:
         raise ValueError(f"only {len(captures)} ck4 capture edges after reset")
     words = []
@@ -307,9 +316,9 @@ def edge_phase(time, value, vdd, after, against=0.0):
     return np.arctan2(np.sin(angle).mean(), np.cos(angle).mean()) * UI / (2 * np.pi)
 
 
-def analyse(data, bits, vdd, stop):
+def analyse(data, bits, vdd, stop, release):
     figures = {}
-    words, captures = received_words(data, vdd)
+    words, captures = received_words(data, vdd, release)
     received = compare.words_to_bits(words)
     victim = bits["victim"]
     errors, compared, latency = compare.align_and_count(victim, received, len(victim) - len(received))
@@ -319,7 +328,7 @@ def analyse(data, bits, vdd, stop):
     # Eye at the slicer input, after settling
     time = data["time"]
     differential = data["v(slicer_p)"] - data["v(slicer_n)"]
-    t_first = RX_RESET_RELEASE - SETTLE
+    t_first = release - SETTLE
     count = int((min(stop, time[-1]) - t_first) / UI) - 2
     skip_range = (0, len(victim) - count - 1)
     height, width, centre, _ = eye.eye_opening(time, differential, victim, UI, t_first, count, skip_range)
@@ -330,7 +339,7 @@ def analyse(data, bits, vdd, stop):
     # clock has settled
     even_edges = waves.crossings(time, data["v(ck_d)"], vdd / 2, +1)
     odd_edges = waves.crossings(time, data["v(ckb_d)"], vdd / 2, +1)
-    figures["sampling_offset_ps"] = eye.sampling_offset(even_edges[even_edges > RX_RESET_RELEASE], centre, UI) * 1e12
+    figures["sampling_offset_ps"] = eye.sampling_offset(even_edges[even_edges > release], centre, UI) * 1e12
 
     # Threshold margin of the compared bits, at each slicer's own clock edges
     # The threshold is differential 0 at the slicer input: the trim acts inside the slicer, so its effect is not
@@ -345,8 +354,8 @@ def analyse(data, bits, vdd, stop):
 
     # Neighbour edge pairings over the compared bits, on the victim's transmit bit grid
     serial = {name: data[f"v({name}_serial)"] for name in ("victim", "left", "right")}
-    phase = edge_phase(time, serial["victim"], vdd, RX_RESET_RELEASE - SETTLE)
-    skew = [edge_phase(time, serial[side], vdd, RX_RESET_RELEASE - SETTLE, phase) for side in ("left", "right")]
+    phase = edge_phase(time, serial["victim"], vdd, t_first)
+    skew = [edge_phase(time, serial[side], vdd, t_first, phase) for side in ("left", "right")]
     figures["neighbour_skew_ps"] = max(skew, key=abs) * 1e12
     if max(abs(value) for value in skew) > UI / 4:
         raise ValueError(f"neighbour edges sit {figures['neighbour_skew_ps']:.0f} ps from the victim's")
@@ -370,14 +379,14 @@ def analyse(data, bits, vdd, stop):
     return figures, latency, pairings
 
 
-def plot_eye(data, figures, path, source):
+def plot_eye(data, figures, path, source, release):
     """Fold the slicer input over two UI from the eye window on."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     time = data["time"]
-    keep = time > RX_RESET_RELEASE - SETTLE
+    keep = time > release - SETTLE
     differential = (data["v(slicer_p)"] - data["v(slicer_n)"])[keep] * 1e3
     folded = np.mod(time[keep] - time[keep][0], 2 * UI) * 1e12
     figure, axes = plt.subplots(figsize=(5, 3.5), dpi=100)
@@ -391,9 +400,9 @@ def plot_eye(data, figures, path, source):
     figure.savefig(path)
 
 
-def timing():
+def timing(release):
     """Bench timing that analyse() relies on, recorded with each run."""
-    return {"rx_reset_release": RX_RESET_RELEASE, "settle": SETTLE, "neighbour_change": NEIGHBOUR_CHANGE, "ui": UI}
+    return {"rx_reset_release": release, "settle": SETTLE, "neighbour_change": NEIGHBOUR_CHANGE, "ui": UI}
 
 
 def main():
@@ -409,22 +418,23 @@ def main():
     if args.analyse:
         run = Path(args.analyse)
         settings = json.loads((run / "lane.json").read_text())
-        if settings.get("timing") != timing():
+        release = settings.get("timing", {}).get("rx_reset_release")
+        if release is None or settings["timing"] != timing(release):
             sys.exit(f"lane: {run} was run with other bench timing than this bench's")
         vdd, stop = settings["vdd"], settings["stop"]
         label = f"{settings.get('corner', 'unknown corner')}, codes {settings.get('codes', 'unknown')}"
         bits = {name: np.array(value, dtype=np.uint8) for name, value in settings["bits"].items()}
         print(f"lane: measuring {run} again")
     else:
-        vdd, stop, bits, run = simulate(args, standins)
+        vdd, stop, release, bits, run = simulate(args, standins)
         label = "this run"
 
     data = waves.read_wrdata(run / "lane.txt")
     if data["time"][-1] < stop * 0.999:
         sys.exit(f"lane: simulation stopped at {data['time'][-1] * 1e9:.2f} ns of {stop * 1e9:.0f} ns")
-    figures, offset, pairings = analyse(data, bits, vdd, stop)
+    figures, offset, pairings = analyse(data, bits, vdd, stop, release)
     if args.plot:
-        plot_eye(data, figures, args.plot, label)
+        plot_eye(data, figures, args.plot, label, release)
     print(f"lane: first received bit is bit {offset} of the sent stream")
     print("lane: threshold is differential 0 at the slicer input; the trim acts inside the slicer")
     for name, value in figures.items():
@@ -461,20 +471,22 @@ def simulate(args, standins):
     (run / "lane_cells.spice").write_text(netlist)
     (run / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
-    stop = RX_RESET_RELEASE + (CAPTURES + 2.5) * 4 * PERIOD
-    deck, bits = build_deck(header, run / "lane_cells.spice", args.channel, vdd, stop, standins, values)
+    release = release_time(corner)
+    stop = release + (CAPTURES + 2.5) * 4 * PERIOD
+    deck, bits = build_deck(header, run / "lane_cells.spice", args.channel, vdd, stop, standins, values, release)
     (run / "lane.sp").write_text(deck)
-    settings = {"vdd": vdd, "stop": stop, "corner": corner, "codes": values, "timing": timing(),
+    settings = {"vdd": vdd, "stop": stop, "corner": corner, "codes": values, "timing": timing(release),
                 "bits": {name: value.tolist() for name, value in bits.items()}}
     (run / "lane.json").write_text(json.dumps(settings))
     if standins:
         print("lane: behavioural stand-ins for " + ", ".join(standins))
-    print(f"lane: simulating {len(bits['victim'])} bits at {corner}, {stop * 1e9:.0f} ns", flush=True)
+    print(f"lane: simulating {len(bits['victim'])} bits at {corner}, {stop * 1e9:.1f} ns, receive reset released at "
+          f"{release * 1e9:.1f} ns", flush=True)
     result = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=run, capture_output=True, text=True)
     (run / "lane.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^\s*(error|fatal)", result.stdout + result.stderr, re.I | re.M):
         sys.exit(f"lane: ngspice failed (exit {result.returncode}); see {run / 'lane.log'}")
-    return vdd, stop, bits, run
+    return vdd, stop, release, bits, run
 
 
 if __name__ == "__main__":

@@ -14,12 +14,13 @@ import lane  # noqa: E402
 from measure import prbs  # noqa: E402
 
 VDD = 1.8
+RELEASE = lane.RX_RESET_RELEASE["tt"]
 
 
 def demux_waves(words, delay=150e-12):
     """ck4 at 250 MHz, rising at 4 ns multiples; q changes `delay` after each rising edge."""
     step = 5e-12
-    start = lane.RX_RESET_RELEASE + 2e-9
+    start = RELEASE + 2e-9
     time = np.arange(0, start + (len(words) + 2) * 4e-9, step)
     phase = np.mod(time - start, 4e-9)
     data = {"time": time, "v(ck4)": np.where(phase < 2e-9, VDD, 0.0)}
@@ -33,14 +34,14 @@ def demux_waves(words, delay=150e-12):
 
 def test_words_captured_on_falling_ck4():
     words = [0x3C, 0xA5, 0x0F, 0xF0, 0x81, 0x7E]
-    received, captures = lane.received_words(demux_waves(words), VDD)
+    received, captures = lane.received_words(demux_waves(words), VDD, RELEASE)
     assert received[: len(words)] == words
-    assert np.allclose(np.mod(captures - lane.RX_RESET_RELEASE - 2e-9, 4e-9), 2e-9, atol=10e-12)
+    assert np.allclose(np.mod(captures - RELEASE - 2e-9, 4e-9), 2e-9, atol=10e-12)
 
 
 def test_late_q_is_caught_as_a_different_word():
     words = [0x3C, 0xA5, 0x0F, 0xF0, 0x81, 0x7E]
-    received, _ = lane.received_words(demux_waves(words, delay=2.5e-9), VDD)
+    received, _ = lane.received_words(demux_waves(words, delay=2.5e-9), VDD, RELEASE)
     assert received[: len(words)] != words
 
 
@@ -48,14 +49,14 @@ def test_missing_q_vector_fails():
     data = demux_waves([0x3C, 0xA5, 0x0F, 0xF0, 0x81])
     del data["v(q3)"]
     with pytest.raises(KeyError):
-        lane.received_words(data, VDD)
+        lane.received_words(data, VDD, RELEASE)
 
 
 def test_too_few_capture_edges_fail():
     data = demux_waves([0x3C])
     data["v(ck4)"][:] = 0
     with pytest.raises(ValueError):
-        lane.received_words(data, VDD)
+        lane.received_words(data, VDD, RELEASE)
 
 
 def test_bit_pwl_edges_and_levels():
@@ -106,14 +107,14 @@ def digital(time, bits, first_edge, ui, edge=50e-12):
 
 def lane_case(folder, errors=(), words=None, overhang=False, neighbours=None, cut=None, dip=DIP, skew=0.0):
     """Write lane.txt and lane.json of a synthetic run; return the known answers."""
-    stop = lane.RX_RESET_RELEASE + (lane.CAPTURES + 2.5) * 4 * lane.PERIOD
+    stop = RELEASE + (lane.CAPTURES + 2.5) * 4 * lane.PERIOD
     time = np.arange(0, stop + STEP / 2, STEP)
     victim = prbs.prbs7(lane.WORDS * 16, *lane.VICTIM)
     sides = neighbours or {side: lane.NEIGHBOURS[side] for side in ("left", "right")}
     neighbour_bits = {side: prbs.prbs7(lane.WORDS * 16 + 64, *sides[side]) for side in ("left", "right")}
 
     # Slicer input: bit n from bit_start + n*UI, edges 100 ps long, shifted 40 ps early and late in turn
-    t_first = lane.RX_RESET_RELEASE - lane.SETTLE
+    t_first = RELEASE - lane.SETTLE
     bit_start = t_first - 10 * lane.UI
     differential = np.full_like(time, AMPLITUDE * (2.0 * victim[0] - 1))
     for k in range(1, len(victim)):
@@ -124,7 +125,7 @@ def lane_case(folder, errors=(), words=None, overhang=False, neighbours=None, cu
             differential = np.where(time >= centre - 50e-12, -target + 2 * target * ramp, differential)
 
     # Capture words from the demux and the compared bits
-    start = lane.RX_RESET_RELEASE + 2e-9
+    start = RELEASE + 2e-9
     count = words or int((stop - start - 2e-9) / 4e-9) + 1
     latency = len(victim) - 8 * count + 8 if overhang else LATENCY
     received = np.concatenate([victim, np.full(8 * count, victim[-1])])[latency:latency + 8 * count].copy()
@@ -161,7 +162,7 @@ def lane_case(folder, errors=(), words=None, overhang=False, neighbours=None, cu
     names = list(data)
     np.savetxt(folder / "lane.txt", np.column_stack([data[name] for name in names]), fmt="%.9e",
                header=" ".join(names), comments=" ")
-    settings = {"vdd": VDD, "stop": stop, "corner": "tt", "codes": {}, "timing": lane.timing(),
+    settings = {"vdd": VDD, "stop": stop, "corner": "tt", "codes": {}, "timing": lane.timing(RELEASE),
                 "bits": {"victim": victim.tolist(), **{s: b.tolist() for s, b in neighbour_bits.items()}}}
     (folder / "lane.json").write_text(json.dumps(settings))
 
@@ -269,7 +270,7 @@ def test_edge_phase_wraps():
 def test_analysis_of_other_timing_fails(tmp_path):
     lane_case(tmp_path)
     settings = json.loads((tmp_path / "lane.json").read_text())
-    settings["timing"]["rx_reset_release"] += 1e-9
+    settings["timing"]["settle"] += 1e-9
     (tmp_path / "lane.json").write_text(json.dumps(settings))
     code, _, output = run_lane(tmp_path)
     assert code != 0 and "timing" in output
@@ -354,18 +355,18 @@ def code_levels(deck, prefix, width):
 
 def test_deck_takes_the_given_codes():
     codes = {"ctle": 5, "trim_even": 30, "trim_odd": 35, "delay": 77}
-    deck, _ = lane.build_deck("header.spice", "cells.spice", "channel.sp", VDD, 50e-9, [], codes)
+    deck, _ = lane.build_deck("header.spice", "cells.spice", "channel.sp", VDD, 50e-9, [], codes, RELEASE)
     assert code_levels(deck, "ctle", 3) == 5
     assert code_levels(deck, "trim_even", 6) == 30
     assert code_levels(deck, "trim_odd", 6) == 35
     assert code_levels(deck, "code", 7) == 77
     with pytest.raises(ValueError):
-        lane.build_deck("header.spice", "cells.spice", "channel.sp", VDD, 50e-9, [], {"ctle": 5})
+        lane.build_deck("header.spice", "cells.spice", "channel.sp", VDD, 50e-9, [], {"ctle": 5}, RELEASE)
 
 
 def test_deck_neighbours_are_not_shifted_copies():
     _, bits = lane.build_deck("header.spice", "cells.spice", "channel.sp", VDD, 50e-9, [],
-                              {"ctle": 7, "trim_even": 32, "trim_odd": 32, "delay": 80})
+                              {"ctle": 7, "trim_even": 32, "trim_odd": 32, "delay": 80}, RELEASE)
     left, right = bits["left"], bits["right"]
     assert all(not np.array_equal(left[:127], right[k:k + 127]) for k in range(len(right) - 127))
     assert bits["victim"][:14].tolist() == [1, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1]
@@ -383,10 +384,15 @@ def test_choose_codes_says_where_they_come_from(tmp_path):
 
 def test_deck_saves_what_the_analysis_reads():
     deck, _ = lane.build_deck("header.spice", "cells.spice", "channel.sp", VDD, 50e-9, [],
-                              {"ctle": 7, "trim_even": 32, "trim_odd": 32, "delay": 80})
+                              {"ctle": 7, "trim_even": 32, "trim_odd": 32, "delay": 80}, RELEASE)
     save = next(line for line in deck.splitlines() if line.startswith("save "))
     for vector in ("v(left_serial)", "v(right_serial)", "v(victim_serial)", "v(ck_d)", "v(ckb_d)", "i(vvdd_delay)"):
         assert vector in save.split()
     for side in ("left", "right"):
         assert f"xtx_{side}_mux {side}_even {side}_odd ck1g ck1gb {side}_serial vdd_other 0 tx_mux2" in deck
         assert f"xtx_{side} {side}_serial {side}_tx_pad vdd_other 0 tx_driver" in deck
+
+
+def test_release_per_corner():
+    assert lane.release_time("ss") > lane.release_time("tt") > lane.release_time("ff")
+    assert lane.release_time("nocorner") == lane.release_time("ss")
