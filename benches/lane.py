@@ -99,13 +99,14 @@ SETTLE = 4e-9
 # 16 words, 128 bits compared
 CAPTURES = 14
 
-# Transient steps
+# Transient steps and tolerances
 # Without a maximum, ngspice never steps further than the print step, so the truncation error now sets the step.
-# Against a 5 ps limit and the default tolerance of 7, the eye at tt moved by under 1 % and the slicer clocks came
-# about 18 ps later, in under half the time.
+# Against a 5 ps limit and the default tolerances, the eye at tt moved by about 1 % and the slicer clocks came about
+# 20 ps later, in under half the time. abstol and vntol at 1 nA and 0.1 mV spare Newton iterations on nodes and
+# devices near zero; at ff they moved the slicer clocks by under 4 ps either way.
 TRAN_STEP = 5e-12
 TRAN_MAX_STEP = 50e-12
-TRAN_TRTOL = 12
+TRAN_OPTIONS = "trtol=14 abstol=1e-9 vntol=1e-4"
 
 # Parents of the listed cells
 PARENTS = ["tx_clkdiv", "tx_serializer", "rx_frontend"]
@@ -271,7 +272,7 @@ def build_deck(header, netlist, channel, vdd, stop, standins, codes, release):
     # Source stepping finds the operating point in 500 to 1300 iterations where gmin stepping took 1500 at tt and
     # failed twice at ff before source stepping (5100 iterations, a minute)
     lines += [".options klu",
-              f".options trtol={TRAN_TRTOL}",
+              f".options {TRAN_OPTIONS}",
               ".options gminsteps=0",
               f".tran {TRAN_STEP:.4g} {stop:.4e} 0 {TRAN_MAX_STEP:.4g}",
               ".control",
