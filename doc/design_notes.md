@@ -54,6 +54,27 @@ sampling offsets.
   at tt.
 - The default sparse solver took 50 s for 0.6 ns of a lane with three front ends. KLU (`.options klu`) halves it;
   the lane has no `.noise` analysis, where KLU is unsafe.
+- The two neighbours ran PRBS7 from seeds 0x35 and 0x5A, which give the victim's sequence shifted, so the right
+  neighbour was the left one a bit late. Every edge the two had in common went in opposite directions and their
+  crosstalk cancelled. Each neighbour now runs its own polynomial (x^7 + x^3 + 1 on the left, x^7 + x^4 + 1 on the
+  right), and the bench counts the four pairings of common edges over the compared bits and fails if one is
+  missing. With the old timing at tt, the eye fell from 830 to 732 mV and from 0.82 to 0.78 UI.
+- The neighbours' bits came from sources at a fixed phase, 107 ps ahead of the victim's edges at tt and half a UI
+  away at ss. Each neighbour now passes through a `tx_mux2` on `ck1g`, the last rank of its serializer, so its
+  edges follow the victim's at every corner (under 1 ps apart at tt and ss). The bench prints the skew and fails
+  beyond a quarter UI.
+- The lane took 24.7 CPU minutes at tt. The step was held to 5 ps because ngspice steps no further than the print
+  step without a maximum, and the operating point took 1500 Newton iterations of gmin stepping at tt and 5100 at ff,
+  where gmin stepping failed twice before source stepping. The bench now lets the truncation error set the step
+  (maximum 50 ps, `trtol` 14, `abstol` 1 nA, `vntol` 0.1 mV), goes straight to source stepping, saves only the
+  vectors it reads, compares 128 bits instead of 152, and loads the clock tree with `rx_div`'s input stage in place
+  of the whole divider, whose outputs clock only the receive logic. The receive reset is released once the forwarded
+  clock at the slicers has settled to about 3 ps, which takes 12.5 ns at ff, 16 ns at tt and 21 ns at ss, in place of
+  20.4 ns at every corner.
+  With the old neighbours at tt the eye moved from 833.2 to 824.7 mV (-1.0 %) and from 0.82 to 0.81 UI, the energy
+  from 8.373 to 8.370 pJ/bit, and the slicer clocks came about 14 ps later against the eye centre; ngspice took
+  6.3 CPU minutes against 24.7. With the new neighbours the bench took 6.3, 5.4 and 9.6 CPU minutes at tt, ss and
+  ff on a shared machine, and gave 873, 607 and 1104 mV, 0.73, 0.68 and 0.74 UI, and 0 errors in 128 bits at each.
 
 **io_esd**
 
