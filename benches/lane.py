@@ -14,6 +14,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import compare, crosstalk, energy, eye, prbs, waves  # noqa: E402
+from model import blocks  # noqa: E402
+from model.link import Link  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+import model_stage  # noqa: E402
 
 UI = 500e-12
 BIT_RATE = 1 / UI
@@ -25,32 +30,6 @@ VICTIM = (0x7F, "x7+x6+1")
 NEIGHBOURS = {"left": (0x35, "x7+x3+1"), "right": (0x5A, "x7+x4+1")}
 
 CODE_RANGES = {"ctle": 7, "trim_even": 63, "trim_odd": 63, "delay": 127}
-
-# Codes fixed per corner until the trained codes come in through --codes
-FIXED_CTLE = (7, "highest boost; the front end's AC sweep through channel1 gave the widest linear eye at code 7")
-FIXED_TRIM = (32, "zero correction; offset calibration comes with training")
-FIXED_DELAY = {
-    "tt": (80, "moves the even slicer's clock from 224 ps after the eye centre to 52 ps before the next one, "
-               "from the sampling offset of a typical lane run at code 40 and 6.9 ps per step"),
-    "ss": (62, "moves the even slicer's clock 153 ps earlier, from the sampling offset of an ss lane run at code 80 "
-               "and 8.7 ps per step"),
-    "ff": (72, "moves the even slicer's clock 45 ps earlier, from the sampling offset of an ff lane run at code 80 "
-               "and 5.8 ps per step"),
-}
-
-
-def fixed_codes(corner):
-    """The hand-set codes of a corner, each with its reason."""
-    if corner not in FIXED_DELAY:
-        raise ValueError(f"no fixed delay code for corner {corner}")
-    return {"ctle": FIXED_CTLE, "trim_even": FIXED_TRIM, "trim_odd": FIXED_TRIM, "delay": FIXED_DELAY[corner]}
-
-
-def choose_codes(path, corner):
-    """Codes from the file if one is given, otherwise the corner's fixed codes; and a line saying which."""
-    if path:
-        return read_codes(path, corner), f"codes from {path}"
-    return fixed_codes(corner), f"codes fixed by hand for {corner}, not trained"
 
 
 def read_codes(path, corner):
@@ -377,7 +356,7 @@ def analyse(data, bits, vdd, stop, release):
         sum(power[s] for s in OWN), sum(power[s] for s in SHARED), BIT_RATE) * 1e12
     for supply in OWN + SHARED:
         figures[f"power_{supply}_mw"] = power[supply] * 1e3
-    return figures, latency, pairings
+    return figures, latency, pairings, sent
 
 
 def plot_eye(data, figures, path, source, release):
@@ -408,8 +387,11 @@ def timing(release):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bench", choices=("lane", "model"), default="lane",
+                        help="model: block simulations and the link model only; lane: then training and the "
+                             "transistor lane")
     parser.add_argument("--codes", metavar="FILE", help="JSON of the codes ctle, trim_even, trim_odd and delay, "
-                        "each with its value and its reason; without it the fixed codes of the corner")
+                        "each with its value and its reason; without it the RTL trains them on the model")
     parser.add_argument("--standins", default="", help="comma-separated blocks to replace by behavioural stand-ins")
     parser.add_argument("--channel", default=str(ROOT / "build/channel/channel.sp"))
     parser.add_argument("--analyse", metavar="FOLDER", help="measure an earlier run's lane.txt again, without simulating")
@@ -427,13 +409,23 @@ def main():
         bits = {name: np.array(value, dtype=np.uint8) for name, value in settings["bits"].items()}
         print(f"lane: measuring {run} again")
     else:
-        vdd, stop, release, bits, run = simulate(args, standins)
+        outcome = simulate(args, standins)
+        if outcome is None:
+            return
+        vdd, stop, release, bits, run, link, codes = outcome
         label = "this run"
 
     data = waves.read_wrdata(run / "lane.txt")
     if data["time"][-1] < stop * 0.999:
         sys.exit(f"lane: simulation stopped at {data['time'][-1] * 1e9:.2f} ns of {stop * 1e9:.0f} ns")
-    figures, offset, pairings = analyse(data, bits, vdd, stop, release)
+    figures, offset, pairings, sent = analyse(data, bits, vdd, stop, release)
+    if not args.analyse:
+        print("lane: the model replays the lane's own sequences", flush=True)
+        try:
+            figures.update(model_stage.agreement(link, codes["ctle"][0], codes["delay"][0], sent, figures, UI,
+                                                 release - SETTLE))
+        except (model_stage.StageError, ValueError) as error:
+            sys.exit(f"lane: agreement: {error}")
     if args.plot:
         plot_eye(data, figures, args.plot, label, release)
     print(f"lane: first received bit is bit {offset} of the sent stream")
@@ -457,10 +449,32 @@ def simulate(args, standins):
     if not Path(args.channel).is_file():
         sys.exit(f"lane: {args.channel} is missing; make channel first")
 
-    # Codes
+    # Block simulations and the link model at this corner
+    print(f"lane: block simulations for the link model at {corner}", flush=True)
     try:
-        codes, source = choose_codes(args.codes, corner)
-    except ValueError as error:
+        parameters_path, parameters = model_stage.block_parameters(run, header, netlist_path, vdd, corner)
+        link = Link.from_parameters(parameters)
+        ctle, ctle_reason, _ = model_stage.choose_ctle(link)
+        model_figures = model_stage.model_figures(link, ctle)
+    except (blocks.BlockError, model_stage.StageError, ValueError) as error:
+        sys.exit(f"lane: model: {error}")
+    print(f"lane: model at CTLE code {ctle}: {ctle_reason}")
+    for name, value in model_figures.items():
+        print(f"{name} = {value:.6g}")
+    if args.bench == "model":
+        return None
+
+    # Codes, trained by the RTL on the model unless given
+    try:
+        if args.codes:
+            codes, source = read_codes(args.codes, corner), f"codes from {args.codes}, not trained"
+        else:
+            print("lane: the RTL trains in Icarus around the model", flush=True)
+            trained = model_stage.train(parameters_path, ctle, run)
+            codes = {"ctle": (ctle, ctle_reason), "trim_even": tuple(trained["trim_even"]),
+                     "trim_odd": tuple(trained["trim_odd"]), "delay": tuple(trained["delay_code"])}
+            source = f"codes trained on the model at {corner}"
+    except (ValueError, model_stage.StageError) as error:
         sys.exit(f"lane: {error}")
     print(f"lane: {source}")
     for name, (value, reason) in codes.items():
@@ -487,7 +501,7 @@ def simulate(args, standins):
     (run / "lane.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^\s*(error|fatal)", result.stdout + result.stderr, re.I | re.M):
         sys.exit(f"lane: ngspice failed (exit {result.returncode}); see {run / 'lane.log'}")
-    return vdd, stop, release, bits, run
+    return vdd, stop, release, bits, run, link, codes
 
 
 if __name__ == "__main__":

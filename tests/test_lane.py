@@ -337,13 +337,6 @@ def test_codes_garbled_or_missing_file_fails(tmp_path):
         lane.read_codes(tmp_path / "none.json", "tt")
 
 
-def test_fixed_codes_per_corner():
-    assert lane.fixed_codes("ss")["delay"][0] == 62
-    assert set(lane.fixed_codes("tt")) == set(lane.CODE_RANGES)
-    with pytest.raises(ValueError):
-        lane.fixed_codes("nocorner")
-
-
 def code_levels(deck, prefix, width):
     """Value that a deck's code sources set, bit 0 the least significant."""
     value = 0
@@ -370,16 +363,6 @@ def test_deck_neighbours_are_not_shifted_copies():
     left, right = bits["left"], bits["right"]
     assert all(not np.array_equal(left[:127], right[k:k + 127]) for k in range(len(right) - 127))
     assert bits["victim"][:14].tolist() == [1, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1]
-
-
-def test_choose_codes_says_where_they_come_from(tmp_path):
-    codes, source = lane.choose_codes(None, "tt")
-    assert source == "codes fixed by hand for tt, not trained"
-    assert codes["delay"][0] == 80
-    path = tmp_path / "codes.json"
-    path.write_text(json.dumps(GOOD_CODES))
-    codes, source = lane.choose_codes(str(path), "tt")
-    assert source == f"codes from {path}" and codes["delay"] == (77, "centre of the trained eye")
 
 
 def test_deck_saves_what_the_analysis_reads():
