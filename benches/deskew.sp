@@ -32,7 +32,8 @@ vcode4 code4_source 0 pwl(0 {vdd})
 vcode3 code3_source 0 pwl(0 {vdd})
 vcode2 code2_source 0 pwl(0 {vdd})
 vcode1 code1_source 0 pwl(0 {vdd})
-vcode0 code0_source 0 pwl(0 {vdd})
+* Bit 0 changes at every step, too many points for one alter list (ngspice kept 998 of 1018), so a pulse train of 127 pulses drives it at the same times
+vcode0 code0_source 0 pulse({vdd} 0 11.25n 100p 100p 7.9n 16n 127)
 xcode6 code6_source code6 vdd 0 code_driver
 xcode5 code5_source code5 vdd 0 code_driver
 xcode4 code4_source code4 vdd 0 code_driver
@@ -86,6 +87,7 @@ set wr_vecnames
 option numdgt=12
 let supply = 0
 let word = 8e-9
+* start and word also set the pulse train of vcode0
 let start = 3.25e-9
 let edge = 100e-12
 let steps = 254
@@ -103,7 +105,6 @@ set list4 = ( 0 $&supply )
 set list3 = ( 0 $&supply )
 set list2 = ( 0 $&supply )
 set list1 = ( 0 $&supply )
-set list0 = ( 0 $&supply )
 while step <= steps
   let now = step
   let before = step - 1
@@ -113,16 +114,13 @@ while step <= steps
   end
   let when = start + step * word
   let after = when + edge
-  let bit = 0
+  let bit = 1
   while bit < 7
     let old = floor(before / 2^bit) - 2 * floor(before / 2^(bit + 1))
     let new = floor(now / 2^bit) - 2 * floor(now / 2^(bit + 1))
     if old ne new
       let old_level = (1 - old) * supply
       let new_level = (1 - new) * supply
-      if bit = 0
-        set list0 = ( $list0 $&when $&old_level $&after $&new_level )
-      end
       if bit = 1
         set list1 = ( $list1 $&when $&old_level $&after $&new_level )
       end
@@ -152,7 +150,6 @@ alter @vcode4[pwl] = [ $list4 ]
 alter @vcode3[pwl] = [ $list3 ]
 alter @vcode2[pwl] = [ $list2 ]
 alter @vcode1[pwl] = [ $list1 ]
-alter @vcode0[pwl] = [ $list0 ]
 
 * one transient; the clock stops at the end of the ramp and the line empties
 echo "deskew: transient to $&stop s"
