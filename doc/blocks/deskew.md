@@ -43,51 +43,69 @@ ck_out follows ck and ck_d follows ck (neither inverts). Each rx_delay input is 
 
 ## Bench
 
-benches/deskew.sp drives rx_clkbuf from two 1 GHz pulse sources (60 ps edges) through the rx_clk_s2d output inverters (n 1 / p 2 um). rx_clkbuf carries one real rx_delay, a replica of the input stage of the 15 other lines (benches/fixtures/rx_delay_input.sp: the first chain stage with its keepers, devices at m=15, and the stage-node load) and an rx_div input replica. Each rx_delay output carries two replicas of the rx_slicer clock pins (tail nfet of 12 um and four precharge pfets of 2 um on one swinging node) and one rx_demux clock-input inverter.
+benches/deskew.sp measures every code in one transient, in steady state, with the code moving as the logic will move it.
 
-For every code the control section sets the seven code sources to 0 or vdd with `alter`, runs a transient with a 10 ps maximum step to just past the second clock cycle at the output, and measures the delay of the second rising edge of ck_d (from ck) and of ckb_d (from ckb). Every measure starts at -1, and a code whose measures did not all succeed is counted as a failure, in which case no figure is printed. range_ps is the smaller of the two outputs' code 127 less code 0, and max_step_ps and min_step_ps are the extremes of both outputs' steps.
+### Circuit
 
-The ramp then moves the code sources through a PWL counter, one step per 8 ns from 0 to 127 and back to 0, while the clock runs for 2050 cycles and stops. Rising edges are counted at the rx_delay inputs and outputs over the whole run (2060 ns), and ramp_lost_edges is the sum of the absolute count differences of the two phases. The ramp uses loose tolerances (reltol 1e-2, trtol 20, 100 ps maximum step), which put the delay about 10 % off (1530 ps after the ramp at tt against 1396 ps at code 0 alone). It counts full-swing edges and is not used for timing.
+Two 1 GHz pulse sources with 60 ps edges feed a copy of the last two stages of rx_clk_s2d on each phase, with its sizes (n 4 / p 12 um, then n 8 / p 24 um), its weak cross-coupling (n 1 / p 3 um) and its 5 fF of output wire. That copy drives rx_clkbuf, which carries one real rx_delay, a replica of the input stage of the 15 other lines (benches/fixtures/rx_delay_input.sp, the first chain stage with its keepers, devices at m=15, and the stage-node load) and an rx_div input replica. Each rx_delay output carries two replicas of the rx_slicer clock pins (tail nfet of 12 um and four precharge pfets of 2 um on one swinging node) and one rx_demux clock-input inverter. Each code pin is driven by a small register output inverter (n 0.65 / p 1 um) with 10 fF of wire, behind a source with 100 ps edges.
 
-The bench also prints duty_min_pct, duty_max_pct (ck_d high time over all codes) and skew_max_ps (largest ckb_d falling to ck_d rising over all codes).
+### Run
+
+The transient lasts 2051 ns. The clock runs from the start, and the code moves by one step at every 8 ns word clock (review R6), from 0 up to 127 and back down to 0. The clock stops 8 ns after the last step, and the line empties before the end. The transient runs with KLU, device bypass and a fixed maximum step of 10 ps (100 steps a clock period, the step of the earlier per-code runs).
+
+Bit 0 changes at every step. ngspice kept only 998 of the 1018 points of its `alter` list, so its source is a train of 127 pulses at the same times. The bits above it take `alter` lists of 510 points or fewer.
+
+ngspice writes the two rx_delay inputs (ck_tree, ckb_tree), the two outputs, the code read from the code pins and the supply. benches/deskew_figures.py, run by the deck through `shell`, reads them with the functions in measure/deskew.py and prints the figures. If it fails, no figure is printed.
+
+### Measures
+
+| Figure | How it is measured |
+|---|---|
+| ramp_lost_edges | Each input rising edge expects its output rising edge within half a clock period of where the last delay puts it. An input edge with none there is lost. Sum of ck_d against ck and ckb_d against ckb, over the whole run. |
+| ramp_added_edges | Every other output rising edge, counted apart from the lost ones, so that one lost and one added edge do not cancel. |
+| range_ps | Code 127 less code 0, the smaller of the two phases and of the two directions. |
+| max_step_ps, min_step_ps | Extremes of the steps between neighbouring codes, both phases, on the way up and on the way down. |
+| up_down_difference_ps | Largest difference between a code's delay on the way up and on the way down. |
+| settled_spread_ps | Largest spread of the settled edges within one code. |
+| duty_min_pct, duty_max_pct | ck_d high time over the clock period, at the edge used for each code. |
+| skew_max_ps | Largest time from ck_d rising to the nearest ckb_d falling edge. |
+
+A code's delay is that of the last rising edge of its word clock that entered the line at least 1 ns after the code pins changed and left it before they changed again. That gives 4 to 9 such edges a code at tt. The script fails if the code seen at the pins is not the ramp 0 to 127 to 0, if the input clock is not periodic, or if a code has no settled edge.
+
+tests/test_deskew.py checks the measures on synthetic waves: a known delay table, a swapped pair of codes, the worst phase in both orders, a slower way down, a lost edge, an added edge, one of each, a wrong code sequence, a stopped clock, and missing or garbled waves.
+
+### Accuracy
+
+The first 65 ns of the bench (codes 0 to 6 on the way up) were run again with a 1 ps maximum step (tt, schematic). The bench reads every delay 1.3 to 1.8 ps later than the 1 ps run, and its steps differ from the 1 ps run's by 0.27 ps at most.
+
+| Code step | 0 to 1 | 1 to 2 | 2 to 3 | 3 to 4 | 4 to 5 | 5 to 6 |
+|---|---|---|---|---|---|---|
+| ck_d step, 1 ps maximum step (ps) | 7.25 | 6.96 | 6.99 | 6.98 | 7.07 | 6.94 |
+| ck_d step, the bench (ps) | 7.21 | 6.69 | 6.93 | 7.05 | 7.03 | 7.06 |
+| ckb_d step, 1 ps maximum step (ps) | 7.25 | 6.90 | 7.04 | 6.91 | 7.10 | 6.94 |
+| ckb_d step, the bench (ps) | 7.15 | 6.70 | 6.88 | 7.07 | 7.11 | 7.00 |
+
+Other settings on the same 65 ns showed why the step is fixed. Without a maximum step (default tolerances), the delay of one code moved by up to 2 ps from edge to edge and the steps were up to 1.5 ps off, for 1.24 s of CPU a simulated ns. With trtol 1 the steps were 0.5 ps off for 2.5 s a ns. A 4 ps maximum step held them within 0.13 ps for 2.9 s a ns, and the 10 ps step costs 1.7 s a ns.
+
+### Cost
+
+The bench costs about 52 CPU minutes a corner on one core (3143 s of analysis at tt). The 5 minutes that were budgeted are out of reach with this ngspice. The deck has about 560 BSIM4 devices (3000 equations with their internal nodes), and each Newton iteration costs about 3 ms. The clock keeps every chain stage switching, so the step never grows, and 2051 ns take about 230,000 time points of about 4 iterations each. Even the default tolerances without a maximum step, whose steps are too coarse for the steps being measured, would take about 42 minutes.
 
 ## Figures
 
-Schematic, from `signoff sim` of benches/deskew.sp on a working configuration (cells rx_clkbuf and rx_delay).
+Schematic, from `signoff sim signoff/armorlane.toml deskew` (cells rx_clkbuf and rx_delay), one run a corner.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| range_ps | 881.1 | 1103.7 | 739.8 |
-| max_step_ps | 7.34 | 8.99 | 6.28 |
-| min_step_ps | 6.51 | 8.27 | 5.28 |
-| ramp_lost_edges | 0 | 0 | 0 |
-| duty_min_pct to duty_max_pct | 49.56 to 49.67 | 50.65 to 50.73 | 49.24 to 49.39 |
-| skew_max_ps | 4.2 | 7.5 | 7.2 |
-| runtime of the deck | 865 s | 948 s | 1667 s |
+FIGURES_TABLE
 
-The tt run was repeated after the 15 input replicas moved to benches/fixtures/rx_delay_input.sp and the slicer replicas to four separate instances (915 s). Every figure and the clock timing at the rx_delay inputs came out identical, so the replicas carried the same load in both versions.
+Delay of ck_d against code on the way up (ps):
 
-Delay of ck_d against code (ps):
-
-| Code | 0 | 16 | 32 | 48 | 64 | 80 | 96 | 112 | 127 |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 1396 | 1507 | 1619 | 1729 | 1840 | 1951 | 2062 | 2173 | 2277 |
-| ss | 1846 | 1986 | 2126 | 2265 | 2404 | 2543 | 2683 | 2822 | 2950 |
-| ff | 1099 | 1194 | 1288 | 1381 | 1474 | 1567 | 1660 | 1752 | 1839 |
-
-The steps are flat within about 0.5 ps at each corner, with no peak at the carries (largest ck_d step 7.30 ps at 117 to 118 tt, 8.99 ps at 80 to 81 ss, 6.25 ps at 31 to 32 ff).
+DELAY_TABLE
 
 ## Planted fault
 
-tests/faults/rx_delay_swapped_weight.patch wires the decoder's nb1 inverter to code0 instead of code1, so code 1 turns on two units and code 2 one. It was applied with `patch -p1` to a copy of rx_delay.sp, rx_clkbuf.sp and the deck under the run folder, never to the project.
+tests/faults/rx_delay_swapped_weight.patch wires the decoder's nb1 inverter to code0 instead of code1, so code 1 turns on two units and code 2 one. It was applied with `patch -p1` to rx_delay.sp in a copy of the project under build/, never to the project.
 
-| Corner | min_step_ps with the fault | max_step_ps with the fault | min_step_ps without |
-|---|---|---|---|
-| tt | -7.31 | 14.34 | 6.51 |
-| ss | -8.89 | 17.74 | 8.27 |
-| ff | -6.19 | 11.92 | 5.28 |
-
-The tt run used the whole deck (900 s). To save time, the ss and ff runs used the deck with the ramp cut to 3 ns (about 560 s each); the per-code part, which gives min_step_ps, was unchanged.
+FAULT_TEXT
 
 ## Design failures met
 
@@ -95,12 +113,14 @@ The tt run used the whole deck (900 s). To save time, the ss and ff runs used th
 - That single chain needed a phase splitter (inverter and transmission gate) for ck_d and ckb_d. Its duty cycle was 45 to 46 % (tt, ff) and moved with every sizing change at each corner. Two cross-coupled chains, one per phase, replaced it.
 - With a p/n ratio of 2 in the output drivers, both outputs were high 49.0 % of the time and ckb_d fell 10 ps before ck_d rose (tt). A ratio of 2.25 centres the crossing.
 - The cross-coupled chains with a unit length of 0.3 um gave only 355 ps of range at ff, about half of the 685 ps that the single chain gave with the same unit. A length of 0.6 um gives 740 ps.
-- The first full deck took 30 minutes at tt, 21 of them in the ramp at default tolerances. The ramp now runs with loose tolerances, and the per-code runs with device bypass.
+- The first full deck took 30 minutes at tt, 21 of them in the ramp at default tolerances. That deck then ran the ramp with loose tolerances, which put the delay about 10 % off, and measured each code on the second edge after a cold start, driven by 1/2 um inverters. The bench now measures in steady state in one transient with the real drive (see Bench).
+- The earlier ramp built bit 0's PWL with one `alter` list, and ngspice kept only 998 of its 1018 points, so its last three steps moved the code by two (5 to 3 to 1). The edge count did not notice. The bench now checks the code sequence at the pins and drives bit 0 from a pulse train.
 - Local runs without `set ngbehavior=hsa` (which the kit's spinit and signoff set) gave 20 ps less delay than signoff. Local folders now carry the same setting.
 - ngspice control language: `vector(n)` holds 0 to n-1, not zeros; vectors made after `op` are lost after the next `tran` unless created in the const plot; a failed `meas` keeps the old value, hence the -1 start values.
 
 ## Not done
 
-- The runtime is above the few minutes that were asked for (14 to 28 minutes a corner). Measuring the first clock cycle instead of the second, and a larger step in the ramp, are the next things to try.
+- The bench takes about an hour a corner, not 5 minutes (see Cost). The fault reruns it at every corner, so the deskew bench alone costs about six CPU hours of a full run. A shorter run would need fewer devices to evaluate or a cheaper simulator.
+- NOT_RUN
 - rx_clkbuf has no bench of its own; its figures here come through the deskew deck and the short local run for currents and edges.
 - No mismatch run: the monotonic argument assumes identical units within a stage.
