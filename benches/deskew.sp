@@ -5,9 +5,9 @@
 * supply
 vdd vdd 0 {vdd}
 
-* clock sources with 60 ps edges, 2044 cycles to the end of the ramp
-vclock clock_source 0 pulse(0 {vdd} 0.1n 60p 60p 440p 1n 2044)
-vclockb clockb_source 0 pulse({vdd} 0 0.1n 60p 60p 440p 1n 2044)
+* clock sources with 60 ps edges, 1024 cycles to the end of the ramp
+vclock clock_source 0 pulse(0 {vdd} 0.1n 60p 60p 440p 1n 1024)
+vclockb clockb_source 0 pulse({vdd} 0 0.1n 60p 60p 440p 1n 1024)
 
 * last two stages of rx_clk_s2d, its sizes
 xs2da2n s2d_a2 clock_source 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xa2n
@@ -33,7 +33,7 @@ vcode3 code3_source 0 pwl(0 {vdd})
 vcode2 code2_source 0 pwl(0 {vdd})
 vcode1 code1_source 0 pwl(0 {vdd})
 * Bit 0 changes at every step, too many points for one alter list (ngspice kept 998 of 1018), so a pulse train of 127 pulses drives it at the same times
-vcode0 code0_source 0 pulse({vdd} 0 11.25n 100p 100p 7.9n 16n 127)
+vcode0 code0_source 0 pulse({vdd} 0 7.25n 100p 100p 3.9n 8n 127)
 xcode6 code6_source code6 vdd 0 code_driver
 xcode5 code5_source code5 vdd 0 code_driver
 xcode4 code4_source code4 vdd 0 code_driver
@@ -86,8 +86,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 let supply = 0
-let word = 8e-9
-* start and word also set the pulse train of vcode0
+* A step every 4 ns, twice the logic's one step per 8 ns word clock: the longest delay (2.95 ns at ss) and the
+* 1 ns guard after a step still fit, each step is the same event as at 8 ns, and the run takes half the time.
+let word = 4e-9
+* start and word also set the pulse train of vcode0 and the clock's cycle count
 let start = 3.25e-9
 let edge = 100e-12
 let steps = 254
@@ -95,9 +97,9 @@ let stop = start + (steps + 1) * word + 8e-9
 op
 let supply = v(vdd)
 
-* code ramp 0 to 127 and back, one step per 8 ns word clock
+* code ramp 0 to 127 and back, one step every 4 ns
 * The sources feed inverting drivers, so a source is low when its code bit is high.
-echo "deskew: code ramp of $&steps word clocks"
+echo "deskew: code ramp of $&steps steps"
 let step = 1
 set list6 = ( 0 $&supply )
 set list5 = ( 0 $&supply )
@@ -154,7 +156,8 @@ alter @vcode1[pwl] = [ $list1 ]
 * one transient; the clock stops at the end of the ramp and the line empties
 echo "deskew: transient to $&stop s"
 option bypass=1
-tran 10p $&stop 0 10p
+* The truncation error sets the step, which doc/blocks/deskew.md checks against a run with a 10 ps limit
+tran 50p $&stop
 rusage time
 
 * edges and code for the measurement script
