@@ -7,7 +7,7 @@ CORNER ?= tt
 CHANNEL := build/channel/channel.sp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup channel lane match ctle deskew test signoff pending tables budget train layout datasheet clean
+.PHONY: setup channel lane model match ctle deskew test signoff pending tables budget train layout datasheet clean
 
 # Python environment
 $(VENV)/stamp: requirements.txt
@@ -24,7 +24,7 @@ $(CHANNEL): model/channel.py $(VENV)/stamp
 channel: $(CHANNEL)
 
 # Benches at one corner
-lane match ctle deskew: $(CHANNEL)
+lane model match ctle deskew: $(CHANNEL)
 	signoff sim signoff/armorlane.toml $@ --corner $(CORNER)
 
 # Tests, then sign-off of every configuration

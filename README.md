@@ -50,73 +50,139 @@ each of its cases are in `doc/design_review.rst`.
 The channel is not IP. `model/channel.py` writes it as a coupled three-line RLGC ladder with skin and dielectric
 branches, fitted to a scikit-rf description of the line (`build/channel/channel.sp`, generated).
 
+## Logic
+
+The logic is synthesisable SystemVerilog in `rtl/`, one module a file, in two tops because the two ends sit on
+different chiplets. `armorlane_tx` holds the 16:8 gearboxes and a mode register (mission data, PRBS7 with its own
+seed on every wire, or framing: the word 16'h00FF with a marker word on all wires at once). `armorlane_rx` holds a
+4-entry FIFO per wire written on `ck4` falling and read on `ck250`, the 8:16 step with a 16-position rotation and a
+whole-word delay per wire, a PRBS7 checker that also counts every run of more than 7 equal bits, the offset and
+deskew loops, the training sequencer with its time-outs and clock-present detector, and an APB register block. The
+sequencer and the registers run on the free-running APB clock. Every clock domain asserts reset asynchronously and
+releases it synchronously.
+
+| Address | Register | Access | Content |
+|---|---|---|---|
+| 0x000 | CONTROL | RW | [0] start (write 1), [1] skip offset calibration, [2] skip deskew |
+| 0x004 | STATUS | R | [3:0] state, [4] busy, [5] done, [6] timed out, [7] clock present, [8] aligned, [9] framing wanted, [15:12] state at time-out |
+| 0x008 | OFFSET_FLAGS | R | bit 2w: even slicer of wire w unbalanced at an end code; bit 2w+1: odd slicer |
+| 0x00C | WIRE_FLAGS | R | [15:0] widest error-free window under 4 codes, [31:16] alignment failed |
+| 0x010 | CTLE | RW | [2:0] CTLE code, reset 7 |
+| 0x014 | TIMEOUT | RW | [23:0] APB clocks per waiting state, reset 65536 |
+| 0x018 | CLOCK_EDGES | R | [15:0] edges of ck125/8 |
+| 0x040 + 4w | DELAY[w] | RW | [6:0] delay code of wire w, reset 64 |
+| 0x080 + 4w | TRIM[w] | RW | [5:0] even slicer trim, [13:8] odd slicer trim, reset 32 |
+| 0x0C0 + 4w | ALIGN[w] | R | [3:0] rotation, [5:4] word delay |
+| 0x100 + 4w | WINDOW[w] | R | [6:0] first code of the widest window, [15:8] its width |
+
+The transmitter's registers are MODE (0x000, [1:0]) and IDENTITY (0x004).
+
+Training runs in this order: clock check, divider and FIFO reset, offset calibration, deskew, a second reset with
+framing, alignment. Offset calibration puts `rx_s2d` in calibration and searches every slicer's trim at once by
+successive approximation on the ones density of 64 decisions a bit, then checks the codes on either side of the
+result, which covers the step between codes 31 and 32. A higher trim code lowers the slicer's threshold. Deskew
+moves every wire's delay code from 0 to 127 one step per word clock, counts checker errors over 128 bits at each
+code, and then moves to the centre of the widest error-free window, again one step per word clock.
+
+## Link model
+
+`model/link.py` is the NumPy link model. It takes the three coupled lines from the scikit-rf description in
+`model/channel.py` and the block figures of one corner, which `model/blocks.py` measures in ngspice: the driver's
+step and output impedance with its back-termination, the receiver's input impedance, its transimpedance through
+`rx_s2d` at every CTLE code, the chain's offset and its `.noise` result, the slicer's threshold against trim code
+and its decision time, and the clock path from `ck1g` to `ck_d` at five delay codes. From them it builds the
+victim's pulse response and both neighbours' crosstalk with the real impedances at both ends, and gives the
+statistical eye with the front end's noise and 5 ps rms clock jitter, the crosstalk penalty, a noiseless replay of
+given sequences, and the decisions that the training loops sample (`model/training.py`). Its error rates are
+estimates that rest on that noise and jitter. `doc/model.md` describes it.
+
 ## Results
 
-The figures below come from one run of `make test` in a clean clone (the CI script), except the CTLE boost at tt
-and ff (`make ctle`) and the deskew figures at ff (`make deskew CORNER=ff`), which the rows of that run did not
-print. All are from the schematics with junction areas and estimated wire loads. `rx_frontend` is not drawn yet, so
-nothing here is from an extracted layout. Transient runs are noiseless and prove no error rate, and each lane run
-compares 152 bits.
+All figures below are from the schematics with junction areas and estimated wire loads. `rx_frontend` is not
+drawn yet, so nothing here is from an extracted layout. Transient runs are noiseless and prove no error rate; each
+lane run compares 128 bits. Unless a row says otherwise, the figures come from `signoff sim` runs of each bench at
+each corner on the commit that added this table; the lane rows are from the lane bench on the codes that the RTL
+trained on the model at that corner.
 
 | Row | Specification | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| PRBS7 errors, neighbours toggling | 0 | 0 of 152 | 0 of 152 | 0 of 152 | `lane` |
-| Eye height at the slicer input, differential | 80 mV or more at ss | 833 mV | 546 mV | 1143 mV | `lane` |
-| Eye width at the slicer input | 0.5 UI or more at ss (0.65 stretch) | 0.82 UI | 0.73 UI | 0.82 UI | `lane` |
-| Energy per bit, with the clock path's share | 60 pJ/bit or less at tt (30 stretch) | 8.4 pJ/bit | 7.5 pJ/bit | 11.2 pJ/bit | `lane` |
+| PRBS7 errors, neighbours toggling | 0 | 0 of 128 | 0 of 128 | 0 of 128 | `lane` |
+| Eye height at the slicer input, differential | 80 mV or more at ss | 1177 mV | 940 mV | 1184 mV | `lane` |
+| Eye width at the slicer input | 0.5 UI or more at ss (0.65 stretch) | 0.85 UI | 0.80 UI | 0.83 UI | `lane` |
+| Threshold margin at the trained phase (printed) | | 501 mV | 340 mV | 558 mV | `lane` |
+| Energy per bit, with the clock path's share | 60 pJ/bit or less at tt (30 stretch) | 8.4 pJ/bit | 7.5 pJ/bit | 11.3 pJ/bit | `lane` |
+| Crosstalk penalty at an estimated 1e-12 (model) | 30 % or less | 11.3 % | 15.0 % | 8.7 % | `model` |
+| Model against transistors, eye height | 20 % or less | 5.2 % | 1.7 % | 17.1 % | `lane` |
+| Model against transistors, eye width | 20 % or less | 0.0 % | 2.5 % | 2.4 % | `lane` |
+| Model's eye centre against the transistors' (own row) | 50 ps or less | 21.6 ps | 43.4 ps | 12.9 ps | `lane` |
 | Return loss to 250 MHz, 50 ohm, pad and ESD | -10 dB or better | -13.3 dB | -12.5 dB | -12.1 dB | `match` |
 | CTLE boost at 1 GHz, code 0 | 1 dB or less at ss | 0.19 dB | 0.27 dB | 0.12 dB | `ctle` |
 | CTLE boost at 1 GHz, code 7 | 7 dB or more at ss | 10.0 dB | 10.9 dB | 8.8 dB | `ctle` |
-| Deskew range | 600 ps or more | 881 ps | 1104 ps | 740 ps | `deskew` |
-| Largest deskew step | 25 ps or less | 7.3 ps | 9.0 ps | 6.2 ps | `deskew` |
-| Smallest deskew step (monotonic) | 0 ps or more | 6.5 ps | 8.3 ps | 5.5 ps | `deskew` |
-| Clock edges lost while the code ramps | 0 (own row) | 0 | 0 | 0 | `deskew` |
+| Logic bench failures, calibrations flagged, unknown outputs after reset | 0, 1 or more, 0 | 0, 4, 0 | | | `logic` |
 
-The planted fault `tests/faults/rx_delay_swapped_weight.patch` swaps the weights of code bits 0 and 1 in the delay
-line's decoder. In that run's fault rerun it drove the smallest deskew step to -7.3 ps at tt and -8.9 ps at ss; the
-ff rerun was cut off by the old 30-minute limit, which the deskew bench now raises to 60 minutes.
+The return-loss and boost figures are from the last clean-clone CI run before the driver's back-termination changed
+(the receiver alone sets them). The deskew rows (range 600 ps or more, steps of 25 ps or less, monotonic, no edge
+lost or added while the code ramps) are judged at every corner by `deskew`; its figures are in
+`doc/blocks/deskew.md`.
 
-The lane runs at fixed codes until training lands: CTLE code 7, slicer trims at 32 (no correction), and a delay
-code per corner (80 at tt, 62 at ss, 72 at ff) set from the sampling offset that an earlier lane run measured at
-that corner. With those codes the even slicer samples within 3 ps of the eye centre at every corner. The lane
-bench prints each code and its reason.
+The trained codes were CTLE 7 at every corner (the model's largest eye), delay codes 82, 65 and 74 at tt, ss and
+ff (the centres of error-free windows 51 to 114, 42 to 89 and 39 to 109 on the model), and trims of 31 and 31, 32
+and 30, and 31 and 31. The lane bench prints each code with its reason.
 
-Not yet built, and listed in `signoff/pending` with the reason: the slicer offset bench with mismatch, the NumPy
-link model (crosstalk penalty and the model's agreement with the transistors), the SystemVerilog logic with its
-training loops, cocotb bench and reset test, its OpenROAD flow, the layout of `rx_frontend`, and the `tables`,
-`budget`, `train`, `layout` and `datasheet` targets.
+The planted faults and what catches them:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `tests/faults/rx_delay_swapped_weight.patch` | delay-line decoder weights of code bits 0 and 1 swapped | `deskew_monotonic` at every corner |
+| `tests/faults/tx_driver_open_termination.patch` | back-termination capacitors returned to the pad, leaving it open | `crosstalk_penalty` in the model (44, 64 and 36 % at tt, ss and ff in hand runs of the model) |
+| `tests/faults/rx_checker_no_runs.patch` | PRBS checker that does not count long runs | `logic_failures` (stuck wires pass) |
+
+Not yet built, and listed in `signoff/pending` with the reason: the offset bench with mismatch, the crossings and
+the chain's offset correction, the OpenROAD flow of the logic, the layout of `rx_frontend`, and the `tables`,
+`layout` and `datasheet` targets.
 
 ![Eye at the slicer input, slow corner](doc/figures/lane_eye_ss.png)
 
-The eyes at ss (above) and tt (`doc/figures/lane_eye_tt.png`) were drawn by `benches/lane.py --plot` from the lane
-folders of that run.
-
-The channel's loss and crosstalk are in `doc/figures/channel_loss.png` (-3.0 dB, far-end crosstalk -26 dB and
-near-end crosstalk -21 dB at 1 GHz, from the ladder in ngspice).
+The eye plots in `doc/figures/` were drawn by `benches/lane.py --plot` before the back-termination changed, with
+fixed codes, and are not yet redrawn. The channel's loss and crosstalk are in `doc/figures/channel_loss.png` (-3.0 dB,
+far-end crosstalk -26 dB and near-end crosstalk -21 dB at 1 GHz, from the ladder in ngspice), the model's
+statistical eye and bathtub at tt in `doc/figures/budget_eye.png` (`make budget`), and a training trace in
+`doc/figures/training_trace.png` (`make train`, on the bench's stand-in receiver).
 
 ## Set-up and use
 
-You need `ngspice` and `signoff` on the PATH, Python 3 with `venv`, and `make`. `signoff` is the project's sign-off
-command (`signoff help`); only a run whose last line is `SIGNOFF PASS` is signed off. On a fresh machine these two
-commands do all the set-up:
+You need `ngspice`, `iverilog` and `signoff` on the PATH, Python 3 with `venv`, and `make`. `signoff` is the
+project's sign-off command (`signoff help`); only a run whose last line is `SIGNOFF PASS` is signed off. On a fresh
+machine these two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make lane CORNER=tt` | builds the Python environment and the channel, then runs the transistor lane at one corner |
+| `make lane CORNER=tt` | builds the Python environment and the channel, then runs the lane bench at one corner: block simulations, the link model, training in Icarus, the transistor lane and the model's agreement |
 | `make test` | runs the tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-Other targets run one bench at one corner: `make match`, `make ctle` and `make deskew` (with `CORNER=tt`, `ss` or
-`ff`). The targets `tables`, `budget`, `train`, `layout` and `datasheet` are not built yet and say so.
+Other targets:
 
-Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending`, which
-`make test` prints. A whole `make test` takes over an hour on 8 cores, most of it in the deskew bench at ff (32 minutes
-alone) and its rerun under the planted fault, which is more than the 30 minutes that CI aims at.
+| Target | What it does |
+|---|---|
+| `make model`, `make match`, `make ctle`, `make deskew` | one bench at one corner (`CORNER=tt`, `ss` or `ff`) |
+| `make train` | the logic bench in cocotb on Icarus, with the training trace |
+| `make budget` | the link budget and statistical eye at `tests/cases/parameters_$(CORNER).json` |
+| `make tables`, `make layout`, `make datasheet` | not built yet; each says so and stands in `signoff/pending` |
 
-The lane bench, `benches/lane.py`, builds its deck from the netlists that `signoff` hands it, runs ngspice and
-prints `bit_errors`, `bits_compared`, `eye_height_mv`, `eye_width_ui` and `energy_pj_per_bit`, with the sampling
-offset and the power of each supply group. `--standins tx_driver,rx_frontend,...` replaces the named blocks by the
-behavioural stand-ins in `benches/standins/`, which served the lane's bring-up and are never in the sign-off cell
-list. `benches/tx.sp` is the transmitter's own bench (serializer and driver into a fixed receiver load); it is not
-in the sign-off configuration. To measure an earlier run again and draw its eye, give it the run's folder:
+The lane bench, `benches/lane.py`, serves two signoff benches. As `model` (`--bench model`) it runs the block
+simulations at the corner through the netlists that `signoff` hands it and prints the model's figures. As `lane` it
+goes on: it chooses the CTLE code from the model's eye, trains the RTL in Icarus around the model
+(`benches/logic.py --train`), runs the transistor lane on the trained codes and prints `bit_errors`,
+`bits_compared`, `eye_height_mv`, `eye_width_ui`, `threshold_margin_mv`, `energy_pj_per_bit` and the model's
+agreement. `--codes FILE` runs the lane on given codes instead. To measure an earlier run again and draw its eye,
+give it the run's folder:
 
     .venv/bin/python benches/lane.py --analyse build/signoff/armorlane.sim.lane/spec/lane/tt --plot eye.png
+
+The parameter sets in `tests/cases/parameters_*.json` are written by `model/blocks.py` at each corner (each file
+says so) and let the logic bench train around the model of every corner without ngspice.
+
+Bench times in CPU minutes on one core, from this commit's runs: the lane bench about 6 at tt and ss and 10 at ff
+for the transistor lane, plus about 3 of block simulations and 1 of model and training; the model bench about 3.5;
+the deskew bench about 14; the logic bench about 4. Every figure not yet met, and every part of the specification
+not yet built, stands in `signoff/pending`, which `make test` prints.
