@@ -25,28 +25,30 @@ whose test belongs to later work says so, and its part stands in ``signoff/pendi
      - One 250 MHz clock captured 32 demux outputs of unrelated phase, so some always sat in the capture window.
      - Serious
      - A 4-entry FIFO per wire, written on the wire's ``ck4`` and read on ``ck250``.
-     - Later work: the logic bench sweeps every wire's ``ck4`` phase. Pending.
+     - The logic bench's ``ck4_phase_sweep`` case sweeps every wire's ``ck4`` over a whole ``ck250`` period, and a
+       monitor counts FIFO reads closer than 1 ns to their write.
    * - R3
      - PRBS7 marks no word boundary, so alignment locks on any rotation.
      - Serious
      - The framing word 16'h00FF, and a search of all 16 rotations.
-     - Later work: the logic bench offsets each wire by 0 to 15 bits. Pending.
+     - The logic bench's ``bus_words_skewed`` case offsets each wire by 0 to 15 bits and one wire by a whole word.
    * - R4
      - The sequencer ran on clocks derived from the forwarded clock, so a missing clock stopped its time-out.
      - Serious
      - Sequencer and registers on the APB clock, and a clock-present detector.
-     - Later work: a logic-bench case with no forwarded clock. Pending.
+     - The logic bench's ``flag_no_clock`` case, and the reset test with no forwarded clock.
    * - R5
      - A constant 0 satisfies the PRBS7 recurrence, so a stuck wire passed the self-synchronising checker.
      - Serious
      - The checker counts every run of more than 7 equal bits as an error.
-     - ``measure/prbs.py`` counts such runs (``tests/test_measure.py``); the RTL checker is later work. Pending.
+     - The logic bench's ``flag_stuck_wires`` case; ``tests/faults/rx_checker_no_runs.patch`` must fail it.
    * - R6
      - A code written in one step moves the delay by up to 860 ps at ss and swallows clock edges.
      - Serious
      - The loop moves a code by one step per word clock; dividers and FIFOs are reset once codes are final.
      - The deskew bench ramps the code from 0 to 127 and back, one step per 8 ns, and counts output against
-       input edges (row ``deskew_ramp_edges``, at every corner). The loop's one-step rule is later work. Pending.
+       input edges, lost and added apart (rows ``deskew_ramp_edges`` and ``deskew_ramp_added_edges``, at every
+       corner). The logic bench asserts on every cycle that no code moves more than one step per word clock.
    * - R7
      - A twofold ff-to-ss spread was assumed, so 6 bits could not give both 25 ps steps at ss and 600 ps at ff.
      - Serious
@@ -58,13 +60,13 @@ whose test belongs to later work says so, and its part stands in ``signoff/pendi
      - An AC back-termination at the transmitter pad, and a channel that carries near-end crosstalk.
      - The lane with both neighbours toggling. ``tests/test_link.py`` shows that the model's penalty rises when the
        back-termination is removed, ``make budget`` prints both, and ``tests/faults/tx_driver_open_termination.patch``
-       opens it in the schematic. The model bench that prints the crosstalk row is later work. Pending.
+       opens it in the schematic and must fail the ``crosstalk_penalty`` row of the ``model`` bench.
    * - R9
      - The model's 1e-12 statistical eye cannot match a noiseless transient.
      - Serious
      - For agreement the model replays the lane's exact sequences with no noise and no jitter.
      - ``Link.replay`` gives the noiseless slicer input for exact sequences (``tests/test_link.py``). The agreement
-       rows in the lane bench are later work. Pending.
+       rows come from the lane bench, where the model replays the lane's own sequences at every corner.
    * - R10
      - Return loss at 250 MHz drifts to about -9.3 dB at ss for a stage centred at tt.
      - Moderate
@@ -79,8 +81,9 @@ whose test belongs to later work says so, and its part stands in ``signoff/pendi
      - The trim code's width, step and range disagreed between parts of the plan.
      - Minor
      - One definition: 6-bit offset binary at 1.5 mV per step.
-     - Later work: a test of the trim step measured on the slicer against the model's. During design the step
-       measured 1.58 mV at tt (a script that is not kept). Pending.
+     - The block simulations measure the step at every corner (1.62, 1.82 and 1.44 mV at tt, ss and ff); ss is
+       21 % over the definition, so the row that holds it waits for the offset bench. Pending
+       (``trim_step_against_model``).
 
 Second review
 -------------
@@ -102,7 +105,8 @@ A second reading of the plan found three more cases.
      - Serious
      - A distinct marker word sent on all wires at once among the framing words, and a per-wire whole-word delay
        that lines the markers up.
-     - Later work: the logic bench compares whole 256-bit words. Pending.
+     - The logic bench compares whole 256-bit bus words after training (``training_converges``,
+       ``bus_words_skewed``, ``ck4_phase_sweep``).
    * - S2
      - No check ran DRC or LVS on the drawn front end, and the benches simulated its schematic.
      - Serious
@@ -151,19 +155,21 @@ not cover. A case whose fix belongs to later work says so, and stands in ``signo
        cancelled.
      - Serious
      - Neighbour sequences under which all four pairings of simultaneous edges occur.
-     - The lane counts the pairings on the neighbours' pads and fails if one is missing (``measure/pairings``
-       tests).
+     - The lane counts the pairings on the neighbours' driver inputs and fails if one is missing
+       (``measure/crosstalk.py``, tested in ``tests/test_measure.py``).
    * - V4
      - The code behind every lane figure was untested: five mutations at once left every test passing.
      - Serious
      - Tests of the analysis end to end.
      - ``tests/test_lane.py`` runs ``analyse()`` on a synthetic lane with planted errors, a known eye and known
-       currents, and a run cut short must fail.
+       currents, a run cut short must fail, and each of the five mutations (``tests/faults/lane_*.patch``) must
+       fail a test.
    * - V5
      - The delay codes were fitted on the lane's own earlier runs.
      - Serious
      - Codes from the logic trained on the model.
-     - Later work until the lane trains itself. Pending (``training``).
+     - The lane bench trains the RTL in Icarus around the model at each corner and prints the codes with their
+       source.
    * - V6
      - The channel's pulse test compared the ladder with itself, so a doubled resistance passed.
      - Moderate
@@ -178,7 +184,9 @@ not cover. A case whose fix belongs to later work says so, and stands in ``signo
      - The deskew bench read each code cold, drove the clock buffer weakly and let a lost and an added edge cancel.
      - Moderate
      - One ramp transient in steady state, the real drive, lost and added edges counted apart.
-     - ``benches/deskew.sp`` and its rows at every corner.
+     - ``benches/deskew.sp`` and its rows at every corner. It steps the code every 4 ns, twice the logic's rate,
+       to halve its time; it still takes about 14 CPU minutes a corner against a budget of 5 (pending
+       ``deskew_cpu_time``).
    * - V9
      - CI took over an hour.
      - Moderate
