@@ -76,6 +76,22 @@ sampling offsets.
   6.3 CPU minutes against 24.7. With the new neighbours the bench took 6.3, 5.4 and 9.6 CPU minutes at tt, ss and
   ff on a shared machine, and gave 873, 607 and 1104 mV, 0.73, 0.68 and 0.74 UI, and 0 errors in 128 bits at each.
 
+**Logic and link model**
+
+- The offset search in the RTL kept a trial bit while the ones were too many, as if a higher trim code raised the
+  slicer's threshold, and the bench's stand-in receiver agreed with it. `rx_slicer` does the opposite: its threshold
+  falls by about 1.6 mV a code (block simulations at tt, ss and ff). Around the model of tt, all 32 slicers ran to
+  code 63 and were flagged. The search now keeps a trial bit while the ones are too few, and the stand-in follows
+  the slicer.
+- The model's receiver gave the training bench its words two 250 MHz cycles late, which cannot carry a wire that
+  arrives a whole word late, so the training case with skewed wires stopped before it began. The latency is now
+  five cycles.
+- The model's receiver kept only cursors above 1e-4 of the pulse peak. With the 10 pF back-termination the pulse has
+  a tail about 40 UI long whose small cursors add up to about 2 mV, so the receiver and the replay disagreed. The
+  tail now keeps cursors above 1e-5; the head keeps the old cut, because its far ripple would only add latency.
+- The model's list of delay codes inside the eye compared a sampling time that held whole UIs of wire skew with an
+  eye one UI wide, so a wire a few bits late had no codes inside its eye. Whole UIs of skew are now taken off first.
+
 **io_esd**
 
 - With the plain `diode_pw2nd_05v5` and `diode_pd2nw_05v5`, whose series resistance is 0.6 nohm, the whole lane
@@ -95,7 +111,11 @@ sampling offsets.
   the code at the pins and fails unless it is the whole ramp, and bit 0 comes from a pulse train.
 - One steady-state transient of the ramp with a fixed 10 ps step costs about 52 CPU minutes at tt, because the
   clock keeps all 560 devices of the deck switching. Looser settings without a fixed step made the steps up to
-  1.5 ps wrong (see the block record's Bench section).
+  1.5 ps wrong (see the block record's Bench section). A CI run would have spent about two hours on the bench and
+  its fault reruns, past CI's limit. The code now steps every 4 ns, which still leaves the slowest delay and the
+  1 ns guard inside each step, and the truncation error sets the time step. The steps then carry up to about
+  1.5 ps of integration error, against rows with margins of several picoseconds (monotonic) and more (25 ps steps,
+  600 ps range).
 
 **Transmitter** (`doc/blocks/tx.md`)
 
