@@ -49,7 +49,7 @@ budget: $(VENV)/stamp
 
 # Logic bench and its training trace
 train: $(VENV)/stamp
-	$(PY) benches/logic.py --plot doc/figures/training_trace.png
+	$(PY) benches/logic.py --corners $(foreach corner,ss ff tt,tests/cases/parameters_$(corner).json) --plot doc/figures/training_trace.png
 
 # Not built yet; each stands in signoff/pending
 tables layout datasheet:

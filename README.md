@@ -147,7 +147,7 @@ The eye plots in `doc/figures/` were drawn by `benches/lane.py --plot` before th
 fixed codes, and are not yet redrawn. The channel's loss and crosstalk are in `doc/figures/channel_loss.png` (-3.0 dB,
 far-end crosstalk -26 dB and near-end crosstalk -21 dB at 1 GHz, from the ladder in ngspice), the model's
 statistical eye and bathtub at tt in `doc/figures/budget_eye.png` (`make budget`), and a training trace in
-`doc/figures/training_trace.png` (`make train`, on the bench's stand-in receiver).
+`doc/figures/training_trace.png` (`make train`, the RTL around the model of tt).
 
 ## Set-up and use
 
@@ -165,7 +165,7 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make model`, `make match`, `make ctle`, `make deskew` | one bench at one corner (`CORNER=tt`, `ss` or `ff`) |
-| `make train` | the logic bench in cocotb on Icarus, with the training trace |
+| `make train` | the logic bench in cocotb on Icarus, training around the model of every corner, with the training trace |
 | `make budget` | the link budget and statistical eye at `tests/cases/parameters_$(CORNER).json` |
 | `make tables`, `make layout`, `make datasheet` | not built yet; each says so and stands in `signoff/pending` |
 
