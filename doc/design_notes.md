@@ -72,7 +72,7 @@ sampling offsets.
 - The code ramp built each bit's PWL as one `alter` list. ngspice kept only 998 of the 1018 points of bit 0's list,
   so the ramp ended 5, 3, 1 and never returned to 0, and the edge count alone could not see it. The bench now reads
   the code at the pins and fails unless it is the whole ramp, and bit 0 comes from a pulse train.
-- One steady-state transient of the ramp with a fixed 10 ps step costs about 52 CPU minutes at tt, because the
+- One steady-state transient of the ramp with a fixed 10 ps step costs 35 to 52 CPU minutes a corner, because the
   clock keeps all 560 devices of the deck switching. Looser settings without a fixed step made the steps up to
   1.5 ps wrong (see the block record's Bench section).
 

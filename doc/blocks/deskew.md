@@ -34,8 +34,8 @@ ck_out follows ck and ck_d follows ck (neither inverts). Each rx_delay input is 
 
 ### Notes for the lane
 
-- Delay from the rx_delay inputs to ck_d rising: 1396 to 2277 ps tt, 1846 to 2950 ps ss, 1099 to 1839 ps ff (code 0 to 127).
-- The code must move by one step per word clock (review R6). The ramp in the bench, 0 to 127 and back at one step per 8 ns, lost or added no edge at any corner.
+- Delay from the rx_delay inputs to ck_d rising, code 0 to 127: 1400 to 2281 ps tt and 1848 to 2952 ps ss in steady state from this bench, and 1099 to 1839 ps ff from the earlier per-code bench.
+- The code must move by one step per word clock (review R6). The ramp in the bench, 0 to 127 and back at one step per 8 ns, lost and added no edge at tt and ss.
 - The loads in the bench are conservative: each output carries two slicer clock inputs and one demux clock input, while the lane puts one slicer and the demux on ck_d and one slicer on ckb_d.
 - With the line in the lane, its 496 transistors add to the quadratic subcircuit expansion of the lane deck.
 - Supply current of one rx_delay at 1 GHz, from a short local transient of the same deck with separate supplies: 1.38 mA at code 0 and 2.14 mA at code 127 (tt), 1.36 and 2.08 mA (ss), 1.43 and 2.26 mA (ff). rx_clkbuf with its whole load draws 0.72 mA (tt).
@@ -89,23 +89,47 @@ Other settings on the same 65 ns showed why the step is fixed. Without a maximum
 
 ### Cost
 
-The bench costs about 52 CPU minutes a corner on one core (3143 s of analysis at tt). The 5 minutes that were budgeted are out of reach with this ngspice. The deck has about 560 BSIM4 devices (3000 equations with their internal nodes), and each Newton iteration costs about 3 ms. The clock keeps every chain stage switching, so the step never grows, and 2051 ns take about 230,000 time points of about 4 iterations each. Even the default tolerances without a maximum step, whose steps are too coarse for the steps being measured, would take about 42 minutes.
+The bench costs 35 to 52 CPU minutes a corner on one core (2181 s of analysis at tt and 2086 s at ss, 3143 s for a first tt run on a busier machine). The 5 minutes that were budgeted are out of reach with this ngspice. The deck has about 560 BSIM4 devices (3000 equations with their internal nodes), and each Newton iteration costs about 3 ms. The clock keeps every chain stage switching, so the step never grows, and 2051 ns take about 230,000 time points of about 4 iterations each. Even the default tolerances without a maximum step, whose steps are too coarse for the steps being measured, would take about 42 minutes.
 
 ## Figures
 
 Schematic, from `signoff sim signoff/armorlane.toml deskew` (cells rx_clkbuf and rx_delay), one run a corner.
 
-FIGURES_TABLE
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| range_ps | 881.6 | 1104.0 | not run |
+| max_step_ps | 7.48 (112 to 113) | 9.09 (83 to 84) | not run |
+| min_step_ps | 6.45 (117 to 118) | 8.22 (115 to 116) | not run |
+| ramp_lost_edges | 0 | 0 | not run |
+| ramp_added_edges | 0 | 0 | not run |
+| up_down_difference_ps | 0.09 | 0.14 | not run |
+| settled_spread_ps | 0.20 | 0.25 | not run |
+| duty_min_pct to duty_max_pct | 49.53 to 49.67 | 50.66 to 50.75 | not run |
+| skew_max_ps | 4.15 | 7.54 | not run |
+| CPU time of the transient | 2181 s | 2086 s | not run |
+
+Each phase saw 2044 input rising edges. The ff run was stopped to make room for the fault run, so the ff figures of this bench are missing. The earlier per-code bench gave 739.8 ps of range and steps of 5.28 to 6.28 ps at ff. A first tt run of the same transient on a busier machine took 3143 s of CPU and gave the same delays on the way up.
 
 Delay of ck_d against code on the way up (ps):
 
-DELAY_TABLE
+| Code | 0 | 16 | 32 | 48 | 64 | 80 | 96 | 112 | 127 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1400 | 1511 | 1623 | 1734 | 1844 | 1956 | 2066 | 2177 | 2281 |
+| ss | 1848 | 1988 | 2127 | 2267 | 2406 | 2545 | 2685 | 2823 | 2952 |
+
+The steps at the carries are like the others (15 to 16 and 63 to 64 are 7.12 and 7.05 ps at tt, 8.81 and 8.71 ps at ss).
 
 ## Planted fault
 
 tests/faults/rx_delay_swapped_weight.patch wires the decoder's nb1 inverter to code0 instead of code1, so code 1 turns on two units and code 2 one. It was applied with `patch -p1` to rx_delay.sp in a copy of the project under build/, never to the project.
 
-FAULT_TEXT
+The fault run at tt used the deck before bit 0 moved to a pulse train, so its ramp ended 5, 3, 1 and the script refused it. Its way up is the same transient as the final deck's (code 0, 16 and 127 read the same to 0.01 ps without the fault). The same measures on that way up give:
+
+| Corner | min_step_ps with the fault | max_step_ps with the fault | Lost and added edges | min_step_ps without |
+|---|---|---|---|---|
+| tt | -7.39 (ckb_d, 113 to 114) | 14.87 | 0 and 0 | 6.45 |
+
+Codes 1 and 2 read 1413.50 and 1406.81 ps with the fault, against 1406.81 and 1413.50 ps without, so the two weights are swapped exactly. The fault was not rerun at ss and ff with this bench, and not with the final deck.
 
 ## Design failures met
 
@@ -120,7 +144,7 @@ FAULT_TEXT
 
 ## Not done
 
-- The bench takes about an hour a corner, not 5 minutes (see Cost). The fault reruns it at every corner, so the deskew bench alone costs about six CPU hours of a full run. A shorter run would need fewer devices to evaluate or a cheaper simulator.
-- NOT_RUN
+- The bench takes about an hour a corner, not 5 minutes (see Cost). The fault reruns it at every corner, so the deskew bench alone costs about four CPU hours of a full run. A shorter run would need fewer devices to evaluate or a cheaper simulator.
+- Not run with this bench: ff, the fault with the final deck, the fault at ss and ff, and the crossing ss, -40 C, 1.71 V.
 - rx_clkbuf has no bench of its own; its figures here come through the deskew deck and the short local run for currents and edges.
 - No mismatch run: the monotonic argument assumes identical units within a stage.
