@@ -85,6 +85,13 @@ The first 65 ns of the bench (codes 0 to 6 on the way up) were run again with a 
 | ckb_d step, 1 ps maximum step (ps) | 7.25 | 6.90 | 7.04 | 6.91 | 7.10 | 6.94 |
 | ckb_d step, the bench (ps) | 7.15 | 6.70 | 6.88 | 7.07 | 7.11 | 7.00 |
 
+Four codes at the ends of the bench's step range were also run alone, each held from the start for 10 ns with a 1 ps maximum step, and read on its last four edges (tt, schematic). The bench reads these delays 1.7 to 2.9 ps later, and its steps there are 0.29 to 0.41 ps off, in the direction that widens the spread of the steps. So the bench's max_step_ps reads about 0.35 ps high and its min_step_ps about 0.4 ps low.
+
+| Code step | 112 to 113, ck_d | 112 to 113, ckb_d | 117 to 118, ck_d | 117 to 118, ckb_d |
+|---|---|---|---|---|
+| Codes run alone, 1 ps maximum step (ps) | 7.14 | 7.13 | 6.85 | 6.86 |
+| The bench (ps) | 7.48 | 7.48 | 6.57 | 6.45 |
+
 Other settings on the same 65 ns showed why the step is fixed. Without a maximum step (default tolerances), the delay of one code moved by up to 2 ps from edge to edge and the steps were up to 1.5 ps off, for 1.24 s of CPU a simulated ns. With trtol 1 the steps were 0.5 ps off for 2.5 s a ns. A 4 ps maximum step held them within 0.13 ps for 2.9 s a ns, and the 10 ps step costs 1.7 s a ns.
 
 ### Cost
