@@ -5,9 +5,9 @@
 * supply
 vdd vdd 0 {vdd}
 
-* clock sources with 60 ps edges, 1024 cycles to the end of the ramp
-vclock clock_source 0 pulse(0 {vdd} 0.1n 60p 60p 440p 1n 1024)
-vclockb clockb_source 0 pulse({vdd} 0 0.1n 60p 60p 440p 1n 1024)
+* clock sources with 60 ps edges, 1278 cycles to the end of the ramp
+vclock clock_source 0 pulse(0 {vdd} 0.1n 60p 60p 440p 1n 1278)
+vclockb clockb_source 0 pulse({vdd} 0 0.1n 60p 60p 440p 1n 1278)
 
 * last two stages of rx_clk_s2d, its sizes
 xs2da2n s2d_a2 clock_source 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xa2n
@@ -33,7 +33,7 @@ vcode3 code3_source 0 pwl(0 {vdd})
 vcode2 code2_source 0 pwl(0 {vdd})
 vcode1 code1_source 0 pwl(0 {vdd})
 * Bit 0 changes at every step, too many points for one alter list (ngspice kept 998 of 1018), so a pulse train of 127 pulses drives it at the same times
-vcode0 code0_source 0 pulse({vdd} 0 7.25n 100p 100p 3.9n 8n 127)
+vcode0 code0_source 0 pulse({vdd} 0 8.05n 100p 100p 4.9n 10n 127)
 xcode6 code6_source code6 vdd 0 code_driver
 xcode5 code5_source code5 vdd 0 code_driver
 xcode4 code4_source code4 vdd 0 code_driver
@@ -86,18 +86,19 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 let supply = 0
-* A step every 4 ns, twice the logic's one step per 8 ns word clock: the longest delay (2.95 ns at ss) and the
-* 1 ns guard after a step still fit, each step is the same event as at 8 ns, and the run takes half the time.
-let word = 4e-9
+* A step every 5 ns, faster than the logic's one step per 8 ns word clock, to cut the run time. Each step is the same
+* event as at 8 ns, and the first clock edge after the 1 ns guard still leaves the line before the next step at
+* every code and corner: edges enter the line 1.1 ns after a step, and the longest delay is 2.95 ns at ss.
+let word = 5e-9
 * start and word also set the pulse train of vcode0 and the clock's cycle count
-let start = 3.25e-9
+let start = 3.05e-9
 let edge = 100e-12
 let steps = 254
 let stop = start + (steps + 1) * word + 8e-9
 op
 let supply = v(vdd)
 
-* code ramp 0 to 127 and back, one step every 4 ns
+* code ramp 0 to 127 and back, one step every 5 ns
 * The sources feed inverting drivers, so a source is low when its code bit is high.
 echo "deskew: code ramp of $&steps steps"
 let step = 1
