@@ -184,8 +184,8 @@ not cover. A case whose fix belongs to later work says so, and stands in ``signo
      - The deskew bench read each code cold, drove the clock buffer weakly and let a lost and an added edge cancel.
      - Moderate
      - One ramp transient in steady state, the real drive, lost and added edges counted apart.
-     - ``benches/deskew.sp`` and its rows at every corner. It steps the code every 4 ns, twice the logic's rate,
-       to halve its time; it still takes about 14 CPU minutes a corner against a budget of 5 (pending
+     - ``benches/deskew.sp`` and its rows at every corner. It steps the code every 5 ns, faster than the logic's
+       8 ns, to cut its time; it still takes about 25 CPU minutes a corner against a budget of 5 (pending
        ``deskew_cpu_time``).
    * - V9
      - CI took over an hour.

@@ -184,5 +184,5 @@ says so) and let the logic bench train around the model of every corner without 
 
 Bench times in CPU minutes on one core, from this commit's runs: the lane bench about 6 at tt and ss and 10 at ff
 for the transistor lane, plus about 3 of block simulations and 1 of model and training; the model bench about 3.5;
-the deskew bench about 14; the logic bench about 4. Every figure not yet met, and every part of the specification
+the deskew bench about 25; the logic bench about 4. Every figure not yet met, and every part of the specification
 not yet built, stands in `signoff/pending`, which `make test` prints.
