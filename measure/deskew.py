@@ -64,13 +64,17 @@ def settled_delays(pairs, start, end, guard):
     return pairs[inside, 1] - pairs[inside, 0], pairs[inside]
 
 
-def ramp_table(time, code, pairs, guard, top=127, shortest=1e-9):
+def ramp_table(time, code, pairs, guard, top=127, shortest=1e-9, last_input=None):
     """Delay of each ramp interval from its last settled edge, with the settled spread.
 
     Returns the delays in ramp order, the spread (largest minus smallest settled delay in any
-    one interval) and the settled pairs used (the last of each interval).
+    one interval) and the settled pairs used (the last of each interval). An interval ends at
+    last_input, the clock's last input edge, if that comes first: the last edge has no edge
+    after it and leaves the line later than a running clock's edge.
     """
     intervals = code_intervals(time, code, shortest)
+    if last_input is not None:
+        intervals = [(value, start, min(end, last_input)) for value, start, end in intervals]
     found = [interval[0] for interval in intervals]
     if found != ramp_codes(top):
         raise ValueError(f"code sequence is not the ramp 0..{top}..0: {found[:8]}... ({len(found)} stretches)")
@@ -111,7 +115,7 @@ def figures(data, guard=1e-9, top=127):
         result[f"lost_edges_{phase}"] = lost
         result[f"added_edges_{phase}"] = added
         result[f"input_edges_{phase}"] = len(edges[source])
-        tables[phase] = ramp_table(time, data["code"], pairs, guard, top)
+        tables[phase] = ramp_table(time, data["code"], pairs, guard, top, last_input=edges[source][-1])
 
     steps, ranges, difference, spread = [], [], 0.0, 0.0
     for phase in ("ck", "ckb"):

@@ -124,6 +124,18 @@ def test_known_table_is_recovered():
     assert result["period"] == pytest.approx(PERIOD, rel=1e-4)
 
 
+def test_last_clock_edge_is_not_read():
+    waves = ramp(TABLE, TABLE)
+    # the clock's last rising edge leaves the line 12 ps late, as a lone edge did at ss
+    rises = deskew.waves.crossings(waves["time"], waves["ck_d"], SUPPLY / 2, +1)
+    late = rises[-1]
+    waves["ck_d"] = np.where(waves["time"] >= late - EDGE, np.interp(waves["time"] - 12e-12, waves["time"], waves["ck_d"]),
+                             waves["ck_d"])
+    result = deskew.figures(waves, top=3)
+    print(f"last edge 12 ps late: min step {result['min_step'] * 1e12:.2f} ps")
+    assert result["min_step"] == pytest.approx(6e-12, abs=0.5e-12)
+
+
 def test_swapped_weights_give_a_negative_step():
     swapped = np.array([1000e-12, 1014e-12, 1007e-12, 1021e-12])
     result = deskew.figures(ramp(swapped, swapped), top=3)

@@ -35,7 +35,7 @@ ck_out follows ck and ck_d follows ck (neither inverts). Each rx_delay input is 
 ### Notes for the lane
 
 - Delay from the rx_delay inputs to ck_d rising, code 0 to 127: 1400 to 2281 ps tt and 1848 to 2952 ps ss in steady state from this bench, and 1099 to 1839 ps ff from the earlier per-code bench.
-- The code must move by one step per word clock (review R6). The ramp in the bench, 0 to 127 and back at one step per 8 ns, lost and added no edge at tt and ss.
+- The code must move by one step per word clock (review R6). The ramp in the bench, 0 to 127 and back at one step every 5 ns, is judged at every corner for lost and added edges.
 - The loads in the bench are conservative: each output carries two slicer clock inputs and one demux clock input, while the lane puts one slicer and the demux on ck_d and one slicer on ckb_d.
 - With the line in the lane, its 496 transistors add to the quadratic subcircuit expansion of the lane deck.
 - Supply current of one rx_delay at 1 GHz, from a short local transient of the same deck with separate supplies: 1.38 mA at code 0 and 2.14 mA at code 127 (tt), 1.36 and 2.08 mA (ss), 1.43 and 2.26 mA (ff). rx_clkbuf with its whole load draws 0.72 mA (tt).
@@ -51,7 +51,7 @@ Two 1 GHz pulse sources with 60 ps edges feed a copy of the last two stages of r
 
 ### Run
 
-The transient lasts 2051 ns. The clock runs from the start, and the code moves by one step at every 8 ns word clock (review R6), from 0 up to 127 and back down to 0. The clock stops 8 ns after the last step, and the line empties before the end. The transient runs with KLU, device bypass and a fixed maximum step of 10 ps (100 steps a clock period, the step of the earlier per-code runs).
+The transient lasts 1286 ns. The clock runs from the start, and the code moves by one step every 5 ns, from 0 up to 127 and back down to 0. That is faster than the logic's one step per 8 ns word clock (review R6): each step is the same event, and an edge in flight still sees at most one step, but the run takes 40 % less time. Clock edges enter the line 1.1 ns after each step, so the first edge after the 1 ns guard leaves the line before the next step at every code and corner (the longest delay is 2.95 ns at ss). A 4 ns step left the slowest codes with no settled edge. The clock stops 8 ns after the last step, and the line empties before the end. The transient runs with KLU and device bypass, and the truncation error sets the time step (at most 50 ps).
 
 Bit 0 changes at every step. ngspice kept only 998 of the 1018 points of its `alter` list, so its source is a train of 127 pulses at the same times. The bits above it take `alter` lists of 510 points or fewer.
 
