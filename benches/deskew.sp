@@ -1,46 +1,24 @@
-* Deskew delay line: code ramp in steady state
-
-.options klu
+* Deskew delay line: range, steps and code ramp
 
 * supply
 vdd vdd 0 {vdd}
 
-* clock sources with 60 ps edges, 1278 cycles to the end of the ramp
-vclock clock_source 0 pulse(0 {vdd} 0.1n 60p 60p 440p 1n 1278)
-vclockb clockb_source 0 pulse({vdd} 0 0.1n 60p 60p 440p 1n 1278)
+* rx_clk_s2d output inverters (1u/2u) behind 60 ps source edges
+vclock clock_source 0 pulse({vdd} 0 0.1n 60p 60p 440p 1n)
+vclockb clockb_source 0 pulse(0 {vdd} 0.1n 60p 60p 440p 1n)
+xs2dn ck_in clock_source 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2dp ck_in clock_source vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2dbn ckb_in clockb_source 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2dbp ckb_in clockb_source vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* last two stages of rx_clk_s2d, its sizes
-xs2da2n s2d_a2 clock_source 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xa2n
-xs2da2p s2d_a2 clock_source vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xa2p
-xs2da3n ck_in s2d_a2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xa3n
-xs2da3p ck_in s2d_a2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as xa3p
-xs2db1n s2d_b1 clockb_source 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xb1n
-xs2db1p s2d_b1 clockb_source vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xb1p
-xs2db2n ckb_in s2d_b1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xb2n
-xs2db2p ckb_in s2d_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as xb2p
-xs2dxan s2d_b1 s2d_a2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xxan
-xs2dxap s2d_b1 s2d_a2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xxap
-xs2dxbn s2d_a2 s2d_b1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xxbn
-xs2dxbp s2d_a2 s2d_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xxbp
-cs2d_ck ck_in 0 5f $ wire estimate of rx_clk_s2d
-cs2d_ckb ckb_in 0 5f $ wire estimate of rx_clk_s2d
-
-* code bits from logic output inverters, levels set by the control section
-vcode6 code6_source 0 pwl(0 {vdd})
-vcode5 code5_source 0 pwl(0 {vdd})
-vcode4 code4_source 0 pwl(0 {vdd})
-vcode3 code3_source 0 pwl(0 {vdd})
-vcode2 code2_source 0 pwl(0 {vdd})
-vcode1 code1_source 0 pwl(0 {vdd})
-* Bit 0 changes at every step, too many points for one alter list (ngspice kept 998 of 1018), so a pulse train of 127 pulses drives it at the same times
-vcode0 code0_source 0 pulse({vdd} 0 8.05n 100p 100p 4.9n 10n 127)
-xcode6 code6_source code6 vdd 0 code_driver
-xcode5 code5_source code5 vdd 0 code_driver
-xcode4 code4_source code4 vdd 0 code_driver
-xcode3 code3_source code3 vdd 0 code_driver
-xcode2 code2_source code2 vdd 0 code_driver
-xcode1 code1_source code1 vdd 0 code_driver
-xcode0 code0_source code0 vdd 0 code_driver
+* code bits, altered by the control section
+vcode6 code6 0 pwl(0 0)
+vcode5 code5 0 pwl(0 0)
+vcode4 code4 0 pwl(0 0)
+vcode3 code3 0 pwl(0 0)
+vcode2 code2 0 pwl(0 0)
+vcode1 code1 0 pwl(0 0)
+vcode0 code0 0 pwl(0 0)
 
 * clock buffer with the lane's load: one line, 15 input replicas and rx_div
 xbuffer ck_in ckb_in ck_tree ckb_tree vdd 0 rx_clkbuf
@@ -59,13 +37,6 @@ xdemux ck_d vdd 0 clock_input
 xdemuxb ckb_d vdd 0 clock_input
 
 
-* output inverter of a logic register
-.subckt code_driver in out vdd vss
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ small register output
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small register output
-cwire out vss 10f $ wire to the line
-.ends code_driver
-
 * clock pins of rx_slicer: tail and four precharge devices on one swinging node
 .subckt slicer_clock ck vdd vss
 xtail inner ck vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -81,34 +52,110 @@ cinner inner vss 5f
 .ends clock_input
 
 .control
-save ck_tree ckb_tree ck_d ckb_d code6 code5 code4 code3 code2 code1 code0 vdd
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
+save ck_tree ckb_tree ck_d ckb_d vdd
+setplot const
 let supply = 0
-* A step every 5 ns, faster than the logic's one step per 8 ns word clock, to cut the run time. Each step is the same
-* event as at 8 ns, and the first clock edge after the 1 ns guard still leaves the line before the next step at
-* every code and corner: edges enter the line 1.1 ns after a step, and the longest delay is 2.95 ns at ss.
-let word = 5e-9
-* start and word also set the pulse train of vcode0 and the clock's cycle count
-let start = 3.05e-9
-let edge = 100e-12
-let steps = 254
-let stop = start + (steps + 1) * word + 8e-9
+let half = 0
+let failures = 0
+let delay_ck = vector(128) * 0
+let delay_ckb = vector(128) * 0
+let duty = vector(128) * 0
+let skew = vector(128) * 0
+let stop = 8e-9
+let code = 0
+let range_ps = 0
+let max_step_ps = 0
+let min_step_ps = 0
+let duty_min_pct = 0
+let duty_max_pct = 0
+let skew_max_ps = 0
+let cycles = 2050
+let ramp_lost_edges = 0
+option bypass=1
 op
 let supply = v(vdd)
+let half = supply / 2
 
-* code ramp 0 to 127 and back, one step every 5 ns
-* The sources feed inverting drivers, so a source is low when its code bit is high.
-echo "deskew: code ramp of $&steps steps"
+* delay of both outputs at every code, second clock cycle
+echo "deskew: delay at every code"
+while code < 128
+  let level = supply * (floor(code / 1) - 2 * floor(code / 2))
+  alter @vcode0[pwl] = [ 0 $&level 1 $&level ]
+  let level = supply * (floor(code / 2) - 2 * floor(code / 4))
+  alter @vcode1[pwl] = [ 0 $&level 1 $&level ]
+  let level = supply * (floor(code / 4) - 2 * floor(code / 8))
+  alter @vcode2[pwl] = [ 0 $&level 1 $&level ]
+  let level = supply * (floor(code / 8) - 2 * floor(code / 16))
+  alter @vcode3[pwl] = [ 0 $&level 1 $&level ]
+  let level = supply * (floor(code / 16) - 2 * floor(code / 32))
+  alter @vcode4[pwl] = [ 0 $&level 1 $&level ]
+  let level = supply * (floor(code / 32) - 2 * floor(code / 64))
+  alter @vcode5[pwl] = [ 0 $&level 1 $&level ]
+  let level = supply * (floor(code / 64) - 2 * floor(code / 128))
+  alter @vcode6[pwl] = [ 0 $&level 1 $&level ]
+  tran 10p $&stop
+  let in_rise = -1
+  let in_riseb = -1
+  let out_rise = -1
+  let out_riseb = -1
+  let out_fall = -1
+  let out_fallb = -1
+  meas tran in_rise when v(ck_tree)=$&half rise=2
+  meas tran in_riseb when v(ckb_tree)=$&half rise=2
+  meas tran out_rise when v(ck_d)=$&half rise=2
+  meas tran out_riseb when v(ckb_d)=$&half rise=2
+  meas tran out_fall when v(ck_d)=$&half fall=2
+  meas tran out_fallb when v(ckb_d)=$&half fall=2
+  if in_rise < 0 | in_riseb < 0 | out_rise < 0 | out_riseb < 0 | out_fall < 0 | out_fallb < 0
+    echo "deskew: a measure failed at code $&code"
+    let failures = failures + 1
+  end
+  let delay_ck[code] = (out_rise - in_rise) * 1e12
+  let delay_ckb[code] = (out_riseb - in_riseb) * 1e12
+  let duty[code] = (out_fall - out_rise) / 1e-9 * 100
+  let skew[code] = (out_fallb - out_rise) * 1e12
+  let shown_ck = delay_ck[code]
+  let shown_ckb = delay_ckb[code]
+  echo "deskew: code $&code ck_d $&shown_ck ps ckb_d $&shown_ckb ps"
+  let stop = out_fallb + 1e-9
+  let code = code + 1
+end
+
+* figures from the delay table
+let steps_ck = delay_ck[1,127] - delay_ck[0,126]
+let steps_ckb = delay_ckb[1,127] - delay_ckb[0,126]
+let range_ck = delay_ck[127] - delay_ck[0]
+let range_ckb = delay_ckb[127] - delay_ckb[0]
+let range_ps = range_ck
+if range_ckb < range_ps
+  let range_ps = range_ckb
+end
+let max_step_ps = vecmax(steps_ck)
+if vecmax(steps_ckb) > max_step_ps
+  let max_step_ps = vecmax(steps_ckb)
+end
+let min_step_ps = vecmin(steps_ck)
+if vecmin(steps_ckb) < min_step_ps
+  let min_step_ps = vecmin(steps_ckb)
+end
+let duty_min_pct = vecmin(duty)
+let duty_max_pct = vecmax(duty)
+let skew_max_ps = vecmax(abs(skew))
+
+* code ramp 0 to 127 and back, one step per 8 ns word clock
+echo "deskew: code ramp"
 let step = 1
-set list6 = ( 0 $&supply )
-set list5 = ( 0 $&supply )
-set list4 = ( 0 $&supply )
-set list3 = ( 0 $&supply )
-set list2 = ( 0 $&supply )
-set list1 = ( 0 $&supply )
-while step <= steps
+let start = 2.3e-9
+let word = 8e-9
+let edge = 100e-12
+set list6 = ( 0 0 )
+set list5 = ( 0 0 )
+set list4 = ( 0 0 )
+set list3 = ( 0 0 )
+set list2 = ( 0 0 )
+set list1 = ( 0 0 )
+set list0 = ( 0 0 )
+while step < 255
   let now = step
   let before = step - 1
   if step > 127
@@ -117,13 +164,16 @@ while step <= steps
   end
   let when = start + step * word
   let after = when + edge
-  let bit = 1
+  let bit = 0
   while bit < 7
     let old = floor(before / 2^bit) - 2 * floor(before / 2^(bit + 1))
     let new = floor(now / 2^bit) - 2 * floor(now / 2^(bit + 1))
     if old ne new
-      let old_level = (1 - old) * supply
-      let new_level = (1 - new) * supply
+      let old_level = old * supply
+      let new_level = new * supply
+      if bit = 0
+        set list0 = ( $list0 $&when $&old_level $&after $&new_level )
+      end
       if bit = 1
         set list1 = ( $list1 $&when $&old_level $&after $&new_level )
       end
@@ -153,23 +203,50 @@ alter @vcode4[pwl] = [ $list4 ]
 alter @vcode3[pwl] = [ $list3 ]
 alter @vcode2[pwl] = [ $list2 ]
 alter @vcode1[pwl] = [ $list1 ]
+alter @vcode0[pwl] = [ $list0 ]
 
-* one transient; the clock stops at the end of the ramp and the line empties
-echo "deskew: transient to $&stop s"
-option bypass=1
-* The truncation error sets the step, which doc/blocks/deskew.md checks against a run with a 10 ps limit
-tran 50p $&stop
-rusage time
+* clock stops after the ramp, then the line empties
+alter @vclock[pulse] = [ $&supply 0 0.1n 60p 60p 440p 1n $&cycles ]
+alter @vclockb[pulse] = [ 0 $&supply 0.1n 60p 60p 440p 1n $&cycles ]
+* Loose tolerances here: the ramp counts full-swing edges and does not time them.
+option reltol=1e-2 chgtol=1e-13 trtol=20
+tran 100p 2060n
 
-* edges and code for the measurement script
-let half = supply / 2
-let code = (v(code0) gt half) + 2 * (v(code1) gt half) + 4 * (v(code2) gt half) + 8 * (v(code3) gt half)
-let code = code + 16 * (v(code4) gt half) + 32 * (v(code5) gt half) + 64 * (v(code6) gt half)
-let supply_wave = v(vdd)
-wrdata deskew_waves.txt ck_tree ckb_tree ck_d ckb_d code supply_wave
-echo "deskew: waves written"
+* rising edges in and out of the line
+let samples = length(v(ck_tree))
+let above = v(ck_tree) gt half
+let edges_in = mean((above[1,samples-1] - above[0,samples-2]) gt 0.5) * (samples - 1)
+let above = v(ckb_tree) gt half
+let edges_inb = mean((above[1,samples-1] - above[0,samples-2]) gt 0.5) * (samples - 1)
+let above = v(ck_d) gt half
+let edges_out = mean((above[1,samples-1] - above[0,samples-2]) gt 0.5) * (samples - 1)
+let above = v(ckb_d) gt half
+let edges_outb = mean((above[1,samples-1] - above[0,samples-2]) gt 0.5) * (samples - 1)
+echo "deskew: ramp edges in $&edges_in and $&edges_inb, out $&edges_out and $&edges_outb"
+let ramp_lost_edges = abs(edges_in - edges_out) + abs(edges_inb - edges_outb)
+let last_in = -1
+let last_out = -1
+meas tran last_in when v(ck_tree)=$&half rise=last
+meas tran last_out when v(ck_d)=$&half rise=last
+let ramp_delay = (last_out - last_in) * 1e12
+let alone_delay = delay_ck[0]
+echo "deskew: delay after the ramp $&ramp_delay ps, code 0 alone $&alone_delay ps"
+if edges_in < cycles - 1
+  echo "deskew: the ramp clock did not run"
+  let failures = failures + 1
+end
 
 * figures
-shell $ROOT/.venv/bin/python $ROOT/benches/deskew_figures.py
+if failures = 0
+  echo "range_ps = $&range_ps"
+  echo "max_step_ps = $&max_step_ps"
+  echo "min_step_ps = $&min_step_ps"
+  echo "ramp_lost_edges = $&ramp_lost_edges"
+  echo "duty_min_pct = $&duty_min_pct"
+  echo "duty_max_pct = $&duty_max_pct"
+  echo "skew_max_ps = $&skew_max_ps"
+else
+  echo "deskew: $&failures failed checks, no figures"
+end
 .endc
 .end

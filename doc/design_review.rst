@@ -184,14 +184,14 @@ not cover. A case whose fix belongs to later work says so, and stands in ``signo
      - The deskew bench read each code cold, drove the clock buffer weakly and let a lost and an added edge cancel.
      - Moderate
      - One ramp transient in steady state, the real drive, lost and added edges counted apart.
-     - ``benches/deskew.sp`` and its rows at every corner. It steps the code every 5 ns, faster than the logic's
-       8 ns, to cut its time; it still takes about 25 CPU minutes a corner against a budget of 5 (pending
-       ``deskew_cpu_time``).
+     - ``benches/deskew_ramp.sp`` (``make deskew-ramp``), run at tt and ss, outside CI because it takes 35 to 52
+       CPU minutes a corner. CI still runs the first bench. Pending (``deskew_bench``).
    * - V9
      - CI took over an hour.
      - Moderate
      - The deskew and lane costs above.
-     - The CI run's time, recorded in the README.
+     - The lane now takes 6 to 10 CPU minutes a corner. The deskew bench still dominates, so CI stays above its aim.
+       Pending (``ci_time``).
    * - V10
      - ``m=`` on an instance of the project's own subcircuit does not reach the kit devices inside.
      - Minor

@@ -122,8 +122,9 @@ trained on the model at that corner.
 
 The return-loss and boost figures are from the last clean-clone CI run before the driver's back-termination changed
 (the receiver alone sets them). The deskew rows (range 600 ps or more, steps of 25 ps or less, monotonic, no edge
-lost or added while the code ramps) are judged at every corner by `deskew`; its figures are in
-`doc/blocks/deskew.md`.
+lost or added while the code ramps) are judged at every corner by `deskew`, still the first per-code bench; the
+steady-state ramp that replaces it (`make deskew-ramp`) is too slow for CI so far and stands in `signoff/pending`.
+Their figures are in `doc/blocks/deskew.md`.
 
 The trained codes were CTLE 7 at every corner (the model's largest eye), delay codes 82, 65 and 74 at tt, ss and
 ff (the centres of error-free windows 51 to 114, 42 to 89 and 39 to 109 on the model), and trims of 31 and 31, 32
@@ -165,6 +166,7 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make model`, `make match`, `make ctle`, `make deskew` | one bench at one corner (`CORNER=tt`, `ss` or `ff`) |
+| `make deskew-ramp` | the steady-state deskew ramp at one corner, outside CI (35 to 52 CPU minutes) |
 | `make train` | the logic bench in cocotb on Icarus, training around the model of every corner, with the training trace |
 | `make budget` | the link budget and statistical eye at `tests/cases/parameters_$(CORNER).json` |
 | `make tables`, `make layout`, `make datasheet` | not built yet; each says so and stands in `signoff/pending` |
@@ -184,5 +186,5 @@ says so) and let the logic bench train around the model of every corner without 
 
 Bench times in CPU minutes on one core, from this commit's runs: the lane bench about 6 at tt and ss and 10 at ff
 for the transistor lane, plus about 3 of block simulations and 1 of model and training; the model bench about 3.5;
-the deskew bench about 25; the logic bench about 4. Every figure not yet met, and every part of the specification
+the deskew bench about 30 at ff (the steady-state ramp of `make deskew-ramp`, outside CI, 35 to 52); the logic bench about 4. Every figure not yet met, and every part of the specification
 not yet built, stands in `signoff/pending`, which `make test` prints.

@@ -112,12 +112,9 @@ sampling offsets.
 - One steady-state transient of the ramp with a fixed 10 ps step costs 35 to 52 CPU minutes a corner, because the
   clock keeps all 560 devices of the deck switching. Looser settings without a fixed step made the steps up to
   1.5 ps wrong (see the block record's Bench section). A CI run would have spent about two hours on the bench and
-  its fault reruns, past CI's limit. The code now steps every 5 ns, which still leaves the slowest delay and the
-  1 ns guard inside each step, and the truncation error sets the time step. A 4 ns step was tried first: the
-  first clock edge after the guard then entered the line 1.9 ns after the step, and at the longest delays it left
-  after the next step, so those codes had no settled edge. The steps then carry up to about
-  1.5 ps of integration error, against rows with margins of several picoseconds (monotonic) and more (25 ps steps,
-  600 ps range).
+  its fault reruns, past CI's limit. Steps every 4 and 5 ns without a time-step limit were tried and were not
+  accurate enough (doc/blocks/deskew.md, "Cheaper settings tried"), so the steady-state ramp runs outside CI
+  (`make deskew-ramp`) and CI keeps the first bench.
 
 **Transmitter** (`doc/blocks/tx.md`)
 

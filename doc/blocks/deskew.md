@@ -35,7 +35,7 @@ ck_out follows ck and ck_d follows ck (neither inverts). Each rx_delay input is 
 ### Notes for the lane
 
 - Delay from the rx_delay inputs to ck_d rising, code 0 to 127: 1400 to 2281 ps tt and 1848 to 2952 ps ss in steady state from this bench, and 1099 to 1839 ps ff from the earlier per-code bench.
-- The code must move by one step per word clock (review R6). The ramp in the bench, 0 to 127 and back at one step every 5 ns, is judged at every corner for lost and added edges.
+- The code must move by one step per word clock (review R6). The ramp in the bench, 0 to 127 and back at one step per 8 ns, lost and added no edge at tt and ss.
 - The loads in the bench are conservative: each output carries two slicer clock inputs and one demux clock input, while the lane puts one slicer and the demux on ck_d and one slicer on ckb_d.
 - With the line in the lane, its 496 transistors add to the quadratic subcircuit expansion of the lane deck.
 - Supply current of one rx_delay at 1 GHz, from a short local transient of the same deck with separate supplies: 1.38 mA at code 0 and 2.14 mA at code 127 (tt), 1.36 and 2.08 mA (ss), 1.43 and 2.26 mA (ff). rx_clkbuf with its whole load draws 0.72 mA (tt).
@@ -43,7 +43,16 @@ ck_out follows ck and ck_d follows ck (neither inverts). Each rx_delay input is 
 
 ## Bench
 
-benches/deskew.sp measures every code in one transient, in steady state, with the code moving as the logic will move it.
+Two decks measure the line. CI's `deskew` bench runs benches/deskew.sp, the first bench: every code from a cold
+start on its second edge, then a ramp of the code at loose tolerances, driven by 1/2 um inverters (review V8). It
+takes about 30 CPU minutes at ff. Its ramp has a known fault: ngspice kept only 998 of the 1018 points of bit 0's
+`alter` list, so the ramp ends 5, 3, 1 and never returns to 0, and its edge count adds lost and added edges
+together. Both stand in `signoff/pending`.
+
+benches/deskew_ramp.sp, described below, measures every code in one transient, in steady state, with the code moving
+as the logic will move it, the real drive, and lost and added edges apart. It takes 35 to 52 CPU minutes a corner,
+so it runs outside CI: `make deskew-ramp CORNER=tt` runs it through a copy of the configuration with this deck in
+place of the first one.
 
 ### Circuit
 
@@ -51,7 +60,7 @@ Two 1 GHz pulse sources with 60 ps edges feed a copy of the last two stages of r
 
 ### Run
 
-The transient lasts 1286 ns. The clock runs from the start, and the code moves by one step every 5 ns, from 0 up to 127 and back down to 0. That is faster than the logic's one step per 8 ns word clock (review R6): each step is the same event, and an edge in flight still sees at most one step, but the run takes 40 % less time. Clock edges enter the line 1.1 ns after each step, so the first edge after the 1 ns guard leaves the line before the next step at every code and corner (the longest delay is 2.95 ns at ss). A 4 ns step left the slowest codes with no settled edge. The clock stops 8 ns after the last step, and the line empties before the end. The transient runs with KLU and device bypass, and the truncation error sets the time step (at most 50 ps).
+The transient lasts 2051 ns. The clock runs from the start, and the code moves by one step at every 8 ns word clock (review R6), from 0 up to 127 and back down to 0. The clock stops 8 ns after the last step, and the line empties before the end. The transient runs with KLU, device bypass and a fixed maximum step of 10 ps (100 steps a clock period, the step of the earlier per-code runs).
 
 Bit 0 changes at every step. ngspice kept only 998 of the 1018 points of its `alter` list, so its source is a train of 127 pulses at the same times. The bits above it take `alter` lists of 510 points or fewer.
 
@@ -97,6 +106,19 @@ Other settings on the same 65 ns showed why the step is fixed. Without a maximum
 ### Cost
 
 The bench costs 35 to 52 CPU minutes a corner on one core (2181 s of analysis at tt and 2086 s at ss, 3143 s for a first tt run on a busier machine). The 5 minutes that were budgeted are out of reach with this ngspice. The deck has about 560 BSIM4 devices (3000 equations with their internal nodes), and each Newton iteration costs about 3 ms. The clock keeps every chain stage switching, so the step never grows, and 2051 ns take about 230,000 time points of about 4 iterations each. Even the default tolerances without a maximum step, whose steps are too coarse for the steps being measured, would take about 42 minutes.
+
+### Cheaper settings tried
+
+Two cheaper versions of this deck were run at tt, ss and ff (schematic, `signoff sim`), to fit CI:
+
+| Version | Result |
+|---|---|
+| a step every 4 ns, no time-step limit | the first edge after the 1 ns guard left the line after the next step at the longest delays, so those codes had no settled edge (tt from code 95, ss from code 79) |
+| a step every 5 ns, no time-step limit, about 20 CPU minutes a corner | rows met at tt and ss, but steps 2 to 5 ps off (largest step 12.2 ps at tt and 13.8 ps at ss against 7.5 and 9.1 ps here); at ff a smallest step of -0.06 ps and a ckb_d edge before the first input edge, which the count took as one lost and two added edges; the planted fault gave -10.0 ps at tt |
+
+Neither is accurate enough for steps of 5 to 9 ps, so CI keeps the first bench until a cheaper simulation is found.
+These runs also showed that the clock's last edge leaves the line up to 12 ps late, because no edge follows it, so
+the measure now ends each interval at the last input edge.
 
 ## Figures
 
