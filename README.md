@@ -135,7 +135,7 @@ The planted faults and what catches them:
 | Fault | Slip | Caught by |
 |---|---|---|
 | `tests/faults/rx_delay_swapped_weight.patch` | delay-line decoder weights of code bits 0 and 1 swapped | `deskew_monotonic` at every corner |
-| `tests/faults/tx_driver_open_termination.patch` | back-termination capacitors returned to the pad, leaving it open | `crosstalk_penalty` in the model (44, 64 and 36 % at tt, ss and ff in hand runs of the model) |
+| `tests/faults/tx_driver_open_termination.patch` | back-termination capacitors returned to the pad, leaving it open | `crosstalk_penalty` in the model (53.8 % at ss from the model bench on a patched copy) |
 | `tests/faults/rx_checker_no_runs.patch` | PRBS checker that does not count long runs | `logic_failures` (stuck wires pass) |
 
 Not yet built, and listed in `signoff/pending` with the reason: the offset bench with mismatch, the crossings and

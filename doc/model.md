@@ -54,7 +54,7 @@ about code 32, with the step from 31 to 32 as measured. In calibration the input
 | `link.replay(code, victim, left, right, start_s)` | time and noiseless slicer input, the first bit launched at `start_s` |
 | `link.sampling_phase(delay_code)` | even slicer's clock minus the eye centre (s) |
 | `link.budget(code)` | the figures that `make budget` prints |
-| `link.without_back_termination()` | the same link with 50 ohm and 5 pF taken off the driver's pad admittance |
+| `link.without_back_termination()` | the same link with the 100 ohm and 10 pF back-termination taken off the driver's pad admittance |
 | `Receiver(link, wires, seed, skew_s, offsets_v)` | the training receiver |
 | `receiver.step(sent, delay_codes, trims, calibration)` | the demux words of this cycle, five cycles late |
 | `receiver.eye_codes(wire)` | first and last delay code that samples inside the eye at 1e-12 |
@@ -65,29 +65,24 @@ about code 32, with the step from 31 to 32 as measured. In calibration the input
 `doc/figures/budget_eye.png`. `make budget PARAMETERS=file.json` takes any other parameters file. The script
 also prints the penalty with the back-termination removed.
 
-The figures below come from `tests/cases/parameters_handwritten_tt.json`, a hand-written test input that
-`tests/handwritten_parameters.py` builds from the design-time figures of the block records at tt. They are model
-figures on typed-in inputs, not from a block simulation, and they show how the model behaves, not the design.
+The figures below are the model's at CTLE code 7 and an estimated 1e-12, from the parameters that
+`model/blocks.py` measured on the schematic at each corner (`tests/cases/parameters_*.json`), with the
+back-termination of 100 ohm and 10 pF. The tt column is `make budget CORNER=tt`; ss and ff come from the same
+functions on those corners' files.
 
-| Figure at tt, CTLE code 7 | Model on the hand-written input |
-|---|---|
-| Signal current at DC | ±0.448 mA |
-| Transimpedance at DC and 1 GHz | 1860 and 1947 ohm |
-| Noise at the slicer input | 2.33 mV rms |
-| Eye height and width at 1e-12, neighbours quiet | 1209 mV, 0.81 UI |
-| Eye height and width at 1e-12, neighbours toggling | 943 mV, 0.60 UI |
-| Crosstalk penalty | 22.0 % |
-| Crosstalk penalty, back-termination removed | 37.3 % |
-
-The hand-written receiver is linear, so its eye is larger than the transistor lane's (833 mV at tt), in which
-rx_s2d compresses.
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Eye height and width, neighbours quiet | 1211 mV, 0.84 UI | 933 mV, 0.78 UI | 1346 mV, 0.79 UI |
+| Eye height and width, neighbours toggling | 1075 mV, 0.69 UI | 794 mV, 0.64 UI | 1229 mV, 0.65 UI |
+| Crosstalk penalty | 11.3 % | 15.0 % | 8.7 % |
+| Crosstalk penalty, back-termination removed | 44.4 % | 63.7 % | 36.3 % |
 
 ## Planted fault
 
 `tests/faults/tx_driver_open_termination.patch` returns the back-termination's MIM capacitors to the pad instead
-of vss, which leaves the termination open. On the hand-written input, taking the termination off the driver's
-admittance raises the penalty from 22.0 % to 37.3 %, above the specification's 30 %. A driver recomputed by hand
-as RS alone (1.95 kohm with 20 fF of wire) gives the same 37.3 %.
+of vss, which leaves the termination open. The model bench then measures the driver without its termination, and
+the penalty rises above the specification's 30 % (53.8 % at ss in a `signoff sim` run of the model bench on a
+patched copy).
 
 ## Limits of the model
 
