@@ -100,9 +100,8 @@ estimates that rest on that noise and jitter. `doc/model.md` describes it.
 
 All figures below are from the schematics with junction areas and estimated wire loads. `rx_frontend` is not
 drawn yet, so nothing here is from an extracted layout. Transient runs are noiseless and prove no error rate; each
-lane run compares 128 bits. Unless a row says otherwise, the figures come from `signoff sim` runs of each bench at
-each corner on the commit that added this table; the lane rows are from the lane bench on the codes that the RTL
-trained on the model at that corner.
+lane run compares 128 bits. The figures come from one clean-clone run of `.ci/run` (`make test`) on commit d22cbc8;
+the lane rows are from the lane bench on the codes that the RTL trained on the model at that corner in that run.
 
 | Row | Specification | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -111,17 +110,19 @@ trained on the model at that corner.
 | Eye width at the slicer input | 0.5 UI or more at ss (0.65 stretch) | 0.85 UI | 0.80 UI | 0.83 UI | `lane` |
 | Threshold margin at the trained phase (printed) | | 501 mV | 340 mV | 558 mV | `lane` |
 | Energy per bit, with the clock path's share | 60 pJ/bit or less at tt (30 stretch) | 8.4 pJ/bit | 7.5 pJ/bit | 11.3 pJ/bit | `lane` |
-| Crosstalk penalty at an estimated 1e-12 (model) | 30 % or less | 11.3 % | 15.0 % | 8.7 % | `model` |
+| Crosstalk penalty at an estimated 1e-12 (model) | 30 % or less | 11.2 % | 15.0 % | 8.6 % | `model` |
 | Model against transistors, eye height | 20 % or less | 5.2 % | 1.7 % | 17.1 % | `lane` |
 | Model against transistors, eye width | 20 % or less | 0.0 % | 2.5 % | 2.4 % | `lane` |
 | Model's eye centre against the transistors' (own row) | 50 ps or less | 21.6 ps | 43.4 ps | 12.9 ps | `lane` |
 | Return loss to 250 MHz, 50 ohm, pad and ESD | -10 dB or better | -13.3 dB | -12.5 dB | -12.1 dB | `match` |
 | CTLE boost at 1 GHz, code 0 | 1 dB or less at ss | 0.19 dB | 0.27 dB | 0.12 dB | `ctle` |
 | CTLE boost at 1 GHz, code 7 | 7 dB or more at ss | 10.0 dB | 10.9 dB | 8.8 dB | `ctle` |
+| Deskew range | 600 ps or more | 881 ps | 1104 ps | 740 ps | `deskew` |
+| Largest and smallest deskew step | 25 ps or less, 0 ps or more | 7.3, 6.5 ps | 9.0, 8.3 ps | 6.2, 5.5 ps | `deskew` |
+| Clock edges lost while the code ramps | 0 | 0 | 0 | 0 | `deskew` |
 | Logic bench failures, calibrations flagged, unknown outputs after reset | 0, 1 or more, 0 | 0, 4, 0 | | | `logic` |
 
-The return-loss and boost figures are from the last clean-clone CI run before the driver's back-termination changed
-(the receiver alone sets them). The deskew rows (range 600 ps or more, steps of 25 ps or less, monotonic, no edge
+The deskew rows (range 600 ps or more, steps of 25 ps or less, monotonic, no edge
 lost or added while the code ramps) are judged at every corner by `deskew`, still the first per-code bench; the
 steady-state ramp that replaces it (`make deskew-ramp`) is too slow for CI so far and stands in `signoff/pending`.
 Their figures are in `doc/blocks/deskew.md`.
@@ -134,7 +135,7 @@ The planted faults and what catches them:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `tests/faults/rx_delay_swapped_weight.patch` | delay-line decoder weights of code bits 0 and 1 swapped | `deskew_monotonic` at every corner |
+| `tests/faults/rx_delay_swapped_weight.patch` | delay-line decoder weights of code bits 0 and 1 swapped | `deskew_monotonic`, but it is out of the configuration for now: its reruns of the deskew bench put CI past its limit (`signoff/pending`, `fault_deskew`) |
 | `tests/faults/tx_driver_open_termination.patch` | back-termination capacitors returned to the pad, leaving it open | `crosstalk_penalty` in the model (53.8 % at ss from the model bench on a patched copy) |
 | `tests/faults/rx_checker_no_runs.patch` | PRBS checker that does not count long runs | `logic_failures` (stuck wires pass) |
 
@@ -184,7 +185,8 @@ give it the run's folder:
 The parameter sets in `tests/cases/parameters_*.json` are written by `model/blocks.py` at each corner (each file
 says so) and let the logic bench train around the model of every corner without ngspice.
 
-Bench times in CPU minutes on one core, from this commit's runs: the lane bench about 6 at tt and ss and 10 at ff
-for the transistor lane, plus about 3 of block simulations and 1 of model and training; the model bench about 3.5;
-the deskew bench about 30 at ff (the steady-state ramp of `make deskew-ramp`, outside CI, 35 to 52); the logic bench about 4. Every figure not yet met, and every part of the specification
+Bench times in CPU minutes on one core: the lane bench about 6 at tt and ss and 10 at ff for the transistor lane,
+plus about 3 of block simulations and 1 of model and training; the model bench about 3.5; the logic bench about 4;
+the deskew bench 30 to 55 at ff (55 in the CI run of the table, beside the lanes), and the steady-state ramp of
+`make deskew-ramp`, outside CI, 35 to 52. The main phase of that CI run's `signoff run` took 56 minutes. Every figure not yet met, and every part of the specification
 not yet built, stands in `signoff/pending`, which `make test` prints.
