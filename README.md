@@ -146,7 +146,7 @@ the chain's offset correction, the OpenROAD flow of the logic, the layout of `rx
 ![Eye at the slicer input, slow corner](doc/figures/lane_eye_ss.png)
 
 The eyes at ss (above) and tt (`doc/figures/lane_eye_tt.png`) were drawn by `benches/lane.py --analyse --plot` from
-the folders of the trained lane runs in the table. The channel's loss and crosstalk are in `doc/figures/channel_loss.png` (-3.0 dB,
+the folders of `signoff sim` lane runs of the same code on trained codes, whose figures equal the table's. The channel's loss and crosstalk are in `doc/figures/channel_loss.png` (-3.0 dB,
 far-end crosstalk -26 dB and near-end crosstalk -21 dB at 1 GHz, from the ladder in ngspice), the model's
 statistical eye and bathtub at tt in `doc/figures/budget_eye.png` (`make budget`), and a training trace in
 `doc/figures/training_trace.png` (`make train`, the RTL around the model of tt).
