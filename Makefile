@@ -7,7 +7,7 @@ CORNER ?= tt
 CHANNEL := build/channel/channel.sp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup channel lane model match ctle deskew deskew-ramp test signoff pending tables budget train layout datasheet clean
+.PHONY: setup channel lane model match ctle deskew test signoff pending tables budget train layout datasheet clean
 
 # Python environment
 $(VENV)/stamp: requirements.txt
@@ -26,12 +26,6 @@ channel: $(CHANNEL)
 # Benches at one corner
 lane model match ctle deskew: $(CHANNEL)
 	signoff sim signoff/armorlane.toml $@ --corner $(CORNER)
-
-# Steady-state deskew ramp, outside CI: the configuration with the ramp deck in place of the per-code one
-deskew-ramp: $(CHANNEL)
-	mkdir -p build
-	sed 's|deck = "benches/deskew.sp"|deck = "benches/deskew_ramp.sp"|' signoff/armorlane.toml > build/deskew_ramp.toml
-	signoff sim build/deskew_ramp.toml deskew --corner $(CORNER) --out build/signoff/deskew_ramp_$(CORNER)
 
 # Tests, then sign-off of every configuration
 test: $(CHANNEL)

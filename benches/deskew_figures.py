@@ -39,7 +39,7 @@ def main():
     print(f"min_step_ps = {result['min_step'] * 1e12:.3f}")
     print(f"ramp_lost_edges = {result['lost_edges_ck'] + result['lost_edges_ckb']}")
     print(f"ramp_added_edges = {result['added_edges_ck'] + result['added_edges_ckb']}")
-    print(f"up_down_difference_ps = {result['up_down_difference'] * 1e12:.3f}")
+    print(f"return_difference_ps = {result['return_difference'] * 1e12:.3f}")
     print(f"settled_spread_ps = {result['settled_spread'] * 1e12:.3f}")
     print(f"duty_min_pct = {result['duty_min'] * 100:.3f}")
     print(f"duty_max_pct = {result['duty_max'] * 100:.3f}")

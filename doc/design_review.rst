@@ -46,7 +46,7 @@ whose test belongs to later work says so, and its part stands in ``signoff/pendi
      - A code written in one step moves the delay by up to 860 ps at ss and swallows clock edges.
      - Serious
      - The loop moves a code by one step per word clock; dividers and FIFOs are reset once codes are final.
-     - The deskew bench ramps the code from 0 to 127 and back, one step per 8 ns, and counts output against
+     - The deskew bench ramps the code from 0 to 127 one step at a time and back, and counts output against
        input edges, lost and added apart (rows ``deskew_ramp_edges`` and ``deskew_ramp_added_edges``, at every
        corner). The logic bench asserts on every cycle that no code moves more than one step per word clock.
    * - R7
@@ -184,8 +184,8 @@ not cover. A case whose fix belongs to later work says so, and stands in ``signo
      - The deskew bench read each code cold, drove the clock buffer weakly and let a lost and an added edge cancel.
      - Moderate
      - One ramp transient in steady state, the real drive, lost and added edges counted apart.
-     - ``benches/deskew_ramp.sp`` (``make deskew-ramp``), run at tt and ss, outside CI because it takes 35 to 52
-       CPU minutes a corner. CI still runs the first bench. Pending (``deskew_bench``).
+     - CI's ``deskew`` bench (``benches/deskew.sp``) at every corner, with ``tests/test_deskew.py`` for its
+       measures. It takes 6 to 9 CPU minutes a corner against a budget of 5 (pending, ``deskew_bench_time``).
    * - V9
      - CI took over an hour.
      - Moderate

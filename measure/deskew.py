@@ -64,13 +64,15 @@ def settled_delays(pairs, start, end, guard):
     return pairs[inside, 1] - pairs[inside, 0], pairs[inside]
 
 
-def ramp_table(time, code, pairs, guard, top=127, shortest=1e-9, last_input=None):
-    """Delay of each ramp interval from its last settled edge, with the settled spread.
+def ramp_table(time, code, pairs, guard, top=127, shortest=0.5e-9, last_input=None):
+    """Delays of the way up, code by code, and of code 0 held after the way down.
 
-    Returns the delays in ramp order, the spread (largest minus smallest settled delay in any
-    one interval) and the settled pairs used (the last of each interval). An interval ends at
-    last_input, the clock's last input edge, if that comes first: the last edge has no edge
-    after it and leaves the line later than a running clock's edge.
+    Each delay is that of the last pair that enters at least guard after its code's start and
+    leaves before its end. The way down moves faster than a delay and is not read. An interval
+    ends at last_input, the clock's last input edge, if that comes first: the last edge has no
+    edge after it and leaves the line later than a running clock's edge. Returns the delays
+    (top + 2 of them), the settled spread (largest minus smallest settled delay in any one
+    interval read) and the pairs used.
     """
     intervals = code_intervals(time, code, shortest)
     if last_input is not None:
@@ -79,7 +81,7 @@ def ramp_table(time, code, pairs, guard, top=127, shortest=1e-9, last_input=None
     if found != ramp_codes(top):
         raise ValueError(f"code sequence is not the ramp 0..{top}..0: {found[:8]}... ({len(found)} stretches)")
     delays, spread, used = [], 0.0, []
-    for value, start, end in intervals:
+    for value, start, end in intervals[:top + 1] + intervals[-1:]:
         settled, chosen = settled_delays(pairs, start, end, guard)
         if len(settled) == 0:
             raise ValueError(f"no settled edge at code {value} ({start:.4g} s to {end:.4g} s)")
@@ -89,14 +91,7 @@ def ramp_table(time, code, pairs, guard, top=127, shortest=1e-9, last_input=None
     return np.array(delays), spread, np.array(used)
 
 
-def up_and_down(delays, top=127):
-    """Split ramp-order delays into up and down tables indexed by code (the top code is shared)."""
-    up = np.asarray(delays[:top + 1])
-    down = np.concatenate((np.asarray(delays[top + 1:])[::-1], [delays[top]]))
-    return up, down
-
-
-def figures(data, guard=1e-9, top=127):
+def figures(data, guard=0.6e-9, top=127):
     """Every deskew figure from the ramp waves (a dict of time, ck_tree, ckb_tree, ck_d, ckb_d, code, supply)."""
     time = data["time"]
     half = float(np.median(data["supply"])) / 2
@@ -120,17 +115,17 @@ def figures(data, guard=1e-9, top=127):
     steps, ranges, difference, spread = [], [], 0.0, 0.0
     for phase in ("ck", "ckb"):
         delays, phase_spread, _ = tables[phase]
-        up, down = up_and_down(delays, top)
-        steps += [np.diff(up), np.diff(down)]
-        ranges += [up[-1] - up[0], down[-1] - down[0]]
-        difference = max(difference, float(np.max(np.abs(down - up))))
         spread = max(spread, phase_spread)
+        up, back = delays[:top + 1], delays[top + 1]
+        steps.append(np.diff(up))
+        ranges.append(up[-1] - up[0])
+        difference = max(difference, float(abs(back - up[0])))
         result[f"delay_{phase}_up"] = up
     steps = np.concatenate(steps)
     result["range"] = float(min(ranges))
     result["max_step"] = float(steps.max())
     result["min_step"] = float(steps.min())
-    result["up_down_difference"] = difference
+    result["return_difference"] = difference
     result["settled_spread"] = spread
 
     # duty and skew at the edges used

@@ -13,8 +13,9 @@ from measure import deskew
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 PERIOD = 1e-9
-WORD = 8e-9
-START = 3.25e-9
+WORD = 3.5e-9
+DOWN = 1e-9
+START = 2.86e-9
 EDGE = 100e-12
 SUPPLY = 1.8
 STEP = 2e-12
@@ -30,26 +31,39 @@ def square(time, rises, falls):
     return value
 
 
-def ramp(delay_ck, delay_ckb, top=3, drop=None, glitch=None, codes=None, down_shift=0.0):
-    """Synthetic ramp waves: each output edge is its input edge plus the delay of the code then."""
+def ramp(delay_ck, delay_ckb, top=3, drop=None, glitch=None, codes=None, back_shift=0.0, hold=WORD + PERIOD,
+         settle=(0.0, 0.0)):
+    """Synthetic ramp waves as the deck makes them: up one step a word, down one a period, code 0 held.
+
+    Each output edge is its input edge plus the delay of the code at the time it entered, and
+    settle[1] more if it entered within settle[0] after a step.
+    """
     codes = deskew.ramp_codes(top) if codes is None else codes
-    stop = START + len(codes) * WORD + 6e-9
+    steps = [START + index * WORD for index in range(top)]
+    steps += [steps[-1] + WORD + index * DOWN for index in range(len(codes) - top - 1)]
+    clock_stop = steps[-1] + hold
+    stop = clock_stop + 3e-9
     time = np.arange(0, stop, STEP)
     code = np.full(len(time), codes[0], dtype=float)
-    for index in range(1, len(codes)):
-        code[time >= START + index * WORD] = codes[index]
+    for value, when in zip(codes[1:], steps):
+        code[time >= when] = value
     # a short stray code between two steps, as bits that switch at slightly different times
-    code[(time >= START + 2 * WORD) & (time < START + 2 * WORD + 50e-12)] = 7
-    count = int((stop - 6e-9) / PERIOD)
-    rises = 0.3e-9 + PERIOD * np.arange(count)
+    code[(time >= steps[1] + 20e-12) & (time < steps[1] + 70e-12)] = 7
+    rises = 0.3e-9 + PERIOD * np.arange(int((clock_stop - 0.3e-9) / PERIOD))
     falls = rises + PERIOD / 2
-    at_rise = np.interp(rises, time, code).astype(int)
-    at_fall = np.interp(falls - PERIOD / 2, time, code).astype(int)
-    shift = np.where(rises >= START + (top + 1) * WORD, down_shift, 0.0)
-    out_rise = rises + np.asarray(delay_ck)[at_rise] + shift
-    out_fall = falls + np.asarray(delay_ck)[at_fall] + shift
-    outb_fall = rises + np.asarray(delay_ckb)[at_rise] + shift
-    outb_rise = falls + np.asarray(delay_ckb)[at_fall] + shift
+    at_rise = code[np.searchsorted(time, rises)].astype(int)
+    at_fall = code[np.searchsorted(time, falls)].astype(int)
+    shift_rise = np.where(rises >= steps[-1], back_shift, 0.0)
+    shift_fall = np.where(falls >= steps[-1], back_shift, 0.0)
+    since = np.array(steps)
+    shift_rise = shift_rise + np.where(np.any((rises[:, None] >= since) & (rises[:, None] < since + settle[0]), axis=1),
+                                       settle[1], 0.0)
+    shift_fall = shift_fall + np.where(np.any((falls[:, None] >= since) & (falls[:, None] < since + settle[0]), axis=1),
+                                       settle[1], 0.0)
+    out_rise = rises + np.asarray(delay_ck)[at_rise] + shift_rise
+    out_fall = falls + np.asarray(delay_ck)[at_fall] + shift_fall
+    outb_fall = rises + np.asarray(delay_ckb)[at_rise] + shift_rise
+    outb_rise = falls + np.asarray(delay_ckb)[at_fall] + shift_fall
     if drop is not None:
         out_rise, out_fall = np.delete(out_rise, drop), np.delete(out_fall, drop)
     ck_d = square(time, out_rise, out_fall)
@@ -118,10 +132,22 @@ def test_known_table_is_recovered():
     assert result["min_step"] == pytest.approx(6e-12, abs=0.05e-12)
     assert result["lost_edges_ck"] + result["added_edges_ck"] == 0
     assert result["lost_edges_ckb"] + result["added_edges_ckb"] == 0
-    assert result["up_down_difference"] < 0.05e-12
+    assert result["return_difference"] < 0.05e-12
     assert result["duty_min"] == pytest.approx(0.5, abs=1e-3)
     assert result["skew_max"] == pytest.approx(3e-12, abs=0.05e-12)
     assert result["period"] == pytest.approx(PERIOD, rel=1e-4)
+
+
+def test_edges_soon_after_a_step_are_not_read():
+    result = deskew.figures(ramp(TABLE, TABLE, settle=(0.5e-9, 5e-12)), top=3)
+    assert np.allclose(result["delay_ck_up"], TABLE, atol=0.05e-12)
+    assert result["settled_spread"] < 0.05e-12
+
+
+def test_unsettled_edge_inside_the_guard_shows_in_the_spread():
+    result = deskew.figures(ramp(TABLE, TABLE, settle=(1.0e-9, 5e-12)), top=3)
+    assert result["settled_spread"] == pytest.approx(5e-12, abs=0.05e-12)
+    assert result["min_step"] == pytest.approx(6e-12, abs=0.05e-12)
 
 
 def test_last_clock_edge_is_not_read():
@@ -134,6 +160,7 @@ def test_last_clock_edge_is_not_read():
     result = deskew.figures(waves, top=3)
     print(f"last edge 12 ps late: min step {result['min_step'] * 1e12:.2f} ps")
     assert result["min_step"] == pytest.approx(6e-12, abs=0.5e-12)
+    assert result["return_difference"] < 0.5e-12
 
 
 def test_swapped_weights_give_a_negative_step():
@@ -152,20 +179,41 @@ def test_range_is_the_smaller_phase_in_both_orders(ck_range, ckb_range):
     assert result["max_step"] == pytest.approx(20e-12 / 3, abs=0.05e-12)
 
 
-def test_steps_down_the_ramp_count():
-    result = deskew.figures(ramp(TABLE, TABLE, down_shift=10e-12), top=3)
-    assert result["up_down_difference"] == pytest.approx(10e-12, abs=0.05e-12)
-    assert result["min_step"] == pytest.approx(-3e-12, abs=0.05e-12)
+def test_code_zero_after_the_way_down_is_compared():
+    result = deskew.figures(ramp(TABLE, TABLE, back_shift=10e-12), top=3)
+    assert result["return_difference"] == pytest.approx(10e-12, abs=0.05e-12)
+    assert result["min_step"] == pytest.approx(6e-12, abs=0.05e-12)
+
+
+def test_return_is_judged_in_both_directions():
+    result = deskew.figures(ramp(TABLE, TABLE, back_shift=-4e-12), top=3)
+    assert result["return_difference"] == pytest.approx(4e-12, abs=0.05e-12)
+
+
+def test_code_zero_held_too_briefly_fails():
+    with pytest.raises(ValueError, match="no settled edge at code 0"):
+        deskew.figures(ramp(TABLE, TABLE, hold=0.6e-9), top=3)
+
+
+def test_lost_edge_on_the_way_down_is_counted():
+    waves = ramp(TABLE, TABLE)
+    rises = deskew.waves.crossings(waves["time"], waves["ck_d"], SUPPLY / 2, +1)
+    count = len(deskew.waves.crossings(waves["time"], waves["ck_tree"], SUPPLY / 2, +1))
+    way_down = START + 3 * WORD + 0.5e-9
+    drop = int(np.searchsorted(rises, way_down))
+    result = deskew.figures(ramp(TABLE, TABLE, drop=drop), top=3)
+    assert rises[drop] < START + 3 * WORD + 2 * DOWN + 2e-9 < rises[-1]
+    assert (result["lost_edges_ck"], result["added_edges_ck"], result["input_edges_ck"]) == (1, 0, count)
 
 
 def test_lost_edge_in_the_ramp_is_counted():
-    result = deskew.figures(ramp(TABLE, TABLE, drop=20), top=3)
+    result = deskew.figures(ramp(TABLE, TABLE, drop=8), top=3)
     assert (result["lost_edges_ck"], result["added_edges_ck"]) == (1, 0)
     assert (result["lost_edges_ckb"], result["added_edges_ckb"]) == (0, 0)
 
 
 def test_added_edge_in_the_ramp_is_counted():
-    result = deskew.figures(ramp(TABLE, TABLE, glitch=30.0e-9), top=3)
+    result = deskew.figures(ramp(TABLE, TABLE, glitch=8.95e-9), top=3)
     assert (result["lost_edges_ck"], result["added_edges_ck"]) == (0, 1)
 
 

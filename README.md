@@ -122,10 +122,9 @@ the lane rows are from the lane bench on the codes that the RTL trained on the m
 | Clock edges lost while the code ramps | 0 | 0 | 0 | 0 | `deskew` |
 | Logic bench failures, calibrations flagged, unknown outputs after reset | 0, 1 or more, 0 | 0, 4, 0 | | | `logic` |
 
-The deskew rows (range 600 ps or more, steps of 25 ps or less, monotonic, no edge
-lost or added while the code ramps) are judged at every corner by `deskew`, still the first per-code bench; the
-steady-state ramp that replaces it (`make deskew-ramp`) is too slow for CI so far and stands in `signoff/pending`.
-Their figures are in `doc/blocks/deskew.md`.
+The deskew rows (range 600 ps or more, steps of 25 ps or less, monotonic, no edge lost and none added while the code
+ramps) are judged at every corner by `deskew`, which reads every code in steady state in one ramp transient. Its
+figures and its method are in `doc/blocks/deskew.md`.
 
 The trained codes were CTLE 7 at every corner (the model's largest eye), delay codes 82, 65 and 74 at tt, ss and
 ff (the centres of error-free windows 51 to 114, 42 to 89 and 39 to 109 on the model), and trims of 31 and 31, 32
@@ -135,7 +134,7 @@ The planted faults and what catches them:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `tests/faults/rx_delay_swapped_weight.patch` | delay-line decoder weights of code bits 0 and 1 swapped | `deskew_monotonic`, but it is out of the configuration for now: its reruns of the deskew bench put CI past its limit (`signoff/pending`, `fault_deskew`) |
+| `tests/faults/rx_delay_swapped_weight.patch` | delay-line decoder weights of code bits 0 and 1 swapped | `deskew_monotonic` (a negative step from code 1 to 2) |
 | `tests/faults/tx_driver_open_termination.patch` | back-termination capacitors returned to the pad, leaving it open | `crosstalk_penalty` in the model (53.8 % at ss from the model bench on a patched copy) |
 | `tests/faults/rx_checker_no_runs.patch` | PRBS checker that does not count long runs | `logic_failures` (stuck wires pass) |
 
@@ -167,7 +166,6 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make model`, `make match`, `make ctle`, `make deskew` | one bench at one corner (`CORNER=tt`, `ss` or `ff`) |
-| `make deskew-ramp` | the steady-state deskew ramp at one corner, outside CI (35 to 52 CPU minutes) |
 | `make train` | the logic bench in cocotb on Icarus, training around the model of every corner, with the training trace |
 | `make budget` | the link budget and statistical eye at `tests/cases/parameters_$(CORNER).json` |
 | `make tables`, `make layout`, `make datasheet` | not built yet; each says so and stands in `signoff/pending` |
@@ -187,6 +185,5 @@ says so) and let the logic bench train around the model of every corner without 
 
 Bench times in CPU minutes on one core: the lane bench about 6 at tt and ss and 10 at ff for the transistor lane,
 plus about 3 of block simulations and 1 of model and training; the model bench about 3.5; the logic bench about 4;
-the deskew bench 30 to 55 at ff (55 in the CI run of the table, beside the lanes), and the steady-state ramp of
-`make deskew-ramp`, outside CI, 35 to 52. The main phase of that CI run's `signoff run` took 56 minutes. Every figure not yet met, and every part of the specification
+the deskew bench about 9 at ss and 8 at ff (`signoff sim`, one run a corner). Every figure not yet met, and every part of the specification
 not yet built, stands in `signoff/pending`, which `make test` prints.

@@ -109,12 +109,18 @@ sampling offsets.
 - The code ramp built each bit's PWL as one `alter` list. ngspice kept only 998 of the 1018 points of bit 0's list,
   so the ramp ended 5, 3, 1 and never returned to 0, and the edge count alone could not see it. The bench now reads
   the code at the pins and fails unless it is the whole ramp, and bit 0 comes from a pulse train.
-- One steady-state transient of the ramp with a fixed 10 ps step costs 35 to 52 CPU minutes a corner, because the
-  clock keeps all 560 devices of the deck switching. Looser settings without a fixed step made the steps up to
-  1.5 ps wrong (see the block record's Bench section). A CI run would have spent about two hours on the bench and
-  its fault reruns, past CI's limit. Steps every 4 and 5 ns without a time-step limit were tried and were not
-  accurate enough (doc/blocks/deskew.md, "Cheaper settings tried"), so the steady-state ramp runs outside CI
-  (`make deskew-ramp`) and CI keeps the first bench.
+- One steady-state transient of the ramp with a fixed 10 ps step, one step every 8 ns up and back, cost 35 to 52
+  CPU minutes a corner, because the clock keeps all 560 devices of the deck switching. Steps every 4 and 5 ns without
+  a time-step limit were not accurate enough. The cost was in the transient's length, not in the step: the bench
+  now steps every 3.5 to 5 ns up (set from the longest delay at the corner), comes down one step a clock period,
+  and keeps the 10 ps step, for 6 to 9 CPU minutes a corner.
+- The first version of that deck stepped every 3.5 ns at tt and read the edge that entered 0.3 ns after the code
+  pins changed. After a carry (15 to 16, 63 to 64, 111 to 112) that edge read 2.4 to 4.4 ps slow, because the
+  unit lines take about 0.8 ns to settle, and the steps around 112 came out 9.03 and 5.59 ps against 7.48 and
+  6.45 ps. The deck now puts the first edge it reads a whole period after the step, and the measure skips edges
+  that entered less than 0.6 ns after the pins changed.
+- Code 0 at the start of that deck held only 2.5 ns at ss, shorter than its delay plus the second phase, so it had
+  no settled edge and the script failed. Code 0 now holds a step interval and two periods.
 
 **Transmitter** (`doc/blocks/tx.md`)
 

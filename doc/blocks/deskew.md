@@ -43,16 +43,9 @@ ck_out follows ck and ck_d follows ck (neither inverts). Each rx_delay input is 
 
 ## Bench
 
-Two decks measure the line. CI's `deskew` bench runs benches/deskew.sp, the first bench: every code from a cold
-start on its second edge, then a ramp of the code at loose tolerances, driven by 1/2 um inverters (review V8). It
-takes about 30 CPU minutes at ff. Its ramp has a known fault: ngspice kept only 998 of the 1018 points of bit 0's
-`alter` list, so the ramp ends 5, 3, 1 and never returns to 0, and its edge count adds lost and added edges
-together. Both stand in `signoff/pending`.
-
-benches/deskew_ramp.sp, described below, measures every code in one transient, in steady state, with the code moving
-as the logic will move it, the real drive, and lost and added edges apart. It takes 35 to 52 CPU minutes a corner,
-so it runs outside CI: `make deskew-ramp CORNER=tt` runs it through a copy of the configuration with this deck in
-place of the first one.
+CI's `deskew` bench, benches/deskew.sp, measures every code in one transient, in steady state, with the code moving one
+step at a time as the logic moves it, the real clock drive, and lost and added edges counted apart (review V8).
+`make deskew CORNER=ss` runs it at one corner.
 
 ### Circuit
 
@@ -60,11 +53,30 @@ Two 1 GHz pulse sources with 60 ps edges feed a copy of the last two stages of r
 
 ### Run
 
-The transient lasts 2051 ns. The clock runs from the start, and the code moves by one step at every 8 ns word clock (review R6), from 0 up to 127 and back down to 0. The clock stops 8 ns after the last step, and the line empties before the end. The transient runs with KLU, device bypass and a fixed maximum step of 10 ps (100 steps a clock period, the step of the earlier per-code runs).
+1. A probe holds code 127 from a cold start for 9 ns and reads the longest delay and the phase of the clock at the
+   line's input.
+2. The deck then sets the step interval: one phase enters the line 1 ns after a step and the other 0.5 ns later, and
+   both must leave 0.15 ns before the next step. The interval is that time rounded up to a whole half period, so
+   every step meets the clock at the same point: 3.5 ns at ff and 4 ns at tt (from a longest delay of about 1.84
+   and 2.28 ns) and 5 ns at ss (2.95 ns).
+3. One transient: code 0 for a step interval and two periods, then up to 127 one step every interval, then down to 0
+   one step every clock period, then code 0 for an interval and a period. The clock then stops and the line empties.
+   It runs with KLU, device bypass and a 10 ps maximum step.
 
-Bit 0 changes at every step. ngspice kept only 998 of the 1018 points of its `alter` list, so its source is a train of 127 pulses at the same times. The bits above it take `alter` lists of 510 points or fewer.
+The lines need about 0.8 ns after a carry (15 to 16, 63 to 64, 111 to 112) to settle at tt: an edge that entered
+0.3 ns after the code pins changed read up to 4.4 ps slow, and one that entered 0.8 ns after them read the same as
+later edges within 0.1 ps. The edge half a period after a step is therefore not read.
 
-ngspice writes the two rx_delay inputs (ck_tree, ckb_tree), the two outputs, the code read from the code pins and the supply. benches/deskew_figures.py, run by the deck through `shell`, reads them with the functions in measure/deskew.py and prints the figures. If it fails, no figure is printed.
+The way down moves eight times faster than the logic ever moves a code, so each edge in the line sees two or three
+steps. It is there to count lost and added edges on falling codes; its delays are not read. Code 0 is read again at
+the end, in steady state.
+
+Bit 0 changes at every step, and one `alter` list for all of its changes would hold 1018 numbers, more than ngspice
+keeps (it kept 998 in an earlier deck). The way down therefore has its own source in series with bit 0's source.
+
+ngspice writes the two rx_delay inputs (ck_tree, ckb_tree), the two outputs, the code read from the code pins and the
+supply. benches/deskew_figures.py, run by the deck through `shell`, reads them with the functions in
+measure/deskew.py and prints the figures. If it fails, no figure is printed.
 
 ### Measures
 
@@ -72,93 +84,98 @@ ngspice writes the two rx_delay inputs (ck_tree, ckb_tree), the two outputs, the
 |---|---|
 | ramp_lost_edges | Each input rising edge expects its output rising edge within half a clock period of where the last delay puts it. An input edge with none there is lost. Sum of ck_d against ck and ckb_d against ckb, over the whole run. |
 | ramp_added_edges | Every other output rising edge, counted apart from the lost ones, so that one lost and one added edge do not cancel. |
-| range_ps | Code 127 less code 0, the smaller of the two phases and of the two directions. |
-| max_step_ps, min_step_ps | Extremes of the steps between neighbouring codes, both phases, on the way up and on the way down. |
-| up_down_difference_ps | Largest difference between a code's delay on the way up and on the way down. |
-| settled_spread_ps | Largest spread of the settled edges within one code. |
-| duty_min_pct, duty_max_pct | ck_d high time over the clock period, at the edge used for each code. |
+| range_ps | Code 127 less code 0 on the way up, the smaller of the two phases. |
+| max_step_ps, min_step_ps | Extremes of the steps between neighbouring codes on the way up, both phases. |
+| return_difference_ps | Code 0 at the end less code 0 at the start, the larger of the two phases, as a magnitude. |
+| settled_spread_ps | Largest spread of the settled edges within one code, where a code has more than one. |
+| duty_min_pct, duty_max_pct | ck_d high time over the clock period, at the edge read for each code. |
 | skew_max_ps | Largest time from ck_d rising to the nearest ckb_d falling edge. |
 
-A code's delay is that of the last rising edge of its word clock that entered the line at least 1 ns after the code pins changed and left it before they changed again. That gives 4 to 9 such edges a code at tt. The script fails if the code seen at the pins is not the ramp 0 to 127 to 0, if the input clock is not periodic, or if a code has no settled edge.
+A code's delay is that of the last rising edge that entered the line at least 0.6 ns after the code pins changed and
+left it before they changed again or before the clock's last input edge. The script fails if the code seen at the
+pins is not the ramp 0 to 127 to 0, if the input clock is not periodic, or if a code on the way up or the last code 0
+has no settled edge.
 
-tests/test_deskew.py checks the measures on synthetic waves: a known delay table, a swapped pair of codes, the worst phase in both orders, a slower way down, a lost edge, an added edge, one of each, a wrong code sequence, a stopped clock, and missing or garbled waves.
+tests/test_deskew.py checks the measures on synthetic waves made the way the deck makes them: a known delay table, a
+swapped pair of codes, the worst phase in both orders, code 0 read again higher and lower, code 0 held too briefly,
+edges soon after a step that must not be read and an unsettled edge that shows in the spread, a lost edge on the way
+up and one on the way down, an added edge, one of each, a wrong code sequence, a stopped clock, and missing or garbled
+waves.
 
 ### Accuracy
 
-The first 65 ns of the bench (codes 0 to 6 on the way up) were run again with a 1 ps maximum step (tt, schematic). The bench reads every delay 1.3 to 1.8 ps later than the 1 ps run, and its steps differ from the 1 ps run's by 0.27 ps at most.
+A first version of this deck stepped every 3.5 ns at tt and read edges 0.3 ns after the pins. Its delays at codes 0,
+16, ..., 112 were those of the earlier steady-state ramp (one step every 8 ns, 1 ns guard, same time step) within 0.5
+ps, and its steps from code 0 to 6 were the same to 0.01 ps. At the carry to 112 it read 2.4 ps slow, which gave a
+largest step of 9.03 ps and a smallest of 5.59 ps against 7.48 and 6.45 ps: the settling above. That led to the
+guard of 0.6 ns and the lead of a whole period.
 
-| Code step | 0 to 1 | 1 to 2 | 2 to 3 | 3 to 4 | 4 to 5 | 5 to 6 |
-|---|---|---|---|---|---|---|
-| ck_d step, 1 ps maximum step (ps) | 7.25 | 6.96 | 6.99 | 6.98 | 7.07 | 6.94 |
-| ck_d step, the bench (ps) | 7.21 | 6.69 | 6.93 | 7.05 | 7.03 | 7.06 |
-| ckb_d step, 1 ps maximum step (ps) | 7.25 | 6.90 | 7.04 | 6.91 | 7.10 | 6.94 |
-| ckb_d step, the bench (ps) | 7.15 | 6.70 | 6.88 | 7.07 | 7.11 | 7.00 |
-
-Four codes at the ends of the bench's step range were also run alone, each held from the start for 10 ns with a 1 ps maximum step, and read on its last four edges (tt, schematic). The bench reads these delays 1.7 to 2.9 ps later, and its steps there are 0.29 to 0.41 ps off, in the direction that widens the spread of the steps. So the bench's max_step_ps reads about 0.35 ps high and its min_step_ps about 0.4 ps low.
-
-| Code step | 112 to 113, ck_d | 112 to 113, ckb_d | 117 to 118, ck_d | 117 to 118, ckb_d |
-|---|---|---|---|---|
-| Codes run alone, 1 ps maximum step (ps) | 7.14 | 7.13 | 6.85 | 6.86 |
-| The bench (ps) | 7.48 | 7.48 | 6.57 | 6.45 |
-
-Other settings on the same 65 ns showed why the step is fixed. Without a maximum step (default tolerances), the delay of one code moved by up to 2 ps from edge to edge and the steps were up to 1.5 ps off, for 1.24 s of CPU a simulated ns. With trtol 1 the steps were 0.5 ps off for 2.5 s a ns. A 4 ps maximum step held them within 0.13 ps for 2.9 s a ns, and the 10 ps step costs 1.7 s a ns.
+The earlier steady-state ramp's own accuracy was checked against a 1 ps maximum step (tt, schematic): it read every
+delay 1.3 to 2.9 ps later than the 1 ps runs, and its steps were within 0.27 ps of them near code 0 and within 0.41
+ps near the top codes, in the direction that widens the spread of the steps. The same 10 ps step is used here.
+Between successive settled edges of one code the delay moves by up to about 0.5 ps at ss, the noise of the time step.
 
 ### Cost
 
-The bench costs 35 to 52 CPU minutes a corner on one core (2181 s of analysis at tt and 2086 s at ss, 3143 s for a first tt run on a busier machine). The 5 minutes that were budgeted are out of reach with this ngspice. The deck has about 560 BSIM4 devices (3000 equations with their internal nodes), and each Newton iteration costs about 3 ms. The clock keeps every chain stage switching, so the step never grows, and 2051 ns take about 230,000 time points of about 4 iterations each. Even the default tolerances without a maximum step, whose steps are too coarse for the steps being measured, would take about 42 minutes.
+ngspice evaluates about 560 BSIM4 devices (2994 equations with their internal nodes). Each Newton iteration costs
+about 1 ms on this machine, 70 % of it in device evaluation, and the clock keeps every chain stage switching, so the
+10 ps maximum step holds throughout and a simulated nanosecond costs about 0.67 s of CPU (113 time points of 3.8
+iterations each). The first version above took 390 s of analysis for 580 ns at tt; this deck took 548 s for
+778 ns at ss and 463 s for 583 ns at ff (`signoff sim`, one run a corner on an otherwise idle machine).
 
-### Cheaper settings tried
+The 5-minute budget is out of reach for this deck. Every code needs a guard of about 0.8 ns for its lines to settle,
+half a period for the second phase and the longest delay, which is 4 ns at tt and 5 ns at ss; 128 codes then take
+512 ns at tt and 640 ns at ss, 5.7 and 7.1 CPU minutes before the way down and the probe. The way down and
+the holds of code 0 add about 135 ns.
 
-Two cheaper versions of this deck were run at tt, ss and ff (schematic, `signoff sim`), to fit CI:
+### Earlier decks
 
-| Version | Result |
+| Deck | Result |
 |---|---|
-| a step every 4 ns, no time-step limit | the first edge after the 1 ns guard left the line after the next step at the longest delays, so those codes had no settled edge (tt from code 95, ss from code 79) |
-| a step every 5 ns, no time-step limit, about 20 CPU minutes a corner | rows met at tt and ss, but steps 2 to 5 ps off (largest step 12.2 ps at tt and 13.8 ps at ss against 7.5 and 9.1 ps here); at ff a smallest step of -0.06 ps and a ckb_d edge before the first input edge, which the count took as one lost and two added edges; the planted fault gave -10.0 ps at tt |
-
-Neither is accurate enough for steps of 5 to 9 ps, so CI keeps the first bench until a cheaper simulation is found.
-These runs also showed that the clock's last edge leaves the line up to 12 ps late, because no edge follows it, so
-the measure now ends each interval at the last input edge.
+| the first bench: every code read from a cold start on its second edge, a ramp at loose tolerances, weak drive | about 30 CPU minutes at ff; review V8 |
+| steady state, one step every 8 ns up and back, 1 ns guard, 10 ps maximum step | rows met at tt and ss; 2181 s of analysis at tt and 2086 s at ss (35 to 52 CPU minutes a corner on a busier machine) |
+| one step every 4 ns, no time-step limit | at the longest delays the first edge after the 1 ns guard left after the next step (tt from code 95, ss from code 79) |
+| one step every 5 ns, no time-step limit, about 20 CPU minutes a corner | steps 2 to 5 ps off (largest 12.2 ps at tt and 13.8 ps at ss against 7.5 and 9.1 ps); at ff a smallest step of -0.06 ps and a ckb_d edge before the first input edge |
+| this deck's first version: one step every 3.5 ns at tt, edges read 0.3 ns after the pins | 390 s of analysis at tt; 2.4 ps slow after a carry (see Accuracy) |
 
 ## Figures
 
-Schematic, from `signoff sim signoff/armorlane.toml deskew` (cells rx_clkbuf and rx_delay), one run a corner.
+Schematic, from `signoff sim signoff/armorlane.toml deskew` (cells rx_clkbuf and rx_delay), one run a corner, with
+this deck. tt was run only with the first version of the deck (see Accuracy).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| range_ps | 881.6 | 1104.0 | not run |
-| max_step_ps | 7.48 (112 to 113) | 9.09 (83 to 84) | not run |
-| min_step_ps | 6.45 (117 to 118) | 8.22 (115 to 116) | not run |
-| ramp_lost_edges | 0 | 0 | not run |
-| ramp_added_edges | 0 | 0 | not run |
-| up_down_difference_ps | 0.09 | 0.14 | not run |
-| settled_spread_ps | 0.20 | 0.25 | not run |
-| duty_min_pct to duty_max_pct | 49.53 to 49.67 | 50.66 to 50.75 | not run |
-| skew_max_ps | 4.15 | 7.54 | not run |
-| CPU time of the transient | 2181 s | 2086 s | not run |
+| step interval on the way up | not run yet | 5 ns | 3.5 ns |
+| range_ps | not run yet | 1104.0 | 740.6 |
+| max_step_ps | not run yet | 9.14 | 6.32 |
+| min_step_ps | not run yet | 8.23 | 5.33 |
+| ramp_lost_edges | not run yet | 0 | 0 |
+| ramp_added_edges | not run yet | 0 | 0 |
+| return_difference_ps | not run yet | 0.00 | 0.08 |
+| settled_spread_ps | not run yet | 0.65 | 0.30 |
+| duty_min_pct to duty_max_pct | not run yet | 50.65 to 50.75 | 49.25 to 49.42 |
+| skew_max_ps | not run yet | 7.53 | 7.19 |
+| CPU time of the analyses | not run yet | 548 s | 463 s |
 
-Each phase saw 2044 input rising edges. The ff run was stopped to make room for the fault run, so the ff figures of this bench are missing. The earlier per-code bench gave 739.8 ps of range and steps of 5.28 to 6.28 ps at ff. A first tt run of the same transient on a busier machine took 3143 s of CPU and gave the same delays on the way up.
+Each phase saw 774 input rising edges at ss and 580 at ff. The range and the extremes of the steps at ss are those of
+the earlier 8 ns ramp within 0.05 ps, and the ff figures those of the first per-code bench (739.8 ps, 5.28 to 6.28
+ps) within 0.8 ps.
 
 Delay of ck_d against code on the way up (ps):
 
 | Code | 0 | 16 | 32 | 48 | 64 | 80 | 96 | 112 | 127 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1400 | 1511 | 1623 | 1734 | 1844 | 1956 | 2066 | 2177 | 2281 |
+| tt, earlier 8 ns ramp | 1400 | 1511 | 1623 | 1734 | 1844 | 1956 | 2066 | 2177 | 2281 |
 | ss | 1848 | 1988 | 2127 | 2267 | 2406 | 2545 | 2685 | 2823 | 2952 |
-
-The steps at the carries are like the others (15 to 16 and 63 to 64 are 7.12 and 7.05 ps at tt, 8.81 and 8.71 ps at ss).
+| ff | 1103 | 1197 | 1292 | 1385 | 1478 | 1571 | 1664 | 1757 | 1844 |
 
 ## Planted fault
 
-tests/faults/rx_delay_swapped_weight.patch wires the decoder's nb1 inverter to code0 instead of code1, so code 1 turns on two units and code 2 one. It was applied with `patch -p1` to rx_delay.sp in a copy of the project under build/, never to the project.
-
-The fault run at tt used the deck before bit 0 moved to a pulse train, so its ramp ended 5, 3, 1 and the script refused it. Its way up is the same transient as the final deck's (code 0, 16 and 127 read the same to 0.01 ps without the fault). The same measures on that way up give:
-
-| Corner | min_step_ps with the fault | max_step_ps with the fault | Lost and added edges | min_step_ps without |
-|---|---|---|---|---|
-| tt | -7.39 (ckb_d, 113 to 114) | 14.87 | 0 and 0 | 6.45 |
-
-Codes 1 and 2 read 1413.50 and 1406.81 ps with the fault, against 1406.81 and 1413.50 ps without, so the two weights are swapped exactly. The fault was not rerun at ss and ff with this bench, and not with the final deck.
+tests/faults/rx_delay_swapped_weight.patch wires the decoder's nb1 inverter to code0 instead of code1, so code 1
+turns on two units and code 2 one. signoff applies it to a copy and reruns this bench at every corner; the row
+`deskew_monotonic` must fail. An earlier run of the 8 ns ramp's way up at tt gave a smallest step of -7.39 ps
+(ckb_d, 113 to 114) and a largest of 14.87 ps under the fault, with codes 1 and 2 reading 1413.50 and 1406.81 ps
+against 1406.81 and 1413.50 ps without it. The figures of this deck under the fault are those of the CI run.
 
 ## Design failures met
 
@@ -173,7 +190,7 @@ Codes 1 and 2 read 1413.50 and 1406.81 ps with the fault, against 1406.81 and 14
 
 ## Not done
 
-- The bench takes about an hour a corner, not 5 minutes (see Cost). The fault reruns it at every corner, so the deskew bench alone costs about four CPU hours of a full run. A shorter run would need fewer devices to evaluate or a cheaper simulator.
-- Not run with this bench: ff, the fault with the final deck, the fault at ss and ff, and the crossing ss, -40 C, 1.71 V.
+- The bench takes 8 to 9 CPU minutes a corner against the 5 budgeted (see Cost; pending as `deskew_bench_time`).
+- Not run with this deck: the crossings of the specification's ranges (`make crossings`).
 - rx_clkbuf has no bench of its own; its figures here come through the deskew deck and the short local run for currents and edges.
 - No mismatch run: the monotonic argument assumes identical units within a stage.
