@@ -326,9 +326,35 @@ def test_missing_or_garbled_file_fails(tmp_path):
     print("missing and garbled files rejected")
 
 
+def same_values(fresh, committed, path="", tolerance=1e-12):
+    """Paths where two JSON trees differ, numbers compared to a relative tolerance."""
+    if isinstance(fresh, dict) and isinstance(committed, dict):
+        if fresh.keys() != committed.keys():
+            return [f"{path}: keys {sorted(fresh.keys() ^ committed.keys())}"]
+        return [miss for key in fresh for miss in same_values(fresh[key], committed[key], f"{path}.{key}", tolerance)]
+    if isinstance(fresh, list) and isinstance(committed, list):
+        if len(fresh) != len(committed):
+            return [f"{path}: {len(fresh)} items against {len(committed)}"]
+        return [miss for index, (a, b) in enumerate(zip(fresh, committed))
+                for miss in same_values(a, b, f"{path}[{index}]", tolerance)]
+    numbers = (int, float)
+    if isinstance(fresh, numbers) and isinstance(committed, numbers) and not isinstance(fresh, bool):
+        return [] if abs(fresh - committed) <= tolerance * max(abs(fresh), abs(committed)) else [f"{path}: {fresh} against {committed}"]
+    return [] if fresh == committed else [f"{path}: {fresh!r} against {committed!r}"]
+
+
+def test_same_values_sees_a_change_and_forgives_rounding():
+    assert same_values({"a": [1.0, 2.0]}, {"a": [1.0, 2.0 * (1 + 1e-15)]}) == []
+    assert same_values({"a": [1.0, 2.0]}, {"a": [1.0, 2.0 * (1 + 1e-9)]}) != []
+    assert same_values({"a": [1.0, 2.0]}, {"a": [1.0]}) != []
+    assert same_values({"a": "x"}, {"b": "x"}) != []
+
+
+# The file was written with another NumPy, which rounds the last digit differently in places.
 def test_handwritten_file_is_current(tmp_path):
     fresh = handwritten_parameters.write(tmp_path / "fresh.json")
-    assert json.loads(fresh.read_text()) == json.loads(HANDWRITTEN.read_text())
+    misses = same_values(json.loads(fresh.read_text()), json.loads(HANDWRITTEN.read_text()))
+    assert not misses, misses[:5]
     assert next(iter(json.loads(HANDWRITTEN.read_text()))) == "about"
     print(f"{HANDWRITTEN.name} matches its generator")
 
