@@ -7,7 +7,7 @@ CORNER ?= tt
 CHANNEL := build/channel/channel.sp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup channel lane model match ctle deskew test signoff pending tables budget train layout datasheet clean
+.PHONY: setup channel lane model match ctle deskew offset crossings test signoff pending tables budget train layout datasheet clean
 
 # Python environment
 $(VENV)/stamp: requirements.txt
@@ -24,8 +24,12 @@ $(CHANNEL): model/channel.py $(VENV)/stamp
 channel: $(CHANNEL)
 
 # Benches at one corner
-lane model match ctle deskew: $(CHANNEL)
+lane model match ctle deskew offset: $(CHANNEL)
 	signoff sim signoff/armorlane.toml $@ --corner $(CORNER)
+
+# Each block's shortest bench at every crossing of the specification's ranges, outside CI, into doc/crossings.md
+crossings: $(CHANNEL)
+	$(PY) benches/crossings.py
 
 # Tests, then sign-off of every configuration
 test: $(CHANNEL)

@@ -2,7 +2,7 @@
 .subckt rx_clkbuf ck ckb ck_out ckb_out vdd vss
 
 * first stage
-xn1a ckx ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout 3 from the 1u/2u s2d inverter
+xn1a ckx ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a light load on the 8/24 um last stage of rx_clk_s2d; the output stage is 4 times larger
 xp1a ckx ck vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice n for equal edges
 xn1b ckbx ckb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xn1a
 xp1b ckbx ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xp1a

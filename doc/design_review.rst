@@ -76,7 +76,8 @@ whose test belongs to later work says so, and its part stands in ``signoff/pendi
      - Shorting the slicer inputs trims the slicer only, not the DC-coupled ``rx_s2d``.
      - Moderate
      - In calibration ``rx_s2d`` ties its input to a replica inverter's trip point.
-     - Later work: the offset bench with ``rx_s2d`` and mismatch. Pending.
+     - CI's ``offset`` bench: ``rx_s2d`` in calibration and both slicers with mismatch, 30 samples at tt, the
+       logic's search (rows ``slicer_offset_trimmed``, ``slicer_offset_raw_sigma`` and ``offset_flagged_slicers``).
    * - R12
      - The trim code's width, step and range disagreed between parts of the plan.
      - Minor
@@ -142,7 +143,9 @@ not cover. A case whose fix belongs to later work says so, and stands in ``signo
        return loss -8.56 dB, transimpedance 40 ohm at 1 GHz, and the lane's clock never reaches ``ck4``.
      - Serious
      - A bias that holds across temperature and supply.
-     - Later work: the crossings run and the crossings configuration. Pending (``crossings``).
+     - ``make crossings`` records every block's shortest bench at the crossings (``doc/crossings.md``); it found the
+       return loss at -8.56 dB here. The mended bias and the crossings configuration are later work. Pending
+       (``crossings``).
    * - V2
      - The whole chain's offset at the slicer input reaches +161 mV at sf, 125 °C, 1.89 V, beyond the ±47 mV trim,
        and the replica calibration cannot see it.

@@ -1,0 +1,31 @@
+* Offset bench stand-ins with known thresholds
+* rx_s2d: both outputs at the same level behind 1 kohm
+.subckt rx_s2d in cal outp outn vdd vss
+vlevel level vss 0.9
+rp level outp 1k
+cp outp vss 30f
+rn level outn 1k
+cn outn vss 30f
+.ends
+
+* rx_slicer: decides inp - inn against a threshold that falls by trim_step a code from offset at code 32, and
+* sits hysteresis/2 lower after a 1
+.subckt rx_slicer inp inn ck trim5 trim4 trim3 trim2 trim1 trim0 q qb vdd vss
+bcode code vss v = (32 * v(trim5) + 16 * v(trim4) + 8 * v(trim3) + 4 * v(trim2) + 2 * v(trim1) + v(trim0)) / {vdd}
+bdecide decision vss v = {vdd} * u(v(inp) - v(inn) - {even_offset} + (v(code) - 32) * {trim_step} + {hysteresis} * (v(q) / {vdd} - 0.5))
+abridge [decision ck] [ddecision dck] standin_adc
+alatch ddecision dck null null dq dqb standin_dff
+aout [dq dqb] [q qb] standin_dac
+.ends
+
+.subckt rx_slicer_odd inp inn ck trim5 trim4 trim3 trim2 trim1 trim0 q qb vdd vss
+bcode code vss v = (32 * v(trim5) + 16 * v(trim4) + 8 * v(trim3) + 4 * v(trim2) + 2 * v(trim1) + v(trim0)) / {vdd}
+bdecide decision vss v = {vdd} * u(v(inp) - v(inn) - {odd_offset} + (v(code) - 32) * {trim_step} + {hysteresis} * (v(q) / {vdd} - 0.5))
+abridge [decision ck] [ddecision dck] standin_adc
+alatch ddecision dck null null dq dqb standin_dff
+aout [dq dqb] [q qb] standin_dac
+.ends
+
+.model standin_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model standin_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=40p t_fall=40p)
+.model standin_dff d_dff(clk_delay=30p set_delay=30p reset_delay=30p rise_delay=1p fall_delay=1p)

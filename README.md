@@ -120,11 +120,19 @@ the lane rows are from the lane bench on the codes that the RTL trained on the m
 | Deskew range | 600 ps or more | 881 ps | 1104 ps | 740 ps | `deskew` |
 | Largest and smallest deskew step | 25 ps or less, 0 ps or more | 7.3, 6.5 ps | 9.0, 8.3 ps | 6.2, 5.5 ps | `deskew` |
 | Clock edges lost while the code ramps | 0 | 0 | 0 | 0 | `deskew` |
+| Slicer offset after trim, worst of 30 mismatch samples | 12 mV or less | 81.9 mV (23 of 30 meet it) | | | `offset` |
+| Slicer offset before trim, sigma of 30 samples (printed) | | 25.9 mV | | | `offset` |
 | Logic bench failures, calibrations flagged, unknown outputs after reset | 0, 1 or more, 0 | 0, 4, 0 | | | `logic` |
 
 The deskew rows (range 600 ps or more, steps of 25 ps or less, monotonic, no edge lost and none added while the code
 ramps) are judged at every corner by `deskew`, which reads every code in steady state in one ramp transient. Its
 figures and its method are in `doc/blocks/deskew.md`.
+
+The locked corners pair slow silicon with heat and fast silicon with cold. `make crossings` runs each block's
+shortest bench at the other legal combinations of the specification's ranges and writes `doc/crossings.md`. Its
+run of commit 0226d2d (schematic) found the return loss short of -10 dB at ss, -40 C, 1.71 V (-8.56 dB) and at ff
+with high resistors and capacitors (-9.82 dB), and the model bench's block simulations stopped at 7 of the 8
+crossings. These stand in `signoff/pending` (`crossings`) and are not mended yet.
 
 The trained codes were CTLE 7 at every corner (the model's largest eye), delay codes 82, 65 and 74 at tt, ss and
 ff (the centres of error-free windows 51 to 114, 42 to 89 and 39 to 109 on the model), and trims of 31 and 31, 32
@@ -138,9 +146,9 @@ The planted faults and what catches them:
 | `tests/faults/tx_driver_open_termination.patch` | back-termination capacitors returned to the pad, leaving it open | `crosstalk_penalty` in the model (53.8 % at ss from the model bench on a patched copy) |
 | `tests/faults/rx_checker_no_runs.patch` | PRBS checker that does not count long runs | `logic_failures` (stuck wires pass) |
 
-Not yet built, and listed in `signoff/pending` with the reason: the offset bench with mismatch, the crossings and
-the chain's offset correction, the OpenROAD flow of the logic, the layout of `rx_frontend`, and the `tables`,
-`layout` and `datasheet` targets.
+Not yet built, and listed in `signoff/pending` with the reason: a front end that holds at the crossings, the
+crossings configuration, the chain's offset correction (the offset bench misses its row), the OpenROAD flow of the
+logic, the layout of `rx_frontend`, and the `tables`, `layout` and `datasheet` targets.
 
 ![Eye at the slicer input, slow corner](doc/figures/lane_eye_ss.png)
 
@@ -166,6 +174,8 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make model`, `make match`, `make ctle`, `make deskew` | one bench at one corner (`CORNER=tt`, `ss` or `ff`) |
+| `make offset` | the offset bench with its 30 mismatch samples at tt (`doc/blocks/slicer.md`) |
+| `make crossings` | each block's shortest bench at the eight crossings of the specification's ranges, outside CI, into `doc/crossings.md` (about 20 minutes on 8 cores) |
 | `make train` | the logic bench in cocotb on Icarus, training around the model of every corner, with the training trace |
 | `make budget` | the link budget and statistical eye at `tests/cases/parameters_$(CORNER).json` |
 | `make tables`, `make layout`, `make datasheet` | not built yet; each says so and stands in `signoff/pending` |
@@ -185,5 +195,6 @@ says so) and let the logic bench train around the model of every corner without 
 
 Bench times in CPU minutes on one core: the lane bench about 6 at tt and ss and 10 at ff for the transistor lane,
 plus about 3 of block simulations and 1 of model and training; the model bench about 3.5; the logic bench about 4;
-the deskew bench about 9 at ss and 8 at ff (`signoff sim`, one run a corner). Every figure not yet met, and every part of the specification
+the deskew bench about 9 at ss and 8 at ff; the offset bench about 2.8 a sample, 30 samples at tt (`signoff sim`,
+one run a corner on an otherwise idle machine). Every figure not yet met, and every part of the specification
 not yet built, stands in `signoff/pending`, which `make test` prints.

@@ -122,6 +122,26 @@ sampling offsets.
 - Code 0 at the start of that deck held only 2.5 ns at ss, shorter than its delay plus the second phase, so it had
   no settled edge and the script failed. Code 0 now holds a step interval and two periods.
 
+**Offset bench** (`doc/blocks/slicer.md`)
+
+- The first raw and trimmed searches moved 0.5 and 0.25 mV a decision from zero for 60 and 48 ns. They could not
+  reach more than 30 and 12 mV, and their mean read -26 mV and -10 mV in every sample, a ramp and not a threshold.
+  The search then moved 2 mV a decision for 40 ns, which one sample of 30 (raw near -95 mV) still could not
+  reach. It now moves 4 mV a decision for 40 ns, then 0.5 mV, and a search whose decisions never change in its
+  window prints no offset.
+- Even then the decisions did not dither by one step: they went round a band of about 4.6 mV (tt, no mismatch),
+  because the chain's threshold depends on its last decision by that much. The threshold is taken as the middle of
+  the band. The memory is in the chain of rx_s2d and two slicers that share its outputs; it is not yet traced.
+- In calibration, with no mismatch, the raw offset at trim 32 is -31.4 mV, while rx_s2d's outputs are equal at DC.
+  The trim search trains code 12, so 20 of the 32 codes on that side are spent before any mismatch. The slicer
+  alone, behind 300 ohm on both inputs, read -1.3 mV at code 32 in the block simulations; the difference here is
+  the source, rx_s2d, whose two outputs differ in impedance (one is its feedback inverter's input, the other its
+  output) and take the two slicers' kickback. That cause is inferred from this difference and not yet shown by a
+  run that changes only the source. Not mended yet.
+- ngspice control language: `<` and `>` in a `let` line are redirections, and `gt` binds tighter than `-`, so
+  comparisons use `lt` and `gt` with parentheses. Vectors made after `op` vanish after the next `tran`, so every
+  loop variable is made before `op`.
+
 **Transmitter** (`doc/blocks/tx.md`)
 
 - The first divider was clocked by the buffered `ck1gb`, so the 1 Gb/s data changed inside the next `ck1g` high

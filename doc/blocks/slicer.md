@@ -102,6 +102,70 @@ Input: a 1 GHz sine at 0.9 V through 300 ohm and 10 fF. Load: 30 fF on each outp
 | ckb rising minus ck falling | 5.9 ps | 7.2 ps | 4.9 ps |
 | Supply current | 0.82 mA | 0.81 mA | 0.91 mA |
 
+## Offset bench
+
+CI's `offset` bench, benches/offset.sp, runs rx_s2d in calibration and both slicers, even on ck and odd on ckb,
+at tt with mismatch: 30 fixed-seed samples, one sample a run. `make offset` runs it.
+
+### Circuit
+
+rx_s2d has cal high, so its input switch is open and its transconductor's gate sits on the replica. Its outputs
+drive the two slicers through a voltage-controlled source in series with each input, so the slicers still load
+rx_s2d and kick back into it, and a search voltage can be added to the difference. The clocks come through the
+sizes of rx_delay's output stage. Each q carries the demux data input.
+
+### Run
+
+1. Raw offset: trim 32 on both slicers, and a search integrator on each slicer's input that moves the input
+   against each decision, 4 mV a decision for 40 ns (160 mV in all) and then 0.5 mV. The chain remembers its last decision, so
+   the decisions then go round a band of a few mV rather than dithering by one step. The offset is the middle of
+   the band that the search spans from 48 to 88 ns.
+2. The logic's search, with the search voltage at zero: six successive-approximation trials from bit 5 down, each
+   a transient of 16 ns to settle and 64 decisions; a trial bit stays while the ones are under 32. Then the result
+   and the codes either side (clamped at 0 and 63), each over 64 decisions; the one whose ones are nearest 32
+   wins, the result on a tie. A slicer left at 0 or 63 more than 16 from 32 is flagged, as the logic flags it.
+   Ones are the mean of q over the 64 ns, since q holds each decision for a whole period.
+3. Offset after trim: the trained codes, and the same search as in 1.
+
+| Figure | What it is |
+|---|---|
+| raw_mv, raw_odd_mv | the input difference at the slicer at which decisions balance, trim 32, even and odd slicer |
+| trim_even_code, trim_odd_code | the codes that the search trained |
+| trimmed_even_mv, trimmed_odd_mv | the same difference at the trained codes |
+| trimmed_mv | the larger magnitude of the two (row `slicer_offset_trimmed`, 12 mV or less in every sample) |
+| flagged_slicers | slicers the search left unbalanced at an end code (row `offset_flagged_slicers`, 0) |
+| band_mv | the widest band that a search went round, less one step: the chain's memory of its last decision |
+
+A search whose decisions never changed in its last 40 ns has not reached the threshold. The deck then prints no
+offset, and the rows fail. `raw_mv` is the even slicer's, so that its sigma over the samples is that of one slicer
+(row `slicer_offset_raw_sigma`, printed).
+
+### Figures
+
+Schematic, `signoff sim signoff/armorlane.toml offset` at tt, 30 mismatch samples (run on commit 0226d2d with
+this deck uncommitted), and one run without mismatch.
+
+| Figure | Without mismatch | 30 samples |
+|---|---|---|
+| raw_mv (even slicer) | -31.4 mV | mean -35.9 mV, sigma 25.9 mV, -112.0 to +4.6 mV |
+| raw_odd_mv | -31.5 mV | mean -37.4 mV, sigma 24.4 mV |
+| trained codes | 12 and 12 | 0 to 34 |
+| trimmed_mv | 0.86 mV | 0.92 to 81.9 mV; 23 of 30 samples at 12 mV or less |
+| flagged_slicers | 0 | 19 slicers in 13 samples |
+| band_mv | 4.6 mV | 3.5 to 5.1 mV |
+
+The row `slicer_offset_trimmed` is missed. Two things spend the trim's range of about +-47 mV: a systematic -31 mV
+in calibration with no mismatch (see the design notes), and a raw sigma of 26 mV, in which the two slicers of one
+sample move together (for example -70.8 and -73.7 mV, -77.8 and -78.8 mV), so most of it comes from rx_s2d, whose
+mismatch reaches both slicers through its gain of about 3.4. Every sample below about -50 mV ends at code 0,
+flagged. A sample costs about 167 s of CPU (one run without mismatch, otherwise idle machine); the 30 samples took
+19 minutes on 8 cores.
+
+The deck's searches are tested by tests/test_offset.py around stand-in slicers with known thresholds, trim step
+and hysteresis (tests/cases/offset/standins.sp): the codes, raw and trimmed offsets of both slicers in both orders,
+a 4 mV band around the same middle, an out-of-range slicer flagged at code 63, and an offset beyond the search that
+prints no offset.
+
 ## Notes for integration
 
 - rx_s2d's outputs sit near 0.90 V (tt) and swing mostly on outp. outn moves about a sixth as much, in the opposite direction.
@@ -123,8 +187,7 @@ Input: a 1 GHz sine at 0.9 V through 300 ohm and 10 fF. Load: 30 fF on each outp
 
 ## What was not run
 
-- No mismatch run, so neither the raw offset nor the trimmed offset was measured.
-- No signoff bench was written (benches/slicer_check.sp does not exist).
+- The offset bench runs at tt only, as the specification's mismatch run does.
 - Trim at ss and ff was checked at six codes only.
 - rx_s2d was driven by a stand-in for the CTLE output (eight units behind 300 ohm), not by rx_frontend.
 - The slicer's q load is 10 fF in every run. The demux's own figures assume 5 fF.
