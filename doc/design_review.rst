@@ -188,13 +188,14 @@ not cover. A case whose fix belongs to later work says so, and stands in ``signo
      - Moderate
      - One ramp transient in steady state, the real drive, lost and added edges counted apart.
      - CI's ``deskew`` bench (``benches/deskew.sp``) at every corner, with ``tests/test_deskew.py`` for its
-       measures. It takes 6 to 9 CPU minutes a corner against a budget of 5 (pending, ``deskew_bench_time``).
+       measures. It takes 9 to 10 CPU minutes a corner in CI against a budget of 5 (pending, ``deskew_bench_time``).
    * - V9
      - CI took over an hour.
      - Moderate
      - The deskew and lane costs above.
-     - The lane now takes 6 to 10 CPU minutes a corner. The deskew bench still dominates, so CI stays above its aim.
-       Pending (``ci_time``).
+     - The clean-clone CI run of commit e50b75c took 42 minutes on 8 cores (2.6 of tests, 22.5 of the main phase
+       of ``signoff run``, 16.4 of fault reruns), under the 45 allowed and above the 30 aimed at (pending,
+       ``ci_time``). The lane takes 6 to 10 CPU minutes a corner and the deskew bench 9 to 10.
    * - V10
      - ``m=`` on an instance of the project's own subcircuit does not reach the kit devices inside.
      - Minor

@@ -100,7 +100,7 @@ estimates that rest on that noise and jitter. `doc/model.md` describes it.
 
 All figures below are from the schematics with junction areas and estimated wire loads. `rx_frontend` is not
 drawn yet, so nothing here is from an extracted layout. Transient runs are noiseless and prove no error rate; each
-lane run compares 128 bits. The figures come from one clean-clone run of `.ci/run` (`make test`) on commit d22cbc8;
+lane run compares 128 bits. The figures come from one clean-clone run of `.ci/run` (`make test`) on commit e50b75c;
 the lane rows are from the lane bench on the codes that the RTL trained on the model at that corner in that run.
 
 | Row | Specification | tt | ss | ff | Bench |
@@ -117,9 +117,9 @@ the lane rows are from the lane bench on the codes that the RTL trained on the m
 | Return loss to 250 MHz, 50 ohm, pad and ESD | -10 dB or better | -13.3 dB | -12.5 dB | -12.1 dB | `match` |
 | CTLE boost at 1 GHz, code 0 | 1 dB or less at ss | 0.19 dB | 0.27 dB | 0.12 dB | `ctle` |
 | CTLE boost at 1 GHz, code 7 | 7 dB or more at ss | 10.0 dB | 10.9 dB | 8.8 dB | `ctle` |
-| Deskew range | 600 ps or more | 881 ps | 1104 ps | 740 ps | `deskew` |
-| Largest and smallest deskew step | 25 ps or less, 0 ps or more | 7.3, 6.5 ps | 9.0, 8.3 ps | 6.2, 5.5 ps | `deskew` |
-| Clock edges lost while the code ramps | 0 | 0 | 0 | 0 | `deskew` |
+| Deskew range | 600 ps or more | 882 ps | 1104 ps | 741 ps | `deskew` |
+| Largest and smallest deskew step | 25 ps or less, 0 ps or more | 7.5, 6.5 ps | 9.1, 8.2 ps | 6.3, 5.3 ps | `deskew` |
+| Clock edges lost and added while the code ramps | 0 and 0 | 0, 0 | 0, 0 | 0, 0 | `deskew` |
 | Slicer offset after trim, worst of 30 mismatch samples | 12 mV or less | 81.9 mV (23 of 30 meet it) | | | `offset` |
 | Slicer offset before trim, sigma of 30 samples (printed) | | 25.9 mV | | | `offset` |
 | Logic bench failures, calibrations flagged, unknown outputs after reset | 0, 1 or more, 0 | 0, 4, 0 | | | `logic` |
@@ -142,8 +142,8 @@ The planted faults and what catches them:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `tests/faults/rx_delay_swapped_weight.patch` | delay-line decoder weights of code bits 0 and 1 swapped | `deskew_monotonic` (a negative step from code 1 to 2) |
-| `tests/faults/tx_driver_open_termination.patch` | back-termination capacitors returned to the pad, leaving it open | `crosstalk_penalty` in the model (53.8 % at ss from the model bench on a patched copy) |
+| `tests/faults/rx_delay_swapped_weight.patch` | delay-line decoder weights of code bits 0 and 1 swapped | `deskew_monotonic` (smallest step -7.4, -9.0 and -6.2 ps at tt, ss and ff in the CI run) |
+| `tests/faults/tx_driver_open_termination.patch` | back-termination capacitors returned to the pad, leaving it open | `crosstalk_penalty` in the model (40.0, 53.8 and 37.4 % at tt, ss and ff in the CI run) |
 | `tests/faults/rx_checker_no_runs.patch` | PRBS checker that does not count long runs | `logic_failures` (stuck wires pass) |
 
 Not yet built, and listed in `signoff/pending` with the reason: a front end that holds at the crossings, the
@@ -195,6 +195,7 @@ says so) and let the logic bench train around the model of every corner without 
 
 Bench times in CPU minutes on one core: the lane bench about 6 at tt and ss and 10 at ff for the transistor lane,
 plus about 3 of block simulations and 1 of model and training; the model bench about 3.5; the logic bench about 4;
-the deskew bench about 9 at ss and 8 at ff; the offset bench about 2.8 a sample, 30 samples at tt (`signoff sim`,
-one run a corner on an otherwise idle machine). Every figure not yet met, and every part of the specification
+the deskew bench 9 to 10 (535, 592 and 533 s of analysis at tt, ss and ff in the CI run); the offset bench about
+2.8 a sample (one run on an otherwise idle machine), 30 samples at tt. The clean-clone `.ci/run` of the table took
+42 minutes on 8 cores: 2.6 of tests, 22.5 of the main phase of `signoff run` and 16.4 of its fault reruns. Every figure not yet met, and every part of the specification
 not yet built, stands in `signoff/pending`, which `make test` prints.

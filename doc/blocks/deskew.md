@@ -140,32 +140,32 @@ the holds of code 0 add about 135 ns.
 
 ## Figures
 
-Schematic, from `signoff sim signoff/armorlane.toml deskew` (cells rx_clkbuf and rx_delay), one run a corner, with
-this deck. tt was run only with the first version of the deck (see Accuracy).
+Schematic, from this deck in the clean-clone CI run of commit e50b75c (cells rx_clkbuf and rx_delay), one run a
+corner. The CPU times are those of that run, beside the other benches; on an otherwise idle machine ss took 548 s
+and ff 463 s.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| step interval on the way up | not run yet | 5 ns | 3.5 ns |
-| range_ps | not run yet | 1104.0 | 740.6 |
-| max_step_ps | not run yet | 9.14 | 6.32 |
-| min_step_ps | not run yet | 8.23 | 5.33 |
-| ramp_lost_edges | not run yet | 0 | 0 |
-| ramp_added_edges | not run yet | 0 | 0 |
-| return_difference_ps | not run yet | 0.00 | 0.08 |
-| settled_spread_ps | not run yet | 0.65 | 0.30 |
-| duty_min_pct to duty_max_pct | not run yet | 50.65 to 50.75 | 49.25 to 49.42 |
-| skew_max_ps | not run yet | 7.53 | 7.19 |
-| CPU time of the analyses | not run yet | 548 s | 463 s |
+| step interval on the way up | 4 ns | 5 ns | 3.5 ns |
+| range_ps | 881.6 | 1104.0 | 740.6 |
+| max_step_ps | 7.49 | 9.14 | 6.32 |
+| min_step_ps | 6.45 | 8.23 | 5.33 |
+| ramp_lost_edges | 0 | 0 | 0 |
+| ramp_added_edges | 0 | 0 | 0 |
+| return_difference_ps | 0.00 | 0.00 | 0.08 |
+| settled_spread_ps | 0.22 | 0.65 | 0.30 |
+| duty_min_pct to duty_max_pct | 49.55 to 49.67 | 50.65 to 50.75 | 49.25 to 49.42 |
+| skew_max_ps | 4.15 | 7.53 | 7.19 |
+| CPU time of the analyses | 535 s | 592 s | 533 s |
 
-Each phase saw 774 input rising edges at ss and 580 at ff. The range and the extremes of the steps at ss are those of
-the earlier 8 ns ramp within 0.05 ps, and the ff figures those of the first per-code bench (739.8 ps, 5.28 to 6.28
-ps) within 0.8 ps.
+The range and the extremes of the steps at tt and ss are those of the earlier 8 ns ramp within 0.05 ps, and the ff
+figures those of the first per-code bench (739.8 ps, 5.28 to 6.28 ps) within 0.8 ps.
 
 Delay of ck_d against code on the way up (ps):
 
 | Code | 0 | 16 | 32 | 48 | 64 | 80 | 96 | 112 | 127 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, earlier 8 ns ramp | 1400 | 1511 | 1623 | 1734 | 1844 | 1956 | 2066 | 2177 | 2281 |
+| tt | 1400 | 1511 | 1623 | 1734 | 1844 | 1956 | 2066 | 2177 | 2281 |
 | ss | 1848 | 1988 | 2127 | 2267 | 2406 | 2545 | 2685 | 2823 | 2952 |
 | ff | 1103 | 1197 | 1292 | 1385 | 1478 | 1571 | 1664 | 1757 | 1844 |
 
@@ -175,7 +175,19 @@ tests/faults/rx_delay_swapped_weight.patch wires the decoder's nb1 inverter to c
 turns on two units and code 2 one. signoff applies it to a copy and reruns this bench at every corner; the row
 `deskew_monotonic` must fail. An earlier run of the 8 ns ramp's way up at tt gave a smallest step of -7.39 ps
 (ckb_d, 113 to 114) and a largest of 14.87 ps under the fault, with codes 1 and 2 reading 1413.50 and 1406.81 ps
-against 1406.81 and 1413.50 ps without it. The figures of this deck under the fault are those of the CI run.
+against 1406.81 and 1413.50 ps without it. In the CI run of commit e50b75c, this deck under the fault gave:
+
+| Corner | min_step_ps with the fault | max_step_ps with the fault | Lost and added edges | min_step_ps without |
+|---|---|---|---|---|
+| tt | -7.39 | 14.87 | 0 and 0 | 6.45 |
+| ss | -8.97 | 17.78 | 0 and 0 | 8.23 |
+| ff | -6.17 | 12.14 | 0 and 0 | 5.33 |
+
+## Crossings
+
+`make crossings` ran this deck at the eight crossings of the specification's ranges (doc/crossings.md): every
+deskew row was met, with a range of 741 to 1104 ps and steps of 5.33 to 9.40 ps, and no edge lost or added. The
+duty cycle of ck_d fell to 47.2 % and the skew to ckb_d rose to 27.3 ps at sf, -40 C, 1.71 V.
 
 ## Design failures met
 
@@ -191,6 +203,5 @@ against 1406.81 and 1413.50 ps without it. The figures of this deck under the fa
 ## Not done
 
 - The bench takes 8 to 9 CPU minutes a corner against the 5 budgeted (see Cost; pending as `deskew_bench_time`).
-- Not run with this deck: the crossings of the specification's ranges (`make crossings`).
 - rx_clkbuf has no bench of its own; its figures here come through the deskew deck and the short local run for currents and edges.
 - No mismatch run: the monotonic argument assumes identical units within a stage.

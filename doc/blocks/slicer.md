@@ -142,8 +142,8 @@ offset, and the rows fail. `raw_mv` is the even slicer's, so that its sigma over
 
 ### Figures
 
-Schematic, `signoff sim signoff/armorlane.toml offset` at tt, 30 mismatch samples (run on commit 0226d2d with
-this deck uncommitted), and one run without mismatch.
+Schematic, at tt: the 30 mismatch samples of the clean-clone CI run of commit e50b75c (a local `signoff sim` of
+the same deck gave the same figures), and one `signoff sim --samples 0` run without mismatch.
 
 | Figure | Without mismatch | 30 samples |
 |---|---|---|
@@ -160,6 +160,9 @@ sample move together (for example -70.8 and -73.7 mV, -77.8 and -78.8 mV), so mo
 mismatch reaches both slicers through its gain of about 3.4. Every sample below about -50 mV ends at code 0,
 flagged. A sample costs about 167 s of CPU (one run without mismatch, otherwise idle machine); the 30 samples took
 19 minutes on 8 cores.
+
+The link model does not hold this offset: the lane's trims, trained by the RTL on the model, are 31 and 31 at tt,
+while this bench trains code 12 on transistors without mismatch.
 
 The deck's searches are tested by tests/test_offset.py around stand-in slicers with known thresholds, trim step
 and hysteresis (tests/cases/offset/standins.sp): the codes, raw and trimmed offsets of both slicers in both orders,
