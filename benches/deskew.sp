@@ -103,7 +103,7 @@ let phase = 0
 let word = 0
 let start = 0
 let top = 127
-let lead = 1e-9
+let first_read = 1e-9
 let margin = 0.15e-9
 let down = 1e-9
 let edge = 100e-12
@@ -132,11 +132,11 @@ if probe_outb - probe_inb > longest
 end
 let phase = probe_in - floor(probe_in / 1e-9) * 1e-9
 
-* step interval: one phase enters lead after a step and the other half a period later, and both
+* step interval: one phase enters first_read after a step and the other half a period later, and both
 * leave margin before the next step; a multiple of half a period keeps that at every step. The
 * lines take about 0.8 ns to settle after a carry (tt), so the edges half a period after a step
-* are not read, and lead is a whole period.
-let word = 0.5e-9 * (0 - floor((0 - lead - 0.5e-9 - longest - margin) / 0.5e-9))
+* are not read, and first_read is a whole period.
+let word = 0.5e-9 * (0 - floor((0 - first_read - 0.5e-9 - longest - margin) / 0.5e-9))
 * code 0 held for a word and two periods after the cold start
 let start = phase + word + 2e-9
 let longest_ps = longest * 1e12

@@ -60,14 +60,8 @@ bsearch_odd search_odd 0 i = v(searching) * (8 - 7 * u(time - 40n)) * 1e-12 / ({
 csearch_odd search_odd 0 1p
 rsearch_odd search_odd 0 1e9
 
-* data input of rx_demux: its minimum capture transmission gate into an inverter
-.subckt demux_data d vdd vss
-xpassn master vdd d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpassp master vss d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xinvn inner master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xinvp inner master vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-cwire d vss 2f
-.ends demux_data
+* data input of rx_demux, as the block simulations load the slicer
+.include $ROOT/benches/fixtures/demux_data_input.sp
 
 .control
 save vdd q_even q_odd search_even search_odd
@@ -85,7 +79,6 @@ let best_even = 0
 let best_odd = 0
 let distance_even = 0
 let distance_odd = 0
-let step = 0
 let bit = 0
 let settle = 16e-9
 let decisions = 64
@@ -93,141 +86,117 @@ let stop = 0
 let level_even = 0
 let level_odd = 0
 let index = 0
-let check = 0
+let window = 0
 let unsettled = 0
 let band = 0
 let trimmed_even = 0
 let trimmed_odd = 0
+let middle_even = 0
+let middle_odd = 0
 op
 let supply = v(vdd)
 
-* raw offset at the middle code: 4 mV a decision, then 0.5 mV
-echo "offset: raw search at code 32"
-alter vsearching dc = 0.5e-3
-tran 5p 88n 0 15p
-meas tran raw_even_top max v(search_even) from=48n to=88n
-meas tran raw_even_bottom min v(search_even) from=48n to=88n
-meas tran raw_odd_top max v(search_odd) from=48n to=88n
-meas tran raw_odd_bottom min v(search_odd) from=48n to=88n
-meas tran raw_even_high avg v(q_even) from=48n to=88n
-meas tran raw_odd_high avg v(q_odd) from=48n to=88n
-let raw_even = (raw_even_top + raw_even_bottom) / 2
-let raw_odd = (raw_odd_top + raw_odd_bottom) / 2
-if (raw_even_top - raw_even_bottom - 0.5e-3) gt band
-  let band = raw_even_top - raw_even_bottom - 0.5e-3
-end
-if (raw_odd_top - raw_odd_bottom - 0.5e-3) gt band
-  let band = raw_odd_top - raw_odd_bottom - 0.5e-3
-end
-* a search that never turned in its window has not reached the threshold
-let unsettled = unsettled + (raw_even_high lt (0.1 * supply)) + (raw_even_high gt (0.9 * supply))
-let unsettled = unsettled + (raw_odd_high lt (0.1 * supply)) + (raw_odd_high gt (0.9 * supply))
-
-alter vsearching dc = 0
-
-* successive approximation as the logic runs it: a trial bit stays while ones are under half of 64 decisions
-let bit = 5
-while bit >= 0
-  let trial_even = code_even + 2^bit
-  let trial_odd = code_odd + 2^bit
+* Eleven windows: the raw offset at code 32; six successive-approximation trials from bit 5 down, where a trial
+* bit stays while the ones are under half of 64 decisions, as the logic runs it; the result and the codes either
+* side, for the step between 31 and 32, where the nearest to half wins and the result on a tie; and the offset at
+* the trained codes. The offsets are searched at 4 mV a decision for 40 ns, then 0.5 mV.
+let window = 0
+while window lt 11
+  if window eq 0
+    let trial_even = 32
+    let trial_odd = 32
+  end
+  if (window ge 1) & (window le 6)
+    let bit = 6 - window
+    let trial_even = code_even + 2^bit
+    let trial_odd = code_odd + 2^bit
+  end
+  if window eq 7
+    let trial_even = code_even
+    let trial_odd = code_odd
+  end
+  if window eq 8
+    let trial_even = code_even - 1 + (code_even eq 0)
+    let trial_odd = code_odd - 1 + (code_odd eq 0)
+  end
+  if window eq 9
+    let trial_even = code_even + 1 - (code_even eq 63)
+    let trial_odd = code_odd + 1 - (code_odd eq 63)
+  end
+  if window eq 10
+    let trial_even = best_even
+    let trial_odd = best_odd
+  end
   let index = 0
-  while index < 6
+  while index lt 6
     let level_even = supply * (floor(trial_even / 2^index) - 2 * floor(trial_even / 2^(index + 1)))
     let level_odd = supply * (floor(trial_odd / 2^index) - 2 * floor(trial_odd / 2^(index + 1)))
     alter vtrim_even$&index dc = $&level_even
     alter vtrim_odd$&index dc = $&level_odd
     let index = index + 1
   end
-  let stop = settle + decisions * 1e-9
-  tran 5p $&stop 0 15p
-  * q holds each decision for a whole period, so its mean over the window counts the ones
-  meas tran high_even avg v(q_even) from=$&settle to=$&stop
-  meas tran high_odd avg v(q_odd) from=$&settle to=$&stop
-  let ones_even = floor(decisions * high_even / supply + 0.5)
-  let ones_odd = floor(decisions * high_odd / supply + 0.5)
-  echo "offset: bit $&bit trials $&trial_even $&trial_odd ones $&ones_even $&ones_odd"
-  if ones_even lt decisions / 2
-    let code_even = trial_even
-  end
-  if ones_odd lt decisions / 2
-    let code_odd = trial_odd
-  end
-  let bit = bit - 1
-end
-echo "offset: search ends at $&code_even and $&code_odd"
 
-* check of the result and the codes either side, for the step between 31 and 32; the nearest to half wins,
-* the result on a tie
-let best_even = code_even
-let best_odd = code_odd
-let check = 0
-while check < 3
-  let trial_even = code_even
-  let trial_odd = code_odd
-  if check = 1
-    let trial_even = code_even - 1 + (code_even = 0)
-    let trial_odd = code_odd - 1 + (code_odd = 0)
+  if (window eq 0) | (window eq 10)
+    * offset search: the middle of the band that the search spans in its last 40 ns
+    echo "offset: search at codes $&trial_even and $&trial_odd"
+    alter vsearching dc = 0.5e-3
+    tran 5p 88n 0 15p
+    meas tran even_top max v(search_even) from=48n to=88n
+    meas tran even_bottom min v(search_even) from=48n to=88n
+    meas tran odd_top max v(search_odd) from=48n to=88n
+    meas tran odd_bottom min v(search_odd) from=48n to=88n
+    meas tran even_high avg v(q_even) from=48n to=88n
+    meas tran odd_high avg v(q_odd) from=48n to=88n
+    let middle_even = (even_top + even_bottom) / 2
+    let middle_odd = (odd_top + odd_bottom) / 2
+    if (even_top - even_bottom - 0.5e-3) gt band
+      let band = even_top - even_bottom - 0.5e-3
+    end
+    if (odd_top - odd_bottom - 0.5e-3) gt band
+      let band = odd_top - odd_bottom - 0.5e-3
+    end
+    * a search whose decisions never changed in its window has not reached the threshold
+    let unsettled = unsettled + (even_high lt (0.1 * supply)) + (even_high gt (0.9 * supply))
+    let unsettled = unsettled + (odd_high lt (0.1 * supply)) + (odd_high gt (0.9 * supply))
+    if window eq 0
+      let raw_even = middle_even
+      let raw_odd = middle_odd
+    else
+      let trimmed_even = middle_even
+      let trimmed_odd = middle_odd
+    end
+  else
+    * decisions at a trial code, the search voltage at zero
+    alter vsearching dc = 0
+    let stop = settle + decisions * 1e-9
+    tran 5p $&stop 0 15p
+    * q holds each decision for a whole period, so its mean over the window counts the ones
+    meas tran high_even avg v(q_even) from=$&settle to=$&stop
+    meas tran high_odd avg v(q_odd) from=$&settle to=$&stop
+    let ones_even = floor(decisions * high_even / supply + 0.5)
+    let ones_odd = floor(decisions * high_odd / supply + 0.5)
+    echo "offset: window $&window codes $&trial_even $&trial_odd ones $&ones_even $&ones_odd"
+    if window le 6
+      if ones_even lt decisions / 2
+        let code_even = trial_even
+      end
+      if ones_odd lt decisions / 2
+        let code_odd = trial_odd
+      end
+    else
+      if (window eq 7) | (abs(ones_even - decisions / 2) lt distance_even)
+        let best_even = trial_even
+        let distance_even = abs(ones_even - decisions / 2)
+      end
+      if (window eq 7) | (abs(ones_odd - decisions / 2) lt distance_odd)
+        let best_odd = trial_odd
+        let distance_odd = abs(ones_odd - decisions / 2)
+      end
+    end
   end
-  if check = 2
-    let trial_even = code_even + 1 - (code_even = 63)
-    let trial_odd = code_odd + 1 - (code_odd = 63)
-  end
-  let index = 0
-  while index < 6
-    let level_even = supply * (floor(trial_even / 2^index) - 2 * floor(trial_even / 2^(index + 1)))
-    let level_odd = supply * (floor(trial_odd / 2^index) - 2 * floor(trial_odd / 2^(index + 1)))
-    alter vtrim_even$&index dc = $&level_even
-    alter vtrim_odd$&index dc = $&level_odd
-    let index = index + 1
-  end
-  let stop = settle + decisions * 1e-9
-  tran 5p $&stop 0 15p
-  * q holds each decision for a whole period, so its mean over the window counts the ones
-  meas tran high_even avg v(q_even) from=$&settle to=$&stop
-  meas tran high_odd avg v(q_odd) from=$&settle to=$&stop
-  let ones_even = floor(decisions * high_even / supply + 0.5)
-  let ones_odd = floor(decisions * high_odd / supply + 0.5)
-  echo "offset: check $&check codes $&trial_even $&trial_odd ones $&ones_even $&ones_odd"
-  if (check eq 0) | (abs(ones_even - decisions / 2) lt distance_even)
-    let best_even = trial_even
-    let distance_even = abs(ones_even - decisions / 2)
-  end
-  if (check eq 0) | (abs(ones_odd - decisions / 2) lt distance_odd)
-    let best_odd = trial_odd
-    let distance_odd = abs(ones_odd - decisions / 2)
-  end
-  let check = check + 1
+  let window = window + 1
 end
 echo "offset: trained codes $&best_even and $&best_odd"
-
-* offset after trim, searched as the raw one
-let index = 0
-while index < 6
-  let level_even = supply * (floor(best_even / 2^index) - 2 * floor(best_even / 2^(index + 1)))
-  let level_odd = supply * (floor(best_odd / 2^index) - 2 * floor(best_odd / 2^(index + 1)))
-  alter vtrim_even$&index dc = $&level_even
-  alter vtrim_odd$&index dc = $&level_odd
-  let index = index + 1
-end
-alter vsearching dc = 0.5e-3
-tran 5p 88n 0 15p
-meas tran trimmed_even_top max v(search_even) from=48n to=88n
-meas tran trimmed_even_bottom min v(search_even) from=48n to=88n
-meas tran trimmed_odd_top max v(search_odd) from=48n to=88n
-meas tran trimmed_odd_bottom min v(search_odd) from=48n to=88n
-meas tran trimmed_even_high avg v(q_even) from=48n to=88n
-meas tran trimmed_odd_high avg v(q_odd) from=48n to=88n
-let trimmed_even = (trimmed_even_top + trimmed_even_bottom) / 2
-let trimmed_odd = (trimmed_odd_top + trimmed_odd_bottom) / 2
-if (trimmed_even_top - trimmed_even_bottom - 0.5e-3) gt band
-  let band = trimmed_even_top - trimmed_even_bottom - 0.5e-3
-end
-if (trimmed_odd_top - trimmed_odd_bottom - 0.5e-3) gt band
-  let band = trimmed_odd_top - trimmed_odd_bottom - 0.5e-3
-end
-* a search that never turned in its window has not reached the threshold
-let unsettled = unsettled + (trimmed_even_high lt (0.1 * supply)) + (trimmed_even_high gt (0.9 * supply))
-let unsettled = unsettled + (trimmed_odd_high lt (0.1 * supply)) + (trimmed_odd_high gt (0.9 * supply))
 
 * figures
 let raw_mv = raw_even * 1e3
@@ -245,7 +214,7 @@ let flagged = flagged + (((best_odd eq 0) | (best_odd eq 63)) & (distance_odd gt
 echo "trim_even_code = $&best_even"
 echo "trim_odd_code = $&best_odd"
 echo "flagged_slicers = $&flagged"
-* a search that still moves in its last 16 ns has not found the threshold, so no offset is printed
+* an unsettled search found no threshold, so no offset is printed
 if unsettled eq 0
   echo "raw_mv = $&raw_mv"
   echo "raw_odd_mv = $&raw_odd_mv"

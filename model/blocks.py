@@ -208,16 +208,8 @@ cinner inner vss 5f
 .ends clock_input
 """
 
-DEMUX_DATA_INPUT = """
-* data input of rx_demux: its minimum capture transmission gate into an inverter
-.subckt demux_data d vdd vss
-xpassn master vdd d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpassp master vss d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xinvn inner master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xinvp inner master vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-cwire d vss 2f
-.ends demux_data
-"""
+# The demux's data input, shared with the offset bench; as text, so that the decks read as before
+DEMUX_DATA_INPUT = "\n" + (ROOT / "benches/fixtures/demux_data_input.sp").read_text().split("\n", 1)[1]
 
 
 # Driver

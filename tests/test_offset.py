@@ -22,7 +22,7 @@ def run_bench(tmp_path, even, odd, hysteresis=0.0):
     assert "rx_slicer_odd" in deck
     title, body = deck.split("\n", 1)
     params = f".param even_offset={even} odd_offset={odd} trim_step={STEP} hysteresis={hysteresis}\n"
-    text = title + "\n" + kit.header("tt") + params + f".include {STANDINS}\n" + body
+    text = title + "\n" + kit.header("tt") + params + f".include {STANDINS}\n" + body.replace("$ROOT", str(ROOT))
     (tmp_path / "offset.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "offset.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
     print(result.stdout[-1500:])

@@ -37,7 +37,6 @@ rx_tia and io_esd: input match with pad and ESD.
 |---|---|---|---|---|---|---|---|---|---|
 | receiver return loss to 250 MHz against 50 ohm, with pad and ESD (dB) | at most -10 | -8.5595 (missed) | -10.593 (met) | -16.031 (met) | -9.8232 (missed) | -10.344 (met) | -12.005 (met) | -12.739 (met) | -12.092 (met) |
 
-
 | Printed figure | ss_cold | ff_hot | ss_passives_low | ff_passives_high | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
 | rin_ohm | 73.82 | 67.85 | 51.74 | 70 | 71.11 | 60.48 | 60.42 | 60.14 |
@@ -56,7 +55,6 @@ rx_tia and rx_ctle: boost at the lowest and highest code.
 | CTLE boost at 1 GHz over DC, lowest code, at every corner (dB) | at most 1 | -0.3457 (met (stretch)) | 0.17774 (met (stretch)) | 0.18992 (met (stretch)) | 0.13929 (met (stretch)) | 0.23605 (met (stretch)) | 0.19907 (met (stretch)) | 0.13351 (met (stretch)) | 0.22134 (met (stretch)) |
 | CTLE boost at 1 GHz over DC, highest code, at every corner (dB) | at least 7 | 10.037 (met (stretch)) | 8.9696 (met (stretch)) | 8.7643 (met (stretch)) | 10.889 (met (stretch)) | 10.528 (met (stretch)) | 9.9272 (met (stretch)) | 10.768 (met (stretch)) | 10.109 (met (stretch)) |
 
-
 | Printed figure | ss_cold | ff_hot | ss_passives_low | ff_passives_high | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
 | boost_low_db | -0.3457 | 0.1777 | 0.1899 | 0.1393 | 0.2361 | 0.1991 | 0.1335 | 0.2213 |
@@ -71,7 +69,6 @@ tx_driver, rx_tia, rx_ctle, rx_s2d, rx_slicer and the clock path: the block simu
 | Row | Limit | ss_cold | ff_hot | ss_passives_low | ff_passives_high | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
 | eye height lost to toggling neighbours at an estimated 1e-12, from the model (%) | at most 30 |  (not measured) |  (not measured) |  (not measured) | 10.439 (met) |  (not measured) |  (not measured) |  (not measured) |  (not measured) |
-
 
 | Printed figure | ss_cold | ff_hot | ss_passives_low | ff_passives_high | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
@@ -97,7 +94,6 @@ rx_clkbuf and rx_delay: every code in one ramp.
 | smallest delay step; never negative (ps) | at least 0 | 7.831 (met) | 6.576 (met) | 8.225 (met) | 5.326 (met) | 8.164 (met) | 7.201 (met) | 6.043 (met) | 6.201 (met) |
 | clock edges lost while the delay code ramps one step at a time (edges) | at most 0 | 0 (met) | 0 (met) | 0 (met) | 0 (met) | 0 (met) | 0 (met) | 0 (met) | 0 (met) |
 | clock edges added while the delay code ramps one step at a time (edges) | at most 0 | 0 (met) | 0 (met) | 0 (met) | 0 (met) | 0 (met) | 0 (met) | 0 (met) | 0 (met) |
-
 
 | Printed figure | ss_cold | ff_hot | ss_passives_low | ff_passives_high | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|

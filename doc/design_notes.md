@@ -119,6 +119,10 @@ sampling offsets.
   unit lines take about 0.8 ns to settle, and the steps around 112 came out 9.03 and 5.59 ps against 7.48 and
   6.45 ps. The deck now puts the first edge it reads a whole period after the step, and the measure skips edges
   that entered less than 0.6 ns after the pins changed.
+- At ff, -40 C the deck's operating point came from gmin stepping with the cross-coupled clock pairs half-way
+  (ck_tree 0.58 V, ck_d and ckb_d both 0.89 V), so ckb_d rose before its first input edge and the count took one
+  lost and two added edges, with every ckb_d delay a period short. Nodesets on the clock path and on both chains,
+  in the state that a low clock gives, now lead the operating point; gmin stepping is no longer needed there.
 - Code 0 at the start of that deck held only 2.5 ns at ss, shorter than its delay plus the second phase, so it had
   no settled edge and the script failed. Code 0 now holds a step interval and two periods.
 
@@ -129,10 +133,10 @@ sampling offsets.
   The search then moved 2 mV a decision for 40 ns, which one sample of 30 (raw near -95 mV) still could not
   reach. It now moves 4 mV a decision for 40 ns, then 0.5 mV, and a search whose decisions never change in its
   window prints no offset.
-- Even then the decisions did not dither by one step: they went round a band of about 4.6 mV (tt, no mismatch),
+- Even then the decisions did not dither by one step: they went round a band of about 4.5 mV (tt, no mismatch),
   because the chain's threshold depends on its last decision by that much. The threshold is taken as the middle of
   the band. The memory is in the chain of rx_s2d and two slicers that share its outputs; it is not yet traced.
-- In calibration, with no mismatch, the raw offset at trim 32 is -31.4 mV, while rx_s2d's outputs are equal at DC.
+- In calibration, with no mismatch, the raw offset at trim 32 is -31.5 mV, while rx_s2d's outputs are equal at DC.
   The trim search trains code 12, so 20 of the 32 codes on that side are spent before any mismatch. The slicer
   alone, behind 300 ohm on both inputs, read -1.3 mV at code 32 in the block simulations; the difference here is
   the source, rx_s2d, whose two outputs differ in impedance (one is its feedback inverter's input, the other its
@@ -141,6 +145,17 @@ sampling offsets.
 - ngspice control language: `<` and `>` in a `let` line are redirections, and `gt` binds tighter than `-`, so
   comparisons use `lt` and `gt` with parentheses. Vectors made after `op` vanish after the next `tran`, so every
   loop variable is made before `op`.
+
+**Crossings** (`doc/crossings.md`, not mended)
+
+- The return loss is -8.56 dB at ss, -40 C, 1.71 V, with Rin 73.8 ohm: the self-biased regular-threshold
+  inverters of rx_tia lose gain near subthreshold, so RF/(1+A0) rises. At ff with high resistors and capacitors it
+  is -9.82 dB (Rin 70 ohm): the feedback resistor is at its high end. The bias needs to hold across temperature
+  and supply.
+- The model bench's block simulations stopped at 7 of the 8 crossings. Its slicer trim search starts from the
+  threshold expected at 1.6 mV a code and can move 16 mV in its first window, which did not reach the threshold
+  or did not settle; its delay-line deck reads each code in a window sized for the locked corners. The windows
+  need to follow the corner.
 
 **Transmitter** (`doc/blocks/tx.md`)
 

@@ -108,7 +108,7 @@ A first version of this deck stepped every 3.5 ns at tt and read edges 0.3 ns af
 16, ..., 112 were those of the earlier steady-state ramp (one step every 8 ns, 1 ns guard, same time step) within 0.5
 ps, and its steps from code 0 to 6 were the same to 0.01 ps. At the carry to 112 it read 2.4 ps slow, which gave a
 largest step of 9.03 ps and a smallest of 5.59 ps against 7.48 and 6.45 ps: the settling above. That led to the
-guard of 0.6 ns and the lead of a whole period.
+guard of 0.6 ns and to a first read edge a whole period after each step.
 
 The earlier steady-state ramp's own accuracy was checked against a 1 ps maximum step (tt, schematic): it read every
 delay 1.3 to 2.9 ps later than the 1 ps runs, and its steps were within 0.27 ps of them near code 0 and within 0.41

@@ -147,12 +147,12 @@ the same deck gave the same figures), and one `signoff sim --samples 0` run with
 
 | Figure | Without mismatch | 30 samples |
 |---|---|---|
-| raw_mv (even slicer) | -31.4 mV | mean -35.9 mV, sigma 25.9 mV, -112.0 to +4.6 mV |
+| raw_mv (even slicer) | -31.5 mV | mean -35.9 mV, sigma 25.9 mV, -112.0 to +4.6 mV |
 | raw_odd_mv | -31.5 mV | mean -37.4 mV, sigma 24.4 mV |
 | trained codes | 12 and 12 | 0 to 34 |
-| trimmed_mv | 0.86 mV | 0.92 to 81.9 mV; 23 of 30 samples at 12 mV or less |
+| trimmed_mv | 1.25 mV | 0.92 to 81.9 mV; 23 of 30 samples at 12 mV or less |
 | flagged_slicers | 0 | 19 slicers in 13 samples |
-| band_mv | 4.6 mV | 3.5 to 5.1 mV |
+| band_mv | 4.5 mV | 3.5 to 5.1 mV |
 
 The row `slicer_offset_trimmed` is missed. Two things spend the trim's range of about +-47 mV: a systematic -31 mV
 in calibration with no mismatch (see the design notes), and a raw sigma of 26 mV, in which the two slicers of one
