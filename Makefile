@@ -36,11 +36,15 @@ test: $(CHANNEL)
 	$(PY) -m pytest
 	$(MAKE) --no-print-directory signoff
 
+# The configurations run side by side, each line marked with its configuration
 signoff: $(CHANNEL)
-	@for config in $(CONFIGS); do \
+	@pids=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  bash -o pipefail -c "signoff run $$config 2>&1 | sed -u 's/^/$$name: /'" & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	if [ $$status -ne 0 ]; then echo "== a signoff run failed"; exit 1; fi
 	@$(MAKE) --no-print-directory pending
 
 pending:

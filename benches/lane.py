@@ -94,6 +94,8 @@ PARENTS = ["tx_clkdiv", "tx_serializer", "rx_frontend"]
 SUPPLIES = ["vdd_tx", "vdd_rx", "vdd_delay", "vdd_clock", "vdd_other"]
 OWN = ["vdd_tx", "vdd_rx", "vdd_delay"]
 SHARED = ["vdd_clock"]
+# With the far transmitter on its own supply, its clock path counts as shared and its neighbours as neither
+FAR_SUPPLIES = {"vdd_tx": "vdd_tx", "vdd_clock": "vdd_far_clock", "vdd_other": "vdd_far_other"}
 
 # Vectors the figures read
 VECTORS = (["v(slicer_p)", "v(slicer_n)", "v(ck_d)", "v(ckb_d)", "v(ck4)"] + [f"v(q{bit})" for bit in range(8)]
@@ -142,8 +144,10 @@ def release_time(corner):
     return RX_RESET_RELEASE.get(corner, max(RX_RESET_RELEASE.values()))
 
 
-def build_deck(header, netlist, channel, vdd, stop, standins, codes, release):
-    """Deck of the whole lane; codes maps ctle, trim_even, trim_odd and delay to their values."""
+def build_deck(header, netlist, channel, vdd, stop, standins, codes, release, far_vdd=None):
+    """Deck of the whole lane; codes maps ctle, trim_even, trim_odd and delay to their values.
+
+    far_vdd puts every transmitter, its clock and its data on a supply of that voltage."""
     missing = set(CODE_RANGES) - set(codes)
     if missing:
         raise ValueError(f"codes missing: {sorted(missing)}")
@@ -164,23 +168,28 @@ def build_deck(header, netlist, channel, vdd, stop, standins, codes, release):
         lines.append(f".include {ROOT}/benches/standins/{name}.sp")
 
     # Supplies by group
+    far = {supply: supply for supply in FAR_SUPPLIES} if far_vdd is None else FAR_SUPPLIES
+    tx_vdd = vdd if far_vdd is None else far_vdd
     for supply in SUPPLIES:
-        lines.append(f"v{supply} {supply} 0 {vdd}")
+        lines.append(f"v{supply} {supply} 0 {tx_vdd if supply == 'vdd_tx' else vdd}")
+    if far_vdd is not None:
+        lines += [f"v{far[supply]} {far[supply]} 0 {far_vdd}" for supply in ("vdd_clock", "vdd_other")]
 
     # Clock and reset sources
-    lines.append(f"vclock clock_source 0 pulse(0 {vdd} {UI / 2 - EDGE / 2:.4e} {EDGE} {EDGE} "
+    lines.append(f"vclock clock_source 0 pulse(0 {tx_vdd} {UI / 2 - EDGE / 2:.4e} {EDGE} {EDGE} "
                  f"{UI - EDGE:.4e} {PERIOD})")
     lines.append("rclock clock_source clock_in " + str(SOURCE_RESISTANCE))
-    lines.append(f"vtx_reset tx_reset_source 0 pwl(0 {vdd} {TX_RESET_RELEASE:.4e} {vdd} "
+    lines.append(f"vtx_reset tx_reset_source 0 pwl(0 {tx_vdd} {TX_RESET_RELEASE:.4e} {tx_vdd} "
                  f"{TX_RESET_RELEASE + EDGE:.4e} 0)")
     lines.append(f"rtx_reset tx_reset_source tx_reset {SOURCE_RESISTANCE}")
     lines.append(f"vrx_reset rx_reset_source 0 pwl(0 {vdd} {release:.4e} {vdd} {release + EDGE:.4e} 0)")
     lines.append(f"rrx_reset rx_reset_source rx_reset {SOURCE_RESISTANCE}")
 
     # Transmit dividers and forwarded clock
-    lines.append("xtx_clkdiv clock_in tx_reset ck1g ck1gb ck500 ck500b ck250 ck250b ck125 vdd_clock 0 tx_clkdiv")
-    lines.append("xtx_clock_mux vdd_clock 0 ck1g ck1gb clock_serial vdd_clock 0 tx_mux2")
-    lines.append("xtx_clock_driver clock_serial clock_tx_pad vdd_clock 0 tx_driver")
+    tx_clock = far["vdd_clock"]
+    lines.append(f"xtx_clkdiv clock_in tx_reset ck1g ck1gb ck500 ck500b ck250 ck250b ck125 {tx_clock} 0 tx_clkdiv")
+    lines.append(f"xtx_clock_mux {tx_clock} 0 ck1g ck1gb clock_serial {tx_clock} 0 tx_mux2")
+    lines.append(f"xtx_clock_driver clock_serial clock_tx_pad {tx_clock} 0 tx_driver")
 
     # Select pins of the other 15 serializers, and the RTL clock inputs
     # The two neighbours' last ranks are in the deck, so ck1g and ck1gb carry 13 of the 15 estimated loads
@@ -191,7 +200,7 @@ def build_deck(header, netlist, channel, vdd, stop, standins, codes, release):
     # Victim serializer data, launched after each ck250 rising edge
     for bit in range(8):
         levels = [(word >> bit) & 1 for word in victim_bytes]
-        lines.append(f"vdata{bit} data_source{bit} 0 pwl({bit_pwl(levels, DATA_LAUNCH, 4 * PERIOD, vdd)})")
+        lines.append(f"vdata{bit} data_source{bit} 0 pwl({bit_pwl(levels, DATA_LAUNCH, 4 * PERIOD, tx_vdd)})")
         lines.append(f"rdata{bit} data_source{bit} data{bit} {SOURCE_RESISTANCE}")
     data = " ".join(f"data{bit}" for bit in range(8))
     lines.append(f"xtx_serializer {data} ck1g ck1gb ck500 ck500b ck250 ck250b victim_serial vdd_tx 0 tx_serializer")
@@ -201,11 +210,11 @@ def build_deck(header, netlist, channel, vdd, stop, standins, codes, release):
     for side in ("left", "right"):
         bits = neighbour_bits[side]
         for half, name in ((0, "even"), (1, "odd")):
-            pairs = bit_pwl(bits[half::2], NEIGHBOUR_CHANGE, PERIOD, vdd)
+            pairs = bit_pwl(bits[half::2], NEIGHBOUR_CHANGE, PERIOD, tx_vdd)
             lines.append(f"v{side}_{name} {side}_{name}_source 0 pwl({pairs})")
             lines.append(f"r{side}_{name} {side}_{name}_source {side}_{name} {SOURCE_RESISTANCE}")
-        lines.append(f"xtx_{side}_mux {side}_even {side}_odd ck1g ck1gb {side}_serial vdd_other 0 tx_mux2")
-        lines.append(f"xtx_{side} {side}_serial {side}_tx_pad vdd_other 0 tx_driver")
+        lines.append(f"xtx_{side}_mux {side}_even {side}_odd ck1g ck1gb {side}_serial {far['vdd_other']} 0 tx_mux2")
+        lines.append(f"xtx_{side} {side}_serial {side}_tx_pad {far['vdd_other']} 0 tx_driver")
 
     # Channels
     lines.append("xchannel left_tx_pad victim_tx_pad right_tx_pad left_rx_pad victim_rx_pad right_rx_pad 0 channel3")
@@ -255,11 +264,11 @@ def build_deck(header, netlist, channel, vdd, stop, standins, codes, release):
               ".options gminsteps=0",
               f".tran {TRAN_STEP:.4g} {stop:.4e} 0 {TRAN_MAX_STEP:.4g}",
               ".control",
-              f"save {vectors}",
+              f"save {vectors}" + (f" i(v{far['vdd_clock']})" if far_vdd is not None else ""),
               "set wr_singlescale",
               "set wr_vecnames",
               "run",
-              f"wrdata lane.txt {vectors}",
+              f"wrdata lane.txt {vectors}" + (f" i(v{far['vdd_clock']})" if far_vdd is not None else ""),
               ".endc",
               ".end"]
     bits = {"victim": victim_bits, **neighbour_bits}
@@ -296,7 +305,7 @@ def edge_phase(time, value, vdd, after, against=0.0):
     return np.arctan2(np.sin(angle).mean(), np.cos(angle).mean()) * UI / (2 * np.pi)
 
 
-def analyse(data, bits, vdd, stop, release):
+def analyse(data, bits, vdd, stop, release, far_vdd=None):
     figures = {}
     words, captures = received_words(data, vdd, release)
     received = compare.words_to_bits(words)
@@ -351,7 +360,11 @@ def analyse(data, bits, vdd, stop, release):
 
     # Energy from supply currents
     t_from, t_to = captures[0], captures[-1]
-    power = {s: energy.average_power(time, data[f"i(v{s})"], vdd, t_from, t_to) for s in SUPPLIES}
+    power = {s: energy.average_power(time, data[f"i(v{s})"], far_vdd if far_vdd and s == "vdd_tx" else vdd, t_from, t_to)
+             for s in SUPPLIES}
+    if far_vdd is not None:
+        clock = FAR_SUPPLIES["vdd_clock"]
+        power["vdd_clock"] += energy.average_power(time, data[f"i(v{clock})"], far_vdd, t_from, t_to)
     figures["energy_pj_per_bit"] = energy.energy_per_bit(
         sum(power[s] for s in OWN), sum(power[s] for s in SHARED), BIT_RATE) * 1e12
     for supply in OWN + SHARED:
@@ -404,7 +417,7 @@ def main():
         release = settings.get("timing", {}).get("rx_reset_release")
         if release is None or settings["timing"] != timing(release):
             sys.exit(f"lane: {run} was run with other bench timing than this bench's")
-        vdd, stop = settings["vdd"], settings["stop"]
+        vdd, far_vdd, stop = settings["vdd"], settings.get("far_vdd"), settings["stop"]
         label = f"{settings.get('corner', 'unknown corner')}, codes {settings.get('codes', 'unknown')}"
         bits = {name: np.array(value, dtype=np.uint8) for name, value in settings["bits"].items()}
         print(f"lane: measuring {run} again")
@@ -412,13 +425,13 @@ def main():
         outcome = simulate(args, standins)
         if outcome is None:
             return
-        vdd, stop, release, bits, run, link, codes = outcome
+        vdd, far_vdd, stop, release, bits, run, link, codes = outcome
         label = "this run"
 
     data = waves.read_wrdata(run / "lane.txt")
     if data["time"][-1] < stop * 0.999:
         sys.exit(f"lane: simulation stopped at {data['time'][-1] * 1e9:.2f} ns of {stop * 1e9:.0f} ns")
-    figures, offset, pairings, sent = analyse(data, bits, vdd, stop, release)
+    figures, offset, pairings, sent = analyse(data, bits, vdd, stop, release, far_vdd)
     if not args.analyse:
         print("lane: the model replays the lane's own sequences", flush=True)
         try:
@@ -446,6 +459,12 @@ def simulate(args, standins):
         corner = os.environ["SIGNOFF_CORNER"]
     except KeyError as missing:
         sys.exit(f"lane: {missing} is not set; run the lane through signoff (make lane)")
+    # A corner may put the far transmitter on the other end of the supply range
+    far_vdd = os.environ.get("SIGNOFF_VDD_TX")
+    try:
+        far_vdd = None if far_vdd is None else float(far_vdd)
+    except ValueError:
+        sys.exit(f"lane: SIGNOFF_VDD_TX is not a number: {far_vdd!r}")
     if not Path(args.channel).is_file():
         sys.exit(f"lane: {args.channel} is missing; make channel first")
 
@@ -488,20 +507,22 @@ def simulate(args, standins):
 
     release = release_time(corner)
     stop = release + (CAPTURES + 2.5) * 4 * PERIOD
-    deck, bits = build_deck(header, run / "lane_cells.spice", args.channel, vdd, stop, standins, values, release)
+    deck, bits = build_deck(header, run / "lane_cells.spice", args.channel, vdd, stop, standins, values, release,
+                            far_vdd)
     (run / "lane.sp").write_text(deck)
-    settings = {"vdd": vdd, "stop": stop, "corner": corner, "codes": values, "timing": timing(release),
-                "bits": {name: value.tolist() for name, value in bits.items()}}
+    settings = {"vdd": vdd, "far_vdd": far_vdd, "stop": stop, "corner": corner, "codes": values,
+                "timing": timing(release), "bits": {name: value.tolist() for name, value in bits.items()}}
     (run / "lane.json").write_text(json.dumps(settings))
     if standins:
         print("lane: behavioural stand-ins for " + ", ".join(standins))
-    print(f"lane: simulating {len(bits['victim'])} bits at {corner}, {stop * 1e9:.1f} ns, receive reset released at "
-          f"{release * 1e9:.1f} ns", flush=True)
+    transmitter = "" if far_vdd is None else f", far transmitter at {far_vdd} V"
+    print(f"lane: simulating {len(bits['victim'])} bits at {corner}{transmitter}, {stop * 1e9:.1f} ns, receive reset "
+          f"released at {release * 1e9:.1f} ns", flush=True)
     result = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=run, capture_output=True, text=True)
     (run / "lane.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^\s*(error|fatal)", result.stdout + result.stderr, re.I | re.M):
         sys.exit(f"lane: ngspice failed (exit {result.returncode}); see {run / 'lane.log'}")
-    return vdd, stop, release, bits, run, link, codes
+    return vdd, far_vdd, stop, release, bits, run, link, codes
 
 
 if __name__ == "__main__":

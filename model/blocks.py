@@ -41,8 +41,10 @@ DECISION_INPUT = 0.010
 DRIVER_STOP = 200e-9
 DRIVER_FINE_STOP = 6e-9
 DRIVER_CLOCK_CYCLES = 6
-CLOCK_FIRST_WINDOW = 10e-9
-CLOCK_FIRST_EDGE = 3e-9
+# the front end takes about 10 ns to settle after the supply comes up at ss, which the AC-coupled clock receiver sees
+CLOCK_FIRST_WINDOW = 16e-9
+# the AC-coupled clock receiver starts within about 4 ns at the crossings
+CLOCK_FIRST_EDGE = 5e-9
 CLOCK_WINDOW = 5e-9
 # the unit lines of rx_delay settled more than 0.45 ns after a code step at ss
 CLOCK_ENTRY_MARGIN = 0.8e-9
@@ -459,13 +461,22 @@ def analyse_receiver(folder, text):
 # integrator moves the input against each decision while a PWL source steps it to the code's expected threshold;
 # the threshold is the mean input at the clock edges of the window's last cycles, where the decisions dither.
 SLICER_EDGE = 0.2e-9
-TRIM_FIRST_CYCLES = 40
-TRIM_CYCLES = 32
+TRIM_FIRST_CYCLES = 80
+TRIM_CYCLES = 40
 TRIM_AVERAGE = 16
 SEARCH_STEP = 0.4e-3
+# Each window searches coarsely first: at some crossings the threshold sits 25 to 35 mV from its expected value
+SEARCH_COARSE_CYCLES = (24, 10)
+SEARCH_COARSE_GAIN = 8
+# The search reads q late in the period: near its threshold the slicer resolved more than 0.45 ns after the edge
+# at ss, -40 C, and a search on q at every instant settled where the decisions came late. It takes q's sign, since
+# q overshoots the supply by 30 mV and the steps up and down would differ by 3 %
+STROBE_START = 0.75
+STROBE_WIDTH = 0.2
 SEARCH_CAPACITANCE = 1e-12
 EXPECTED_TRIM_STEP = 1.6e-3
-SETTLED = 0.15e-3
+# at ss, -40 C the threshold at code 0 still creeps by about 0.04 mV a cycle after 80 cycles
+SETTLED = 0.3e-3
 DECISION_CYCLES = 12
 DECISION_AVERAGE = 4
 
@@ -519,12 +530,20 @@ def slicer_deck(header, netlist, vdd, common):
         values = [vdd if (code >> bit) & 1 else 0 for code in TRIM_CODES]
         lines.append(f"vtrim{bit} trim{bit} 0 pwl({pwl(step_points(starts, values))})")
     expected = [(LANE_TRIM - code) * EXPECTED_TRIM_STEP for code in TRIM_CODES]
-    rate = SEARCH_STEP * SEARCH_CAPACITANCE / (vdd / 2 * PERIOD)
+    rate = SEARCH_STEP * SEARCH_CAPACITANCE / (vdd / 2 * PERIOD * STROBE_WIDTH)
+    coarse_times, coarse_gains = [0.0], [SEARCH_COARSE_GAIN]
+    for index, start in enumerate(starts[:-1]):
+        cycles = SEARCH_COARSE_CYCLES[0] if index == 0 else SEARCH_COARSE_CYCLES[1]
+        coarse_times += [start, start + cycles * PERIOD]
+        coarse_gains += [SEARCH_COARSE_GAIN, 1]
+    strobe = SLICER_EDGE + STROBE_START * PERIOD
     lines += [
         "",
-        "* expected threshold of each code, and the search integrator, idle during the operating point",
+        "* expected threshold of each code, and the search integrator on q late in each period",
         f"vexpected expected 0 pwl({pwl(step_points(starts, expected))})",
-        f"bsearch search 0 i = {rate:.6g} * (v(q) - {vdd / 2}) * u(time - {SLICER_EDGE / 2:.3g})",
+        f"vcoarse coarse 0 pwl({pwl(step_points(coarse_times, coarse_gains))})",
+        f"vstrobe strobe 0 pulse(0 1 {strobe:.4e} {EDGE} {EDGE} {STROBE_WIDTH * PERIOD - EDGE:.4e} {PERIOD})",
+        f"bsearch search 0 i = {rate * vdd / 2:.6g} * tanh((v(q) - {vdd / 2}) / 0.02) * v(strobe) * v(coarse)",
         f"csearch search 0 {SEARCH_CAPACITANCE:g}",
         "rsearch search 0 1e9",
         "bdifferential differential 0 v = v(expected) + v(search)",
@@ -575,7 +594,7 @@ def trim_thresholds(time, ck, q, differential, vdd, starts, average=TRIM_AVERAGE
             raise BlockError(f"trim window {index}: only {len(inside)} clock edges")
         last = inside[-average:]
         level = waves.sample(time, differential, last)
-        decisions = waves.sample(time, q, np.minimum(last + UI * 0.9, time[-1])) > vdd / 2
+        decisions = waves.sample(time, q, np.minimum(last + (STROBE_START + STROBE_WIDTH / 2) * PERIOD, time[-1])) > vdd / 2
         if decisions.all() or not decisions.any():
             raise BlockError(f"trim window {index}: decisions never changed, the search did not reach the threshold")
         drift = abs(np.mean(level[: average // 2]) - np.mean(level[average // 2:]))

@@ -83,6 +83,9 @@ SERIAL_SHIFT = 10          # victim bit n is on the transmit grid's bit n + 10
 SERIAL_PHASE = 0.37e-9     # transmit grid edges, s
 CURRENTS = {"vdd_tx": 1e-3, "vdd_rx": 2e-3, "vdd_delay": 0.5e-3, "vdd_clock": 8e-3, "vdd_other": 3e-3}
 ENERGY_PJ = (1.8 * (1e-3 + 2e-3 + 0.5e-3) + 1.8 * 8e-3 / 16) / 2e9 * 1e12
+# the far transmitter at 1.62 V: its own supply and its clock path's
+FAR_CLOCK_CURRENT = 4e-3
+FAR_ENERGY_PJ = (1.62 * 1e-3 + 1.8 * (2e-3 + 0.5e-3) + (1.8 * 8e-3 + 1.62 * 4e-3) / 16) / 2e9 * 1e12
 
 
 def square(time, first_rise, period, edge=30e-12):
@@ -105,7 +108,8 @@ def digital(time, bits, first_edge, ui, edge=50e-12):
     return VDD * value
 
 
-def lane_case(folder, errors=(), words=None, overhang=False, neighbours=None, cut=None, dip=DIP, skew=0.0):
+def lane_case(folder, errors=(), words=None, overhang=False, neighbours=None, cut=None, dip=DIP, skew=0.0,
+              far=None):
     """Write lane.txt and lane.json of a synthetic run; return the known answers."""
     stop = RELEASE + (lane.CAPTURES + 2.5) * 4 * lane.PERIOD
     time = np.arange(0, stop + STEP / 2, STEP)
@@ -154,6 +158,8 @@ def lane_case(folder, errors=(), words=None, overhang=False, neighbours=None, cu
         data[f"v({side}_serial)"] = digital(time, neighbour_bits[side], SERIAL_PHASE + skew, lane.UI)
     for supply, current in CURRENTS.items():
         data[f"i(v{supply})"] = np.full_like(time, -current)
+    if far:
+        data["i(vvdd_far_clock)"] = np.full_like(time, -FAR_CLOCK_CURRENT)
 
     # Files as the bench writes them
     if cut:
@@ -162,7 +168,7 @@ def lane_case(folder, errors=(), words=None, overhang=False, neighbours=None, cu
     names = list(data)
     np.savetxt(folder / "lane.txt", np.column_stack([data[name] for name in names]), fmt="%.9e",
                header=" ".join(names), comments=" ")
-    settings = {"vdd": VDD, "stop": stop, "corner": "tt", "codes": {}, "timing": lane.timing(RELEASE),
+    settings = {"vdd": VDD, "far_vdd": far, "stop": stop, "corner": "tt", "codes": {}, "timing": lane.timing(RELEASE),
                 "bits": {"victim": victim.tolist(), **{s: b.tolist() for s, b in neighbour_bits.items()}}}
     (folder / "lane.json").write_text(json.dumps(settings))
 
@@ -374,6 +380,30 @@ def test_deck_saves_what_the_analysis_reads():
     for side in ("left", "right"):
         assert f"xtx_{side}_mux {side}_even {side}_odd ck1g ck1gb {side}_serial vdd_other 0 tx_mux2" in deck
         assert f"xtx_{side} {side}_serial {side}_tx_pad vdd_other 0 tx_driver" in deck
+
+
+def test_deck_puts_the_far_transmitter_on_its_own_supply():
+    codes = {"ctle": 7, "trim_even": 32, "trim_odd": 32, "delay": 80}
+    same, _ = lane.build_deck("header.spice", "cells.spice", "channel.sp", VDD, 50e-9, [], codes, RELEASE)
+    far, _ = lane.build_deck("header.spice", "cells.spice", "channel.sp", VDD, 50e-9, [], codes, RELEASE, 1.89)
+    assert "vdd_far" not in same
+    lines = far.splitlines()
+    assert "vvdd_tx vdd_tx 0 1.89" in lines and "vvdd_rx vdd_rx 0 1.8" in lines
+    assert "vvdd_far_clock vdd_far_clock 0 1.89" in lines and "vvdd_far_other vdd_far_other 0 1.89" in lines
+    assert "xtx_clock_driver clock_serial clock_tx_pad vdd_far_clock 0 tx_driver" in lines
+    assert "xtx_left left_serial left_tx_pad vdd_far_other 0 tx_driver" in lines
+    assert "xclock_s2d clock_out rx_ck rx_ckb vdd_clock 0 rx_clk_s2d" in lines
+    assert "xleft_frontend left_rx_pad left_out left_tia ctle2 ctle1 ctle0 vdd_other 0 rx_frontend" in lines
+    assert next(line for line in lines if line.startswith("vdata0 ")).split()[4] == "1.89"
+    assert "i(vvdd_far_clock)" in next(line for line in lines if line.startswith("save "))
+
+
+def test_energy_takes_the_far_supply(tmp_path):
+    known = lane_case(tmp_path, far=1.62)
+    code, figures, output = run_lane(tmp_path)
+    assert code == 0, output
+    assert figures["energy_pj_per_bit"] == pytest.approx(FAR_ENERGY_PJ, rel=1e-3)
+    assert figures["energy_pj_per_bit"] != pytest.approx(known["energy_pj_per_bit"], rel=1e-2)
 
 
 def test_release_per_corner():
