@@ -8,28 +8,36 @@ vcode2 ctle2 0 {vdd}
 vcode1 ctle1 0 {vdd}
 vcode0 ctle0 0 {vdd}
 
-* far transmitter at the middle of its swing, behind tx_driver's series resistor (its 150 ohm switch left out)
-vtx source 0 {vdd_tx/2}
-xseries source pad 0 sky130_fd_pr__res_xhigh_po_5p73 l=5
-
-* pad, front end and rx_s2d in data mode
+* chain with no signal current: pad, front end and rx_s2d in data mode
 cpad pad 0 100f
 xesd pad vdd 0 io_esd
 xfront pad out tia_out ctle2 ctle1 ctle0 vdd 0 rx_frontend
 xs2d out 0 outp outn vdd 0 rx_s2d
 
+* the same chain with the far transmitter at the middle of its swing, behind tx_driver's series resistor
+vtx source 0 {vdd_tx/2}
+xseries source driven_pad 0 sky130_fd_pr__res_xhigh_po_5p73 l=5
+cdriven_pad driven_pad 0 100f
+xdriven_esd driven_pad vdd 0 io_esd
+xdriven_front driven_pad driven_out driven_tia ctle2 ctle1 ctle0 vdd 0 rx_frontend
+xdriven_s2d driven_out 0 driven_outp driven_outn vdd 0 rx_s2d
+
 .control
-let worst = 0
+let shift = 0
+op
+let offset_mv = (v(outp) - v(outn))*1e3
+echo "pad $&v(pad) V, CTLE out $&v(out) V, rx_s2d replica $&v(xs2d.ref) V"
+echo "offset_mv = $&offset_mv"
 foreach supply 1.71 1.89
   alterparam vdd_tx = $supply
   reset
   op
-  let offset = (v(outp) - v(outn))*1e3
-  echo "offset at transmitter supply $supply: $&offset mV, pad $&v(pad) V, CTLE out $&v(out) V"
-  if abs(offset) gt abs(worst)
-    let worst = offset
+  let driven = (v(driven_outp) - v(driven_outn) - v(outp) + v(outn))*1e3
+  echo "far transmitter at $supply V moves the slicer input by $&driven mV"
+  if abs(driven) gt abs(shift)
+    let shift = driven
   end
 end
-echo "offset_mv = $&worst"
+echo "transmitter_shift_mv = $&shift"
 .endc
 .end

@@ -475,6 +475,10 @@ def simulate(args, standins):
         link = Link.from_parameters(parameters)
         ctle, ctle_reason, _ = model_stage.choose_ctle(link)
         model_figures = model_stage.model_figures(link, ctle)
+        if args.bench != "model" and parameters["clock"].get("ctle_code") != ctle:
+            parameters_path, parameters = model_stage.clock_at_code(run, header, netlist_path, vdd, corner,
+                                                                    parameters, ctle)
+            link = Link.from_parameters(parameters)
     except (blocks.BlockError, model_stage.StageError, ValueError) as error:
         sys.exit(f"lane: model: {error}")
     print(f"lane: model at CTLE code {ctle}: {ctle_reason}")

@@ -29,6 +29,18 @@ def block_parameters(run, header, netlist, vdd, corner):
     return path, parameters
 
 
+def clock_at_code(run, header, netlist, vdd, corner, parameters, code):
+    """The clock path again at the lane's CTLE code, which the forwarded clock's front end shares with the data.
+
+    The block simulations measure it at code 7; a lower code moves the clock's edges."""
+    clock, seconds = blocks.measure_clock(header, netlist, Path(run) / "blocks", vdd, corner, code)
+    parameters = dict(parameters, clock=clock)
+    parameters["cpu_s"] = dict(parameters["cpu_s"], clock_again=seconds)
+    path = Path(run) / "parameters.json"
+    path.write_text(json.dumps(parameters, indent=1) + "\n")
+    return path, parameters
+
+
 def choose_ctle(link):
     """CTLE code of the largest toggling eye at an estimated 1e-12; ties go to the lower code."""
     heights = {code: link.statistical_eye(code, toggling=True, ber=BER)["height_v"] for code in CTLE_CODES}

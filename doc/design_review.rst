@@ -142,17 +142,22 @@ not cover. A case whose fix belongs to later work says so, and stands in ``signo
      - At ss, -40 °C, 1.71 V the self-biased regular-threshold inverters of the front end run near subthreshold:
        return loss -8.56 dB, transimpedance 40 ohm at 1 GHz, and the lane's clock never reaches ``ck4``.
      - Serious
-     - A bias that holds across temperature and supply.
-     - ``make crossings`` records every block's shortest bench at the crossings (``doc/crossings.md``); it found the
-       return loss at -8.56 dB here. The mended bias and the crossings configuration are later work. Pending
-       (``crossings``).
+     - Every self-biased PMOS of the front end, rx_s2d and rx_clk_s2d's limiting stages is pfet_01v8_lvt, and
+       rx_tia and the CTLE's main stage share one unit (``doc/blocks/frontend.md``).
+     - ``signoff/armorlane_crossings.toml`` holds the return loss, the CTLE boost and the chain offset at ss, -40 °C
+       and fs, 125 °C, and the lane's PRBS and threshold-margin rows at ss, -40 °C with the far transmitter at
+       1.89 V. ``make crossings`` runs every short bench and the lane at the eight crossings (``doc/crossings.md``).
    * - V2
      - The whole chain's offset at the slicer input reaches +161 mV at sf, 125 °C, 1.89 V, beyond the ±47 mV trim,
        and the replica calibration cannot see it.
      - Serious
-     - Calibration that centres the threshold in the received eye over the whole chain.
-     - The lane prints ``threshold_margin_mv`` at every corner. Its 40 mV row and the calibration on data are
-       later work. Pending (``chain_offset``).
+     - rx_tia and the CTLE's main stage share one unit, so their trip points move together; the CTLE's branch
+       enables are wide enough that the bias replica sits on the load's trip point. The offset at zero pad current
+       is -17 to +2.4 mV. The far transmitter's swing against the pad's trip point shifts the eye and is left to the
+       margin. No calibration on data is built.
+     - ``benches/chain.sp`` prints the offset and the far transmitter's shift (the ``chain_offset`` row of the
+       crossings configuration, ±47 mV); ``threshold_margin`` (40 mV) gates the lane at tt, ss and ff and at ss,
+       -40 °C. The mismatch run is the ``offset`` bench (pending ``slicer_offset_trimmed``).
    * - V3
      - The two neighbours' PRBS7 were shifted copies, so every simultaneous edge pair opposed and their crosstalk
        cancelled.

@@ -475,8 +475,9 @@ STROBE_START = 0.75
 STROBE_WIDTH = 0.2
 SEARCH_CAPACITANCE = 1e-12
 EXPECTED_TRIM_STEP = 1.6e-3
-# at ss, -40 C the threshold at code 0 still creeps by about 0.04 mV a cycle after 80 cycles
-SETTLED = 0.3e-3
+# Just over one fine step: the dither slips by one step now and then (at ss it moved the mean of eight cycles by
+# 0.40 mV), and at ss, -40 C the threshold at code 0 still creeps by about 0.04 mV a cycle after 80 cycles
+SETTLED = 0.45e-3
 DECISION_CYCLES = 12
 DECISION_AVERAGE = 4
 
@@ -682,11 +683,11 @@ def clock_code_times():
     return [0.0] + [CLOCK_FIRST_WINDOW + k * CLOCK_WINDOW for k in range(len(DELAY_CODES) - 1)]
 
 
-def clock_deck(header, netlist, channel, vdd):
+def clock_deck(header, netlist, channel, vdd, ctle_code=LANE_CTLE_CODE):
     lines = preamble("Forwarded clock from ck1g to ck_d", header, netlist, ["tx_clkdiv", "rx_frontend"],
                      [channel, ROOT / "benches/fixtures/rx_delay_input.sp"])
     lines += [f"vdd vdd 0 {vdd}", ""] + transmit_clock(vdd)
-    lines += level_sources("ctle", LANE_CTLE_CODE, 3, vdd)
+    lines += level_sources("ctle", ctle_code, 3, vdd)
     # Code bits step at each window start
     starts = clock_code_times()
     for bit in range(7):
@@ -767,7 +768,7 @@ def chain_delays(time, probes, vdd, window):
     return chains
 
 
-def analyse_clock(folder, vdd):
+def analyse_clock(folder, vdd, ctle_code=LANE_CTLE_CODE):
     """ck1g to ck_tree once the front has settled, plus ck_tree to ck_d in each code's window."""
     names = [name for name, _ in CLOCK_PROBES]
     data = read_table(Path(folder) / "clock.txt", ["time"] + names)
@@ -799,7 +800,7 @@ def analyse_clock(folder, vdd):
     step = float(np.polyfit(DELAY_CODES, rises, 1)[0])
     if step <= 0:
         raise BlockError(f"delay step {step * 1e12:.2f} ps is not positive")
-    return {"delay_codes": DELAY_CODES, "ck_d_rise_s": rises, "delay_step_s": step,
+    return {"delay_codes": DELAY_CODES, "ck_d_rise_s": rises, "delay_step_s": step, "ctle_code": ctle_code,
             "front_s": front, "line_s": lines, "line_spread_s": [float(s) for s in spreads],
             "ck_d_rise_definition": "ck1g rising edge (50 %) at the clock mux's select pin to the ck_d rising edge "
                                     "(50 %) that it leads to; the front end inverts, so that edge comes from the "
@@ -813,6 +814,18 @@ def temperature_of(header):
     if len(found) != 1:
         raise BlockError(f"{header}: expected one .temp line, found {len(found)}")
     return float(found[0])
+
+
+def measure_clock(header, netlist, folder, vdd, corner, ctle_code, channel=None):
+    """The clock deck alone at one CTLE code; returns the clock section and its CPU seconds."""
+    channel = Path(channel or ROOT / "build/channel/channel.sp")
+    if not channel.is_file():
+        raise BlockError(f"{channel} is missing; make channel first")
+    print(f"blocks: {corner}: clock deck at CTLE code {ctle_code}", flush=True)
+    deck = clock_deck(Path(header).resolve(), Path(netlist).resolve(), channel, vdd, ctle_code)
+    _, seconds = run_deck(Path(folder), "clock", deck)
+    print(f"blocks: {corner}: clock done, {seconds:.1f} s CPU", flush=True)
+    return analyse_clock(folder, vdd, ctle_code), seconds
 
 
 def measure(header, netlist, folder, vdd, corner, channel=None):

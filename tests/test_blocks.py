@@ -78,7 +78,16 @@ def test_trim_thresholds_fail_while_still_moving():
     ck = square(time, 0.2e-9)
     q = square(time, 0.4e-9, high_time=1e-9, period=2e-9)
     with pytest.raises(blocks.BlockError, match="still moving"):
-        blocks.trim_thresholds(time, ck, q, time * 1e5, VDD, starts, average=6)  # 0.1 mV a ns
+        blocks.trim_thresholds(time, ck, q, time * 2e5, VDD, starts, average=6)  # 0.2 mV a ns, 0.6 mV between halves
+
+
+def test_trim_thresholds_accept_a_slow_creep():
+    starts = [0.0, 20e-9]
+    time = np.arange(0, 20e-9, 5e-12)
+    ck = square(time, 0.2e-9)
+    q = square(time, 0.4e-9, high_time=1e-9, period=2e-9)
+    thresholds = blocks.trim_thresholds(time, ck, q, time * 1e5, VDD, starts, average=6)  # 0.3 mV between halves
+    assert thresholds[0] == pytest.approx(1.65e-3, abs=0.1e-3)
 
 
 # Decision time
@@ -287,3 +296,10 @@ def test_committed_parameters_hold_every_key(corner):
     assert {0, 16, 31, 32, 48, 63} <= set(parameters["slicer"]["trim_codes"])
     assert parameters["clock"]["delay_codes"] == [0, 32, 64, 96, 127]
     assert parameters["clock"]["delay_step_s"] > 0
+
+
+def test_clock_deck_takes_the_ctle_code(tmp_path):
+    deck = blocks.clock_deck(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "channel.sp", VDD,
+                             ctle_code=5)
+    levels = {line.split()[0]: float(line.split()[-1]) for line in deck.splitlines() if line.startswith("vctle")}
+    assert levels == {"vctle0": VDD, "vctle1": 0.0, "vctle2": VDD}

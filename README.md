@@ -6,11 +6,18 @@ wire carries 16 bits per 125 MHz word clock.
 
 The receiver is current-mode. The transmitter drives the wire through a series resistor of about 2 kohm, so the
 wire carries a current of about ±0.45 mA and swings only a few tens of millivolts. At the receiver an inverter with
-resistive shunt feedback (`rx_tia`) terminates the wire near mid-rail. That first stage is deliberately narrow, near
-450 MHz, so that its feedback resistor can be large and quiet, and an inverter CTLE (`rx_ctle`) whose NMOS and PMOS
+resistive shunt feedback (`rx_tia`) terminates the wire near mid-rail. That first stage is kept narrow, with its input
+pole near the 1 GHz Nyquist frequency (960 MHz at ss), so that its feedback resistor can be large and quiet, and an inverter CTLE (`rx_ctle`) whose NMOS and PMOS
 paths are high-passed separately restores the bandwidth. This follows the low-bandwidth first stage with
 bandwidth-recovering CTLEs of "A 112-Gb/s -8.2-dBm Sensitivity 4-PAM Linear TIA in 16-nm CMOS With Co-Packaged
-Photodiodes" (Patel, Sharif-Bakhtiar and Chan Carusone, IEEE JSSC 2022), Section II-C and Section IV.
+Photodiodes" (Patel, Sharif-Bakhtiar and Chan Carusone, IEEE JSSC 2022), Section II-C and Section IV. The first
+design put that pole at 450 MHz with 6.5 pF of long-channel gate, which could not hold the return loss and the gain
+across temperature and supply (`doc/blocks/frontend.md`).
+
+Every self-biased inverter of the receive path uses pfet_01v8_lvt, so that the front end keeps its current at slow
+silicon, -40 C and 1.71 V, where the regular-threshold devices' thresholds add to more than the supply. `rx_tia` and
+the CTLE's main stage are built from one unit inverter, so their trip points move together over temperature and
+supply and the chain's offset at the slicer input stays within -15 and +2 mV at every corner and crossing.
 
 ```
  TX chiplet                                            substrate             RX chiplet

@@ -146,16 +146,69 @@ sampling offsets.
   comparisons use `lt` and `gt` with parentheses. Vectors made after `op` vanish after the next `tran`, so every
   loop variable is made before `op`.
 
-**Crossings** (`doc/crossings.md`, not mended)
+**Crossings** (`doc/crossings.md`)
 
-- The return loss is -8.56 dB at ss, -40 C, 1.71 V, with Rin 73.8 ohm: the self-biased regular-threshold
-  inverters of rx_tia lose gain near subthreshold, so RF/(1+A0) rises. At ff with high resistors and capacitors it
-  is -9.82 dB (Rin 70 ohm): the feedback resistor is at its high end. The bias needs to hold across temperature
-  and supply.
-- The model bench's block simulations stopped at 7 of the 8 crossings. Its slicer trim search starts from the
-  threshold expected at 1.6 mV a code and can move 16 mV in its first window, which did not reach the threshold
-  or did not settle; its delay-line deck reads each code in a window sized for the locked corners. The windows
-  need to follow the corner.
+- The return loss was -8.56 dB at ss, -40 C, 1.71 V, with Rin 73.8 ohm, and -9.82 dB at ff with high resistors and
+  capacitors (Rin 70 ohm). At ss, -40 C the regular-threshold inverters of the front end ran near subthreshold
+  (rx_ctle 0.22 mA against 1.82 mA at ss, 125 C), and the forwarded clock never passed `rx_clk_s2d` in the model
+  bench's clock deck, so the lane stopped there. Fixed by the front end of lvt-PMOS units below.
+- The chain's offset at the slicer input (`benches/chain.sp`) was -64, -64 and +122 mV at tt, ss and ff and up to
+  +259, +436 and +495 mV at ff, 125 C, 1.71 V, sf, 125 C, 1.89 V and fs, 125 C, 1.89 V, with the far transmitter
+  at the middle of its swing (`signoff sim` runs of commit 4878d88, schematic). rx_tia's 2.25 um NMOS and the
+  CTLE's short unit moved their trip points apart by up to 100 mV when hot, and the CTLE and rx_s2d multiplied the
+  difference. Fixed by the tracking unit below: -17 to +2.4 mV at zero pad current.
+- The lane of that design at the eight crossings (`make crossings` of commit 4878d88, stopped after its lane runs):
+  0 errors with threshold margins of 199, 1044 and 704 mV at ss with low passives, ff with high passives and sf,
+  125 C; the model stage stopped at ss, -40 C, ff, 125 C and fs, 125 C, where the forwarded clock never passed
+  `rx_clk_s2d`; training did not finish at fs, -40 C; and ngspice stopped at sf, -40 C.
+- The model bench's block simulations stopped at 7 of the 8 crossings. Its slicer trim search started from the
+  threshold expected at 1.6 mV a code and could move 16 mV in its first window; its clock deck read each code in a
+  window sized for the locked corners. Fixed in `model/blocks.py`: every trim window searches at 3.2 mV a decision
+  before the 0.4 mV steps (24 cycles in the first window, now 80 cycles, and 10 in the others, now 40), and the
+  search reads q only late in each period. Near its threshold the slicer resolved more than 0.45 ns after the edge
+  at ss, -40 C, and a search on q at every instant settled where decisions came late. It takes q's sign, because q
+  overshoots the supply by 30 mV and would step up and down unequally. The settling check allows just over one fine
+  step (0.45 mV), since the dither slips by one step now and then (0.40 mV at ss) and the threshold at code 0 creeps
+  by 0.04 mV a cycle at ss, -40 C. The clock deck's first window is 16 ns, because the AC-coupled clock receiver
+  starts up to 10 ns after the supply at ss. With the first design's circuits these changes left the model's
+  figures at tt, ss and ff as in the CI run of e50b75c (crosstalk 11.2, 15.0 and 8.6 %).
+- At ff, 125 C, 1.71 V the clock deck of the model bench finds an operating point with the clock transmitter's pad
+  at -4.3 V and 0.41 A from the supply, in both designs, and the clock never toggles. `tx_driver`'s RS is
+  res_xhigh_po, whose voltage coefficient its comment already warns about. Not mended; the crossings configuration
+  does not hold this point.
+
+**Front end across temperature and supply** (`doc/blocks/frontend.md`)
+
+- First attempt (set aside). Every self-biased PMOS became pfet_01v8_lvt at L = 0.35 um; rx_tia kept its long NMOS
+  (150 fingers of 5/2.25) with 36 lvt PMOS fingers, RF of 350 ohm and a 12 ohm res_generic_po in series with the
+  pad; the CTLE's main stage used 12 units of nfet 2/1 with lvt pfet 0.9/0.35, whose trip point stays within 7 mV of
+  rx_tia's. The return loss was -10.8 dB or better at the eleven points and the chain's offset within 66 mV, but
+  the pad-to-slicer transimpedance at 1 GHz fell from 1287 to 594 ohm at ss. rx_tia's 9.75 pF of long-channel gate
+  took its own from 114 to 68 ohm. The model's eye was 88 mV at ss, -40 C and 27 mV at ss with low passives, with
+  crosstalk penalties of 46 % and 63 %. With 100 NMOS fingers the return loss at ss was -9.0 dB instead, because
+  Re(Zin) rose from 74 to 91 ohm at 250 MHz as the core amplifier slowed. (`signoff sim` runs of match, ctle, chain
+  and model, schematic.)
+- Second attempt (landed). rx_tia is built from the CTLE main stage's unit (nfet 2/1, lvt pfet 0.9/0.35, 150 units,
+  RF 400 ohm), so its trip point is the main stage's by construction and its gate is 2.7 pF, not 6.5 pF. The return
+  loss is -13.3 dB or better at all eleven points and the pad-to-slicer transimpedance at 1 GHz is 2.15 kohm at ss.
+  rx_tia's input pole moved from 450 MHz to about 1 GHz.
+- With 12 main units in the CTLE (a DC gain of 1.06) the lane carried data at tt, ss, ff and ss, -40 C, but the
+  chain compressed its largest swings at ff (a DC sweep gave +0.94 and -0.65 V at the slicer input for -450 and
+  +450 uA): the model's eye height was 26 % above the lane's against the 20 % row. rx_s2d's transconductor, driven
+  by ±0.2 V, is the asymmetric stage; a lower rx_s2d feedback resistor left the asymmetry as it was. Eight main units
+  (a DC gain of 0.69) brought it to 15.6 %.
+- With eight main units the model chose CTLE code 5 at tt and ss and 4 at ff, while its clock deck measured the
+  forwarded clock's path at code 7. At ss the lane then sampled 59 ps from its eye centre, the model's phase error was
+  48.7 ps, and one bit of 128 was wrong. The clock front end shares the lane's code, so the lane bench now measures
+  the clock path again at the chosen code before training (`benches/model_stage.py`, `clock_at_code`).
+- The CTLE's branch enables were widened four times: the bias replica copies their source drop, and with the
+  narrow switches the bias sat 25 mV above the load's trip point at fs, 125 C, which the branches at code 7 turned
+  into -47 mV at the slicer input. Now -17 mV.
+- rx_s2d with two transconductor units and 2.7 kohm had a differential gain of 4.5, which carries more of its own
+  mismatch to the slicer. It now has 2.0 kohm (gain 3.6 at tt). One lvt unit with 2.7 kohm gave only 2.3.
+- rx_s2d's input switch and replica switch PMOS are lvt, since pfet_01v8 at mid-rail is off at ss, -40 C, 1.71 V.
+  `rx_clk_s2d`'s replica and three limiting stages use the short unit; with pfet_01v8 the first stage swung 0.38 V
+  at ss, -40 C and the clock reached rx_ck only after 15 ns.
 
 **Transmitter** (`doc/blocks/tx.md`)
 
@@ -229,11 +282,11 @@ edited by hand.
 
 ## Open findings
 
-- The CTLE output sits up to 11 mV from `rx_s2d`'s replica trip point across corners and codes, which is -33 to
-  +42 mV at the slicer input in mission mode. Offset calibration ties `rx_s2d`'s input to its replica, so it cannot
-  see this part. It stands in `signoff/pending`.
-- The loss from DC to 1 GHz at `tia_out` through the channel and the back-termination is 14.8 dB at tt and 16.6 dB at
-  ss, not the 10 dB of the budget, because the back-termination takes about half the current above 600 MHz. The
-  lane therefore runs the CTLE at its highest code.
+- The CTLE output sits within 5 mV of `rx_s2d`'s replica trip point at every corner and crossing, which is -17 to
+  +2.4 mV at the slicer input in mission mode. Offset calibration ties `rx_s2d`'s input to its replica, so it cannot
+  see this part, nor the far transmitter's swing against the receive pad's trip point (up to 180 mV at the slicer at
+  ff with high passives, a shift of the eye rather than of the threshold). The lane's threshold margin holds both.
+- The model picks the CTLE code with the largest eye: code 7 at tt, ss and ss, -40 C, code 6 at ff, code 5 at ff
+  with high passives.
 - The slicer trim step where the coarse and fine bits meet (code 31 to 32) goes back by 0.86 mV at ss and leaves a
   5.3 mV gap at ff. The trim search must tolerate this.

@@ -10,13 +10,13 @@
 | slicer | rx_slicer, rx_demux data input on q | 1 GHz clock from a pulse behind 100 ohm through two inverters of rx_delay's output sizes, inputs at the receiver's common mode (from the receiver deck) behind 300 ohm each | offset at trim codes 0, 16, 31, 32, 48, 63 and the fitted step |
 | slicer_decision | the same | input 10 mV either side of the code 32 offset, alternating every cycle for 12 cycles | decision time |
 | driver | tx_clkdiv, two tx_mux2 with a tx_driver each, a third tx_driver alone | tx_clkdiv held in reset, so only its 1 GHz buffers switch, with 105 fF on ck1g and ck1gb for the other serializers. Mux inputs come from PWL sources behind 100 ohm. One pad is open and one held at mid-rail | launch, open-circuit pad step, output impedance |
-| clock | tx_clkdiv, two tx_mux2, tx_driver, channel1, io_esd, rx_frontend at code 7, rx_clk_s2d, rx_clkbuf, rx_delay | 1 GHz clock behind 100 ohm into tx_clkdiv. rx_clkbuf also carries copies of the 15 other lines' input stages and of rx_div's clock input. ck_d carries copies of the clock input devices of a slicer and of rx_demux, ckb_d those of a slicer | ck1g rising to ck_d rising at delay codes 0, 32, 64, 96, 127, and the fitted step |
+| clock | tx_clkdiv, two tx_mux2, tx_driver, channel1, io_esd, rx_frontend at code 7 (the lane bench runs it again at the code it chooses), rx_clk_s2d, rx_clkbuf, rx_delay | 1 GHz clock behind 100 ohm into tx_clkdiv. rx_clkbuf also carries copies of the 15 other lines' input stages and of rx_div's clock input. ck_d carries copies of the clock input devices of a slicer and of rx_demux, ckb_d those of a slicer | ck1g rising to ck_d rising at delay codes 0, 32, 64, 96, 127, and the fitted step |
 
 The AC runs and `.noise` share one frequency grid, 50 points a decade from 1 MHz to 100 GHz (251 points). The grid covers whole decades because ngspice's `ac` and `noise` step a partial last decade differently. `.noise` runs without KLU, which breaks it on this machine.
 
-The slicer is measured while clocked, because its trim bias node settles over about 15 clock cycles after any change of code. A single decision from the operating point read a threshold 1.4 mV away from the clocked one at trim 32 (tt). The trim deck therefore runs every code for 32 cycles (40 for the first) in one transient. A PWL source steps the input to the code's expected threshold, and a search integrator in the bench moves the input by 0.4 mV a cycle against each decision. The offset is the mean input at the clock edges of the window's last 16 cycles. The deck fails a code whose decisions never changed there, or whose two halves of those 16 cycles differ by more than 0.15 mV.
+The slicer is measured while clocked, because its trim bias node settles over about 15 clock cycles after any change of code. A single decision from the operating point read a threshold 1.4 mV away from the clocked one at trim 32 (tt). The trim deck therefore runs every code for 40 cycles (80 for the first) in one transient. A PWL source steps the input to the code's expected threshold, and a search integrator in the bench moves the input against each decision, by 3.2 mV a cycle for the first 10 cycles of a window (24 in the first) and by 0.4 mV after. The integrator reads the sign of q late in each period (0.75 to 0.95 of it), since near its threshold the slicer resolves more than 0.45 ns after the edge at ss, -40 C. The offset is the mean input at the clock edges of the window's last 16 cycles. The deck fails a code whose decisions never changed there, or whose two halves of those 16 cycles differ by more than 0.45 mV, just over one fine step.
 
-The clock deck runs one transient of 30 ns. The front of the path, from ck1g to the rx_clkbuf output ck_tree, needs about 18 ns to settle, mostly in rx_clk_s2d's AC coupling. The delay code steps meanwhile every 5 ns (the first window is 10 ns), and for each code the deck keeps the last edge that entered rx_delay at least 0.8 ns after the step. The rx_delay unit lines were still settling 0.45 ns after a step at ss. The delay at a code is the settled front, measured over the last three cycles, plus that code's time from ck_tree to ck_d. Full-swing probes inside rx_clk_s2d and rx_delay keep every stage of the walk from ck_d back to ck1g shorter than a clock period, so each edge is matched to the one that caused it.
+The clock deck runs one transient of 36 ns. The front of the path, from ck1g to the rx_clkbuf output ck_tree, needs about 18 ns to settle, mostly in rx_clk_s2d's AC coupling. The delay code steps meanwhile every 5 ns (the first window is 16 ns, since the AC-coupled receiver starts up to 10 ns after the supply at ss), and for each code the deck keeps the last edge that entered rx_delay at least 0.8 ns after the step. The rx_delay unit lines were still settling 0.45 ns after a step at ss. The delay at a code is the settled front, measured over the last three cycles, plus that code's time from ck_tree to ck_d. Full-swing probes inside rx_clk_s2d and rx_delay keep every stage of the walk from ck_d back to ck1g shorter than a clock period, so each edge is matched to the one that caused it.
 
 ## Conventions for the link model
 
@@ -47,7 +47,7 @@ This writes the header with `benches/corner.py` and joins the leaf cells of `cir
 
 `pytest tests/test_blocks.py` checks the parsers and fits on known inputs in under a second. It does not run ngspice.
 
-The files `tests/cases/parameters_tt.json`, `parameters_ss.json` and `parameters_ff.json` are copies of the runs below, and each says so in its first key. To make them again, run the command at each corner and copy `build/blocks/CORNER/parameters.json` over the case.
+The files `tests/cases/parameters_tt.json`, `parameters_ss.json` and `parameters_ff.json` are copies of the runs below, and each says so in its first key. They, and the figures below, are of the first front end (pfet_01v8 units and a long-channel rx_tia); the logic bench still trains around them, and the lane bench takes its parameters from block simulations of the present circuits in each run. To make them again, run the command at each corner and copy `build/blocks/CORNER/parameters.json` over the case.
 
 ## Figures
 

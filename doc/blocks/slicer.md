@@ -4,7 +4,7 @@
 
 ### rx_s2d
 
-rx_s2d follows the inverter-based S2D of the 112 Gb/s linear TIA paper (Section IV), adapted to a voltage input. A transconductor inverter (xgmn, xgmp) turns the CTLE output into a current into the input node of a shunt-feedback inverter (xtisn, xtisp with xrfb). The two outputs are the input and the output of that shunt-feedback stage. outn is its input node and outp its output, so outp - outn equals the transconductor current times xrfb (2.7 kohm). The stage is DC coupled, and every inverter in it is built from the rx_ctle unit (NMOS 2/0.15, PMOS 2 x 5/0.15), so its trip points match the DC level of the CTLE output.
+rx_s2d follows the inverter-based S2D of the 112 Gb/s linear TIA paper (Section IV), adapted to a voltage input. A transconductor of two inverter units (xgmn, xgmp) turns the CTLE output into a current into the input node of a shunt-feedback inverter (xtisn, xtisp with xrfb). The two outputs are the input and the output of that shunt-feedback stage. outn is its input node and outp its output, so outp - outn equals the transconductor current times xrfb (2.0 kohm), a differential gain of 3.6 at tt. The stage is DC coupled, and every inverter in it is built from the CTLE's short unit (NMOS 2/0.15, pfet_01v8_lvt 3/0.35), so its trip points match the DC level of the CTLE output. Both transmission gates use lvt PMOS, since pfet_01v8 at mid-rail is off at ss, -40 C, 1.71 V.
 
 In calibration (cal high) a transmission gate in series with the input opens and a second one ties the transconductor gate to ref, the output of a replica of two units with input and output shorted. With no input current outp equals outn, so the calibration sees the offset of the transconductor against the replica plus the slicer's own offset, and the slicer trim cancels both (design review R11). The offset of the replica against the CTLE output is not trimmed.
 
@@ -34,7 +34,7 @@ Raising the code by one lowers the threshold (the value of inp - inn at which q 
 
 ### rx_clk_s2d
 
-The forwarded clock is AC coupled through 200 fF of MIM (xcouple) and self-biased through 12.5 kohm of res_high_po (xbiasres) to ref (50 kohm in the design-time runs below; the lane lowered it so the clock settles within 10 ns of starting), the trip point of a replica of the first inverter. Three limiting inverters follow (2/6, 2/6 and 4/12 um). The signal then splits into two paths: three inverters to ck, and an always-on pass gate plus two inverters to ckb. Weak cross-coupled inverters between the second stages of the two paths align the crossings. The last stages (8/24 um) drive 30 fF each.
+The forwarded clock is AC coupled through 200 fF of MIM (xcouple) and self-biased through 12.5 kohm of res_high_po (xbiasres) to ref (50 kohm in the design-time runs below; the lane lowered it so the clock settles within 10 ns of starting), the trip point of a replica of the first inverter. Three limiting inverters follow (NMOS 2, 2 and 4 um at 0.15 um with pfet_01v8_lvt of 3, 3 and 6 um at 0.35 um, the front end's short unit, as is the replica). With pfet_01v8 the first stage swung 0.38 V at ss, -40 C, 1.71 V. The signal then splits into two paths: three inverters to ck, and an always-on pass gate plus two inverters to ckb. Weak cross-coupled inverters between the second stages of the two paths align the crossings. The last stages (8/24 um) drive 30 fF each.
 
 | Port | Direction | Notes |
 |---|---|---|
@@ -44,7 +44,7 @@ The forwarded clock is AC coupled through 200 fF of MIM (xcouple) and self-biase
 
 ## Measured figures
 
-Schematic with wire estimates, from design-time scripts that are not kept (not signoff benches). All runs are noiseless, without mismatch.
+Schematic with wire estimates, from design-time scripts that are not kept (not signoff benches). All runs are noiseless, without mismatch. The rx_s2d and rx_clk_s2d tables are of the first design (pfet_01v8 units, one transconductor unit and 2.7 kohm) and were not rerun after the change to the lvt unit; the lane and offset benches run the present one.
 
 ### rx_s2d (s2d_ac.py, s2d_tran.py)
 
