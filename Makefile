@@ -7,7 +7,7 @@ CORNER ?= tt
 CHANNEL := build/channel/channel.sp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup channel lane model match ctle deskew offset crossings test signoff pending tables budget train layout datasheet clean
+.PHONY: setup channel lane model match ctle deskew offset offset200 crossings test signoff pending tables budget train layout datasheet clean
 
 # Python environment
 $(VENV)/stamp: requirements.txt
@@ -26,6 +26,10 @@ channel: $(CHANNEL)
 # Benches at one corner
 lane model match ctle deskew offset: $(CHANNEL)
 	signoff sim signoff/armorlane.toml $@ --corner $(CORNER)
+
+# The offset bench with 200 mismatch samples, outside CI (about 9 CPU hours)
+offset200: $(CHANNEL)
+	signoff sim signoff/armorlane.toml offset --corner tt --samples 200 --out build/signoff/offset200
 
 # Each block's shortest bench at every crossing of the specification's ranges, outside CI, into doc/crossings.md
 crossings: $(CHANNEL)

@@ -82,9 +82,9 @@ whose test belongs to later work says so, and its part stands in ``signoff/pendi
      - The trim code's width, step and range disagreed between parts of the plan.
      - Minor
      - One definition: 6-bit offset binary at 1.5 mV per step.
-     - The block simulations measure the step at every corner (1.62, 1.82 and 1.44 mV at tt, ss and ff); ss is
-       21 % over the definition, so the row that holds it waits for the offset bench. Pending
-       (``trim_step_against_model``).
+     - The ``trim_step`` row of the project's configuration holds the step from the model's block simulations to
+       1.2 to 1.8 mV at tt, ss and ff. It reads 2.12 mV at ss in ``signoff sim`` lane runs of the lvt front end.
+       Pending (``trim_step``).
 
 Second review
 -------------

@@ -172,10 +172,11 @@ sampling offsets.
   by 0.04 mV a cycle at ss, -40 C. The clock deck's first window is 16 ns, because the AC-coupled clock receiver
   starts up to 10 ns after the supply at ss. With the first design's circuits these changes left the model's
   figures at tt, ss and ff as in the CI run of e50b75c (crosstalk 11.2, 15.0 and 8.6 %).
-- At ff, 125 C, 1.71 V the clock deck of the model bench finds an operating point with the clock transmitter's pad
-  at -4.3 V and 0.41 A from the supply, in both designs, and the clock never toggles. `tx_driver`'s RS is
-  res_xhigh_po, whose voltage coefficient its comment already warns about. Not mended; the crossings configuration
-  does not hold this point.
+- At ff, 125 C, 1.71 V the clock deck of the model bench found an operating point with the clock transmitter's pad
+  at -4.3 V, the receive pad at -1.4 V and 0.41 A from the supply, in both designs, and the clock never toggled.
+  `tx_driver`'s RS is res_xhigh_po, whose voltage coefficient its comment already warns about. Fixed by a
+  `.nodeset` of both pads and the driver's output at mid-rail in the clock deck; the lane deck found the right
+  operating point there without one.
 
 **Front end across temperature and supply** (`doc/blocks/frontend.md`)
 

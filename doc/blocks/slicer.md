@@ -142,27 +142,28 @@ offset, and the rows fail. `raw_mv` is the even slicer's, so that its sigma over
 
 ### Figures
 
-Schematic, at tt: the 30 mismatch samples of the clean-clone CI run of commit e50b75c (a local `signoff sim` of
-the same deck gave the same figures), and one `signoff sim --samples 0` run without mismatch.
+Schematic, at tt: the 30 mismatch samples of a `signoff sim` run of commit 92ff2e9 (the lvt front end), one
+`signoff sim --samples 0` run of the same commit without mismatch, and, for comparison, the 30 samples of the
+clean-clone CI run of e50b75c with the first rx_s2d (pfet_01v8 units, one transconductor unit, 2.7 kohm).
 
-| Figure | Without mismatch | 30 samples |
-|---|---|---|
-| raw_mv (even slicer) | -31.5 mV | mean -35.9 mV, sigma 25.9 mV, -112.0 to +4.6 mV |
-| raw_odd_mv | -31.5 mV | mean -37.4 mV, sigma 24.4 mV |
-| trained codes | 12 and 12 | 0 to 34 |
-| trimmed_mv | 1.25 mV | 0.92 to 81.9 mV; 23 of 30 samples at 12 mV or less |
-| flagged_slicers | 0 | 19 slicers in 13 samples |
-| band_mv | 4.5 mV | 3.5 to 5.1 mV |
+| Figure | Without mismatch | 30 samples | 30 samples, first rx_s2d |
+|---|---|---|---|
+| raw_mv (even slicer) | -30.0 mV | mean -26.3 mV, sigma 36.9 mV, -112.8 to +54.0 mV | mean -35.9 mV, sigma 25.9 mV |
+| raw_odd_mv | -30.0 mV | sigma 34.4 mV, -103.8 to +57.4 mV | sigma 24.4 mV |
+| trained codes | 13 and 13 | 0 to 63 | 0 to 34 |
+| trimmed_mv | 1.6 mV | 1.3 to 68.8 mV; 22 of 30 samples at 12 mV or less | 0.92 to 81.9 mV; 23 of 30 |
+| flagged_slicers | 0 | 18 slicers in 11 samples | 19 slicers in 13 samples |
+| band_mv | 5.6 mV | 4.1 to 5.6 mV | 3.5 to 5.1 mV |
 
-The row `slicer_offset_trimmed` is missed. Two things spend the trim's range of about +-47 mV: a systematic -31 mV
-in calibration with no mismatch (see the design notes), and a raw sigma of 26 mV, in which the two slicers of one
-sample move together (for example -70.8 and -73.7 mV, -77.8 and -78.8 mV), so most of it comes from rx_s2d, whose
-mismatch reaches both slicers through its gain of about 3.4. Every sample below about -50 mV ends at code 0,
-flagged. A sample costs about 167 s of CPU (one run without mismatch, otherwise idle machine); the 30 samples took
-19 minutes on 8 cores.
+The row `slicer_offset_trimmed` is missed. Two things spend the trim's range of about +-47 mV: a systematic -30 mV
+in calibration with no mismatch (see the design notes), and a raw sigma of 37 mV, in which the two slicers of one
+sample move together, so most of it comes from rx_s2d, whose mismatch reaches both slicers through its gain of
+about 3.6. The lvt rx_s2d has the larger sigma: its PMOS is 3/0.35 (1.05 um^2 a unit) where the first was 10/0.15
+(1.5 um^2), and its gain is a little higher. Every sample beyond about -50 or +45 mV ends at an end code,
+flagged. A trim at rx_s2d with a range of about ±120 mV at the slicer is the mend; it is not built.
 
-The link model does not hold this offset: the lane's trims, trained by the RTL on the model, are 31 and 31 at tt,
-while this bench trains code 12 on transistors without mismatch.
+The link model does not hold the -30 mV: the lane's trims, trained by the RTL on the model, are 31 and 31 at tt,
+while this bench trains code 13 on transistors without mismatch.
 
 The deck's searches are tested by tests/test_offset.py around stand-in slicers with known thresholds, trim step
 and hysteresis (tests/cases/offset/standins.sp): the codes, raw and trimmed offsets of both slicers in both orders,
