@@ -34,8 +34,8 @@ BENCHES = {
     "model": "tx_driver, rx_tia, rx_ctle, rx_s2d, rx_slicer and the clock path: the block simulations and the link model",
     "deskew": "rx_clkbuf and rx_delay: every code in one ramp",
     "tx": "tx_clkdiv, tx_serializer and tx_driver: 128 PRBS7 bits into a 55 ohm load",
-    "chain": "io_esd, rx_frontend and rx_s2d: offset at the slicer input at the middle of the far transmitter's swing",
-    "lane": "the whole lane on the codes that the RTL trained on the model, neighbours toggling",
+    "chain": "io_esd, rx_frontend and rx_s2d: offset at the slicer input with no pad current, and the shift that the far transmitter's swing adds",
+    "lane": "The whole lane on the codes that the RTL trained on the model, neighbours toggling",
 }
 
 # the transmitter's bench is not in the project's configuration, so the crossings' copy adds it
@@ -45,6 +45,8 @@ name = "tx"
 deck = "benches/tx.sp"
 """
 
+# signoff's summary line of a run's figures: "bench corner: name=value, name=value"
+FIGURES_LINE = re.compile(r"^[a-z][a-z0-9_]* [a-z][a-z0-9_]*: [a-z][a-z0-9_]*=")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)$")
 
 
@@ -111,9 +113,12 @@ def failure_reason(folder, bench, corner):
     path = folder / f"{bench}_{corner}.log"
     if not path.is_file():
         return "no output"
-    for line in path.read_text(errors="replace").splitlines():
-        if any(word in line.lower() for word in ("exited with", "error", "missed", "not measured")):
-            return line.strip()
+    lines = path.read_text(errors="replace").splitlines()
+    # a missed row first, then a failed command; a line of figures may hold the word error in a name
+    for words in (("missed", "not measured"), ("exited with", "not finished"), ("error",)):
+        for line in lines:
+            if any(word in line.lower() for word in words) and not FIGURES_LINE.match(line.strip()):
+                return line.strip()
     return "no reason printed"
 
 

@@ -89,3 +89,9 @@ def test_missed_row_is_a_reason(tmp_path):
     (tmp_path / "match_ss_cold.log").write_text("match ss_cold: return_loss_db=-8.5595\n"
                                                 "row return_loss, missed on the schematic: -8.559501 dB (at most -10)\n")
     assert crossings.failure_reason(tmp_path, "match", "ss_cold").startswith("row return_loss, missed")
+
+
+def test_figures_line_with_error_in_a_name_is_not_the_reason(tmp_path):
+    (tmp_path / "lane_ff.log").write_text("lane ff: bit_errors=0, model_height_error_pct=28.7\n"
+                                          "row model_height_error, missed on the schematic: 28.7 % (at most 20)\n")
+    assert crossings.failure_reason(tmp_path, "lane", "ff").startswith("row model_height_error, missed")

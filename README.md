@@ -6,13 +6,13 @@ wire carries 16 bits per 125 MHz word clock.
 
 The receiver is current-mode. The transmitter drives the wire through a series resistor of about 2 kohm, so the
 wire carries a current of about ±0.45 mA and swings only a few tens of millivolts. At the receiver an inverter with
-resistive shunt feedback (`rx_tia`) terminates the wire near mid-rail. That first stage is kept narrow, with its input
-pole near the 1 GHz Nyquist frequency (960 MHz at ss), so that its feedback resistor can be large and quiet, and an inverter CTLE (`rx_ctle`) whose NMOS and PMOS
-paths are high-passed separately restores the bandwidth. This follows the low-bandwidth first stage with
-bandwidth-recovering CTLEs of "A 112-Gb/s -8.2-dBm Sensitivity 4-PAM Linear TIA in 16-nm CMOS With Co-Packaged
-Photodiodes" (Patel, Sharif-Bakhtiar and Chan Carusone, IEEE JSSC 2022), Section II-C and Section IV. The first
-design put that pole at 450 MHz with 6.5 pF of long-channel gate, which could not hold the return loss and the gain
-across temperature and supply (`doc/blocks/frontend.md`).
+resistive shunt feedback (`rx_tia`) terminates the wire near mid-rail. That first stage is kept narrow, with its
+input pole near the 1 GHz Nyquist frequency (960 MHz at ss), so that its feedback resistor can be large and quiet,
+and an inverter CTLE (`rx_ctle`) whose NMOS and PMOS paths are high-passed separately restores the bandwidth. This
+follows the low-bandwidth first stage with bandwidth-recovering CTLEs of "A 112-Gb/s -8.2-dBm Sensitivity 4-PAM
+Linear TIA in 16-nm CMOS With Co-Packaged Photodiodes" (Patel, Sharif-Bakhtiar and Chan Carusone, IEEE JSSC 2022),
+Section II-C and Section IV. The first design put that pole at 450 MHz with 6.5 pF of long-channel gate, which
+could not hold the return loss and the gain across temperature and supply (`doc/blocks/frontend.md`).
 
 Every self-biased inverter of the receive path uses pfet_01v8_lvt, so that the front end keeps its current at slow
 silicon, -40 C and 1.71 V, where the regular-threshold devices' thresholds add to more than the supply. `rx_tia` and
@@ -107,54 +107,66 @@ estimates that rest on that noise and jitter. `doc/model.md` describes it.
 
 All figures below are from the schematics with junction areas and estimated wire loads. `rx_frontend` is not
 drawn yet, so nothing here is from an extracted layout. Transient runs are noiseless and prove no error rate; each
-lane run compares 128 bits. The figures come from one clean-clone run of `.ci/run` (`make test`) on commit e50b75c;
-the lane rows are from the lane bench on the codes that the RTL trained on the model at that corner in that run.
+lane run compares 128 bits. The lane, `match`, `ctle` and `chain` figures come from `signoff sim` runs of the circuits
+and benches of commit 92ff2e9, the lane on the codes that the RTL trained on the model at each point. Commit c538efa
+adds only a start point for the clock deck's operating point, which left the lane at tt the same to the last
+digit, and the fs, 125 C lane column is from `make crossings` of c538efa. The slow-cold column uses the
+configuration `signoff/armorlane_crossings.toml`, which puts the far transmitter at 1.89 V there; its `signoff run`
+on c538efa passed. The offset bench ran its 30 samples on 92ff2e9. The deskew and logic figures are from the clean-clone CI run of
+e50b75c, whose circuits and RTL for them have not changed since.
 
-| Row | Specification | tt | ss | ff | Bench |
-|---|---|---|---|---|---|
-| PRBS7 errors, neighbours toggling | 0 | 0 of 128 | 0 of 128 | 0 of 128 | `lane` |
-| Eye height at the slicer input, differential | 80 mV or more at ss | 1177 mV | 940 mV | 1184 mV | `lane` |
-| Eye width at the slicer input | 0.5 UI or more at ss (0.65 stretch) | 0.85 UI | 0.80 UI | 0.83 UI | `lane` |
-| Threshold margin at the trained phase (printed) | | 501 mV | 340 mV | 558 mV | `lane` |
-| Energy per bit, with the clock path's share | 60 pJ/bit or less at tt (30 stretch) | 8.4 pJ/bit | 7.5 pJ/bit | 11.3 pJ/bit | `lane` |
-| Crosstalk penalty at an estimated 1e-12 (model) | 30 % or less | 11.2 % | 15.0 % | 8.6 % | `model` |
-| Model against transistors, eye height | 20 % or less | 5.2 % | 1.7 % | 17.1 % | `lane` |
-| Model against transistors, eye width | 20 % or less | 0.0 % | 2.5 % | 2.4 % | `lane` |
-| Model's eye centre against the transistors' (own row) | 50 ps or less | 21.6 ps | 43.4 ps | 12.9 ps | `lane` |
-| Return loss to 250 MHz, 50 ohm, pad and ESD | -10 dB or better | -13.3 dB | -12.5 dB | -12.1 dB | `match` |
-| CTLE boost at 1 GHz, code 0 | 1 dB or less at ss | 0.19 dB | 0.27 dB | 0.12 dB | `ctle` |
-| CTLE boost at 1 GHz, code 7 | 7 dB or more at ss | 10.0 dB | 10.9 dB | 8.8 dB | `ctle` |
-| Deskew range | 600 ps or more | 882 ps | 1104 ps | 741 ps | `deskew` |
-| Largest and smallest deskew step | 25 ps or less, 0 ps or more | 7.5, 6.5 ps | 9.1, 8.2 ps | 6.3, 5.3 ps | `deskew` |
-| Clock edges lost and added while the code ramps | 0 and 0 | 0, 0 | 0, 0 | 0, 0 | `deskew` |
-| Slicer offset after trim, worst of 30 mismatch samples | 12 mV or less | 81.9 mV (23 of 30 meet it) | | | `offset` |
-| Slicer offset before trim, sigma of 30 samples (printed) | | 25.9 mV | | | `offset` |
-| Logic bench failures, calibrations flagged, unknown outputs after reset | 0, 1 or more, 0 | 0, 4, 0 | | | `logic` |
+| Row | Specification | tt | ss | ff | ss, -40 C, 1.71 V | fs, 125 C, 1.89 V | Bench |
+|---|---|---|---|---|---|---|---|
+| PRBS7 errors, neighbours toggling | 0 | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 | `lane` |
+| Eye height at the slicer input, differential | 80 mV or more at ss | 912 mV | 564 mV | 1400 mV | 543 mV | 933 mV | `lane` |
+| Eye width at the slicer input | 0.5 UI or more at ss (0.65 stretch) | 0.86 UI | 0.84 UI | 0.88 UI | 0.83 UI | 0.86 UI | `lane` |
+| Threshold margin at the trained phase (own row) | 40 mV or more | 343 mV | 208 mV | 550 mV | 162 mV | 370 mV | `lane` |
+| Energy per bit, with the clock path's share | 60 pJ/bit or less at tt (30 stretch) | 8.7 pJ/bit | 6.7 pJ/bit | 11.9 pJ/bit | 5.0 pJ/bit | 12.4 pJ/bit | `lane` |
+| Crosstalk penalty at an estimated 1e-12 (model) | 30 % or less | 7.5 % | 15.0 % | 4.8 % | 13.9 % | 8.3 % | `model` |
+| Model against transistors, eye height | 20 % or less | 11.9 % | 7.8 % | 15.6 % | 0.2 % | 9.7 % | `lane` |
+| Model against transistors, eye width | 20 % or less | 1.2 % | 0.0 % | 0.0 % | 2.4 % | 0.0 % | `lane` |
+| Model's eye centre against the transistors' (own row) | 50 ps or less | 15.9 ps | 19.8 ps | 7.4 ps | 15.2 ps | 26.4 ps | `lane` |
+| Return loss to 250 MHz, 50 ohm, pad and ESD | -10 dB or better | -24.8 dB | -13.3 dB | -14.9 dB | -16.4 dB | -17.1 dB | `match` |
+| CTLE boost at 1 GHz, code 0 | 1 dB or less at ss | 0.23 dB | 0.27 dB | 0.16 dB | 0.10 dB | 0.19 dB | `ctle` |
+| CTLE boost at 1 GHz, code 7 | 7 dB or more at ss | 12.6 dB | 13.5 dB | 11.3 dB | 12.4 dB | 12.9 dB | `ctle` |
+| Chain offset at the slicer input, no pad current (own row at the crossings) | the trim's ±47 mV | -2.8 mV | -2.0 mV | -2.6 mV | +1.5 mV | -14.6 mV | `chain` |
+| Slicer trim step (own row) | 1.2 to 1.8 mV | 1.64 mV | 2.12 mV | 1.63 mV | 0.88 mV | | `model` |
+| Deskew range | 600 ps or more | 882 ps | 1104 ps | 741 ps | | | `deskew` |
+| Largest and smallest deskew step | 25 ps or less, 0 ps or more | 7.5, 6.5 ps | 9.1, 8.2 ps | 6.3, 5.3 ps | | | `deskew` |
+| Clock edges lost and added while the code ramps | 0 and 0 | 0, 0 | 0, 0 | 0, 0 | | | `deskew` |
+| Slicer offset after trim, worst of 30 mismatch samples | 12 mV or less | 68.8 mV (22 of 30 meet it) | | | | | `offset` |
+| Slicer offset before trim, sigma of 30 samples (printed) | | 36.9 mV | | | | | `offset` |
+| Logic bench failures, calibrations flagged, unknown outputs after reset | 0, 1 or more, 0 | 0, 4, 0 | | | | | `logic` |
 
 The deskew rows (range 600 ps or more, steps of 25 ps or less, monotonic, no edge lost and none added while the code
 ramps) are judged at every corner by `deskew`, which reads every code in steady state in one ramp transient. Its
 figures and its method are in `doc/blocks/deskew.md`.
 
 The locked corners pair slow silicon with heat and fast silicon with cold. `make crossings` runs each block's
-shortest bench at the other legal combinations of the specification's ranges and writes `doc/crossings.md`. Its
-run of commit 0226d2d (schematic) found the return loss short of -10 dB at ss, -40 C, 1.71 V (-8.56 dB) and at ff
-with high resistors and capacitors (-9.82 dB), and the model bench's block simulations stopped at 7 of the 8
-crossings. These stand in `signoff/pending` (`crossings`) and are not mended yet.
+shortest bench and the lane at the eight other legal combinations of the specification's ranges and writes
+`doc/crossings.md`. Its run of commit c538efa (schematic) met the return loss (-16.4 to -22.3 dB) and the CTLE
+boost at all eight, held the chain's offset to -14.6 to +1.5 mV, and carried 128 bits without error at seven
+crossings with threshold margins of 126 to 918 mV (126 mV at ss with low passives, 162 mV at ss, -40 C with the far
+transmitter at 1.89 V). At fs, -40 C the lane did not finish: its clock deck at the chosen CTLE code stalled (a run
+with reltol 1e-3 or gear finished in under 3 minutes; not yet adopted). At ff with high passives the model's eye
+height was 28.7 % above the lane's, and the slicer trim step missed 1.2 to 1.8 mV at six crossings (0.68 to 2.84
+mV). These stand in `signoff/pending`. The crossings configuration holds the return loss, boost and chain offset at
+ss, -40 C and fs, 125 C, and the lane at ss, -40 C.
 
-The trained codes were CTLE 7 at every corner (the model's largest eye), delay codes 82, 65 and 74 at tt, ss and
-ff (the centres of error-free windows 51 to 114, 42 to 89 and 39 to 109 on the model), and trims of 31 and 31, 32
-and 30, and 31 and 31. The lane bench prints each code with its reason.
+The trained codes were CTLE 5, 5, 4 and 7 at tt, ss, ff and ss, -40 C (the model's largest eye), delay codes 75,
+53, 70 and 67 (the centres of error-free windows 43 to 107, 28 to 78, 31 to 110 and 43 to 92 on the model), and
+trims of 31 and 31, 32 and 32, 31 and 31, and 30 and 30. The lane bench prints each code with its reason.
 
 The planted faults and what catches them:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `tests/faults/rx_delay_swapped_weight.patch` | delay-line decoder weights of code bits 0 and 1 swapped | `deskew_monotonic` (smallest step -7.4, -9.0 and -6.2 ps at tt, ss and ff in the CI run) |
-| `tests/faults/tx_driver_open_termination.patch` | back-termination capacitors returned to the pad, leaving it open | `crosstalk_penalty` in the model (40.0, 53.8 and 37.4 % at tt, ss and ff in the CI run) |
+| `tests/faults/rx_delay_swapped_weight.patch` | delay-line decoder weights of code bits 0 and 1 swapped | `deskew_monotonic` (smallest step -7.4, -9.0 and -6.2 ps at tt, ss and ff in the CI run of e50b75c) |
+| `tests/faults/tx_driver_open_termination.patch` | back-termination capacitors returned to the pad, leaving it open | `crosstalk_penalty` in the model (40.0, 53.8 and 37.4 % at tt, ss and ff in the CI run of e50b75c, with the first front end) |
 | `tests/faults/rx_checker_no_runs.patch` | PRBS checker that does not count long runs | `logic_failures` (stuck wires pass) |
 
-Not yet built, and listed in `signoff/pending` with the reason: a front end that holds at the crossings, the
-crossings configuration, the chain's offset correction (the offset bench misses its row), the OpenROAD flow of the
+Not yet built, and listed in `signoff/pending` with the reason: a calibration on data and a trim that reaches
+rx_s2d's mismatch (the offset bench misses its row), a slicer trim step that holds at ss, the OpenROAD flow of the
 logic, the layout of `rx_frontend`, and the `tables`, `layout` and `datasheet` targets.
 
 ![Eye at the slicer input, slow corner](doc/figures/lane_eye_ss.png)
@@ -182,7 +194,8 @@ Other targets:
 |---|---|
 | `make model`, `make match`, `make ctle`, `make deskew` | one bench at one corner (`CORNER=tt`, `ss` or `ff`) |
 | `make offset` | the offset bench with its 30 mismatch samples at tt (`doc/blocks/slicer.md`) |
-| `make crossings` | each block's shortest bench at the eight crossings of the specification's ranges, outside CI, into `doc/crossings.md` (about 20 minutes on 8 cores) |
+| `make offset200` | the offset bench with 200 mismatch samples, outside CI (about 9 CPU hours); not run yet |
+| `make crossings` | each block's shortest bench and the lane at the eight crossings of the specification's ranges, outside CI, into `doc/crossings.md` (about 40 minutes on 8 cores) |
 | `make train` | the logic bench in cocotb on Icarus, training around the model of every corner, with the training trace |
 | `make budget` | the link budget and statistical eye at `tests/cases/parameters_$(CORNER).json` |
 | `make tables`, `make layout`, `make datasheet` | not built yet; each says so and stands in `signoff/pending` |
@@ -201,7 +214,7 @@ The parameter sets in `tests/cases/parameters_*.json` are written by `model/bloc
 says so) and let the logic bench train around the model of every corner without ngspice.
 
 Bench times in CPU minutes on one core: the lane bench about 6 at tt and ss and 10 at ff for the transistor lane,
-plus about 3 of block simulations and 1 of model and training; the model bench about 3.5; the logic bench about 4;
+plus about 2.5 of block simulations (one clock deck more where the chosen CTLE code is not 7) and 1 of model and training; the model bench about 3.5; the logic bench about 4;
 the deskew bench 9 to 10 (535, 592 and 533 s of analysis at tt, ss and ff in the CI run); the offset bench about
 2.8 a sample (one run on an otherwise idle machine), 30 samples at tt. The clean-clone `.ci/run` of the table took
 42 minutes on 8 cores: 2.6 of tests, 22.5 of the main phase of `signoff run` and 16.4 of its fault reruns. Every figure not yet met, and every part of the specification

@@ -174,9 +174,16 @@ sampling offsets.
   figures at tt, ss and ff as in the CI run of e50b75c (crosstalk 11.2, 15.0 and 8.6 %).
 - At ff, 125 C, 1.71 V the clock deck of the model bench found an operating point with the clock transmitter's pad
   at -4.3 V, the receive pad at -1.4 V and 0.41 A from the supply, in both designs, and the clock never toggled.
-  `tx_driver`'s RS is res_xhigh_po, whose voltage coefficient its comment already warns about. Fixed by a
-  `.nodeset` of both pads and the driver's output at mid-rail in the clock deck; the lane deck found the right
-  operating point there without one.
+  `tx_driver`'s RS is res_xhigh_po, whose voltage coefficient its comment already warns about. At fs, -40 C, 1.71 V
+  the same deck ran past the lane bench's 30-minute limit in `make crossings` of commit 92ff2e9. Fixed by a
+  `.nodeset` of both pads and the driver's output at mid-rail in the clock deck: the lane at ff, 125 C, 1.71 V then
+  carried 128 bits without error (margin 234 mV), the model bench at fs, -40 C finished within 4 minutes, and the
+  lane at tt gave the same figures to the last digit (`signoff sim` runs). The lane deck's own operating point, by
+  source stepping, was right at ff, 125 C without it.
+- The lane at ff with high passives (-40 C, 1.89 V, high resistors and capacitors) carried 128 bits without error
+  with a 918 mV margin, but the model's eye height was 28.7 % above the lane's: the chain's gain is highest there
+  and its largest swings compress (see the second attempt below). The crossings configuration does not hold this
+  point; the model rows hold at tt, ss and ff.
 
 **Front end across temperature and supply** (`doc/blocks/frontend.md`)
 
