@@ -216,6 +216,5 @@ says so) and let the logic bench train around the model of every corner without 
 Bench times in CPU minutes on one core: the lane bench about 6 at tt and ss and 10 at ff for the transistor lane,
 plus about 2.5 of block simulations (one clock deck more where the chosen CTLE code is not 7) and 1 of model and training; the model bench about 3.5; the logic bench about 4;
 the deskew bench 9 to 10 (535, 592 and 533 s of analysis at tt, ss and ff in the CI run); the offset bench about
-2.8 a sample (one run on an otherwise idle machine), 30 samples at tt. The clean-clone `.ci/run` of commit e50b75c took
-42 minutes on 8 cores: 2.6 of tests, 22.5 of the main phase of `signoff run` and 16.4 of its fault reruns. Every figure not yet met, and every part of the specification
+2.8 a sample (one run on an otherwise idle machine), 30 samples at tt. The clean-clone `.ci/run` of commit a98f88e took 43 minutes on 8 cores: 3.0 of tests, 22.6 of the main phase of `signoff run` (the crossings configuration's 8.9 ran beside it) and 16.7 of its fault reruns; its figures equal the table's. Every figure not yet met, and every part of the specification
 not yet built, stands in `signoff/pending`, which `make test` prints.
