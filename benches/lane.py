@@ -95,7 +95,8 @@ SUPPLIES = ["vdd_tx", "vdd_rx", "vdd_delay", "vdd_clock", "vdd_other"]
 OWN = ["vdd_tx", "vdd_rx", "vdd_delay"]
 SHARED = ["vdd_clock"]
 # With the far transmitter on its own supply, its clock path counts as shared and its neighbours as neither
-FAR_SUPPLIES = {"vdd_tx": "vdd_tx", "vdd_clock": "vdd_far_clock", "vdd_other": "vdd_far_other"}
+FAR_CLOCK = "vdd_far_clock"
+FAR_OTHER = "vdd_far_other"
 
 # Vectors the figures read
 VECTORS = (["v(slicer_p)", "v(slicer_n)", "v(ck_d)", "v(ckb_d)", "v(ck4)"] + [f"v(q{bit})" for bit in range(8)]
@@ -168,12 +169,12 @@ def build_deck(header, netlist, channel, vdd, stop, standins, codes, release, fa
         lines.append(f".include {ROOT}/benches/standins/{name}.sp")
 
     # Supplies by group
-    far = {supply: supply for supply in FAR_SUPPLIES} if far_vdd is None else FAR_SUPPLIES
-    tx_vdd = vdd if far_vdd is None else far_vdd
+    far = far_vdd is not None
+    tx_vdd, tx_clock, tx_other = (far_vdd, FAR_CLOCK, FAR_OTHER) if far else (vdd, "vdd_clock", "vdd_other")
     for supply in SUPPLIES:
         lines.append(f"v{supply} {supply} 0 {tx_vdd if supply == 'vdd_tx' else vdd}")
-    if far_vdd is not None:
-        lines += [f"v{far[supply]} {far[supply]} 0 {far_vdd}" for supply in ("vdd_clock", "vdd_other")]
+    if far:
+        lines += [f"v{supply} {supply} 0 {far_vdd}" for supply in (FAR_CLOCK, FAR_OTHER)]
 
     # Clock and reset sources
     lines.append(f"vclock clock_source 0 pulse(0 {tx_vdd} {UI / 2 - EDGE / 2:.4e} {EDGE} {EDGE} "
@@ -186,7 +187,6 @@ def build_deck(header, netlist, channel, vdd, stop, standins, codes, release, fa
     lines.append(f"rrx_reset rx_reset_source rx_reset {SOURCE_RESISTANCE}")
 
     # Transmit dividers and forwarded clock
-    tx_clock = far["vdd_clock"]
     lines.append(f"xtx_clkdiv clock_in tx_reset ck1g ck1gb ck500 ck500b ck250 ck250b ck125 {tx_clock} 0 tx_clkdiv")
     lines.append(f"xtx_clock_mux {tx_clock} 0 ck1g ck1gb clock_serial {tx_clock} 0 tx_mux2")
     lines.append(f"xtx_clock_driver clock_serial clock_tx_pad {tx_clock} 0 tx_driver")
@@ -213,8 +213,8 @@ def build_deck(header, netlist, channel, vdd, stop, standins, codes, release, fa
             pairs = bit_pwl(bits[half::2], NEIGHBOUR_CHANGE, PERIOD, tx_vdd)
             lines.append(f"v{side}_{name} {side}_{name}_source 0 pwl({pairs})")
             lines.append(f"r{side}_{name} {side}_{name}_source {side}_{name} {SOURCE_RESISTANCE}")
-        lines.append(f"xtx_{side}_mux {side}_even {side}_odd ck1g ck1gb {side}_serial {far['vdd_other']} 0 tx_mux2")
-        lines.append(f"xtx_{side} {side}_serial {side}_tx_pad {far['vdd_other']} 0 tx_driver")
+        lines.append(f"xtx_{side}_mux {side}_even {side}_odd ck1g ck1gb {side}_serial {tx_other} 0 tx_mux2")
+        lines.append(f"xtx_{side} {side}_serial {side}_tx_pad {tx_other} 0 tx_driver")
 
     # Channels
     lines.append("xchannel left_tx_pad victim_tx_pad right_tx_pad left_rx_pad victim_rx_pad right_rx_pad 0 channel3")
@@ -256,7 +256,7 @@ def build_deck(header, netlist, channel, vdd, stop, standins, codes, release, fa
 
     # Run, saving only what the figures read
     # KLU is twice as fast as the default solver on this deck
-    vectors = " ".join(VECTORS)
+    vectors = " ".join(VECTORS + ([f"i(v{FAR_CLOCK})"] if far else []))
     # Source stepping finds the operating point in 500 to 1300 iterations where gmin stepping took 1500 at tt and
     # failed twice at ff before source stepping (5100 iterations, a minute)
     lines += [".options klu",
@@ -264,11 +264,11 @@ def build_deck(header, netlist, channel, vdd, stop, standins, codes, release, fa
               ".options gminsteps=0",
               f".tran {TRAN_STEP:.4g} {stop:.4e} 0 {TRAN_MAX_STEP:.4g}",
               ".control",
-              f"save {vectors}" + (f" i(v{far['vdd_clock']})" if far_vdd is not None else ""),
+              f"save {vectors}",
               "set wr_singlescale",
               "set wr_vecnames",
               "run",
-              f"wrdata lane.txt {vectors}" + (f" i(v{far['vdd_clock']})" if far_vdd is not None else ""),
+              f"wrdata lane.txt {vectors}",
               ".endc",
               ".end"]
     bits = {"victim": victim_bits, **neighbour_bits}
@@ -360,11 +360,10 @@ def analyse(data, bits, vdd, stop, release, far_vdd=None):
 
     # Energy from supply currents
     t_from, t_to = captures[0], captures[-1]
-    power = {s: energy.average_power(time, data[f"i(v{s})"], far_vdd if far_vdd and s == "vdd_tx" else vdd, t_from, t_to)
-             for s in SUPPLIES}
+    voltage = {s: far_vdd if far_vdd is not None and s == "vdd_tx" else vdd for s in SUPPLIES}
+    power = {s: energy.average_power(time, data[f"i(v{s})"], voltage[s], t_from, t_to) for s in SUPPLIES}
     if far_vdd is not None:
-        clock = FAR_SUPPLIES["vdd_clock"]
-        power["vdd_clock"] += energy.average_power(time, data[f"i(v{clock})"], far_vdd, t_from, t_to)
+        power["vdd_clock"] += energy.average_power(time, data[f"i(v{FAR_CLOCK})"], far_vdd, t_from, t_to)
     figures["energy_pj_per_bit"] = energy.energy_per_bit(
         sum(power[s] for s in OWN), sum(power[s] for s in SHARED), BIT_RATE) * 1e12
     for supply in OWN + SHARED:

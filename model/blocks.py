@@ -820,15 +820,21 @@ def temperature_of(header):
     return float(found[0])
 
 
+def channel_path(channel=None):
+    """The channel netlist that make channel writes."""
+    path = Path(channel or ROOT / "build/channel/channel.sp")
+    if not path.is_file():
+        raise BlockError(f"{path} is missing; make channel first")
+    return path
+
+
 def measure_clock(header, netlist, folder, vdd, corner, ctle_code, channel=None):
-    """The clock deck alone at one CTLE code; returns the clock section and its CPU seconds."""
-    channel = Path(channel or ROOT / "build/channel/channel.sp")
-    if not channel.is_file():
-        raise BlockError(f"{channel} is missing; make channel first")
+    """The clock deck at one CTLE code; returns the clock section and its CPU seconds."""
     print(f"blocks: {corner}: clock deck at CTLE code {ctle_code}", flush=True)
-    deck = clock_deck(Path(header).resolve(), Path(netlist).resolve(), channel, vdd, ctle_code)
+    started = clock.time()
+    deck = clock_deck(Path(header).resolve(), Path(netlist).resolve(), channel_path(channel), vdd, ctle_code)
     _, seconds = run_deck(Path(folder), "clock", deck)
-    print(f"blocks: {corner}: clock done, {seconds:.1f} s CPU", flush=True)
+    print(f"blocks: {corner}: clock done, {seconds:.1f} s CPU, {clock.time() - started:.1f} s", flush=True)
     return analyse_clock(folder, vdd, ctle_code), seconds
 
 
@@ -836,9 +842,7 @@ def measure(header, netlist, folder, vdd, corner, channel=None):
     """Run every block deck at one corner and return the parameters of the link model."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    channel = Path(channel or ROOT / "build/channel/channel.sp")
-    if not channel.is_file():
-        raise BlockError(f"{channel} is missing; make channel first")
+    channel = channel_path(channel)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     text = netlist.read_text()
     missing = [cell for cell in LEAVES if not re.search(rf"^\.subckt\s+{cell}\s", text, re.M | re.I)]
@@ -868,8 +872,7 @@ def measure(header, netlist, folder, vdd, corner, channel=None):
     deck("driver", driver_deck, header, netlist, vdd)
     driver = analyse_driver(folder, vdd)
 
-    deck("clock", clock_deck, header, netlist, channel, vdd)
-    clock_path = analyse_clock(folder, vdd)
+    clock_path, cpu["clock"] = measure_clock(header, netlist, folder, vdd, corner, LANE_CTLE_CODE, channel)
 
     circuits = ("tx_clkdiv, tx_mux2, tx_driver, io_esd, rx_frontend (rx_tia, rx_ctle), rx_s2d, rx_slicer, "
                 "channel1, rx_clk_s2d, rx_clkbuf, rx_delay")
