@@ -180,6 +180,11 @@ sampling offsets.
   carried 128 bits without error (margin 234 mV), the model bench at fs, -40 C finished within 4 minutes, and the
   lane at tt gave the same figures to the last digit (`signoff sim` runs). The lane deck's own operating point, by
   source stepping, was right at ff, 125 C without it.
+- With the mid-rail start, the lane at fs, -40 C, 1.71 V still stalled in `make crossings` of c538efa: its second
+  clock deck, at the chosen CTLE code 5, failed gmin and source stepping, went on from the transient operating point
+  and ran past the 30-minute limit. The same deck finished in under 3 minutes with reltol 1e-3 or with method gear
+  (design-time runs of the stalled deck). Neither is adopted yet, since either would move the clock timing that CI
+  judged at the locked corners. Not mended (pending `crossings`).
 - The lane at ff with high passives (-40 C, 1.89 V, high resistors and capacitors) carried 128 bits without error
   with a 918 mV margin, but the model's eye height was 28.7 % above the lane's: the chain's gain is highest there
   and its largest swings compress (see the second attempt below). The crossings configuration does not hold this
