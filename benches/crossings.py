@@ -29,7 +29,8 @@ FAR_SUPPLY = {"ss_cold": 1.89}
 
 # each block's shortest bench in the configuration, and the lane
 BENCHES = {
-    "match": "rx_tia and io_esd: input match with pad and ESD",
+    "match": "rx_tia and io_esd: input match with pad and ESD, and the first stage's bandwidth and loss",
+    "tia": "rx_tia: feedback resistance, gain at the gate, input capacitance, core pole and input-referred noise",
     "ctle": "rx_tia and rx_ctle: boost at the lowest and highest code",
     "model": "tx_driver, rx_tia, rx_ctle, rx_s2d, rx_slicer and the clock path: the block simulations and the link model",
     "deskew": "rx_clkbuf and rx_delay: every code in one ramp",
@@ -186,7 +187,7 @@ def main():
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     log(f"{len(CROSSINGS)} crossings, benches {', '.join(arguments.benches)}, {arguments.jobs} at a time")
     # the longest benches first, so that the short ones fill the cores at the end
-    longest_first = ["lane", "deskew", "model", "tx", "ctle", "match", "chain"]
+    longest_first = ["lane", "deskew", "model", "tx", "ctle", "match", "tia", "chain"]
     jobs = [(bench, crossing[0]) for bench in longest_first if bench in arguments.benches for crossing in CROSSINGS]
     results = {}
     with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:

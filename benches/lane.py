@@ -259,9 +259,12 @@ def build_deck(header, netlist, channel, vdd, stop, standins, codes, release, fa
     vectors = " ".join(VECTORS + ([f"i(v{FAR_CLOCK})"] if far else []))
     # Source stepping finds the operating point in 500 to 1300 iterations where gmin stepping took 1500 at tt and
     # failed twice at ff before source stepping (5100 iterations, a minute)
+    # At ff with CTLE code 3 source stepping failed, and the transient operating point then ran a transmitter's
+    # res_xhigh_po voltage coefficient off to 1e154. A 1 Gohm shunt at every node, 1 nA a volt, lets source
+    # stepping finish there in 25 s; mid-rail nodesets helped at ff but broke the operating point at tt.
     lines += [".options klu",
               f".options {TRAN_OPTIONS}",
-              ".options gminsteps=0",
+              ".options gminsteps=0 rshunt=1e9",
               f".tran {TRAN_STEP:.4g} {stop:.4e} 0 {TRAN_MAX_STEP:.4g}",
               ".control",
               f"save {vectors}",
@@ -483,6 +486,9 @@ def simulate(args, standins):
     print(f"lane: model at CTLE code {ctle}: {ctle_reason}")
     for name, value in model_figures.items():
         print(f"{name} = {value:.6g}")
+    clock_code = parameters["clock"]["ctle_code"]
+    print(f"lane: forwarded clock at rx_clk_s2d's input, CTLE code {clock_code}")
+    print(f"clock_swing_mv = {parameters['clock']['input_swing_v'] * 1e3:.6g}")
     if args.bench == "model":
         return None
 

@@ -19,7 +19,7 @@ xfront pad out tia_out ctle2 ctle1 ctle0 vdd 0 rx_frontend
 xload out 0 outp outn vdd 0 rx_s2d
 
 .control
-ac dec 50 1e6 2e9
+ac dec 50 1e6 4e9
 let s11 = 2*v(pad)/v(source) - 1
 let s11_db = db(s11)
 meas ac return_loss_db max s11_db from=1e6 to=250e6
@@ -31,5 +31,13 @@ let zt_dc = zt[0]
 meas ac bandwidth_hz when zt=zt_dc/sqrt(2) fall=1
 let bandwidth_mhz = bandwidth_hz/1e6
 echo "bandwidth_mhz = $&bandwidth_mhz"
+
+* loss at 1 GHz and peaking above DC
+meas ac zt_1g find zt at=1e9
+meas ac zt_peak max zt
+let tia_loss_db = db(zt_dc/zt_1g)
+let tia_peaking_db = db(zt_peak/zt_dc)
+echo "tia_loss_db = $&tia_loss_db"
+echo "tia_peaking_db = $&tia_peaking_db"
 .endc
 .end

@@ -211,3 +211,70 @@ not cover. A case whose fix belongs to later work says so, and stands in ``signo
      - Minor
      - None yet: the specification budgets 150 fF of pad and ESD and names no charged-device level.
      - Not analysed. Pending (``esd_cdm``).
+
+Review of the corners
+---------------------
+
+The landings that closed most of the corners were read as netlists and records, the clean-clone CI was run, and
+short probes were run on the landed circuits. The case below is answered here; the other cases of that review
+belong to later work and stand in ``signoff/pending`` where a row or part is missing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The first stage was no longer narrow: 1270, 960 and 1676 MHz at tt, ss and ff, 0.8 dB below DC at 1 GHz at
+       tt, with 0.8 dB of peaking near 500 MHz.
+     - Serious
+     - rx_tia narrowed by 7.2 pF of MIM at its gate behind a 17 ohm series resistor, its core of 200 units sped up
+       and unloaded (Y1), and the CTLE's boost kept for the stage's loss.
+     - The locked rows ``tia_bandwidth`` and ``tia_loss`` at tt from ``match`` (479 MHz and 8.2 dB in
+       ``signoff sim``), ``tia_peaking_db`` printed at every corner, the return loss at every corner and at both
+       crossings of the crossings configuration, and the lane's rows on the codes that the model then chooses.
+
+Review of the plan for the narrow first stage and the offsets
+--------------------------------------------------------------
+
+One reviewer read the changed plan against the specification and the built circuits. The cases on the first stage
+and the CTLE are answered here; those on the offsets belong to later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - With the core's pole near 1 GHz (the CTLE's coupling MIM on rx_tia's output), a 450 MHz stage that does not
+       ring loses about 11 dB at 1 GHz, beyond the 5 to 9 dB row.
+     - Serious
+     - The CTLE takes its input through a buffer of four tracking units, so its coupling caps and main stage leave
+       rx_tia's output, and the core's NMOS fingers share drains. The core's pole with its load, gate held, is
+       3.25 GHz at tt and 2.39 GHz at ss.
+     - ``core_pole_mhz`` from the ``tia`` bench at every corner, and ``tia_bandwidth`` with ``tia_loss`` in one AC
+       run of ``match``.
+   * - Y2
+     - A fixed input capacitance moves the input pole as 1/Rin, and with Rin of 63 ohm at ss the return loss at a
+       450 MHz centre is about -9.5 dB.
+     - Serious
+     - 200 core units and RF of 390 ohm hold Rin at the gate to 51.4 ohm at ss (37.7 ohm at tt), and a 17 ohm
+       series resistor at the pad keeps the real part near 50 ohm at 250 MHz. Rin at the pad is 71 ohm at ss, above
+       the plan's 55 ohm, which the return loss shows does not matter: -12.4 dB at ss.
+     - ``return_loss`` at tt, ss and ff and at both crossings of the crossings configuration; ``gate_rin_ohm`` from
+       the ``tia`` bench; ``make crossings`` at the eight crossings.
+   * - Y6
+     - The CTLE had no spare boost at ss for a narrower first stage.
+     - Moderate
+     - A single main unit against 14 high-pass units: 18.5 dB at code 7 at ss, 16.8 to 19.0 dB at every corner and
+       crossing, 0.4 dB or less at code 0.
+     - The boost rows at every corner and at both crossings; the model's chosen code, printed by the lane (3 at tt,
+       6 at ss).

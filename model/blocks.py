@@ -46,6 +46,8 @@ CLOCK_FIRST_WINDOW = 16e-9
 # the AC-coupled clock receiver starts within about 4 ns at the crossings
 CLOCK_FIRST_EDGE = 5e-9
 CLOCK_WINDOW = 5e-9
+# code 127 delays an edge by 2.9 ns at ss, which left only one settled edge in a 5 ns window
+CLOCK_LAST_WINDOW = 7e-9
 # the unit lines of rx_delay settled more than 0.45 ns after a code step at ss
 CLOCK_ENTRY_MARGIN = 0.8e-9
 NOISE_BAND = 1.5e9
@@ -671,11 +673,15 @@ def worst(*values):
 
 
 # Clock path
-# Full-swing probes from the transmit clock to ck_d, each stage shorter than a clock period;
+# Full-swing probes from the transmit clock to ck_d, each stage but the first shorter than a clock period;
 # the sign says which edge of that probe leads to ck_d rising. The front end inverts.
 CLOCK_PROBES = [("v(ck1g)", -1), ("v(xclock_s2d.lim1)", -1), ("v(rx_ck)", +1), ("v(ck_tree)", +1),
                 ("v(xdelay.a4)", +1), ("v(xdelay.a8)", +1), ("v(xdelay.a12)", +1), ("v(xdelay.a16)", +1),
                 ("v(ck_d)", +1)]
+# The forwarded clock's mux, driver, line and front end take at least 0.3 ns, and more than a period at ss
+CLOCK_FRONT_MINIMUM = 0.3e-9
+# rx_clk_s2d's input, whose swing the narrow first stage sets
+CLOCK_INPUT = "v(clock_out)"
 
 
 def clock_code_times():
@@ -731,9 +737,9 @@ def clock_deck(header, netlist, channel, vdd, ctle_code=LANE_CTLE_CODE):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save " + " ".join(name for name, _ in CLOCK_PROBES),
+        "save " + " ".join([name for name, _ in CLOCK_PROBES] + [CLOCK_INPUT]),
         f"tran 5p {clock_stop():.4e} 0 10p",
-        "wrdata clock.txt " + " ".join(name for name, _ in CLOCK_PROBES),
+        "wrdata clock.txt " + " ".join([name for name, _ in CLOCK_PROBES] + [CLOCK_INPUT]),
         f"echo \"{TAG} clock_done = 1\"",
         ".endc",
         ".end",
@@ -742,13 +748,15 @@ def clock_deck(header, netlist, channel, vdd, ctle_code=LANE_CTLE_CODE):
 
 
 def clock_stop():
-    return clock_code_times()[-1] + CLOCK_WINDOW
+    return clock_code_times()[-1] + CLOCK_LAST_WINDOW
 
 
-def chain_delays(time, probes, vdd, window):
+def chain_delays(time, probes, vdd, window, first_minimum=0.0):
     """For each ck_d rising edge in the window, walk back through the probes to the launching ck1g rising edge.
 
-    Returns (edge times along the chain, from the ck1g rising edge to ck_d) for each ck_d edge."""
+    The stage after the first probe takes between first_minimum and first_minimum plus a period; every other stage
+    takes less than a period. Returns (edge times along the chain, from the ck1g rising edge to ck_d) for each
+    ck_d edge."""
     edges = []
     for values, sign in probes:
         edges.append((waves.crossings(time, values, vdd / 2, +1), waves.crossings(time, values, vdd / 2, -1), sign))
@@ -757,10 +765,11 @@ def chain_delays(time, probes, vdd, window):
     chains = []
     for out in rising_out[(rising_out > start) & (rising_out < stop)]:
         chain = [out]
-        for up, down, sign in reversed(edges[:-1]):
+        for index, (up, down, sign) in reversed(list(enumerate(edges[:-1]))):
             candidates = up if sign > 0 else down
-            before = candidates[candidates < chain[0]]
-            if not len(before) or chain[0] - before[-1] >= PERIOD:
+            least = first_minimum if index == 0 else 0.0
+            before = candidates[candidates < chain[0] - least]
+            if not len(before) or chain[0] - before[-1] >= PERIOD + least:
                 raise BlockError(f"no preceding edge within a period for the ck_d edge at {out * 1e9:.2f} ns")
             chain.insert(0, before[-1])
         # the first probe is ck1g; the launching edge is its rising edge at or before the edge found
@@ -772,10 +781,18 @@ def chain_delays(time, probes, vdd, window):
     return chains
 
 
+def swing(time, values, start, stop):
+    """Peak-to-peak of a waveform between two times, over at least one clock period of samples."""
+    inside = (time >= start) & (time <= stop)
+    if stop - start < PERIOD or np.count_nonzero(inside) < 20:
+        raise BlockError(f"too few samples for a swing between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return float(np.ptp(values[inside]))
+
+
 def analyse_clock(folder, vdd, ctle_code=LANE_CTLE_CODE):
     """ck1g to ck_tree once the front has settled, plus ck_tree to ck_d in each code's window."""
     names = [name for name, _ in CLOCK_PROBES]
-    data = read_table(Path(folder) / "clock.txt", ["time"] + names)
+    data = read_table(Path(folder) / "clock.txt", ["time"] + names + [CLOCK_INPUT])
     time = data["time"]
     if time[-1] < clock_stop() * 0.999:
         raise BlockError(f"clock transient stopped at {time[-1] * 1e9:.2f} ns")
@@ -785,7 +802,7 @@ def analyse_clock(folder, vdd, ctle_code=LANE_CTLE_CODE):
     lines, spreads = [], []
     for index, code in enumerate(DELAY_CODES):
         begin, end = starts[index], starts[index + 1]
-        chains = chain_delays(time, probes, vdd, (max(begin, CLOCK_FIRST_EDGE), end))
+        chains = chain_delays(time, probes, vdd, (max(begin, CLOCK_FIRST_EDGE), end), CLOCK_FRONT_MINIMUM)
         found = [chain[-1] - chain[entry] for chain in chains if chain[entry] > begin + CLOCK_ENTRY_MARGIN]
         if not found:
             raise BlockError(f"delay code {code}: no edge went through the line in its window")
@@ -796,20 +813,24 @@ def analyse_clock(folder, vdd, ctle_code=LANE_CTLE_CODE):
         spreads.append(spread)
 
     # The front at the end of the run
-    fronts = [chain[entry] - chain[0] for chain in chain_delays(time, probes, vdd, (starts[-2], starts[-1]))][-3:]
+    fronts = [chain[entry] - chain[0]
+              for chain in chain_delays(time, probes, vdd, (starts[-2], starts[-1]), CLOCK_FRONT_MINIMUM)][-3:]
     if len(fronts) < 3 or max(fronts) - min(fronts) > 3e-12:
         raise BlockError(f"ck1g to ck_tree has not settled: {[round(f * 1e12, 1) for f in fronts]} ps")
     front = float(np.mean(fronts))
     rises = [front + line for line in lines]
+
+    amplitude = swing(time, data[CLOCK_INPUT], starts[-2], starts[-1])
     step = float(np.polyfit(DELAY_CODES, rises, 1)[0])
     if step <= 0:
         raise BlockError(f"delay step {step * 1e12:.2f} ps is not positive")
     return {"delay_codes": DELAY_CODES, "ck_d_rise_s": rises, "delay_step_s": step, "ctle_code": ctle_code,
-            "front_s": front, "line_s": lines, "line_spread_s": [float(s) for s in spreads],
+            "front_s": front, "line_s": lines, "input_swing_v": amplitude, "line_spread_s": [float(s) for s in spreads],
             "ck_d_rise_definition": "ck1g rising edge (50 %) at the clock mux's select pin to the ck_d rising edge "
                                     "(50 %) that it leads to; the front end inverts, so that edge comes from the "
                                     "ck1g falling edge half a period later. The sum of ck1g to ck_tree, settled, "
-                                    "and ck_tree to ck_d at each code."}
+                                    "and ck_tree to ck_d at each code.",
+            "input_swing_definition": "peak-to-peak of rx_clk_s2d's input over the last delay code's window"}
 
 
 # Whole set

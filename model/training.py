@@ -101,11 +101,11 @@ class Receiver:
             signal += self.noise * self.random.standard_normal((self.wires, BITS_PER_CYCLE))
         return (signal > threshold).astype(np.uint8)
 
-    def eye_codes(self, wire):
-        """First and last delay code of the widest run whose sampling point lies inside the model's eye at 1e-12, or None."""
+    def _inside_codes(self, wire):
+        """Delay codes whose sampling point lies inside the model's eye at 1e-12."""
         eye = self.link.statistical_eye(self.code, toggling=True)
         if eye["open_s"][0] is None:
-            return None
+            return []
         centre = self.link.eye_centre(self.code)
         ui = self.link.ui
 
@@ -116,6 +116,17 @@ class Receiver:
             phase = (phase + ui / 2) % ui - ui / 2
             if eye["open_s"][0] <= centre + phase <= eye["open_s"][1]:
                 inside.append(code)
+        return inside
+
+    def inside_eye(self, wire, code):
+        """Whether delay code code samples wire inside the model's eye at 1e-12, in any UI."""
+        if not 0 <= code < DELAY_CODES:
+            raise ValueError(f"delay code {code} is outside 0 to {DELAY_CODES - 1}")
+        return code in self._inside_codes(wire)
+
+    def eye_codes(self, wire):
+        """First and last delay code of the widest run whose sampling point lies inside the model's eye at 1e-12, or None."""
+        inside = self._inside_codes(wire)
         if not inside:
             return None
 

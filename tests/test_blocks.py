@@ -288,7 +288,7 @@ def test_committed_parameters_hold_every_key(corner):
     assert sorted(receiver["transimpedance"]) == [str(code) for code in range(8)]
     for code, value in receiver["transimpedance"].items():
         assert len(value["real_ohm"]) == len(value["imag_ohm"]) == count
-        assert value["real_ohm"][0] > 1000, f"code {code}: a pad current into the pad must give a positive slicer input"
+        assert value["real_ohm"][0] > 200, f"code {code}: a pad current into the pad must give a positive slicer input"
     assert len(receiver["noise_input_a_per_rthz"]) == count == len(driver["impedance_real_ohm"])
     assert len(driver["step_time_s"]) == len(driver["step_open_v"])
     assert driver["step_open_v"][0] < 0.05 and driver["step_open_v"][-1] > 0.97 * parameters["vdd"]
@@ -303,3 +303,41 @@ def test_clock_deck_takes_the_ctle_code(tmp_path):
                              ctle_code=5)
     levels = {line.split()[0]: float(line.split()[-1]) for line in deck.splitlines() if line.startswith("vctle")}
     assert levels == {"vctle0": VDD, "vctle1": 0.0, "vctle2": VDD}
+
+
+def test_swing_of_a_known_clock_only_inside_its_window():
+    time = np.linspace(0, 20e-9, 20001)
+    clock = 0.9 + 0.05 * np.sin(2 * np.pi * 1e9 * time)
+    clock[time < 5e-9] += 0.4 * np.sin(2 * np.pi * 1e9 * time[time < 5e-9])
+    assert blocks.swing(time, clock, 10e-9, 20e-9) == pytest.approx(0.100, rel=1e-3)
+    assert blocks.swing(time, clock, 0.0, 4e-9) == pytest.approx(0.900, rel=1e-3)
+
+
+def test_swing_needs_a_period_of_samples():
+    time = np.linspace(0, 20e-9, 20001)
+    with pytest.raises(blocks.BlockError):
+        blocks.swing(time, np.zeros_like(time), 10e-9, 10.5e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.swing(time, np.zeros_like(time), 30e-9, 40e-9)
+
+
+def test_chain_first_stage_longer_than_a_period_needs_its_minimum():
+    time = np.arange(0, 14e-9, 2e-12)
+    ck1g = square(time, 0.6e-9)
+    middle = square(time, 0.6e-9 + 1.2e-9)                          # rises 1.2 ns after ck1g rises
+    ck_d = square(time, 0.6e-9 + 1.2e-9 + 0.3e-9)
+    probes = [(ck1g, +1), (middle, +1), (ck_d, +1)]
+    long = blocks.chain_delays(time, probes, VDD, (5e-9, 12e-9), first_minimum=0.3e-9)
+    short = blocks.chain_delays(time, probes, VDD, (5e-9, 12e-9))
+    assert [c[-1] - c[0] for c in long] == pytest.approx([1.5e-9] * len(long), abs=1e-12)
+    assert [c[-1] - c[0] for c in short] == pytest.approx([0.5e-9] * len(short), abs=1e-12)
+
+
+def test_chain_first_minimum_only_applies_to_the_first_stage():
+    time = np.arange(0, 14e-9, 2e-12)
+    ck1g = square(time, 0.6e-9)
+    middle = square(time, 0.6e-9 + 0.5e-9)
+    ck_d = square(time, 0.6e-9 + 0.5e-9 + 0.1e-9)                   # a last stage shorter than the minimum
+    chains = blocks.chain_delays(time, [(ck1g, +1), (middle, +1), (ck_d, +1)], VDD, (5e-9, 12e-9),
+                                 first_minimum=0.3e-9)
+    assert [c[-1] - c[0] for c in chains] == pytest.approx([0.6e-9] * len(chains), abs=1e-12)

@@ -133,3 +133,23 @@ def test_train_writes_codes(tmp_path):
     link = standin_training.StandinLink(**{k: np.array(v) if isinstance(v, list) else v for k, v in typed.items()})
     first, last = standin_training.Receiver(link).eye_codes(0)
     assert first <= codes["delay_code"][0] <= last
+
+
+def test_standin_inside_eye_matches_its_widest_run_and_every_ui():
+    import json
+
+    import numpy as np
+
+    sys.path.insert(0, str(ROOT / "tests" / "logic"))
+    import standin_training
+
+    typed = json.loads((CASES / "logic_train_standin.json").read_text())["standin"]
+    link = standin_training.StandinLink(**{k: np.array(v) if isinstance(v, list) else v for k, v in typed.items()})
+    receiver = standin_training.Receiver(link)
+    first, last = receiver.eye_codes(0)
+    inside = [code for code in range(128) if receiver.inside_eye(0, code)]
+    print(f"stand-in wire 0: widest run {first} to {last}, inside codes {inside[0]} to {inside[-1]}")
+    assert all(code in inside for code in range(first, last + 1))
+    assert first - 1 not in inside and last + 1 not in inside
+    with pytest.raises(ValueError):
+        receiver.inside_eye(0, -1)

@@ -122,6 +122,20 @@ def test_eye_codes_hold_the_centred_code(link):
         assert eye["open_s"][0] <= moment <= eye["open_s"][1]
 
 
+def test_inside_eye_counts_the_eye_of_every_ui(link):
+    receiver = Receiver(link, seed=9, skew_s=np.zeros(16))
+    first, last = receiver.eye_codes(0)
+    inside = [code for code in range(128) if receiver.inside_eye(0, code)]
+    earlier = [code for code in inside if code < first]
+    print(f"wire 0: widest run {first} to {last}, {len(earlier)} codes inside an earlier UI's eye")
+    assert first in inside and last in inside and first - 1 not in inside and last + 1 not in inside
+    # a shorter run one UI earlier is the same eye of the bit before, and counts
+    assert earlier and earlier[-1] < first - 10
+    assert not receiver.inside_eye(0, (earlier[-1] + first) // 2)
+    with pytest.raises(ValueError):
+        receiver.inside_eye(0, 128)
+
+
 def test_bad_inputs_fail(link):
     receiver = Receiver(link, seed=10)
     good = np.zeros((16, 8), np.uint8)

@@ -97,6 +97,11 @@ class FaultyWires:
             return None
         return self.receiver.eye_codes(wire)
 
+    def inside_eye(self, wire, code):
+        if wire in self.stuck or wire in self.closed:
+            return False
+        return self.receiver.inside_eye(wire, code)
+
 
 def delay_step_s(receiver):
     """Delay line step of the corner's parameters, or of the stand-in."""

@@ -87,14 +87,25 @@ class Receiver:
             received[wire, :] = value
         return received
 
-    def eye_codes(self, wire):
-        """Widest run of codes whose sampling point lies in the eye, the first of equals."""
+    def _inside(self, wire):
+        """Per delay code, whether its sampling point lies in the eye."""
         codes = np.arange(CODES, dtype=float)
         offset = codes - self.centre[wire]
         index = np.round(offset / self.link.ui_codes)
         inside = np.abs(offset - index * self.link.ui_codes) <= self.link.eye_width[wire] / 2
         if self.link.eye_width[wire] <= 0 or wire in self.link.stuck:
             inside[:] = False
+        return inside
+
+    def inside_eye(self, wire, code):
+        """Whether a delay code samples the wire inside the eye, in any UI."""
+        if not 0 <= code < CODES:
+            raise ValueError(f"delay code {code} is outside 0 to {CODES - 1}")
+        return bool(self._inside(wire)[code])
+
+    def eye_codes(self, wire):
+        """Widest run of codes whose sampling point lies in the eye, the first of equals."""
+        inside = self._inside(wire)
         best, run, best_range = 0, 0, None
         for code in range(CODES):
             run = run + 1 if inside[code] else 0

@@ -53,10 +53,8 @@ async def test_training_converges(dut):
     result = await lane.train()
     dut._log.info("training: %s", {k: result[k] for k in ("done", "timed_out", "delay", "trims")})
 
-    inside = []
-    for wire in range(WIRES):
-        window = receiver.eye_codes(wire)
-        inside.append(window is not None and window[0] <= result["delay"][wire] <= window[1])
+    # a code in the eye of any UI samples its own bit; the bus check below shows the word order held
+    inside = [receiver.inside_eye(wire, result["delay"][wire]) for wire in range(WIRES)]
     checks = {"done": result["done"] and not result["timed_out"],
               "no_flags": not (result["offset_flags"] or result["window_flags"] or result["align_flags"]),
               "sampling_points_inside_eye": all(inside)}

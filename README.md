@@ -6,18 +6,24 @@ wire carries 16 bits per 125 MHz word clock.
 
 The receiver is current-mode. The transmitter drives the wire through a series resistor of about 2 kohm, so the
 wire carries a current of about ±0.45 mA and swings only a few tens of millivolts. At the receiver an inverter with
-resistive shunt feedback (`rx_tia`) terminates the wire near mid-rail. That first stage is kept narrow, with its
-input pole near the 1 GHz Nyquist frequency (960 MHz at ss), so that its feedback resistor can be large and quiet,
-and an inverter CTLE (`rx_ctle`) whose NMOS and PMOS paths are high-passed separately restores the bandwidth. This
+resistive shunt feedback (`rx_tia`) terminates the wire near mid-rail. That first stage is deliberately narrow: its
+closed-loop bandwidth from pad current to its output is 479 MHz at tt and its transimpedance at 1 GHz is 8.2 dB
+below DC, falling like one pole, so that the channel's 3 dB and the first stage together lose about 11 dB at 1 GHz.
+An inverter CTLE (`rx_ctle`) whose NMOS and PMOS paths are high-passed separately restores the bandwidth. This
 follows the low-bandwidth first stage with bandwidth-recovering CTLEs of "A 112-Gb/s -8.2-dBm Sensitivity 4-PAM
 Linear TIA in 16-nm CMOS With Co-Packaged Photodiodes" (Patel, Sharif-Bakhtiar and Chan Carusone, IEEE JSSC 2022),
-Section II-C and Section IV. The first design put that pole at 450 MHz with 6.5 pF of long-channel gate, which
-could not hold the return loss and the gain across temperature and supply (`doc/blocks/frontend.md`).
+Section II-C and Section IV.
+
+The stage's input resistance is held near 50 ohm for the match, so its bandwidth is set by 7.2 pF of MIM at the
+gate. A 17 ohm series resistor at the pad keeps the match at ss, where the input pole falls, and its core's own pole
+with its load sits at 3.25 GHz at tt because the CTLE takes its input through a small buffer. The narrow stage costs
+input-referred noise at high frequency (57 against 16 pA/rtHz at 1 GHz), which is small against the signal
+current. `doc/blocks/frontend.md` gives its figures against the earlier wide stage's.
 
 Every self-biased inverter of the receive path uses pfet_01v8_lvt, so that the front end keeps its current at slow
 silicon, -40 C and 1.71 V, where the regular-threshold devices' thresholds add to more than the supply. `rx_tia` and
-the CTLE's main stage are built from one unit inverter, so their trip points move together over temperature and
-supply and the chain's offset at the slicer input stays within -15 and +2 mV at every corner and crossing.
+the CTLE's input buffer are built from one unit inverter, so their trip points move together over temperature and
+supply and the chain's offset at the slicer input stays small at every corner and crossing.
 
 ```
  TX chiplet                                            substrate             RX chiplet
@@ -39,8 +45,8 @@ Supplies are `vdd` and `vss` on every block and follow the signal ports.
 | `tx_serializer` | d0 .. d7 ck1g ck1gb ck500 ck500b ck250 ck250b y | 8:1 tree of `tx_mux2` (parent), d0 sent first |
 | `tx_driver` | d pad | pre-driver, final inverter, series resistor, AC back-termination |
 | `io_esd` | pad | kit ESD diodes |
-| `rx_tia` | in out | shunt-feedback inverter first stage |
-| `rx_ctle` | in out ctle2 ctle1 ctle0 | inverter CTLE with code-switched high-pass paths |
+| `rx_tia` | in out | narrow shunt-feedback inverter first stage behind a series resistor |
+| `rx_ctle` | in out ctle2 ctle1 ctle0 | input buffer, then an inverter CTLE with code-switched high-pass paths |
 | `rx_frontend` | in out tia_out ctle2 ctle1 ctle0 | `rx_tia` then `rx_ctle` (parent) |
 | `rx_s2d` | in cal outp outn | single-to-differential stage with calibration replica |
 | `rx_slicer` | inp inn ck trim5 .. trim0 q qb | StrongARM, SR latch, 6-bit trim |
@@ -192,7 +198,7 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make model`, `make match`, `make ctle`, `make deskew` | one bench at one corner (`CORNER=tt`, `ss` or `ff`) |
+| `make model`, `make match`, `make tia`, `make ctle`, `make deskew` | one bench at one corner (`CORNER=tt`, `ss` or `ff`); `tia` prints the first stage's RF, gain, input resistance and capacitance, core pole and noise |
 | `make offset` | the offset bench with its 30 mismatch samples at tt (`doc/blocks/slicer.md`) |
 | `make offset200` | the offset bench with 200 mismatch samples, outside CI (about 9 CPU hours); not run yet |
 | `make crossings` | each block's shortest bench and the lane at the eight crossings of the specification's ranges, outside CI, into `doc/crossings.md` (about 40 minutes on 8 cores) |

@@ -223,6 +223,56 @@ sampling offsets.
   `rx_clk_s2d`'s replica and three limiting stages use the short unit; with pfet_01v8 the first stage swung 0.38 V
   at ss, -40 C and the clock reached rx_ck only after 15 ns.
 
+**Narrow first stage** (`doc/blocks/frontend.md`)
+
+- Adding 5 pF of MIM at rx_tia's input, with the CTLE on its output as before, gave 533 MHz and a loss of 10.5 dB
+  at 1 GHz at tt, steeper than one pole. The CTLE's 455 fF of coupling MIM, each in series with its return
+  resistor, and its eight-unit main stage loaded rx_tia's output: the core's pole with its input held was 592 MHz,
+  against 1.94 GHz for rx_tia alone. The CTLE now takes its input through a buffer of four tracking units into a
+  shunt-feedback load of short units, and the main stage and every coupling cap hang on the buffer's output.
+- rx_tia alone still had its core pole at 1.94 GHz, short of the 2 GHz that the loss row needs. Most of the output
+  capacitance was the NMOS drain junction (2.92 GHz with it removed in a probe). Each tracking unit in rx_tia and
+  the buffer is now two 1 um fingers that share a drain, which halves that junction.
+- With the core's pole near 2.6 GHz and about 6 pF at the input, tt came to 479 MHz and 8.1 dB, but the return
+  loss at ss was -9.6 dB. The input resistance rose from 46.6 ohm at tt to 63.4 ohm at ss, where 1/gm of the core
+  is most of it, and the input pole fell to 326 MHz, leaving about -32 ohm of reactance at 250 MHz. A series
+  resistor alone (12 or 18 ohm) gave only -10.6 dB, since it adds real part but leaves the reactance. The reactance
+  at a fixed tt bandwidth scales with the input resistance, so the core grew to 200 units with RF of 390 ohm
+  (37.7 ohm at the gate at tt, 51.4 ohm at ss), the input capacitance grew to 7.2 pF of MIM, and a 17 ohm series
+  resistor at the pad restores the real part: -12.4 dB at ss and -12.9 dB at fs, 125 C, the worst points.
+- The first buffer (four tracking units into eight short units with 1.2 kohm, a main stage of two short units)
+  gave 12.3 dB of boost at code 7 at ss and a CTLE DC gain of -9.2 dB there. A main stage of one short unit and a
+  buffer load of 12 units with 2.1 kohm give 18.5 dB at ss.
+- The model bench stopped at ss on the clock path: at delay code 127 the delay line's edges differed by 3.9 ps
+  between the last two edges of the 5 ns window. Code 127 delays an edge by 2.9 ns at ss, so only two edges of the
+  window entered after the code step, and the first of them was still settling. The last window is now 7 ns long.
+- The narrow stage takes its bandwidth from capacitance, because its input resistance is held near 50 ohm for the
+  match. Its input-referred noise current is therefore higher than the wide stage's at high frequency (57 against
+  16 pA/rtHz at 1 GHz at tt, from `benches/tia.sp`). Integrated to 1 GHz it is 1.1 uA rms against 450 uA of signal.
+  This is a cost of the architecture's narrow stage, not a failure of a row.
+- The lane at ff did not finish within its 30 minutes. With the CTLE at code 3, which the model now chooses there,
+  source stepping failed and the transient operating point ran a neighbour transmitter's res_xhigh_po voltage
+  coefficient off to 1e154 (design-time `.op` runs of the same deck). With the previous front end the same deck
+  also ran off at code 3 and finished at code 4, so the code, not the new front end, reached it. Mid-rail
+  nodesets on every pad and front-end output let ff finish but broke the operating point at tt. The lane deck now
+  puts a 1 Gohm shunt at every node (`rshunt`, 1 nA a volt), with which source stepping finishes at ff in 25 s
+  and tt converges directly as before.
+- The block simulations' clock deck walks back from each ck_d edge to the ck1g edge that launched it, taking each
+  stage as shorter than a clock period. Through the narrow front end the first stage (ck1g to rx_clk_s2d's first
+  limiter) takes 1.06 ns at ss, so the walk took the next ck1g edge and put ck1g to ck_tree at 1069 ps instead of
+  2069 ps. The model's phases are taken modulo a UI, so the lane was not hurt, but the delay was wrong. The first
+  stage may now take from 0.3 ns to 0.3 ns plus a period.
+- With parameter sets of the narrow front end the logic bench's `training_converges` failed at ss: every wire
+  trained near code 49, inside the model's eye one UI before the widest run of codes that the bench checked
+  against (95 to 118 at ss, where a UI is 59 codes). The check now asks whether the trained code samples inside
+  the model's eye in any UI, as the bench's own note on skew already said it should, and the bus words still
+  have to arrive in order.
+- Two other CTLE sizings were tried at ss, -40 C, where the lane's threshold margin is smallest (81 mV). Twice the
+  main units and twice the load's feedback resistor gave a lane eye of 751 mV and a margin of 176 mV there, and the
+  same with half the coupling caps 577 mV and 184 mV, but they raise the chain's gain by about 11 dB everywhere: the
+  second put the slicer input at +1.39 and -0.81 V for -450 and +450 uA at ff, where the model would no longer
+  follow the compressed chain, and its code-0 boost was 0.96 dB at ss against the 1 dB row. Both were set aside.
+
 **Transmitter** (`doc/blocks/tx.md`)
 
 - The first divider was clocked by the buffered `ck1gb`, so the 1 Gb/s data changed inside the next `ck1g` high

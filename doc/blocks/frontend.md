@@ -1,13 +1,13 @@
 # Receiver front end
 
-The front end is rx_tia followed by rx_ctle, joined in rx_frontend, with io_esd at the pad. Every stage is an inverter that biases itself at its own trip point, and the stages are DC coupled. Two unit inverters set every size, and every self-biased PMOS is pfet_01v8_lvt:
+The front end is rx_tia followed by rx_ctle, joined in rx_frontend, with io_esd at the pad. rx_tia is a deliberately narrow shunt-feedback stage: its closed-loop bandwidth is 479 MHz at tt and its transimpedance at 1 GHz is 8.2 dB below DC, so that with the channel's 3 dB the pair loses about 11 dB at 1 GHz. rx_ctle restores it. This is the low-bandwidth first stage with bandwidth-recovering CTLEs of "A 112-Gb/s -8.2-dBm Sensitivity 4-PAM Linear TIA in 16-nm CMOS With Co-Packaged Photodiodes" (Patel, Sharif-Bakhtiar and Chan Carusone, IEEE JSSC 2022), Section II-C, with the inverter stages of its Section IV. Every stage is an inverter that biases itself at its own trip point, and the stages are DC coupled. Two unit inverters set every size, and every self-biased PMOS is pfet_01v8_lvt:
 
 | Unit | NMOS | PMOS | Used in |
 |---|---|---|---|
-| Tracking unit | nfet_01v8 2/1 | pfet_01v8_lvt 0.9/0.35 | rx_tia (150 units), the CTLE's main stage (8 units) |
-| Short unit | nfet_01v8 2/0.15 | pfet_01v8_lvt 3/0.35 | the CTLE's bias, high-pass branches and load, rx_s2d, rx_clk_s2d's limiting stages |
+| Tracking unit | nfet_01v8 2/1, two 1 um fingers on one drain | pfet_01v8_lvt 0.9/0.35 | rx_tia (200 units), the CTLE's input buffer (4 units) |
+| Short unit | nfet_01v8 2/0.15 | pfet_01v8_lvt 3/0.35 | the CTLE's buffer load, main stage, bias, high-pass branches and load, rx_s2d, rx_clk_s2d's limiting stages |
 
-With pfet_01v8 the two thresholds add to more than 1.71 V at ss, -40 C (Vtn 0.82 V and |Vtp| 0.92 V), and a self-biased unit drew 5.7 uA there against 56 uA at ss, 125 C. The lvt PMOS keeps the short unit at 43 uA against 86 uA. nfet_01v8_lvt is not used in the front end. The tracking unit's NMOS is 1 um long so that rx_tia has gain, and the CTLE's main stage is built from the same unit, so the two trip points move together: within 7 mV at every corner and crossing, where the short unit moved by -38 to +45 mV against rx_tia.
+With pfet_01v8 the two thresholds add to more than 1.71 V at ss, -40 C (Vtn 0.82 V and |Vtp| 0.92 V), and a self-biased unit drew 5.7 uA there against 56 uA at ss, 125 C. The lvt PMOS keeps the short unit at 43 uA against 86 uA. nfet_01v8_lvt is not used in the front end. The tracking unit's NMOS is 1 um long so that rx_tia has gain, and the CTLE's input buffer is built from the same unit, so the two trip points move together at every corner and crossing.
 
 | Subcircuit | Ports, in order |
 |---|---|
@@ -18,17 +18,43 @@ With pfet_01v8 the two thresholds add to more than 1.71 V at ss, -40 C (Vtn 0.82
 
 ## rx_tia
 
-An inverter of 150 tracking units with shunt feedback through a res_high_po resistor of 400 ohm at tt. A0 is near 8, so RF/(1+A0) is 47 ohm at tt and 35 to 63 ohm over the corners and crossings, as the resistor moves by ±15 % and A0 falls when hot. The stage draws 3.6 mA at tt, 1.6 mA at ss, -40 C and 5.3 mA at fs, 125 C. Its 2.7 pF of gate puts the input pole near 1 GHz, so the first stage is wider than the 450 MHz of the first design. The narrow first stage used 6.5 pF of long-channel gate, whose transconductance per capacitance left 114 ohm of transimpedance at 1 GHz at ss, and its input resistance rose with frequency at ss as the core slowed (see the attempts in doc/design_notes.md). The CTLE still restores the channel's loss; the model picks code 5 at tt and ss, code 4 at ff and code 7 at ss, -40 C.
+The pad reaches rx_tia's gate through a 17 ohm series resistor (six res_high_po_5p73 pieces in parallel). At the gate sit 7.2 pF of cap_mim_m3_1 (four 30 by 30 um plates), the core of 200 tracking units and the feedback resistor, a res_high_po_1p41 of 390 ohm at tt. The stage draws 4.6 mA at tt.
+
+The two rows on the first stage hold only if the response falls like one pole up to 1 GHz. Its two closed-loop poles add up to the open-loop ones, so the core's own pole with its real load must sit well above 2 GHz: it is 3.25 GHz at tt and 2.39 GHz at ss. Two things put it there. The CTLE no longer hangs its coupling caps and main stage on rx_tia's output, which now sees only the CTLE's four-unit input buffer (about 60 fF), and each tracking unit's NMOS is two fingers that share a drain, which halves the drain junction that dominated the output capacitance. The input pole is then set by capacitance: the MIM plates with the core's gate give 8.4 pF at the gate at 100 MHz, Miller share included.
+
+The input resistance at DC is (RF + ro)/(1 + gm ro), and 1/gm of the core is most of it. With a fixed capacitance the input pole moves as 1/Rin, and at ss the reactance left at 250 MHz is what fails the match first. At a fixed tt bandwidth that reactance scales with the input resistance, so the core is 200 units, which holds the resistance at the gate to 37.7 ohm at tt and 51.4 ohm at ss, and the series resistor at the pad restores the real part to near 50 ohm at 250 MHz. It is also the secondary resistor of the pad's ESD path, between the kit diodes and the gate. The input resistance seen at the pad is the sum, 55 ohm at tt and 71 ohm at ss.
+
+Figures of the first stage from `benches/tia.sp` (bench `tia`, printed at every corner) and `benches/match.sp`, run with `signoff sim` on the schematic with wire estimates. The previous stage (commit 839d219, 150 units, no MIM, no series resistor) was run through the same decks in a design-time run:
+
+| Figure | Narrow stage, tt | ss | ff | Previous stage, tt |
+|---|---|---|---|---|
+| Closed-loop bandwidth, pad current to rx_tia's output | 479 MHz | 326 MHz | 681 MHz | 1270 MHz |
+| Transimpedance at 1 GHz below DC | 8.2 dB | 11.8 dB | 5.3 dB | 0.8 dB |
+| Peaking above DC | none | none | none | 0.8 dB |
+| Transimpedance at DC | 355 ohm | 402 ohm | 310 ohm | 415 ohm |
+| RF | 393 ohm | 453 ohm | 338 ohm | 462 ohm |
+| Voltage gain from gate to output, loaded | 9.4 | 7.8 | 11.0 | 8.9 |
+| Input resistance at the gate | 37.7 ohm | 51.4 ohm | 28.2 ohm | 46.6 ohm |
+| Input resistance at the pad | 55.1 ohm | 71.5 ohm | 43.0 ohm | 46.6 ohm |
+| Capacitance at the gate, 100 MHz | 8.4 pF | 9.2 pF | 7.8 pF | inductive (about 2.7 pF of gate) |
+| Core pole with its load, gate held | 3.25 GHz | 2.39 GHz | 4.61 GHz | 0.59 GHz |
+| Input-referred noise, 100 MHz | 9.4 pA/rtHz | 12.1 pA/rtHz | 7.9 pA/rtHz | 6.9 pA/rtHz |
+| Input-referred noise, 1 GHz | 57 pA/rtHz | 86 pA/rtHz | 38 pA/rtHz | 16 pA/rtHz |
+| Input-referred noise, 1 MHz to 1 GHz | 1.08 uA rms | 1.64 uA rms | 0.74 uA rms | 0.34 uA rms |
+
+The noise is from `.noise` without KLU, with ideal current drive into the pad's 100 fF and io_esd and the front end loaded by rx_s2d. A stage whose input resistance is held near 50 ohm for the match can only be made narrow by capacitance, so the core's voltage noise times the input capacitance's admittance sets the noise at high frequency. The narrow stage therefore costs input-referred noise: 1.08 uA rms to 1 GHz at tt against 450 uA of signal current, about three times the wide stage's. It does not buy a larger RF here, because the core's ro, not RF, is most of the numerator of the input resistance.
 
 ## rx_ctle
 
-A main transconductor of 8 tracking units, a DC gain near 0.7 from rx_tia's output, feeds a summing node held by a shunt-feedback load of eight short units and a 0.62 kohm res_high_po. The main stage's trip point is rx_tia's, and the load's is that of rx_s2d's replica, so the CTLE output sits within 1 mV of rx_s2d's replica at code 0 and within 5 mV at code 7 at every corner and crossing.
+The CTLE's input buffer is a transconductor of four tracking units into a shunt-feedback load of 12 short units and a 2.1 kohm res_high_po, with a gain near 1.7 at tt. Its output (`drive`) sits at the short unit's trip point, and it carries the main stage and every coupling cap, so rx_tia's output sees only the buffer's gate. The main transconductor is one short unit from `drive`, which with the 14 high-pass units gives the boost. It feeds a summing node held by a shunt-feedback load of eight short units and a 0.62 kohm res_high_po. The load's trip point is that of rx_s2d's replica.
 
-The high-pass path is split into three branches weighted 2, 4 and 8 short units, enabled by ctle0, ctle1 and ctle2. Each branch has its own NMOS and PMOS transconductor, each gate driven through its own cap_mim_m3_1 from the input and returned to a trip-point bias through its own res_high_po resistor. The corner of both paths is near 0.9 GHz. A branch is enabled by a switch in the source of each transconductor, at the rail, and a minimum-size keeper holds the source of a disabled transconductor at the opposite rail. At code 0 every branch is off and no high-pass current reaches the output. The rail switches are four (NMOS) and eight (PMOS) times the branch width. Their source drop is copied by always-on switches in the bias replica. With switches a quarter of that width the copied drop left the bias 25 mV above the load's trip point at fs, 125 C, which the branches at code 7 turned into -47 mV at the slicer input.
+The high-pass path is split into three branches weighted 2, 4 and 8 short units, enabled by ctle0, ctle1 and ctle2. Each branch has its own NMOS and PMOS transconductor, each gate driven through its own cap_mim_m3_1 from `drive` and returned to a trip-point bias through its own res_high_po resistor. The corner of both paths is near 0.9 GHz. A branch is enabled by a switch in the source of each transconductor, at the rail, and a minimum-size keeper holds the source of a disabled transconductor at the opposite rail. At code 0 every branch is off and no high-pass current reaches the output. The rail switches are four (NMOS) and eight (PMOS) times the branch width. Their source drop is copied by always-on switches in the bias replica. With switches a quarter of that width the copied drop left the bias 25 mV above the load's trip point at fs, 125 C, which the branches at code 7 turned into -47 mV at the slicer input.
 
 The code weights the high-pass transconductance rather than moving the RC corner. A switch at mid-rail in this kit is about 10 kohm for each um of width (transmission gate, 1 um NMOS with 2 um PMOS: 9.7 kohm at tt, 10.3 kohm at ss), so a resistor string with bypass switches could not reach the 100 to 300 ohm segments that the PMOS path needs.
 
 The bias replica is four short units with a 6.1 pF MIM decoupling cap. The coupling caps push their current into this node, which adds a low-frequency shelf whenever a branch is on.
+
+The boost at code 7 is 18.1 dB at tt and 18.5 dB at ss, and 16.8 to 19.0 dB at every crossing; at code 0 it is 0.4 dB or less everywhere. Against 14 high-pass units the single main unit puts the CTLE's zero near 70 MHz at code 7, so much of that boost is a shelf that starts well below the narrow stage's pole. The model chooses code 3 at tt and ff, 6 at ss and 7 at ss, -40 C.
 
 ## Figures
 
@@ -48,21 +74,23 @@ From `signoff sim` runs of benches/match.sp, benches/ctle.sp and benches/chain.s
 | fs, -40 C, 1.71 V | -22.3 dB | 42.9 ohm | 1327 MHz | 0.17 dB | 11.8 dB | +0.5 mV | +34 mV |
 | fs, 125 C, 1.89 V | -17.1 dB | 60.7 ohm | 1088 MHz | 0.19 dB | 12.9 dB | -14.6 mV | +93 mV |
 
-Operating point (a design-time script that is not kept; pad with 100 fF and io_esd, rx_s2d on its own supply), at code 0 and code 7:
+Operating point (a design-time run that is not kept; pad with 100 fF and io_esd, each block on its own supply), at code 0 and code 7:
 
 | Point | rx_tia | rx_ctle, code 0 and 7 | rx_s2d | Trip point at the pad | CTLE output, code 7 | rx_s2d replica |
 |---|---|---|---|---|---|---|
-| tt | 3.58 mA | 1.14, 2.21 mA | 0.64 mA | 0.899 V | 0.898 V | 0.899 V |
-| ss | 2.72 mA | 0.86, 1.66 mA | 0.48 mA | 0.871 V | 0.876 V | 0.877 V |
-| ff | 5.22 mA | 1.71, 3.33 mA | 0.97 mA | 0.934 V | 0.921 V | 0.922 V |
-| ss, -40 C, 1.71 V | 1.64 mA | 0.46, 0.89 mA | 0.25 mA | 0.834 V | 0.872 V | 0.871 V |
-| ff, 125 C, 1.71 V | 4.31 mA | 1.42, 2.70 mA | 0.79 mA | 0.914 V | 0.870 V | 0.873 V |
-| sf, -40 C, 1.71 V | 1.75 mA | 0.56, 1.09 mA | 0.31 mA | 0.788 V | 0.802 V | 0.802 V |
-| fs, 125 C, 1.89 V | 5.27 mA | 1.71, 3.28 mA | 0.96 mA | 1.020 V | 0.987 V | 0.991 V |
+| tt | 4.63 mA | 2.09, 3.16 mA | 0.64 mA | 0.908 V | 0.898 V | 0.899 V |
+| ss | 3.55 mA | 1.56, 2.37 mA | 0.48 mA | 0.876 V | 0.876 V | 0.877 V |
+| ff | 6.74 mA | 3.15, 4.78 mA | 0.97 mA | 0.944 V | 0.921 V | 0.922 V |
+| ss, -40 C, 1.71 V | 2.04 mA | 0.83, 1.25 mA | 0.25 mA | 0.846 V | 0.872 V | 0.871 V |
+| ff, 125 C, 1.71 V | 5.73 mA | 2.59, 3.87 mA | 0.79 mA | 0.915 V | 0.871 V | 0.874 V |
+| sf, -40 C, 1.71 V | 2.20 mA | 1.02, 1.55 mA | 0.31 mA | 0.798 V | 0.802 V | 0.802 V |
+| fs, 125 C, 1.89 V | 6.94 mA | 3.12, 4.70 mA | 0.96 mA | 1.025 V | 0.987 V | 0.991 V |
+
+The CTLE's input buffer adds about 1 mA at tt to the CTLE, most of it in the 12 short units of its load.
 
 The first design, of regular-threshold units and a long-channel rx_tia, drew 0.63 and 0.22 mA in rx_tia and rx_ctle at ss, -40 C and put its CTLE output 40 mV above rx_s2d's replica at ff, 125 C, 1.71 V.
 
-Transimpedance from pad current to the slicer input (same script, code 7): 1.04 kohm at DC and 4.05 kohm at 1 GHz at tt, 0.70 and 2.15 kohm at ss, 0.59 and 1.45 kohm at ss, -40 C, 0.36 and 1.05 kohm at ss with low passives, against 1.77 and 1.58 kohm at tt and 1.73 and 1.29 kohm at ss for the first design. A DC sweep of the pad current at ff, code 4, gives +687 and -498 mV at the slicer input for -450 and +450 uA, so the largest swings compress on one side. With 12 main units (a DC gain of 1.06 instead of 0.69) the compression put the model's eye 26 % above the lane's at ff.
+Transimpedance from pad current to the slicer input (`model/blocks.py` runs, `doc/blocks/model.md`): 705 ohm at DC and 2210 ohm at 1 GHz at tt at code 7, 459 and 950 ohm at ss and 1064 and 4111 ohm at ff. At code 0 the narrow stage leaves 320, 119 and 712 ohm at 1 GHz. A DC sweep of the pad current at ss, code 6, gives +258 and -135 mV at the slicer input for -450 and +450 uA, so the largest swings compress on one side, mostly in the CTLE's single main unit (a design-time run).
 
 The far transmitter centres its swing on the middle of its own supply, and the receive pad sits at its trip point, 0.79 to 1.02 V. The difference is a current offset of up to 9 % of the signal current, which shifts the eye rather than the threshold. The lane's threshold margin holds it (226 mV at ss, -40 C with the far transmitter at 1.89 V).
 

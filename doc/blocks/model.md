@@ -47,50 +47,53 @@ This writes the header with `benches/corner.py` and joins the leaf cells of `cir
 
 `pytest tests/test_blocks.py` checks the parsers and fits on known inputs in under a second. It does not run ngspice.
 
-The files `tests/cases/parameters_tt.json`, `parameters_ss.json` and `parameters_ff.json` are copies of the runs below, and each says so in its first key. They, and the figures below, are of the first front end (pfet_01v8 units and a long-channel rx_tia); the logic bench still trains around them, and the lane bench takes its parameters from block simulations of the present circuits in each run. To make them again, run the command at each corner and copy `build/blocks/CORNER/parameters.json` over the case.
+The files `tests/cases/parameters_tt.json`, `parameters_ss.json` and `parameters_ff.json` are copies of the runs below, and each says so in its first key. They are of the narrow first stage and the buffered CTLE (`doc/blocks/frontend.md`). The logic bench trains around them, and the lane bench takes its parameters from block simulations of the present circuits in each run. To make them again, run the command at each corner and copy `build/blocks/CORNER/parameters.json` over the case.
 
 ## Figures
 
-Schematic, from the runs of `model/blocks.py` that made the committed cases. The tt run used the header and netlist that `signoff sim signoff/armorlane.toml lane --corner tt` wrote (that run was stopped once they were written). The ss and ff runs used `--corner`, whose header differs from signoff's only in signoff's `.option seed=1`.
+Schematic, from the runs of `model/blocks.py --corner` that made the committed cases, whose header differs from signoff's only in signoff's `.option seed=1`.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Receiver input resistance at 100 MHz, code 7 (ohm) | 56.4 | 61.2 | 54.8 |
-| Transimpedance magnitude at 1 MHz, code 0 (ohm) | 2001 | 2221 | 2164 |
-| Transimpedance magnitude at 1 GHz, code 0 (ohm) | 586 | 498 | 745 |
-| Transimpedance magnitude at 1 MHz, code 7 (ohm) | 1762 | 2029 | 1784 |
-| Transimpedance magnitude at 1 GHz, code 7 (ohm) | 1624 | 1550 | 1693 |
-| Offset at the slicer input, code 7 (mV) | 16.1 | 27.2 | -42.1 |
-| Input-referred noise current, 1 MHz to 1.5 GHz (uA rms) | 1.62 | 1.93 | 1.50 |
-| Noise at the slicer input, 1 MHz to 1.5 GHz (mV rms) | 2.82 | 3.39 | 2.68 |
-| Slicer offset at trim 32 (mV) | -1.29 | -0.09 | -3.47 |
-| Slicer offset at trim 0 and 63 (mV) | 50.5, -51.7 | 57.1, -58.3 | 44.1, -46.0 |
-| Fitted trim step (mV) | 1.620 | 1.821 | 1.443 |
-| Step from trim 31 to 32 (mV) | 1.43 | -0.95 | 4.71 |
-| Decision time, 10 mV (ps) | 202 | 269 | 143 |
+| Receiver input resistance at 100 MHz, code 7 (ohm) | 53.7 | 67.4 | 42.5 |
+| Transimpedance magnitude at 1 MHz, code 0 (ohm) | 802 | 515 | 1240 |
+| Transimpedance magnitude at 1 GHz, code 0 (ohm) | 320 | 119 | 712 |
+| Transimpedance magnitude at 1 MHz, code 7 (ohm) | 705 | 459 | 1064 |
+| Transimpedance magnitude at 1 GHz, code 7 (ohm) | 2210 | 950 | 4111 |
+| Offset at the slicer input, code 7 (mV) | 3.5 | 2.5 | 3.9 |
+| Input-referred noise current, 1 MHz to 1.5 GHz (uA rms) | 3.14 | 5.05 | 2.32 |
+| Noise at the slicer input, 1 MHz to 1.5 GHz (mV rms) | 5.66 | 4.36 | 6.85 |
+| Slicer offset at trim 32 (mV) | -1.22 | 0.48 | -3.64 |
+| Slicer offset at trim 0 and 63 (mV) | 51.1, -52.5 | 66.8, -67.8 | 49.5, -52.8 |
+| Fitted trim step (mV) | 1.646 | 2.124 | 1.636 |
+| Step from trim 31 to 32 (mV) | 1.20 | -1.92 | 5.01 |
+| Decision time, 10 mV (ps) | 201 | 278 | 144 |
 | Driver launch (ps) | 217.5 | 293.4 | 166.0 |
-| Driver output impedance at 100 MHz (ohm) | 95 -290j | 88 -261j | 110 -321j |
-| Driver output impedance at 1 GHz (ohm) | 49.4 -29.9j | 57.1 -26.8j | 42.7 -33.7j |
+| Driver output impedance at 100 MHz (ohm) | 106.7 -140.9j | 118.4 -125.8j | 98.5 -158.4j |
+| Driver output impedance at 1 GHz (ohm) | 95.9 -14.9j | 111.0 -13.7j | 82.2 -16.5j |
 | Short-circuit pad current, low and high (uA) | -465, 466 | -378, 387 | -588, 576 |
-| ck1g rising to ck_d rising, code 0 (ps) | 3054 | 3697 | 2534 |
-| ck1g rising to ck_d rising, code 127 (ps) | 3933 | 4822 | 3273 |
-| Delay step, fitted (ps) | 6.92 | 8.82 | 5.82 |
-| ck1g to ck_tree, settled (ps) | 1686 | 1913 | 1461 |
-| CPU, receiver (s) | 3.7 | 2.9 | 6.8 |
-| CPU, slicer (s) | 23.5 | 22.0 | 28.6 |
-| CPU, slicer decision (s) | 4.3 | 3.7 | 3.4 |
-| CPU, driver (s) | 9.0 | 6.3 | 7.4 |
-| CPU, clock (s) | 102.7 | 77.6 | 105.3 |
-| CPU, total (s) | 143.2 | 112.7 | 151.5 |
+| ck1g rising to ck_d rising, code 0 (ps) | 3063 | 3883 | 2481 |
+| ck1g rising to ck_d rising, code 127 (ps) | 3942 | 4961 | 3220 |
+| Delay step, fitted (ps) | 6.92 | 8.50 | 5.82 |
+| ck1g to ck_tree, settled (ps) | 1695 | 2069 | 1408 |
+| Forwarded clock at rx_clk_s2d's input, code 7 (mV peak to peak) | 446 | 219 | 744 |
+| CPU, receiver (s) | 3.2 | 3.3 | 12.6 |
+| CPU, slicer (s) | 45.4 | 46.2 | 48.4 |
+| CPU, slicer decision (s) | 4.9 | 5.0 | 5.7 |
+| CPU, driver (s) | 12.5 | 13.8 | 16.6 |
+| CPU, clock (s) | 123.6 | 125.8 | 174.0 |
+| CPU, total (s) | 189.5 | 194.2 | 257.2 |
 
-The transimpedance at 1 MHz, the sweep's lowest point, stands for its DC value. The CPU times are of ngspice alone, one thread, on a machine shared with other runs. Every corner stays under the 3 CPU minutes aimed at, though an earlier run of the clock deck alone took 131 s at ff on a busier machine.
+The transimpedance at 1 MHz, the sweep's lowest point, stands for its DC value. The CPU times are of ngspice alone, one thread, with the three corners run side by side beside other runs. The clock deck now runs twice in a lane run whose CTLE code is not 7, so a corner's block simulations take 3 to 7 CPU minutes.
 
 ## What the figures show
 
-- At ss the offset rises by 0.95 mV from trim 31 to 32 instead of falling, so the trim is not monotonic at that carry. At ff the same step is 4.7 mV, three times the mean. The fine-trim widths were tuned at tt. Calibration can still land within a step or two of zero, but a search that assumes monotonic steps can stop at 31 or 32.
-- The fitted trim step depends on the inputs' common mode. With inputs at 0.910 V instead of the receiver's 0.897 V, the step at tt was 1.52 mV instead of 1.62 mV, about 0.5 % a millivolt.
-- The offset at the slicer input with no signal (16, 27 and -42 mV) comes from the CTLE output against rx_s2d's replica trip point. The receiver record explains why calibration does not see it. At ff it is close to the trim range (44 to -46 mV).
-- The time from ck_tree to ck_d (1368 to 2247 ps at tt, 1785 to 2910 ps at ss, 1074 to 1813 ps at ff for codes 0 and 127) is 25 to 60 ps shorter than in the deskew record. Its bench loads each rx_delay output with two slicer clocks and a demux clock, while this deck carries the lane's loads, and it drives rx_clkbuf through smaller inverters.
+- At ss the offset rises by 1.92 mV from trim 31 to 32 instead of falling, so the trim is not monotonic at that carry. At ff the same step is 5.0 mV, three times the mean. The fine-trim widths were tuned at tt. Calibration can still land within a step or two of zero, but a search that assumes monotonic steps can stop at 31 or 32.
+- The fitted trim step depends on the inputs' common mode. With inputs at 0.910 V instead of the receiver's 0.897 V, the step at tt was 1.52 mV instead of 1.62 mV, about 0.5 % a millivolt (a run of the first front end).
+- The offset at the slicer input with no signal (3.5, 2.5 and 3.9 mV) comes from the CTLE output against rx_s2d's replica trip point.
+- The narrow first stage puts the transimpedance at 1 GHz at code 0 at 320, 119 and 712 ohm against 802, 515 and 1240 ohm at 1 MHz; code 7 restores it to 2210, 950 and 4111 ohm. The chain's DC gain now spreads by 7.6 dB from ss to ff.
+- The forwarded clock's path from ck1g to ck_tree takes more than a clock period at ss (2069 ps), so the deck's walk back along the clock probes takes its first stage, from ck1g to rx_clk_s2d's first limiter, as at least 0.3 ns long.
+- The time from ck_tree to ck_d (1368 to 2247 ps at tt, 1814 to 2892 ps at ss, 1074 to 1813 ps at ff for codes 0 and 127) is 25 to 60 ps shorter than in the deskew record. Its bench loads each rx_delay output with two slicer clocks and a demux clock, while this deck carries the lane's loads, and it drives rx_clkbuf through smaller inverters.
 - The input-referred noise integrates mostly at the top of the band, where the transimpedance falls. The noise at the slicer input is the better figure for an error-rate estimate.
 
 ## Design failures met
