@@ -257,6 +257,12 @@ sampling offsets.
   nodesets on every pad and front-end output let ff finish but broke the operating point at tt. The lane deck now
   puts a 1 Gohm shunt at every node (`rshunt`, 1 nA a volt), with which source stepping finishes at ff in 25 s
   and tt converges directly as before.
+- `make crossings` of commit c52b0ea stopped the lane at two crossings in the block simulations' clock deck. At
+  sf, 125 C, 1.89 V its operating point put the clock transmitter's pad at -4.0 V and the driver's output at
+  17.6 V with 0.38 A from the supply, so the forwarded clock never toggled, despite the mid-rail nodesets; at ff,
+  -40 C with high passives the operating point failed outright in the same res_xhigh_po. The clock deck now has
+  the lane deck's 1 Gohm shunt, with which both points find the real operating point (design-time `.op` runs of
+  the two stopped decks).
 - The block simulations' clock deck walks back from each ck_d edge to the ck1g edge that launched it, taking each
   stage as shorter than a clock period. Through the narrow front end the first stage (ck1g to rx_clk_s2d's first
   limiter) takes 1.06 ns at ss, so the walk took the next ck1g edge and put ck1g to ck_tree at 1069 ps instead of

@@ -77,12 +77,12 @@ Schematic, from the runs of `model/blocks.py --corner` that made the committed c
 | Delay step, fitted (ps) | 6.92 | 8.50 | 5.82 |
 | ck1g to ck_tree, settled (ps) | 1695 | 2069 | 1408 |
 | Forwarded clock at rx_clk_s2d's input, code 7 (mV peak to peak) | 446 | 219 | 744 |
-| CPU, receiver (s) | 3.2 | 3.3 | 12.6 |
-| CPU, slicer (s) | 45.4 | 46.2 | 48.4 |
-| CPU, slicer decision (s) | 4.9 | 5.0 | 5.7 |
-| CPU, driver (s) | 12.5 | 13.8 | 16.6 |
-| CPU, clock (s) | 123.6 | 125.8 | 174.0 |
-| CPU, total (s) | 189.5 | 194.2 | 257.2 |
+| CPU, receiver (s) | 4.1 | 3.5 | 9.7 |
+| CPU, slicer (s) | 42.7 | 39.3 | 41.9 |
+| CPU, slicer decision (s) | 4.0 | 4.6 | 4.6 |
+| CPU, driver (s) | 9.6 | 10.9 | 14.0 |
+| CPU, clock (s) | 127.9 | 123.8 | 141.8 |
+| CPU, total (s) | 188.2 | 182.0 | 212.0 |
 
 The transimpedance at 1 MHz, the sweep's lowest point, stands for its DC value. The CPU times are of ngspice alone, one thread, with the three corners run side by side beside other runs. The clock deck now runs twice in a lane run whose CTLE code is not 7, so a corner's block simulations take 3 to 7 CPU minutes.
 
