@@ -821,11 +821,12 @@ def analyse_clock(folder, vdd, ctle_code=LANE_CTLE_CODE):
         raise BlockError(f"ck1g to ck_tree has not settled: {[round(f * 1e12, 1) for f in fronts]} ps")
     front = float(np.mean(fronts))
     rises = [front + line for line in lines]
-
-    amplitude = swing(time, data[CLOCK_INPUT], starts[-2], starts[-1])
     step = float(np.polyfit(DELAY_CODES, rises, 1)[0])
     if step <= 0:
         raise BlockError(f"delay step {step * 1e12:.2f} ps is not positive")
+
+    # Clock swing at rx_clk_s2d's input over the last window
+    amplitude = swing(time, data[CLOCK_INPUT], starts[-2], starts[-1])
     return {"delay_codes": DELAY_CODES, "ck_d_rise_s": rises, "delay_step_s": step, "ctle_code": ctle_code,
             "front_s": front, "line_s": lines, "input_swing_v": amplitude, "line_spread_s": [float(s) for s in spreads],
             "ck_d_rise_definition": "ck1g rising edge (50 %) at the clock mux's select pin to the ck_d rising edge "

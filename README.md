@@ -150,14 +150,14 @@ figures and its method are in `doc/blocks/deskew.md`.
 
 The locked corners pair slow silicon with heat and fast silicon with cold. `make crossings` runs each block's
 shortest bench and the lane at the eight other legal combinations of the specification's ranges and writes
-`doc/crossings.md`. Its run of commit c538efa (schematic) met the return loss (-16.4 to -22.3 dB) and the CTLE
-boost at all eight, held the chain's offset to -14.6 to +1.5 mV, and carried 128 bits without error at seven
-crossings with threshold margins of 126 to 918 mV (126 mV at ss with low passives, 162 mV at ss, -40 C with the far
-transmitter at 1.89 V). At fs, -40 C the lane did not finish: its clock deck at the chosen CTLE code stalled (a run
-with reltol 1e-3 or gear finished in under 3 minutes; not yet adopted). At ff with high passives the model's eye
-height was 28.7 % above the lane's, and the slicer trim step missed 1.2 to 1.8 mV at six crossings (0.68 to 2.84
-mV). These stand in `signoff/pending`. The crossings configuration holds the return loss, boost and chain offset at
-ss, -40 C and fs, 125 C, and the lane at ss, -40 C.
+`doc/crossings.md`. Its run of commit d842c53 (schematic) met the return loss (-12.9 to -16.9 dB) and the CTLE
+boost (16.8 to 19.0 dB at code 7, 0.34 dB or less at code 0) at all eight, held the chain's offset to -14.6 to
++0.5 mV, and carried 128 bits without error at all eight crossings with threshold margins of 51 to 810 mV (51 mV
+at ss with low passives, 80 mV at ss, -40 C with the far transmitter at 1.89 V). The first stage, whose rows the
+specification gives at tt, spans 345 to 521 MHz and 7.6 to 10.5 dB over the crossings. At ff with high passives
+the model's eye height was 52 % above the lane's, where the chain compresses its largest swings, and the slicer
+trim step missed 1.2 to 1.8 mV at six crossings (0.68 to 2.84 mV). These stand in `signoff/pending`. The crossings
+configuration holds the return loss, boost and chain offset at ss, -40 C and fs, 125 C, and the lane at ss, -40 C.
 
 The trained codes were CTLE 5, 5, 4 and 7 at tt, ss, ff and ss, -40 C (the model's largest eye), delay codes 75,
 53, 70 and 67 (the centres of error-free windows 43 to 107, 28 to 78, 31 to 110 and 43 to 92 on the model), and

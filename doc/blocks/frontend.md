@@ -58,21 +58,25 @@ The boost at code 7 is 18.1 dB at tt and 18.5 dB at ss, and 16.8 to 19.0 dB at e
 
 ## Figures
 
-From `signoff sim` runs of benches/match.sp, benches/ctle.sp and benches/chain.sp, with rx_s2d as load, schematic with wire estimates, at the locked corners and the eight crossings (these runs used the configuration with the crossings as corners that `make crossings` writes). The chain offset is the slicer-input offset at zero pad current, code 7, and the far transmitter's shift is what the middle of the far transmitter's swing, at 1.71 or 1.89 V (the worse), adds.
+From `signoff sim` runs of benches/match.sp, benches/tia.sp, benches/ctle.sp and benches/chain.sp on the circuits of commit c52b0ea (the locked corners) and from `make crossings` of commit d842c53 (`doc/crossings.md`, the eight crossings), with rx_s2d as load, schematic with wire estimates. The two commits differ in no circuit or deck that these benches run. Rin at the pad includes the 17 ohm series resistor. The chain offset is the slicer-input offset at zero pad current, code 7, and the far transmitter's shift is what the middle of the far transmitter's swing, at 1.71 or 1.89 V (the worse), adds.
 
-| Point | Return loss | Rin | rx_tia bandwidth | Boost, code 0 | Boost, code 7 | Chain offset | Far transmitter's shift |
-|---|---|---|---|---|---|---|---|
-| tt | -24.8 dB | 46.6 ohm | 1270 MHz | 0.23 dB | 12.6 dB | -2.8 mV | -25 mV |
-| ss | -13.3 dB | 63.4 ohm | 960 MHz | 0.27 dB | 13.5 dB | -2.0 mV | -27 mV |
-| ff | -14.9 dB | 34.7 ohm | 1675 MHz | 0.16 dB | 11.3 dB | -2.6 mV | +68 mV |
-| ss, -40 C, 1.71 V, high | -16.4 dB | 53.0 ohm | 1072 MHz | 0.10 dB | 12.4 dB | +1.5 mV | -34 mV |
-| ff, 125 C, 1.71 V, low | -20.3 dB | 56.7 ohm | 1219 MHz | 0.22 dB | 12.0 dB | -10.0 mV | +22 mV |
-| ss, 125 C, 1.71 V, low | -17.5 dB | 58.1 ohm | 1168 MHz | 0.17 dB | 11.2 dB | -1.0 mV | -14 mV |
-| ff, -40 C, 1.89 V, high | -18.4 dB | 39.2 ohm | 1362 MHz | 0.20 dB | 13.5 dB | -4.8 mV | +121 mV |
-| sf, -40 C, 1.71 V | -21.2 dB | 49.2 ohm | 1219 MHz | 0.25 dB | 12.5 dB | +0.6 mV | -47 mV |
-| sf, 125 C, 1.89 V | -20.0 dB | 53.9 ohm | 1161 MHz | 0.31 dB | 13.4 dB | -8.4 mV | -25 mV |
-| fs, -40 C, 1.71 V | -22.3 dB | 42.9 ohm | 1327 MHz | 0.17 dB | 11.8 dB | +0.5 mV | +34 mV |
-| fs, 125 C, 1.89 V | -17.1 dB | 60.7 ohm | 1088 MHz | 0.19 dB | 12.9 dB | -14.6 mV | +93 mV |
+| Point | Return loss | Rin at the pad | Rin at the gate | rx_tia bandwidth | Loss at 1 GHz | Boost, code 0 | Boost, code 7 | Chain offset | Far transmitter's shift |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -16.1 dB | 55.1 ohm | 37.7 ohm | 479 MHz | 8.2 dB | 0.21 dB | 18.1 dB | -3.5 mV | +21 mV |
+| ss | -12.4 dB | 71.5 ohm | 51.4 ohm | 326 MHz | 11.8 dB | -0.52 dB | 18.5 dB | -2.5 mV | -14 mV |
+| ff | -16.7 dB | 43.0 ohm | 28.2 ohm | 681 MHz | 5.3 dB | 0.38 dB | 16.9 dB | -3.9 mV | +62 mV |
+| ss, -40 C, 1.71 V, high | -14.2 dB | 63.1 ohm | 43.8 ohm | 395 MHz | 10.5 dB | -0.62 dB | 18.5 dB | +0.5 mV | -14 mV |
+| ff, 125 C, 1.71 V, low | -14.2 dB | 60.7 ohm | 45.3 ohm | 418 MHz | 8.8 dB | 0.31 dB | 16.8 dB | -8.9 mV | +14 mV |
+| ss, 125 C, 1.71 V, low | -14.1 dB | 62.1 ohm | 46.8 ohm | 440 MHz | 9.0 dB | 0.34 dB | 16.8 dB | -1.3 mV | -5 mV |
+| ff, -40 C, 1.89 V, high | -16.9 dB | 51.4 ohm | 32.1 ohm | 486 MHz | 7.8 dB | -0.03 dB | 19.0 dB | -8.8 mV | +150 mV |
+| sf, -40 C, 1.71 V | -15.5 dB | 57.3 ohm | 40.2 ohm | 464 MHz | 8.6 dB | 0.12 dB | 18.5 dB | +0.1 mV | -22 mV |
+| sf, 125 C, 1.89 V | -14.5 dB | 60.9 ohm | 43.1 ohm | 412 MHz | 9.2 dB | 0.22 dB | 18.4 dB | -8.2 mV | +18 mV |
+| fs, -40 C, 1.71 V | -16.8 dB | 52.3 ohm | 35.2 ohm | 521 MHz | 7.6 dB | 0.19 dB | 17.6 dB | -0.8 mV | +27 mV |
+| fs, 125 C, 1.89 V | -12.9 dB | 67.0 ohm | 49.3 ohm | 345 MHz | 10.4 dB | -0.07 dB | 17.8 dB | -14.6 mV | +70 mV |
+
+The first stage's locked rows hold at tt (479 MHz, 8.2 dB), where the specification gives its nominal figures. Over the crossings its bandwidth spans 345 to 521 MHz and its loss 7.6 to 10.5 dB, with no peaking anywhere, and the core's pole with its load stays at 2.39 GHz or more. The return loss is -12.4 dB or better at all eleven points, worst at ss and at fs, 125 C.
+
+The forwarded clock at rx_clk_s2d's input swings 446, 219 and 744 mV at tt, ss and ff at code 7 (block simulations). At the lanes' own codes it swings 243 mV at tt (code 3), 193 mV at ss (code 6) and 204 mV at ss, -40 C (code 7); the smallest seen is 83 mV, at ss with low passives at code 5 (`make crossings`, lane). rx_clk_s2d still limits it to full swing there, and the lane carried its bits without error. That is the amplitude for the clock's mismatch run.
 
 Operating point (a design-time run that is not kept; pad with 100 fF and io_esd, each block on its own supply), at code 0 and code 7:
 
@@ -106,7 +110,10 @@ The far transmitter centres its swing on the middle of its own supply, and the r
 - The regular-threshold front end starved at ss, -40 C, 1.71 V (return loss -8.56 dB, CTLE 0.22 mA) and its chain offset reached +495 mV at fs, 125 C, 1.89 V, because rx_tia's 2.25 um NMOS and the CTLE's short unit moved their trip points apart when hot. Fixed by the lvt PMOS units and the tracking unit.
 - A first redesign kept rx_tia's long NMOS (150 fingers) with lvt PMOS and a 12 ohm series resistor. It met the return loss everywhere but lost most of the high-frequency gain (model eye 88 mV at ss, -40 C). Fixed by building rx_tia from the tracking unit (doc/design_notes.md).
 
+- The narrow first stage took five attempts: MIM at the gate with the CTLE on rx_tia's output (533 MHz, 10.5 dB), the buffered CTLE with the core's drain junction (1.94 GHz core pole alone), 150 units with about 6 pF (-9.6 dB return loss at ss), a series resistor alone (-10.6 dB), and the landed stage. `doc/design_notes.md` gives each with its cause and fix, and the two CTLE sizings that were set aside.
+
 ## Not done
 
-- Block-level transients of the front end were not rerun for this design; the lane bench runs it at tt, ss, ff and at ss, -40 C.
+- Block-level transients of the front end were not run for this design; the lane bench runs it at tt, ss, ff and at the eight crossings.
+- The series resistor's current rating for ESD and the charged-device case are not analysed.
 - No mismatch run of the CTLE. Its output level relies on the unit trip points matching, and its offset against rx_s2d's replica is not trimmed by the slicer calibration.
