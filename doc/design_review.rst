@@ -143,7 +143,8 @@ not cover. A case whose fix belongs to later work says so, and stands in ``signo
        return loss -8.56 dB, transimpedance 40 ohm at 1 GHz, and the lane's clock never reaches ``ck4``.
      - Serious
      - Every self-biased PMOS of the front end, rx_s2d and rx_clk_s2d's limiting stages is pfet_01v8_lvt, and
-       rx_tia and the CTLE's main stage share one unit (``doc/blocks/frontend.md``).
+       rx_tia and the CTLE's input buffer share one unit (``doc/blocks/frontend.md``; the main stage until the narrow
+       first stage, X1).
      - ``signoff/armorlane_crossings.toml`` holds the return loss, the CTLE boost and the chain offset at ss, -40 °C
        and fs, 125 °C, and the lane's PRBS and threshold-margin rows at ss, -40 °C with the far transmitter at
        1.89 V. ``make crossings`` runs every short bench and the lane at the eight crossings (``doc/crossings.md``).
@@ -151,9 +152,9 @@ not cover. A case whose fix belongs to later work says so, and stands in ``signo
      - The whole chain's offset at the slicer input reaches +161 mV at sf, 125 °C, 1.89 V, beyond the ±47 mV trim,
        and the replica calibration cannot see it.
      - Serious
-     - rx_tia and the CTLE's main stage share one unit, so their trip points move together; the CTLE's branch
+     - rx_tia and the CTLE's input buffer share one unit, so their trip points move together; the CTLE's branch
        enables are wide enough that the bias replica sits on the load's trip point. The offset at zero pad current
-       is -17 to +2.4 mV. The far transmitter's swing against the pad's trip point shifts the eye and is left to the
+       is -14.6 to +0.5 mV with the narrow first stage. The far transmitter's swing against the pad's trip point shifts the eye and is left to the
        margin. No calibration on data is built.
      - ``benches/chain.sp`` prints the offset and the far transmitter's shift (the ``chain_offset`` row of the
        crossings configuration, ±47 mV); ``threshold_margin`` (40 mV) gates the lane at tt, ss and ff and at ss,
@@ -260,8 +261,8 @@ and the CTLE are answered here; those on the offsets belong to later work.
      - The CTLE takes its input through a buffer of four tracking units, so its coupling caps and main stage leave
        rx_tia's output, and the core's NMOS fingers share drains. The core's pole with its load, gate held, is
        3.25 GHz at tt and 2.39 GHz at ss.
-     - ``core_pole_mhz`` from the ``tia`` bench at every corner, and ``tia_bandwidth`` with ``tia_loss`` in one AC
-       run of ``match``.
+     - ``core_pole_mhz`` from the ``tia`` bench (``make tia``, and ``make crossings`` at the crossings), and
+       ``tia_bandwidth`` with ``tia_loss`` in one AC run of ``match``.
    * - Y2
      - A fixed input capacitance moves the input pole as 1/Rin, and with Rin of 63 ohm at ss the return loss at a
        450 MHz centre is about -9.5 dB.

@@ -113,36 +113,41 @@ estimates that rest on that noise and jitter. `doc/model.md` describes it.
 
 All figures below are from the schematics with junction areas and estimated wire loads. `rx_frontend` is not
 drawn yet, so nothing here is from an extracted layout. Transient runs are noiseless and prove no error rate; each
-lane run compares 128 bits. The lane, `match`, `ctle` and `chain` figures come from `signoff sim` runs of the circuits
-and benches of commit 92ff2e9, the lane on the codes that the RTL trained on the model at each point. Commit c538efa
-adds only a start point for the clock deck's operating point, which left the lane at tt the same to the last
-digit, and the fs, 125 C lane column is from `make crossings` of c538efa. The slow-cold column uses the
-configuration `signoff/armorlane_crossings.toml`, which puts the far transmitter at 1.89 V there; its `signoff run`
-on c538efa passed. The offset bench ran its 30 samples on 92ff2e9. The deskew and logic figures are from the clean-clone CI run of
-e50b75c, whose circuits and RTL for them have not changed since.
+lane run compares 128 bits. The tt, ss and ff columns and the ss, -40 C lane are from the clean-clone CI run of
+commit d00eb42 (`signoff run` of `signoff/armorlane.toml` and of `signoff/armorlane_crossings.toml`, which puts
+the far transmitter at 1.89 V at ss, -40 C), the lane on the codes that the RTL trained on the model at each point.
+The fs, 125 C lane and the trim step at the crossings are from `make crossings` of commit d842c53, and the chain
+offset at the locked corners from `signoff sim` runs of the same circuits. Neither commit differs from d00eb42 in a
+circuit or deck.
 
 | Row | Specification | tt | ss | ff | ss, -40 C, 1.71 V | fs, 125 C, 1.89 V | Bench |
 |---|---|---|---|---|---|---|---|
 | PRBS7 errors, neighbours toggling | 0 | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 | `lane` |
-| Eye height at the slicer input, differential | 80 mV or more at ss | 912 mV | 564 mV | 1400 mV | 543 mV | 933 mV | `lane` |
-| Eye width at the slicer input | 0.5 UI or more at ss (0.65 stretch) | 0.86 UI | 0.84 UI | 0.88 UI | 0.83 UI | 0.86 UI | `lane` |
-| Threshold margin at the trained phase (own row) | 40 mV or more | 343 mV | 208 mV | 550 mV | 162 mV | 370 mV | `lane` |
-| Energy per bit, with the clock path's share | 60 pJ/bit or less at tt (30 stretch) | 8.7 pJ/bit | 6.7 pJ/bit | 11.9 pJ/bit | 5.0 pJ/bit | 12.4 pJ/bit | `lane` |
-| Crosstalk penalty at an estimated 1e-12 (model) | 30 % or less | 7.5 % | 15.0 % | 4.8 % | 13.9 % | 8.3 % | `model` |
-| Model against transistors, eye height | 20 % or less | 11.9 % | 7.8 % | 15.6 % | 0.2 % | 9.7 % | `lane` |
-| Model against transistors, eye width | 20 % or less | 1.2 % | 0.0 % | 0.0 % | 2.4 % | 0.0 % | `lane` |
-| Model's eye centre against the transistors' (own row) | 50 ps or less | 15.9 ps | 19.8 ps | 7.4 ps | 15.2 ps | 26.4 ps | `lane` |
-| Return loss to 250 MHz, 50 ohm, pad and ESD | -10 dB or better | -24.8 dB | -13.3 dB | -14.9 dB | -16.4 dB | -17.1 dB | `match` |
-| CTLE boost at 1 GHz, code 0 | 1 dB or less at ss | 0.23 dB | 0.27 dB | 0.16 dB | 0.10 dB | 0.19 dB | `ctle` |
-| CTLE boost at 1 GHz, code 7 | 7 dB or more at ss | 12.6 dB | 13.5 dB | 11.3 dB | 12.4 dB | 12.9 dB | `ctle` |
-| Chain offset at the slicer input, no pad current (own row at the crossings) | the trim's ±47 mV | -2.8 mV | -2.0 mV | -2.6 mV | +1.5 mV | -14.6 mV | `chain` |
-| Slicer trim step (own row) | 1.2 to 1.8 mV | 1.64 mV | 2.12 mV | 1.63 mV | 0.88 mV | | `model` |
+| Eye height at the slicer input, differential | 80 mV or more at ss | 641 mV | 347 mV | 1156 mV | 289 mV | 679 mV | `lane` |
+| Eye width at the slicer input | 0.5 UI or more at ss (0.65 stretch) | 0.85 UI | 0.73 UI | 0.86 UI | 0.70 UI | 0.83 UI | `lane` |
+| Threshold margin at the trained phase (own row) | 40 mV or more | 216 mV | 107 mV | 388 mV | 80 mV | 237 mV | `lane` |
+| Energy per bit, with the clock path's share | 60 pJ/bit or less at tt (30 stretch) | 10.2 pJ/bit | 8.1 pJ/bit | 14.6 pJ/bit | 5.6 pJ/bit | 15.3 pJ/bit | `lane` |
+| Crosstalk penalty at an estimated 1e-12 (model) | 30 % or less | 4.2 % | 11.9 % | 3.9 % | 19.9 % | 4.9 % | `model` |
+| Model against transistors, eye height | 20 % or less | 11.7 % | 15.3 % | 17.0 % | 2.4 % | 17.2 % | `lane` |
+| Model against transistors, eye width | 20 % or less | 2.4 % | 1.4 % | 1.2 % | 4.3 % | 1.2 % | `lane` |
+| Model's eye centre against the transistors' (own row) | 50 ps or less | 11.3 ps | 25.7 ps | 4.5 ps | 11.5 ps | 18.5 ps | `lane` |
+| First stage's bandwidth, pad current to rx_tia's output | 380 to 520 MHz at tt | 479 MHz | 326 MHz | 681 MHz | 395 MHz | 345 MHz | `match` |
+| First stage's transimpedance at 1 GHz below DC | 5 to 9 dB at tt | 8.2 dB | 11.8 dB | 5.3 dB | 10.5 dB | 10.4 dB | `match` |
+| Return loss to 250 MHz, 50 ohm, pad and ESD | -10 dB or better | -16.1 dB | -12.4 dB | -16.7 dB | -14.2 dB | -12.9 dB | `match` |
+| CTLE boost at 1 GHz, code 0 | 1 dB or less at ss | 0.21 dB | -0.52 dB | 0.38 dB | -0.62 dB | -0.07 dB | `ctle` |
+| CTLE boost at 1 GHz, code 7 | 7 dB or more at ss | 18.1 dB | 18.5 dB | 16.9 dB | 18.5 dB | 17.8 dB | `ctle` |
+| Chain offset at the slicer input, no pad current (own row at the crossings) | the trim's ±47 mV | -3.5 mV | -2.5 mV | -3.9 mV | +0.5 mV | -14.6 mV | `chain` |
+| Slicer trim step (own row) | 1.2 to 1.8 mV | 1.65 mV | 2.12 mV | 1.64 mV | 0.89 mV | 2.84 mV | `model` |
 | Deskew range | 600 ps or more | 882 ps | 1104 ps | 741 ps | | | `deskew` |
 | Largest and smallest deskew step | 25 ps or less, 0 ps or more | 7.5, 6.5 ps | 9.1, 8.2 ps | 6.3, 5.3 ps | | | `deskew` |
 | Clock edges lost and added while the code ramps | 0 and 0 | 0, 0 | 0, 0 | 0, 0 | | | `deskew` |
 | Slicer offset after trim, worst of 30 mismatch samples | 12 mV or less | 68.8 mV (22 of 30 meet it) | | | | | `offset` |
 | Slicer offset before trim, sigma of 30 samples (printed) | | 36.9 mV | | | | | `offset` |
 | Logic bench failures, calibrations flagged, unknown outputs after reset | 0, 1 or more, 0 | 0, 4, 0 | | | | | `logic` |
+
+The first stage's rows are the specification's nominal figures and are held at tt; the other columns show how the
+narrow stage moves with the corner. `doc/blocks/frontend.md` gives its feedback resistance, input resistance and
+capacitance, core pole and noise at every point.
 
 The deskew rows (range 600 ps or more, steps of 25 ps or less, monotonic, no edge lost and none added while the code
 ramps) are judged at every corner by `deskew`, which reads every code in steady state in one ramp transient. Its
@@ -159,16 +164,17 @@ the model's eye height was 52 % above the lane's, where the chain compresses its
 trim step missed 1.2 to 1.8 mV at six crossings (0.68 to 2.84 mV). These stand in `signoff/pending`. The crossings
 configuration holds the return loss, boost and chain offset at ss, -40 C and fs, 125 C, and the lane at ss, -40 C.
 
-The trained codes were CTLE 5, 5, 4 and 7 at tt, ss, ff and ss, -40 C (the model's largest eye), delay codes 75,
-53, 70 and 67 (the centres of error-free windows 43 to 107, 28 to 78, 31 to 110 and 43 to 92 on the model), and
-trims of 31 and 31, 32 and 32, 31 and 31, and 30 and 30. The lane bench prints each code with its reason.
+The trained codes were CTLE 3, 6, 3 and 7 at tt, ss, ff and ss, -40 C (the model's largest eye), delay codes 67,
+48, 66 and 61 (the centres of error-free windows on the model), and trims of 31 and 31, 32 and 30, 31 and 31, and
+30 and 30. The lane bench prints each code with its reason, and the forwarded clock's swing at rx_clk_s2d's input
+at the lane's code (243, 193, 421 and 204 mV; 83 mV at ss with low passives in `make crossings`).
 
 The planted faults and what catches them:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `tests/faults/rx_delay_swapped_weight.patch` | delay-line decoder weights of code bits 0 and 1 swapped | `deskew_monotonic` (smallest step -7.4, -9.0 and -6.2 ps at tt, ss and ff in the CI run of e50b75c) |
-| `tests/faults/tx_driver_open_termination.patch` | back-termination capacitors returned to the pad, leaving it open | `crosstalk_penalty` in the model (40.0, 53.8 and 37.4 % at tt, ss and ff in the CI run of e50b75c, with the first front end) |
+| `tests/faults/rx_delay_swapped_weight.patch` | delay-line decoder weights of code bits 0 and 1 swapped | `deskew_monotonic` (smallest step -7.4, -9.0 and -6.2 ps at tt, ss and ff in the CI run of d00eb42) |
+| `tests/faults/tx_driver_open_termination.patch` | back-termination capacitors returned to the pad, leaving it open | `crosstalk_penalty` in the model (28.4, 34.3 and 26.0 % at tt, ss and ff in the CI run of d00eb42, at the codes that the model chooses; caught at ss) |
 | `tests/faults/rx_checker_no_runs.patch` | PRBS checker that does not count long runs | `logic_failures` (stuck wires pass) |
 
 Not yet built, and listed in `signoff/pending` with the reason: a calibration on data and a trim that reaches
@@ -178,10 +184,11 @@ logic, the layout of `rx_frontend`, and the `tables`, `layout` and `datasheet` t
 ![Eye at the slicer input, slow corner](doc/figures/lane_eye_ss.png)
 
 The eyes at ss (above) and tt (`doc/figures/lane_eye_tt.png`) were drawn by `benches/lane.py --analyse --plot` from
-the folders of `signoff sim` lane runs of the same code on trained codes, whose figures equal the table's. The channel's loss and crosstalk are in `doc/figures/channel_loss.png` (-3.0 dB,
-far-end crosstalk -26 dB and near-end crosstalk -21 dB at 1 GHz, from the ladder in ngspice), the model's
-statistical eye and bathtub at tt in `doc/figures/budget_eye.png` (`make budget`), and a training trace in
-`doc/figures/training_trace.png` (`make train`, the RTL around the model of tt).
+the lane folders of the clean-clone CI run of d00eb42, whose figures are the table's. The channel's loss and
+crosstalk are in `doc/figures/channel_loss.png` (-3.0 dB, far-end crosstalk -26 dB and near-end crosstalk -21 dB at
+1 GHz, from the ladder in ngspice), and the model's statistical eye and bathtub at tt, CTLE code 7, in
+`doc/figures/budget_eye.png` (`make budget` on the narrow front end's parameter set), and a training trace in
+`doc/figures/training_trace.png` (`make train`, the RTL around the model of tt, on the same parameter sets).
 
 ## Set-up and use
 
@@ -219,8 +226,10 @@ give it the run's folder:
 The parameter sets in `tests/cases/parameters_*.json` are written by `model/blocks.py` at each corner (each file
 says so) and let the logic bench train around the model of every corner without ngspice.
 
-Bench times in CPU minutes on one core: the lane bench about 6 at tt and ss and 10 at ff for the transistor lane,
-plus about 2.5 of block simulations (one clock deck more where the chosen CTLE code is not 7) and 1 of model and training; the model bench about 3.5; the logic bench about 4;
-the deskew bench 9 to 10 (535, 592 and 533 s of analysis at tt, ss and ff in the CI run); the offset bench about
-2.8 a sample (one run on an otherwise idle machine), 30 samples at tt. The clean-clone `.ci/run` of commit a98f88e took 43 minutes on 8 cores: 3.0 of tests, 22.6 of the main phase of `signoff run` (the crossings configuration's 8.9 ran beside it) and 16.7 of its fault reruns; its figures equal the table's. Every figure not yet met, and every part of the specification
+Bench times in CPU minutes on one core: the lane bench about 7 at tt and ss and 12 at ff for the transistor lane,
+plus 3 to 7 of block simulations (the clock deck runs again where the chosen CTLE code is not 7) and 1 of model and
+training; the model bench about 4; the logic bench about 5; the deskew bench 9 to 10; the offset bench about 2.8 a
+sample, 30 samples at tt; `tia`, `match`, `ctle` and `chain` a few seconds each. The clean-clone `.ci/run` of commit
+d00eb42 took 77 minutes on 8 cores: 4.3 of tests, 42.9 of the main phase of `signoff run` (the crossings
+configuration's 13.2 ran beside it) and 29.1 of its fault reruns; its figures are the table's. Every figure not yet met, and every part of the specification
 not yet built, stands in `signoff/pending`, which `make test` prints.

@@ -72,17 +72,21 @@ functions on those corners' files.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Eye height and width, neighbours quiet | 1211 mV, 0.84 UI | 933 mV, 0.78 UI | 1346 mV, 0.79 UI |
-| Eye height and width, neighbours toggling | 1075 mV, 0.69 UI | 794 mV, 0.64 UI | 1229 mV, 0.65 UI |
-| Crosstalk penalty | 11.3 % | 15.0 % | 8.7 % |
-| Crosstalk penalty, back-termination removed | 44.4 % | 63.7 % | 36.3 % |
+| Eye height and width, neighbours quiet | 570 mV, 0.62 UI | 286 mV, 0.50 UI | 1074 mV, 0.70 UI |
+| Eye height and width, neighbours toggling | 525 mV, 0.50 UI | 248 mV, 0.40 UI | 976 mV, 0.58 UI |
+| Crosstalk penalty | 7.9 % | 13.3 % | 9.2 % |
+| Crosstalk penalty, back-termination removed | 44.2 % | 74.9 % | 25.0 % |
+
+These are of the narrow first stage. Code 7 is not the code the lane uses: the model chooses code 3 at tt and ff
+and code 6 at ss, where its eye is larger (`doc/blocks/frontend.md`).
 
 ## Planted fault
 
 `tests/faults/tx_driver_open_termination.patch` returns the back-termination's MIM capacitors to the pad instead
-of vss, which leaves the termination open. The model bench then measures the driver without its termination, and
-the penalty rises above the specification's 30 % (53.8 % at ss in a `signoff sim` run of the model bench on a
-patched copy).
+of vss, which leaves the termination open. The model bench then measures the driver without its termination. At
+the codes that the model chooses, the penalty rises above the specification's 30 % at ss (34.3 %) and to 28.4 and
+26.0 % at tt and ff (`signoff sim` runs of the model bench on a patched copy of commit c52b0ea), so the fault is
+caught at ss.
 
 ## Limits of the model
 

@@ -24,7 +24,7 @@ The two rows on the first stage hold only if the response falls like one pole up
 
 The input resistance at DC is (RF + ro)/(1 + gm ro), and 1/gm of the core is most of it. With a fixed capacitance the input pole moves as 1/Rin, and at ss the reactance left at 250 MHz is what fails the match first. At a fixed tt bandwidth that reactance scales with the input resistance, so the core is 200 units, which holds the resistance at the gate to 37.7 ohm at tt and 51.4 ohm at ss, and the series resistor at the pad restores the real part to near 50 ohm at 250 MHz. It is also the secondary resistor of the pad's ESD path, between the kit diodes and the gate. The input resistance seen at the pad is the sum, 55 ohm at tt and 71 ohm at ss.
 
-Figures of the first stage from `benches/tia.sp` (bench `tia`, printed at every corner) and `benches/match.sp`, run with `signoff sim` on the schematic with wire estimates. The previous stage (commit 839d219, 150 units, no MIM, no series resistor) was run through the same decks in a design-time run:
+Figures of the first stage from `benches/tia.sp` (`make tia`; no row takes its figures, so `signoff run` does not run it) and `benches/match.sp`, run with `signoff sim` on the schematic with wire estimates. The previous stage (commit 839d219, 150 units, no MIM, no series resistor) was run through the same decks in a design-time run:
 
 | Figure | Narrow stage, tt | ss | ff | Previous stage, tt |
 |---|---|---|---|---|
