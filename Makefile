@@ -27,9 +27,9 @@ channel: $(CHANNEL)
 lane model match tia ctle deskew offset: $(CHANNEL)
 	signoff sim signoff/armorlane.toml $@ --corner $(CORNER)
 
-# The offset bench with 200 mismatch samples, outside CI (about 9 CPU hours)
+# The offset bench with 200 mismatch samples, outside CI (about 10 CPU hours); JOBS=N keeps it to N cores
 offset200: $(CHANNEL)
-	signoff sim signoff/armorlane.toml offset --corner tt --samples 200 --out build/signoff/offset200
+	signoff sim signoff/armorlane.toml offset --corner tt --samples 200 --out build/signoff/offset200 $(if $(JOBS),-j $(JOBS))
 
 # Each block's shortest bench at every crossing of the specification's ranges, outside CI, into doc/crossings.md
 crossings: $(CHANNEL)

@@ -12,7 +12,7 @@ vcode0 ctle0 0 {vdd}
 cpad pad 0 100f
 xesd pad vdd 0 io_esd
 xfront pad out tia_out ctle2 ctle1 ctle0 vdd 0 rx_frontend
-xs2d out 0 outp outn vdd 0 rx_s2d
+xs2d out 0 vdd 0 0 0 0 outp outn vdd 0 rx_s2d
 
 * the same chain with the far transmitter at the middle of its swing, behind tx_driver's series resistor
 vtx source 0 {vdd_tx/2}
@@ -20,13 +20,13 @@ xseries source driven_pad 0 sky130_fd_pr__res_xhigh_po_5p73 l=5
 cdriven_pad driven_pad 0 100f
 xdriven_esd driven_pad vdd 0 io_esd
 xdriven_front driven_pad driven_out driven_tia ctle2 ctle1 ctle0 vdd 0 rx_frontend
-xdriven_s2d driven_out 0 driven_outp driven_outn vdd 0 rx_s2d
+xdriven_s2d driven_out 0 vdd 0 0 0 0 driven_outp driven_outn vdd 0 rx_s2d
 
 .control
 let shift = 0
 op
 let offset_mv = (v(outp) - v(outn))*1e3
-echo "pad $&v(pad) V, CTLE out $&v(out) V, rx_s2d replica $&v(xs2d.ref) V"
+echo "pad $&v(pad) V, CTLE out $&v(out) V, rx_s2d low-pass $&v(xs2d.average) V"
 echo "offset_mv = $&offset_mv"
 foreach supply 1.71 1.89
   alterparam vdd_tx = $supply

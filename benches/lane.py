@@ -29,7 +29,7 @@ VICTIM = (0x7F, "x7+x6+1")
 # give one sequence shifted, whose common edges always oppose)
 NEIGHBOURS = {"left": (0x35, "x7+x3+1"), "right": (0x5A, "x7+x4+1")}
 
-CODE_RANGES = {"ctle": 7, "trim_even": 63, "trim_odd": 63, "delay": 127}
+CODE_RANGES = {"ctle": 7, "coarse": 31, "trim_even": 63, "trim_odd": 63, "delay": 127}
 
 
 def read_codes(path, corner):
@@ -146,7 +146,7 @@ def release_time(corner):
 
 
 def build_deck(header, netlist, channel, vdd, stop, standins, codes, release, far_vdd=None):
-    """Deck of the whole lane; codes maps ctle, trim_even, trim_odd and delay to their values.
+    """Deck of the whole lane; codes maps ctle, coarse, trim_even, trim_odd and delay to their values.
 
     far_vdd puts every transmitter, its clock and its data on a supply of that voltage."""
     missing = set(CODE_RANGES) - set(codes)
@@ -227,7 +227,7 @@ def build_deck(header, netlist, channel, vdd, stop, standins, codes, release, fa
         lines.append(f"x{name}_frontend {name}_rx_pad {name}_out {name}_tia ctle2 ctle1 ctle0 {supply} 0 rx_frontend")
     lines += code_sources("ctle", "ctle", codes["ctle"], 3, vdd)
     for side in ("left", "right"):
-        lines.append(f"x{side}_s2d {side}_out 0 {side}_outp {side}_outn vdd_other 0 rx_s2d")
+        lines.append(f"x{side}_s2d {side}_out 0 vdd_other 0 0 0 0 {side}_outp {side}_outn vdd_other 0 rx_s2d")
 
     # Forwarded clock to the slicers
     lines.append("xclock_s2d clock_out rx_ck rx_ckb vdd_clock 0 rx_clk_s2d")
@@ -241,7 +241,9 @@ def build_deck(header, netlist, channel, vdd, stop, standins, codes, release, fa
 
     # Victim data path
     # The front end inverts, so the slicers take rx_s2d's outputs crossed.
-    lines.append("xs2d victim_out 0 slicer_n slicer_p vdd_rx 0 rx_s2d")
+    coarse = " ".join(f"coarse{bit}" for bit in reversed(range(5)))
+    lines.append(f"xs2d victim_out 0 {coarse} slicer_n slicer_p vdd_rx 0 rx_s2d")
+    lines += code_sources("coarse", "coarse", codes["coarse"], 5, vdd)
     even = " ".join(f"trim_even{bit}" for bit in reversed(range(6)))
     odd = " ".join(f"trim_odd{bit}" for bit in reversed(range(6)))
     lines.append(f"xslicer_even slicer_p slicer_n ck_d {even} d_even d_evenb vdd_rx 0 rx_slicer")
@@ -405,7 +407,7 @@ def main():
     parser.add_argument("--bench", choices=("lane", "model"), default="lane",
                         help="model: block simulations and the link model only; lane: then training and the "
                              "transistor lane")
-    parser.add_argument("--codes", metavar="FILE", help="JSON of the codes ctle, trim_even, trim_odd and delay, "
+    parser.add_argument("--codes", metavar="FILE", help="JSON of the codes ctle, coarse, trim_even, trim_odd and delay, "
                         "each with its value and its reason; without it the RTL trains them on the model")
     parser.add_argument("--standins", default="", help="comma-separated blocks to replace by behavioural stand-ins")
     parser.add_argument("--channel", default=str(ROOT / "build/channel/channel.sp"))
@@ -499,7 +501,8 @@ def simulate(args, standins):
         else:
             print("lane: the RTL trains in Icarus around the model", flush=True)
             trained = model_stage.train(parameters_path, ctle, run)
-            codes = {"ctle": (ctle, ctle_reason), "trim_even": tuple(trained["trim_even"]),
+            codes = {"ctle": (ctle, ctle_reason), "coarse": tuple(trained["coarse"]),
+                     "trim_even": tuple(trained["trim_even"]),
                      "trim_odd": tuple(trained["trim_odd"]), "delay": tuple(trained["delay_code"])}
             source = f"codes trained on the model at {corner}"
     except (ValueError, model_stage.StageError) as error:

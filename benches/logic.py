@@ -16,6 +16,8 @@ SEED = 1
 CASES = [
     "test_training_converges",
     "test_flag_offset_beyond_range",
+    "test_flag_coarse_beyond_range",
+    "test_flag_transmitter_idle_in_calibration",
     "test_offset_carry_step",
     "test_flag_closed_eye",
     "test_flag_stuck_wires",
@@ -111,15 +113,17 @@ def plot_trace(trace, png):
 
     data = np.load(trace)
     time_us = data["time_ns"] / 1000
-    figure, axes = plt.subplots(3, 1, figsize=(9, 8), sharex=True)
+    figure, axes = plt.subplots(4, 1, figsize=(9, 10), sharex=True)
     for wire in range(data["codes"].shape[1]):
         axes[0].plot(time_us, data["codes"][:, wire], linewidth=0.8)
-        axes[1].plot(time_us, data["trims"][:, wire, 0], linewidth=0.8)
-        axes[2].plot(time_us, data["errors"][:, wire], linewidth=0.6)
+        axes[1].plot(time_us, data["coarse"][:, wire], linewidth=0.8)
+        axes[2].plot(time_us, data["trims"][:, wire, 0], linewidth=0.8)
+        axes[3].plot(time_us, data["errors"][:, wire], linewidth=0.6)
     axes[0].set_ylabel("delay code")
-    axes[1].set_ylabel("even slicer trim")
-    axes[2].set_ylabel("checker errors of the\nlast window (128 bits)")
-    axes[2].set_xlabel("time (us)")
+    axes[1].set_ylabel("rx_s2d coarse code")
+    axes[2].set_ylabel("even slicer trim")
+    axes[3].set_ylabel("checker errors of the\nlast window (128 bits)")
+    axes[3].set_xlabel("time (us)")
     source = str(data["source"])
     axes[0].set_title(f"Training of the 16 wires, RTL in Icarus around the "
                       f"{'model' if source == 'model' else 'bench stand-in model'} (case training_converges)")
@@ -129,15 +133,16 @@ def plot_trace(trace, png):
         if len(calibrating):
             axis.axvspan(calibrating[0], calibrating[-1], color="grey", alpha=0.15)
     if len(calibrating):
-        axes[1].text(calibrating[0], axes[1].get_ylim()[1], " offset calibration", va="top", fontsize=8)
+        axes[2].text(calibrating[0], axes[2].get_ylim()[1], " offset calibration", va="top", fontsize=8)
     figure.tight_layout()
     Path(png).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(png, dpi=110)
     print(f"trace: {png}")
 
 
-def train(parameters, out, build, ctle=None):
-    """Train the RTL at one corner and write wire 0's codes with their reasons."""
+def train(parameters, out, build, ctle=None, calibration="prbs"):
+    """Train the RTL at one corner and write wire 0's codes with their reasons; calibration names what the far
+    transmitter sends through offset calibration (PRBS7 from then on)."""
     runner = runner_for(build)
     results = build / "train.xml"
     out = Path(out).resolve()
@@ -145,6 +150,7 @@ def train(parameters, out, build, ctle=None):
         out.unlink()
     run_module(runner, build, "test_armorlane", ["train_corner"], results,
                {"ARMORLANE_TRAIN_PARAMETERS": str(Path(parameters).resolve()), "ARMORLANE_TRAIN_OUT": str(out),
+                "ARMORLANE_TRAIN_CALIBRATION": calibration,
                 **({} if ctle is None else {"ARMORLANE_TRAIN_CTLE": str(ctle)})})
     cases, missing = read_results(results, ["train_corner"])
     if not out.is_file():
@@ -165,6 +171,9 @@ def main():
     parser.add_argument("--train", metavar="PARAMETERS", help="train at one corner's parameters")
     parser.add_argument("--out", help="codes JSON written by --train")
     parser.add_argument("--ctle", type=int, choices=range(8), help="CTLE code written before --train")
+    parser.add_argument("--calibration", choices=("prbs", "framing"), default="prbs",
+                        help="what the far transmitter sends through offset calibration in --train: PRBS7, or the "
+                             "framing word, whose mean is the quiescent level, as with no pad current")
     args = parser.parse_args()
     build = Path(args.build).resolve()
     build.mkdir(parents=True, exist_ok=True)
@@ -174,7 +183,7 @@ def main():
             if not args.out:
                 parser.error("--train needs --out")
             print("logic: training at one corner")
-            return 0 if train(args.train, args.out, build, args.ctle) else 1
+            return 0 if train(args.train, args.out, build, args.ctle, args.calibration) else 1
 
         started = time.time()
         print("logic: building both ends and the bench top")
@@ -205,9 +214,12 @@ def main():
                        {**environment, "ARMORLANE_PARAMETERS": str(Path(corner_file).resolve())})
             converged, missing = read_results(results, ["test_training_converges"])
             passed = converged["test_training_converges"]
-            cases[f"test_training_converges at {corner}"] = passed
-            print(f"  test_training_converges at {corner}: {'pass' if passed else 'FAIL'}"
-                  f"{' (did not run)' if missing else ''}")
+            # Two sets of one corner name keep a result each
+            label = f"test_training_converges at {corner}"
+            if label in cases:
+                label += f" ({Path(corner_file).name})"
+            cases[label] = passed
+            print(f"  {label}: {'pass' if passed else 'FAIL'}{' (did not run)' if missing else ''}")
 
         print("logic: reset test")
         run_module(runner, build, "test_reset", RESET_CASES, build / "reset.xml", environment)

@@ -16,7 +16,7 @@ cblock port pad 1u
 cpad pad 0 100f
 xesd pad vdd 0 io_esd
 xfront pad out tia_out ctle2 ctle1 ctle0 vdd 0 rx_frontend
-xload out 0 outp outn vdd 0 rx_s2d
+xload out 0 vdd 0 0 0 0 outp outn vdd 0 rx_s2d
 
 .control
 ac dec 50 1e6 4e9

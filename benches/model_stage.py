@@ -79,8 +79,15 @@ def train(parameters_path, ctle, run):
     codes = json.loads(out.read_text())
     if result.returncode != 0 or not codes.get("trained") or codes.get("source") != "model":
         raise StageError(f"training did not finish on the model: {codes.get('flags')}")
-    flags = codes["flags"]
-    if int(flags["offset"], 16) or int(flags["window"], 16) or flags["timed_out"]:
+    flags = codes.get("flags")
+    try:
+        flagged = int(flags["offset"], 16) or int(flags["coarse"], 16) or int(flags["window"], 16)
+        timed_out = flags["timed_out"]
+        if not isinstance(timed_out, bool):
+            raise TypeError("timed_out is not true or false")
+    except (KeyError, TypeError, ValueError) as error:
+        raise StageError(f"training wrote garbled flags: {flags!r}") from error
+    if flagged or timed_out:
         raise StageError(f"training flagged a failure: {flags}")
     return codes
 

@@ -1,19 +1,33 @@
-* Slicer offset before and after the trim search, one mismatch sample
+* Slicer offset on the mission path before and after the coarse and fine trim searches, one mismatch sample
+.include $ROOT/circuits/rx_frontend.sp
 
-* supply
+* supply and CTLE code
+* The code is the one the model trains at tt; calibration runs at the code the lane uses.
 vdd vdd 0 {vdd}
+vcode2 ctle2 0 0
+vcode1 ctle1 0 {vdd}
+vcode0 ctle0 0 {vdd}
 
-* rx_s2d in calibration: its input switch open, its gate on the replica trip point
+* front end with no pad current, under mismatch as the rest
+cpad pad 0 100f
+xesd pad vdd 0 io_esd
+xfront pad ctle_out tia_out ctle2 ctle1 ctle0 vdd 0 rx_frontend
+
+* rx_s2d in calibration on the low-passed CTLE output, its coarse trim set by the control section
 vcal cal 0 {vdd}
-vin in_source 0 {vdd/2}
-rin in_source in 1k $ the CTLE output, cut off by the open switch
-xs2d in cal outp outn vdd 0 rx_s2d
+vcoarse4 c4 0 {vdd}
+vcoarse3 c3 0 0
+vcoarse2 c2 0 0
+vcoarse1 c1 0 0
+vcoarse0 c0 0 0
+xs2d ctle_out cal c4 c3 c2 c1 c0 outp outn vdd 0 rx_s2d
 
-* slicer inputs: rx_s2d's outputs plus a search voltage in series, so the slicers still load rx_s2d
-eeven_p even_p outp search_even 0 0.5
-eeven_n even_n outn search_even 0 -0.5
-eodd_p odd_p outp search_odd 0 0.5
-eodd_n odd_n outn search_odd 0 -0.5
+* slicer inputs: rx_s2d's outputs crossed as in the lane, plus a search voltage in series, so the slicers
+* still load rx_s2d
+eeven_p even_p outn search_even 0 0.5
+eeven_n even_n outp search_even 0 -0.5
+eodd_p odd_p outn search_odd 0 0.5
+eodd_n odd_n outp search_odd 0 -0.5
 
 * clocks through rx_delay's output stage sizes, even on ck and odd on ckb
 vclock clock_source 0 pulse(0 {vdd} 0.09n 50p 50p 450p 1n)
@@ -49,14 +63,14 @@ xslicer_odd odd_p odd_n ckb to5 to4 to3 to2 to1 to0 q_odd qb_odd vdd 0 rx_slicer
 xload_even q_even vdd 0 demux_data
 xload_odd q_odd vdd 0 demux_data
 
-* search integrators: each decision moves the input against itself by 8 steps for 40 ns, then by one step,
-* once the operating point is past. The chain remembers its last decision, so the decisions then go round a
-* band of a few mV; the threshold is the middle of the band that the search spans
+* search integrators: each decision moves the input against itself by 32 steps for 20 ns, by 8 for 10 ns, then
+* by one step, once the operating point is past. The chain remembers its last decision, so the decisions then go
+* round a band of a few mV; the threshold is the middle of the band that the search spans
 vsearching searching 0 0
-bsearch_even search_even 0 i = v(searching) * (8 - 7 * u(time - 40n)) * 1e-12 / ({vdd} / 2 * 1e-9) * (v(q_even) - {vdd} / 2) * u(time - 0.05n)
+bsearch_even search_even 0 i = v(searching) * (32 - 24 * u(time - 20n) - 7 * u(time - 30n)) * 1e-12 / ({vdd} / 2 * 1e-9) * (v(q_even) - {vdd} / 2) * u(time - 0.05n)
 csearch_even search_even 0 1p
 rsearch_even search_even 0 1e9
-bsearch_odd search_odd 0 i = v(searching) * (8 - 7 * u(time - 40n)) * 1e-12 / ({vdd} / 2 * 1e-9) * (v(q_odd) - {vdd} / 2) * u(time - 0.05n)
+bsearch_odd search_odd 0 i = v(searching) * (32 - 24 * u(time - 20n) - 7 * u(time - 30n)) * 1e-12 / ({vdd} / 2 * 1e-9) * (v(q_odd) - {vdd} / 2) * u(time - 0.05n)
 csearch_odd search_odd 0 1p
 rsearch_odd search_odd 0 1e9
 
@@ -67,10 +81,14 @@ rsearch_odd search_odd 0 1e9
 save vdd q_even q_odd search_even search_odd
 * made in the const plot so that they outlive each analysis
 let supply = 0
+let coarse = 16
+let coarse_even = 0
+let coarse_odd = 0
+let coarse_trial = 16
 let code_even = 0
 let code_odd = 0
-let trial_even = 0
-let trial_odd = 0
+let trial_even = 32
+let trial_odd = 32
 let ones_even = 0
 let ones_odd = 0
 let raw_even = 0
@@ -81,8 +99,11 @@ let distance_even = 0
 let distance_odd = 0
 let bit = 0
 let settle = 16e-9
-let decisions = 64
+let decisions = 16
+let coarse_settle = 4e-9
+let coarse_decisions = 8
 let stop = 0
+let level = 0
 let level_even = 0
 let level_odd = 0
 let index = 0
@@ -96,36 +117,46 @@ let middle_odd = 0
 op
 let supply = v(vdd)
 
-* Eleven windows: the raw offset at code 32; six successive-approximation trials from bit 5 down, where a trial
-* bit stays while the ones are under half of 64 decisions, as the logic runs it; the result and the codes either
-* side, for the step between 31 and 32, where the nearest to half wins and the result on a tie; and the offset at
-* the trained codes. The offsets are searched at 4 mV a decision for 40 ns, then 0.5 mV.
-let window = 0
-while window lt 11
-  if window eq 0
-    let trial_even = 32
-    let trial_odd = 32
+* Twenty-one windows: the raw offset at coarse 16 and fine 32; two searches of the coarse code from bit 4 down,
+* five trials on the even slicer's decisions and five on the odd's, where a trial bit stays while that slicer's ones
+* are under half of a few decisions, as the logic runs them, and the coarse code is their midpoint; six fine trials
+* from bit 5 down on 16 decisions; the result and the fine codes either side, where the nearest to half wins and the
+* result on a tie; and the offset at the trained codes with rx_s2d back on the CTLE output, the mission path. The
+* offsets are searched at 16 mV a decision for 20 ns, 4 mV for 10 ns, then 0.5 mV. The bench is noiseless, so a
+* trial needs fewer decisions than the logic counts (64), and a 30 ps step limit moved the raw offset by 0.24 mV
+* against 15 ps, in 60 % of the time.
+while window lt 21
+  if (window ge 1) & (window le 5)
+    let coarse_trial = coarse_even + 2^(5 - window)
   end
-  if (window ge 1) & (window le 6)
-    let bit = 6 - window
+  if (window ge 6) & (window le 10)
+    let coarse_trial = coarse_odd + 2^(10 - window)
+  end
+  if window eq 11
+    let coarse = floor((coarse_even + coarse_odd + 1) / 2)
+    let coarse_trial = coarse
+  end
+  if (window ge 11) & (window le 16)
+    let bit = 16 - window
     let trial_even = code_even + 2^bit
     let trial_odd = code_odd + 2^bit
   end
-  if window eq 7
+  if window eq 17
     let trial_even = code_even
     let trial_odd = code_odd
   end
-  if window eq 8
+  if window eq 18
     let trial_even = code_even - 1 + (code_even eq 0)
     let trial_odd = code_odd - 1 + (code_odd eq 0)
   end
-  if window eq 9
+  if window eq 19
     let trial_even = code_even + 1 - (code_even eq 63)
     let trial_odd = code_odd + 1 - (code_odd eq 63)
   end
-  if window eq 10
+  if window eq 20
     let trial_even = best_even
     let trial_odd = best_odd
+    alter vcal dc = 0
   end
   let index = 0
   while index lt 6
@@ -133,20 +164,24 @@ while window lt 11
     let level_odd = supply * (floor(trial_odd / 2^index) - 2 * floor(trial_odd / 2^(index + 1)))
     alter vtrim_even$&index dc = $&level_even
     alter vtrim_odd$&index dc = $&level_odd
+    if index lt 5
+      let level = supply * (floor(coarse_trial / 2^index) - 2 * floor(coarse_trial / 2^(index + 1)))
+      alter vcoarse$&index dc = $&level
+    end
     let index = index + 1
   end
 
-  if (window eq 0) | (window eq 10)
-    * offset search: the middle of the band that the search spans in its last 40 ns
-    echo "offset: search at codes $&trial_even and $&trial_odd"
+  if (window eq 0) | (window eq 20)
+    * offset search: the middle of the band that the search spans in its last 20 ns
+    echo "offset: search at coarse $&coarse_trial, fine $&trial_even and $&trial_odd"
     alter vsearching dc = 0.5e-3
-    tran 5p 88n 0 15p
-    meas tran even_top max v(search_even) from=48n to=88n
-    meas tran even_bottom min v(search_even) from=48n to=88n
-    meas tran odd_top max v(search_odd) from=48n to=88n
-    meas tran odd_bottom min v(search_odd) from=48n to=88n
-    meas tran even_high avg v(q_even) from=48n to=88n
-    meas tran odd_high avg v(q_odd) from=48n to=88n
+    tran 5p 60n 0 30p
+    meas tran even_top max v(search_even) from=40n to=60n
+    meas tran even_bottom min v(search_even) from=40n to=60n
+    meas tran odd_top max v(search_odd) from=40n to=60n
+    meas tran odd_bottom min v(search_odd) from=40n to=60n
+    meas tran even_high avg v(q_even) from=40n to=60n
+    meas tran odd_high avg v(q_odd) from=40n to=60n
     let middle_even = (even_top + even_bottom) / 2
     let middle_odd = (odd_top + odd_bottom) / 2
     if (even_top - even_bottom - 0.5e-3) gt band
@@ -168,35 +203,52 @@ while window lt 11
   else
     * decisions at a trial code, the search voltage at zero
     alter vsearching dc = 0
-    let stop = settle + decisions * 1e-9
-    tran 5p $&stop 0 15p
-    * q holds each decision for a whole period, so its mean over the window counts the ones
-    meas tran high_even avg v(q_even) from=$&settle to=$&stop
-    meas tran high_odd avg v(q_odd) from=$&settle to=$&stop
-    let ones_even = floor(decisions * high_even / supply + 0.5)
-    let ones_odd = floor(decisions * high_odd / supply + 0.5)
-    echo "offset: window $&window codes $&trial_even $&trial_odd ones $&ones_even $&ones_odd"
-    if window le 6
-      if ones_even lt decisions / 2
-        let code_even = trial_even
+    if window le 10
+      let stop = coarse_settle + coarse_decisions * 1e-9
+      tran 5p $&stop 0 30p
+      meas tran high_even avg v(q_even) from=$&coarse_settle to=$&stop
+      meas tran high_odd avg v(q_odd) from=$&coarse_settle to=$&stop
+      let ones_even = floor(coarse_decisions * high_even / supply + 0.5)
+      let ones_odd = floor(coarse_decisions * high_odd / supply + 0.5)
+      echo "offset: coarse window $&window code $&coarse_trial ones $&ones_even $&ones_odd"
+      * a higher coarse code raises the slicer input, so a trial bit stays while the ones are too few
+      if (window le 5) & (ones_even lt (coarse_decisions / 2))
+        let coarse_even = coarse_trial
       end
-      if ones_odd lt decisions / 2
-        let code_odd = trial_odd
+      if (window ge 6) & (ones_odd lt (coarse_decisions / 2))
+        let coarse_odd = coarse_trial
       end
     else
-      if (window eq 7) | (abs(ones_even - decisions / 2) lt distance_even)
-        let best_even = trial_even
-        let distance_even = abs(ones_even - decisions / 2)
-      end
-      if (window eq 7) | (abs(ones_odd - decisions / 2) lt distance_odd)
-        let best_odd = trial_odd
-        let distance_odd = abs(ones_odd - decisions / 2)
+      let stop = settle + decisions * 1e-9
+      tran 5p $&stop 0 30p
+      * q holds each decision for a whole period, so its mean over the window counts the ones
+      meas tran high_even avg v(q_even) from=$&settle to=$&stop
+      meas tran high_odd avg v(q_odd) from=$&settle to=$&stop
+      let ones_even = floor(decisions * high_even / supply + 0.5)
+      let ones_odd = floor(decisions * high_odd / supply + 0.5)
+      echo "offset: window $&window codes $&trial_even $&trial_odd ones $&ones_even $&ones_odd"
+      if window le 16
+        if ones_even lt decisions / 2
+          let code_even = trial_even
+        end
+        if ones_odd lt decisions / 2
+          let code_odd = trial_odd
+        end
+      else
+        if (window eq 17) | (abs(ones_even - decisions / 2) lt distance_even)
+          let best_even = trial_even
+          let distance_even = abs(ones_even - decisions / 2)
+        end
+        if (window eq 17) | (abs(ones_odd - decisions / 2) lt distance_odd)
+          let best_odd = trial_odd
+          let distance_odd = abs(ones_odd - decisions / 2)
+        end
       end
     end
   end
   let window = window + 1
 end
-echo "offset: trained codes $&best_even and $&best_odd"
+echo "offset: coarse searches $&coarse_even and $&coarse_odd, trained coarse code $&coarse, fine codes $&best_even and $&best_odd"
 
 * figures
 let raw_mv = raw_even * 1e3
@@ -209,8 +261,12 @@ if (abs(trimmed_odd_mv)) gt trimmed_mv
   let trimmed_mv = abs(trimmed_odd_mv)
 end
 let flagged = 0
-let flagged = ((best_even eq 0) | (best_even eq 63)) & (distance_even gt 16)
-let flagged = flagged + (((best_odd eq 0) | (best_odd eq 63)) & (distance_odd gt 16))
+* unbalanced: more than three quarters of the decisions on one side
+let flagged = ((best_even eq 0) | (best_even eq 63)) & (distance_even gt (decisions / 4))
+let flagged = flagged + (((best_odd eq 0) | (best_odd eq 63)) & (distance_odd gt (decisions / 4)))
+let coarse_end = (coarse eq 0) | (coarse eq 31)
+echo "coarse_code = $&coarse"
+echo "coarse_end = $&coarse_end"
 echo "trim_even_code = $&best_even"
 echo "trim_odd_code = $&best_odd"
 echo "flagged_slicers = $&flagged"

@@ -12,17 +12,17 @@ iin 0 pad dc 0 ac 1
 cpad pad 0 100f
 xesd pad vdd 0 io_esd
 xfront pad out tia_out ctle2 ctle1 ctle0 vdd 0 rx_frontend
-xload out 0 outp outn vdd 0 rx_s2d
+xload out 0 vdd 0 0 0 0 outp outn vdd 0 rx_s2d
 
 * copy without pad or ESD, so its input current is the gate's
 idirect 0 direct_in dc 0 ac 1
 xdirect_front direct_in direct_out direct_tia ctle2 ctle1 ctle0 vdd 0 rx_frontend
-xdirect_load direct_out 0 direct_outp direct_outn vdd 0 rx_s2d
+xdirect_load direct_out 0 vdd 0 0 0 0 direct_outp direct_outn vdd 0 rx_s2d
 
 * copy with its input held, driven at rx_tia's output, for the core's pole with its real load
 cheld held_in 0 1
 xheld_front held_in held_out held_tia ctle2 ctle1 ctle0 vdd 0 rx_frontend
-xheld_load held_out 0 held_outp held_outn vdd 0 rx_s2d
+xheld_load held_out 0 vdd 0 0 0 0 held_outp held_outn vdd 0 rx_s2d
 iheld 0 held_tia dc 0 ac 1
 
 .control

@@ -217,7 +217,7 @@ Review of the corners
 ---------------------
 
 The landings that closed most of the corners were read as netlists and records, the clean-clone CI was run, and
-short probes were run on the landed circuits. The case below is answered here; the other cases of that review
+short probes were run on the landed circuits. The cases below are answered here; the other cases of that review
 belong to later work and stand in ``signoff/pending`` where a row or part is missing.
 
 .. list-table::
@@ -238,12 +238,32 @@ belong to later work and stand in ``signoff/pending`` where a row or part is mis
      - The locked rows ``tia_bandwidth`` and ``tia_loss`` at tt from ``match`` (479 MHz and 8.2 dB in
        ``signoff sim``), ``tia_peaking_db`` printed at every corner, the return loss at every corner and at both
        crossings of the crossings configuration, and the lane's rows on the codes that the model then chooses.
+   * - X2
+     - The chain's offset outran the trim: 68.8 mV worst after trim over 30 samples, 18 slicers flagged, a raw
+       sigma of 37 mV and a systematic -30 mV in calibration.
+     - Serious
+     - Calibration on the mission path (Y3) and a coarse trim at rx_s2d (Y4). The systematic offset, traced by a
+       run that changed only the slicers' source, is the slicers' kickback into rx_s2d's unequal output impedances
+       (about 21 mV, budgeted: the mission path carries it too). rx_ctle's and rx_tia's arrays now carry ``mult``
+       beside ``m``, without which the mismatch run took each array as one unit.
+     - ``slicer_offset_trimmed`` and ``offset_flagged_slicers`` over the 30 samples of the ``offset`` bench (4.35 mV
+       worst and no slicer flagged in ``signoff sim`` of the working tree before commit), and the 200-sample run of
+       ``make offset200`` recorded in ``doc/blocks/slicer.md``.
+   * - X3
+     - Training on the model misplaced the trims: the model took the slicer's threshold from a slicer behind
+       300 ohm, while the chain in calibration read -30 mV.
+     - Serious
+     - The block simulations measure the threshold against the fine and the coarse codes behind rx_s2d, both
+       slicers clocked with their kickback, and the noise in calibration with rx_s2d on its low-pass; the model
+       calibrates on that.
+     - The trims that the RTL trains on the model at tt against those the offset bench's search finds on the
+       transistors without mismatch (TRIMS_RECORD); the lane prints its codes and their source.
 
 Review of the plan for the narrow first stage and the offsets
 --------------------------------------------------------------
 
-One reviewer read the changed plan against the specification and the built circuits. The cases on the first stage
-and the CTLE are answered here; those on the offsets belong to later work.
+One reviewer read the changed plan against the specification and the built circuits. The cases on the first stage,
+the CTLE and the offsets are answered here; Y5 and Y7 belong to later work.
 
 .. list-table::
    :header-rows: 1
@@ -279,3 +299,27 @@ and the CTLE are answered here; those on the offsets belong to later work.
        crossing, 0.4 dB or less at code 0.
      - The boost rows at every corner and at both crossings; the model's chosen code, printed by the lane (3 at tt,
        6 at ss).
+   * - Y3
+     - Calibration on a replica swaps rx_s2d's mismatch for the replica's: the trims null A(V_ref - V_trip) while
+       the mission error is A(V_ctle - V_trip).
+     - Serious
+     - In calibration rx_s2d's transconductor takes a low-pass of the CTLE output (500 kohm and 1 pF, 320 kHz),
+       its mean with the far transmitter sending PRBS7 or the quiescent level with no pad current, so the trims null
+       the chain's offset and the far transmitter's shift on the path that carries data. The replica is gone.
+     - The ``offset`` bench: the front end, rx_s2d in calibration and both slicers under mismatch, the residual
+       measured with rx_s2d back on the CTLE output; the logic bench's case of a far transmitter not sending PRBS7.
+   * - Y4
+     - The offset did not fit the fine trim without a coarse one.
+     - Serious
+     - A 5-bit sign-and-magnitude coarse trim at rx_s2d's outn, about 18 mV a unit at tt (14.7 to 20.3 mV over
+       corners and crossings) and about ±260 mV, searched first by two successive approximations, one on each
+       slicer's decisions, whose midpoint leaves each slicer's fine trim half their difference. The range is wider
+       than the ±120 mV first planned: the spread at the slicer is 47 mV sigma, mostly rx_ctle's high-pass branches.
+     - ``slicer_offset_trimmed`` and ``offset_flagged_slicers``; the logic bench's cases of a coarse code at an end
+       code (flagged) and of slicers too far apart (flagged).
+   * - Y8
+     - A coarse search adds CI time.
+     - Moderate
+     - The bench is noiseless, so a coarse trial is 4 ns and 8 decisions and a fine trial 16 ns and 16 decisions,
+       the searches 60 ns, and the step limit 30 ps; a sample costs about what the replica bench's did.
+     - The clean-clone CI time in the README.

@@ -16,12 +16,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import waves  # noqa: E402
+from model import training  # noqa: E402
 
 UI = 500e-12
 PERIOD = 2 * UI
 SOURCE_RESISTANCE = 100
 EDGE = 50e-12
-SLICER_SOURCE_RESISTANCE = 300
 
 # Shared AC grid, log spaced so the back-termination and bias corners are resolved; whole decades,
 # since ac and noise step a partial last decade differently
@@ -33,6 +33,9 @@ LANE_CTLE_CODE = 7
 LANE_TRIM = 32
 CTLE_CODES = list(range(8))
 TRIM_CODES = [0, 16, 31, 32, 48, 63]
+LANE_COARSE = 16
+# rx_s2d's coarse trim, measured at the fine trim's centre after the fine codes
+COARSE_CODES = [0, 31]
 DELAY_CODES = [0, 32, 64, 96, 127]
 
 # Stimulus and transient lengths
@@ -367,7 +370,7 @@ def receiver_deck(header, netlist, vdd):
         "xesd pad vdd 0 io_esd",
         "xfront pad out tia_out ctle2 ctle1 ctle0 vdd 0 rx_frontend",
         "* the lane crosses rx_s2d's outputs into the slicers",
-        "xs2d out cal slicer_n slicer_p vdd 0 rx_s2d",
+        "xs2d out cal vdd 0 0 0 0 slicer_n slicer_p vdd 0 rx_s2d",
         "* one slicer evaluating and one precharging, as the two phases load it on average",
         f"vck_even ck_even 0 dc {vdd}",
         "vck_odd ck_odd 0 dc 0",
@@ -404,6 +407,12 @@ def receiver_deck(header, netlist, vdd):
         f"noise v(slicer_p, slicer_n) ipad dec {POINTS_PER_DECADE} {FREQUENCY_START:g} {FREQUENCY_STOP:g}",
         "setplot previous",
         "wrdata receiver_noise.txt inoise_spectrum onoise_spectrum",
+        "* in calibration the low-pass keeps the front end's noise from rx_s2d",
+        f"alter vcal dc = {vdd}",
+        "op",
+        f"noise v(slicer_p, slicer_n) ipad dec {POINTS_PER_DECADE} {FREQUENCY_START:g} {FREQUENCY_STOP:g}",
+        "setplot previous",
+        "wrdata receiver_calibration_noise.txt inoise_spectrum onoise_spectrum",
         "echo \"blocks: receiver_done = 1\"",
         ".endc",
         ".end",
@@ -438,6 +447,10 @@ def analyse_receiver(folder, text):
     check_grid(noise["frequency"], "receiver noise")
     if np.any(noise["inoise_spectrum"] <= 0):
         raise BlockError("input-referred noise density is not positive everywhere")
+    calibration = read_table(folder / "receiver_calibration_noise.txt", ["frequency", "inoise_spectrum", "onoise_spectrum"])
+    check_grid(calibration["frequency"], "receiver noise in calibration")
+    if np.any(calibration["onoise_spectrum"] <= 0):
+        raise BlockError("output noise density in calibration is not positive everywhere")
     lane = input_by_code[str(LANE_CTLE_CODE)]
     return {
         "frequency_hz": frequency.tolist(),
@@ -455,21 +468,25 @@ def analyse_receiver(folder, text):
         "noise_code": LANE_CTLE_CODE,
         "noise_input_a_rms_to_1p5ghz": integrate_density(frequency, noise["inoise_spectrum"], NOISE_BAND),
         "noise_output_v_rms_to_1p5ghz": integrate_density(frequency, noise["onoise_spectrum"], NOISE_BAND),
+        "calibration_noise_output_v_rms_to_1p5ghz": integrate_density(frequency, calibration["onoise_spectrum"],
+                                                                       NOISE_BAND),
     }
 
 
 # Slicer
 # The trim bias settles over about 15 clock cycles, so each code runs clocked for a window of cycles. A search
-# integrator moves the input against each decision while a PWL source steps it to the code's expected threshold;
-# the threshold is the mean input at the clock edges of the window's last cycles, where the decisions dither.
+# integrator moves the input against each decision while a PWL source steps it to the code's expected threshold.
+# Behind rx_s2d the decisions go round a band of about 4.5 mV, since the chain remembers its last decision, so the
+# threshold is the middle of the band that the input spans at the clock edges of the window's last cycles.
 SLICER_EDGE = 0.2e-9
 TRIM_FIRST_CYCLES = 80
-TRIM_CYCLES = 40
-TRIM_AVERAGE = 16
-SEARCH_STEP = 0.4e-3
+TRIM_CYCLES = 44
+TRIM_AVERAGE = 24
+# 1 mV a cycle takes the search round the band in about ten cycles, so each half of the average spans it
+SEARCH_STEP = 1e-3
 # Each window searches coarsely first: at some crossings the threshold sits 25 to 35 mV from its expected value
 SEARCH_COARSE_CYCLES = (24, 10)
-SEARCH_COARSE_GAIN = 8
+SEARCH_COARSE_GAIN = 4
 # The search reads q late in the period: near its threshold the slicer resolved more than 0.45 ns after the edge
 # at ss, -40 C, and a search on q at every instant settled where the decisions came late. It takes q's sign, since
 # q overshoots the supply by 30 mV and the steps up and down would differ by 3 %
@@ -477,18 +494,33 @@ STROBE_START = 0.75
 STROBE_WIDTH = 0.2
 SEARCH_CAPACITANCE = 1e-12
 EXPECTED_TRIM_STEP = 1.6e-3
-# Just over one fine step: the dither slips by one step now and then (at ss it moved the mean of eight cycles by
-# 0.40 mV), and at ss, -40 C the threshold at code 0 still creeps by about 0.04 mV a cycle after 80 cycles
-SETTLED = 0.45e-3
-DECISION_CYCLES = 12
+EXPECTED_COARSE_STEP = 17.5e-3
+# Just over one search step: the band's edges slip by one step now and then, and at ss, -40 C the threshold at
+# code 0 still creeps by about 0.04 mV a cycle after 80 cycles
+SETTLED = 1.1e-3
+# Behind rx_s2d the kickback's share of the threshold builds up over the first cycles, so the decisions are timed
+# after DECISION_SETTLE cycles
+DECISION_SETTLE = 16
+DECISION_CYCLES = 28
 DECISION_AVERAGE = 4
 
 
+def calibration_codes():
+    """Fine and coarse code of each window: the fine codes at coarse 16, then the coarse codes at fine 32."""
+    return ([(code, LANE_COARSE) for code in TRIM_CODES]
+            + [(LANE_TRIM, code) for code in COARSE_CODES])
+
+
+def long_window(index):
+    """The first window, where everything settles, and the coarse codes, whose threshold is known only roughly."""
+    return index == 0 or calibration_codes()[index][1] != LANE_COARSE
+
+
 def trim_windows():
-    """Start time of each trim code's window, and the end of the last."""
+    """Start time of each window, and the end of the last."""
     starts = [0.0]
-    for index in range(len(TRIM_CODES)):
-        starts.append(starts[-1] + (TRIM_FIRST_CYCLES if index == 0 else TRIM_CYCLES) * PERIOD)
+    for index in range(len(calibration_codes())):
+        starts.append(starts[-1] + (TRIM_FIRST_CYCLES if long_window(index) else TRIM_CYCLES) * PERIOD)
     return starts
 
 
@@ -501,42 +533,65 @@ def step_points(times, values, final=None):
     return points
 
 
-def slicer_sources(vdd, common):
-    """Clock, trim and input sources of the slicer decks, with the rx_delay output stage as clock driver."""
-    return [
-        f"vdd vdd 0 {vdd}",
+def calibration_sources(vdd):
+    """Both slicers behind rx_s2d on the front end with no pad current, the configuration the lane calibrates in.
+
+    rx_s2d stays on the CTLE output: in calibration it takes the output's low-passed level, which with no pad
+    current is the same level, and the offset bench measures what remains between the two. Alone here, the
+    low-pass's 0.5 us took up the kickback's charge too slowly for the windows. A series source adds
+    v(differential) to the slicer input, so the slicers still load rx_s2d and kick back into it; each is clocked
+    through rx_delay's output stage sizes, the even slicer on ck and the odd on ckb.
+    """
+    lines = [f"vdd vdd 0 {vdd}", "vcal cal 0 dc 0"]
+    lines += level_sources("ctle", LANE_CTLE_CODE, 3, vdd)
+    for name, start in (("", 0.0), ("b", UI)):
+        lines += [
+            "",
+            f"* clock{name} through rx_delay's output stage sizes behind the source resistance",
+            f"vclock{name} clock{name}_source 0 pulse(0 {vdd} {SLICER_EDGE + start - EDGE / 2 - 60e-12:.4e} "
+            f"{EDGE} {EDGE} {UI - EDGE:.4e} {PERIOD})",
+            f"rclock{name} clock{name}_source clock{name}_a {SOURCE_RESISTANCE}",
+            f"xinv1n{name} clock{name}_b clock{name}_a 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
+            f"xinv1p{name} clock{name}_b clock{name}_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94",
+            f"xinv2n{name} ck{name} clock{name}_b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            f"xinv2p{name} ck{name} clock{name}_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58",
+        ]
+    lines += [
         "",
-        "* clock through rx_delay's output stage sizes behind the source resistance",
-        f"vclock clock_source 0 pulse(0 {vdd} {SLICER_EDGE - EDGE / 2 - 60e-12:.4e} {EDGE} {EDGE} {UI - EDGE:.4e} {PERIOD})",
-        f"rclock clock_source clock_a {SOURCE_RESISTANCE}",
-        "xinv1n clock_b clock_a 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
-        "xinv1p clock_b clock_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94",
-        "xinv2n ck clock_b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "xinv2p ck clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58",
-        "",
-        "* inputs at rx_s2d's common mode behind its output resistance",
-        f"binp inp_source 0 v = {common} + v(differential) / 2",
-        f"rinp inp_source inp {SLICER_SOURCE_RESISTANCE}",
-        f"binn inn_source 0 v = {common} - v(differential) / 2",
-        f"rinn inn_source inn {SLICER_SOURCE_RESISTANCE}",
+        "* front end with no pad current into rx_s2d",
+        "cpad pad 0 100f",
+        "xesd pad vdd 0 io_esd",
+        "xfront pad out tia_out ctle2 ctle1 ctle0 vdd 0 rx_frontend",
+        "* the lane crosses rx_s2d's outputs into the slicers",
+        "xs2d out cal coarse4 coarse3 coarse2 coarse1 coarse0 slicer_n slicer_p vdd 0 rx_s2d",
+        "einp inp slicer_p differential 0 0.5",
+        "einn inn slicer_n differential 0 -0.5",
         "xslicer inp inn ck trim5 trim4 trim3 trim2 trim1 trim0 q qb vdd 0 rx_slicer",
+        "xslicer_odd inp inn ckb trim5 trim4 trim3 trim2 trim1 trim0 q_odd qb_odd vdd 0 rx_slicer",
         "xdemux q vdd 0 demux_data",
+        "xdemux_odd q_odd vdd 0 demux_data",
         DEMUX_DATA_INPUT,
     ]
+    return lines
 
 
-def slicer_deck(header, netlist, vdd, common):
-    lines = preamble("Slicer offset against trim", header, netlist)
-    lines += slicer_sources(vdd, common)
+def slicer_deck(header, netlist, vdd):
+    lines = preamble("Slicer threshold against trim, calibration configuration", header, netlist, ["rx_frontend"])
+    lines += calibration_sources(vdd)
     starts = trim_windows()
+    codes = calibration_codes()
     for bit in range(6):
-        values = [vdd if (code >> bit) & 1 else 0 for code in TRIM_CODES]
+        values = [vdd if (fine >> bit) & 1 else 0 for fine, _ in codes]
         lines.append(f"vtrim{bit} trim{bit} 0 pwl({pwl(step_points(starts, values))})")
-    expected = [(LANE_TRIM - code) * EXPECTED_TRIM_STEP for code in TRIM_CODES]
+    for bit in range(5):
+        values = [vdd if (coarse >> bit) & 1 else 0 for _, coarse in codes]
+        lines.append(f"vcoarse{bit} coarse{bit} 0 pwl({pwl(step_points(starts, values))})")
+    expected = [(LANE_TRIM - fine) * EXPECTED_TRIM_STEP - coarse_units(coarse) * EXPECTED_COARSE_STEP
+                for fine, coarse in codes]
     rate = SEARCH_STEP * SEARCH_CAPACITANCE / (vdd / 2 * PERIOD * STROBE_WIDTH)
     coarse_times, coarse_gains = [0.0], [SEARCH_COARSE_GAIN]
     for index, start in enumerate(starts[:-1]):
-        cycles = SEARCH_COARSE_CYCLES[0] if index == 0 else SEARCH_COARSE_CYCLES[1]
+        cycles = SEARCH_COARSE_CYCLES[0] if long_window(index) else SEARCH_COARSE_CYCLES[1]
         coarse_times += [start, start + cycles * PERIOD]
         coarse_gains += [SEARCH_COARSE_GAIN, 1]
     strobe = SLICER_EDGE + STROBE_START * PERIOD
@@ -544,19 +599,19 @@ def slicer_deck(header, netlist, vdd, common):
         "",
         "* expected threshold of each code, and the search integrator on q late in each period",
         f"vexpected expected 0 pwl({pwl(step_points(starts, expected))})",
-        f"vcoarse coarse 0 pwl({pwl(step_points(coarse_times, coarse_gains))})",
+        f"vgain gain 0 pwl({pwl(step_points(coarse_times, coarse_gains))})",
         f"vstrobe strobe 0 pulse(0 1 {strobe:.4e} {EDGE} {EDGE} {STROBE_WIDTH * PERIOD - EDGE:.4e} {PERIOD})",
-        f"bsearch search 0 i = {rate * vdd / 2:.6g} * tanh((v(q) - {vdd / 2}) / 0.02) * v(strobe) * v(coarse)",
+        f"bsearch search 0 i = {rate * vdd / 2:.6g} * tanh((v(q) - {vdd / 2}) / 0.02) * v(strobe) * v(gain)",
         f"csearch search 0 {SEARCH_CAPACITANCE:g}",
         "rsearch search 0 1e9",
         "bdifferential differential 0 v = v(expected) + v(search)",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(ck) v(q) v(inp) v(inn)",
+        "save v(ck) v(q) v(differential)",
         "* a 20 ps step limit stopped on a time step too small at ss, and gear moved the thresholds by 4 mV at ff",
         f"tran 5p {starts[-1]:.5e} 0 15p",
-        "wrdata slicer_trim.txt v(ck) v(q) v(inp) v(inn)",
+        "wrdata slicer_trim.txt v(ck) v(q) v(differential)",
         f"echo \"{TAG} trim_done = 1\"",
         ".endc",
         ".end",
@@ -564,11 +619,12 @@ def slicer_deck(header, netlist, vdd, common):
     return "\n".join(lines) + "\n"
 
 
-def decision_deck(header, netlist, vdd, common, threshold):
-    """Code 32, input alternating 10 mV either side of its threshold each cycle."""
-    lines = preamble("Slicer decision time", header, netlist)
-    lines += slicer_sources(vdd, common)
+def decision_deck(header, netlist, vdd, threshold):
+    """Fine code 32 and coarse 16 behind rx_s2d, the added input alternating 10 mV either side of the threshold."""
+    lines = preamble("Slicer decision time", header, netlist, ["rx_frontend"])
+    lines += calibration_sources(vdd)
     lines += level_sources("trim", LANE_TRIM, 6, vdd)
+    lines += level_sources("coarse", LANE_COARSE, 5, vdd)
     times = [0.0] + [SLICER_EDGE + cycle * PERIOD - UI / 2 for cycle in range(1, DECISION_CYCLES)]
     values = [threshold + (DECISION_INPUT if cycle % 2 == 0 else -DECISION_INPUT) for cycle in range(DECISION_CYCLES)]
     lines += [
@@ -587,8 +643,14 @@ def decision_deck(header, netlist, vdd, common, threshold):
     return "\n".join(lines) + "\n"
 
 
+def band_middle(values):
+    """Middle of the band that a search goes round."""
+    return (float(np.max(values)) + float(np.min(values))) / 2
+
+
 def trim_thresholds(time, ck, q, differential, vdd, starts, average=TRIM_AVERAGE):
-    """Mean input at the clock edges of each window's last cycles, with checks that the search dithered and settled."""
+    """Middle of the input's band at the clock edges of each window's last cycles, with checks that the search
+    changed its decisions and settled."""
     edges = waves.crossings(time, ck, vdd / 2, +1)
     thresholds = []
     for index in range(len(starts) - 1):
@@ -600,10 +662,10 @@ def trim_thresholds(time, ck, q, differential, vdd, starts, average=TRIM_AVERAGE
         decisions = waves.sample(time, q, np.minimum(last + (STROBE_START + STROBE_WIDTH / 2) * PERIOD, time[-1])) > vdd / 2
         if decisions.all() or not decisions.any():
             raise BlockError(f"trim window {index}: decisions never changed, the search did not reach the threshold")
-        drift = abs(np.mean(level[: average // 2]) - np.mean(level[average // 2:]))
+        drift = abs(band_middle(level[: average // 2]) - band_middle(level[average // 2:]))
         if drift > SETTLED:
             raise BlockError(f"trim window {index}: threshold still moving by {drift * 1e3:.2f} mV")
-        thresholds.append(float(np.mean(level)))
+        thresholds.append(band_middle(level))
     return thresholds
 
 
@@ -617,14 +679,15 @@ def fit_trim_step(codes, offsets):
     return float(-slope)
 
 
-def decision_times(time, ck, q, qb, vdd, inputs):
-    """Clock rising edge to the later of q and qb crossing mid-rail, for each decision whose q must change."""
+def decision_times(time, ck, q, qb, vdd, inputs, first_edge=1):
+    """Clock rising edge to the later of q and qb crossing mid-rail, for each decision whose q must change, from
+    clock edge first_edge on."""
     edges = waves.crossings(time, ck, vdd / 2, +1)
     q_up, q_down = waves.crossings(time, q, vdd / 2, +1), waves.crossings(time, q, vdd / 2, -1)
     qb_up, qb_down = waves.crossings(time, qb, vdd / 2, +1), waves.crossings(time, qb, vdd / 2, -1)
     results = {"rise": [], "fall": []}
     for index, edge in enumerate(edges):
-        if index == 0 or index >= len(inputs) or inputs[index] == inputs[index - 1]:
+        if index < max(first_edge, 1) or index >= len(inputs) or inputs[index] == inputs[index - 1]:
             continue
         limit = edge + PERIOD / 2
         if inputs[index] > 0:
@@ -641,30 +704,64 @@ def decision_times(time, ck, q, qb, vdd, inputs):
     return results
 
 
-def analyse_slicer(folder, vdd):
+def coarse_units(code):
+    """Units of rx_s2d's coarse trim at a code, as the training model counts them."""
+    try:
+        return int(training.coarse_units(code))
+    except ValueError as error:
+        raise BlockError(str(error)) from None
+
+
+def fit_coarse_step(codes, offsets):
+    """Step of the threshold per coarse unit, positive when a higher code lowers it; a step that isn't fails."""
+    if len(codes) != 2 or len(offsets) != 2 or coarse_units(codes[1]) <= coarse_units(codes[0]):
+        raise BlockError("the coarse step needs two codes of rising units")
+    step = (offsets[0] - offsets[1]) / (coarse_units(codes[1]) - coarse_units(codes[0]))
+    if not step > 0:
+        raise BlockError(f"the coarse trim moved the threshold by {step * 1e3:.2f} mV a unit, not down")
+    return float(step)
+
+
+def analyse_slicer(folder, vdd, chain_offset):
+    """Thresholds in the lane's terms: the added input at which the decisions split, plus the chain's offset.
+
+    The lane's replay adds the chain's offset at the slicer (the receiver deck's operating point) to the linear
+    waveform, so the threshold that the model compares with is the added input plus that offset.
+    """
     folder = Path(folder)
     starts = trim_windows()
-    data = read_table(folder / "slicer_trim.txt", ["time", "v(ck)", "v(q)", "v(inp)", "v(inn)"])
+    data = read_table(folder / "slicer_trim.txt", ["time", "v(ck)", "v(q)", "v(differential)"])
     if data["time"][-1] < starts[-1] * 0.999:
         raise BlockError(f"trim transient stopped at {data['time'][-1] * 1e9:.1f} ns")
-    offsets = trim_thresholds(data["time"], data["v(ck)"], data["v(q)"], data["v(inp)"] - data["v(inn)"], vdd, starts)
-    step = fit_trim_step(TRIM_CODES, offsets)
+    added = trim_thresholds(data["time"], data["v(ck)"], data["v(q)"], data["v(differential)"], vdd, starts)
+    thresholds = [value + chain_offset for value in added]
+    fine = thresholds[:len(TRIM_CODES)]
+    coarse = thresholds[len(TRIM_CODES):]
+    step = fit_trim_step(TRIM_CODES, fine)
     decision = read_table(folder / "slicer_decision.txt", ["time", "v(ck)", "v(q)", "v(qb)"])
     inputs = [1 if cycle % 2 == 0 else -1 for cycle in range(DECISION_CYCLES)]
-    times = decision_times(decision["time"], decision["v(ck)"], decision["v(q)"], decision["v(qb)"], vdd, inputs)
+    times = decision_times(decision["time"], decision["v(ck)"], decision["v(q)"], decision["v(qb)"], vdd, inputs,
+                           DECISION_SETTLE)
     rise = float(np.mean(times["rise"][-DECISION_AVERAGE // 2:]))
     fall = float(np.mean(times["fall"][-DECISION_AVERAGE // 2:]))
-    carry = offsets[TRIM_CODES.index(31)] - offsets[TRIM_CODES.index(32)]
+    carry = fine[TRIM_CODES.index(31)] - fine[TRIM_CODES.index(32)]
     return {
         "trim_codes": TRIM_CODES,
-        "offset_v": offsets,
+        "offset_v": fine,
         "trim_step_v": step,
         "carry_step_v": float(carry),
+        "coarse_codes": COARSE_CODES,
+        "coarse_offset_v": coarse,
+        "coarse_step_v": fit_coarse_step(COARSE_CODES, coarse),
+        "coarse_code": LANE_COARSE,
         "decision_s": worst(rise, fall),
         "decision_q_rise_s": rise,
         "decision_q_fall_s": fall,
         "decision_input_v": DECISION_INPUT,
-        "offset_definition": "inp - inn at which the decisions split evenly, clocked at 1 GHz (q high above it)",
+        "offset_definition": ("slicer input, as the lane's replay gives it (the linear waveform plus the chain's "
+                              "offset), at which the decisions split evenly; both slicers clocked at 1 GHz behind "
+                              "rx_s2d on the front end with no pad current, fine codes at coarse "
+                              f"{LANE_COARSE}, coarse codes at fine {LANE_TRIM}"),
     }
 
 
@@ -884,14 +981,16 @@ def measure(header, netlist, folder, vdd, corner, channel=None):
 
     output = deck("receiver", receiver_deck, header, netlist, vdd)
     receiver = analyse_receiver(folder, output)
-    common = receiver["common_mode_v"]
 
-    deck("slicer", slicer_deck, header, netlist, vdd, common)
-    data = read_table(folder / "slicer_trim.txt", ["time", "v(ck)", "v(q)", "v(inp)", "v(inn)"])
-    threshold = trim_thresholds(data["time"], data["v(ck)"], data["v(q)"], data["v(inp)"] - data["v(inn)"],
+    deck("slicer", slicer_deck, header, netlist, vdd)
+    data = read_table(folder / "slicer_trim.txt", ["time", "v(ck)", "v(q)", "v(differential)"])
+    threshold = trim_thresholds(data["time"], data["v(ck)"], data["v(q)"], data["v(differential)"],
                                 vdd, trim_windows())[TRIM_CODES.index(LANE_TRIM)]
-    deck("slicer_decision", decision_deck, header, netlist, vdd, common, threshold)
-    slicer = analyse_slicer(folder, vdd)
+    deck("slicer_decision", decision_deck, header, netlist, vdd, threshold)
+    slicer = analyse_slicer(folder, vdd, receiver["offset_v"])
+    slicer["noise_v"] = receiver["calibration_noise_output_v_rms_to_1p5ghz"]
+    slicer["noise_definition"] = ("rms to 1.5 GHz at the slicer input with rx_s2d in calibration, from .noise; "
+                                  "the slicers' own sampling noise is not in it")
 
     deck("driver", driver_deck, header, netlist, vdd)
     driver = analyse_driver(folder, vdd)
@@ -935,9 +1034,13 @@ def summary(parameters):
         lines.append(f"transimpedance code {code}: {dc:.0f} ohm at {frequency[0] / 1e6:g} MHz, {high:.0f} ohm at 1 GHz")
     lines.append(f"offset at the slicer input, code 7: {receiver['offset_v'] * 1e3:.2f} mV")
     lines.append(f"input noise to 1.5 GHz {receiver['noise_input_a_rms_to_1p5ghz'] * 1e6:.3f} uA rms, "
-                 f"output {receiver['noise_output_v_rms_to_1p5ghz'] * 1e3:.3f} mV rms")
+                 f"output {receiver['noise_output_v_rms_to_1p5ghz'] * 1e3:.3f} mV rms, in calibration "
+                 f"{receiver['calibration_noise_output_v_rms_to_1p5ghz'] * 1e3:.3f} mV rms")
     lines.append(f"trim step {slicer['trim_step_v'] * 1e3:.3f} mV, carry 31 to 32 {slicer['carry_step_v'] * 1e3:.3f} mV, "
                  f"offset at 32 {slicer['offset_v'][slicer['trim_codes'].index(32)] * 1e3:.2f} mV")
+    lines.append(f"coarse step {slicer['coarse_step_v'] * 1e3:.2f} mV, offsets at coarse "
+                 + ", ".join(f"{code} {value * 1e3:.1f} mV" for code, value in
+                             zip(slicer['coarse_codes'], slicer['coarse_offset_v'])))
     lines.append(f"decision {slicer['decision_s'] * 1e12:.0f} ps")
     lines.append(f"clock ck_d rise at code 0 {clock_path['ck_d_rise_s'][0] * 1e12:.0f} ps, "
                  f"step {clock_path['delay_step_s'] * 1e12:.2f} ps")

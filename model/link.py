@@ -87,6 +87,7 @@ class Parameters:
     trim_codes: np.ndarray
     trim_offsets: np.ndarray
     trim_step: float
+    coarse_step: float
     decision: float
     delay_codes: np.ndarray
     clock_rise: np.ndarray
@@ -184,6 +185,7 @@ def load_parameters(source):
         transimpedance=transimpedance, receiver_offset=receiver_offset, noise_density=noise,
         trim_codes=trim_codes, trim_offsets=trim_offsets,
         trim_step=_number(slicer, "trim_step_v", "slicer.", positive=True),
+        coarse_step=_number(slicer, "coarse_step_v", "slicer.", positive=True),
         decision=_number(slicer, "decision_s", "slicer.", positive=True),
         delay_codes=delay_codes, clock_rise=clock_rise,
         delay_step=_number(clock, "delay_step_s", "clock.", positive=True),

@@ -6,29 +6,59 @@ from model.link import SAMPLES_PER_UI
 BITS_PER_CYCLE = 8
 LATENCY_CYCLES = 5
 DELAY_CODES = 128
+COARSE_CODES = 32
+COARSE_NONE = 16
+
+# rx_s2d's calibration low-pass: corner about 320 kHz
+CALIBRATION_TIME_CONSTANT_S = 0.5e-6
+
+
+def coarse_units(code):
+    """Units of rx_s2d's coarse trim at each code, positive where it raises the slicer input.
+
+    The trim is sign and magnitude: codes 16 to 31 source 0 to 15 units and codes 15 down to 0 sink 0 to 15 units,
+    so codes 15 and 16 both add nothing. A code outside 0 to 31 or not a whole number fails.
+    """
+    array = np.asarray(code)
+    if array.dtype.kind not in "iu" or np.any(array < 0) or np.any(array >= COARSE_CODES):
+        raise ValueError(f"coarse codes must be whole numbers from 0 to {COARSE_CODES - 1}, not {code!r}")
+    return np.where(array >= COARSE_NONE, array - COARSE_NONE, array - (COARSE_NONE - 1))
 
 
 class Receiver:
-    """Slicer decisions of every wire, one 250 MHz cycle a call, from the link model's pulses."""
+    """Slicer decisions of every wire, one 250 MHz cycle a call, from the link model's pulses.
 
-    def __init__(self, link, wires=16, seed=0, skew_s=None, offsets_v=None, ctle_code=None):
+    offsets_v (wires, 2) moves each slicer's threshold up; common_offsets_v (wires,) adds to both slicers' input of a
+    wire, as rx_s2d's own mismatch does. In calibration rx_s2d reads a low-pass of the CTLE output, so the slicers
+    see the wire's low-passed level, which is the eye's centre only while the far transmitter sends balanced data.
+    """
+
+    def __init__(self, link, wires=16, seed=0, skew_s=None, offsets_v=None, ctle_code=None, common_offsets_v=None):
         self.link = link
         self.wires = wires
         self.code = link.ctle_code if ctle_code is None else ctle_code
         self.random = np.random.default_rng(seed)
         self.skew = np.zeros(wires) if skew_s is None else np.asarray(skew_s, dtype=float)
         self.offsets = np.zeros((wires, 2)) if offsets_v is None else np.asarray(offsets_v, dtype=float)
-        if self.skew.shape != (wires,) or self.offsets.shape != (wires, 2):
-            raise ValueError(f"skew_s needs shape ({wires},) and offsets_v ({wires}, 2)")
+        self.common_offsets = (np.zeros(wires) if common_offsets_v is None
+                               else np.asarray(common_offsets_v, dtype=float))
+        if self.skew.shape != (wires,) or self.offsets.shape != (wires, 2) or self.common_offsets.shape != (wires,):
+            raise ValueError(f"skew_s needs shape ({wires},), offsets_v ({wires}, 2) and common_offsets_v ({wires},)")
         parameters = link.parameters
         self.noise = link.noise_rms(self.code)
         self.calibration_noise = parameters.calibration_noise or self.noise
         self.chain_offset = parameters.receiver_offset
+        self.coarse_step = parameters.coarse_step
         self._cursors()
 
         # symbol history, oldest first; idle zeros before the first cycle
         self.history = np.full((wires, self.span + BITS_PER_CYCLE * (LATENCY_CYCLES + 1)), -0.5)
         self.cycle = 0
+
+        # calibration low-pass of each wire, from the idle level, one update a cycle
+        self.smoothing = 1.0 - np.exp(-BITS_PER_CYCLE * link.ui / CALIBRATION_TIME_CONSTANT_S)
+        self.idle_level = self._samples(np.full(wires, DELAY_CODES // 2)).mean(axis=1)
+        self.level = self.idle_level.copy()
 
     def _cursors(self):
         """Cursor tables of victim and neighbours for every wire and delay code."""
@@ -79,26 +109,40 @@ class Receiver:
         return (np.einsum("wbk,wk->wb", own, victim) + np.einsum("wbk,wk->wb", below, left)
                 + np.einsum("wbk,wk->wb", above, right))
 
-    def step(self, sent, delay_codes, trims, calibration=False):
-        """Decisions of one cycle: the demux word of every wire, bit 0 first, LATENCY_CYCLES late."""
+    def coarse_shift(self, coarse):
+        """Fall of both slicers' threshold at rx_s2d's coarse codes; codes 15 and 16 are no correction."""
+        return self.coarse_step * coarse_units(coarse)
+
+    def step(self, sent, delay_codes, trims, calibration=False, coarse=None):
+        """Decisions of one cycle: the demux word of every wire, bit 0 first, LATENCY_CYCLES late.
+
+        coarse holds rx_s2d's coarse code of each wire, 16 (no correction) when left out."""
         sent = np.asarray(sent)
         trims = np.asarray(trims, dtype=int)
+        coarse = np.full(self.wires, COARSE_NONE) if coarse is None else np.asarray(coarse, dtype=int)
         if sent.shape != (self.wires, BITS_PER_CYCLE) or np.any((sent != 0) & (sent != 1)):
             raise ValueError(f"sent needs shape ({self.wires}, {BITS_PER_CYCLE}) of 0 and 1")
         if trims.shape != (self.wires, 2) or trims.min() < 0 or trims.max() > 63:
             raise ValueError(f"trims needs shape ({self.wires}, 2) of codes 0 to 63")
+        if coarse.shape != (self.wires,) or coarse.min() < 0 or coarse.max() >= COARSE_CODES:
+            raise ValueError(f"coarse needs shape ({self.wires},) of codes 0 to {COARSE_CODES - 1}")
         self.history = np.concatenate([self.history[:, BITS_PER_CYCLE:], sent - 0.5], axis=1)
         self.cycle += 1
 
+        # calibration low-pass, in mission and calibration alike
+        samples = self._samples(delay_codes)
+        self.level += self.smoothing * (samples.mean(axis=1) - self.level)
+
         # even and odd slicers alternate along the word
-        threshold = self.offsets + self.link.slicer_threshold(trims)
+        threshold = self.offsets + self.link.slicer_threshold(trims) - self.coarse_shift(coarse)[:, None]
         threshold = np.repeat(threshold, BITS_PER_CYCLE // 2, axis=1).reshape(self.wires, 2, -1)
         threshold = threshold.transpose(0, 2, 1).reshape(self.wires, BITS_PER_CYCLE)
         if calibration:
-            signal = self.calibration_noise * self.random.standard_normal((self.wires, BITS_PER_CYCLE))
+            signal = np.repeat(self.level[:, None], BITS_PER_CYCLE, axis=1)
+            signal += self.calibration_noise * self.random.standard_normal((self.wires, BITS_PER_CYCLE))
         else:
-            signal = self._samples(delay_codes) + self.chain_offset
-            signal += self.noise * self.random.standard_normal((self.wires, BITS_PER_CYCLE))
+            signal = samples + self.noise * self.random.standard_normal((self.wires, BITS_PER_CYCLE))
+        signal += self.chain_offset + self.common_offsets[:, None]
         return (signal > threshold).astype(np.uint8)
 
     def _inside_codes(self, wire):

@@ -22,9 +22,11 @@ module armorlane_rx #(
     // Demux words, wire w in bits [8w+7:8w], bit 0 first
     input  logic [8*WIRES-1:0]   demux_q,
 
-    // To the analog, wire w: delay [7w+6:7w], even trim [12w+5:12w], odd trim [12w+11:12w+6]
+    // To the analog, wire w: delay [7w+6:7w], even trim [12w+5:12w], odd trim [12w+11:12w+6],
+    // rx_s2d coarse trim [5w+4:5w] in sign and magnitude (16 and up source, 15 and down sink)
     output logic [7*WIRES-1:0]   delay_code,
     output logic [12*WIRES-1:0]  trims,
+    output logic [5*WIRES-1:0]   coarse,
     output logic                 cal,
     output logic [2:0]           ctle,
     output logic                 demux_reset,
@@ -78,6 +80,7 @@ module armorlane_rx #(
     logic                 aligned, aligned_apb;
     logic [7*WIRES-1:0]   load_delay;
     logic [12*WIRES-1:0]  load_trims;
+    logic [5*WIRES-1:0]   load_coarse;
 
     armorlane_sync request_sync (.clock(ck125), .reset(reset_word), .data_in(request), .data_out(request_word));
     armorlane_sync acknowledge_sync (.clock(pclk), .reset(reset_apb), .data_in(acknowledge), .data_out(acknowledge_apb));
@@ -85,21 +88,21 @@ module armorlane_rx #(
 
     // Loops in the word domain; command and load values hold still while a request is open
     logic [2*WIRES-1:0] offset_flags;
-    logic [WIRES-1:0]   window_flags, align_flags;
+    logic [WIRES-1:0]   coarse_flags, window_flags, align_flags;
     logic [7*WIRES-1:0] window_start;
     logic [8*WIRES-1:0] window_width;
 
     armorlane_rx_train #(.WIRES(WIRES)) train (
         .clock(ck125), .reset(reset_word),
         .command(command), .request(request_word), .acknowledge(acknowledge),
-        .load_delay(load_delay), .load_trims(load_trims),
+        .load_delay(load_delay), .load_trims(load_trims), .load_coarse(load_coarse),
         .error_count(error_count), .ones_even(ones_even), .ones_odd(ones_odd),
         .framing_seen(framing_seen), .marker_seen(marker_seen),
         .count_clear(count_clear), .count_enable(count_enable),
-        .delay_code(delay_code), .trims(trims), .cal(cal),
+        .delay_code(delay_code), .trims(trims), .coarse(coarse), .cal(cal),
         .rotation(rotation), .word_delay(word_delay), .aligned(aligned),
-        .offset_flags(offset_flags), .window_flags(window_flags), .align_flags(align_flags),
-        .window_start(window_start), .window_width(window_width)
+        .offset_flags(offset_flags), .coarse_flags(coarse_flags), .window_flags(window_flags),
+        .align_flags(align_flags), .window_start(window_start), .window_width(window_width)
     );
 
     // Received bus
@@ -140,12 +143,13 @@ module armorlane_rx #(
         .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata), .prdata(prdata),
         .start(start), .skip_cal(skip_cal), .skip_deskew(skip_deskew),
         .timeout_limit(timeout_limit), .ctle(ctle), .delay_codes(load_delay), .trims(load_trims),
+        .coarse(load_coarse),
         .state_code(state_code), .busy(busy), .done(done), .timed_out(timed_out),
         .timeout_state(timeout_state), .clock_present(clock_present), .clock_edges(clock_edges),
         .framing_wanted(framing_wanted), .capture(capture),
-        .aligned(aligned_apb), .trained_delay(delay_code), .trained_trims(trims),
-        .offset_flags(offset_flags), .window_flags(window_flags), .align_flags(align_flags),
-        .rotation(rotation), .word_delay(word_delay),
+        .aligned(aligned_apb), .trained_delay(delay_code), .trained_trims(trims), .trained_coarse(coarse),
+        .offset_flags(offset_flags), .coarse_flags(coarse_flags), .window_flags(window_flags),
+        .align_flags(align_flags), .rotation(rotation), .word_delay(word_delay),
         .window_start(window_start), .window_width(window_width)
     );
 

@@ -19,6 +19,7 @@ module armorlane_rx_registers #(
     output logic [2:0]           ctle,
     output logic [7*WIRES-1:0]   delay_codes,
     output logic [12*WIRES-1:0]  trims,
+    output logic [5*WIRES-1:0]   coarse,
 
     // Sequencer
     input  logic [3:0]           state_code,
@@ -35,7 +36,9 @@ module armorlane_rx_registers #(
     input  logic                 aligned,
     input  logic [7*WIRES-1:0]   trained_delay,
     input  logic [12*WIRES-1:0]  trained_trims,
+    input  logic [5*WIRES-1:0]   trained_coarse,
     input  logic [2*WIRES-1:0]   offset_flags,
+    input  logic [WIRES-1:0]     coarse_flags,
     input  logic [WIRES-1:0]     window_flags,
     input  logic [WIRES-1:0]     align_flags,
     input  logic [4*WIRES-1:0]   rotation,
@@ -57,11 +60,13 @@ module armorlane_rx_registers #(
             ctle          <= 3'd7;
             delay_codes   <= {WIRES{7'd64}};
             trims         <= {2*WIRES{6'd32}};
+            coarse        <= {WIRES{5'd16}};
         end else begin
             start <= 1'b0;
             if (capture) begin
                 delay_codes <= trained_delay;
                 trims       <= trained_trims;
+                coarse      <= trained_coarse;
             end
             if (write) begin
                 case (paddr[11:6])
@@ -80,6 +85,7 @@ module armorlane_rx_registers #(
                         trims[12*paddr[5:2] +: 6]     <= pwdata[5:0];
                         trims[12*paddr[5:2] + 6 +: 6] <= pwdata[13:8];
                     end
+                    6'h05: coarse[5*paddr[5:2] +: 5] <= pwdata[4:0];
                     default: ;
                 endcase
             end
@@ -102,12 +108,14 @@ module armorlane_rx_registers #(
                     6'h10: prdata = {29'd0, ctle};
                     6'h14: prdata = {8'd0, timeout_limit};
                     6'h18: prdata = {16'd0, clock_edges};
+                    6'h1C: prdata = 32'(coarse_flags);
                     default: prdata = 32'd0;
                 endcase
                 6'h01: prdata = {25'd0, delay_codes[7*wire_index +: 7]};
                 6'h02: prdata = {18'd0, trims[12*wire_index + 6 +: 6], 2'd0, trims[12*wire_index +: 6]};
                 6'h03: prdata = {26'd0, word_delay[2*wire_index +: 2], rotation[4*wire_index +: 4]};
                 6'h04: prdata = {16'd0, window_width[8*wire_index +: 8], 1'b0, window_start[7*wire_index +: 7]};
+                6'h05: prdata = {27'd0, coarse[5*wire_index +: 5]};
                 default: prdata = 32'd0;
             endcase
         end

@@ -1,8 +1,10 @@
 // Offset, deskew and alignment loops
 module armorlane_rx_train #(
-    parameter int WIRES        = 16,
-    parameter int SETTLE_WORDS = 7,
-    parameter int COUNT_WORDS  = 8
+    parameter int WIRES            = 16,
+    parameter int SETTLE_WORDS     = 7,
+    parameter int COUNT_WORDS      = 8,
+    // Words for rx_s2d's calibration low-pass to settle: 8 time constants of 0.5 us at 8 ns a word
+    parameter int CAL_SETTLE_WORDS = 512
 ) (
     input  logic                  clock,
     input  logic                  reset,
@@ -13,6 +15,7 @@ module armorlane_rx_train #(
     output logic                  acknowledge,
     input  logic [7*WIRES-1:0]    load_delay,
     input  logic [12*WIRES-1:0]   load_trims,
+    input  logic [5*WIRES-1:0]    load_coarse,
 
     // Lane counters and word detectors
     input  logic [8*WIRES-1:0]    error_count,
@@ -23,9 +26,11 @@ module armorlane_rx_train #(
     output logic                  count_clear,
     output logic                  count_enable,
 
-    // Codes to the analog, wire w: delay [7w+6:7w], even trim [12w+5:12w], odd trim [12w+11:12w+6]
+    // Codes to the analog, wire w: delay [7w+6:7w], even trim [12w+5:12w], odd trim [12w+11:12w+6],
+    // rx_s2d coarse trim [5w+4:5w] in sign and magnitude (16 and up source, 15 and down sink)
     output logic [7*WIRES-1:0]    delay_code,
     output logic [12*WIRES-1:0]   trims,
+    output logic [5*WIRES-1:0]    coarse,
     output logic                  cal,
 
     // Alignment of each lane
@@ -35,6 +40,7 @@ module armorlane_rx_train #(
 
     // Results
     output logic [2*WIRES-1:0]    offset_flags,
+    output logic [WIRES-1:0]      coarse_flags,
     output logic [WIRES-1:0]      window_flags,
     output logic [WIRES-1:0]      align_flags,
     output logic [7*WIRES-1:0]    window_start,
@@ -46,9 +52,16 @@ module armorlane_rx_train #(
     localparam logic [2:0] COMMAND_SWEEP = 3'd3;
     localparam logic [2:0] COMMAND_ALIGN = 3'd4;
     localparam int SLICERS = 2 * WIRES;
+    localparam int CAL_SETTLE_BITS = $clog2(CAL_SETTLE_WORDS + 1);
+
+    // A coarse trial counts one word: 8 decisions of the slicer searched; the flag trial counts both slicers, 16
+    localparam logic [6:0] COARSE_SLICER_HALF = 7'd4;
+    localparam logic [4:0] COARSE_DECISIONS   = 5'd16;
+    localparam logic [4:0] COARSE_QUARTER     = 5'd4;
 
     typedef enum logic [4:0] {
         IDLE, LOAD_WAIT,
+        CAL_SETTLE, COARSE_TRIAL, COARSE_DECIDE, COARSE_NEXT, COARSE_CHECK, COARSE_FLAG,
         CAL_TRIAL, CAL_DECIDE, CHECK_TRIAL, CHECK_DECIDE, CAL_END,
         SWEEP_HOME, SWEEP_UPDATE, SWEEP_CENTRE, SWEEP_RAMP,
         ALIGN_ROTATE, ALIGN_CHECK, ALIGN_SWEPT, MARK_START, MARK_WAIT, MARK_COLLECT, MARK_DELAY,
@@ -60,10 +73,14 @@ module armorlane_rx_train #(
     logic [6:0] step;
     logic [1:0] attempt;
     logic [1:0] marker_count;
+    logic       single_word;
+    logic       coarse_odd;
+    logic [CAL_SETTLE_BITS-1:0] cal_wait;
 
     logic [7*WIRES-1:0]   target;
     logic [6*SLICERS-1:0] search_code, best_code;
     logic [6*SLICERS-1:0] best_distance;
+    logic [5*WIRES-1:0]   coarse_code, coarse_even;
     logic [8*WIRES-1:0]   run_length;
     logic [7*WIRES-1:0]   run_start;
     logic [WIRES-1:0]     locked, seen, framing_before;
@@ -81,6 +98,23 @@ module armorlane_rx_train #(
     // Distance of a ones count from half of the window
     function automatic logic [5:0] imbalance(input logic [6:0] ones);
         return (ones >= 7'd32) ? 6'(ones - 7'd32) : 6'(7'd32 - ones);
+    endfunction
+
+    // Ones of the even or the odd slicer of one wire in the last window
+    function automatic logic [6:0] side_ones(input int wire_index, input logic odd_side,
+                                             input logic [7*WIRES-1:0] even, input logic [7*WIRES-1:0] odd);
+        return odd_side ? odd[7*wire_index +: 7] : even[7*wire_index +: 7];
+    endfunction
+
+    // Midpoint of two coarse codes, rounded up
+    function automatic logic [4:0] midpoint(input logic [4:0] first, input logic [4:0] second);
+        return 5'((6'(first) + 6'(second) + 6'd1) >> 1);
+    endfunction
+
+    // Ones of both slicers of one wire in the last window
+    function automatic logic [4:0] wire_ones(input int wire_index, input logic [7*WIRES-1:0] even,
+                                             input logic [7*WIRES-1:0] odd);
+        return 5'(even[7*wire_index +: 7] + odd[7*wire_index +: 7]);
     endfunction
 
     // Codes of the linear check: the search result, one below, one above
@@ -136,7 +170,14 @@ module armorlane_rx_train #(
             target        <= {WIRES{7'd64}};
             delay_code    <= {WIRES{7'd64}};
             trims         <= {SLICERS{6'd32}};
+            coarse        <= {WIRES{5'd16}};
             cal           <= 1'b0;
+            single_word   <= 1'b0;
+            coarse_odd    <= 1'b0;
+            cal_wait      <= '0;
+            coarse_code   <= '0;
+            coarse_even   <= '0;
+            coarse_flags  <= '0;
             search_code   <= '0;
             best_code     <= '0;
             best_distance <= '0;
@@ -172,14 +213,20 @@ module armorlane_rx_train #(
                         COMMAND_LOAD: begin
                             target <= load_delay;
                             trims  <= load_trims;
+                            coarse <= load_coarse;
                             state  <= LOAD_WAIT;
                         end
+                        // The fine trims stay at no correction while the coarse search runs
                         COMMAND_CAL: begin
                             cal          <= 1'b1;
+                            trims        <= {SLICERS{6'd32}};
                             search_code  <= '0;
+                            coarse_code  <= '0;
+                            coarse_odd   <= 1'b0;
                             offset_flags <= '0;
-                            step         <= 7'd5;
-                            state        <= CAL_TRIAL;
+                            coarse_flags <= '0;
+                            cal_wait     <= CAL_SETTLE_BITS'(CAL_SETTLE_WORDS - 1);
+                            state        <= CAL_SETTLE;
                         end
                         COMMAND_SWEEP: begin
                             target       <= '0;
@@ -208,7 +255,7 @@ module armorlane_rx_train #(
                 // Window of SETTLE_WORDS then COUNT_WORDS counted words
                 MEASURE_SETTLE: begin
                     if (timer == 8'd0) begin
-                        timer <= 8'(COUNT_WORDS - 1);
+                        timer <= single_word ? 8'd0 : 8'(COUNT_WORDS - 1);
                         state <= MEASURE_COUNT;
                     end else timer <= timer - 8'd1;
                 end
@@ -218,7 +265,78 @@ module armorlane_rx_train #(
                     else timer <= timer - 8'd1;
                 end
 
-                // Successive approximation of every trim at once
+                // Calibration low-pass settling
+                CAL_SETTLE: begin
+                    if (cal_wait == '0) begin
+                        single_word <= 1'b1;
+                        step        <= 7'd4;
+                        state       <= COARSE_TRIAL;
+                    end else cal_wait <= cal_wait - 1'b1;
+                end
+
+                // Two successive approximations of every wire's coarse code at once, one word a trial: the first on
+                // the even slicer's decisions, then the second on the odd slicer's, one after the other
+                COARSE_TRIAL: begin
+                    for (int w = 0; w < WIRES; w++)
+                        coarse[5*w +: 5] <= coarse_code[5*w +: 5] | (5'd1 << step[2:0]);
+                    timer        <= 8'(SETTLE_WORDS - 1);
+                    return_state <= COARSE_DECIDE;
+                    state        <= MEASURE_SETTLE;
+                end
+
+                COARSE_DECIDE: begin
+                    // A higher coarse code raises the slicer input, so a trial bit stays only while ones are too few
+                    for (int w = 0; w < WIRES; w++)
+                        if (side_ones(w, coarse_odd, ones_even, ones_odd) < COARSE_SLICER_HALF)
+                            coarse_code[5*w +: 5] <= coarse_code[5*w +: 5] | (5'd1 << step[2:0]);
+                    if (step == 7'd0) state <= COARSE_NEXT;
+                    else begin
+                        step  <= step - 7'd1;
+                        state <= COARSE_TRIAL;
+                    end
+                end
+
+                // A search balances one slicer only, so the wire takes the midpoint of its two slicers' codes and
+                // each fine trim is left about half their difference. Codes 15 and 16 add the same, so across them
+                // the midpoint of the codes lies from half a unit below to one unit above the midpoint of the units.
+                COARSE_NEXT: begin
+                    if (!coarse_odd) begin
+                        coarse_even <= coarse_code;
+                        coarse_code <= '0;
+                        coarse_odd  <= 1'b1;
+                        step        <= 7'd4;
+                        state       <= COARSE_TRIAL;
+                    end else begin
+                        for (int w = 0; w < WIRES; w++)
+                            coarse_code[5*w +: 5] <= midpoint(coarse_even[5*w +: 5], coarse_code[5*w +: 5]);
+                        state <= COARSE_CHECK;
+                    end
+                end
+
+                // One more short trial at the final code: code 0 was never tried by the searches, and code 31 only
+                // says that the ones were too few, not by how much
+                COARSE_CHECK: begin
+                    coarse       <= coarse_code;
+                    timer        <= 8'(SETTLE_WORDS - 1);
+                    return_state <= COARSE_FLAG;
+                    state        <= MEASURE_SETTLE;
+                end
+
+                // A wire is out of the coarse range when three quarters of its decisions still lie on one side at an
+                // end code; a wire balanced within the noise at an end code is not flagged
+                COARSE_FLAG: begin
+                    for (int w = 0; w < WIRES; w++)
+                        coarse_flags[w] <= (coarse_code[5*w +: 5] == 5'd31
+                                            && wire_ones(w, ones_even, ones_odd) <= COARSE_QUARTER)
+                                           || (coarse_code[5*w +: 5] == 5'd0
+                                               && wire_ones(w, ones_even, ones_odd)
+                                                  >= COARSE_DECISIONS - COARSE_QUARTER);
+                    single_word <= 1'b0;
+                    step        <= 7'd5;
+                    state       <= CAL_TRIAL;
+                end
+
+                // Successive approximation of every fine trim at once
                 CAL_TRIAL: begin
                     for (int s = 0; s < SLICERS; s++)
                         trims[6*s +: 6] <= search_code[6*s +: 6] | (6'd1 << step[2:0]);

@@ -39,6 +39,9 @@ SLICER_AT_32 = -1.37e-3
 TRIM_STEP = 1.577e-3
 DECISION = 213e-12
 
+# rx_s2d coarse trim at tt: step of one unit at the slicer
+COARSE_STEP = 18e-3
+
 # rx_delay at tt; the path ahead of it is a placeholder that puts code 80 near the eye centre
 DELAY_CODES = (0, 32, 64, 96, 127)
 DELAY_LINE = (1396e-12, 1619e-12, 1840e-12, 2062e-12, 2277e-12)
@@ -132,7 +135,7 @@ def parameters(terminated=True):
         "slicer": {
             "trim_codes": trim_codes.tolist(),
             "offset_v": (SLICER_AT_32 - (trim_codes - 32) * TRIM_STEP).tolist(),
-            "trim_step_v": TRIM_STEP, "decision_s": DECISION,
+            "trim_step_v": TRIM_STEP, "coarse_step_v": COARSE_STEP, "decision_s": DECISION,
         },
         "clock": {
             "delay_codes": list(DELAY_CODES), "ck_d_rise_s": clock.tolist(),

@@ -78,7 +78,23 @@ def test_trim_thresholds_fail_while_still_moving():
     ck = square(time, 0.2e-9)
     q = square(time, 0.4e-9, high_time=1e-9, period=2e-9)
     with pytest.raises(blocks.BlockError, match="still moving"):
-        blocks.trim_thresholds(time, ck, q, time * 2e5, VDD, starts, average=6)  # 0.2 mV a ns, 0.6 mV between halves
+        blocks.trim_thresholds(time, ck, q, time * 5e5, VDD, starts, average=6)  # 0.5 mV a ns, 1.5 mV between halves
+
+
+def test_trim_thresholds_take_the_middle_of_a_band():
+    starts = [0.0, 40e-9]
+    time = np.arange(0, 40e-9, 5e-12)
+    ck = square(time, 0.2e-9)
+    edges = waves.crossings(time, ck, VDD / 2, +1)
+    # the search climbs 1 mV a cycle from 2 to 6 mV, stays a cycle and falls back: its mean is 4.33 mV, its middle 4
+    levels = [2e-3 + 1e-3 * min(index % 6, 4) for index in range(len(edges))]
+    differential = np.zeros_like(time)
+    q = np.zeros_like(time)
+    for edge, level in zip(edges, levels):
+        differential[(time >= edge - 0.5e-9) & (time < edge + 0.5e-9)] = level
+        q[(time >= edge + 0.2e-9) & (time < edge + 1.2e-9)] = VDD if level > 5.5e-3 else 0
+    found = blocks.trim_thresholds(time, ck, q, differential, VDD, starts, average=12)
+    assert found == pytest.approx([4e-3], abs=0.02e-3)
 
 
 def test_trim_thresholds_accept_a_slow_creep():
@@ -121,6 +137,37 @@ def test_decision_fails_when_q_does_not_follow():
     time, ck, _, _, inputs = decision_waves(200e-12, 180e-12, 150e-12, 170e-12)
     with pytest.raises(blocks.BlockError):
         blocks.decision_times(time, ck, np.full_like(time, VDD), np.zeros_like(time), VDD, inputs)
+
+
+def test_decision_skips_the_edges_before_the_first_timed_one():
+    time, ck, q, qb, inputs = decision_waves(200e-12, 180e-12, 150e-12, 170e-12)
+    # q and qb hold their start for the first two decisions, as a chain still settling would
+    held = time < 2.2e-9
+    q = np.where(held, VDD, q)
+    qb = np.where(held, 0, qb)
+    with pytest.raises(blocks.BlockError):
+        blocks.decision_times(time, ck, q, qb, VDD, inputs)
+    found = blocks.decision_times(time, ck, q, qb, VDD, inputs, first_edge=3)
+    assert np.mean(found["rise"]) == pytest.approx(200e-12, abs=2e-12)
+    assert np.mean(found["fall"]) == pytest.approx(170e-12, abs=2e-12)
+
+
+# Coarse trim of rx_s2d
+def test_coarse_units_are_sign_and_magnitude():
+    assert [blocks.coarse_units(code) for code in (0, 1, 14, 15, 16, 17, 31)] == [-15, -14, -1, 0, 0, 1, 15]
+    for code in (-1, 32):
+        with pytest.raises(blocks.BlockError):
+            blocks.coarse_units(code)
+
+
+def test_coarse_step_over_thirty_units():
+    assert blocks.fit_coarse_step([0, 31], [0.27, -0.24]) == pytest.approx(0.017, rel=1e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_coarse_step([0, 31], [-0.24, 0.27])
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_coarse_step([31, 0], [-0.24, 0.27])
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_coarse_step([0], [0.27])
 
 
 # Impedance and grids

@@ -307,6 +307,7 @@ def test_analysis_faults_are_caught(tmp_path, name):
 
 # Codes from outside
 GOOD_CODES = {"ctle": {"value": 5, "reason": "widest model eye"},
+              "coarse": {"value": 19, "reason": "offset calibration, rx_s2d"},
               "trim_even": {"value": 30, "reason": "offset calibration, even slicer"},
               "trim_odd": {"value": 35, "reason": "offset calibration, odd slicer"},
               "delay": {"value": 77, "reason": "centre of the trained eye"}}
@@ -316,7 +317,8 @@ def test_codes_read_with_reasons(tmp_path):
     path = tmp_path / "codes.json"
     path.write_text(json.dumps({"corner": "tt", **GOOD_CODES}))
     codes = lane.read_codes(path, "tt")
-    assert codes == {"ctle": (5, "widest model eye"), "trim_even": (30, "offset calibration, even slicer"),
+    assert codes == {"ctle": (5, "widest model eye"), "coarse": (19, "offset calibration, rx_s2d"),
+                     "trim_even": (30, "offset calibration, even slicer"),
                      "trim_odd": (35, "offset calibration, odd slicer"), "delay": (77, "centre of the trained eye")}
 
 
@@ -324,6 +326,7 @@ def test_codes_read_with_reasons(tmp_path):
     {"ctle": None}, {"delay": {"value": 128, "reason": "x"}}, {"trim_even": {"value": -1, "reason": "x"}},
     {"trim_odd": {"value": 3.0, "reason": "x"}}, {"ctle": {"value": 5, "reason": " "}}, {"ctle": {"value": 5}},
     {"ctle": 5}, {"trim": {"value": 1, "reason": "x"}}, {"corner": "ss"}, {"delay": {"value": True, "reason": "x"}},
+    {"coarse": {"value": 32, "reason": "x"}}, {"coarse": None},
 ])
 def test_codes_bad_file_fails(tmp_path, change):
     content = {**GOOD_CODES, **change}
@@ -353,9 +356,11 @@ def code_levels(deck, prefix, width):
 
 
 def test_deck_takes_the_given_codes():
-    codes = {"ctle": 5, "trim_even": 30, "trim_odd": 35, "delay": 77}
+    codes = {"ctle": 5, "coarse": 19, "trim_even": 30, "trim_odd": 35, "delay": 77}
     deck, _ = lane.build_deck("header.spice", "cells.spice", "channel.sp", VDD, 50e-9, [], codes, RELEASE)
     assert code_levels(deck, "ctle", 3) == 5
+    assert code_levels(deck, "coarse", 5) == 19
+    assert "xs2d victim_out 0 coarse4 coarse3 coarse2 coarse1 coarse0 slicer_n slicer_p vdd_rx 0 rx_s2d" in deck
     assert code_levels(deck, "trim_even", 6) == 30
     assert code_levels(deck, "trim_odd", 6) == 35
     assert code_levels(deck, "code", 7) == 77
@@ -365,7 +370,7 @@ def test_deck_takes_the_given_codes():
 
 def test_deck_neighbours_are_not_shifted_copies():
     _, bits = lane.build_deck("header.spice", "cells.spice", "channel.sp", VDD, 50e-9, [],
-                              {"ctle": 7, "trim_even": 32, "trim_odd": 32, "delay": 80}, RELEASE)
+                              {"ctle": 7, "coarse": 16, "trim_even": 32, "trim_odd": 32, "delay": 80}, RELEASE)
     left, right = bits["left"], bits["right"]
     assert all(not np.array_equal(left[:127], right[k:k + 127]) for k in range(len(right) - 127))
     assert bits["victim"][:14].tolist() == [1, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1]
@@ -373,7 +378,7 @@ def test_deck_neighbours_are_not_shifted_copies():
 
 def test_deck_saves_what_the_analysis_reads():
     deck, _ = lane.build_deck("header.spice", "cells.spice", "channel.sp", VDD, 50e-9, [],
-                              {"ctle": 7, "trim_even": 32, "trim_odd": 32, "delay": 80}, RELEASE)
+                              {"ctle": 7, "coarse": 16, "trim_even": 32, "trim_odd": 32, "delay": 80}, RELEASE)
     save = next(line for line in deck.splitlines() if line.startswith("save "))
     for vector in ("v(left_serial)", "v(right_serial)", "v(victim_serial)", "v(ck_d)", "v(ckb_d)", "i(vvdd_delay)"):
         assert vector in save.split()
@@ -383,7 +388,7 @@ def test_deck_saves_what_the_analysis_reads():
 
 
 def test_deck_puts_the_far_transmitter_on_its_own_supply():
-    codes = {"ctle": 7, "trim_even": 32, "trim_odd": 32, "delay": 80}
+    codes = {"ctle": 7, "coarse": 16, "trim_even": 32, "trim_odd": 32, "delay": 80}
     same, _ = lane.build_deck("header.spice", "cells.spice", "channel.sp", VDD, 50e-9, [], codes, RELEASE)
     far, _ = lane.build_deck("header.spice", "cells.spice", "channel.sp", VDD, 50e-9, [], codes, RELEASE, 1.89)
     assert "vdd_far" not in same

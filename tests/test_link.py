@@ -40,7 +40,7 @@ def flat_parameters(driver_ohm=50.0, input_ohm=50.0, transimpedance_ohm=100.0, i
                      "transimpedance": {str(n): copy.deepcopy(code) for n in range(8)},
                      "offset_v": 0.0, "noise_input_a_per_rthz": [noise] * len(frequency), "io_esd_f": io_esd},
         "slicer": {"trim_codes": [0, 16, 31, 32, 48, 63], "offset_v": [0.048, 0.024, 0.0015, 0.0, -0.024, -0.0465],
-                   "trim_step_v": 1.5e-3, "decision_s": 2e-10},
+                   "trim_step_v": 1.5e-3, "coarse_step_v": 10e-3, "decision_s": 2e-10},
         "clock": {"delay_codes": [0, 64, 127], "ck_d_rise_s": [1.0e-9, 1.5e-9, 2.0e-9], "delay_step_s": 7.9e-12},
     }
 

@@ -93,7 +93,7 @@ def test_fault_is_caught(tmp_path):
     """Under the planted checker fault the stuck-wire case fails."""
     print("logic: stuck-wire case on a copy with the checker fault")
     copy = tmp_path / "copy"
-    for folder in ("rtl", "benches", "measure", "tests"):
+    for folder in ("rtl", "benches", "measure", "model", "tests"):
         shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
     patch = ROOT / "tests" / "faults" / "rx_checker_no_runs.patch"
     applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
@@ -129,6 +129,8 @@ def test_train_writes_codes(tmp_path):
         value, reason = codes[key]
         assert isinstance(value, int) and len(reason) > 20
     assert "stand-in" in codes["delay_code"][1]
+    assert isinstance(codes["coarse"][0], int) and 0 <= codes["coarse"][0] <= 31 and len(codes["coarse"][1]) > 20
+    assert int(codes["flags"]["coarse"], 16) == 0
     typed = json.loads(parameters.read_text())["standin"]
     link = standin_training.StandinLink(**{k: np.array(v) if isinstance(v, list) else v for k, v in typed.items()})
     first, last = standin_training.Receiver(link).eye_codes(0)

@@ -1,4 +1,6 @@
 # Model stage of the lane bench
+import json
+import subprocess
 import sys
 from pathlib import Path
 
@@ -95,3 +97,38 @@ def test_ctle_choice_takes_the_largest_eye_in_both_orders():
 def test_training_without_parameters_fails(tmp_path):
     with pytest.raises(model_stage.StageError):
         model_stage.train(tmp_path / "missing.json", 7, tmp_path)
+
+
+def fake_training(monkeypatch, flags):
+    """Logic runs replaced by one that writes codes with the given flags."""
+    def run(command, **_):
+        out = Path(command[command.index("--out") + 1])
+        out.write_text(json.dumps({"trained": True, "source": "model", "flags": flags}))
+        return subprocess.CompletedProcess(command, 0, "trained\n", "")
+    monkeypatch.setattr(model_stage.subprocess, "run", run)
+
+
+CLEAN = {"offset": "0x0", "coarse": "0x0", "window": "0x0", "align": "0x0", "timed_out": False}
+
+
+@pytest.mark.parametrize("flag", ["offset", "coarse", "window"])
+def test_training_with_a_flag_is_refused(tmp_path, monkeypatch, flag):
+    fake_training(monkeypatch, CLEAN)
+    assert model_stage.train(tmp_path / "parameters.json", 7, tmp_path)["flags"] == CLEAN
+    for value in ("0x1", "0x8000"):
+        fake_training(monkeypatch, {**CLEAN, flag: value})
+        print(f"training with {flag} flags {value}")
+        with pytest.raises(model_stage.StageError, match="flagged"):
+            model_stage.train(tmp_path / "parameters.json", 7, tmp_path)
+
+
+def test_training_timed_out_or_with_garbled_flags_is_refused(tmp_path, monkeypatch):
+    fake_training(monkeypatch, {**CLEAN, "timed_out": True})
+    with pytest.raises(model_stage.StageError, match="flagged"):
+        model_stage.train(tmp_path / "parameters.json", 7, tmp_path)
+    without_coarse = {key: value for key, value in CLEAN.items() if key != "coarse"}
+    for garbled in (without_coarse, {**CLEAN, "coarse": "many"}, {**CLEAN, "timed_out": "no"}, None):
+        fake_training(monkeypatch, garbled)
+        print(f"training with flags {garbled!r}")
+        with pytest.raises(model_stage.StageError, match="garbled"):
+            model_stage.train(tmp_path / "parameters.json", 7, tmp_path)

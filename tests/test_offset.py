@@ -15,13 +15,14 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 STEP = 1.5e-3
 
 
-def run_bench(tmp_path, even, odd, hysteresis=0.0):
-    """The offset deck at tt with stand-in rx_s2d and slicers; its printed figures."""
+def run_bench(tmp_path, even, odd, hysteresis=0.0, common=0.0, coarse_step=10e-3):
+    """The offset deck at tt with stand-in front end, rx_s2d and slicers; its printed figures."""
     deck = (ROOT / "benches/offset.sp").read_text()
     deck = deck.replace("q_odd qb_odd vdd 0 rx_slicer\n", "q_odd qb_odd vdd 0 rx_slicer_odd\n")
     assert "rx_slicer_odd" in deck
     title, body = deck.split("\n", 1)
-    params = f".param even_offset={even} odd_offset={odd} trim_step={STEP} hysteresis={hysteresis}\n"
+    params = (f".param even_offset={even} odd_offset={odd} trim_step={STEP} hysteresis={hysteresis} "
+              f"common_offset={common} coarse_step={coarse_step}\n")
     text = title + "\n" + kit.header("tt") + params + f".include {STANDINS}\n" + body.replace("$ROOT", str(ROOT))
     (tmp_path / "offset.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "offset.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
@@ -35,14 +36,18 @@ def code_and_residual(offset):
     return code, offset - (code - 32) * STEP
 
 
-@pytest.mark.parametrize("even, odd", [(10.4e-3, -20e-3), (-20e-3, 10.4e-3)])
+# rx_s2d 47 mV below with 10 mV coarse units: the slicer at +4 mV balances at code 21 (5 units, +3 mV), the one at
+# -2 mV at 20, and their midpoint rounds up to 21
+@pytest.mark.parametrize("even, odd", [(4e-3, -2e-3), (-2e-3, 4e-3)])
 def test_known_thresholds_in_both_orders(tmp_path, even, odd):
-    figures, _ = run_bench(tmp_path, even, odd)
-    even_code, even_left = code_and_residual(even)
-    odd_code, odd_left = code_and_residual(odd)
+    figures, _ = run_bench(tmp_path, even, odd, common=-47e-3)
+    shift = -47e-3 + 5 * 10e-3
+    even_code, even_left = code_and_residual(even - shift)
+    odd_code, odd_left = code_and_residual(odd - shift)
+    assert float(figures["coarse_code"]) == 21 and float(figures["coarse_end"]) == 0
     assert float(figures["trim_even_code"]) == even_code and float(figures["trim_odd_code"]) == odd_code
-    assert float(figures["raw_mv"]) == pytest.approx(even * 1e3, abs=0.3)
-    assert float(figures["raw_odd_mv"]) == pytest.approx(odd * 1e3, abs=0.3)
+    assert float(figures["raw_mv"]) == pytest.approx((even + 47e-3) * 1e3, abs=0.3)
+    assert float(figures["raw_odd_mv"]) == pytest.approx((odd + 47e-3) * 1e3, abs=0.3)
     assert float(figures["trimmed_even_mv"]) == pytest.approx(even_left * 1e3, abs=0.3)
     assert float(figures["trimmed_odd_mv"]) == pytest.approx(odd_left * 1e3, abs=0.3)
     assert float(figures["trimmed_mv"]) == pytest.approx(max(abs(even_left), abs(odd_left)) * 1e3, abs=0.3)
@@ -56,14 +61,25 @@ def test_hysteresis_shows_as_a_band_around_the_same_middle(tmp_path):
     assert float(figures["raw_odd_mv"]) == pytest.approx(-20.0, abs=0.5)
 
 
-def test_out_of_range_slicer_is_flagged_and_its_residual_shown(tmp_path):
-    figures, _ = run_bench(tmp_path, 60e-3, 0.0)
-    assert float(figures["trim_even_code"]) == 63
-    assert float(figures["flagged_slicers"]) == 1
-    assert float(figures["trimmed_mv"]) == pytest.approx(60 - 31 * STEP * 1e3, abs=0.3)
+# The slicers 125 mV apart: their coarse searches end at 22 and 8, the midpoint 15 adds nothing, and each slicer is
+# left beyond the fine trim's 46.5 and 48 mV
+def test_slicers_too_far_apart_are_flagged_and_their_residual_shown(tmp_path):
+    figures, _ = run_bench(tmp_path, 60e-3, -65e-3)
+    assert float(figures["coarse_code"]) == 15
+    assert float(figures["trim_even_code"]) == 63 and float(figures["trim_odd_code"]) == 0
+    assert float(figures["flagged_slicers"]) == 2
+    assert float(figures["trimmed_mv"]) == pytest.approx(65 - 32 * STEP * 1e3, abs=0.3)
+
+
+def test_common_offset_beyond_the_coarse_range_ends_at_an_end_code(tmp_path):
+    figures, _ = run_bench(tmp_path, 30e-3, 25e-3, common=200e-3)
+    assert float(figures["coarse_code"]) == 0 and float(figures["coarse_end"]) == 1
+    assert float(figures["raw_mv"]) == pytest.approx(-170, abs=0.5)
+    assert float(figures["flagged_slicers"]) == 0
+    assert float(figures["trimmed_mv"]) < STEP * 1e3
 
 
 def test_offset_beyond_the_search_prints_no_offset(tmp_path):
-    figures, output = run_bench(tmp_path, 200e-3, 0.0)
+    figures, output = run_bench(tmp_path, 400e-3, -5e-3)
     assert "did not settle" in output
     assert "trimmed_mv" not in figures and "raw_mv" not in figures

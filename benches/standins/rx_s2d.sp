@@ -1,5 +1,5 @@
 * Single-to-differential stand-in
-.subckt rx_s2d in cal outp outn vdd vss
+.subckt rx_s2d in cal coarse4 coarse3 coarse2 coarse1 coarse0 outp outn vdd vss
 vtrip trip vss 0.9
 eplus rawp trip in trip 1.5
 eminus rawn trip in trip -1.5

@@ -5,6 +5,7 @@ import sys
 import time
 from pathlib import Path
 
+import cocotb
 import numpy as np
 from cocotb.triggers import ClockCycles, Lock, RisingEdge, Timer
 
@@ -19,7 +20,9 @@ UI_S = 5e-10
 
 # Receive registers
 CONTROL, STATUS, OFFSET_FLAGS, WIRE_FLAGS, CTLE, TIMEOUT, CLOCK_EDGES = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18
-DELAY, TRIM, ALIGN, WINDOW = 0x40, 0x80, 0xC0, 0x100
+COARSE_FLAGS = 0x1C
+DELAY, TRIM, ALIGN, WINDOW, COARSE = 0x40, 0x80, 0xC0, 0x100, 0x140
+COARSE_NONE = 16
 
 # Transmit registers and modes
 MODE = 0x00
@@ -42,12 +45,13 @@ def model_source():
 
 
 def make_receiver(seed, skew_s=None, offsets_v=None, standin=None, parameters=None, standin_only=False,
-                  ctle_code=None):
+                  ctle_code=None, common_offsets_v=None):
     """A Receiver: model.training's at a corner's parameters when it exists, else the stand-in from typed values.
 
     Parameters come from the argument or from ARMORLANE_PARAMETERS (a parameters JSON). Named parameters with no
     model to read them are an error, so a run never falls back to the stand-in unnoticed. A case that needs a
-    made-up trim curve asks for the stand-in alone."""
+    made-up trim curve asks for the stand-in alone. offsets_v moves each slicer's threshold on the model and its input
+    on the stand-in; common_offsets_v adds to both slicers' input of a wire on either."""
     parameters = None if standin_only else parameters or os.environ.get("ARMORLANE_PARAMETERS")
     if isinstance(parameters, dict) and "standin" in parameters:
         standin, parameters = parameters["standin"], None
@@ -57,9 +61,17 @@ def make_receiver(seed, skew_s=None, offsets_v=None, standin=None, parameters=No
         from model.link import Link
         from model.training import Receiver
         link = Link.from_parameters(parameters)
-        return Receiver(link, wires=WIRES, seed=seed, skew_s=skew_s, offsets_v=offsets_v, ctle_code=ctle_code)
+        return Receiver(link, wires=WIRES, seed=seed, skew_s=skew_s, offsets_v=offsets_v, ctle_code=ctle_code,
+                        common_offsets_v=common_offsets_v)
     link = standin_training.StandinLink(**(standin or default_standin(seed)))
-    return standin_training.Receiver(link, wires=WIRES, seed=seed, skew_s=skew_s, offsets_v=offsets_v)
+    return standin_training.Receiver(link, wires=WIRES, seed=seed, skew_s=skew_s, offsets_v=offsets_v,
+                                     common_offsets_v=common_offsets_v)
+
+
+def coarse_step_v(receiver):
+    """Step of one coarse unit at the slicer, on the model or on the stand-in."""
+    step = getattr(receiver, "coarse_step", None)
+    return receiver.link.coarse_step_v if step is None else step
 
 
 def receiver_source():
@@ -83,8 +95,8 @@ class FaultyWires:
         self.closed = list(closed)
         self.rng = np.random.default_rng(seed + 1000)
 
-    def step(self, sent, delay_codes, trims, calibration):
-        received = self.receiver.step(sent, delay_codes, trims, calibration)
+    def step(self, sent, delay_codes, trims, calibration=False, coarse=None):
+        received = self.receiver.step(sent, delay_codes, trims, calibration, coarse)
         if not calibration:
             for wire in self.closed:
                 received[wire] = self.rng.integers(0, 2, 8, dtype=np.uint8)
@@ -138,6 +150,7 @@ class Lane:
         self.rx_lock = Lock()
         self.tx_lock = Lock()
         self.after_framing = PRBS
+        self.after_calibration = None
         self.framing_delay_ns = 0
         self.crossings_before = int(dut.crossing_violations.value)
 
@@ -208,6 +221,7 @@ class Lane:
             sent = np.unpackbits(np.frombuffer(sent_bytes, dtype=np.uint8), bitorder="little").reshape(WIRES, 8)
             codes = fields(dut.delay_code.value.to_unsigned(), 7, WIRES)
             trims = fields(dut.trims.value.to_unsigned(), 6, 2 * WIRES).reshape(WIRES, 2)
+            coarse = fields(dut.coarse.value.to_unsigned(), 5, WIRES)
             calibration = dut.cal.value == 1
 
             if before is not None:
@@ -219,7 +233,7 @@ class Lane:
                 last_change[moved] = self.cycles
             before = codes
 
-            received = self.receiver.step(sent, codes, trims, calibration)
+            received = self.receiver.step(sent, codes, trims, calibration, coarse)
             packed = np.packbits(received.reshape(-1), bitorder="little").tobytes()
             dut.feed.value = int.from_bytes(packed, "little")
 
@@ -229,16 +243,31 @@ class Lane:
                 if self.counting and not counting:
                     self.window_errors = fields(dut.rx.error_count.value.to_unsigned(), 8, WIRES)
                 self.counting = counting
-                self.trace.append((self.cycles * 4.0, codes, trims.copy(), self.window_errors, int(calibration)))
+                self.trace.append((self.cycles * 4.0, codes, trims.copy(), self.window_errors, int(calibration),
+                                   coarse))
             self.python_s += time.perf_counter() - begun
+
+    # The far end's mode once calibration ends, for a far end that is late to send PRBS7
+    async def after_calibration_mode(self):
+        dut = self.dut
+        while dut.cal.value != 1:
+            await RisingEdge(dut.ck125)
+        while dut.cal.value == 1:
+            await RisingEdge(dut.ck125)
+        self.dut._log.info("calibration ended: the far end sends mode %d", self.after_calibration)
+        await self.tx_mode(self.after_calibration)
 
     def start(self, cocotb):
         cocotb.start_soon(self.loop())
         cocotb.start_soon(self.far_end())
 
     # Training through the registers
-    async def train(self, skip_cal=False, skip_deskew=False, poll=64, limit=40000, full=True):
-        await self.tx_mode(PRBS)
+    async def train(self, skip_cal=False, skip_deskew=False, poll=64, limit=40000, full=True, mode=PRBS):
+        """Training with the far end in mode; a far end not yet in PRBS7 switches to it once calibration ends."""
+        await self.tx_mode(mode)
+        if mode != PRBS:
+            self.after_calibration = PRBS
+            cocotb.start_soon(self.after_calibration_mode())
         await self.rx_write(CONTROL, 1 | (int(skip_cal) << 1) | (int(skip_deskew) << 2))
         waited = 0
         while waited < limit:
@@ -253,7 +282,7 @@ class Lane:
         out = {"finished": finished, "status": status, "busy": bool(status & 0x10), "done": bool(status & 0x20),
                "timed_out": bool(status & 0x40), "clock_present": bool(status & 0x80),
                "aligned": bool(status & 0x100), "timeout_state": (status >> 12) & 0xF,
-               "offset_flags": await self.rx_read(OFFSET_FLAGS)}
+               "offset_flags": await self.rx_read(OFFSET_FLAGS), "coarse_flags": await self.rx_read(COARSE_FLAGS)}
         wire_flags = await self.rx_read(WIRE_FLAGS)
         out["window_flags"] = wire_flags & 0xFFFF
         out["align_flags"] = wire_flags >> 16
@@ -262,6 +291,7 @@ class Lane:
         out["delay"] = [await self.rx_read(DELAY + 4 * w) for w in range(WIRES)]
         trims = [await self.rx_read(TRIM + 4 * w) for w in range(WIRES)]
         out["trims"] = [(t & 0x3F, (t >> 8) & 0x3F) for t in trims]
+        out["coarse"] = [await self.rx_read(COARSE + 4 * w) & 0x1F for w in range(WIRES)]
         alignment = [await self.rx_read(ALIGN + 4 * w) for w in range(WIRES)]
         out["rotation"] = [a & 0xF for a in alignment]
         out["word_delay"] = [(a >> 4) & 3 for a in alignment]
@@ -269,11 +299,13 @@ class Lane:
         out["window"] = [(v & 0x7F, (v >> 8) & 0xFF) for v in windows]
         return out
 
-    async def restore(self, delay_codes, trims):
-        """Write stored codes for a training that skips both searches."""
+    async def restore(self, delay_codes, trims, coarse=None):
+        """Write stored codes for a training that skips both searches; coarse codes at no correction unless given."""
+        coarse = [COARSE_NONE] * WIRES if coarse is None else coarse
         for wire in range(WIRES):
             await self.rx_write(DELAY + 4 * wire, int(delay_codes[wire]))
             await self.rx_write(TRIM + 4 * wire, int(trims[wire][0]) | (int(trims[wire][1]) << 8))
+            await self.rx_write(COARSE + 4 * wire, int(coarse[wire]))
 
     # Whole 256-bit words through the lane in mission mode
     async def bus_check(self, words, seed, settle=24):

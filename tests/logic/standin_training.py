@@ -1,20 +1,38 @@
 """Stand-in receiver for the logic bench."""
+import sys
+from pathlib import Path
+
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from model.training import coarse_units  # noqa: E402
 
 UI_S = 5e-10
 CODES = 128
+BITS_PER_CYCLE = 8
+COARSE_CODES = 32
+COARSE_NONE = 16
+
+# rx_s2d's calibration low-pass
+CALIBRATION_TIME_CONSTANT_S = 0.5e-6
 
 
 class StandinLink:
-    """Eye windows in delay codes, slicer trim behaviour and faults of one made-up corner."""
+    """Eye windows in delay codes, slicer trim behaviour and faults of one made-up corner.
+
+    swing_v is the slicer input of a long run of ones above the eye centre (of zeros below it), which is never less
+    than the eye's half height."""
 
     def __init__(self, eye_centre, eye_width, delay_step_s=7e-12, trim_step_v=1.5e-3, carry_v=0.0,
-                 noise_v=0.4e-3, eye_half_height_v=40e-3, stuck=None, latency_cycles=1):
+                 noise_v=0.4e-3, eye_half_height_v=40e-3, stuck=None, latency_cycles=1, coarse_step_v=10e-3,
+                 swing_v=80e-3):
         self.eye_centre = np.asarray(eye_centre, dtype=float)
         self.eye_width = np.asarray(eye_width, dtype=float)
         self.delay_step_s = delay_step_s
         self.trim_step_v = trim_step_v
         self.carry_v = carry_v
+        self.coarse_step_v = coarse_step_v
+        self.swing_v = swing_v
         self.noise_v = noise_v
         self.eye_half_height_v = eye_half_height_v
         self.stuck = dict(stuck or {})
@@ -32,13 +50,17 @@ class StandinLink:
         codes = np.asarray(codes)
         return -((codes - 32) * self.trim_step_v + self.carry_v * (codes >= 32))
 
+    def coarse_v(self, coarse):
+        """rx_s2d's coarse correction, added to both slicers' input: a higher code gives more ones."""
+        return coarse_units(coarse) * self.coarse_step_v
+
 
 class Receiver:
     """Same calls as model.training.Receiver: step() once per 250 MHz cycle, eye_codes() for checks."""
 
     HISTORY = 128
 
-    def __init__(self, link, wires=16, seed=0, skew_s=None, offsets_v=None):
+    def __init__(self, link, wires=16, seed=0, skew_s=None, offsets_v=None, common_offsets_v=None):
         self.link = link
         self.wires = wires
         self.rng = np.random.default_rng(seed)
@@ -47,6 +69,9 @@ class Receiver:
         self.skew_bits = np.floor(skew_ui + 1e-9).astype(int)
         self.centre = link.eye_centre + (skew_ui - self.skew_bits) * link.ui_codes
         self.offsets_v = np.zeros((wires, 2)) if offsets_v is None else np.asarray(offsets_v, dtype=float)
+        self.common_offsets_v = np.zeros(wires) if common_offsets_v is None else np.asarray(common_offsets_v, float)
+        if self.offsets_v.shape != (wires, 2) or self.common_offsets_v.shape != (wires,):
+            raise ValueError(f"offsets_v needs shape ({wires}, 2) and common_offsets_v ({wires},)")
         self.history = np.zeros((wires, self.HISTORY), dtype=np.uint8)
         self.base_delay = 8 * link.latency_cycles + 4
         self.positions = np.arange(8)
@@ -54,19 +79,35 @@ class Receiver:
         # Even bits from the even slicer
         self.parity = self.positions % 2
 
+        # Calibration low-pass of each wire, from the idle level
+        self.smoothing = 1.0 - np.exp(-BITS_PER_CYCLE * UI_S / CALIBRATION_TIME_CONSTANT_S)
+        self.level = np.full(wires, -link.swing_v)
+
     def _eye_index(self, codes):
         """Whole UIs between the sampling point and the eye centre, and the distance in codes."""
         offset = np.asarray(codes, dtype=float) - self.centre
         index = np.round(offset / self.link.ui_codes)
         return index.astype(int), np.abs(offset - index * self.link.ui_codes)
 
-    def step(self, sent, delay_codes, trims, calibration):
+    def input_offset(self, trims, coarse):
+        """Each slicer's input offset from the eye centre after both trims."""
+        return (self.offsets_v + self.common_offsets_v[:, None] + self.link.coarse_v(coarse)[:, None]
+                - self.link.correction_v(np.asarray(trims)))
+
+    def step(self, sent, delay_codes, trims, calibration=False, coarse=None):
         sent = np.asarray(sent, dtype=np.uint8)
+        coarse = np.full(self.wires, COARSE_NONE) if coarse is None else np.asarray(coarse, dtype=int)
+        if coarse.shape != (self.wires,) or coarse.min() < 0 or coarse.max() >= COARSE_CODES:
+            raise ValueError(f"coarse needs shape ({self.wires},) of codes 0 to {COARSE_CODES - 1}")
         self.history = np.concatenate([self.history[:, 8:], sent], axis=1)
 
-        # Calibration: offset only, plus noise
+        # Calibration low-pass of the sent level, in mission and calibration alike
+        self.level += self.smoothing * ((2.0 * sent.mean(axis=1) - 1.0) * self.link.swing_v - self.level)
+        offset = self.input_offset(trims, coarse)
+
+        # Calibration: the low-passed level and the offsets, plus noise
         if calibration:
-            residual = self.offsets_v - self.link.correction_v(np.asarray(trims))
+            residual = offset + self.level[:, None]
             noise = self.rng.normal(0.0, self.link.noise_v, size=(self.wires, 8))
             received = (residual[:, self.parity] + noise > 0).astype(np.uint8)
         else:
@@ -76,8 +117,7 @@ class Receiver:
             columns = self.HISTORY - 8 + self.positions[None, :] - delay[:, None]
             received = np.take_along_axis(self.history, columns, axis=1)
             closed = (self.link.eye_width <= 0) | (distance > self.link.eye_width / 2)
-            residual = np.abs(self.offsets_v - self.link.correction_v(np.asarray(trims)))
-            closed_slicer = residual > self.link.eye_half_height_v
+            closed_slicer = np.abs(offset) > self.link.eye_half_height_v
             bad = closed[:, None] | closed_slicer[:, self.parity]
             if bad.any():
                 toss = self.rng.integers(0, 2, size=received.shape, dtype=np.uint8)

@@ -40,6 +40,7 @@ module tb_armorlane;
     logic [WIRES-1:0]     ck4;
     logic [7*WIRES-1:0]   delay_code;
     logic [12*WIRES-1:0]  trims;
+    logic [5*WIRES-1:0]   coarse;
     logic                 cal, demux_reset, rx_valid, framing_wanted;
     logic [2:0]           ctle;
     logic [16*WIRES-1:0]  rx_data;
@@ -54,7 +55,7 @@ module tb_armorlane;
         .pclk(pclk), .reset_n(reset_n), .psel(rx_psel), .penable(rx_penable), .pwrite(rx_pwrite),
         .paddr(rx_paddr), .pwdata(rx_pwdata), .prdata(rx_prdata), .pready(rx_pready), .pslverr(rx_pslverr),
         .ck250(ck250), .ck125(ck125), .ck4(ck4), .demux_q(demux_q),
-        .delay_code(delay_code), .trims(trims), .cal(cal), .ctle(ctle), .demux_reset(demux_reset),
+        .delay_code(delay_code), .trims(trims), .coarse(coarse), .cal(cal), .ctle(ctle), .demux_reset(demux_reset),
         .rx_data(rx_data), .rx_valid(rx_valid), .framing_wanted(framing_wanted)
     );
 

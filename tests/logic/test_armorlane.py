@@ -6,11 +6,14 @@ from pathlib import Path
 import cocotb
 import numpy as np
 
-from lane_bench import (ALIGN, CTLE, STATE_ALIGN, STATE_CLOCK, TIMEOUT, UI_S, WIRES, FaultyWires, Lane, default_standin,
-                        eye_centres, make_receiver, model_source, receiver_source,
-                        write_json)
+from lane_bench import (ALIGN, CTLE, FRAMING, MISSION, PRBS, STATE_ALIGN, STATE_CLOCK, TIMEOUT, UI_S, WIRES,
+                        FaultyWires, Lane, coarse_step_v, default_standin, eye_centres, make_receiver, model_source,
+                        receiver_source, write_json)
 
 TRIM_STEP_V = 1.5e-3
+# The fine trim's reach either side of code 32 on the stand-in's curve; the model's is a little wider
+FINE_RANGE_V = 47e-3
+COARSE_REACH_UNITS = 15
 
 
 def skews_with_late_wire(seed, late_wire=6):
@@ -22,6 +25,35 @@ def skews_with_late_wire(seed, late_wire=6):
 
 def offsets(seed, spread_v=30e-3):
     return np.random.default_rng(seed + 7).uniform(-spread_v, spread_v, (WIRES, 2))
+
+
+def coarse_unit_v(seed):
+    """The coarse unit of the receiver that make_receiver gives a case, 10 mV on the stand-in."""
+    return coarse_step_v(make_receiver(seed, standin=default_standin(seed)))
+
+
+def fine_room_v(unit_v):
+    """Slicer offsets either side that the fine trims still take after the coarse midpoint, with 5 mV to spare.
+
+    The midpoint leaves each fine trim half the two slicers' difference plus up to one coarse unit, or one and a half
+    where the two searches end either side of codes 15 and 16: 27 mV at the stand-in's 10 mV unit, 15 mV at the
+    model's 18 mV."""
+    return FINE_RANGE_V - 1.5 * unit_v - 5e-3
+
+
+def common_offsets(seed, spread_v=100e-3):
+    """rx_s2d's own offset of each wire, common to its two slicers."""
+    return np.random.default_rng(seed + 8).uniform(-spread_v, spread_v, WIRES)
+
+
+def flag_names(result):
+    """The flags and failures a training ended with, by name."""
+    names = [name for name in ("coarse_flags", "offset_flags", "window_flags", "align_flags") if result[name]]
+    if result["timed_out"]:
+        names.append(f"timed out in state {result['timeout_state']}")
+    if not result["finished"]:
+        names.append("not finished")
+    return names
 
 
 def finish(dut, lane, case, checks, details):
@@ -45,28 +77,57 @@ def finish(dut, lane, case, checks, details):
 async def test_training_converges(dut):
     """Full training: every sampling point inside the model's eye, trims near the offsets, bus words intact."""
     seed = 11
-    receiver = make_receiver(seed, skew_s=skews_with_late_wire(seed), offsets_v=offsets(seed),
-                             standin=default_standin(seed))
+    # Slicer offsets as wide as the fine trims take after the coarse midpoint, up to 30 mV either side
+    step = coarse_unit_v(seed)
+    spread = min(30e-3, fine_room_v(step))
+    dut._log.info("coarse unit %.1f mV: slicer offsets up to %.1f mV either side", step * 1e3, spread * 1e3)
+    receiver = make_receiver(seed, skew_s=skews_with_late_wire(seed), offsets_v=offsets(seed, spread),
+                             common_offsets_v=common_offsets(seed), standin=default_standin(seed))
     lane = Lane(dut, receiver, trace=bool(os.environ.get("ARMORLANE_TRACE")))
     await lane.reset(phases_ps=[(w * 250 + 37) % 4000 for w in range(WIRES)])
     lane.start(cocotb)
     result = await lane.train()
-    dut._log.info("training: %s", {k: result[k] for k in ("done", "timed_out", "delay", "trims")})
+    dut._log.info("training: %s", {k: result[k] for k in ("done", "timed_out", "delay", "trims", "coarse")})
 
     # a code in the eye of any UI samples its own bit; the bus check below shows the word order held
     inside = [receiver.inside_eye(wire, result["delay"][wire]) for wire in range(WIRES)]
     checks = {"done": result["done"] and not result["timed_out"],
-              "no_flags": not (result["offset_flags"] or result["window_flags"] or result["align_flags"]),
+              "no_flags": not (result["offset_flags"] or result["coarse_flags"] or result["window_flags"]
+                               or result["align_flags"]),
               "sampling_points_inside_eye": all(inside)}
-    details = {"result": result, "eye_codes": [receiver.eye_codes(w) for w in range(WIRES)]}
+    details = {"result": result, "eye_codes": [receiver.eye_codes(w) for w in range(WIRES)],
+               "coarse_step_mv": step * 1e3, "slicer_offset_spread_mv": spread * 1e3}
 
-    # Offset left after the trims, on the stand-in's trim curve; on the model the lane's threshold margin holds it
+    # Offset left after the trims: on the stand-in's trim curve within two steps; on the model within the project's
+    # 12 mV row for the mission path, from the eye's centre, which the PRBS7 mean (1/127 of the swing) moves
+    # The wire's offset after the coarse code alone, the mean of its two slicers, is what the midpoint of the two
+    # searches leaves: up to one and a half units, more the low-passed level's wander about the eye's centre, about
+    # 0.5 mV on the stand-in and up to about 12 mV on the model
     link = getattr(receiver, "link", None)
-    details["residual_check"] = "stand-in trim curve" if hasattr(link, "correction_v") else "lane threshold margin"
+    trims, coarse = np.array(result["trims"]), np.array(result["coarse"])
+    flat = np.full((WIRES, 2), 32)
     if hasattr(link, "correction_v"):
-        residual = receiver.offsets_v - link.correction_v(np.array(result["trims"]))
+        details["residual_check"] = "stand-in trim curve"
+        residual = receiver.input_offset(trims, coarse)
+        wire_residual = receiver.input_offset(flat, coarse).mean(axis=1)
+        wander = 2e-3
         details["residual_offset_mv"] = np.round(residual * 1e3, 2).tolist()
         checks["trims_within_two_steps"] = bool(np.all(np.abs(residual) <= 2 * TRIM_STEP_V))
+    else:
+        details["residual_check"] = "model threshold against the eye's centre"
+
+        def offset_at(fine):
+            return (receiver.offsets + link.slicer_threshold(fine) - receiver.coarse_shift(coarse)[:, None]
+                    - receiver.chain_offset - receiver.common_offsets[:, None])
+        residual = offset_at(trims)
+        wire_residual = offset_at(flat).mean(axis=1)
+        wander = 15e-3
+        details["residual_offset_mv"] = np.round(residual * 1e3, 2).tolist()
+        details["prbs7_mean_level_mv"] = np.round(-receiver.idle_level / 127 * 1e3, 2).tolist()
+        checks["offset_after_trim_within_12_mv"] = bool(np.all(np.abs(residual) <= 12e-3))
+    details["wire_offset_after_coarse_mv"] = np.round(wire_residual * 1e3, 2).tolist()
+    checks["coarse_midpoint_within_one_and_a_half_units"] = bool(np.all(np.abs(wire_residual)
+                                                                        <= 1.5 * step + wander))
 
     bus = await lane.bus_check(48, seed)
     checks["bus_words_after_training"] = bus["match"]
@@ -79,6 +140,7 @@ async def test_training_converges(dut):
                  trims=np.array([t[2] for t in lane.trace]),
                  errors=np.array([t[3] for t in lane.trace]),
                  calibration=np.array([t[4] for t in lane.trace]),
+                 coarse=np.array([t[5] for t in lane.trace]),
                  eye_codes=np.array([receiver.eye_codes(w) for w in range(WIRES)]),
                  source=receiver_source())
     finish(dut, lane, "training_converges", checks, details)
@@ -86,31 +148,97 @@ async def test_training_converges(dut):
 
 @cocotb.test()
 async def test_flag_offset_beyond_range(dut):
-    """Slicers offset by 60 mV against a trim range of 47 mV end flagged, the others not."""
+    """Two slicers of one wire far apart: the coarse midpoint leaves each half their difference give or take one and
+    a half coarse units, beyond the fine trim's 47 mV, so both slicers of that wire end flagged at opposite end codes,
+    and no other slicer. On the stand-in's 10 mV unit the slicers lie 67 mV either side of the wire's offset."""
     seed = 12
-    offset_v = offsets(seed, 20e-3)
-    offset_v[3, 0] = 60e-3
-    offset_v[10, 1] = -60e-3
-    receiver = make_receiver(seed, offsets_v=offset_v, standin=default_standin(seed))
+    unit = coarse_unit_v(seed)
+    beyond = FINE_RANGE_V + 1.5 * unit + 5e-3
+    offset_v = offsets(seed, min(20e-3, fine_room_v(unit)))
+    offset_v[3] = (beyond, -beyond)
+    offset_v[10] = (-beyond, beyond)
+    receiver = make_receiver(seed, offsets_v=offset_v, common_offsets_v=common_offsets(seed, 50e-3),
+                             standin=default_standin(seed))
     lane = Lane(dut, receiver)
     await lane.reset()
     lane.start(cocotb)
     await lane.restore(eye_centres(receiver), [(32, 32)] * WIRES)
     result = await lane.train(skip_deskew=True)
-    expected = (1 << (2 * 3)) | (1 << (2 * 10 + 1))
+    expected = (3 << (2 * 3)) | (3 << (2 * 10))
+    # offsets_v raises the stand-in's input, which a low trim code takes back, and the model's threshold
+    high_input = (0, 63) if receiver_source() == "standin" else (63, 0)
     checks = {"finished": result["done"] and not result["timed_out"],
-              "flagged_exactly": result["offset_flags"] == expected,
-              "end_codes": result["trims"][3][0] == 0 and result["trims"][10][1] == 63}
+              "both_slicers_of_wires_3_and_10_only": result["offset_flags"] == expected,
+              "wire_3_end_codes": tuple(result["trims"][3]) == high_input,
+              "wire_10_end_codes": tuple(result["trims"][10]) == high_input[::-1],
+              "no_coarse_flags": result["coarse_flags"] == 0}
     finish(dut, lane, "flag_offset_beyond_range", checks,
-           {"offset_flags": hex(result["offset_flags"]), "expected": hex(expected), "trims": result["trims"]})
+           {"slicer_offset_mv": beyond * 1e3, "offset_flags": hex(result["offset_flags"]), "expected": hex(expected),
+            "coarse_flags": hex(result["coarse_flags"]), "trims": result["trims"], "coarse": result["coarse"]})
+
+
+@cocotb.test()
+async def test_flag_coarse_beyond_range(dut):
+    """Wire 7's common offset lies 100 mV beyond the coarse range of 15 units, and so beyond the fine one too: coarse
+    code 0 with its coarse flag and both slicers flagged. Wire 12's lies 25 mV beyond the coarse range only: coarse
+    code 31 with its coarse flag, the fine trims take the rest unflagged. No other wire is flagged. On the stand-in's
+    10 mV unit the two offsets are +250 mV and -175 mV."""
+    seed = 23
+    reach = COARSE_REACH_UNITS * coarse_unit_v(seed)
+    common = common_offsets(seed, 80e-3)
+    common[7] = reach + 100e-3
+    common[12] = -(reach + 25e-3)
+    receiver = make_receiver(seed, offsets_v=offsets(seed, 10e-3), common_offsets_v=common,
+                             standin=default_standin(seed))
+    lane = Lane(dut, receiver)
+    await lane.reset()
+    lane.start(cocotb)
+    await lane.restore(eye_centres(receiver), [(32, 32)] * WIRES)
+    result = await lane.train(skip_deskew=True)
+    checks = {"finished": result["done"] and not result["timed_out"],
+              "coarse_flags_on_wires_7_and_12": result["coarse_flags"] == (1 << 7) | (1 << 12),
+              "coarse_end_codes": result["coarse"][7] == 0 and result["coarse"][12] == 31,
+              "offset_flags_on_wire_7_only": result["offset_flags"] == 3 << (2 * 7),
+              "wire_7_trims_at_end_code": result["trims"][7] == (0, 0)}
+    finish(dut, lane, "flag_coarse_beyond_range", checks,
+           {"common_offsets_mv": np.round(common * 1e3, 1).tolist(), "coarse_flags": hex(result["coarse_flags"]), "offset_flags": hex(result["offset_flags"]),
+            "coarse": result["coarse"], "trims": result["trims"]})
+
+
+@cocotb.test()
+async def test_flag_transmitter_idle_in_calibration(dut):
+    """The far end sends a constant 0 through calibration and PRBS7 only after it. Calibration then nulls the idle
+    level instead of the eye's centre: either the correction runs out (coarse or offset flags), or it reaches that
+    level, which lies at least half an eye from the centre, and deskew finds no window. The training must not end
+    clean."""
+    seed = 24
+    receiver = make_receiver(seed, offsets_v=offsets(seed, 10e-3), common_offsets_v=common_offsets(seed, 50e-3),
+                             standin=default_standin(seed))
+    lane = Lane(dut, receiver)
+    await lane.reset()
+    dut.tx_data.value = 0
+    lane.start(cocotb)
+    await lane.rx_write(TIMEOUT, 4096)
+    result = await lane.train(mode=MISSION)
+    got = flag_names(result)
+    dut._log.info("far end idle through calibration: training ended with %s", got or "nothing flagged")
+    clean = result["done"] and not result["timed_out"] and not got
+    checks = {"finished": result["finished"], "flagged_or_failed": not clean}
+    finish(dut, lane, "flag_transmitter_idle_in_calibration", checks,
+           {"got": got, "coarse_flags": hex(result["coarse_flags"]), "offset_flags": hex(result["offset_flags"]),
+            "window_flags": hex(result["window_flags"]), "align_flags": hex(result["align_flags"]),
+            "status": hex(result["status"]), "coarse": result["coarse"], "trims": result["trims"]})
 
 
 @cocotb.test()
 async def test_offset_carry_step(dut):
-    """Offsets around a trim curve that steps back between codes 31 and 32 end within 1 mV."""
+    """Offsets around a trim curve that steps back between codes 31 and 32 end within 1 mV.
+
+    The coarse trim has no effect here and the swing is small, so the fine search alone meets the carry step and the
+    low-passed level adds under 0.1 mV; the coarse codes and flags are left unchecked."""
     seed = 20
     offset_v = np.random.default_rng(seed).permutation(np.linspace(-4e-3, 4e-3, 2 * WIRES)).reshape(WIRES, 2)
-    standin = {**default_standin(seed), "carry_v": -2.5e-3}
+    standin = {**default_standin(seed), "carry_v": -2.5e-3, "coarse_step_v": 0.0, "swing_v": 5e-3}
     # A made-up trim curve, so the stand-in even when corner parameters are given
     receiver = make_receiver(seed, offsets_v=offset_v, standin=standin, standin_only=True)
     lane = Lane(dut, receiver)
@@ -118,7 +246,7 @@ async def test_offset_carry_step(dut):
     lane.start(cocotb)
     await lane.restore(eye_centres(receiver), [(32, 32)] * WIRES)
     result = await lane.train(skip_deskew=True)
-    residual = offset_v - receiver.link.correction_v(np.array(result["trims"]))
+    residual = receiver.input_offset(np.array(result["trims"]), np.array(result["coarse"]))
     checks = {"finished": result["done"] and not result["timed_out"], "no_flags": result["offset_flags"] == 0,
               "residual_within_1_mv": bool(np.all(np.abs(residual) <= 1.0e-3))}
     details = {"trims": result["trims"], "residual_offset_mv": np.round(residual * 1e3, 2).tolist()}
@@ -238,7 +366,8 @@ async def test_code_steps(dut):
     await lane.reset()
     lane.start(cocotb)
     targets = [0 if w % 2 else 127 for w in range(WIRES)]
-    await lane.restore(targets, [(0, 63)] * WIRES)
+    coarse_targets = [31 if w % 2 else 0 for w in range(WIRES)]
+    await lane.restore(targets, [(0, 63)] * WIRES, coarse_targets)
 
     # Those codes and trims close every eye: alignment waits for framing until the time-out, or flags
     # the wires once a random word has passed for framing on one of them
@@ -247,8 +376,10 @@ async def test_code_steps(dut):
     codes = [int(c) for c in lane_fields(dut)]
     trims = [((t >> 12 * w) & 63, (t >> (12 * w + 6)) & 63) for t in [dut.trims.value.to_unsigned()]
              for w in range(WIRES)]
+    coarse = [(dut.coarse.value.to_unsigned() >> (5 * w)) & 31 for w in range(WIRES)]
     checks = {"finished": result["finished"], "codes_reached": codes == targets,
-              "trims_written": trims == [(0, 63)] * WIRES,
+              "trims_written": trims == [(0, 63)] * WIRES, "coarse_written": coarse == coarse_targets,
+              "coarse_read_back": result["coarse"] == coarse_targets,
               "ended_without_alignment": not result["aligned"] and (
                   (result["timed_out"] and result["timeout_state"] == STATE_ALIGN) or result["align_flags"] != 0)}
     finish(dut, lane, "code_steps", checks, {"codes": codes, "status": hex(result["status"])})
@@ -276,11 +407,16 @@ async def train_corner(dut):
     lane.start(cocotb)
     if ctle_code is not None:
         await lane.rx_write(CTLE, ctle_code)
-    result = await lane.train()
+    calibration = os.environ.get("ARMORLANE_TRAIN_CALIBRATION", "prbs")
+    if calibration not in ("prbs", "framing"):
+        raise ValueError(f"unknown calibration pattern {calibration!r}")
+    result = await lane.train(mode=FRAMING if calibration == "framing" else PRBS)
     ctle = (await lane.rx_read(CTLE)) & 7
     alignment = await lane.rx_read(ALIGN)
     corner = parameters.get("corner", "unknown")
-    where = (f"the RTL trained in Icarus around model/training.py at {corner}" if source == "model" else
+    sent = "the framing word" if calibration == "framing" else "PRBS7"
+    where = (f"the RTL trained in Icarus around model/training.py at {corner}, {sent} through calibration"
+             if source == "model" else
              f"the RTL trained in Icarus around the bench's stand-in model (tests/logic/standin_training.py), "
              f"not a model of {corner}")
     window = result["window"][0]
@@ -292,9 +428,12 @@ async def train_corner(dut):
                        f"from {where}"],
         "trim_even": [result["trims"][0][0], f"offset calibration of the even slicer, from {where}"],
         "trim_odd": [result["trims"][0][1], f"offset calibration of the odd slicer, from {where}"],
+        "coarse": [int(result["coarse"][0]), f"rx_s2d's coarse trim, midpoint of the offset calibration's two "
+                   f"coarse searches, from {where}"],
         "ctle": [ctle, "CTLE register at its reset value; training does not set the CTLE code" if ctle_code is None
                  else "CTLE register written before training, as given to the training run"],
-        "flags": {"offset": hex(result["offset_flags"]), "window": hex(result["window_flags"]),
+        "flags": {"offset": hex(result["offset_flags"]), "coarse": hex(result["coarse_flags"]),
+                  "window": hex(result["window_flags"]),
                   "align": hex(result["align_flags"]), "timed_out": result["timed_out"]},
         "rotation": alignment & 0xF,
     }
@@ -307,7 +446,6 @@ async def test_tx_order(dut):
     """Transmit bytes in the lane bench's order: mission words, PRBS7 on every wire, framing with its marker."""
     from cocotb.triggers import RisingEdge
 
-    from lane_bench import FRAMING, MISSION, PRBS
     from measure import prbs
 
     lane = Lane(dut, make_receiver(19, standin=default_standin(19)))

@@ -6,7 +6,7 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import ClockCycles, Timer
 
-RX_OUTPUTS = ["prdata", "pready", "pslverr", "delay_code", "trims", "cal", "ctle", "demux_reset",
+RX_OUTPUTS = ["prdata", "pready", "pslverr", "delay_code", "trims", "coarse", "cal", "ctle", "demux_reset",
               "rx_data", "rx_valid", "framing_wanted"]
 TX_OUTPUTS = ["prdata", "pready", "pslverr", "tx_bytes"]
 

@@ -1,10 +1,26 @@
 * Offset bench stand-ins with known thresholds
-* rx_s2d: both outputs at the same level behind 1 kohm
-.subckt rx_s2d in cal outp outn vdd vss
-vlevel level vss 0.9
-rp level outp 1k
+* front end: the CTLE output at a fixed level
+.subckt rx_tia in out vdd vss
+rin in vss 1meg
+vout out vss 0.9
+.ends
+.subckt rx_ctle in out ctle2 ctle1 ctle0 vdd vss
+vout out vss 0.9
+.ends
+.subckt io_esd pad vdd vss
+rleak pad vss 1g
+.ends
+
+* rx_s2d: outn - outp is common_offset plus coarse_step a unit of the sign-and-magnitude coarse code (codes 15
+* and 16 add none), both outputs behind 1 kohm
+.subckt rx_s2d in cal coarse4 coarse3 coarse2 coarse1 coarse0 outp outn vdd vss
+bmagnitude magnitude vss v = (8 * v(coarse3) + 4 * v(coarse2) + 2 * v(coarse1) + v(coarse0)) / {vdd}
+bunits units vss v = v(coarse4) > {vdd} / 2 ? v(magnitude) : v(magnitude) - 15
+bp rawp vss v = 0.9 - ({common_offset} + v(units) * {coarse_step}) / 2
+bn rawn vss v = 0.9 + ({common_offset} + v(units) * {coarse_step}) / 2
+rp rawp outp 1k
 cp outp vss 30f
-rn level outn 1k
+rn rawn outn 1k
 cn outn vss 30f
 .ends
 

@@ -48,7 +48,7 @@ Supplies are `vdd` and `vss` on every block and follow the signal ports.
 | `rx_tia` | in out | narrow shunt-feedback inverter first stage behind a series resistor |
 | `rx_ctle` | in out ctle2 ctle1 ctle0 | input buffer, then an inverter CTLE with code-switched high-pass paths |
 | `rx_frontend` | in out tia_out ctle2 ctle1 ctle0 | `rx_tia` then `rx_ctle` (parent) |
-| `rx_s2d` | in cal outp outn | single-to-differential stage with calibration replica |
+| `rx_s2d` | in cal coarse4 .. coarse0 outp outn | single-to-differential stage, calibration on a low-pass of its input, 5-bit coarse trim |
 | `rx_slicer` | inp inn ck trim5 .. trim0 q qb | StrongARM, SR latch, 6-bit trim |
 | `rx_demux` | d_even d_odd ck rst q7 .. q0 ck4 | two 1:4 demuxes on one reset divider |
 | `rx_clk_s2d` | in ck ckb | AC-coupled limiting clock stage |
@@ -83,19 +83,68 @@ releases it synchronously.
 | 0x010 | CTLE | RW | [2:0] CTLE code, reset 7 |
 | 0x014 | TIMEOUT | RW | [23:0] APB clocks per waiting state, reset 65536 |
 | 0x018 | CLOCK_EDGES | R | [15:0] edges of ck125/8 |
+| 0x01C | COARSE_FLAGS | R | bit w: the coarse trim of wire w ended at code 0 or 31 with the wire still unbalanced |
 | 0x040 + 4w | DELAY[w] | RW | [6:0] delay code of wire w, reset 64 |
 | 0x080 + 4w | TRIM[w] | RW | [5:0] even slicer trim, [13:8] odd slicer trim, reset 32 |
 | 0x0C0 + 4w | ALIGN[w] | R | [3:0] rotation, [5:4] word delay |
 | 0x100 + 4w | WINDOW[w] | R | [6:0] first code of the widest window, [15:8] its width |
+| 0x140 + 4w | COARSE[w] | RW | [4:0] coarse trim of wire w at `rx_s2d`, common to both slicers, sign and magnitude: 16 to 31 source 0 to 15 units, 15 down to 0 sink 0 to 15 units; reset 16 |
 
 The transmitter's registers are MODE (0x000, [1:0]) and IDENTITY (0x004).
 
+The receiver drives three codes to the analog for each wire: the delay code and the fine trims in offset binary, the
+coarse trim in sign and magnitude. A higher code of either trim lowers the slicers' threshold, so the slicers give
+more ones. The coarse trim at code c moves both slicers' input by c - 16 units for c of 16 and up and by c - 15
+units for c of 15 and down: code 31 adds 15 units, code 0 takes away 15, and codes 15 and 16 both leave the input
+where it is.
+
+| Code | Port, wire w | Bits | No correction | Step at the slicer |
+|---|---|---|---|---|
+| Delay | `delay_code[7w+6:7w]` | 7 | none, reset 64 | about 9 ps at ss |
+| Fine trim, even and odd slicer | `trims[12w+5:12w]`, `trims[12w+11:12w+6]` | 6 each | 32 | about 1.5 mV |
+| Coarse trim at `rx_s2d` | `coarse[5w+4:5w]` | 5 | 16 (reset) or 15 | about 18 mV a unit at tt, 14.7 to 20.3 mV over the corners |
+
+You can write DELAY, TRIM and COARSE before a training that skips the searches; the sequencer's LOAD step moves
+the analog codes to them. Once a training finishes, these three registers read the trained codes.
+
 Training runs in this order: clock check, divider and FIFO reset, offset calibration, deskew, a second reset with
-framing, alignment. Offset calibration puts `rx_s2d` in calibration and searches every slicer's trim at once by
-successive approximation on the ones density of 64 decisions a bit, then checks the codes on either side of the
-result, which covers the step between codes 31 and 32. A higher trim code lowers the slicer's threshold. Deskew
-moves every wire's delay code from 0 to 127 one step per word clock, counts checker errors over 128 bits at each
-code, and then moves to the centre of the widest error-free window, again one step per word clock.
+framing, and alignment. Before you start a training, put the far transmitter in PRBS7 (its MODE register at 1) and
+keep it there until offset calibration ends. In calibration `rx_s2d` reads a heavy low-pass of the CTLE output
+(corner about 320 kHz, time constant 0.5 us) instead of the signal, so the trims null the whole chain's offset
+together with the mean of what the far transmitter sends. That mean is the eye's centre only for balanced data such
+as PRBS7. Offset calibration runs in three steps:
+
+1. It raises `cal` and waits CAL_SETTLE_WORDS word clocks, 512 by default (4.1 us at 8 ns a word, eight time
+   constants), for the low-pass to settle. Every fine trim stays at 32 from here until the fine search.
+2. It searches the coarse code of every wire twice by successive approximation from bit 4 down, all wires at
+   once: first on the even slicer's decisions, then on the odd slicer's. Each trial settles for 7 words and then
+   counts one word, 8 decisions of the slicer searched, and the trial bit stays while that slicer gives fewer than
+   4 ones. The wire then takes the midpoint of its two results, rounded up: (even + odd + 1) / 2, dropping the
+   remainder. One more trial of one word at that code sets the wire's bit in COARSE_FLAGS if the code is 31 and
+   both slicers together give 4 ones or fewer of their 16 decisions, or the code is 0 and they give 12 or more.
+3. It searches every slicer's fine trim at once by successive approximation on the ones density of 64 decisions a
+   bit, then checks the codes on either side of the result, which covers the step between codes 31 and 32. A slicer
+   still unbalanced at code 0 or 63 sets its bit in OFFSET_FLAGS.
+
+Offset calibration takes about 780 word clocks (6.2 us), two thirds of it the settling wait. TIMEOUT counts APB
+clocks in each waiting state, so a value you write must cover 6.2 us at your APB clock, 310 clocks at 50 MHz; the
+reset value covers it at any APB clock.
+
+Each coarse search balances one slicer, and the two slicers of a wire differ by their own offsets, so the midpoint
+leaves each slicer's fine trim half that difference plus up to one coarse unit, or one and a half units where the
+two results lie either side of codes 15 and 16, which add the same. With the transistors' difference of about 30 mV
+and unit of 18 mV that is 33 to 42 mV of the fine trim's 47 mV either side. A slicer that needs more sets its bit in
+OFFSET_FLAGS.
+
+Deskew then moves every wire's delay code from 0 to 127 one step per word clock, counts checker errors over 128
+bits at each code, and moves to the centre of the widest error-free window, again one step per word clock.
+
+If you find COARSE_FLAGS set on many wires, first check that the far transmitter sent PRBS7 through calibration. A
+far transmitter that is idle or sends a constant gives the low-pass its idle level, which lies about half the
+swing from the eye's centre: either the trims run out (coarse and offset flags), or they reach that level and the
+threshold lands at the edge of the eye, where deskew finds no window (window flags). A flag on a single wire means
+that its offset lies beyond the coarse range; the fine trims may still have taken the rest, which OFFSET_FLAGS
+tells you.
 
 ## Link model
 
@@ -141,8 +190,8 @@ circuit or deck.
 | Deskew range | 600 ps or more | 882 ps | 1104 ps | 741 ps | | | `deskew` |
 | Largest and smallest deskew step | 25 ps or less, 0 ps or more | 7.5, 6.5 ps | 9.1, 8.2 ps | 6.3, 5.3 ps | | | `deskew` |
 | Clock edges lost and added while the code ramps | 0 and 0 | 0, 0 | 0, 0 | 0, 0 | | | `deskew` |
-| Slicer offset after trim, worst of 30 mismatch samples | 12 mV or less | 68.8 mV (22 of 30 meet it) | | | | | `offset` |
-| Slicer offset before trim, sigma of 30 samples (printed) | | 36.9 mV | | | | | `offset` |
+| Slicer offset after trim on the mission path, worst of 30 mismatch samples | 12 mV or less | 4.35 mV, no slicer flagged | | | | | `offset` |
+| Slicer offset before trim, sigma of 30 samples (printed) | | 47.3 mV | | | | | `offset` |
 | Logic bench failures, calibrations flagged, unknown outputs after reset | 0, 1 or more, 0 | 0, 4, 0 | | | | | `logic` |
 
 The first stage's rows are the specification's nominal figures and are held at tt; the other columns show how the
@@ -177,8 +226,11 @@ The planted faults and what catches them:
 | `tests/faults/tx_driver_open_termination.patch` | back-termination capacitors returned to the pad, leaving it open | `crosstalk_penalty` in the model (28.4, 34.3 and 26.0 % at tt, ss and ff in the CI run of d00eb42, at the codes that the model chooses; caught at ss) |
 | `tests/faults/rx_checker_no_runs.patch` | PRBS checker that does not count long runs | `logic_failures` (stuck wires pass) |
 
-Not yet built, and listed in `signoff/pending` with the reason: a calibration on data and a trim that reaches
-rx_s2d's mismatch (the offset bench misses its row), a slicer trim step that holds at ss, the OpenROAD flow of the
+The offset rows are from `signoff sim` of the offset bench (30 samples, and one without mismatch) on the circuits and
+deck of this landing: calibration runs on the mission path, with rx_s2d on a low-pass of the CTLE output, and a
+coarse trim at rx_s2d takes the chain's common spread before each slicer's fine trim (`doc/blocks/slicer.md`).
+
+Not yet built, and listed in `signoff/pending` with the reason: a slicer trim step that holds at ss, the OpenROAD flow of the
 logic, the layout of `rx_frontend`, and the `tables`, `layout` and `datasheet` targets.
 
 ![Eye at the slicer input, slow corner](doc/figures/lane_eye_ss.png)
@@ -207,7 +259,7 @@ Other targets:
 |---|---|
 | `make model`, `make match`, `make tia`, `make ctle`, `make deskew` | one bench at one corner (`CORNER=tt`, `ss` or `ff`); `tia` prints the first stage's RF, gain, input resistance and capacitance, core pole and noise |
 | `make offset` | the offset bench with its 30 mismatch samples at tt (`doc/blocks/slicer.md`) |
-| `make offset200` | the offset bench with 200 mismatch samples, outside CI (about 9 CPU hours); not run yet |
+| `make offset200` | the offset bench with 200 mismatch samples, outside CI (about 10 CPU hours; `JOBS=N` keeps it to N cores); its run is recorded in `doc/blocks/slicer.md` |
 | `make crossings` | each block's shortest bench and the lane at the eight crossings of the specification's ranges, outside CI, into `doc/crossings.md` (about 40 minutes on 8 cores) |
 | `make train` | the logic bench in cocotb on Icarus, training around the model of every corner, with the training trace |
 | `make budget` | the link budget and statistical eye at `tests/cases/parameters_$(CORNER).json` |
@@ -227,9 +279,10 @@ The parameter sets in `tests/cases/parameters_*.json` are written by `model/bloc
 says so) and let the logic bench train around the model of every corner without ngspice.
 
 Bench times in CPU minutes on one core: the lane bench about 7 at tt and ss and 12 at ff for the transistor lane,
-plus 3 to 7 of block simulations (the clock deck runs again where the chosen CTLE code is not 7) and 1 of model and
-training; the model bench about 4; the logic bench about 5; the deskew bench 9 to 10; the offset bench about 2.8 a
-sample, 30 samples at tt; `tia`, `match`, `ctle` and `chain` a few seconds each. The clean-clone `.ci/run` of commit
+plus 9 to 11 of block simulations (6 of them the slicer deck behind rx_s2d; the clock deck runs again where the
+chosen CTLE code is not 7) and 1 of model and training; the model bench about 10; the logic bench about 5; the
+deskew bench 9 to 10; the offset bench about 2.5 a sample without mismatch (about 4 of wall time a sample with eight
+at once), 30 samples at tt; `tia`, `match`, `ctle` and `chain` a few seconds each. The clean-clone `.ci/run` of commit
 d00eb42 took 77 minutes on 8 cores: 4.3 of tests, 42.9 of the main phase of `signoff run` (the crossings
 configuration's 13.2 ran beside it) and 29.1 of its fault reruns; its figures are the table's. Every figure not yet met, and every part of the specification
 not yet built, stands in `signoff/pending`, which `make test` prints.

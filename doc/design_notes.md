@@ -146,6 +146,49 @@ sampling offsets.
   comparisons use `lt` and `gt` with parentheses. Vectors made after `op` vanish after the next `tran`, so every
   loop variable is made before `op`.
 
+**Offsets on the mission path** (`doc/blocks/slicer.md`)
+
+- The systematic offset in calibration is now traced. One deck, at tt without mismatch, changed only the slicers'
+  source: two ideal 0.9 V sources behind 300 ohm gave -1.10 and -1.18 mV (even, odd), behind 1 kohm -1.19 and
+  -1.27 mV, and rx_s2d gave +20.35 and +20.45 mV (the slicers now take rx_s2d's outputs crossed, as in the lane,
+  so the old -30 mV reads positive). rx_s2d's outputs are equal at DC to 0.4 mV, so about 21 mV is the slicers'
+  kickback: rx_s2d's output impedances differ (a current into outn moves outn - outp by 1264 ohm, one into outp by
+  76 ohm at low frequency), so the common-mode charge that both slicers kick back turns into a differential
+  offset. It is budgeted, not mended: the mission path carries the same kickback, so calibration on it nulls it,
+  and the coarse trim's range holds it (about one coarse step).
+- The first mismatch run on the mission path read a raw sigma near 80 mV at the slicer, and 27 mV at the CTLE
+  output alone at code 3 (42 mV at code 7). The kit scales a device's mismatch by its `mult` parameter, not by the
+  instance multiplier `m`, and rx_ctle and rx_tia carried `m=N` alone, so every array was simulated with the
+  mismatch of one unit. With `mult=N` beside each `m=N` (as rx_s2d and rx_slicer had it) the CTLE output reads
+  12.8 mV sigma at code 3 and the slicer 50 mV, in an operating-point run of 30 seeds. rx_delay still carries `m=N`
+  alone; no bench runs it under mismatch.
+- Even with the arrays right, the CTLE's high-pass branches set most of the spread: their DC current is the
+  difference of an NMOS and a PMOS biased from a separate trip-point generator, and the branch's DC gain into the
+  CTLE's feedback resistor is high. At code 0 the CTLE output spread is a third of code 3's. The spread at the
+  slicer (50 mV sigma) is larger than the 35 mV that rx_s2d alone was expected to bring, so the coarse trim's range
+  was widened from the ±120 mV first planned to about ±260 mV.
+- The first coarse trim, offset-binary with a fixed sink of 16 units, read -16 mV at code 16: the 16 sources sat
+  behind their source switches and the PMOS diode did not. The diodes now carry always-on copies of a unit's
+  switches. That design also drew 16 units from each side at every code, about 0.4 mA at the 13 uA units that an
+  18 mV step needs, so the trim is now sign and magnitude: it draws current only as far as it corrects.
+- The first offset deck on the mission path took 5.7 CPU minutes a sample without mismatch, against 2.8 before:
+  the front end and the coarse trim add about 60 % to each step, and the 15 ps step limit held most steps. A 30 ps
+  limit moved the raw offset by 0.24 mV at 60 % of the time; the searches are now 60 ns (16 mV a decision for
+  20 ns, 4 mV for 10 ns, then 0.5 mV), and a fine trial counts 16 decisions after 16 ns, since the bench has no
+  noise. The rule that flags a slicer counted 64 decisions; it now takes more than three quarters of the
+  decisions on one side, whatever their number.
+- The block simulations' slicer deck now runs in the calibration configuration (the front end with no pad
+  current, rx_s2d, both slicers clocked), in place of one slicer behind 300 ohm (design review X3). With rx_s2d in
+  calibration it failed its settling check by 1.7 mV, and by 2.2 mV with rx_s2d on the CTLE output: behind rx_s2d
+  the decisions go round a band of about 4.5 mV, and a search of 0.4 mV a cycle takes about 22 cycles to go round
+  it, longer than the half-windows that the check compares. The deck now searches 1 mV a cycle, takes the middle
+  of the band over the last 24 cycles (as the offset bench does) and checks the middles of the two halves against
+  1.1 mV. It keeps rx_s2d on the CTLE output, the same level with no pad current as the low-pass gives; the offset
+  bench measures what is left between the two.
+- The decision-time deck behind rx_s2d failed at its second clock edge: the kickback's share of the threshold
+  (about 20 mV) builds up over the first cycles, so the first decisions did not follow a 10 mV input. The deck now
+  runs 16 cycles before it times the decisions.
+
 **Crossings** (`doc/crossings.md`)
 
 - The return loss was -8.56 dB at ss, -40 C, 1.71 V, with Rin 73.8 ohm, and -9.82 dB at ff with high resistors and

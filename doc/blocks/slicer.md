@@ -6,14 +6,43 @@
 
 rx_s2d follows the inverter-based S2D of the 112 Gb/s linear TIA paper (Section IV), adapted to a voltage input. A transconductor of two inverter units (xgmn, xgmp) turns the CTLE output into a current into the input node of a shunt-feedback inverter (xtisn, xtisp with xrfb). The two outputs are the input and the output of that shunt-feedback stage. outn is its input node and outp its output, so outp - outn equals the transconductor current times xrfb (2.0 kohm), a differential gain of 3.6 at tt. The stage is DC coupled, and every inverter in it is built from the CTLE's short unit (NMOS 2/0.15, pfet_01v8_lvt 3/0.35), so its trip points match the DC level of the CTLE output. Both transmission gates use lvt PMOS, since pfet_01v8 at mid-rail is off at ss, -40 C, 1.71 V.
 
-In calibration (cal high) a transmission gate in series with the input opens and a second one ties the transconductor gate to ref, the output of a replica of two units with input and output shorted. With no input current outp equals outn, so the calibration sees the offset of the transconductor against the replica plus the slicer's own offset, and the slicer trim cancels both (design review R11). The offset of the replica against the CTLE output is not trimmed.
+In calibration (cal high) the transmission gate in series with the input opens and a second one ties the
+transconductor's gate to `average`, a low-pass of the CTLE output: about 500 kohm of res_xhigh_po and 1 pF of MIM,
+0.5 us and a corner near 320 kHz, 50 times below PRBS7's 15.7 MHz line. The low-pass tracks the CTLE output in both
+modes, so it is settled when calibration starts; only the gate's 40 fF shares its charge. Its level is the mean of
+the CTLE output: the eye's centre while the far transmitter sends PRBS7, or the quiescent level with no pad current.
+The trims therefore null the whole chain's offset on the path that carries data, together with the far
+transmitter's shift, as the DC offset loop of the reference paper does (Section IV). The replica of the first
+design, whose trip point differed from the CTLE output by its own mismatch, is gone (design review Y3).
+
+rx_s2d also carries a coarse trim that both slicers share (design review Y4). Its 5-bit code is sign and magnitude:
+codes 16 to 31 source 0 to 15 units into outn and codes 15 to 0 sink 0 to 15 units from it, so codes 15 and 16
+both add nothing and the trim draws current only as far as it corrects. A current into outn leaves through xrfb
+and moves outn - outp by about 1.4 kohm times the current; a current into outp would move only the common mode.
+The units are narrow long devices (NMOS 0.42/1, lvt PMOS 0.42/0.5) mirrored from 13 uA, a supply drop over
+res_xhigh_po into a diode, so that the step follows the poly of xrfb. Each unit is switched in its source by its
+bit and by the sign, and the diodes carry always-on copies of those switches. A higher code raises the slicer
+input (the slicers take outn on inp), so it lowers the threshold, as a higher fine code does.
+
+| Coarse trim, operating point, no mismatch | tt | ss | ff | ss, -40 C | ff, 1.71 V, 125 C | sf, -40 C | fs, 125 C |
+|---|---|---|---|---|---|---|---|
+| Step a unit at the slicer, sinking (codes 0 to 15) | 18.2 mV | 16.3 mV | 20.3 mV | 16.0 mV | 17.1 mV | 17.5 mV | 18.8 mV |
+| Step a unit at the slicer, sourcing (codes 16 to 31) | 17.1 mV | 15.1 mV | 19.3 mV | 14.7 mV | 16.2 mV | 15.0 mV | 18.3 mV |
+| Range, code 0 to code 31 | -272 to +258 mV | -245 to +226 mV | -301 to +293 mV | -241 to +220 mV | -255 to +245 mV | -263 to +225 mV | -283 to +273 mV |
+| outn - outp at codes 15 and 16 | 0.9 mV | -0.1 mV | 3.4 mV | -0.8 mV | 1.1 mV | -0.1 mV | -1.8 mV |
+
+These come from an operating-point deck of rx_frontend (no pad current, CTLE code 0) into rx_s2d at each code, a
+design-time probe that is not kept. outn - outp at codes 15 and 16 equals the figure without the coarse trim to
+0.1 mV at tt. rx_s2d's gain at 1 GHz into two slicers, from a 100 ohm source, is 10.96, 9.41 and 7.49 dB at tt, ss
+and ss, -40 C, against 10.93, 9.35 and 7.34 dB for the replica design: the trim's units cost no bandwidth.
 
 | Port | Direction | Notes |
 |---|---|---|
 | in | input | CTLE output, DC coupled, about 0.9 V |
 | cal | input | full swing, high in calibration |
-| outp | output | in phase with in, to inp of both slicers |
-| outn | output | to inn of both slicers |
+| coarse4 .. coarse0 | input | full swing, sign and magnitude, 15 and 16 are no correction |
+| outp | output | in phase with in; the lane crosses it to inn of both slicers |
+| outn | output | to inp of both slicers |
 | vdd, vss | supply | |
 
 ### rx_slicer
@@ -104,76 +133,110 @@ Input: a 1 GHz sine at 0.9 V through 300 ohm and 10 fF. Load: 30 fF on each outp
 
 ## Offset bench
 
-CI's `offset` bench, benches/offset.sp, runs rx_s2d in calibration and both slicers, even on ck and odd on ckb,
-at tt with mismatch: 30 fixed-seed samples, one sample a run. `make offset` runs it.
+CI's `offset` bench, benches/offset.sp, runs the mission path under mismatch at tt: 30 fixed-seed samples, one
+sample a run. `make offset` runs it, and `make offset200` runs 200 samples outside CI.
 
 ### Circuit
 
-rx_s2d has cal high, so its input switch is open and its transconductor's gate sits on the replica. Its outputs
-drive the two slicers through a voltage-controlled source in series with each input, so the slicers still load
-rx_s2d and kick back into it, and a search voltage can be added to the difference. The clocks come through the
-sizes of rx_delay's output stage. Each q carries the demux data input.
+rx_frontend (rx_tia and rx_ctle at CTLE code 3, the code the model trains at tt) with io_esd and no pad current
+drives rx_s2d, whose cal is high, so its transconductor takes the low-passed CTLE output. rx_s2d's outputs drive the
+two slicers crossed, as in the lane, through a voltage-controlled source in series with each input, so the slicers
+still load rx_s2d and kick back into it, and a search voltage can be added to the difference. The clocks come
+through the sizes of rx_delay's output stage, even on ck and odd on ckb. Each q carries the demux data input.
+Every device of the front end, rx_s2d and both slicers carries its mismatch.
 
 ### Run
 
-1. Raw offset: trim 32 on both slicers, and a search integrator on each slicer's input that moves the input
-   against each decision, 4 mV a decision for 40 ns (160 mV in all) and then 0.5 mV. The chain remembers its last decision, so
-   the decisions then go round a band of a few mV rather than dithering by one step. The offset is the middle of
-   the band that the search spans from 48 to 88 ns.
-2. The logic's search, with the search voltage at zero: six successive-approximation trials from bit 5 down, each
-   a transient of 16 ns to settle and 64 decisions; a trial bit stays while the ones are under 32. Then the result
-   and the codes either side (clamped at 0 and 63), each over 64 decisions; the one whose ones are nearest 32
-   wins, the result on a tie. A slicer left at 0 or 63 more than 16 from 32 is flagged, as the logic flags it.
-   Ones are the mean of q over the 64 ns, since q holds each decision for a whole period.
-3. Offset after trim: the trained codes, and the same search as in 1.
+Each window is a transient from the operating point at its codes. The bench has no noise, so a trial counts fewer
+decisions than the logic does, and the step limit is 30 ps (0.24 mV on the raw offset against 15 ps).
+
+1. Raw offset: coarse 16, fine 32 on both slicers, and a search integrator on each slicer's input that moves the
+   input against each decision, 16 mV a decision for 20 ns (320 mV in all), 4 mV for 10 ns, then 0.5 mV. The
+   chain remembers its last decision, so the decisions then go round a band of a few mV rather than dithering by
+   one step. The offset is the middle of the band that the search spans from 40 to 60 ns.
+2. The logic's coarse search, with the search voltage at zero: two successive-approximation searches from bit 4
+   down, five trials on the even slicer's decisions and five on the odd's, each a transient of 4 ns and 8
+   decisions, where a trial bit stays while that slicer's ones are under 4. The coarse code is the midpoint of the
+   two results, rounded up, so that each slicer's fine trim holds half their difference.
+3. The logic's fine search at that coarse code: six trials from bit 5 down, each of 16 ns and 16 decisions, where a
+   trial bit stays while the ones are under 8; then the result and the codes either side (clamped at 0 and 63),
+   where the one whose ones are nearest 8 wins, the result on a tie. A slicer left at 0 or 63 with more than three
+   quarters of its decisions on one side is flagged, as the logic flags it. Ones are the mean of q over the
+   decisions, since q holds each decision for a whole period.
+4. Offset after trim: the trained codes with cal low, rx_s2d back on the CTLE output, and the same search as in 1.
+   This is the residual on the mission path, with whatever differs between calibration and mission included.
 
 | Figure | What it is |
 |---|---|
-| raw_mv, raw_odd_mv | the input difference at the slicer at which decisions balance, trim 32, even and odd slicer |
-| trim_even_code, trim_odd_code | the codes that the search trained |
-| trimmed_even_mv, trimmed_odd_mv | the same difference at the trained codes |
+| raw_mv, raw_odd_mv | the input difference at the slicer at which decisions balance, coarse 16 and fine 32, even and odd slicer |
+| coarse_code, coarse_end | the coarse code that the search trained, and whether it is 0 or 31 |
+| trim_even_code, trim_odd_code | the fine codes that the search trained |
+| trimmed_even_mv, trimmed_odd_mv | the same difference at the trained codes, on the mission path |
 | trimmed_mv | the larger magnitude of the two (row `slicer_offset_trimmed`, 12 mV or less in every sample) |
 | flagged_slicers | slicers the search left unbalanced at an end code (row `offset_flagged_slicers`, 0) |
 | band_mv | the widest band that a search went round, less one step: the chain's memory of its last decision |
 
-A search whose decisions never changed in its last 40 ns has not reached the threshold. The deck then prints no
+A search whose decisions never changed in its last 20 ns has not reached the threshold. The deck then prints no
 offset, and the rows fail. `raw_mv` is the even slicer's, so that its sigma over the samples is that of one slicer
 (row `slicer_offset_raw_sigma`, printed).
 
 ### Figures
 
-Schematic, at tt: the 30 mismatch samples of a `signoff sim` run of commit 92ff2e9 (the lvt front end), one
-`signoff sim --samples 0` run of the same commit without mismatch, and, for comparison, the 30 samples of the
-clean-clone CI run of e50b75c with the first rx_s2d (pfet_01v8 units, one transconductor unit, 2.7 kohm).
+Schematic, at tt: the 30 mismatch samples of `signoff sim signoff/armorlane.toml offset --samples 30` and one run
+with `--samples 0`, both on the circuits and deck of commit COMMIT_OFFSET (run on the working tree before it was
+committed, with the same files), against the 30 samples of the replica bench in the clean-clone CI of d00eb42.
 
-| Figure | Without mismatch | 30 samples | 30 samples, first rx_s2d |
+| Figure | Without mismatch | 30 samples | 30 samples, replica calibration (d00eb42) |
 |---|---|---|---|
-| raw_mv (even slicer) | -30.0 mV | mean -26.3 mV, sigma 36.9 mV, -112.8 to +54.0 mV | mean -35.9 mV, sigma 25.9 mV |
-| raw_odd_mv | -30.0 mV | sigma 34.4 mV, -103.8 to +57.4 mV | sigma 24.4 mV |
-| trained codes | 13 and 13 | 0 to 63 | 0 to 34 |
-| trimmed_mv | 1.6 mV | 1.3 to 68.8 mV; 22 of 30 samples at 12 mV or less | 0.92 to 81.9 mV; 23 of 30 |
-| flagged_slicers | 0 | 18 slicers in 11 samples | 19 slicers in 13 samples |
-| band_mv | 5.6 mV | 4.1 to 5.6 mV | 3.5 to 5.1 mV |
+| raw_mv (even slicer) | +18.6 mV | mean +14.6 mV, sigma 47.3 mV, -66.5 to +147.3 mV | sigma 36.9 mV |
+| raw_odd_mv | +20.0 mV | sigma 51.7 mV, -68.0 to +145.9 mV | sigma 34.4 mV |
+| even minus odd, raw | -1.5 mV | sigma 11.5 mV, at most 28.4 mV apart | |
+| coarse code | 17 (both searches 17) | 11 to 24, never an end code | none |
+| fine codes | 34 and 34 | 20 to 42 | 0 to 63 |
+| trimmed_mv | 1.8 mV | 0.21 to 4.35 mV, mean 2.5 mV; 30 of 30 at 12 mV or less | 1.3 to 68.8 mV; 22 of 30 |
+| flagged_slicers | 0 | 0 | 18 slicers in 11 samples |
+| band_mv | 4.0 mV | 3.0 to 4.6 mV | 4.1 to 5.6 mV |
 
-The row `slicer_offset_trimmed` is missed. Two things spend the trim's range of about +-47 mV: a systematic -30 mV
-in calibration with no mismatch (see the design notes), and a raw sigma of 37 mV, in which the two slicers of one
-sample move together, so most of it comes from rx_s2d, whose mismatch reaches both slicers through its gain of
-about 3.6. The lvt rx_s2d has the larger sigma: its PMOS is 3/0.35 (1.05 um^2 a unit) where the first was 10/0.15
-(1.5 um^2), and its gain is a little higher. Every sample beyond about -50 or +45 mV ends at an end code,
-flagged. A trim at rx_s2d with a range of about ±120 mV at the slicer is the mend; it is not built.
+The rows `slicer_offset_trimmed` (12 mV) and `offset_flagged_slicers` (0) are met. The raw spread is larger than
+the replica bench's because it now holds the whole chain: in an operating-point run of the same chain over 30 seeds
+(a design-time probe, not kept) the CTLE output alone moves by 12.8 mV sigma at code 3 (3.8 mV at code 0, 19.7 mV
+at code 7), which rx_s2d's gain of 3.6 makes about 46 mV at the slicer, and rx_s2d alone on an ideal input adds
+24 mV. The CTLE's share comes from its high-pass branches, whose DC current is the difference of an NMOS and a PMOS
+biased from a separate trip-point generator. The coarse code used 11 to 24 of its 0 to 31; at code 7 the spread
+is about 71 mV sigma at the slicer, which the ±220 mV of the coarse range at its weakest corner holds to about
+3 sigma.
 
-The link model does not hold the -30 mV: the lane's trims, trained by the RTL on the model, are 31 and 31 at tt,
-while this bench trains code 13 on transistors without mismatch.
+The positive raw offset without mismatch (+19 mV) is the slicers' kickback into rx_s2d's unequal output
+impedances; see the design notes for the run that traced it. The mission path carries it as well, so calibration
+on the mission path nulls it.
 
-The deck's searches are tested by tests/test_offset.py around stand-in slicers with known thresholds, trim step
-and hysteresis (tests/cases/offset/standins.sp): the codes, raw and trimmed offsets of both slicers in both orders,
-a 4 mV band around the same middle, an out-of-range slicer flagged at code 63, and an offset beyond the search that
-prints no offset.
+The 200-sample run of `make offset200` (OFFSET200_RECORD).
+
+At tt without mismatch, the same searches trained these codes (design review X3):
+
+| Where | coarse | even fine | odd fine |
+|---|---|---|---|
+| Transistors: the offset bench, no pad current | 17 | 34 | 34 |
+| The RTL around the model at tt, the framing word through calibration (its mean is the quiescent level) | 17 | 33 | 32 |
+| The RTL around the model at tt, PRBS7 through calibration, as the lane trains | 16 | 41 | 41 |
+
+The two first lie within two codes. With PRBS7 the low-passed level is the eye's centre plus PRBS7's mean (64 ones
+against 63 zeros, +3.2 mV at the slicer at tt), and the coarse search's second unit sits 0.8 mV past the
+threshold, so PRBS7 moves the coarse code down by one and the fine codes up by about one coarse step. These come
+from `benches/logic.py --train tests/cases/parameters_tt.json --ctle 3 --calibration framing` (and `prbs`), wire 0,
+on the parameter sets of commit COMMIT_OFFSET.
+
+The deck's searches are tested by tests/test_offset.py around stand-in front end, rx_s2d and slicers with known
+thresholds, coarse unit, trim step and hysteresis (tests/cases/offset/standins.sp): the coarse code, the fine codes,
+raw and trimmed offsets of both slicers in both orders, a 4 mV band around the same middle, two slicers too far
+apart both flagged at opposite end codes, a common offset beyond the coarse range ending at code 0, and an offset
+beyond the search that prints no offset.
 
 ## Notes for integration
 
 - rx_s2d's outputs sit near 0.90 V (tt) and swing mostly on outp. outn moves about a sixth as much, in the opposite direction.
-- The replica in rx_s2d is built from the rx_ctle unit. If the CTLE's output stage changes its unit, rx_s2d's transconductor and replica must change with it, or the difference of trip points becomes an untrimmed offset. An earlier rx_s2d built from 3/9 um inverters against a 10/30 um source gave 36 mV at the output (about 10 mV at the input).
+- rx_s2d's transconductor is built from the rx_ctle unit, so the CTLE output sits at its trip point at every corner; calibration on the mission path trims what mismatch leaves. An earlier rx_s2d built from 3/9 um inverters against a 10/30 um source gave 36 mV at the output (about 10 mV at the input).
+- Offset calibration needs the far transmitter sending PRBS7 (or another balanced pattern) and about 4 us of settling after cal rises, the low-pass's 0.5 us eight times over.
 - The slicer's q is valid 281 ps after ck rising at ss, so it can be captured on the slicer's own ck falling edge (the demux's even capture) with about 200 ps to spare.
 - The trim search must allow for the non-monotonic bit-5 step at ss and the 5 mV gap at ff. The trimmed residual at ff can reach about half that gap.
 - rx_s2d draws 40 fF from the CTLE at 1 GHz, more than the 30 fF stand-in used for the front-end figures.
@@ -191,7 +254,7 @@ prints no offset.
 
 ## What was not run
 
-- The offset bench runs at tt only, as the specification's mismatch run does.
+- The offset bench runs at tt only, as the specification's mismatch run does. The coarse trim's steps and range at the other corners and crossings come from an operating-point probe without mismatch.
 - Trim at ss and ff was checked at six codes only.
 - rx_s2d was driven by a stand-in for the CTLE output (eight units behind 300 ohm), not by rx_frontend.
 - The slicer's q load is 10 fF in every run. The demux's own figures assume 5 fF.
