@@ -247,7 +247,7 @@ belong to later work and stand in ``signoff/pending`` where a row or part is mis
        (about 21 mV, budgeted: the mission path carries it too). rx_ctle's and rx_tia's arrays now carry ``mult``
        beside ``m``, without which the mismatch run took each array as one unit.
      - ``slicer_offset_trimmed`` and ``offset_flagged_slicers`` over the 30 samples of the ``offset`` bench (4.35 mV
-       worst and no slicer flagged in ``signoff sim`` of the working tree before commit), and the 200-sample run of
+       worst and no slicer flagged in ``signoff sim`` of the circuits and deck of ee246c9), and the 200-sample run of
        ``make offset200`` recorded in ``doc/blocks/slicer.md``.
    * - X3
      - Training on the model misplaced the trims: the model took the slicer's threshold from a slicer behind
@@ -257,7 +257,9 @@ belong to later work and stand in ``signoff/pending`` where a row or part is mis
        slicers clocked with their kickback, and the noise in calibration with rx_s2d on its low-pass; the model
        calibrates on that.
      - The trims that the RTL trains on the model at tt against those the offset bench's search finds on the
-       transistors without mismatch (TRIMS_RECORD); the lane prints its codes and their source.
+       transistors without mismatch, recorded in ``doc/blocks/slicer.md``: coarse 17 on both, fine 33 and 32 on the
+       model with a balanced pattern through calibration against 34 and 34; the lane prints its codes and their
+       source.
 
 Review of the plan for the narrow first stage and the offsets
 --------------------------------------------------------------

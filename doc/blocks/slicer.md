@@ -183,7 +183,7 @@ offset, and the rows fail. `raw_mv` is the even slicer's, so that its sigma over
 ### Figures
 
 Schematic, at tt: the 30 mismatch samples of `signoff sim signoff/armorlane.toml offset --samples 30` and one run
-with `--samples 0`, both on the circuits and deck of commit COMMIT_OFFSET (run on the working tree before it was
+with `--samples 0`, both on the circuits and deck of commit ee246c9 (run on the working tree before it was
 committed, with the same files), against the 30 samples of the replica bench in the clean-clone CI of d00eb42.
 
 | Figure | Without mismatch | 30 samples | 30 samples, replica calibration (d00eb42) |
@@ -224,7 +224,7 @@ The two first lie within two codes. With PRBS7 the low-passed level is the eye's
 against 63 zeros, +3.2 mV at the slicer at tt), and the coarse search's second unit sits 0.8 mV past the
 threshold, so PRBS7 moves the coarse code down by one and the fine codes up by about one coarse step. These come
 from `benches/logic.py --train tests/cases/parameters_tt.json --ctle 3 --calibration framing` (and `prbs`), wire 0,
-on the parameter sets of commit COMMIT_OFFSET.
+on the parameter sets of commit ee246c9.
 
 The deck's searches are tested by tests/test_offset.py around stand-in front end, rx_s2d and slicers with known
 thresholds, coarse unit, trim step and hysteresis (tests/cases/offset/standins.sp): the coarse code, the fine codes,
