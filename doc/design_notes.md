@@ -148,8 +148,8 @@ sampling offsets.
 
 **Offsets on the mission path** (`doc/blocks/slicer.md`)
 
-- The systematic offset in calibration is now traced. One deck, at tt without mismatch, changed only the slicers'
-  source: two ideal 0.9 V sources behind 300 ohm gave -1.10 and -1.18 mV (even, odd), behind 1 kohm -1.19 and
+- The systematic offset in calibration is now traced. A copy of the offset deck that ran only its raw search, at tt
+  without mismatch (a design-time probe, not kept), changed only the slicers' source: two ideal 0.9 V sources behind 300 ohm gave -1.10 and -1.18 mV (even, odd), behind 1 kohm -1.19 and
   -1.27 mV, and rx_s2d gave +20.35 and +20.45 mV (the slicers now take rx_s2d's outputs crossed, as in the lane,
   so the old -30 mV reads positive). rx_s2d's outputs are equal at DC to 0.4 mV, so about 21 mV is the slicers'
   kickback: rx_s2d's output impedances differ (a current into outn moves outn - outp by 1264 ohm, one into outp by
@@ -185,6 +185,9 @@ sampling offsets.
   of the band over the last 24 cycles (as the offset bench does) and checks the middles of the two halves against
   1.1 mV. It keeps rx_s2d on the CTLE output, the same level with no pad current as the low-pass gives; the offset
   bench measures what is left between the two.
+- The first clean-clone CI run of this landing, beside the 200-sample offset run on six cores, stopped the lane at
+  ss, -40 C after its 30-minute limit: the model's stage now takes 9 to 11 CPU minutes, 6 of them the slicer deck
+  behind rx_s2d. The lane's limit is 50 minutes and the model bench's 30.
 - The decision-time deck behind rx_s2d failed at its second clock edge: the kickback's share of the threshold
   (about 20 mV) builds up over the first cycles, so the first decisions did not follow a 10 mV input. The deck now
   runs 16 cycles before it times the decisions.

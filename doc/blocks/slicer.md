@@ -36,6 +36,11 @@ design-time probe that is not kept. outn - outp at codes 15 and 16 equals the fi
 0.1 mV at tt. rx_s2d's gain at 1 GHz into two slicers, from a 100 ohm source, is 10.96, 9.41 and 7.49 dB at tt, ss
 and ss, -40 C, against 10.93, 9.35 and 7.34 dB for the replica design: the trim's units cost no bandwidth.
 
+rx_s2d's own units were not enlarged for matching. Its share of the spread at the slicer is about 24 mV sigma (an
+operating-point run of rx_s2d alone on an ideal input, 30 seeds), half the chain's, and the coarse trim holds it
+with the rest; four times the transconductor's area would halve it at the cost of about 70 fF more on the CTLE
+output.
+
 | Port | Direction | Notes |
 |---|---|---|
 | in | input | CTLE output, DC coupled, about 0.9 V |
