@@ -247,8 +247,9 @@ belong to later work and stand in ``signoff/pending`` where a row or part is mis
        (about 21 mV, budgeted: the mission path carries it too). rx_ctle's and rx_tia's arrays now carry ``mult``
        beside ``m``, without which the mismatch run took each array as one unit.
      - ``slicer_offset_trimmed`` and ``offset_flagged_slicers`` over the 30 samples of the ``offset`` bench (4.35 mV
-       worst and no slicer flagged in ``signoff sim`` of the circuits and deck of ee246c9), and the 200-sample run of
-       ``make offset200`` recorded in ``doc/blocks/slicer.md``.
+       worst and no slicer flagged in ``signoff sim`` of the circuits and deck of ee246c9 and in the clean-clone CI of
+       6969946), and the 200-sample run of ``make offset200`` (6.66 mV worst, no slicer flagged), both recorded in
+       ``doc/blocks/slicer.md``.
    * - X3
      - Training on the model misplaced the trims: the model took the slicer's threshold from a slicer behind
        300 ohm, while the chain in calibration read -30 mV.

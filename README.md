@@ -163,36 +163,36 @@ estimates that rest on that noise and jitter. `doc/model.md` describes it.
 All figures below are from the schematics with junction areas and estimated wire loads. `rx_frontend` is not
 drawn yet, so nothing here is from an extracted layout. Transient runs are noiseless and prove no error rate; each
 lane run compares 128 bits. The tt, ss and ff columns and the ss, -40 C lane are from the clean-clone CI run of
-commit d00eb42 (`signoff run` of `signoff/armorlane.toml` and of `signoff/armorlane_crossings.toml`, which puts
-the far transmitter at 1.89 V at ss, -40 C), the lane on the codes that the RTL trained on the model at each point.
-The fs, 125 C lane and the trim step at the crossings are from `make crossings` of commit d842c53, and the chain
-offset at the locked corners from `signoff sim` runs of the same circuits. Neither commit differs from d00eb42 in a
-circuit or deck.
+commit 6969946 (`signoff run` of `signoff/armorlane.toml` and of `signoff/armorlane_crossings.toml`, which puts
+the far transmitter at 1.89 V at ss, -40 C), the lane on the codes that the RTL trained on the model at each point,
+and the chain offset at the locked corners from a `signoff sim` run of the same commit. The fs, 125 C column and the
+trim step at ss, -40 C are from `make crossings` of commit d842c53, before rx_s2d's calibration low-pass and coarse
+trim; they were not run again, except the chain offset at fs, 125 C, which the crossings configuration holds.
 
 | Row | Specification | tt | ss | ff | ss, -40 C, 1.71 V | fs, 125 C, 1.89 V | Bench |
 |---|---|---|---|---|---|---|---|
 | PRBS7 errors, neighbours toggling | 0 | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 | `lane` |
-| Eye height at the slicer input, differential | 80 mV or more at ss | 641 mV | 347 mV | 1156 mV | 289 mV | 679 mV | `lane` |
-| Eye width at the slicer input | 0.5 UI or more at ss (0.65 stretch) | 0.85 UI | 0.73 UI | 0.86 UI | 0.70 UI | 0.83 UI | `lane` |
-| Threshold margin at the trained phase (own row) | 40 mV or more | 216 mV | 107 mV | 388 mV | 80 mV | 237 mV | `lane` |
-| Energy per bit, with the clock path's share | 60 pJ/bit or less at tt (30 stretch) | 10.2 pJ/bit | 8.1 pJ/bit | 14.6 pJ/bit | 5.6 pJ/bit | 15.3 pJ/bit | `lane` |
-| Crosstalk penalty at an estimated 1e-12 (model) | 30 % or less | 4.2 % | 11.9 % | 3.9 % | 19.9 % | 4.9 % | `model` |
-| Model against transistors, eye height | 20 % or less | 11.7 % | 15.3 % | 17.0 % | 2.4 % | 17.2 % | `lane` |
-| Model against transistors, eye width | 20 % or less | 2.4 % | 1.4 % | 1.2 % | 4.3 % | 1.2 % | `lane` |
-| Model's eye centre against the transistors' (own row) | 50 ps or less | 11.3 ps | 25.7 ps | 4.5 ps | 11.5 ps | 18.5 ps | `lane` |
+| Eye height at the slicer input, differential | 80 mV or more at ss | 643 mV | 348 mV | 1156 mV | 269 mV | 679 mV | `lane` |
+| Eye width at the slicer input | 0.5 UI or more at ss (0.65 stretch) | 0.84 UI | 0.72 UI | 0.85 UI | 0.71 UI | 0.83 UI | `lane` |
+| Threshold margin at the trained phase (own row) | 40 mV or more | 215 mV | 126 mV | 393 mV | 101 mV | 237 mV | `lane` |
+| Energy per bit, with the clock path's share | 60 pJ/bit or less at tt (30 stretch) | 10.1 pJ/bit | 8.0 pJ/bit | 14.4 pJ/bit | 5.5 pJ/bit | 15.3 pJ/bit | `lane` |
+| Crosstalk penalty at an estimated 1e-12 (model) | 30 % or less | 4.2 % | 11.3 % | 3.8 % | 17.9 % | 4.9 % | `model` |
+| Model against transistors, eye height | 20 % or less | 11.1 % | 15.8 % | 17.1 % | 1.6 % | 17.2 % | `lane` |
+| Model against transistors, eye width | 20 % or less | 2.4 % | 0.0 % | 1.2 % | 2.8 % | 1.2 % | `lane` |
+| Model's eye centre against the transistors' (own row) | 50 ps or less | 10.4 ps | 19.9 ps | 2.5 ps | 1.6 ps | 18.5 ps | `lane` |
 | First stage's bandwidth, pad current to rx_tia's output | 380 to 520 MHz at tt | 479 MHz | 326 MHz | 681 MHz | 395 MHz | 345 MHz | `match` |
 | First stage's transimpedance at 1 GHz below DC | 5 to 9 dB at tt | 8.2 dB | 11.8 dB | 5.3 dB | 10.5 dB | 10.4 dB | `match` |
 | Return loss to 250 MHz, 50 ohm, pad and ESD | -10 dB or better | -16.1 dB | -12.4 dB | -16.7 dB | -14.2 dB | -12.9 dB | `match` |
 | CTLE boost at 1 GHz, code 0 | 1 dB or less at ss | 0.21 dB | -0.52 dB | 0.38 dB | -0.62 dB | -0.07 dB | `ctle` |
 | CTLE boost at 1 GHz, code 7 | 7 dB or more at ss | 18.1 dB | 18.5 dB | 16.9 dB | 18.5 dB | 17.8 dB | `ctle` |
-| Chain offset at the slicer input, no pad current (own row at the crossings) | the trim's ±47 mV | -3.5 mV | -2.5 mV | -3.9 mV | +0.5 mV | -14.6 mV | `chain` |
-| Slicer trim step (own row) | 1.2 to 1.8 mV | 1.65 mV | 2.12 mV | 1.64 mV | 0.89 mV | 2.84 mV | `model` |
+| Chain offset at the slicer input, no pad current (own row at the crossings) | the fine trim's ±47 mV | -3.5 mV | -2.5 mV | -3.9 mV | +0.5 mV | -15.0 mV | `chain` |
+| Slicer trim step (own row) | 1.2 to 1.8 mV | 1.70 mV | 2.16 mV | 1.66 mV | 0.89 mV | 2.84 mV | `model` |
 | Deskew range | 600 ps or more | 882 ps | 1104 ps | 741 ps | | | `deskew` |
 | Largest and smallest deskew step | 25 ps or less, 0 ps or more | 7.5, 6.5 ps | 9.1, 8.2 ps | 6.3, 5.3 ps | | | `deskew` |
 | Clock edges lost and added while the code ramps | 0 and 0 | 0, 0 | 0, 0 | 0, 0 | | | `deskew` |
 | Slicer offset after trim on the mission path, worst of 30 mismatch samples | 12 mV or less | 4.35 mV, no slicer flagged | | | | | `offset` |
 | Slicer offset before trim, sigma of 30 samples (printed) | | 47.3 mV | | | | | `offset` |
-| Logic bench failures, calibrations flagged, unknown outputs after reset | 0, 1 or more, 0 | 0, 4, 0 | | | | | `logic` |
+| Logic bench failures, calibrations flagged, unknown outputs after reset | 0, 1 or more, 0 | 0, 6, 0 | | | | | `logic` |
 
 The first stage's rows are the specification's nominal figures and are held at tt; the other columns show how the
 narrow stage moves with the corner. `doc/blocks/frontend.md` gives its feedback resistance, input resistance and
@@ -213,22 +213,24 @@ the model's eye height was 52 % above the lane's, where the chain compresses its
 trim step missed 1.2 to 1.8 mV at six crossings (0.68 to 2.84 mV). These stand in `signoff/pending`. The crossings
 configuration holds the return loss, boost and chain offset at ss, -40 C and fs, 125 C, and the lane at ss, -40 C.
 
-The trained codes were CTLE 3, 6, 3 and 7 at tt, ss, ff and ss, -40 C (the model's largest eye), delay codes 67,
-48, 66 and 61 (the centres of error-free windows on the model), and trims of 31 and 31, 32 and 30, 31 and 31, and
-30 and 30. The lane bench prints each code with its reason, and the forwarded clock's swing at rx_clk_s2d's input
-at the lane's code (243, 193, 421 and 204 mV; 83 mV at ss with low passives in `make crossings`).
+The trained codes were CTLE 3, 6, 3 and 6 at tt, ss, ff and ss, -40 C (the model's largest eye), coarse codes 16,
+17, 16 and 17, fine trims of 41 and 41, 33 and 33, 40 and 40, and 35 and 34, and delay codes 68, 48, 66 and 59 (the
+centres of error-free windows on the model). The lane bench prints each code with its reason, and the forwarded
+clock's swing at rx_clk_s2d's input at the lane's code (243, 193, 421 and 180 mV; 83 mV at ss with low passives in
+`make crossings` of d842c53).
 
 The planted faults and what catches them:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `tests/faults/rx_delay_swapped_weight.patch` | delay-line decoder weights of code bits 0 and 1 swapped | `deskew_monotonic` (smallest step -7.4, -9.0 and -6.2 ps at tt, ss and ff in the CI run of d00eb42) |
-| `tests/faults/tx_driver_open_termination.patch` | back-termination capacitors returned to the pad, leaving it open | `crosstalk_penalty` in the model (28.4, 34.3 and 26.0 % at tt, ss and ff in the CI run of d00eb42, at the codes that the model chooses; caught at ss) |
+| `tests/faults/rx_delay_swapped_weight.patch` | delay-line decoder weights of code bits 0 and 1 swapped | `deskew_monotonic` (smallest step -6.2 to -9.0 ps over tt, ss and ff, -9.0 ps at ss, in the CI run of 6969946) |
+| `tests/faults/tx_driver_open_termination.patch` | back-termination capacitors returned to the pad, leaving it open | `crosstalk_penalty` in the model (28.3, 34.4 and 25.9 % at tt, ss and ff in the CI run of 6969946, at the codes that the model chooses; caught at ss) |
 | `tests/faults/rx_checker_no_runs.patch` | PRBS checker that does not count long runs | `logic_failures` (stuck wires pass) |
 
-The offset rows are from `signoff sim` of the offset bench (30 samples, and one without mismatch) on the circuits and
-deck of this landing: calibration runs on the mission path, with rx_s2d on a low-pass of the CTLE output, and a
-coarse trim at rx_s2d takes the chain's common spread before each slicer's fine trim (`doc/blocks/slicer.md`).
+Calibration runs on the mission path, with rx_s2d on a low-pass of the CTLE output, and a coarse trim at rx_s2d
+takes the chain's common spread before each slicer's fine trim (`doc/blocks/slicer.md`). The offset rows come from
+the same CI run; its 30 samples gave the same figures as the `signoff sim` run of ee246c9 that the block record
+gives.
 
 Not yet built, and listed in `signoff/pending` with the reason: a slicer trim step that holds at ss, the OpenROAD flow of the
 logic, the layout of `rx_frontend`, and the `tables`, `layout` and `datasheet` targets.
@@ -236,11 +238,13 @@ logic, the layout of `rx_frontend`, and the `tables`, `layout` and `datasheet` t
 ![Eye at the slicer input, slow corner](doc/figures/lane_eye_ss.png)
 
 The eyes at ss (above) and tt (`doc/figures/lane_eye_tt.png`) were drawn by `benches/lane.py --analyse --plot` from
-the lane folders of the clean-clone CI run of d00eb42, whose figures are the table's. The channel's loss and
+the lane folders of the clean-clone CI run of 6969946, whose figures are the table's. The channel's loss and
 crosstalk are in `doc/figures/channel_loss.png` (-3.0 dB, far-end crosstalk -26 dB and near-end crosstalk -21 dB at
 1 GHz, from the ladder in ngspice), and the model's statistical eye and bathtub at tt, CTLE code 7, in
-`doc/figures/budget_eye.png` (`make budget` on the narrow front end's parameter set), and a training trace in
-`doc/figures/training_trace.png` (`make train`, the RTL around the model of tt, on the same parameter sets).
+`doc/figures/budget_eye.png` (`make budget` on the narrow front end's parameter set of d00eb42, not drawn again: the
+sets of this landing move the transimpedance and the noise by under 1 %), and a training trace with the coarse
+codes in `doc/figures/training_trace.png` (`make train`, the RTL around the model of tt, on this landing's parameter
+sets).
 
 ## Set-up and use
 
@@ -259,7 +263,7 @@ Other targets:
 |---|---|
 | `make model`, `make match`, `make tia`, `make ctle`, `make deskew` | one bench at one corner (`CORNER=tt`, `ss` or `ff`); `tia` prints the first stage's RF, gain, input resistance and capacitance, core pole and noise |
 | `make offset` | the offset bench with its 30 mismatch samples at tt (`doc/blocks/slicer.md`) |
-| `make offset200` | the offset bench with 200 mismatch samples, outside CI (about 10 CPU hours; `JOBS=N` keeps it to N cores); its run is recorded in `doc/blocks/slicer.md` |
+| `make offset200` | the offset bench with 200 mismatch samples, outside CI (about 10 CPU hours; `JOBS=N` keeps it to N cores); its run of ee246c9 gave 6.66 mV worst after trim, a raw sigma of 50.9 mV and no slicer flagged (`doc/blocks/slicer.md`) |
 | `make crossings` | each block's shortest bench and the lane at the eight crossings of the specification's ranges, outside CI, into `doc/crossings.md` (about 40 minutes on 8 cores) |
 | `make train` | the logic bench in cocotb on Icarus, training around the model of every corner, with the training trace |
 | `make budget` | the link budget and statistical eye at `tests/cases/parameters_$(CORNER).json` |
@@ -283,6 +287,8 @@ plus 9 to 11 of block simulations (6 of them the slicer deck behind rx_s2d; the 
 chosen CTLE code is not 7) and 1 of model and training; the model bench about 10; the logic bench about 5; the
 deskew bench 9 to 10; the offset bench about 2.5 a sample without mismatch (about 4 of wall time a sample with eight
 at once), 30 samples at tt; `tia`, `match`, `ctle` and `chain` a few seconds each. The clean-clone `.ci/run` of commit
-d00eb42 took 77 minutes on 8 cores: 4.3 of tests, 42.9 of the main phase of `signoff run` (the crossings
-configuration's 13.2 ran beside it) and 29.1 of its fault reruns; its figures are the table's. Every figure not yet met, and every part of the specification
+6969946 took 107 minutes on 8 cores while `make offset200 JOBS=6` ran beside it (its samples were held for 18 of
+those minutes so that the lanes kept to their limit): 5.5 of tests, 60.4 of the main phase of `signoff run` (the
+crossings configuration ran beside it) and 40.2 of its fault reruns; its figures are the table's. No clean-clone run
+of this landing ran alone, so its time on an idle machine is not measured. Every figure not yet met, and every part of the specification
 not yet built, stands in `signoff/pending`, which `make test` prints.

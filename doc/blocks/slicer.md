@@ -215,7 +215,22 @@ The positive raw offset without mismatch (+19 mV) is the slicers' kickback into 
 impedances; see the design notes for the run that traced it. The mission path carries it as well, so calibration
 on the mission path nulls it.
 
-The 200-sample run of `make offset200` (OFFSET200_RECORD).
+`make offset200 JOBS=6` on the circuits and deck of commit ee246c9 (run on the working tree before that commit, with
+the same files), 200 fixed-seed samples at tt, schematic, run once outside CI:
+
+| Figure | 200 samples |
+|---|---|
+| trimmed_mv | 0.21 to 6.66 mV (sample 83), mean 2.4 mV; 200 of 200 at 12 mV or less |
+| flagged_slicers | 0 in every sample |
+| raw_mv, sigma | 50.9 mV (even slicer), 51.2 mV (odd), -115.5 to +167.7 mV over both |
+| even minus odd, raw | sigma 10.4 mV, at most 30.0 mV apart |
+| coarse code | 9 to 25, never an end code |
+| fine codes | 20 to 50 |
+| band_mv | 3.0 to 5.0 mV |
+
+The run shared the machine with a clean-clone CI run for most of its time, and its six samples in flight were held
+(stopped and continued) for 18 minutes so that CI's lanes kept to their limit; none reached the bench's 30-minute
+limit, and a held sample's figures do not depend on its wall time.
 
 At tt without mismatch, the same searches trained these codes (design review X3):
 
