@@ -34,6 +34,7 @@ BENCHES = {
     "ctle": "rx_tia and rx_ctle: boost at the lowest and highest code",
     "model": "tx_driver, rx_tia, rx_ctle, rx_s2d, rx_slicer and the clock path: the block simulations and the link model",
     "deskew": "rx_clkbuf and rx_delay: every code in one ramp",
+    "clock": "rx_clk_s2d, rx_clkbuf and rx_delay: duty cycle and sampling interval at the slicers, smallest clock",
     "tx": "tx_clkdiv, tx_serializer and tx_driver: 128 PRBS7 bits into a 55 ohm load",
     "chain": "io_esd, rx_frontend and rx_s2d: offset at the slicer input with no pad current, and the shift that the far transmitter's swing adds",
     "lane": "The whole lane on the codes that the RTL trained on the model, neighbours toggling",
@@ -187,7 +188,8 @@ def main():
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     log(f"{len(CROSSINGS)} crossings, benches {', '.join(arguments.benches)}, {arguments.jobs} at a time")
     # the longest benches first, so that the short ones fill the cores at the end
-    longest_first = ["lane", "deskew", "model", "tx", "ctle", "match", "tia", "chain"]
+    longest_first = ["lane", "deskew", "model", "tx", "clock", "ctle", "match", "tia", "chain"]
+    longest_first += [bench for bench in BENCHES if bench not in longest_first]
     jobs = [(bench, crossing[0]) for bench in longest_first if bench in arguments.benches for crossing in CROSSINGS]
     results = {}
     with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:

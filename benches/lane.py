@@ -71,9 +71,10 @@ DATA_LAUNCH = 1.75e-9
 # tx_clkdiv run at each corner), so ck1g times the neighbours' edges as it times the victim's
 NEIGHBOUR_CHANGE = 0.38e-9
 # Receive reset release per corner: the forwarded clock at the slicers has settled to within about 3 ps of its final
-# phase and duty cycle by then (12.5 ns at ff, 16 ns at tt, 21 ns at ss in lane runs). Other corners take the
-# longest.
-RX_RESET_RELEASE = {"tt": 16.4e-9, "ss": 20.4e-9, "ff": 12.4e-9}
+# phase and duty cycle by then. rx_clk_s2d's AC-coupled limiters settle the even-to-odd interval within 3 ps by
+# 18 ns at tt, 16 ns at ff and 18 ns at ss and at ss, -40 C (clock deck of the block simulations at CTLE code 7).
+# Other corners take the longest.
+RX_RESET_RELEASE = {"tt": 18.4e-9, "ss": 20.4e-9, "ff": 16.4e-9}
 SETTLE = 4e-9
 # 16 words, 128 bits compared
 CAPTURES = 14
@@ -334,6 +335,10 @@ def analyse(data, bits, vdd, stop, release, far_vdd=None):
     even_edges = waves.crossings(time, data["v(ck_d)"], vdd / 2, +1)
     odd_edges = waves.crossings(time, data["v(ckb_d)"], vdd / 2, +1)
     figures["sampling_offset_ps"] = eye.sampling_offset(even_edges[even_edges > release], centre, UI) * 1e12
+
+    # Even sampling edge to the next odd one over the compared words, the one farthest from half a period
+    intervals = eye.sampling_intervals(even_edges, odd_edges, release, PERIOD)
+    figures["sampling_interval_ps"] = eye.worst_interval(intervals, UI) * 1e12
 
     # Threshold margin of the compared bits, at each slicer's own clock edges
     # The threshold is differential 0 at the slicer input: the trim acts inside the slicer, so its effect is not

@@ -104,6 +104,8 @@ def agreement(link, code, delay_code, sent, transistor, ui, t_first):
     start of the run; the level before the first bit is the first bit's, as at the operating point. transistor holds
     the lane's eye_height_mv, eye_width_ui and sampling_offset_ps, measured from t_first. Heights and widths compare
     as a share of the transistor figure; the phase compares the even slicer's clock against each eye's centre.
+    The replay forms the waveform at the CTLE output and takes it through rx_s2d's static transfer, so the largest
+    swings compress as in the chain; the statistical eye that chose the CTLE code stays linear.
     """
     names = ("victim", "left", "right")
     length = min(len(sent[name]) for name in names)

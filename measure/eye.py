@@ -118,3 +118,29 @@ def sampling_offset(edges, centre, ui):
     if later.size == 0:
         raise ValueError("no sampling edge after the eye centre")
     return (later[0] - centre + ui / 2) % ui - ui / 2
+
+
+def sampling_intervals(even_edges, odd_edges, start, period):
+    """Time from each even sampling edge after start to the next odd one; each must come within a period."""
+    even = np.asarray(even_edges, dtype=float)
+    odd = np.asarray(odd_edges, dtype=float)
+    even = even[even > start]
+    if even.size < 2:
+        raise ValueError(f"{even.size} even sampling edges after {start * 1e9:.2f} ns")
+    after = np.searchsorted(odd, even, side="right")
+    if after[-1] >= odd.size:
+        even, after = even[after < odd.size], after[after < odd.size]
+    if even.size < 2:
+        raise ValueError("too few odd sampling edges after the even ones")
+    intervals = odd[after] - even
+    if np.any(intervals >= period):
+        raise ValueError("an even sampling edge has no odd edge within a period")
+    return intervals
+
+
+def worst_interval(intervals, target):
+    """The interval farthest from the target."""
+    intervals = np.asarray(intervals, dtype=float)
+    if intervals.size == 0:
+        raise ValueError("no intervals")
+    return float(intervals[np.argmax(np.abs(intervals - target))])

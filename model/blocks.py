@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import waves  # noqa: E402
-from model import training  # noqa: E402
+from model import link, training  # noqa: E402
 
 UI = 500e-12
 PERIOD = 2 * UI
@@ -203,7 +203,7 @@ CLOCK_PIN_LOADS = """
 * clock pins of rx_slicer: tail and four precharge devices on one swinging node
 .subckt slicer_clock ck vdd vss
 xtail inner ck vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xprecharge inner ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+xprecharge inner ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 cinner inner vss 20f
 .ends slicer_clock
 
@@ -392,7 +392,13 @@ def receiver_deck(header, netlist, vdd):
             "let zt_imag = imag(v(slicer_p) - v(slicer_n))",
             "let zin_real = real(v(pad))",
             "let zin_imag = imag(v(pad))",
-            f"wrdata receiver_code{code}.txt zt_real zt_imag zin_real zin_imag",
+            "let zc_real = real(v(out))",
+            "let zc_imag = imag(v(out))",
+            f"wrdata receiver_code{code}.txt zt_real zt_imag zin_real zin_imag zc_real zc_imag",
+            "* the CTLE output's level with no pad current, where rx_s2d's transfer is taken",
+            "op",
+            "let level = v(out)",
+            f"echo \"{TAG} ctle_output_code{code}_v = $&level\"",
         ]
     for bit in range(3):
         lines.append(f"alter @vctle{bit}[dc] = {vdd if (LANE_CTLE_CODE >> bit) & 1 else 0}")
@@ -434,14 +440,16 @@ def integrate_density(frequency, density, stop):
 
 def analyse_receiver(folder, text):
     folder = Path(folder)
-    figures = read_figures(text, ["offset_v", "common_v", "pad_v", "receiver_done"])
+    levels = [f"ctle_output_code{code}_v" for code in CTLE_CODES]
+    figures = read_figures(text, ["offset_v", "common_v", "pad_v", "receiver_done"] + levels)
     frequency = frequency_grid()
-    transimpedance, input_by_code = {}, {}
+    transimpedance, to_ctle, input_by_code = {}, {}, {}
     for code in CTLE_CODES:
         data = read_table(folder / f"receiver_code{code}.txt",
-                          ["frequency", "zt_real", "zt_imag", "zin_real", "zin_imag"])
+                          ["frequency", "zt_real", "zt_imag", "zin_real", "zin_imag", "zc_real", "zc_imag"])
         check_grid(data["frequency"], f"receiver code {code}")
         transimpedance[str(code)] = {"real_ohm": data["zt_real"].tolist(), "imag_ohm": data["zt_imag"].tolist()}
+        to_ctle[str(code)] = {"real_ohm": data["zc_real"].tolist(), "imag_ohm": data["zc_imag"].tolist()}
         input_by_code[str(code)] = {"real_ohm": data["zin_real"].tolist(), "imag_ohm": data["zin_imag"].tolist()}
     noise = read_table(folder / "receiver_noise.txt", ["frequency", "inoise_spectrum", "onoise_spectrum"])
     check_grid(noise["frequency"], "receiver noise")
@@ -459,6 +467,11 @@ def analyse_receiver(folder, text):
         "input_impedance_code": LANE_CTLE_CODE,
         "input_impedance_by_code": input_by_code,
         "transimpedance": transimpedance,
+        "transimpedance_ctle": to_ctle,
+        "transimpedance_ctle_definition": ("v(out) of rx_frontend, rx_s2d's input, per ampere into the pad, loaded "
+                                           "by rx_s2d and the slicers as the transimpedance is"),
+        "ctle_output_v": {str(code): figures[name] for code, name in zip(CTLE_CODES, levels)},
+        "ctle_output_definition": "v(out) of rx_frontend with no pad current, from the operating point at each code",
         "offset_v": figures["offset_v"],
         "offset_code": LANE_CTLE_CODE,
         "common_mode_v": figures["common_v"],
@@ -470,6 +483,100 @@ def analyse_receiver(folder, text):
         "noise_output_v_rms_to_1p5ghz": integrate_density(frequency, noise["onoise_spectrum"], NOISE_BAND),
         "calibration_noise_output_v_rms_to_1p5ghz": integrate_density(frequency, calibration["onoise_spectrum"],
                                                                        NOISE_BAND),
+    }
+
+
+# rx_s2d's static transfer
+TRANSFER_STEP = 2e-3
+# the slope at a level is taken over this much either side of it
+TRANSFER_SLOPE_SPAN = link.TRANSFER_SLOPE_SPAN
+# The same circuit at the same operating point: the sweep's output at the CTLE output's level is the receiver's
+# offset, and its slope there is the ratio of the two transimpedances at the lowest frequency
+TRANSFER_OFFSET_TOLERANCE = 1e-3
+TRANSFER_GAIN_TOLERANCE = 0.03
+
+
+def transfer_deck(header, netlist, vdd):
+    """rx_s2d in mission mode at coarse 16, its input swept from rail to rail.
+
+    The sweep leaves the slicers off. Their gates draw no DC current, and their trim-bias resistors put about
+    185 kohm across rx_s2d's outputs for the two, against rx_s2d's 1.3 kohm; the analysis checks the transfer's slope
+    and level against the receiver deck, which holds both slicers. With both slicers on, one evaluating and one
+    precharging, an earlier slicer gave the same output to the last digit written at ff, 1.89 V, -40 C with high
+    passives, but every point needed gmin stepping: 267 s against 19 s."""
+    lines = preamble("rx_s2d's static transfer from its input to the slicer inputs", header, netlist)
+    lines += [
+        f"vdd vdd 0 {vdd}",
+        "vcal cal 0 dc 0",
+        "",
+        "* the CTLE output's place, driven by a swept source",
+        f"vin in 0 dc {vdd / 2}",
+        "* the lane crosses rx_s2d's outputs into the slicers",
+        "xs2d in cal vdd 0 0 0 0 slicer_n slicer_p vdd 0 rx_s2d",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"dc vin 0 {vdd:g} {TRANSFER_STEP:g}",
+        "let differential = v(slicer_p) - v(slicer_n)",
+        "wrdata s2d_transfer.txt v(in) differential",
+        f"echo \"{TAG} transfer_done = 1\"",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def analyse_transfer(folder, text, receiver, vdd):
+    """The swept transfer, the CTLE output's level at each code, and the small-signal gain there.
+
+    Fails when the sweep does not span the rails, when the transfer is not monotonic, or when it disagrees with the
+    receiver deck: its output at code 7's level against the offset, its slope against the transimpedances' ratio."""
+    read_figures(text, ["transfer_done"])
+    data = read_table(Path(folder) / "s2d_transfer.txt", ["v(in)", "differential"])
+    level_in, output = data["v(in)"], data["differential"]
+    if len(level_in) < 0.9 * vdd / TRANSFER_STEP or level_in[0] > TRANSFER_STEP / 2 \
+            or level_in[-1] < vdd - TRANSFER_STEP / 2:
+        raise BlockError(f"the transfer sweep covers {level_in[0]:.3f} to {level_in[-1]:.3f} V in "
+                         f"{len(level_in)} points, not 0 to {vdd} V")
+    try:
+        transfer = link.Transfer(level_in, output, vdd)
+    except ValueError as error:
+        raise BlockError(str(error)) from None
+    levels = {str(code): float(level) for code, level in receiver["ctle_output_v"].items()}
+    gains = {}
+    frequency = frequency_grid()
+    for code, level in levels.items():
+        try:
+            gains[code] = transfer.slope(level)
+        except ValueError as error:
+            raise BlockError(f"code {code}: {error}") from None
+        slicer = receiver["transimpedance"][code]
+        ctle = receiver["transimpedance_ctle"][code]
+        ratio = complex(slicer["real_ohm"][0], slicer["imag_ohm"][0]) / complex(ctle["real_ohm"][0], ctle["imag_ohm"][0])
+        if abs(ratio / gains[code] - 1) > TRANSFER_GAIN_TOLERANCE:
+            raise BlockError(f"code {code}: the transfer's slope {gains[code]:.3f} at {level:.4f} V differs from the "
+                             f"transimpedances' ratio {ratio.real:.3f}{ratio.imag:+.3f}j at {frequency[0]:g} Hz")
+    lane = str(LANE_CTLE_CODE)
+    at_lane = transfer.at(levels[lane])
+    if abs(at_lane - receiver["offset_v"]) > TRANSFER_OFFSET_TOLERANCE:
+        raise BlockError(f"the transfer gives {at_lane * 1e3:.2f} mV at code {lane}'s level, the receiver's offset "
+                         f"is {receiver['offset_v'] * 1e3:.2f} mV")
+    return {
+        "input_v": level_in.tolist(),
+        "output_v": output.tolist(),
+        "supply_v": vdd,
+        "definition": ("v(slicer_p) - v(slicer_n), the sign the lane's slicers see through the crossed rx_s2d "
+                       "outputs, against a DC source in place of the CTLE output; rx_s2d in mission mode (cal 0) at "
+                       f"coarse {LANE_COARSE}; the slicers are left off (their gates draw no DC current, their trim-bias resistors "
+                       "about 185 kohm across rx_s2d's outputs)"),
+        "quiescent_input_v": levels,
+        "quiescent_definition": "the CTLE output with no pad current at each code, from the receiver deck",
+        "small_signal_gain": gains,
+        "gain_definition": (f"slope of the transfer over {TRANSFER_SLOPE_SPAN * 1e3:g} mV either side of each "
+                            "code's quiescent level"),
+        "lane_code": LANE_CTLE_CODE,
+        "lane_quiescent_input_v": levels[lane],
+        "lane_small_signal_gain": gains[lane],
     }
 
 
@@ -725,8 +832,9 @@ def fit_coarse_step(codes, offsets):
 def analyse_slicer(folder, vdd, chain_offset):
     """Thresholds in the lane's terms: the added input at which the decisions split, plus the chain's offset.
 
-    The lane's replay adds the chain's offset at the slicer (the receiver deck's operating point) to the linear
-    waveform, so the threshold that the model compares with is the added input plus that offset.
+    The lane's replay adds the chain's offset at the slicer (the receiver deck's operating point) to its waveform,
+    which near the threshold is the linear waveform, so the threshold that the model compares with is the added input
+    plus that offset.
     """
     folder = Path(folder)
     starts = trim_windows()
@@ -831,7 +939,9 @@ def clock_deck(header, netlist, channel, vdd, ctle_code=LANE_CTLE_CODE):
         "* device bypass and a 25 ps step limit both left about 3 ps of noise on the analog crossings;",
         "* reltol 2e-3 moved every delay by less than 0.5 ps at ff and saved 14 % of the time",
         "* At sf, 125 C and at ff with high passives the operating point again put the clock transmitter's pad",
-        "* near -4 V; a 1 Gohm shunt at every node (1 nA a volt) keeps the solver on the real one.",
+        "* near -4 V; a 1 Gohm shunt at every node (1 nA a volt) keeps the solver on the real one. It also ended a",
+        "* stall at fs, -40 C, 1.71 V and code 5, where gmin and source stepping had failed; reltol 1e-3 or gear",
+        "* finished there too, but moved the clock timing at the locked corners.",
         ".options klu reltol=2e-3 rshunt=1e9",
         ".control",
         "set wr_singlescale",
@@ -981,6 +1091,8 @@ def measure(header, netlist, folder, vdd, corner, channel=None):
 
     output = deck("receiver", receiver_deck, header, netlist, vdd)
     receiver = analyse_receiver(folder, output)
+    output = deck("s2d_transfer", transfer_deck, header, netlist, vdd)
+    transfer = analyse_transfer(folder, output, receiver, vdd)
 
     deck("slicer", slicer_deck, header, netlist, vdd)
     data = read_table(folder / "slicer_trim.txt", ["time", "v(ck)", "v(q)", "v(differential)"])
@@ -1008,6 +1120,7 @@ def measure(header, netlist, folder, vdd, corner, channel=None):
         "ui_s": UI,
         "driver": driver,
         "receiver": receiver,
+        "s2d": transfer,
         "slicer": slicer,
         "clock": clock_path,
         "cpu_s": {**cpu, "total": sum(cpu.values())},
@@ -1033,6 +1146,11 @@ def summary(parameters):
         high = abs(complex(at(zt["real_ohm"], 1e9), at(zt["imag_ohm"], 1e9)))
         lines.append(f"transimpedance code {code}: {dc:.0f} ohm at {frequency[0] / 1e6:g} MHz, {high:.0f} ohm at 1 GHz")
     lines.append(f"offset at the slicer input, code 7: {receiver['offset_v'] * 1e3:.2f} mV")
+    transfer = parameters["s2d"]
+    output = np.array(transfer["output_v"])
+    lines.append(f"rx_s2d transfer: gain {transfer['lane_small_signal_gain']:.2f} at "
+                 f"{transfer['lane_quiescent_input_v'] * 1e3:.1f} mV (code {transfer['lane_code']}), output "
+                 f"{output.min():.3f} to {output.max():.3f} V over the rails")
     lines.append(f"input noise to 1.5 GHz {receiver['noise_input_a_rms_to_1p5ghz'] * 1e6:.3f} uA rms, "
                  f"output {receiver['noise_output_v_rms_to_1p5ghz'] * 1e3:.3f} mV rms, in calibration "
                  f"{receiver['calibration_noise_output_v_rms_to_1p5ghz'] * 1e3:.3f} mV rms")

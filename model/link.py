@@ -5,6 +5,7 @@ import math
 import pathlib
 
 import numpy as np
+import scipy.fft
 import skrf
 from scipy.signal import fftconvolve
 from scipy.special import ndtr, ndtri
@@ -21,6 +22,17 @@ IO_ESD = 50e-15
 # tx_driver design record: back-termination and series resistor
 BACK_TERMINATION_OHM = 100.0
 BACK_TERMINATION_F = 10e-12
+
+# rx_s2d's small-signal gain at a level is the slope of its transfer over this much either side
+TRANSFER_SLOPE_SPAN = 5e-3
+# A DC sweep's last digits wander where rx_s2d's outputs sit at the rails, so a transfer may turn back by this share
+# of its span and still count as monotonic
+TRANSFER_TURN = 1e-5
+# A sweep that starts and ends this close to the rails spans them
+RAIL_TOLERANCE = 5e-3
+# The gain stored with the transfer against its slope, and against the ratio of the two transimpedances at the
+# lowest frequency, which is the same small-signal gain measured by the AC analysis
+GAIN_TOLERANCE = 0.03
 
 
 def _array(section, key, path):
@@ -49,11 +61,92 @@ def _number(section, key, path, positive=False):
     return float(value)
 
 
-def _section(parameters, key):
+def _section(parameters, key, about=""):
     value = parameters.get(key)
     if not isinstance(value, dict):
-        raise ValueError(f"parameters: missing section {key}")
+        raise ValueError(f"parameters: missing section {key}{about}")
     return value
+
+
+def _code_table(section, key, path, frequency):
+    """A complex figure per CTLE code on the receiver's frequency grid."""
+    table = section.get(key)
+    if not isinstance(table, dict):
+        raise ValueError(f"parameters: missing {path}{key}")
+    values = {}
+    for code in CODES:
+        if not isinstance(table.get(code), dict):
+            raise ValueError(f"parameters: missing {path}{key}.{code}")
+        where = f"{path}{key}.{code}."
+        real = _array(table[code], "real_ohm", where)
+        imag = _array(table[code], "imag_ohm", where)
+        _same_length(frequency, f"{path}frequency_hz", (where + "real_ohm", real), (where + "imag_ohm", imag))
+        values[int(code)] = real + 1j * imag
+    return values
+
+
+def _code_numbers(section, key, path):
+    """A number per CTLE code."""
+    table = section.get(key)
+    if not isinstance(table, dict):
+        raise ValueError(f"parameters: missing {path}{key}")
+    return {int(code): _number(table, code, f"{path}{key}.") for code in CODES}
+
+
+class Transfer:
+    """rx_s2d's static transfer: the differential slicer input against rx_s2d's input, on a rising grid.
+
+    With the supply given, a sweep from rail to rail holds an input beyond the rails at its ends (see deviation)."""
+
+    def __init__(self, level, output, supply=None):
+        self.level = np.asarray(level, dtype=float)
+        self.output = np.asarray(output, dtype=float)
+        self.rails = (supply is not None and abs(self.level[0]) <= RAIL_TOLERANCE
+                      and abs(self.level[-1] - supply) <= RAIL_TOLERANCE)
+        if self.level.ndim != 1 or self.level.shape != self.output.shape or self.level.size < 3:
+            raise ValueError("the transfer needs input and output lists of one length, at least three points")
+        if not (np.all(np.isfinite(self.level)) and np.all(np.isfinite(self.output))):
+            raise ValueError("the transfer holds a value that is not finite")
+        if np.any(np.diff(self.level) <= 0):
+            raise ValueError("the transfer's input must rise")
+        span = self.output.max() - self.output.min()
+        if span <= 0:
+            raise ValueError("the transfer's output does not move")
+        direction = 1.0 if self.output[-1] >= self.output[0] else -1.0
+        turn = -np.min(direction * np.diff(self.output))
+        if turn > TRANSFER_TURN * span:
+            where = self.level[np.argmin(direction * np.diff(self.output))]
+            raise ValueError(f"the transfer is not monotonic: it turns back by {turn * 1e3:.3g} mV near "
+                             f"{where:.3f} V")
+
+    def _inside(self, low, high, what):
+        if low < self.level[0] or high > self.level[-1]:
+            raise ValueError(f"{what} spans {low:.4f} to {high:.4f} V, beyond the transfer's {self.level[0]:.4f} "
+                             f"to {self.level[-1]:.4f} V")
+
+    def at(self, level):
+        """Output at an input level inside the sweep."""
+        level = np.asarray(level, dtype=float)
+        self._inside(level.min(), level.max(), "the input")
+        return np.interp(level, self.level, self.output)
+
+    def slope(self, level):
+        """Small-signal gain at a level, over TRANSFER_SLOPE_SPAN either side."""
+        self._inside(level - TRANSFER_SLOPE_SPAN, level + TRANSFER_SLOPE_SPAN, "the slope's span")
+        high, low = self.at(level + TRANSFER_SLOPE_SPAN), self.at(level - TRANSFER_SLOPE_SPAN)
+        return float((high - low) / (2 * TRANSFER_SLOPE_SPAN))
+
+    def deviation(self, quiescent, swing):
+        """Output change for input swings about a quiescent level: f(quiescent + swing) - f(quiescent).
+
+        A swing that leaves a sweep from rail to rail is held at its ends. The linear CTLE output leaves the rails at
+        the highest codes at ff, where the CTLE itself would hold rx_s2d's input inside them; at the rails rx_s2d's
+        slope has fallen to between 1 and 13 % of its small-signal gain, and the eye's inner samples lie far inside.
+        A swing that leaves a narrower sweep fails."""
+        swing = np.asarray(swing, dtype=float)
+        if not self.rails:
+            self._inside(quiescent + swing.min(), quiescent + swing.max(), "the CTLE output")
+        return np.interp(quiescent + swing, self.level, self.output) - float(self.at(quiescent))
 
 
 def _grid(section, key, path):
@@ -82,6 +175,10 @@ class Parameters:
     receiver_frequency: np.ndarray
     input_impedance: np.ndarray
     transimpedance: dict
+    transimpedance_ctle: dict
+    transfer: Transfer
+    quiescent: dict
+    s2d_gain: dict
     receiver_offset: float
     noise_density: np.ndarray
     trim_codes: np.ndarray
@@ -144,20 +241,35 @@ def load_parameters(source):
                  ("receiver.noise_input_a_per_rthz", noise))
     if np.any(noise < 0):
         raise ValueError("parameters: receiver.noise_input_a_per_rthz must not be negative")
-    table = receiver.get("transimpedance")
-    if not isinstance(table, dict):
-        raise ValueError("parameters: missing receiver.transimpedance")
-    transimpedance = {}
-    for code in CODES:
-        if not isinstance(table.get(code), dict):
-            raise ValueError(f"parameters: missing receiver.transimpedance.{code}")
-        path = f"receiver.transimpedance.{code}."
-        code_real = _array(table[code], "real_ohm", path)
-        code_imag = _array(table[code], "imag_ohm", path)
-        _same_length(receiver_frequency, "receiver.frequency_hz",
-                     (path + "real_ohm", code_real), (path + "imag_ohm", code_imag))
-        transimpedance[int(code)] = code_real + 1j * code_imag
+    transimpedance = _code_table(receiver, "transimpedance", "receiver.", receiver_frequency)
+    transimpedance_ctle = _code_table(receiver, "transimpedance_ctle", "receiver.", receiver_frequency)
     receiver_offset = _number(receiver, "offset_v", "receiver.")
+
+    # rx_s2d's static transfer
+    s2d = _section(data, "s2d", " (rx_s2d's static transfer, which model/blocks.py measures)")
+    level = _array(s2d, "input_v", "s2d.")
+    output = _array(s2d, "output_v", "s2d.")
+    _same_length(level, "s2d.input_v", ("s2d.output_v", output))
+    supply = _number(s2d, "supply_v", "s2d.", positive=True)
+    try:
+        transfer = Transfer(level, output, supply)
+    except ValueError as error:
+        raise ValueError(f"parameters: s2d: {error}") from None
+    quiescent = _code_numbers(s2d, "quiescent_input_v", "s2d.")
+    s2d_gain = _code_numbers(s2d, "small_signal_gain", "s2d.")
+    for code in quiescent:
+        try:
+            slope = transfer.slope(quiescent[code])
+        except ValueError as error:
+            raise ValueError(f"parameters: s2d.quiescent_input_v.{code}: {error}") from None
+        ratio = transimpedance[code][0] / transimpedance_ctle[code][0]
+        if abs(s2d_gain[code] / slope - 1) > GAIN_TOLERANCE:
+            raise ValueError(f"parameters: s2d.small_signal_gain.{code} is {s2d_gain[code]:.4g}, the transfer's "
+                             f"slope there {slope:.4g}")
+        if abs(ratio / s2d_gain[code] - 1) > GAIN_TOLERANCE:
+            raise ValueError(f"parameters: s2d.small_signal_gain.{code} is {s2d_gain[code]:.4g}, the ratio of "
+                             f"receiver.transimpedance to transimpedance_ctle at the lowest frequency "
+                             f"{ratio.real:.4g}{ratio.imag:+.3g}j")
 
     # slicer
     slicer = _section(data, "slicer")
@@ -182,7 +294,8 @@ def load_parameters(source):
         step_time=step_time, step_open=step_open - step_open[0],
         driver_frequency=driver_frequency, driver_impedance=real + 1j * imag,
         receiver_frequency=receiver_frequency, input_impedance=input_real + 1j * input_imag,
-        transimpedance=transimpedance, receiver_offset=receiver_offset, noise_density=noise,
+        transimpedance=transimpedance, transimpedance_ctle=transimpedance_ctle, transfer=transfer,
+        quiescent=quiescent, s2d_gain=s2d_gain, receiver_offset=receiver_offset, noise_density=noise,
         trim_codes=trim_codes, trim_offsets=trim_offsets,
         trim_step=_number(slicer, "trim_step_v", "slicer.", positive=True),
         coarse_step=_number(slicer, "coarse_step_v", "slicer.", positive=True),
@@ -426,10 +539,11 @@ class Link:
         network = channel.target_network(pads, skrf.Frequency.from_f(grid, unit="hz"))
         self.channel_admittance = skrf.network.s2y(network.s, z0=channel.PORT_IMPEDANCE)
 
-    def transimpedance(self, code):
+    def transimpedance(self, code, node="slicer"):
+        """Pad current to the slicer input, or with node "ctle" to the CTLE output, on the link's band."""
         p = self.parameters
-        return interpolate_complex(self.frequency[self.band], p.receiver_frequency, p.transimpedance[code],
-                                   taper=True)
+        table = {"slicer": p.transimpedance, "ctle": p.transimpedance_ctle}[node]
+        return interpolate_complex(self.frequency[self.band], p.receiver_frequency, table[code], taper=True)
 
     def pad_currents(self):
         """Victim pad current into the receiver per ampere of each driver's Norton current (left, victim, right)."""
@@ -440,13 +554,15 @@ class Link:
         far_victim = np.linalg.inv(admittance)[:, 4, :3]
         return far_victim * self.receiver_admittance[:, None]
 
-    def pulse(self, code=None):
-        """Slicer-input response of one UI pulse on each line: time, victim, left, right."""
+    def pulse(self, code=None, node="slicer"):
+        """Slicer-input response of one UI pulse on each line: time, victim, left, right.
+
+        With node "ctle" the response is at the CTLE output, rx_s2d's input, instead."""
         code = self.ctle_code if code is None else code
-        key = ("pulse", code)
+        key = ("pulse", code, node)
         if key not in self._cache:
             spectrum = np.zeros((len(self.frequency), 3), complex)
-            spectrum[self.band] = (self.pad_currents() * (self.norton * self.transimpedance(code))[:, None])
+            spectrum[self.band] = (self.pad_currents() * (self.norton * self.transimpedance(code, node))[:, None])
             derivative = np.fft.irfft(spectrum, n=self.count, axis=0)
             step = np.cumsum(derivative, axis=0)
             pulse = step - np.roll(step, SAMPLES_PER_UI, axis=0)
@@ -479,13 +595,43 @@ class Link:
             return 100.0
         return 100 * (quiet - toggling) / quiet
 
-    def replay(self, code, victim_bits, left_bits, right_bits, start_s=0.0, history=None, offset=True):
+    def after_ctle(self, code, frequency):
+        """rx_s2d's own frequency shape at a code, its gain taken out: the slicer input over the CTLE output,
+        divided by the small-signal gain of the transfer.
+
+        Above the receiver's last frequency it is held, as interpolate_complex holds it; there it is near 0.002
+        of its value at DC in the block simulations, and only the transfer's harmonics of the sharpest edges reach it.
+        """
+        p = self.parameters
+        ratio = p.transimpedance[code] / p.transimpedance_ctle[code] / p.s2d_gain[code]
+        return interpolate_complex(frequency, p.receiver_frequency, ratio)
+
+    def through_s2d(self, code, swing, step):
+        """Slicer input from the CTLE output's swing about its quiescent level, sampled every `step` seconds.
+
+        The swing goes through rx_s2d's static transfer, relative to its value at the quiescent level, and then
+        through rx_s2d's own frequency shape. That shape lags by about 30 degrees at the data's 1 GHz Nyquist
+        frequency at tt and falls by 3 dB near 4 GHz, not far enough above the data for the transfer to be applied to
+        the slicer waveform itself. The swing must end near zero, since the shape is applied as a circular
+        convolution.
+        """
+        p = self.parameters
+        shaped = p.transfer.deviation(p.quiescent[code], swing)
+        count = scipy.fft.next_fast_len(len(shaped) + LEAD_UI * SAMPLES_PER_UI)
+        shape = self.after_ctle(code, np.fft.rfftfreq(count, step))
+        return np.fft.irfft(np.fft.rfft(shaped, count) * shape, count)[:len(shaped)]
+
+    def replay(self, code, victim_bits, left_bits, right_bits, start_s=0.0, history=None, offset=True,
+               linear=False):
         """Noiseless slicer input for exact bit sequences, the first bit launched by the ck1g edge at start_s.
 
         Bits before the first are `history` (a dict of arrays per line, or None to repeat each
-        sequence once, as a periodic pattern does). The chain's offset is added unless offset is False.
+        sequence once, as a periodic pattern does). The waveform forms at the CTLE output and goes through
+        rx_s2d's static transfer and frequency shape (through_s2d), so the largest swings compress as in the
+        chain; with linear True it is the linear slicer waveform that the statistical eye sees. The chain's
+        offset is added unless offset is False.
         """
-        time, *pulses = self.pulse(code)
+        time, *pulses = self.pulse(code, "slicer" if linear else "ctle")
         sequences = [np.asarray(bits, dtype=np.uint8) for bits in (victim_bits, left_bits, right_bits)]
         lengths = {len(bits) for bits in sequences}
         if len(lengths) != 1 or 0 in lengths:
@@ -508,6 +654,8 @@ class Link:
             impulses = np.zeros(total - len(time) + 1)
             impulses[::SAMPLES_PER_UI][:len(symbols)] = symbols
             waveform += fftconvolve(impulses, pulse)[:total]
+        if not linear:
+            waveform = self.through_s2d(code, waveform, self.step)
         if offset:
             waveform += self.parameters.receiver_offset
         stamps = start_s + (np.arange(total) - lead * SAMPLES_PER_UI) * self.step + time[0]

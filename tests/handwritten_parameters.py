@@ -34,6 +34,10 @@ S2D_BANDWIDTH = 2.3e9
 RECEIVER_OFFSET = -17e-3          # code 7 at tt
 TIA_TRANSCONDUCTANCE = 30e-3      # for the channel-noise term of the input-referred density
 
+# rx_s2d's static transfer at tt: a straight line at its gain over the rails about the CTLE output's level, since
+# the typed-in figures hold no compression
+CTLE_OUTPUT_LEVEL = 0.9
+
 # rx_slicer at tt: threshold at 32, mean step, range
 SLICER_AT_32 = -1.37e-3
 TRIM_STEP = 1.577e-3
@@ -64,7 +68,14 @@ def receiver(frequency, code):
     corner = s / (2 * np.pi * CTLE_CORNER)
     ctle = -CTLE_GAIN * (1 + weight * corner / (1 + corner)) / (1 + s / (2 * np.pi * CTLE_POLE))
     s2d = S2D_GAIN / (1 + s / (2 * np.pi * S2D_BANDWIDTH))
-    return input_impedance, tia * ctle * s2d
+    return input_impedance, tia * ctle * s2d, tia * ctle
+
+
+def transfer():
+    """rx_s2d's input swept over the rails and its slicer input, through the receiver's offset at the CTLE output's
+    level."""
+    level = np.linspace(0, SUPPLY, 181)
+    return level, RECEIVER_OFFSET + S2D_GAIN * (level - CTLE_OUTPUT_LEVEL)
 
 
 def noise_density(frequency):
@@ -102,11 +113,13 @@ def parameters(terminated=True):
     frequency = np.geomspace(1e6, 20e9, 241)
     impedance = driver_impedance(frequency, terminated)
     step_time, step_open = open_step(terminated)
-    input_impedance, _ = receiver(frequency, 0)
-    transimpedance = {}
+    input_impedance = receiver(frequency, 0)[0]
+    transimpedance, to_ctle = {}, {}
     for code in range(8):
-        value = receiver(frequency, code)[1]
+        _, value, at_ctle = receiver(frequency, code)
         transimpedance[str(code)] = {"real_ohm": value.real.tolist(), "imag_ohm": value.imag.tolist()}
+        to_ctle[str(code)] = {"real_ohm": at_ctle.real.tolist(), "imag_ohm": at_ctle.imag.tolist()}
+    level, output = transfer()
     trim_codes = np.array([0, 16, 31, 32, 48, 63])
     clock = np.array(DELAY_LINE) + CLOCK_AHEAD
     return {
@@ -129,8 +142,15 @@ def parameters(terminated=True):
             "input_impedance_real_ohm": input_impedance.real.tolist(),
             "input_impedance_imag_ohm": input_impedance.imag.tolist(),
             "transimpedance": transimpedance,
+            "transimpedance_ctle": to_ctle,
             "offset_v": RECEIVER_OFFSET,
             "noise_input_a_per_rthz": noise_density(frequency).tolist(),
+        },
+        "s2d": {
+            "input_v": level.tolist(), "output_v": output.tolist(), "supply_v": SUPPLY,
+            "definition": "a straight line at rx_s2d's gain over the rails, through the offset at the CTLE output's level",
+            "quiescent_input_v": {str(code): CTLE_OUTPUT_LEVEL for code in range(8)},
+            "small_signal_gain": {str(code): S2D_GAIN for code in range(8)},
         },
         "slicer": {
             "trim_codes": trim_codes.tolist(),

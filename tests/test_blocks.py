@@ -310,11 +310,132 @@ def test_rounding_keeps_seven_digits_and_structure():
     assert blocks.rounded({"a": [1.234567891e-12, 3], "b": "x"}) == {"a": [1.234568e-12, 3], "b": "x"}
 
 
+# Receiver and rx_s2d's transfer
+def test_receiver_deck_writes_the_ctle_output_at_every_code(tmp_path):
+    deck = blocks.receiver_deck(tmp_path / "header.spice", tmp_path / "cells.spice", VDD)
+    print("receiver deck: v(out) beside the slicer input, and its level at each code")
+    assert deck.count("let zc_real = real(v(out))") == len(blocks.CTLE_CODES)
+    for code in blocks.CTLE_CODES:
+        assert f"wrdata receiver_code{code}.txt zt_real zt_imag zin_real zin_imag zc_real zc_imag" in deck
+        assert f"ctle_output_code{code}_v = $&level" in deck
+    assert "xs2d out cal vdd 0 0 0 0 slicer_n slicer_p vdd 0 rx_s2d" in deck
+
+
+def test_transfer_deck_sweeps_rx_s2d_in_mission_mode(tmp_path):
+    deck = blocks.transfer_deck(tmp_path / "header.spice", tmp_path / "cells.spice", VDD)
+    print("transfer deck: cal 0, coarse 16, crossed outputs, input swept over the rails in 2 mV steps")
+    assert "vcal cal 0 dc 0" in deck
+    assert "xs2d in cal vdd 0 0 0 0 slicer_n slicer_p vdd 0 rx_s2d" in deck
+    assert f"dc vin 0 {VDD:g} 0.002" in deck
+    assert "let differential = v(slicer_p) - v(slicer_n)" in deck
+
+
+def write_receiver(folder, to_slicer, to_ctle):
+    """Receiver deck output with flat transimpedances per code, input impedance 50 ohm, white noise."""
+    frequency = blocks.frequency_grid()
+    flat = np.ones_like(frequency)
+    for code in blocks.CTLE_CODES:
+        write_table(folder / f"receiver_code{code}.txt",
+                    {"frequency": frequency, "zt_real": to_slicer[code] * flat, "zt_imag": 0 * flat,
+                     "zin_real": 50 * flat, "zin_imag": 0 * flat, "zc_real": to_ctle[code] * flat,
+                     "zc_imag": 0 * flat})
+    for name in ("receiver_noise.txt", "receiver_calibration_noise.txt"):
+        write_table(folder / name, {"frequency": frequency, "inoise_spectrum": 1e-12 * flat,
+                                    "onoise_spectrum": 1e-9 * flat})
+
+
+def receiver_text(levels, offset=0.0035):
+    lines = [f"blocks: offset_v = {offset}", "blocks: common_v = 0.9", "blocks: pad_v = 0.9", "blocks: receiver_done = 1"]
+    lines += [f"blocks: ctle_output_code{code}_v = {level}" for code, level in enumerate(levels)]
+    return "\n".join(lines) + "\n"
+
+
+def test_receiver_reads_the_ctle_output_apart_from_the_slicer_input(tmp_path):
+    to_slicer = [700.0 + 10 * code for code in blocks.CTLE_CODES]
+    to_ctle = [-180.0 - code for code in blocks.CTLE_CODES]
+    write_receiver(tmp_path, to_slicer, to_ctle)
+    levels = [0.898 - 0.0001 * code for code in blocks.CTLE_CODES]
+    receiver = blocks.analyse_receiver(tmp_path, receiver_text(levels))
+    print(f"code 3: {receiver['transimpedance']['3']['real_ohm'][0]} ohm to the slicer, "
+          f"{receiver['transimpedance_ctle']['3']['real_ohm'][0]} ohm to the CTLE output, level "
+          f"{receiver['ctle_output_v']['3']} V")
+    for code in blocks.CTLE_CODES:
+        assert receiver["transimpedance"][str(code)]["real_ohm"][0] == pytest.approx(to_slicer[code])
+        assert receiver["transimpedance_ctle"][str(code)]["real_ohm"][0] == pytest.approx(to_ctle[code])
+        assert receiver["ctle_output_v"][str(code)] == pytest.approx(levels[code])
+    with pytest.raises(blocks.BlockError, match="ctle_output_code7_v"):
+        blocks.analyse_receiver(tmp_path, receiver_text(levels[:7]))
+
+
+# A limiter of slope -4 at 0.9 V, saturating at +1.2 V below and -1.5 V above, through an offset of 3.5 mV
+TRANSFER_LEVEL, TRANSFER_GAIN, TRANSFER_OFFSET = 0.9, -4.0, 0.0035
+
+
+def limiter(level):
+    swing = TRANSFER_GAIN * (np.asarray(level) - TRANSFER_LEVEL)
+    return TRANSFER_OFFSET + np.where(swing >= 0, 1.2 * np.tanh(swing / 1.2), 1.5 * np.tanh(swing / 1.5))
+
+
+def transfer_case(tmp_path, output=limiter, stop=VDD, gain=TRANSFER_GAIN, offset=TRANSFER_OFFSET):
+    """Sweep file and receiver figures for analyse_transfer, each code's level 1 mV apart, code 7's at the limiter's
+    middle."""
+    level = np.arange(0, stop + 1e-3, blocks.TRANSFER_STEP)
+    write_table(tmp_path / "s2d_transfer.txt", {"v-sweep": level, "v(in)": level, "differential": output(level)})
+    levels = {str(code): TRANSFER_LEVEL + 1e-3 * (7 - code) for code in blocks.CTLE_CODES}
+    flat = [1.0] * 3
+    receiver = {"ctle_output_v": levels, "offset_v": offset,
+                "transimpedance": {code: {"real_ohm": [-200 * gain] * 3, "imag_ohm": [0.0] * 3} for code in levels},
+                "transimpedance_ctle": {code: {"real_ohm": [-200.0 * value for value in flat], "imag_ohm": [0.0] * 3}
+                                        for code in levels}}
+    return blocks.analyse_transfer(tmp_path, "blocks: transfer_done = 1\n", receiver, VDD)
+
+
+def test_transfer_of_a_known_limiter(tmp_path):
+    transfer = transfer_case(tmp_path)
+    print(f"limiter: gain {transfer['lane_small_signal_gain']:.4f} at {transfer['lane_quiescent_input_v']} V, "
+          f"{len(transfer['input_v'])} points")
+    assert transfer["lane_small_signal_gain"] == pytest.approx(TRANSFER_GAIN, rel=2e-3)
+    assert transfer["lane_quiescent_input_v"] == pytest.approx(TRANSFER_LEVEL)
+    assert transfer["quiescent_input_v"]["0"] == pytest.approx(TRANSFER_LEVEL + 7e-3)
+    assert transfer["small_signal_gain"]["0"] == pytest.approx(TRANSFER_GAIN, rel=2e-3)
+    assert transfer["output_v"][0] == pytest.approx(limiter(0.0)) and transfer["output_v"][-1] == pytest.approx(limiter(VDD))
+    assert transfer["lane_code"] == blocks.LANE_CTLE_CODE
+
+
+@pytest.mark.parametrize("damage", ["offset", "half gain", "twice the gain", "swapped sign", "short sweep",
+                                    "not monotonic", "not finished"])
+def test_transfer_that_disagrees_or_is_garbled_fails(tmp_path, damage):
+    options = {}
+    if damage == "offset":
+        options["offset"] = TRANSFER_OFFSET + 5e-3
+    elif damage == "half gain":
+        options["gain"] = TRANSFER_GAIN / 2
+    elif damage == "twice the gain":
+        options["gain"] = TRANSFER_GAIN * 2
+    elif damage == "swapped sign":
+        options["gain"] = -TRANSFER_GAIN
+    elif damage == "short sweep":
+        options["stop"] = 1.2
+    elif damage == "not monotonic":
+        options["output"] = lambda level: limiter(level) + 0.05 * (np.abs(level - 1.6) < 0.01)
+    if damage == "not finished":
+        level = np.arange(0, VDD + 1e-3, blocks.TRANSFER_STEP)
+        write_table(tmp_path / "s2d_transfer.txt", {"v-sweep": level, "v(in)": level, "differential": limiter(level)})
+        with pytest.raises(blocks.BlockError, match="transfer_done"):
+            blocks.analyse_transfer(tmp_path, "", {}, VDD)
+        return
+    with pytest.raises(blocks.BlockError) as error:
+        transfer_case(tmp_path, **options)
+    print(f"{damage}: {error.value}")
+
+
 # Committed parameter files
 REQUIRED = {
     "driver": ["launch_s", "step_time_s", "step_open_v", "frequency_hz", "impedance_real_ohm", "impedance_imag_ohm"],
     "receiver": ["frequency_hz", "input_impedance_real_ohm", "input_impedance_imag_ohm", "transimpedance", "offset_v",
-                 "noise_input_a_per_rthz"],
+                 "noise_input_a_per_rthz", "transimpedance_ctle", "ctle_output_v"],
+    "s2d": ["input_v", "output_v", "definition", "quiescent_input_v", "small_signal_gain", "lane_quiescent_input_v",
+            "lane_small_signal_gain"],
     "slicer": ["trim_codes", "offset_v", "trim_step_v", "decision_s"],
     "clock": ["delay_codes", "ck_d_rise_s", "delay_step_s"],
 }
@@ -343,6 +464,15 @@ def test_committed_parameters_hold_every_key(corner):
     assert {0, 16, 31, 32, 48, 63} <= set(parameters["slicer"]["trim_codes"])
     assert parameters["clock"]["delay_codes"] == [0, 32, 64, 96, 127]
     assert parameters["clock"]["delay_step_s"] > 0
+    transfer = parameters["s2d"]
+    assert transfer["input_v"][0] == pytest.approx(0) and transfer["input_v"][-1] == pytest.approx(parameters["vdd"])
+    assert transfer["lane_small_signal_gain"] < -1, "rx_s2d inverts from its input to the crossed slicer inputs"
+    # every consistency check of the link model's loader
+    from model.link import load_parameters
+    loaded = load_parameters(parameters)
+    print(f"{corner}: rx_s2d gain {transfer['lane_small_signal_gain']:.2f} at {transfer['lane_quiescent_input_v']} V, "
+          f"output at that level {loaded.transfer.at(transfer['lane_quiescent_input_v']) * 1e3:.2f} mV, offset "
+          f"{receiver['offset_v'] * 1e3:.2f} mV")
 
 
 def test_clock_deck_takes_the_ctle_code(tmp_path):

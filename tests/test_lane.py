@@ -109,7 +109,7 @@ def digital(time, bits, first_edge, ui, edge=50e-12):
 
 
 def lane_case(folder, errors=(), words=None, overhang=False, neighbours=None, cut=None, dip=DIP, skew=0.0,
-              far=None):
+              far=None, odd_shift=0.0):
     """Write lane.txt and lane.json of a synthetic run; return the known answers."""
     stop = RELEASE + (lane.CAPTURES + 2.5) * 4 * lane.PERIOD
     time = np.arange(0, stop + STEP / 2, STEP)
@@ -144,7 +144,7 @@ def lane_case(folder, errors=(), words=None, overhang=False, neighbours=None, cu
     data = {"time": time, "v(slicer_p)": 0.9 + differential / 2, "v(slicer_n)": 0.9 - differential / 2}
     even_rise = bit_start + 0.5 * lane.UI + SAMPLE_DELAY
     data["v(ck_d)"] = square(time, even_rise, 2 * lane.UI)
-    data["v(ckb_d)"] = square(time, even_rise + lane.UI, 2 * lane.UI)
+    data["v(ckb_d)"] = square(time, even_rise + lane.UI + odd_shift, 2 * lane.UI)
     data["v(ck4)"] = np.where(np.mod(time - start, 4e-9) < 2e-9, VDD, 0.0) * (time >= start)
     index = np.clip(np.floor((time - start - 150e-12) / 4e-9).astype(int), -1, count - 1)
     for bit in range(8):
@@ -184,7 +184,7 @@ def lane_case(folder, errors=(), words=None, overhang=False, neighbours=None, cu
             pairings[name] += 1
     return {"bits_compared": 8 * count, "bit_errors": len(errors), "eye_height_mv": 2 * AMPLITUDE * 1e3,
             "eye_width_ui": 1 - 80e-12 / lane.UI, "threshold_margin_mv": (AMPLITUDE - dip) * 1e3, "energy_pj_per_bit": ENERGY_PJ,
-            "neighbour_skew_ps": skew * 1e12, **{"neighbour_edges_" + name: number for name, number in pairings.items()}}
+            "neighbour_skew_ps": skew * 1e12, "sampling_interval_ps": (lane.UI + odd_shift) * 1e12, **{"neighbour_edges_" + name: number for name, number in pairings.items()}}
 
 
 def run_lane(folder, script=LANE):
@@ -211,7 +211,8 @@ def analysis_misses(folder, script=LANE):
         misses.append(f"planted case exits {code}: {output[-300:]}")
     for name, value in known.items():
         tolerance = {"eye_height_mv": 0.02 * value, "eye_width_ui": 0.03, "threshold_margin_mv": 1.0,
-                     "energy_pj_per_bit": 1e-3 * value, "neighbour_skew_ps": 1.0}.get(name, 0)
+                     "energy_pj_per_bit": 1e-3 * value, "neighbour_skew_ps": 1.0,
+                     "sampling_interval_ps": 1.0}.get(name, 0)
         if name not in figures or abs(figures[name] - value) > tolerance:
             misses.append(f"{name} = {figures.get(name)}, known {value}")
 
@@ -251,6 +252,14 @@ def test_analysis_shifted_neighbours_fail_naming_the_pairings(tmp_path):
     assert code != 0
     assert "both rising; both falling" in output
     assert figures["neighbour_edges_both_rising"] == 0
+
+
+def test_analysis_sampling_interval_either_way(tmp_path):
+    for shift in (45e-12, -35e-12):
+        lane_case(tmp_path, odd_shift=shift)
+        code, figures, output = run_lane(tmp_path)
+        assert code == 0, output
+        assert figures["sampling_interval_ps"] == pytest.approx((lane.UI + shift) * 1e12, abs=1)
 
 
 def test_analysis_skewed_neighbours(tmp_path):

@@ -18,6 +18,16 @@ UI = 500e-12
 EDGE = 30e-12
 START = 1e-9
 HANDWRITTEN = handwritten_parameters.CASES / "parameters_handwritten_tt.json"
+# rx_s2d's gain in the flat blocks: the CTLE output is the slicer input over it
+FLAT_GAIN = 4.0
+
+
+def straight_transfer(gain=None, level=0.9):
+    """rx_s2d as a straight line of the flat blocks' gain over the rails."""
+    gain = FLAT_GAIN if gain is None else gain
+    inputs = np.linspace(0, 1.8, 901)
+    return {"input_v": inputs.tolist(), "output_v": (gain * (inputs - level)).tolist(), "supply_v": 1.8,
+            "quiescent_input_v": {str(n): level for n in range(8)}, "small_signal_gain": {str(n): gain for n in range(8)}}
 
 
 def flat_parameters(driver_ohm=50.0, input_ohm=50.0, transimpedance_ohm=100.0, input_farad=0.0,
@@ -29,6 +39,7 @@ def flat_parameters(driver_ohm=50.0, input_ohm=50.0, transimpedance_ohm=100.0, i
     admittance = 1 / input_ohm + 2j * np.pi * frequency * input_farad
     impedance = 1 / admittance
     code = {"real_ohm": [transimpedance_ohm] * len(frequency), "imag_ohm": [0.0] * len(frequency)}
+    to_ctle = {"real_ohm": [transimpedance_ohm / FLAT_GAIN] * len(frequency), "imag_ohm": [0.0] * len(frequency)}
     return {
         "corner": "tt", "made_by": "tests/test_link.py: ideal blocks", "ui_s": UI,
         "driver": {"launch_s": START + EDGE / 2, "step_time_s": step_time.tolist(),
@@ -38,7 +49,9 @@ def flat_parameters(driver_ohm=50.0, input_ohm=50.0, transimpedance_ohm=100.0, i
         "receiver": {"frequency_hz": frequency.tolist(), "input_impedance_real_ohm": impedance.real.tolist(),
                      "input_impedance_imag_ohm": impedance.imag.tolist(),
                      "transimpedance": {str(n): copy.deepcopy(code) for n in range(8)},
+                     "transimpedance_ctle": {str(n): copy.deepcopy(to_ctle) for n in range(8)},
                      "offset_v": 0.0, "noise_input_a_per_rthz": [noise] * len(frequency), "io_esd_f": io_esd},
+        "s2d": straight_transfer(),
         "slicer": {"trim_codes": [0, 16, 31, 32, 48, 63], "offset_v": [0.048, 0.024, 0.0015, 0.0, -0.024, -0.0465],
                    "trim_step_v": 1.5e-3, "coarse_step_v": 10e-3, "decision_s": 2e-10},
         "clock": {"delay_codes": [0, 64, 127], "ck_d_rise_s": [1.0e-9, 1.5e-9, 2.0e-9], "delay_step_s": 7.9e-12},

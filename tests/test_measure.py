@@ -161,6 +161,38 @@ def test_sampling_offset_without_edges_fails():
         eye.sampling_offset(np.array([1e-9]), 2e-9, UI)
 
 
+PERIOD = 2 * UI
+
+
+def test_sampling_intervals_known_duty():
+    even = np.arange(10) * PERIOD
+    odd = even + 0.6 * PERIOD
+    intervals = eye.sampling_intervals(even, odd, 0.5 * PERIOD, PERIOD)
+    assert intervals == pytest.approx(np.full(9, 600e-12))
+    # swapping the phases measures the other side of the period
+    swapped = eye.sampling_intervals(odd, even, 0.5 * PERIOD, PERIOD)
+    assert swapped == pytest.approx(np.full(9, 400e-12))
+
+
+def test_worst_interval_either_order():
+    assert eye.worst_interval([500e-12, 540e-12, 470e-12], 500e-12) == pytest.approx(540e-12)
+    assert eye.worst_interval([540e-12, 500e-12, 455e-12], 500e-12) == pytest.approx(455e-12)
+
+
+def test_sampling_intervals_missing_or_lost_edges_fail():
+    even = np.arange(10) * PERIOD
+    with pytest.raises(ValueError):
+        eye.sampling_intervals(even, np.array([]), 0.0, PERIOD)
+    with pytest.raises(ValueError):
+        eye.sampling_intervals(np.array([1e-9]), np.array([1.5e-9]), 0.0, PERIOD)
+    # an odd edge lost in the middle
+    odd = np.delete(even + 0.5 * PERIOD, 4)
+    with pytest.raises(ValueError):
+        eye.sampling_intervals(even, odd, 0.0, PERIOD)
+    with pytest.raises(ValueError):
+        eye.worst_interval([], 500e-12)
+
+
 # Energy
 def test_energy_known_answer():
     time = np.linspace(0, 10e-9, 101)

@@ -229,12 +229,85 @@ sampling offsets.
 - With the mid-rail start, the lane at fs, -40 C, 1.71 V still stalled in `make crossings` of c538efa: its second
   clock deck, at the chosen CTLE code 5, failed gmin and source stepping, went on from the transient operating point
   and ran past the 30-minute limit. The same deck finished in under 3 minutes with reltol 1e-3 or with method gear
-  (design-time runs of the stalled deck). Neither is adopted yet, since either would move the clock timing that CI
-  judged at the locked corners. Not mended (pending `crossings`).
+  (design-time runs of the stalled deck). Neither was adopted: the clock deck's 1 Gohm shunt at every node (commit
+  d842c53, `.options rshunt=1e9`, added for a false operating point at sf, 125 C) also ended the stall, and the lane
+  then finished at all eight crossings in `make crossings` of d842c53. A design-time run of the clock deck at
+  fs, -40 C, 1.71 V and CTLE code 5 on the circuits of 46b7de5 finished in 99 CPU seconds. The clock deck's comment
+  names this case beside the option.
 - The lane at ff with high passives (-40 C, 1.89 V, high resistors and capacitors) carried 128 bits without error
   with a 918 mV margin, but the model's eye height was 28.7 % above the lane's: the chain's gain is highest there
   and its largest swings compress (see the second attempt below). The crossings configuration does not hold this
   point; the model rows hold at tt, ss and ff.
+
+**Forwarded clock's duty cycle** (`doc/blocks/deskew.md`)
+
+- In the lanes of the clean-clone CI of 839d219 the even slicer's sampling edge led the odd one's by 527 to 599 ps
+  with no mismatch (design review X8). Design-time runs of the model's clock deck at CTLE code 7, with ckb_d and
+  the inner nodes saved (not kept), traced it: rx_clk_s2d's input is symmetric about its mean (50.0 % of the time
+  above it at tt), and the interval grows in rx_clk_s2d. Its first limiter decided at a replica's trip, the
+  second and third followed at their own trips, and the ckb path's pass gate made ckb rise 22 to 38 ps after the
+  ck path's three inverters; rx_clkbuf and rx_delay moved the interval by -10 to +4 ps. Under mismatch the replica
+  sat about 14 mV from the limiter (design review Y5), and the new clock bench read up to 24.2 % duty error at the
+  smallest clock (83 mV), with 9 of 30 samples not toggling at all within 10 ns.
+- First attempt, a duty-cycle corrector after the second limiter (a ramp through a resistor, AC-coupled onto a
+  node that a degenerated five-transistor error amplifier drives from the low-passed ck and ckb, 15 uA): 495 ps
+  from 14 ns at tt and 83 mV, but at ss and 83 mV no ck_d edges from 8 to 11 ns, then 356 to 547 ps to 24 ns.
+  Biasing the first limiter's input from the error amplifier instead gives a loop gain inversely proportional to
+  the clock's slope at the crossing, which spans 13 times (0.24 V/ns at 83 mV to 3.2 V/ns at ff), so a loop stable
+  at the smallest clock would settle too slowly at the largest.
+- Second attempt, each of the first two limiters AC-coupled and biased at its own trip by a 50 kohm feedback
+  resistor, the replica gone: the interval at ck_d settled at 506, 534, 507 and 512 to 517 ps at tt, ss, ff and
+  ss, -40 C (clock deck, code 7), and the clock bench's 30 samples read 0.26 to 6.21 % (1.73 % sigma) against 24.2 %.
+- Third attempt, the second design with the third limiter AC-coupled and its trip set by an integrating error
+  amplifier on the low-passed ck and ckb, then on ck against half the supply: 497 to 505 ps at tt and ff, but at ss
+  and ss, -40 C the loop took past 30 ns (549 and 522 ps at 18 and 30 ns at ss, -40 C) and faster amplifiers lost
+  the clock at ss, -40 C; balancing ck's and ckb's averages is not the interval where the two are not complements.
+  Not adopted.
+- Landed: the second attempt with the ck path's first inverter at half width (n 2 / p 6 um), which delays ck's
+  rise as the pass gate delays ckb's: 502, 534, 505 and 505 ps at tt, ss, ff and ss, -40 C (clock deck, code 7;
+  533.6 ps at ss is 3.6 ps beyond the row's 530), settled within 3 ps by 18 ns, so the lane's receive reset comes
+  at 18.4, 20.4 and 16.4 ns at tt, ss and ff. At the smallest clock (83 mV at tt) it reads 526 ps and 2.9 % without
+  mismatch, and 0.16 to 5.71 % over the 30 samples (15 above 3 %): the first limiter is still linear there, and
+  the interval follows the limiters' unequal edges. `sampling_interval` at ss and `clock_duty_error` stand in
+  `signoff/pending` with these figures.
+- The clock bench's measure started each search for the next edge at the time of the last one, and ngspice found
+  that edge again a few ps early in 6 of 30 samples of the third attempt, which then printed no figure. Each
+  search now starts 100 ps after the edge.
+
+**The slicer's trim step across the corners** (`doc/blocks/slicer.md`)
+
+- The trim step followed the process skew: 1.70, 2.16 and 1.66 mV at tt, ss and ff and 0.68 to 2.84 mV over the
+  crossings, against 1.5 mV within 20 % (design review X4). The units' gates sat on a minimum self-biased inverter
+  of regular devices (0.904 V at tt, 0.725 V at sf, -40 C, 1.101 V at fs, 125 C), so their current followed the N
+  and P skew while the input pair's gm followed rx_s2d's common mode. The carry from code 31 to 32 was 1.38, -1.62
+  and 4.60 mV: the fine bits swapped wide and narrow units, whose currents part with the narrow-width effect.
+- First attempt: the units' gates on the slicer inputs' own common mode (two res_xhigh_po resistors from inp and
+  inn), every unit one lvt device at L=0.6, whole units in binary counts for bits 5 to 1 and one unit on one side
+  for bit 0. Step 1.67, 1.66, 1.61, 1.63 and 1.57 mV at tt, ss, ss, -40 C, ff, 125 C, 1.71 V and sf, -40 C; carry
+  0.82 mV at tt; at ff the threshold at code 0 still crept 0.08 mV a cycle at the end of its window, since the
+  units' gates take charge from the bias node at each clock edge and 0.6 pF held it too loosely.
+- Second attempt, landed: 2.2 pF on the bias node (1.7 pF of gate and the 0.5 pF MIM), units at L=0.65 with off
+  copies on the other side for equal drain loads: step 1.58, 1.61 and 1.65 mV at tt, ss and ff, carry 1.82, 1.38
+  and 1.60 mV, decision time at 10 mV 216, 300.4 and 152 ps (block simulations' slicer and decision decks,
+  design-time runs). Longer units failed: an off unit still draws from its drain node while its source node
+  recharges, and at L=1.2 that draw cancelled the trim (-0.18 mV a step at tt).
+- Third attempt, two lvt W=3 devices on the bias node into both drain nodes to restore the decision time
+  (291 ps at ss): the step fell to 1.10 mV at ff, 125 C, 1.71 V and the carry to 0.82 mV at four crossings. Not
+  adopted.
+- The carry reads in steps of the search's resolution (0.82, 1.32, 1.38, 1.60 or 1.82 mV), so 1.82 mV at tt is one
+  step past the 1.8 mV of the row's window; the logic's search checks the codes beside its result.
+
+**The model where the chain limits** (`doc/model.md`)
+
+- At ff with high passives the model's eye height was 52 % above the lane's (`make crossings` of d842c53): the
+  chain compresses its largest swings and the replay was linear. A DC sweep from the pad cannot stand for it,
+  since the CTLE's high-pass branches carry no DC (design review X5, Y7). The block simulations now sweep rx_s2d's
+  input over the rails at the corner, and the replay passes the linear waveform at the CTLE output through that
+  transfer, then through rx_s2d's own frequency shape (the ratio of the pad-to-slicer and pad-to-CTLE
+  transimpedances over the transfer's slope). In design-time runs of the lane on the circuits of 46b7de5 the error
+  fell from 53.95 to 18.02 % at ff with high passives and from 11.14 to 8.03 % at tt. The sweep leaves the slicers
+  off: their gates draw no DC, the output matched to every written digit with them at ff with high passives, and
+  with them every point needed gmin stepping (267 CPU s against 19).
 
 **Front end across temperature and supply** (`doc/blocks/frontend.md`)
 

@@ -37,6 +37,32 @@ transistor lane. `sampling_phase` places the even slicer's clock, from the clock
 centre of the eye at 1e-12 with neighbours toggling. Even bits start on ck1g rising edges, so the phase is taken
 modulo 2 UI, wrapped so that the middle delay code lies within ±1 UI.
 
+## rx_s2d's static transfer
+
+The receiver is linear in the model up to the CTLE output, but rx_s2d compresses the largest swings: at ff, 1.89 V,
+-40 C with high passives the slicer input swings more than 2 V differential. So `replay` forms the waveform at the
+CTLE output (rx_s2d's input), from `receiver.transimpedance_ctle`, and takes its swing about the code's quiescent
+level through rx_s2d's static transfer, less the transfer's value at that level. It then applies the rest of the
+path: the ratio of the two transimpedances, divided by the transfer's small-signal gain. That ratio is rx_s2d's
+own frequency shape, which lags by about 30 degrees at 1 GHz, so you can't simply bend the linear slicer waveform.
+`model/blocks.py` measures the transfer with a DC sweep of rx_s2d's input from rail to rail in 2 mV steps, in
+mission mode at coarse code 16, and stores it with the quiescent level and gain at each code in the section
+`s2d`. You get the linear waveform with `replay(..., linear=True)`. The statistical eye, the budget and the
+training receiver stay linear, since the sum of cursors needs superposition: they choose the codes and decide near
+the threshold, where the transfer's slope is its small-signal gain, but their eye heights overstate a compressed
+eye. A parameters file without the `s2d` section or `receiver.transimpedance_ctle` fails to load. Loading also
+fails on a transfer that is not monotonic, on a quiescent level outside the sweep, and on a gain more than 3 % off
+the transfer's slope or the ratio of the transimpedances at the lowest frequency. A replay whose CTLE output
+leaves a narrower sweep fails too; one from rail to rail holds a swing beyond the rails at its ends, where
+rx_s2d's slope has fallen to between 1 and 13 % of its gain (the linear CTLE output leaves the rails from code 6
+at ff with high passives). Make an older file again with `model/blocks.py`.
+
+On the lane's own bit sequences the replay's eye is 18.0 % above the transistor lane's at ff, 1.89 V, -40 C with
+high passives (2445 against 2071 mV at CTLE code 2; the linear replay gave 3189 mV, 54 %), and 8.0 % above at tt
+(695 against 643 mV at code 3; linear 715 mV, 11.1 %). These are `signoff sim` runs of the lane bench on the
+circuits of commit 46b7de5. What remains at ff is likely the CTLE's own compression: its linear output swings
+0.43 V either side of its level there.
+
 `model/training.py` samples the same pulses for the logic bench. Each call takes one 250 MHz cycle of 8 bits on
 16 wires and returns the demux words five cycles later (room for a wire up to 31 bits late). The sampling time of each wire follows its delay code, so
 a move of a whole UI shifts the stream as it does in the transistors. Each decision adds seeded Gaussian noise
@@ -51,7 +77,8 @@ about code 32, with the step from 31 to 32 as measured. In calibration the input
 | `link.pulse(code)` | time, victim, left and right pulses at the victim's slicer input (V) |
 | `link.statistical_eye(code, toggling, ber=1e-12)` | `height_v`, `width_ui`, `centre_s`, `open_s`, contours and bathtub |
 | `link.xtalk_penalty_pct(code)` | eye height lost to toggling neighbours at 1e-12, in % of the quiet eye |
-| `link.replay(code, victim, left, right, start_s)` | time and noiseless slicer input, the first bit launched at `start_s` |
+| `link.replay(code, victim, left, right, start_s)` | time and noiseless slicer input through rx_s2d's static transfer, the first bit launched at `start_s`; `linear=True` for the linear waveform |
+| `link.pulse(code, node="ctle")` | the pulses at the CTLE output, rx_s2d's input (V) |
 | `link.sampling_phase(delay_code)` | even slicer's clock minus the eye centre (s) |
 | `link.budget(code)` | the figures that `make budget` prints |
 | `link.without_back_termination()` | the same link with the 100 ohm and 10 pF back-termination taken off the driver's pad admittance |
@@ -90,8 +117,11 @@ caught at ss.
 
 ## Limits of the model
 
-- It is linear. rx_s2d's compression, the trip point of the receive pad against the far transmitter's mid-level
-  and the chain's offset at codes other than the one measured are not modelled beyond `offset_v`.
+- It is linear up to the CTLE output. The replay bends rx_s2d's swing by its static transfer, but the CTLE's own
+  compression is not modelled (at ss the largest swings compress mostly in its main unit:
+  Receiver front end, Figures), and rx_s2d's is not modelled in the statistical eye. The trip point of the receive
+  pad against the far transmitter's mid-level and the chain's offset at codes other than the one measured are not
+  modelled beyond `offset_v`.
 - Rising and falling edges are taken as mirror images, and the odd slicer samples exactly one UI after the even.
 - Edge wires 0 and 15 see the same line as the others, with their missing neighbour silent.
 - In calibration the receiver uses `slicer.noise_v` if the parameters hold it, and otherwise the front end's

@@ -6,7 +6,8 @@
 
 | Deck | Circuits | Sources and loads | Figures |
 |---|---|---|---|
-| receiver | io_esd, rx_frontend, rx_s2d at coarse 16, two rx_slicer at trim 32 | AC current into the pad, which biases itself; one slicer evaluating (ck high) and one precharging (ck low), each q on a copy of rx_demux's data input devices | input impedance, transimpedance at CTLE codes 0 to 7, offset at code 7, noise at code 7, and noise with rx_s2d in calibration |
+| receiver | io_esd, rx_frontend, rx_s2d at coarse 16, two rx_slicer at trim 32 | AC current into the pad, which biases itself; one slicer evaluating (ck high) and one precharging (ck low), each q on a copy of rx_demux's data input devices | input impedance, transimpedance to the slicer inputs and to the CTLE output and the CTLE output level at CTLE codes 0 to 7, offset at code 7, noise at code 7, and noise with rx_s2d in calibration |
+| s2d_transfer | rx_s2d at coarse 16, cal 0 | a DC source in the CTLE output's place, swept from 0 V to the supply in 2 mV steps; the slicers' gates draw no DC current and are left off | the differential slicer input against rx_s2d's input, rx_s2d's static transfer |
 | slicer | io_esd, rx_frontend at code 7 with no pad current, rx_s2d, two rx_slicer, rx_demux data input on each q | the calibration configuration: both slicers on rx_s2d's crossed outputs through a series source that adds the search input, clocked at 1 GHz on opposite phases from pulses behind 100 ohm through two inverters of rx_delay's output sizes | threshold at fine codes 0, 16, 31, 32, 48, 63 (coarse 16) and at coarse codes 0 and 31 (fine 32), the fitted fine step and the coarse step |
 | slicer_decision | the same | input 10 mV either side of the code 32 threshold, alternating every cycle for 28 cycles, timed after the first 16 | decision time |
 | driver | tx_clkdiv, two tx_mux2 with a tx_driver each, a third tx_driver alone | tx_clkdiv held in reset, so only its 1 GHz buffers switch, with 105 fF on ck1g and ck1gb for the other serializers. Mux inputs come from PWL sources behind 100 ohm. One pad is open and one held at mid-rail | launch, open-circuit pad step, output impedance |
@@ -41,6 +42,8 @@ The clock deck runs one transient of 36 ns. The front of the path, from ck1g to 
 | `driver.launch_s` | ck1g rising edge to 50 % of the short-circuit pad current step, pad held at mid-rail. It is for information, and adding it to `step_time_s` counts it twice |
 | `driver.impedance_*_ohm` | pad output impedance with the pad held at mid-rail, the average of the input held low and held high. The two states differ by less than 0.1 ohm at 100 MHz at tt. The channel's pad capacitance is not included |
 | `receiver.transimpedance[code]` | v(slicer inp) - v(slicer inn), the sign the lane's slicers see through the crossed rx_s2d outputs, per ampere into the pad. It is positive at low frequency, so a transmitted 1 (current into the pad) gives a positive slicer input |
+| `receiver.transimpedance_ctle[code]` | v(out) of rx_frontend, rx_s2d's input, per ampere into the pad, in the same run as `transimpedance`; `receiver.ctle_output_v[code]` is that node with no pad current |
+| `s2d.output_v` on `s2d.input_v` | rx_s2d's static transfer, the slicer input's sign as in `transimpedance`, over the rails; `quiescent_input_v[code]` and `small_signal_gain[code]` give each code's level on it and the slope there, which the model checks against the ratio of the two transimpedances at the lowest frequency. The replay passes the linear waveform at the CTLE output through it (`doc/model.md`) |
 | `receiver.input_impedance_*_ohm` | v(pad) per ampere into the pad at CTLE code 7 (every code in `input_impedance_by_code`). The channel's pad capacitance is not included |
 | `receiver.offset_v` | slicer input, same sign, with no pad current at code 7. It adds to the signal |
 | `receiver.noise_input_a_per_rthz` | input-referred noise current density at code 7, from `.noise` of the slicer input against the pad current source. `noise_output_v_per_rthz` is the density at the slicer input |
