@@ -7,7 +7,7 @@ CORNER ?= tt
 CHANNEL := build/channel/channel.sp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup channel lane model match tia ctle deskew offset offset200 crossings test signoff pending tables budget train layout datasheet clean
+.PHONY: setup channel lane model match tia ctle deskew offset clock offset200 crossings test signoff pending tables budget train layout datasheet clean
 
 # Python environment
 $(VENV)/stamp: requirements.txt
@@ -24,7 +24,7 @@ $(CHANNEL): model/channel.py $(VENV)/stamp
 channel: $(CHANNEL)
 
 # Benches at one corner
-lane model match tia ctle deskew offset: $(CHANNEL)
+lane model match tia ctle deskew offset clock: $(CHANNEL)
 	signoff sim signoff/armorlane.toml $@ --corner $(CORNER)
 
 # The offset bench with 200 mismatch samples, outside CI (about 10 CPU hours); JOBS=N keeps it to N cores

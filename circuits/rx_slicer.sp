@@ -2,7 +2,7 @@
 .subckt rx_slicer inp inn ck trim5 trim4 trim3 trim2 trim1 trim0 q qb vdd vss
 
 * clocked tail and input pair
-xtail tail ck vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ W for 10 mV decisions within 300 ps at ss (300.4 ps with the trim of one unit device, in the block simulations' decision deck)
+xtail tail ck vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ W for 10 mV decisions within 300 ps at ss
 xinp left inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt: the regular device missed 300 ps at ss
 xinn right inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches xinp
 
@@ -41,18 +41,13 @@ xkeepqp q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 xkeepbn qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
 xkeepbp qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
 
-* trim bias at the input common mode
-* The units take the input pair's common-mode gate voltage from rx_s2d and share its tail, so their current
-* moves with the pair's overdrive as its gm does, not with an inverter's trip point; a step in volts, unit
-* current over the pair's gm, then stays near 1.5 mV where rx_s2d's common mode and the skews move.
-xsensep inp bias vss sky130_fd_pr__res_xhigh_po_0p35 l=25 $ about 180 kohm: no DC current, 0.2 us with the hold capacitance, 370 kohm across rx_s2d
-xsensen inn bias vss sky130_fd_pr__res_xhigh_po_0p35 l=25 $ matches xsensep
-* The units' gates take charge from bias at each clock edge as the tail moves. With 0.6 pF here the threshold
-* at code 0 still crept by 0.08 mV a cycle after 80 cycles at ff as bias settled from its operating point.
-xbiasmos vss bias vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.7 pF of gate; with xbiasmim about a quarter of the dip
-xbiasmim bias vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, kept
+* trim bias at an inverter trip point
+xbiasn bias bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size, 26 uA static
+xbiasp bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ ratio 3 puts bias at 0.90 V, near the input common mode; the trim was tuned with it
+xbiasmos vss bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 130 fF of gate
+xbiasmim bias vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF; the units' gate charge moved bias by 0.3 V without it
 
-* complementary trim bits; bit 0 needs none
+* complementary trim bits
 xtrimbn5 trimb5 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, minimum size
 xtrimbp5 trimb5 trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, minimum size
 xtrimbn4 trimb4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, minimum size
@@ -63,41 +58,54 @@ xtrimbn2 trimb2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 xtrimbp2 trimb2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, minimum size
 xtrimbn1 trimb1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, minimum size
 xtrimbp1 trimb1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, minimum size
+xtrimbn0 trimb0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, minimum size
+xtrimbp0 trimb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, minimum size
 
-* trim units, all one device
-* Bits 5 to 1 move 16, 8, 4, 2 and 1 units from the right drain node to the left; bit 0 turns one unit
-* on the left only, half a move. An off unit still draws a little from its drain node as its source
-* recharges, the same on either side, so every weight keeps its ratio and the carry is one step.
-xunitl5 left bias nodel5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.65 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16 mult=16 $ L=0.65 gave 1.58 mV a step at tt; at L=1.2 an off unit's draw cancelled the trim
-xswitchl5 nodel5 trim5 tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16 mult=16 $ in the source, so the drain load never changes
-xunitr5 right bias noder5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.65 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16 mult=16 $ 16 units
-xswitchr5 noder5 trimb5 tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16 mult=16 $ as xswitchl5
-xunitl4 left bias nodel4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.65 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 mult=8 $ 8 units
-xswitchl4 nodel4 trim4 tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 mult=8 $ as xswitchl5
-xunitr4 right bias noder4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.65 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 mult=8 $ 8 units
-xswitchr4 noder4 trimb4 tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 mult=8 $ as xswitchl5
-xunitl3 left bias nodel3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.65 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 mult=4 $ 4 units
-xswitchl3 nodel3 trim3 tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 mult=4 $ as xswitchl5
-xunitr3 right bias noder3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.65 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 mult=4 $ 4 units
-xswitchr3 noder3 trimb3 tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 mult=4 $ as xswitchl5
-xunitl2 left bias nodel2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.65 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 mult=2 $ 2 units
-xswitchl2 nodel2 trim2 tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 mult=2 $ as xswitchl5
-xunitr2 right bias noder2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.65 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 mult=2 $ 2 units
-xswitchr2 noder2 trimb2 tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 mult=2 $ as xswitchl5
-xunitl1 left bias nodel1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.65 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 1 unit
-xswitchl1 nodel1 trim1 tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xswitchl5
-xunitr1 right bias noder1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.65 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 1 unit
-xswitchr1 noder1 trimb1 tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xswitchl5
-xunitl0 left bias nodel0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.65 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one unit, left only
-xswitchl0 nodel0 trim0 tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xswitchl5
-xunitr0 right bias noder0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.65 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off copy, the same drain load and off draw on right
-xswitchr0 noder0 vss tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ always off
+* coarse trim, whole units steered by bits 5 to 3
+xunitl5 left bias nodel5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 mult=8 $ lvt tracks the input pair, L=0.35 gives 12 mV per pair at tt
+xswitchl5 nodel5 trim5 tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=8 mult=8 $ in the source, so the drain load on left never changes
+xunitr5 right bias noder5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8 mult=8 $ mirror of xunitl5
+xswitchr5 noder5 trimb5 tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=8 mult=8 $ in the source, so the drain load on right never changes
+xunitl4 left bias nodel4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 mult=4 $ lvt tracks the input pair, L=0.35 gives 12 mV per pair at tt
+xswitchl4 nodel4 trim4 tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4 mult=4 $ in the source, so the drain load on left never changes
+xunitr4 right bias noder4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 mult=4 $ mirror of xunitl4
+xswitchr4 noder4 trimb4 tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4 mult=4 $ in the source, so the drain load on right never changes
+xunitl3 left bias nodel3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 mult=2 $ lvt tracks the input pair, L=0.35 gives 12 mV per pair at tt
+xswitchl3 nodel3 trim3 tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=2 mult=2 $ in the source, so the drain load on left never changes
+xunitr3 right bias noder3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 mult=2 $ mirror of xunitl3
+xswitchr3 noder3 trimb3 tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=2 mult=2 $ in the source, so the drain load on right never changes
 
-* fixed unit on the right puts zero correction at code 32; its off copy on the left matches xunitr0
-xunitrz right bias noderz vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.65 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one unit
-xswitchrz noderz vdd tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ always on
-xunitlz left bias nodelz vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.65 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off copy, as xunitr0
-xswitchlz nodelz vss tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ always off
+* fine trim, bits 2 to 0 swap a wide and a narrow unit between the sides
+xunitla2 left bias nodela2 vss sky130_fd_pr__nfet_01v8_lvt w=1.29 l=0.35 ad=0.374 as=0.374 pd=3.16 ps=3.16 $ wider by the bit weight, tuned at tt
+xswitchla2 nodela2 trim2 tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ in the source, so the drain load on left never changes
+xunitlb2 left bias nodelb2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrow partner
+xswitchlb2 nodelb2 trimb2 tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ in the source, so the drain load on left never changes
+xunitra2 right bias nodera2 vss sky130_fd_pr__nfet_01v8_lvt w=1.29 l=0.35 ad=0.374 as=0.374 pd=3.16 ps=3.16 $ mirror of xunitla2
+xswitchra2 nodera2 trimb2 tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ in the source, so the drain load on right never changes
+xunitrb2 right bias noderb2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ mirror of xunitlb2
+xswitchrb2 noderb2 trim2 tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ in the source, so the drain load on right never changes
+xunitla1 left bias nodela1 vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ wider by the bit weight, tuned at tt
+xswitchla1 nodela1 trim1 tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ in the source, so the drain load on left never changes
+xunitlb1 left bias nodelb1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrow partner
+xswitchlb1 nodelb1 trimb1 tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ in the source, so the drain load on left never changes
+xunitra1 right bias nodera1 vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ mirror of xunitla1
+xswitchra1 nodera1 trimb1 tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ in the source, so the drain load on right never changes
+xunitrb1 right bias noderb1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ mirror of xunitlb1
+xswitchrb1 noderb1 trim1 tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ in the source, so the drain load on right never changes
+xunitla0 left bias nodela0 vss sky130_fd_pr__nfet_01v8_lvt w=0.595 l=0.35 ad=0.173 as=0.173 pd=1.77 ps=1.77 $ wider by the bit weight, tuned at tt
+xswitchla0 nodela0 trim0 tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ in the source, so the drain load on left never changes
+xunitlb0 left bias nodelb0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrow partner
+xswitchlb0 nodelb0 trimb0 tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ in the source, so the drain load on left never changes
+xunitra0 right bias nodera0 vss sky130_fd_pr__nfet_01v8_lvt w=0.595 l=0.35 ad=0.173 as=0.173 pd=1.77 ps=1.77 $ mirror of xunitla0
+xswitchra0 nodera0 trimb0 tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ in the source, so the drain load on right never changes
+xunitrb0 right bias noderb0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ mirror of xunitlb0
+xswitchrb0 noderb0 trim0 tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ in the source, so the drain load on right never changes
+
+* fixed half step on the right puts zero correction at code 32
+xunitlz left bias nodelz vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrow partner
+xswitchlz nodelz vdd tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ in the source, so the drain load on left never changes
+xunitrz right bias noderz vss sky130_fd_pr__nfet_01v8_lvt w=0.595 l=0.35 ad=0.173 as=0.173 pd=1.77 ps=1.77 $ wide as bit 0, half a step
+xswitchrz noderz vdd tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ in the source, so the drain load on right never changes
 
 cw_left left vss 2f $ wire estimate
 cw_right right vss 2f $ wire estimate

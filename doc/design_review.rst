@@ -261,12 +261,44 @@ belong to later work and stand in ``signoff/pending`` where a row or part is mis
        transistors without mismatch, recorded in ``doc/blocks/slicer.md``: coarse 17 on both, fine 33 and 32 on the
        model with a balanced pattern through calibration against 34 and 34; the lane prints its codes and their
        source.
+   * - X4
+     - The trim step followed the process skew: 0.68 to 2.84 mV over the crossings and 2.16 mV at ss, since the
+       units' gate bias was an inverter's trip point while the input pair's gm follows rx_s2d's common mode.
+     - Serious
+     - The units' gates take the slicer inputs' own common mode through two high-value resistors, and every unit
+       is one lvt device in binary counts, so the step follows the pair and the carry is one step. Three attempts
+       are recorded in the design notes.
+     - ``trim_step`` at tt, ss and ff from the model bench, ``trim_step`` at ss, -40 C from the lane and
+       ``trim_step_fast_hot`` at fs, 125 C from the model bench in the crossings configuration; ``make crossings``
+       at the eight crossings; the carry in ``signoff/pending`` (``trim_carry_step``).
+   * - X8
+     - The odd slicer sampled 0.13 to 0.2 UI late with no mismatch: the even-to-odd interval was 527 to 599 ps.
+     - Serious
+     - rx_clk_s2d's first two limiters are AC coupled and biased at their own trips by feedback resistors, and the
+       ck path's first inverter is half width to match the ckb path's pass gate: 502 to 505 ps at tt, ff and ss,
+       -40 C and 534 ps at ss in the clock deck. A duty-cycle loop was tried twice and not adopted (design notes).
+     - ``sampling_interval`` (500 ± 30 ps) in every lane of the project's and the crossings configuration, printed
+       by ``make crossings`` at the eight crossings; missed at ss and listed in ``signoff/pending``.
+   * - X5
+     - The model was linear where the chain limits: 28.7 % (later 52 %) above the lane's eye at ff with high
+       passives.
+     - Moderate
+     - The replay passes the linear waveform at the CTLE output through rx_s2d's static transfer, swept over the
+       rails at the corner in the block simulations, then through rx_s2d's own frequency shape (Y7).
+     - ``model_height_error`` at tt, ss and ff and at the eight crossings in ``make crossings``; ``tests/test_transfer.py``
+       and the transfer's cases in ``tests/test_blocks.py``.
+   * - X6
+     - The lane stalled at fs, -40 C, 1.71 V after a failed operating point in its clock deck.
+     - Moderate
+     - The clock deck's 1 Gohm shunt at every node, added for a false operating point at sf, 125 C, also ended the
+       stall; its comment names the case. A design-time run of that deck at code 5 finished in 99 CPU seconds.
+     - The lane at all eight crossings in ``make crossings``.
 
 Review of the plan for the narrow first stage and the offsets
 --------------------------------------------------------------
 
 One reviewer read the changed plan against the specification and the built circuits. The cases on the first stage,
-the CTLE and the offsets are answered here; Y5 and Y7 belong to later work.
+the CTLE, the offsets, the forwarded clock and the model are answered here.
 
 .. list-table::
    :header-rows: 1
@@ -320,6 +352,23 @@ the CTLE and the offsets are answered here; Y5 and Y7 belong to later work.
        than the ±120 mV first planned: the spread at the slicer is 47 mV sigma, mostly rx_ctle's high-pass branches.
      - ``slicer_offset_trimmed`` and ``offset_flagged_slicers``; the logic bench's cases of a coarse code at an end
        code (flagged) and of slicers too far apart (flagged).
+   * - Y5
+     - A small forwarded clock puts its edges where mismatch says: the first limiter against its minimum replica,
+       about 14 mV sigma apart, moved each edge of the smallest clock by up to 110 ps.
+     - Serious
+     - The replica is gone: each of the first two limiters is biased at its own trip by a feedback resistor and
+       AC coupled, so neither carries a replica's mismatch. Over 30 samples at the smallest clock the duty error
+       fell from up to 24.2 % to 0.16 to 5.71 %, not yet the 3 % row; a duty-cycle loop was tried twice (design
+       notes).
+     - The ``clock`` bench: rx_clk_s2d behind the real front end at 83 mV, with rx_clkbuf, rx_delay and the slicer
+       clock pins, under mismatch over 30 samples at tt (``clock_duty_error``, listed in ``signoff/pending``).
+   * - Y7
+     - A DC sweep from the pad cannot stand for the chain's compression, since the CTLE's high-pass branches carry
+       no DC.
+     - Moderate
+     - rx_s2d's input is swept over the rails, in place of the CTLE output, in the block simulations, and the
+       replay applies that transfer at the CTLE output.
+     - ``model_height_error`` at the eight crossings in ``make crossings``.
    * - Y8
      - A coarse search adds CI time.
      - Moderate

@@ -499,11 +499,9 @@ TRANSFER_GAIN_TOLERANCE = 0.03
 def transfer_deck(header, netlist, vdd):
     """rx_s2d in mission mode at coarse 16, its input swept from rail to rail.
 
-    The sweep leaves the slicers off. Their gates draw no DC current, and their trim-bias resistors put about
-    185 kohm across rx_s2d's outputs for the two, against rx_s2d's 1.3 kohm; the analysis checks the transfer's slope
-    and level against the receiver deck, which holds both slicers. With both slicers on, one evaluating and one
-    precharging, an earlier slicer gave the same output to the last digit written at ff, 1.89 V, -40 C with high
-    passives, but every point needed gmin stepping: 267 s against 19 s."""
+    The slicers load rx_s2d with their gates alone, which draw no DC current, so the sweep leaves them off. With both
+    slicers on, one evaluating and one precharging as in the receiver deck, it gave the same output to the last digit
+    written at ff, 1.89 V, -40 C with high passives, but every point needed gmin stepping: 267 s against 19 s."""
     lines = preamble("rx_s2d's static transfer from its input to the slicer inputs", header, netlist)
     lines += [
         f"vdd vdd 0 {vdd}",
@@ -567,8 +565,7 @@ def analyse_transfer(folder, text, receiver, vdd):
         "supply_v": vdd,
         "definition": ("v(slicer_p) - v(slicer_n), the sign the lane's slicers see through the crossed rx_s2d "
                        "outputs, against a DC source in place of the CTLE output; rx_s2d in mission mode (cal 0) at "
-                       f"coarse {LANE_COARSE}; the slicers are left off (their gates draw no DC current, their trim-bias resistors "
-                       "about 185 kohm across rx_s2d's outputs)"),
+                       f"coarse {LANE_COARSE}; the slicers' gates draw no DC current and are left off"),
         "quiescent_input_v": levels,
         "quiescent_definition": "the CTLE output with no pad current at each code, from the receiver deck",
         "small_signal_gain": gains,

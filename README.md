@@ -51,7 +51,7 @@ Supplies are `vdd` and `vss` on every block and follow the signal ports.
 | `rx_s2d` | in cal coarse4 .. coarse0 outp outn | single-to-differential stage, calibration on a low-pass of its input, 5-bit coarse trim |
 | `rx_slicer` | inp inn ck trim5 .. trim0 q qb | StrongARM, SR latch, 6-bit trim |
 | `rx_demux` | d_even d_odd ck rst q7 .. q0 ck4 | two 1:4 demuxes on one reset divider |
-| `rx_clk_s2d` | in ck ckb | AC-coupled limiting clock stage |
+| `rx_clk_s2d` | in ck ckb | limiting clock stage, each of its first two limiters AC coupled and biased at its own trip |
 | `rx_clkbuf` | ck ckb ck_out ckb_out | clock buffer for 16 delay lines and `rx_div` |
 | `rx_delay` | ck ckb code6 .. code0 ck_d ckb_d | 7-bit delay line of 128 unit loads |
 | `rx_div` | ck rst ck250 ck125 | clocks for the receive RTL |
@@ -261,7 +261,7 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make model`, `make match`, `make tia`, `make ctle`, `make deskew` | one bench at one corner (`CORNER=tt`, `ss` or `ff`); `tia` prints the first stage's RF, gain, input resistance and capacitance, core pole and noise |
+| `make model`, `make match`, `make tia`, `make ctle`, `make deskew`, `make clock` | one bench at one corner (`CORNER=tt`, `ss` or `ff`); `tia` prints the first stage's RF, gain, input resistance and capacitance, core pole and noise |
 | `make offset` | the offset bench with its 30 mismatch samples at tt (`doc/blocks/slicer.md`) |
 | `make offset200` | the offset bench with 200 mismatch samples, outside CI (about 10 CPU hours; `JOBS=N` keeps it to N cores); its run of ee246c9 gave 6.66 mV worst after trim, a raw sigma of 50.9 mV and no slicer flagged (`doc/blocks/slicer.md`) |
 | `make crossings` | each block's shortest bench and the lane at the eight crossings of the specification's ranges, outside CI, into `doc/crossings.md` (about 40 minutes on 8 cores) |

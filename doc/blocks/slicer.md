@@ -54,7 +54,7 @@ output.
 
 An NMOS-input StrongARM (evaluate on ck high, precharge on ck low) with lvt input pair and lvt cross-coupled NMOS, followed by an SR latch. The latch is not a cross-coupled NAND pair. outl and outr each drive one inverter (setl, setr) and nothing else. setl pulls qb down and, through a second inverter (pulll), pulls q up, and setr does the same for the other side. Weak cross-coupled inverters hold q and qb while both sides are precharged, so q holds each decision for a full clock period. q is high when inp is above inn.
 
-The trim is a current trim. Binary-weighted lvt units (W 0.42 um, L 0.35 um) with their gates on an internal bias at an inverter trip point (0.90 V at tt) draw current from left or right, switched in their sources so that the load on left and right never changes with the code. Bits 5 to 3 steer 8, 4 and 2 whole units to the left (bit high) or the right (bit low). Bits 2 to 0 swap a wide and a narrow unit between the sides (widths 1.29, 0.8 and 0.595 um against 0.42 um). A fixed pair on the right (0.595 against 0.42 um) puts zero correction at code 32. The bias node carries 0.5 pF of MIM and 130 fF of MOS gate.
+The trim is a current trim. Every unit is one device, lvt W 0.42 um, L 0.65 um, switched in its source so that the load on left and right never changes with the code. Bits 5 to 1 move 16, 8, 4, 2 and 1 units from the right drain node to the left; bit 0 turns one unit on the left only, half a move, against an off copy on the right; a fixed unit on the right puts zero correction at code 32. The units' gates take the slicer inputs' own common mode through two res_xhigh_po resistors of about 180 kohm from inp and inn (about 185 kohm across rx_s2d's outputs for the two slicers), so a unit's current is a fixed share of an input device's at every corner and the step in volts follows the pair's gm (design review X4). The bias node carries 0.5 pF of MIM and 1.7 pF of MOS gate, since the units' gates take charge from it at each clock edge. In the block simulations' slicer deck behind rx_s2d (design-time runs of the landed slicer) the step is 1.58, 1.61 and 1.65 mV at tt, ss and ff, the carry from code 31 to 32 is 1.82, 1.38 and 1.60 mV, and a 10 mV decision takes 216, 300.4 and 152 ps. An earlier trim of the same shape at L 0.6 read 1.61 to 1.67 mV at ss, -40 C, ff, 125 C, 1.71 V and sf, -40 C; `make crossings` prints the step at the eight crossings. Before, the units' gates sat on a minimum self-biased inverter of regular devices and the fine bits swapped wide and narrow units: 1.70, 2.16 and 1.66 mV at tt, ss and ff, 0.68 to 2.84 mV over the crossings, and a carry of 4.60 mV at ff.
 
 Raising the code by one lowers the threshold (the value of inp - inn at which q is high half the time) by about 1.58 mV at tt, so a code above 32 favours q = 1.
 
@@ -68,7 +68,7 @@ Raising the code by one lowers the threshold (the value of inp - inn at which q 
 
 ### rx_clk_s2d
 
-The forwarded clock is AC coupled through 200 fF of MIM (xcouple) and self-biased through 12.5 kohm of res_high_po (xbiasres) to ref (50 kohm in the design-time runs below; the lane lowered it so the clock settles within 10 ns of starting), the trip point of a replica of the first inverter. Three limiting inverters follow (NMOS 2, 2 and 4 um at 0.15 um with pfet_01v8_lvt of 3, 3 and 6 um at 0.35 um, the front end's short unit, as is the replica). With pfet_01v8 the first stage swung 0.38 V at ss, -40 C, 1.71 V. The signal then splits into two paths: three inverters to ck, and an always-on pass gate plus two inverters to ckb. Weak cross-coupled inverters between the second stages of the two paths align the crossings. The last stages (8/24 um) drive 30 fF each.
+The forwarded clock is AC coupled through 200 fF of MIM (xcouple) onto the first limiting inverter, whose input is biased at its own trip by a 50 kohm res_high_po from its output (xfeedback1); the second limiter takes the first through 100 fF (xcouple2) and is biased the same way (xfeedback2), and the third (4/6 um) follows it directly. All three are the front end's short unit (NMOS at 0.15 um, pfet_01v8_lvt at 0.35 um); with pfet_01v8 the first stage swung 0.38 V at ss, -40 C, 1.71 V. A replica inverter set the first trip before, and its minimum devices sat about 14 mV sigma from the limiter's (design review Y5). The signal then splits into two paths: three inverters to ck, the first at half width (n 2 / p 6 um), and an always-on pass gate plus two inverters to ckb; the half-width inverter delays ck's rise as the pass gate delays ckb's. Weak cross-coupled inverters between the second stages of the two paths align the crossings. The last stages (8/24 um) drive 30 fF each. The even-to-odd sampling interval at ck_d and ckb_d settles at 502, 534, 505 and 505 ps at tt, ss, ff and ss, -40 C in the model's clock deck at CTLE code 7 (design-time runs of the landed circuit; 527 to 599 ps in the lanes before), within 3 ps of its final value by 18 ns. At the smallest clock, 83 mV, the `clock` bench reads 526 ps and 2.9 % duty error without mismatch and 0.16 to 5.71 % over 30 mismatch samples, against up to 24.2 % with the replica (`doc/design_notes.md`).
 
 | Port | Direction | Notes |
 |---|---|---|
@@ -120,7 +120,7 @@ At ss and ff only codes 0, 16, 31, 32, 48 and 63 were measured. The bit-5 transi
 
 The threshold after a 0 and after a 1 differ by 0.06 mV at tt (the previous decision was set by a ±50 mV input one cycle earlier).
 
-The static current of the trim bias is 26 uA per slicer.
+The trim bias draws no static current; the inverter that it replaced drew 26 uA per slicer.
 
 Input-pair mismatch, estimated from the kit's coefficient and not simulated: 5.8 mV per lvt device of 6 x 0.15 um, so about 8 mV sigma for the pair.
 
