@@ -265,12 +265,13 @@ belong to later work and stand in ``signoff/pending`` where a row or part is mis
      - The trim step followed the process skew: 0.68 to 2.84 mV over the crossings and 2.16 mV at ss, since the
        units' gate bias was an inverter's trip point while the input pair's gm follows rx_s2d's common mode.
      - Serious
-     - The units' gates take the slicer inputs' own common mode through two high-value resistors, and every unit
-       is one lvt device in binary counts, so the step follows the pair and the carry is one step. Three attempts
-       are recorded in the design notes.
+     - Not mended. Three attempts are recorded in the design notes; the best, the units' gates on the slicer
+       inputs' own common mode through two high-value resistors and every unit one lvt device, read 1.58 to
+       1.65 mV at tt, ss and ff, but its bias node sits 0.2 us behind its resistors, slower than the calibration's
+       trials, and the offset bench was not run on it.
      - ``trim_step`` at tt, ss and ff from the model bench, ``trim_step`` at ss, -40 C from the lane and
-       ``trim_step_fast_hot`` at fs, 125 C from the model bench in the crossings configuration; ``make crossings``
-       at the eight crossings; the carry in ``signoff/pending`` (``trim_carry_step``).
+       ``trim_step_fast_hot`` at fs, 125 C from the model bench in the crossings configuration, all in
+       ``signoff/pending`` with the carry (``trim_carry_step``); ``make crossings`` at the eight crossings.
    * - X8
      - The odd slicer sampled 0.13 to 0.2 UI late with no mismatch: the even-to-odd interval was 527 to 599 ps.
      - Serious

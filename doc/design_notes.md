@@ -266,7 +266,8 @@ sampling offsets.
 - Landed: the second attempt with the ck path's first inverter at half width (n 2 / p 6 um), which delays ck's
   rise as the pass gate delays ckb's: 502, 534, 505 and 505 ps at tt, ss, ff and ss, -40 C (clock deck, code 7;
   533.6 ps at ss is 3.6 ps beyond the row's 530), settled within 3 ps by 18 ns, so the lane's receive reset comes
-  at 18.4, 20.4 and 16.4 ns at tt, ss and ff. At the smallest clock (83 mV at tt) it reads 526 ps and 2.9 % without
+  at 18.4, 20.4 and 16.4 ns at tt, ss and ff. In design-time lanes on these circuits (`signoff sim` of the lane
+  at tt, ss, ff and ss, -40 C) the interval read 512.4, 539.6, 493.4 and 513.2 ps, 0 errors of 128 each. At the smallest clock (83 mV at tt) it reads 526 ps and 2.9 % without
   mismatch, and 0.16 to 5.71 % over the 30 samples (15 above 3 %): the first limiter is still linear there, and
   the interval follows the limiters' unequal edges. `sampling_interval` at ss and `clock_duty_error` stand in
   `signoff/pending` with these figures.
@@ -286,7 +287,7 @@ sampling offsets.
   for bit 0. Step 1.67, 1.66, 1.61, 1.63 and 1.57 mV at tt, ss, ss, -40 C, ff, 125 C, 1.71 V and sf, -40 C; carry
   0.82 mV at tt; at ff the threshold at code 0 still crept 0.08 mV a cycle at the end of its window, since the
   units' gates take charge from the bias node at each clock edge and 0.6 pF held it too loosely.
-- Second attempt, landed: 2.2 pF on the bias node (1.7 pF of gate and the 0.5 pF MIM), units at L=0.65 with off
+- Second attempt: 2.2 pF on the bias node (1.7 pF of gate and the 0.5 pF MIM), units at L=0.65 with off
   copies on the other side for equal drain loads: step 1.58, 1.61 and 1.65 mV at tt, ss and ff, carry 1.82, 1.38
   and 1.60 mV, decision time at 10 mV 216, 300.4 and 152 ps (block simulations' slicer and decision decks,
   design-time runs). Longer units failed: an off unit still draws from its drain node while its source node
@@ -294,8 +295,23 @@ sampling offsets.
 - Third attempt, two lvt W=3 devices on the bias node into both drain nodes to restore the decision time
   (291 ps at ss): the step fell to 1.10 mV at ff, 125 C, 1.71 V and the carry to 0.82 mV at four crossings. Not
   adopted.
+- The second attempt went into `make crossings` and its lane stopped at fs, 125 C, 1.89 V: the block simulations'
+  slicer deck found the threshold of the coarse-code-31 window still moving by 1.50 mV (against 1.1 mV). The same
+  run with the committed slicer stopped there too, by 2.00 mV, so the cause lies in the deck's coarse window at that
+  crossing, not in the new trim (next entry). The second attempt is still not landed: its bias node sits 0.2 us
+  behind its resistors (90 kohm and 2.2 pF), slower than the calibration's trials, and the offset bench was not run
+  on it. `trim_step` and `trim_carry_step` stay in `signoff/pending` with their figures. A bias that follows the
+  common mode within a few ns (a buffered common mode, or lower resistors with less capacitance and their kickback
+  measured) is what the next attempt needs.
 - The carry reads in steps of the search's resolution (0.82, 1.32, 1.38, 1.60 or 1.82 mV), so 1.82 mV at tt is one
-  step past the 1.8 mV of the row's window; the logic's search checks the codes beside its result.
+  step past the 1.8 mV of the row's window.
+
+- The lane at fs, 125 C, 1.89 V stops in its model stage on the committed circuits (`make crossings` of f7cda17):
+  the slicer deck's window at coarse code 31 ends with its threshold still moving by 2.00 mV against the 1.1 mV
+  check. The deck has run behind rx_s2d with the coarse windows since ee246c9, and `make crossings` had not run
+  since, so this is the first crossings run to see it. Not mended: a longer coarse window or a cause in rx_s2d's
+  coarse mirrors at that crossing is the next step. The crossings configuration's model bench at fs, 125 C reads
+  the trim step there and stands in `signoff/pending`.
 
 **The model where the chain limits** (`doc/model.md`)
 

@@ -54,7 +54,7 @@ output.
 
 An NMOS-input StrongARM (evaluate on ck high, precharge on ck low) with lvt input pair and lvt cross-coupled NMOS, followed by an SR latch. The latch is not a cross-coupled NAND pair. outl and outr each drive one inverter (setl, setr) and nothing else. setl pulls qb down and, through a second inverter (pulll), pulls q up, and setr does the same for the other side. Weak cross-coupled inverters hold q and qb while both sides are precharged, so q holds each decision for a full clock period. q is high when inp is above inn.
 
-The trim is a current trim. Every unit is one device, lvt W 0.42 um, L 0.65 um, switched in its source so that the load on left and right never changes with the code. Bits 5 to 1 move 16, 8, 4, 2 and 1 units from the right drain node to the left; bit 0 turns one unit on the left only, half a move, against an off copy on the right; a fixed unit on the right puts zero correction at code 32. The units' gates take the slicer inputs' own common mode through two res_xhigh_po resistors of about 180 kohm from inp and inn (about 185 kohm across rx_s2d's outputs for the two slicers), so a unit's current is a fixed share of an input device's at every corner and the step in volts follows the pair's gm (design review X4). The bias node carries 0.5 pF of MIM and 1.7 pF of MOS gate, since the units' gates take charge from it at each clock edge. In the block simulations' slicer deck behind rx_s2d (design-time runs of the landed slicer) the step is 1.58, 1.61 and 1.65 mV at tt, ss and ff, the carry from code 31 to 32 is 1.82, 1.38 and 1.60 mV, and a 10 mV decision takes 216, 300.4 and 152 ps. An earlier trim of the same shape at L 0.6 read 1.61 to 1.67 mV at ss, -40 C, ff, 125 C, 1.71 V and sf, -40 C; `make crossings` prints the step at the eight crossings. Before, the units' gates sat on a minimum self-biased inverter of regular devices and the fine bits swapped wide and narrow units: 1.70, 2.16 and 1.66 mV at tt, ss and ff, 0.68 to 2.84 mV over the crossings, and a carry of 4.60 mV at ff.
+The trim is a current trim. Binary-weighted lvt units (W 0.42 um, L 0.35 um) with their gates on an internal bias at an inverter trip point (0.90 V at tt) draw current from left or right, switched in their sources so that the load on left and right never changes with the code. Bits 5 to 3 steer 8, 4 and 2 whole units to the left (bit high) or the right (bit low). Bits 2 to 0 swap a wide and a narrow unit between the sides (widths 1.29, 0.8 and 0.595 um against 0.42 um). A fixed pair on the right (0.595 against 0.42 um) puts zero correction at code 32. The bias node carries 0.5 pF of MIM and 130 fF of MOS gate. Its step follows the process skew (design review X4): 1.70, 2.16 and 1.66 mV at tt, ss and ff behind rx_s2d, 0.68 to 2.84 mV over the crossings, and a carry from code 31 to 32 of 1.38, -1.62 and 4.60 mV. Three redesigns were tried and none is landed (`doc/design_notes.md`): with the units' gates on the inputs' own common mode through two high-value resistors and every unit one device, the step read 1.58, 1.61 and 1.65 mV at tt, ss and ff, but its bias node sits 0.2 us behind its resistors, slower than the calibration's trials, and the offset bench was not run on it.
 
 Raising the code by one lowers the threshold (the value of inp - inn at which q is high half the time) by about 1.58 mV at tt, so a code above 32 favours q = 1.
 
@@ -120,7 +120,7 @@ At ss and ff only codes 0, 16, 31, 32, 48 and 63 were measured. The bit-5 transi
 
 The threshold after a 0 and after a 1 differ by 0.06 mV at tt (the previous decision was set by a ±50 mV input one cycle earlier).
 
-The trim bias draws no static current; the inverter that it replaced drew 26 uA per slicer.
+The static current of the trim bias is 26 uA per slicer.
 
 Input-pair mismatch, estimated from the kit's coefficient and not simulated: 5.8 mV per lvt device of 6 x 0.15 um, so about 8 mV sigma for the pair.
 
