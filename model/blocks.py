@@ -602,6 +602,10 @@ EXPECTED_COARSE_STEP = 17.5e-3
 # Just over one search step: the band's edges slip by one step now and then, and at ss, -40 C the threshold at
 # code 0 still creeps by about 0.04 mV a cycle after 80 cycles
 SETTLED = 1.1e-3
+# A coarse window's threshold feeds only the coarse step over 30 units, so 3 mV between halves moves the step by
+# under 0.1 mV. At coarse code 31, fs, 125 C, 1.89 V, the decisions go round a band twice as wide as at the fine
+# codes and the halves' middles differ by 2 mV with no drift
+SETTLED_COARSE = 3e-3
 # Behind rx_s2d the kickback's share of the threshold builds up over the first cycles, so the decisions are timed
 # after DECISION_SETTLE cycles
 DECISION_SETTLE = 16
@@ -618,6 +622,11 @@ def calibration_codes():
 def long_window(index):
     """The first window, where everything settles, and the coarse codes, whose threshold is known only roughly."""
     return index == 0 or calibration_codes()[index][1] != LANE_COARSE
+
+
+def settling_limits():
+    """Settling check of each window: the fine codes' accuracy, or the coarse step's."""
+    return [SETTLED if coarse == LANE_COARSE else SETTLED_COARSE for _, coarse in calibration_codes()]
 
 
 def trim_windows():
@@ -752,9 +761,13 @@ def band_middle(values):
     return (float(np.max(values)) + float(np.min(values))) / 2
 
 
-def trim_thresholds(time, ck, q, differential, vdd, starts, average=TRIM_AVERAGE):
+def trim_thresholds(time, ck, q, differential, vdd, starts, average=TRIM_AVERAGE, limits=None):
     """Middle of the input's band at the clock edges of each window's last cycles, with checks that the search
-    changed its decisions and settled."""
+    changed its decisions and settled within each window's limit (SETTLED for all when none are given)."""
+    if limits is None:
+        limits = [SETTLED] * (len(starts) - 1)
+    if len(limits) != len(starts) - 1:
+        raise BlockError(f"{len(limits)} settling limits for {len(starts) - 1} trim windows")
     edges = waves.crossings(time, ck, vdd / 2, +1)
     thresholds = []
     for index in range(len(starts) - 1):
@@ -767,8 +780,9 @@ def trim_thresholds(time, ck, q, differential, vdd, starts, average=TRIM_AVERAGE
         if decisions.all() or not decisions.any():
             raise BlockError(f"trim window {index}: decisions never changed, the search did not reach the threshold")
         drift = abs(band_middle(level[: average // 2]) - band_middle(level[average // 2:]))
-        if drift > SETTLED:
-            raise BlockError(f"trim window {index}: threshold still moving by {drift * 1e3:.2f} mV")
+        if drift > limits[index]:
+            raise BlockError(f"trim window {index}: threshold still moving by {drift * 1e3:.2f} mV "
+                             f"against {limits[index] * 1e3:.1f} mV")
         thresholds.append(band_middle(level))
     return thresholds
 
@@ -838,7 +852,8 @@ def analyse_slicer(folder, vdd, chain_offset):
     data = read_table(folder / "slicer_trim.txt", ["time", "v(ck)", "v(q)", "v(differential)"])
     if data["time"][-1] < starts[-1] * 0.999:
         raise BlockError(f"trim transient stopped at {data['time'][-1] * 1e9:.1f} ns")
-    added = trim_thresholds(data["time"], data["v(ck)"], data["v(q)"], data["v(differential)"], vdd, starts)
+    added = trim_thresholds(data["time"], data["v(ck)"], data["v(q)"], data["v(differential)"], vdd, starts,
+                            limits=settling_limits())
     thresholds = [value + chain_offset for value in added]
     fine = thresholds[:len(TRIM_CODES)]
     coarse = thresholds[len(TRIM_CODES):]
@@ -1094,7 +1109,7 @@ def measure(header, netlist, folder, vdd, corner, channel=None):
     deck("slicer", slicer_deck, header, netlist, vdd)
     data = read_table(folder / "slicer_trim.txt", ["time", "v(ck)", "v(q)", "v(differential)"])
     threshold = trim_thresholds(data["time"], data["v(ck)"], data["v(q)"], data["v(differential)"],
-                                vdd, trim_windows())[TRIM_CODES.index(LANE_TRIM)]
+                                vdd, trim_windows(), limits=settling_limits())[TRIM_CODES.index(LANE_TRIM)]
     deck("slicer_decision", decision_deck, header, netlist, vdd, threshold)
     slicer = analyse_slicer(folder, vdd, receiver["offset_v"])
     slicer["noise_v"] = receiver["calibration_noise_output_v_rms_to_1p5ghz"]

@@ -81,6 +81,28 @@ def test_trim_thresholds_fail_while_still_moving():
         blocks.trim_thresholds(time, ck, q, time * 5e5, VDD, starts, average=6)  # 0.5 mV a ns, 1.5 mV between halves
 
 
+def test_trim_thresholds_hold_each_window_to_its_own_limit():
+    starts = [0.0, 20e-9]
+    time = np.arange(0, 20e-9, 5e-12)
+    ck = square(time, 0.2e-9)
+    q = square(time, 0.4e-9, high_time=1e-9, period=2e-9)
+    # 1.5 mV between halves: within a coarse window's limit, not a fine one's
+    blocks.trim_thresholds(time, ck, q, time * 5e5, VDD, starts, average=6, limits=[blocks.SETTLED_COARSE])
+    with pytest.raises(blocks.BlockError, match="still moving"):
+        blocks.trim_thresholds(time, ck, q, time * 5e5, VDD, starts, average=6, limits=[blocks.SETTLED])
+    with pytest.raises(blocks.BlockError, match="settling limits"):
+        blocks.trim_thresholds(time, ck, q, time * 5e5, VDD, starts, average=6, limits=[])
+
+
+def test_settling_limits_follow_the_windows():
+    limits = blocks.settling_limits()
+    codes = blocks.calibration_codes()
+    assert len(limits) == len(codes) == len(blocks.trim_windows()) - 1
+    assert limits[:len(blocks.TRIM_CODES)] == [blocks.SETTLED] * len(blocks.TRIM_CODES)
+    assert limits[len(blocks.TRIM_CODES):] == [blocks.SETTLED_COARSE] * len(blocks.COARSE_CODES)
+    assert blocks.SETTLED < blocks.SETTLED_COARSE
+
+
 def test_trim_thresholds_take_the_middle_of_a_band():
     starts = [0.0, 40e-9]
     time = np.arange(0, 40e-9, 5e-12)
