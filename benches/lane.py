@@ -537,9 +537,29 @@ def simulate(args, standins):
           f"released at {release * 1e9:.1f} ns", flush=True)
     result = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=run, capture_output=True, text=True)
     (run / "lane.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*(error|fatal)", result.stdout + result.stderr, re.I | re.M):
+    if ngspice_failed(result.returncode, result.stdout, result.stderr):
         sys.exit(f"lane: ngspice failed (exit {result.returncode}); see {run / 'lane.log'}")
     return vdd, far_vdd, stop, release, bits, run, link, codes
+
+
+# ngspice's operating point at fs, 125 C, 1.89 V: Newton's first try runs the transmitter's res_xhigh_po voltage
+# coefficient out of range, source stepping fails, and the transient operating point finishes with every node within
+# the rails. The error line of the abandoned try comes before both notes on stderr.
+ABANDONED_TRY = re.compile(r"stepping failed", re.I)
+OPERATING_POINT_FOUND = "Note: Transient op finished successfully"
+
+
+def ngspice_failed(returncode, stdout, stderr):
+    """A non-zero exit, or an error line other than one of an operating-point try that ngspice abandoned for a
+    transient operating point that then finished."""
+    if returncode != 0:
+        return True
+    lines = stderr.splitlines()
+    found = [index for index, line in enumerate(lines) if line.strip() == OPERATING_POINT_FOUND]
+    abandoned = [index for index, line in enumerate(lines[:found[-1]]) if ABANDONED_TRY.search(line)] if found else []
+    cut = abandoned[-1] if abandoned else 0
+    kept = "\n".join(line for index, line in enumerate(lines) if index >= cut)
+    return bool(re.search(r"^\s*(error|fatal)", stdout + "\n" + kept, re.I | re.M))
 
 
 if __name__ == "__main__":

@@ -95,3 +95,15 @@ def test_figures_line_with_error_in_a_name_is_not_the_reason(tmp_path):
     (tmp_path / "lane_ff.log").write_text("lane ff: bit_errors=0, model_height_error_pct=28.7\n"
                                           "row model_height_error, missed on the schematic: 28.7 % (at most 20)\n")
     assert crossings.failure_reason(tmp_path, "lane", "ff").startswith("row model_height_error, missed")
+
+
+def test_record_names_a_case_run_again(tmp_path):
+    results = fake_results(tmp_path)
+    path = tmp_path / "crossings.md"
+    crossings.record(tmp_path, results, "abc1234", "2026-12-20 12:00 UTC", path,
+                     reruns=[["lane", "fs_hot", 0, "def5678", "2026-12-20 14:00 UTC"]])
+    text = path.read_text()
+    assert "commit abc1234." in text
+    assert "lane at fs_hot ran again on its own, started 2026-12-20 14:00 UTC on commit def5678 (exit 0)" in text
+    crossings.record(tmp_path, results, "abc1234", "2026-12-20 12:00 UTC", path)
+    assert "ran again" not in path.read_text()

@@ -423,3 +423,35 @@ def test_energy_takes_the_far_supply(tmp_path):
 def test_release_per_corner():
     assert lane.release_time("ss") > lane.release_time("tt") > lane.release_time("ff")
     assert lane.release_time("nocorner") == lane.release_time("ss")
+
+
+# ngspice's failures
+RECOVERED = """Error: 2.24094e+156, 2 out of range for ^
+    in line b.xtx_victim.xrs.x0.brbody
+
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+"""
+
+
+def test_an_abandoned_operating_point_try_is_not_a_failure():
+    assert not lane.ngspice_failed(0, "Initial Transient Solution\n", RECOVERED)
+    assert not lane.ngspice_failed(0, "", "")
+
+
+def test_an_error_without_a_finished_operating_point_fails():
+    lines = RECOVERED.splitlines()
+    assert lane.ngspice_failed(0, "", "\n".join(lines[:-1]))
+    assert lane.ngspice_failed(0, "", "\n".join(line for line in lines if "stepping failed" not in line))
+
+
+def test_an_error_after_the_operating_point_fails():
+    assert lane.ngspice_failed(0, "", RECOVERED + "Error: timestep too small\n")
+    assert lane.ngspice_failed(0, "", RECOVERED + "fatal: out of memory\n")
+
+
+def test_an_error_on_stdout_or_an_exit_fails():
+    assert lane.ngspice_failed(0, "Error: no such vector v(q)\n", RECOVERED)
+    assert lane.ngspice_failed(1, "", "")

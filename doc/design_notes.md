@@ -309,9 +309,20 @@ sampling offsets.
 - The lane at fs, 125 C, 1.89 V stops in its model stage on the committed circuits (`make crossings` of f7cda17):
   the slicer deck's window at coarse code 31 ends with its threshold still moving by 2.00 mV against the 1.1 mV
   check. The deck has run behind rx_s2d with the coarse windows since ee246c9, and `make crossings` had not run
-  since, so this is the first crossings run to see it. Not mended: a longer coarse window or a cause in rx_s2d's
-  coarse mirrors at that crossing is the next step. The crossings configuration's model bench at fs, 125 C reads
-  the trim step there and stands in `signoff/pending`.
+  since, so this is the first crossings run to see it. The threshold does not drift: read from that run's
+  slicer_trim.txt, the search input reaches -263 mV within 15 ns, and its 5 ns means then go round -258 to -265 mV
+  to the end of the window, a band about twice as wide as at the fine codes, so the middles of the two halves
+  differ by 2 mV. Fix (5332ae6): a coarse window's settling check is set by the coarse step's accuracy, 3 mV
+  between halves, which moves the coarse step over its 30 units by under 0.1 mV; the fine windows keep 1.1 mV. The
+  committed parameter sets are unchanged by it, since their windows passed the tighter check.
+
+- With the model stage mended, the lane at fs, 125 C, 1.89 V ran its 86.4 ns to the end in `make crossings` of
+  5332ae6, but the bench failed it on an error line: Newton's first try at the operating point ran the victim
+  transmitter's res_xhigh_po voltage coefficient out of range (2.2e156 for `^`), source stepping failed, and the
+  transient operating point finished with every node within -0.06 and 1.95 V. The bench took the abandoned try's
+  error as a failure. Fix: the lane's ngspice check skips error lines on stderr only where a failed stepping and
+  then a finished transient operating point follow them; an error after it, on stdout, or without it still fails
+  (tests in tests/test_lane.py). The lane at that crossing ran again with the fix (`benches/crossings.py --rerun`).
 
 **The model where the chain limits** (`doc/model.md`)
 
