@@ -55,13 +55,15 @@ cinner inner vss 5f
 save vdd ck_d ckb_d clock_out
 * The AC-coupled limiters settle within about 14 ns of the operating point; the measure takes the three whole periods after
 * that. A 20 ps step limit moved the duty error by 0.1 % against 10 ps, in 80 % of the time.
+* ck_d's first rise after 16 ns comes up to a period later, and the third period's ckb_d rises up to 600 ps after
+* its ck_d, so the run lasts 21 ns (ss, -40 C, 1.71 V ended a mismatch sample before the last ckb_d rise at 20 ns).
 let settled = 16e-9
 let periods = 3
-tran 5p 20n 0 20p
+tran 5p 21n 0 20p
 let supply = v(vdd)[0]
 let half = supply / 2
-meas tran swing_top max v(clock_out) from=$&settled to=20n
-meas tran swing_bottom min v(clock_out) from=$&settled to=20n
+meas tran swing_top max v(clock_out) from=$&settled to=21n
+meas tran swing_bottom min v(clock_out) from=$&settled to=21n
 
 * every edge in order, each later than the one before
 * A measure that finds no edge leaves its vector undefined, and a let that reads an undefined vector keeps its old
@@ -86,10 +88,14 @@ while index le periods
   meas tran ckb_fall when v(ckb_d)=$&half fall=1 td=$&ckb_after
   meas tran next_rise when v(ck_d)=$&half rise=1 td=$&rise_after
   meas tran next_ckb_rise when v(ckb_d)=$&half rise=1 td=$&ckb_after
-  let in_order = 0
-  let in_order = (ck_fall gt rise_at) * (next_rise gt ck_fall) * (ckb_rise gt rise_at) * (ckb_fall gt ckb_rise)
-  let in_order = in_order * (next_ckb_rise gt ckb_fall) * ((next_rise - rise_at) gt 0.5e-9)
-  let in_order = in_order * ((next_ckb_rise - ckb_rise) gt 0.5e-9)
+  * each part of the check from 0 on its own, since a later part that read a lost edge would keep the part before
+  let first_order = 0
+  let second_order = 0
+  let third_order = 0
+  let first_order = (ck_fall gt rise_at) * (next_rise gt ck_fall) * (ckb_rise gt rise_at) * (ckb_fall gt ckb_rise)
+  let second_order = (next_ckb_rise gt ckb_fall) * ((next_rise - rise_at) gt 0.5e-9)
+  let third_order = (next_ckb_rise - ckb_rise) gt 0.5e-9
+  let in_order = first_order * second_order * third_order
   let ordered = ordered * in_order
   if in_order eq 1
     let ck_duty = (ck_fall - rise_at) / (next_rise - rise_at)

@@ -97,7 +97,8 @@ def test_the_interval_furthest_from_half_a_period_in_both_orders(tmp_path, odd, 
     assert figures["sampling_interval_ps"] == pytest.approx(printed, abs=3)
 
 
-@pytest.mark.parametrize("count, ckb_count", [(0, COUNT), (COUNT, 0), (17, COUNT), (COUNT, 18)])
+# 19 ckb_d edges: only the third period's next ckb_d rise is lost
+@pytest.mark.parametrize("count, ckb_count", [(0, COUNT), (COUNT, 0), (17, COUNT), (COUNT, 18), (COUNT, 19)])
 def test_a_missing_clock_or_too_few_edges_prints_no_duty(tmp_path, count, ckb_count):
     figures, output = run_bench(tmp_path, *clocks(0.5e-9, 0.5e-9, 0.5e-9, count, ckb_count))
     assert "duty_error_pct" not in figures and "sampling_interval_ps" not in figures
