@@ -121,7 +121,7 @@ def failure_reason(folder, bench, corner):
         return "no output"
     lines = path.read_text(errors="replace").splitlines()
     # a missed row first, then a failed command; a line of figures may hold the word error in a name
-    for words in (("missed", "not measured"), ("exited with", "not finished"), ("error",)):
+    for words in (("missed", "not measured"), ("exited with", "not finished", "found nothing"), ("error",)):
         for line in lines:
             if any(word in line.lower() for word in words) and not FIGURES_LINE.match(line.strip()):
                 return line.strip()

@@ -107,3 +107,10 @@ def test_record_names_a_case_run_again(tmp_path):
     assert "lane at fs_hot ran again on its own, started 2026-12-20 14:00 UTC on commit def5678 (exit 0)" in text
     crossings.record(tmp_path, results, "abc1234", "2026-12-20 12:00 UTC", path)
     assert "ran again" not in path.read_text()
+
+
+def test_a_measure_that_found_nothing_is_a_reason(tmp_path):
+    (tmp_path / "clock_ss_passives_low.log").write_text(
+        "clock ss_passives_low: the measure first_rise found nothing, and other figures rest on it; see run.log\n"
+        "Not a sign-off.\n")
+    assert "first_rise found nothing" in crossings.failure_reason(tmp_path, "clock", "ss_passives_low")

@@ -203,21 +203,26 @@ ramps) are judged at every corner by `deskew`, which reads every code in steady 
 figures and its method are in `doc/blocks/deskew.md`.
 
 The locked corners pair slow silicon with heat and fast silicon with cold. `make crossings` runs each block's
-shortest bench and the lane at the eight other legal combinations of the specification's ranges and writes
-`doc/crossings.md`. Its run of commit d842c53 (schematic) met the return loss (-12.9 to -16.9 dB) and the CTLE
-boost (16.8 to 19.0 dB at code 7, 0.34 dB or less at code 0) at all eight, held the chain's offset to -14.6 to
-+0.5 mV, and carried 128 bits without error at all eight crossings with threshold margins of 51 to 810 mV (51 mV
-at ss with low passives, 80 mV at ss, -40 C with the far transmitter at 1.89 V). The first stage, whose rows the
-specification gives at tt, spans 345 to 521 MHz and 7.6 to 10.5 dB over the crossings. At ff with high passives
-the model's eye height was 52 % above the lane's, where the chain compresses its largest swings, and the slicer
-trim step missed 1.2 to 1.8 mV at six crossings (0.68 to 2.84 mV). These stand in `signoff/pending`. The crossings
-configuration holds the return loss, boost and chain offset at ss, -40 C and fs, 125 C, and the lane at ss, -40 C.
+shortest bench once, without mismatch, and the lane at the eight other legal combinations of the specification's
+ranges and writes `doc/crossings.md`. Its run of commit f4251a8 (schematic, the landed circuits) carried 128 bits
+without error in the lane at all eight crossings, with threshold margins of 44 to 808 mV (44 mV at ss with low
+passives, 118 mV at ss, -40 C with the far transmitter at 1.89 V), and held the model's eye height within 1.9 to
+17.6 % of the lane's (17.6 % at ff with high passives, where the chain compresses its largest swings). It met the
+return loss (-12.9 to -16.9 dB), the CTLE boost (16.8 to 19.0 dB at code 7, 0.35 dB or less at code 0) and the
+deskew rows at all eight, and held the chain's offset to -15.0 to +0.5 mV. It missed the even-to-odd sampling
+interval at two crossings (569 ps at ss with low passives, 534 ps at ff, 125 C, 1.71 V), the slicer trim step at
+six (0.73 to 2.90 mV), and the first stage's rows, which the specification gives at tt, at four (345 to 521 MHz and
+7.6 to 10.5 dB over the crossings). The clock bench's drive is set for 83 mV at rx_clk_s2d's input at tt and gave
+18.6 to 86 mV at the crossings, below the lane's own clock there; at 41.6 mV at ss, -40 C it read 10.1 % duty error,
+and at 18.6 mV at ss with low passives rx_clk_s2d did not toggle. These stand in `signoff/pending`. The crossings
+configuration holds the return loss, boost and chain offset at ss, -40 C and fs, 125 C, the lane and its sampling
+interval at ss, -40 C, and the trim step at both.
 
 The trained codes were CTLE 3, 6, 3 and 6 at tt, ss, ff and ss, -40 C (the model's largest eye), coarse codes 16,
 17, 16 and 17, fine trims of 41 and 41, 33 and 33, 40 and 40, and 35 and 34, and delay codes 68, 48, 66 and 59 (the
 centres of error-free windows on the model). The lane bench prints each code with its reason, and the forwarded
 clock's swing at rx_clk_s2d's input at the lane's code (243, 193, 421 and 180 mV; 83 mV at ss with low passives in
-`make crossings` of d842c53).
+`make crossings` of f4251a8).
 
 The planted faults and what catches them:
 
@@ -264,7 +269,7 @@ Other targets:
 | `make model`, `make match`, `make tia`, `make ctle`, `make deskew`, `make clock` | one bench at one corner (`CORNER=tt`, `ss` or `ff`); `tia` prints the first stage's RF, gain, input resistance and capacitance, core pole and noise |
 | `make offset` | the offset bench with its 30 mismatch samples at tt (`doc/blocks/slicer.md`) |
 | `make offset200` | the offset bench with 200 mismatch samples, outside CI (about 10 CPU hours; `JOBS=N` keeps it to N cores); its run of ee246c9 gave 6.66 mV worst after trim, a raw sigma of 50.9 mV and no slicer flagged (`doc/blocks/slicer.md`) |
-| `make crossings` | each block's shortest bench and the lane at the eight crossings of the specification's ranges, outside CI, into `doc/crossings.md` (about 40 minutes on 8 cores) |
+| `make crossings` | each block's shortest bench and the lane at the eight crossings of the specification's ranges, outside CI, into `doc/crossings.md` (56 minutes on 8 cores for the run of f4251a8); `benches/crossings.py --rerun BENCH CROSSING` runs one case again and names it in the record |
 | `make train` | the logic bench in cocotb on Icarus, training around the model of every corner, with the training trace |
 | `make budget` | the link budget and statistical eye at `tests/cases/parameters_$(CORNER).json` |
 | `make tables`, `make layout`, `make datasheet` | not built yet; each says so and stands in `signoff/pending` |

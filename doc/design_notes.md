@@ -274,6 +274,14 @@ sampling offsets.
 - The clock bench's measure started each search for the next edge at the time of the last one, and ngspice found
   that edge again a few ps early in 6 of 30 samples of the third attempt, which then printed no figure. Each
   search now starts 100 ps after the edge.
+- A `make crossings` run of 2fc1ef4, stopped, ran the clock bench's 30 samples at every crossing on signoff's
+  default cores, over 50 ngspice runs on 8 cores, and the model and tx benches beside them timed out. In it a
+  sample at ss, -40 C, 1.71 V put ck_d's first rise after 16 ns at 16.97 ns, so the third period's last ckb_d rise
+  came after the run's 20 ns, and the failed let kept the edge-order check of the part before it, so the period
+  was counted with the previous period's ckb_d figures (signoff failed the run on the lost measure). In the periods
+  it did measure, ck_d was high for 59 % and ckb_d rose 600 ps after ck_d. Fix: the bench runs 21 ns, and each part
+  of the order check starts from 0 (new case in tests/test_clock.py, 19 ckb_d edges, which the old deck failed);
+  `make crossings` runs every bench once, on one core, without mismatch.
 
 **The slicer's trim step across the corners** (`doc/blocks/slicer.md`)
 
