@@ -279,21 +279,25 @@ belong to later work and stand in ``signoff/pending`` where a row or part is mis
        ck path's first inverter is half width to match the ckb path's pass gate: 502 to 505 ps at tt, ff and ss,
        -40 C and 534 ps at ss in the clock deck. A duty-cycle loop was tried twice and not adopted (design notes).
      - ``sampling_interval`` (500 ± 30 ps) in every lane of the project's and the crossings configuration, printed
-       by ``make crossings`` at the eight crossings; missed at ss and listed in ``signoff/pending``.
+       by ``make crossings`` at the eight crossings; missed at ss, and in ``make crossings`` of f4251a8 at ss
+       with low passives (569 ps) and ff, 125 C, 1.71 V (534 ps), and listed in ``signoff/pending``.
    * - X5
      - The model was linear where the chain limits: 28.7 % (later 52 %) above the lane's eye at ff with high
        passives.
      - Moderate
      - The replay passes the linear waveform at the CTLE output through rx_s2d's static transfer, swept over the
        rails at the corner in the block simulations, then through rx_s2d's own frequency shape (Y7).
-     - ``model_height_error`` at tt, ss and ff and at the eight crossings in ``make crossings``; ``tests/test_transfer.py``
-       and the transfer's cases in ``tests/test_blocks.py``.
+     - ``model_height_error`` at tt, ss and ff and at the eight crossings in ``make crossings`` (1.9 to 17.6 % in
+       the run of f4251a8); ``tests/test_transfer.py`` and the transfer's cases in ``tests/test_blocks.py``.
    * - X6
      - The lane stalled at fs, -40 C, 1.71 V after a failed operating point in its clock deck.
      - Moderate
      - The clock deck's 1 Gohm shunt at every node, added for a false operating point at sf, 125 C, also ended the
        stall; its comment names the case. A design-time run of that deck at code 5 finished in 99 CPU seconds.
-     - The lane at all eight crossings in ``make crossings``.
+       At fs, 125 C, 1.89 V the lane then stopped twice more, in the slicer deck's coarse window and on the error
+       line of an operating-point try that ngspice abandoned; both are mended (design notes).
+     - The lane at all eight crossings in ``make crossings`` (0 errors of 128 at each in the run of f4251a8);
+       ``tests/test_lane.py`` for the ngspice check.
 
 Review of the plan for the narrow first stage and the offsets
 --------------------------------------------------------------

@@ -162,34 +162,37 @@ estimates that rest on that noise and jitter. `doc/model.md` describes it.
 
 All figures below are from the schematics with junction areas and estimated wire loads. `rx_frontend` is not
 drawn yet, so nothing here is from an extracted layout. Transient runs are noiseless and prove no error rate; each
-lane run compares 128 bits. The tt, ss and ff columns and the ss, -40 C lane are from the clean-clone CI run of
-commit 6969946 (`signoff run` of `signoff/armorlane.toml` and of `signoff/armorlane_crossings.toml`, which puts
-the far transmitter at 1.89 V at ss, -40 C), the lane on the codes that the RTL trained on the model at each point,
-and the chain offset at the locked corners from a `signoff sim` run of the same commit. The fs, 125 C column and the
-trim step at ss, -40 C are from `make crossings` of commit d842c53, before rx_s2d's calibration low-pass and coarse
-trim; they were not run again, except the chain offset at fs, 125 C, which the crossings configuration holds.
+lane run compares 128 bits. The tt, ss and ff columns and the ss, -40 C column are from the clean-clone CI run of
+commit 4aac0c0 (`signoff run` of `signoff/armorlane.toml` and of `signoff/armorlane_crossings.toml`, which puts
+the far transmitter at 1.89 V at ss, -40 C), the lane on the codes that the RTL trained on the model at each point.
+The fs, 125 C column is from the same CI run where the crossings configuration runs a bench there (return loss,
+first stage, boost, chain offset, and the model bench's trim step and crosstalk) and otherwise from `make crossings`
+of commit f4251a8, on the same circuits. The chain offset at the locked corners is from a `signoff sim` run of commit 6969946, whose io_esd,
+rx_frontend and rx_s2d are those of today.
 
 | Row | Specification | tt | ss | ff | ss, -40 C, 1.71 V | fs, 125 C, 1.89 V | Bench |
 |---|---|---|---|---|---|---|---|
 | PRBS7 errors, neighbours toggling | 0 | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 | `lane` |
-| Eye height at the slicer input, differential | 80 mV or more at ss | 643 mV | 348 mV | 1156 mV | 269 mV | 679 mV | `lane` |
-| Eye width at the slicer input | 0.5 UI or more at ss (0.65 stretch) | 0.84 UI | 0.72 UI | 0.85 UI | 0.71 UI | 0.83 UI | `lane` |
-| Threshold margin at the trained phase (own row) | 40 mV or more | 215 mV | 126 mV | 393 mV | 101 mV | 237 mV | `lane` |
-| Energy per bit, with the clock path's share | 60 pJ/bit or less at tt (30 stretch) | 10.1 pJ/bit | 8.0 pJ/bit | 14.4 pJ/bit | 5.5 pJ/bit | 15.3 pJ/bit | `lane` |
-| Crosstalk penalty at an estimated 1e-12 (model) | 30 % or less | 4.2 % | 11.3 % | 3.8 % | 17.9 % | 4.9 % | `model` |
-| Model against transistors, eye height | 20 % or less | 11.1 % | 15.8 % | 17.1 % | 1.6 % | 17.2 % | `lane` |
-| Model against transistors, eye width | 20 % or less | 2.4 % | 0.0 % | 1.2 % | 2.8 % | 1.2 % | `lane` |
-| Model's eye centre against the transistors' (own row) | 50 ps or less | 10.4 ps | 19.9 ps | 2.5 ps | 1.6 ps | 18.5 ps | `lane` |
+| Eye height at the slicer input, differential | 80 mV or more at ss | 642 mV | 347 mV | 1155 mV | 266 mV | 680 mV | `lane` |
+| Eye width at the slicer input | 0.5 UI or more at ss (0.65 stretch) | 0.84 UI | 0.73 UI | 0.86 UI | 0.74 UI | 0.82 UI | `lane` |
+| Threshold margin at the trained phase (own row) | 40 mV or more | 234 mV | 131 mV | 384 mV | 118 mV | 259 mV | `lane` |
+| Even slicer's sampling edge to the odd one's (own row) | 470 to 530 ps | 513 ps | 539 ps | 492 ps | 512 ps | 528 ps | `lane` |
+| Energy per bit, with the clock path's share | 60 pJ/bit or less at tt (30 stretch) | 10.1 pJ/bit | 8.1 pJ/bit | 14.4 pJ/bit | 5.6 pJ/bit | 15.1 pJ/bit | `lane` |
+| Crosstalk penalty at an estimated 1e-12 (model) | 30 % or less | 4.2 % | 11.3 % | 3.8 % | 17.9 % | 4.8 % | `model` |
+| Model against transistors, eye height | 20 % or less | 8.2 % | 13.8 % | 9.8 % | 2.0 % | 14.4 % | `lane` |
+| Model against transistors, eye width | 20 % or less | 2.4 % | 1.4 % | 1.2 % | 6.8 % | 0.0 % | `lane` |
+| Model's eye centre against the transistors' (own row) | 50 ps or less | 17.3 ps | 27.2 ps | 15.1 ps | 15.0 ps | 17.2 ps | `lane` |
 | First stage's bandwidth, pad current to rx_tia's output | 380 to 520 MHz at tt | 479 MHz | 326 MHz | 681 MHz | 395 MHz | 345 MHz | `match` |
 | First stage's transimpedance at 1 GHz below DC | 5 to 9 dB at tt | 8.2 dB | 11.8 dB | 5.3 dB | 10.5 dB | 10.4 dB | `match` |
 | Return loss to 250 MHz, 50 ohm, pad and ESD | -10 dB or better | -16.1 dB | -12.4 dB | -16.7 dB | -14.2 dB | -12.9 dB | `match` |
-| CTLE boost at 1 GHz, code 0 | 1 dB or less at ss | 0.21 dB | -0.52 dB | 0.38 dB | -0.62 dB | -0.07 dB | `ctle` |
+| CTLE boost at 1 GHz, code 0 | 1 dB or less at ss | 0.21 dB | -0.51 dB | 0.38 dB | -0.61 dB | -0.07 dB | `ctle` |
 | CTLE boost at 1 GHz, code 7 | 7 dB or more at ss | 18.1 dB | 18.5 dB | 16.9 dB | 18.5 dB | 17.8 dB | `ctle` |
 | Chain offset at the slicer input, no pad current (own row at the crossings) | the fine trim's ±47 mV | -3.5 mV | -2.5 mV | -3.9 mV | +0.5 mV | -15.0 mV | `chain` |
-| Slicer trim step (own row) | 1.2 to 1.8 mV | 1.70 mV | 2.16 mV | 1.66 mV | 0.89 mV | 2.84 mV | `model` |
+| Slicer trim step (own row) | 1.2 to 1.8 mV | 1.70 mV | 2.16 mV | 1.66 mV | 0.91 mV | 2.90 mV | `model` |
 | Deskew range | 600 ps or more | 882 ps | 1104 ps | 741 ps | | | `deskew` |
 | Largest and smallest deskew step | 25 ps or less, 0 ps or more | 7.5, 6.5 ps | 9.1, 8.2 ps | 6.3, 5.3 ps | | | `deskew` |
 | Clock edges lost and added while the code ramps | 0 and 0 | 0, 0 | 0, 0 | 0, 0 | | | `deskew` |
+| Duty error at the slicers, smallest clock, worst of 30 mismatch samples (own row) | 3 % or less | 5.69 % (15 of 30 above 3 %) | | | | | `clock` |
 | Slicer offset after trim on the mission path, worst of 30 mismatch samples | 12 mV or less | 4.35 mV, no slicer flagged | | | | | `offset` |
 | Slicer offset before trim, sigma of 30 samples (printed) | | 47.3 mV | | | | | `offset` |
 | Logic bench failures, calibrations flagged, unknown outputs after reset | 0, 1 or more, 0 | 0, 6, 0 | | | | | `logic` |
@@ -219,17 +222,17 @@ configuration holds the return loss, boost and chain offset at ss, -40 C and fs,
 interval at ss, -40 C, and the trim step at both.
 
 The trained codes were CTLE 3, 6, 3 and 6 at tt, ss, ff and ss, -40 C (the model's largest eye), coarse codes 16,
-17, 16 and 17, fine trims of 41 and 41, 33 and 33, 40 and 40, and 35 and 34, and delay codes 68, 48, 66 and 59 (the
+17, 16 and 17, fine trims of 41 and 41, 33 and 33, 40 and 40, and 35 and 34, and delay codes 72, 53, 69 and 64 (the
 centres of error-free windows on the model). The lane bench prints each code with its reason, and the forwarded
-clock's swing at rx_clk_s2d's input at the lane's code (243, 193, 421 and 180 mV; 83 mV at ss with low passives in
+clock's swing at rx_clk_s2d's input at the lane's code (241, 192, 419 and 179 mV; 83 mV at ss with low passives in
 `make crossings` of f4251a8).
 
 The planted faults and what catches them:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `tests/faults/rx_delay_swapped_weight.patch` | delay-line decoder weights of code bits 0 and 1 swapped | `deskew_monotonic` (smallest step -6.2 to -9.0 ps over tt, ss and ff, -9.0 ps at ss, in the CI run of 6969946) |
-| `tests/faults/tx_driver_open_termination.patch` | back-termination capacitors returned to the pad, leaving it open | `crosstalk_penalty` in the model (28.3, 34.4 and 25.9 % at tt, ss and ff in the CI run of 6969946, at the codes that the model chooses; caught at ss) |
+| `tests/faults/rx_delay_swapped_weight.patch` | delay-line decoder weights of code bits 0 and 1 swapped | `deskew_monotonic` (smallest step -6.2 to -9.0 ps over tt, ss and ff, -9.0 ps at ss, in the CI run of 4aac0c0) |
+| `tests/faults/tx_driver_open_termination.patch` | back-termination capacitors returned to the pad, leaving it open | `crosstalk_penalty` in the model (25.9 to 34.4 % over tt, ss and ff in the CI run of 4aac0c0, at the codes that the model chooses; caught at ss, 34.4 %) |
 | `tests/faults/rx_checker_no_runs.patch` | PRBS checker that does not count long runs | `logic_failures` (stuck wires pass) |
 
 Calibration runs on the mission path, with rx_s2d on a low-pass of the CTLE output, and a coarse trim at rx_s2d
@@ -291,9 +294,8 @@ Bench times in CPU minutes on one core: the lane bench about 7 at tt and ss and 
 plus 9 to 11 of block simulations (6 of them the slicer deck behind rx_s2d; the clock deck runs again where the
 chosen CTLE code is not 7) and 1 of model and training; the model bench about 10; the logic bench about 5; the
 deskew bench 9 to 10; the offset bench about 2.5 a sample without mismatch (about 4 of wall time a sample with eight
-at once), 30 samples at tt; `tia`, `match`, `ctle` and `chain` a few seconds each. The clean-clone `.ci/run` of commit
-6969946 took 107 minutes on 8 cores while `make offset200 JOBS=6` ran beside it (its samples were held for 18 of
-those minutes so that the lanes kept to their limit): 5.5 of tests, 60.4 of the main phase of `signoff run` (the
-crossings configuration ran beside it) and 40.2 of its fault reruns; its figures are the table's. No clean-clone run
-of this landing ran alone, so its time on an idle machine is not measured. Every figure not yet met, and every part of the specification
-not yet built, stands in `signoff/pending`, which `make test` prints.
+at once), 30 samples at tt; the clock bench about 0.4 a sample, 30 samples at tt; `tia`, `match`, `ctle` and `chain` a few
+seconds each. The clean-clone `.ci/run` of commit
+4aac0c0 took 74 minutes alone on 8 cores: 4.8 of tests, 38.5 of the main phase of `signoff run` (the crossings
+configuration ran beside it, 21.1 minutes) and 30.0 of its fault reruns; its figures are the table's.
+Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending`, which `make test` prints.
