@@ -6,6 +6,12 @@ PY := $(VENV)/bin/python
 CORNER ?= tt
 CHANNEL := build/channel/channel.sp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PDK_ROOT ?= /opt/pdk
+LAYOUT := build/layout/rx_frontend.mag
+EXTRACTION := build/layout/rx_frontend.spice
+# Python with KLayout's module, for the layout plot
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: setup channel lane model match tia ctle deskew offset clock offset200 crossings test signoff pending tables budget train layout datasheet clean
 
@@ -23,25 +29,44 @@ $(CHANNEL): model/channel.py $(VENV)/stamp
 
 channel: $(CHANNEL)
 
+# Drawn front end, from its script alone
+$(LAYOUT): layout/rx_frontend.tcl
+	rm -rf $(dir $@) && mkdir -p $(dir $@)
+	cd $(dir $@) && $(MAGIC) $(CURDIR)/layout/rx_frontend.tcl </dev/null >magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
+	@test -s $@ || { tail -n 20 $(dir $@)magic.log; echo "make: Magic wrote no $@"; exit 1; }
+	@echo "make: drew $@"
+
+# Its extraction with each set of parallel fingers as one device, for the benches
+$(EXTRACTION): $(LAYOUT) layout/merge_fingers.py $(VENV)/stamp $(addprefix circuits/,rx_frontend.sp rx_tia.sp rx_ctle.sp)
+	signoff extract signoff/rx_frontend.toml rx_frontend
+	$(PY) layout/merge_fingers.py build/extracted/rx_frontend.spice $@
+
+# DRC, LVS, extraction and the block's row, then match and ctle on the extraction at tt
+layout: $(EXTRACTION) $(CHANNEL)
+	signoff run signoff/rx_frontend.toml
+	signoff sim signoff/armorlane.toml match --corner tt
+	signoff sim signoff/armorlane.toml ctle --corner tt
+	$(KLAYOUT_PYTHON) layout/plot.py $(dir $(LAYOUT))rx_frontend.gds doc/figures/frontend_layout.png
+
 # Benches at one corner
-lane model match tia ctle deskew offset clock: $(CHANNEL)
+lane model match tia ctle deskew offset clock: $(CHANNEL) $(EXTRACTION)
 	signoff sim signoff/armorlane.toml $@ --corner $(CORNER)
 
 # The offset bench with 200 mismatch samples, outside CI (about 10 CPU hours); JOBS=N keeps it to N cores
-offset200: $(CHANNEL)
+offset200: $(CHANNEL) $(EXTRACTION)
 	signoff sim signoff/armorlane.toml offset --corner tt --samples 200 --out build/signoff/offset200 $(if $(JOBS),-j $(JOBS))
 
 # Each block's shortest bench at every crossing of the specification's ranges, outside CI, into doc/crossings.md
-crossings: $(CHANNEL)
+crossings: $(CHANNEL) $(EXTRACTION)
 	$(PY) benches/crossings.py
 
 # Tests, then sign-off of every configuration
-test: $(CHANNEL)
+test: $(CHANNEL) $(EXTRACTION)
 	$(PY) -m pytest
 	$(MAKE) --no-print-directory signoff
 
 # The configurations run side by side, each line marked with its configuration
-signoff: $(CHANNEL)
+signoff: $(CHANNEL) $(EXTRACTION)
 	@pids=""; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
@@ -64,7 +89,7 @@ train: $(VENV)/stamp
 	$(PY) benches/logic.py --corners $(foreach corner,ss ff tt,tests/cases/parameters_$(corner).json) --plot doc/figures/training_trace.png
 
 # Not built yet; each stands in signoff/pending
-tables layout datasheet:
+tables datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

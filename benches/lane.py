@@ -89,7 +89,7 @@ TRAN_MAX_STEP = 50e-12
 TRAN_OPTIONS = "trtol=14 abstol=1e-9 vntol=1e-4"
 
 # Parents of the listed cells
-PARENTS = ["tx_clkdiv", "tx_serializer", "rx_frontend"]
+PARENTS = ["tx_clkdiv", "tx_serializer"]
 
 # Blocks grouped by supply for the energy figure
 SUPPLIES = ["vdd_tx", "vdd_rx", "vdd_delay", "vdd_clock", "vdd_other"]

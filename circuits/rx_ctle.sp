@@ -70,17 +70,4 @@ xinvert1_p ctle1_b ctle1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436
 xinvert2_n ctle2_b ctle2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, static control
 xinvert2_p ctle2_b ctle2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size, static control
 
-* wire estimates
-cw_in in vss 10f
-cw_buffer_sum buffer_sum vss 4f
-cw_drive drive vss 10f
-cw_sum sum vss 10f
-cw_out out vss 6f
-cw_bias bias vss 6f
-cw_gate_n0 gate_n0 vss 1f
-cw_gate_n1 gate_n1 vss 1f
-cw_gate_n2 gate_n2 vss 2f
-cw_gate_p0 gate_p0 vss 2f
-cw_gate_p1 gate_p1 vss 2f
-cw_gate_p2 gate_p2 vss 3f
 .ends rx_ctle

@@ -113,7 +113,12 @@ A second reading of the plan found three more cases.
      - Serious
      - A configuration of kind analog for ``rx_frontend``, and lane, match, ctle and agreement on the netlist
        extracted in the same run, failing where it is missing.
-     - Later work: the layout of ``rx_frontend``. Pending.
+     - ``signoff/rx_frontend.toml`` runs DRC, LVS, extraction and ``frontend_boost_high`` on the drawn block, and
+       its fault (``tests/faults/rx_frontend_unstrapped_finger.patch``) fails LVS. The project's and the crossings
+       configurations simulate ``rx_frontend`` from its extraction with parallel fingers merged, which signoff
+       holds to the schematic and to Magic's capacitance; a missing file fails the run. ``model/blocks.py``
+       refuses a netlist whose ``rx_frontend`` is not a flat extraction (``tests/test_blocks.py``), and the lane
+       deck simulates the netlist it is given (``tests/test_lane.py``).
    * - S3
      - No launch or capture edge was defined between the transistor blocks and the RTL.
      - Serious

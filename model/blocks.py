@@ -55,9 +55,11 @@ CLOCK_LAST_WINDOW = 7e-9
 CLOCK_ENTRY_MARGIN = 0.8e-9
 NOISE_BAND = 1.5e9
 
-# Leaf cells the decks need from the netlist; the parents tx_clkdiv and rx_frontend come from circuits/
-LEAVES = ["tx_div2", "tx_mux2", "tx_driver", "io_esd", "rx_tia", "rx_ctle", "rx_s2d", "rx_slicer",
+# Leaf cells the decks need from the netlist; the parent tx_clkdiv comes from circuits/
+LEAVES = ["tx_div2", "tx_mux2", "tx_driver", "io_esd", "rx_frontend", "rx_s2d", "rx_slicer",
           "rx_clk_s2d", "rx_clkbuf", "rx_delay"]
+# Schematic files of a leaf that is drawn, for a run outside signoff
+SCHEMATICS = {"rx_frontend": ["rx_frontend", "rx_tia", "rx_ctle"]}
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 TAG = "blocks:"
 
@@ -359,7 +361,7 @@ def complex_at(values, frequency):
 
 # Receiver
 def receiver_deck(header, netlist, vdd):
-    lines = preamble("Receiver from the pad to the slicer inputs", header, netlist, ["rx_frontend"])
+    lines = preamble("Receiver from the pad to the slicer inputs", header, netlist)
     lines += [f"vdd vdd 0 {vdd}", "vcal cal 0 dc 0"]
     lines += level_sources("ctle", 0, 3, vdd)
     lines += level_sources("trim", LANE_TRIM, 6, vdd)
@@ -689,7 +691,7 @@ def calibration_sources(vdd):
 
 
 def slicer_deck(header, netlist, vdd):
-    lines = preamble("Slicer threshold against trim, calibration configuration", header, netlist, ["rx_frontend"])
+    lines = preamble("Slicer threshold against trim, calibration configuration", header, netlist)
     lines += calibration_sources(vdd)
     starts = trim_windows()
     codes = calibration_codes()
@@ -734,7 +736,7 @@ def slicer_deck(header, netlist, vdd):
 
 def decision_deck(header, netlist, vdd, threshold):
     """Fine code 32 and coarse 16 behind rx_s2d, the added input alternating 10 mV either side of the threshold."""
-    lines = preamble("Slicer decision time", header, netlist, ["rx_frontend"])
+    lines = preamble("Slicer decision time", header, netlist)
     lines += calibration_sources(vdd)
     lines += level_sources("trim", LANE_TRIM, 6, vdd)
     lines += level_sources("coarse", LANE_COARSE, 5, vdd)
@@ -907,7 +909,7 @@ def clock_code_times():
 
 
 def clock_deck(header, netlist, channel, vdd, ctle_code=LANE_CTLE_CODE):
-    lines = preamble("Forwarded clock from ck1g to ck_d", header, netlist, ["tx_clkdiv", "rx_frontend"],
+    lines = preamble("Forwarded clock from ck1g to ck_d", header, netlist, ["tx_clkdiv"],
                      [channel, ROOT / "benches/fixtures/rx_delay_input.sp"])
     lines += [f"vdd vdd 0 {vdd}", ""] + transmit_clock(vdd)
     lines += level_sources("ctle", ctle_code, 3, vdd)
@@ -1081,8 +1083,45 @@ def measure_clock(header, netlist, folder, vdd, corner, ctle_code, channel=None)
     return analyse_clock(folder, vdd, ctle_code), seconds
 
 
-def measure(header, netlist, folder, vdd, corner, channel=None):
-    """Run every block deck at one corner and return the parameters of the link model."""
+def subcircuit_lines(text, name):
+    """Element lines of one subcircuit, continuations joined; None where the netlist lacks it."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    starts = [index for index, line in enumerate(lines) if re.match(rf"\.subckt\s+{name}\s", line, re.I)]
+    if not starts:
+        return None
+    if len(starts) > 1:
+        raise BlockError(f"the netlist defines {name} {len(starts)} times")
+    body = []
+    for line in lines[starts[0] + 1:]:
+        if re.match(r"\.ends\b", line, re.I):
+            return body
+        if line.strip() and line.lstrip()[0] not in "*$":
+            body.append(line.split())
+    raise BlockError(f"{name} has no .ends")
+
+
+def front_end_view(text):
+    """'extracted' where rx_frontend is one flat subcircuit of kit devices with wiring capacitance, 'schematic' where
+    it instantiates rx_tia and rx_ctle; anything else fails."""
+    body = subcircuit_lines(text, "rx_frontend")
+    if body is None:
+        raise BlockError("the netlist has no rx_frontend")
+    models = [[word for word in words if "=" not in word][-1].lower() for words in body if words[0][0] in "xXmM"]
+    if "rx_tia" in models and "rx_ctle" in models:
+        return "schematic"
+    wiring = [words for words in body if words[0][0] in "cC" and len(words) >= 4]
+    transistors = [model for model in models if re.match(r"sky130_fd_pr__[np]fet_", model)]
+    own = [model for model in models if not model.startswith("sky130_fd_pr__")]
+    if own or not transistors or not wiring:
+        raise BlockError(f"rx_frontend is neither its schematic nor a flat extraction ({len(transistors)} transistors, "
+                         f"{len(wiring)} wiring capacitors, subcircuits {sorted(set(own)) or 'none'})")
+    return "extracted"
+
+
+def measure(header, netlist, folder, vdd, corner, channel=None, front_end="extracted"):
+    """Run every block deck at one corner and return the parameters of the link model.
+
+    front_end names the view of rx_frontend that the netlist must hold."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     channel = channel_path(channel)
@@ -1091,6 +1130,9 @@ def measure(header, netlist, folder, vdd, corner, channel=None):
     missing = [cell for cell in LEAVES if not re.search(rf"^\.subckt\s+{cell}\s", text, re.M | re.I)]
     if missing:
         raise BlockError(f"{netlist} lacks {', '.join(missing)}")
+    view = front_end_view(text)
+    if view != front_end:
+        raise BlockError(f"{netlist} holds the {view} rx_frontend where the {front_end} one is wanted")
     cpu = {}
 
     def deck(name, builder, *arguments):
@@ -1123,12 +1165,13 @@ def measure(header, netlist, folder, vdd, corner, channel=None):
 
     circuits = ("tx_clkdiv, tx_mux2, tx_driver, io_esd, rx_frontend (rx_tia, rx_ctle), rx_s2d, rx_slicer, "
                 "channel1, rx_clk_s2d, rx_clkbuf, rx_delay")
+    source = "rx_frontend extracted, the rest schematic" if view == "extracted" else "schematic"
     return {
-        "generated": f"generated by model/blocks.py at {corner} from the schematic; do not edit",
+        "generated": f"generated by model/blocks.py at {corner} from the {source}; do not edit",
         "corner": corner,
         "vdd": vdd,
         "temp": temperature_of(header),
-        "made_by": f"model/blocks.py: block simulations of {circuits} at {corner}, schematic",
+        "made_by": f"model/blocks.py: block simulations of {circuits} at {corner}, {source}",
         "ui_s": UI,
         "driver": driver,
         "receiver": receiver,
@@ -1205,7 +1248,8 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         header = corners.write_header(folder, corner)
         netlist = folder / "cells.spice"
-        netlist.write_text("".join((ROOT / f"circuits/{cell}.sp").read_text() for cell in LEAVES + ["rx_demux", "rx_div"]))
+        files = [name for cell in LEAVES + ["rx_demux", "rx_div"] for name in SCHEMATICS.get(cell, [cell])]
+        netlist.write_text("".join((ROOT / f"circuits/{name}.sp").read_text() for name in files))
         vdd = corners.CORNERS[corner]["vdd"]
         print(f"blocks: header from benches/corner.py and the leaf cells of circuits/ at {corner}")
     else:
@@ -1218,7 +1262,8 @@ def main():
         except KeyError as missing:
             sys.exit(f"blocks: {missing} is not set; run under signoff or give --corner")
     try:
-        parameters = measure(header, netlist, folder, vdd, corner, args.channel)
+        parameters = measure(header, netlist, folder, vdd, corner, args.channel,
+                             "schematic" if args.corner else "extracted")
     except (BlockError, ValueError, OSError) as error:
         sys.exit(f"blocks: {corner}: failed: {error}")
     out = Path(args.out or Path(folder) / "parameters.json")

@@ -540,3 +540,54 @@ def test_chain_first_minimum_only_applies_to_the_first_stage():
     chains = blocks.chain_delays(time, [(ck1g, +1), (middle, +1), (ck_d, +1)], VDD, (5e-9, 12e-9),
                                  first_minimum=0.3e-9)
     assert [c[-1] - c[0] for c in chains] == pytest.approx([0.6e-9] * len(chains), abs=1e-12)
+
+
+# View of the front end in the netlist
+EXTRACTED_FRONT_END = """* stand-in for Magic's flat extraction
+.subckt rx_frontend in out tia_out ctle2 ctle1 ctle0 vdd vss
+X0 in xtia_gate vss sky130_fd_pr__res_high_po_5p73 w=5.73 l=0.55
+X1 tia_out xtia_gate vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.58 ps=5.16 w=1 l=1
+X2 tia_out xtia_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=0.26 pd=2.48 as=0.26 ps=2.48 w=0.9 l=0.35
+X3 xtia_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+C0 tia_out vss 0.142f
+C1 xtia_gate tia_out 0.031f
+.ends
+"""
+
+
+def schematic_front_end():
+    return "".join((blocks.ROOT / f"circuits/{name}.sp").read_text() for name in blocks.SCHEMATICS["rx_frontend"])
+
+
+def test_front_end_view_of_an_extraction_and_of_the_schematic():
+    assert blocks.front_end_view(EXTRACTED_FRONT_END) == "extracted"
+    assert blocks.front_end_view(schematic_front_end()) == "schematic"
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    schematic_front_end().replace(".subckt rx_frontend", ".subckt rx_frontend_old"),
+    EXTRACTED_FRONT_END.replace("C0 tia_out vss 0.142f\nC1 xtia_gate tia_out 0.031f\n", ""),
+    EXTRACTED_FRONT_END.replace("X3 xtia_gate vss sky130_fd_pr__cap_mim_m3_1", "X3 xtia_gate vss rx_tia"),
+    EXTRACTED_FRONT_END + EXTRACTED_FRONT_END,
+    EXTRACTED_FRONT_END.replace(".ends\n", ""),
+], ids=["empty", "missing", "no wiring", "own subcircuit", "twice", "no ends"])
+def test_front_end_view_fails_on_anything_else(text):
+    with pytest.raises(blocks.BlockError):
+        blocks.front_end_view(text)
+
+
+def test_measure_refuses_the_schematic_front_end_under_signoff(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    files = [name for cell in blocks.LEAVES for name in blocks.SCHEMATICS.get(cell, [cell])]
+    netlist.write_text("".join((blocks.ROOT / f"circuits/{name}.sp").read_text() for name in files))
+    with pytest.raises(blocks.BlockError, match="schematic rx_frontend"):
+        blocks.measure(tmp_path / "header.spice", netlist, tmp_path / "run", VDD, "tt")
+
+
+def test_measure_refuses_a_netlist_without_the_front_end(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((blocks.ROOT / f"circuits/{name}.sp").read_text() for name in blocks.LEAVES
+                               if name != "rx_frontend"))
+    with pytest.raises(blocks.BlockError, match="lacks rx_frontend"):
+        blocks.measure(tmp_path / "header.spice", netlist, tmp_path / "run", VDD, "tt")

@@ -455,3 +455,12 @@ def test_an_error_after_the_operating_point_fails():
 def test_an_error_on_stdout_or_an_exit_fails():
     assert lane.ngspice_failed(0, "Error: no such vector v(q)\n", RECOVERED)
     assert lane.ngspice_failed(1, "", "")
+
+
+def test_lane_deck_simulates_the_front_end_of_the_netlist_it_is_given():
+    codes = {"ctle": 7, "coarse": 16, "trim_even": 32, "trim_odd": 32, "delay": 80}
+    deck, _ = lane.build_deck("header.spice", "cells.spice", "channel.sp", VDD, 50e-9, [], codes, RELEASE)
+    includes = [line.split()[1] for line in deck.splitlines() if line.lower().startswith(".include")]
+    assert "cells.spice" in includes
+    assert not [path for path in includes if Path(path).name in ("rx_frontend.sp", "rx_tia.sp", "rx_ctle.sp")]
+    assert "xvictim_frontend victim_rx_pad victim_out victim_tia ctle2 ctle1 ctle0 vdd_rx 0 rx_frontend" in deck
