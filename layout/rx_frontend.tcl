@@ -364,38 +364,29 @@ proc draw_rx_ctle {} {
 
     # Drops to the channel tracks
     # A drop is a met2 line from a point down or up to its net's track; tracks are drawn last,
-    # each as long as its drops, and drops of different nets are checked for overlap.
+    # each as long as its drops. A drop that overlaps another net's is an error, not a short.
     set drops {}
-    set drop {{candidates y net} {
+    set drop {{x y net} {
         upvar 1 drops drops track track
         set ty [dict get $track $net]
-        foreach x $candidates {
-            set free 1
-            foreach item $drops {
-                lassign $item xo yo neto
-                if {$neto eq $net} continue
-                set to [dict get $track $neto]
-                if {abs($x - $xo) < 0.65 && min(max($y, $ty), max($yo, $to)) + 0.5 > max(min($y, $ty), min($yo, $to))} {
-                    set free 0
-                    break
-                }
+        foreach item $drops {
+            lassign $item xo yo neto
+            if {$neto eq $net} continue
+            set to [dict get $track $neto]
+            if {abs($x - $xo) < 0.65 && min(max($y, $ty), max($yo, $to)) + 0.5 > max(min($y, $ty), min($yo, $to))} {
+                error "the drop of $net at x $x overlaps the drop of $neto at x $xo"
             }
-            if {$free} break
-        }
-        if {!$free} {
-            set x [lindex $candidates 0]
-            lappend drops [list $x $y $net]
-            return -1
         }
         lappend drops [list $x $y $net]
         return $x
     }}
-    set range {{first last} {
-        set values {}
-        set step [expr {$first <= $last ? 0.1 : -0.1}]
-        set count [expr {int(abs($last - $first) / 0.1) + 1}]
-        for {set i 0} {$i < $count} {incr i} {lappend values [expr {$first + $i * $step}]}
-        return $values
+
+    # Drops moved right of their first place to clear another net's, in um
+    set moved {bias_ep 0.1 keep_n1 0.1 keep_n0 0.4 coupling_p2 2.0 coupling_n2 1.0 coupling_n1 5.5
+        coupling_n0 0.5 return_n2 0.2 return_p2 1.9 return_n1 0.2 return_n0 1.2 return_p0 2.8 feedback 0.2}
+    set shift {{name} {
+        upvar 1 moved moved
+        return [expr {[dict exists $moved $name] ? [dict get $moved $name] : 0.0}]
     }}
 
     # Column placement
@@ -500,10 +491,9 @@ proc draw_rx_ctle {} {
         set farparity 0
         set nearparity 1
         if {$nf == 1 && [dict get $device w] < 1} {
-            # The via of the channel-side stripe may step further out when its drop is crowded.
-            set x1 [dict get $device x1]
-            set outer [apply $drop [apply $range [expr {$x1 + 0.25}] [expr {$x1 + 0.85}]] [dict get $device cy] $near]
-            if {$outer < 0} {puts "crowded drop of $near from $name"; set outer [expr {$x1 + 0.25}]}
+            # The via of the channel-side stripe steps further out where its drop is moved.
+            set outer [expr {[dict get $device x1] + 0.25 + [apply $shift $name]}]
+            apply $drop $outer [dict get $device cy] $near
             set nearbar [apply $strap $device $nearparity $outer]
             set farbar [apply $strap $device $farparity middle]
         } else {
@@ -511,22 +501,15 @@ proc draw_rx_ctle {} {
             set farbar [apply $strap $device $farparity [expr {$row eq "n" ? "low" : "high"}]]
         }
         if {[dict exists $track $near] && !($nf == 1 && [dict get $device w] < 1)} {
-            set chosen [lindex $nearbar 0]
-            if {[apply $drop [apply $range [lindex $chosen end] [lindex $chosen 0]] [lindex $nearbar 1] $near] < 0} {
-                puts "crowded drop of $near from $name"
-            }
+            apply $drop [lindex $nearbar 0 end] [lindex $nearbar 1] $near
         }
         if {$far in {vss vdd}} {
             apply $rail $farbar $height $row
         } else {
             dict set farbars $name $farbar
         }
-        set candidates [apply $range [expr {[dict get $device x0] + 0.45}] [expr {[dict get $device x1] - 0.45}]]
-        set gx [apply $drop $candidates [dict get $gates $name] $net]
-        if {$gx < 0} {
-            puts "crowded gate drop of $name"
-            set gx [lindex $candidates 0]
-        }
+        set gx [expr {[dict get $device x0] + 0.45 + [apply $shift $name]}]
+        apply $drop $gx [dict get $gates $name] $net
         apply $via via1 $gx [dict get $gates $name] 0.26
         dict set gatedrops $name $gx
     }
@@ -551,12 +534,12 @@ proc draw_rx_ctle {} {
 
     # Supply feeds for the bias switch gates
     set feed [expr {[lindex [dict get $columnspan bias] 1] + 0.5}]
-    apply $drop [list $feed] 0.7 vss
-    apply $drop [list [expr {$feed + 0.7}]] [expr {$height - 0.7}] vdd
+    apply $drop $feed 0.7 vss
+    apply $drop [expr {$feed + 0.7}] [expr {$height - 0.7}] vdd
 
     # Resistors
     # A resistor stands in the band above the tracks; its lower head drops to one track and its
-    # upper head jogs right on met1 and drops to the other. It moves right until both drops are free.
+    # upper head jogs right on met1 and drops to the other.
     set resistors {
         {buffer_feedback res_high_po_1p41 1.41 8 buffer_sum drive drive}
         {return_n2 res_high_po_0p35 0.35 1.04 gate_n2 bias branch2}
@@ -575,19 +558,10 @@ proc draw_rx_ctle {} {
         set y [expr {$channeltop + 1.0 + $half + 2.2}]
         set bottom [expr {$y - $half - 1.08}]
         set top [expr {$y + $half + 1.08}]
-        set x [expr {max([lindex [dict get $columnspan $column] 0] + 1.0, $previous + $w / 2.0 + 1.0)}]
-        set trial $drops
-        for {set attempt 0} {$attempt < 200} {incr attempt} {
-            set drops $trial
-            set jog [expr {$x + $w / 2.0 + 0.5}]
-            if {[apply $drop [list $x] $bottom $lower] == $x && [apply $drop [list $jog] $top $upper] == $jog} {
-                break
-            }
-            set x [expr {$x + 0.1}]
-        }
-        set drops [lrange $drops 0 end-2]
-        apply $drop [list $x] $bottom $lower
-        apply $drop [list $jog] $top $upper
+        set x [expr {max([lindex [dict get $columnspan $column] 0] + 1.0, $previous + $w / 2.0 + 1.0) + [apply $shift $name]}]
+        set jog [expr {$x + $w / 2.0 + 0.5}]
+        apply $drop $x $bottom $lower
+        apply $drop $jog $top $upper
         box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
         getcell $cell child 0 0
         apply $via via1 $x $bottom 0.26
@@ -631,8 +605,7 @@ proc draw_rx_ctle {} {
         apply $rect metal4 [expr {$middle - 0.26}] 0.5 [expr {$middle + 0.26}] [expr {$biasbottom + 0.1}]
     }
     # Bias bar below the array and up its right side
-    set biasstack [apply $drop [apply $range [expr {$biasx1 + 1.6}] [expr {$biasx1 + 5.0}]] [expr {$channeltop + 0.5}] bias]
-    if {$biasstack < 0} {puts "crowded bias stack"; set biasstack [lindex $drops end 0]}
+    set biasstack [apply $drop [expr {$biasx1 + 1.6}] [expr {$channeltop + 0.5}] bias]
     apply $rect metal4 [expr {$biasx0 + 0.5}] 0.1 [expr {$biasstack + 0.4}] 1.1
     apply $rect metal4 [expr {$biasstack - 0.4}] 0.1 [expr {$biasstack + 0.4}] [expr {$channeltop + 0.9}]
     apply $via via3 $biasstack [expr {$channeltop + 0.5}] 0.4
@@ -667,8 +640,7 @@ proc draw_rx_ctle {} {
         # Top plate down to its stack
         # The stack may sit beyond the plate, reached by a met4 jog below the plate.
         set stub [expr {$x + 0.9}]
-        set stackx [apply $drop [apply $range $stub [expr {$x1 + 2.0}]] $islandy gate_$name]
-        if {$stackx < 0} {puts "crowded stack of $name"; set stackx [lindex $drops end 0]}
+        set stackx [apply $drop [expr {$stub + [apply $shift coupling_$name]}] $islandy gate_$name]
         apply $rect metal4 [expr {$stub - 0.4}] [expr {$islandy - 0.4}] [expr {$stub + 0.4}] [expr {$cy}]
         apply $rect metal4 [expr {min($stub, $stackx) - 0.4}] [expr {$islandy - 0.4}] [expr {max($stub, $stackx) + 0.4}] [expr {$islandy + 0.4}]
         apply $via via3 $stackx $islandy 0.4
@@ -676,8 +648,7 @@ proc draw_rx_ctle {} {
         apply $via via2 $stackx $islandy 0.4
         # Drive tab under the first plate
         if {$first} {
-            set tab [apply $drop [apply $range [expr {$stackx + 2.2}] [expr {$x + $side}]] $islandy drive]
-            if {$tab < 0} {puts "crowded drive tab"; set tab [lindex $drops end 0]}
+            set tab [apply $drop [expr {$stackx + 2.2}] $islandy drive]
             apply $rect metal3 [expr {$tab - 0.3}] [expr {$islandy - 0.3}] [expr {$tab + 0.3}] [expr {$capbottom + 1.0}]
             apply $via via2 $tab $islandy 0.4
             set first 0

@@ -7,18 +7,24 @@ wire carries 16 bits per 125 MHz word clock.
 The receiver is current-mode. The transmitter drives the wire through a series resistor of about 2 kohm, so the
 wire carries a current of about ±0.45 mA and swings only a few tens of millivolts. At the receiver an inverter with
 resistive shunt feedback (`rx_tia`) terminates the wire near mid-rail. That first stage is deliberately narrow: its
-closed-loop bandwidth from pad current to its output is 479 MHz at tt and its transimpedance at 1 GHz is 8.2 dB
-below DC, falling like one pole, so that the channel's 3 dB and the first stage together lose about 11 dB at 1 GHz.
+closed-loop bandwidth from pad current to its output is 491 MHz at tt and its transimpedance at 1 GHz is 8.4 dB
+below DC on the extracted layout, falling like one pole, so that the channel's 3 dB and the first stage together lose about 11 dB at 1 GHz.
 An inverter CTLE (`rx_ctle`) whose NMOS and PMOS paths are high-passed separately restores the bandwidth. This
 follows the low-bandwidth first stage with bandwidth-recovering CTLEs of "A 112-Gb/s -8.2-dBm Sensitivity 4-PAM
 Linear TIA in 16-nm CMOS With Co-Packaged Photodiodes" (Patel, Sharif-Bakhtiar and Chan Carusone, IEEE JSSC 2022),
 Section II-C and Section IV.
 
-The stage's input resistance is held near 50 ohm for the match, so its bandwidth is set by 7.2 pF of MIM at the
+The stage's input resistance is held near 50 ohm for the match, so its bandwidth is set by 6.3 pF of MIM at the
 gate. A 17 ohm series resistor at the pad keeps the match at ss, where the input pole falls, and its core's own pole
-with its load sits at 3.25 GHz at tt because the CTLE takes its input through a small buffer. The narrow stage costs
-input-referred noise at high frequency (57 against 16 pA/rtHz at 1 GHz), which is small against the signal
-current. `doc/blocks/frontend.md` gives its figures against the earlier wide stage's.
+with its load sits at 2.50 GHz at tt because the CTLE takes its input through a small buffer. The narrow stage costs
+input-referred noise at high frequency (54 against 16 pA/rtHz at 1 GHz), which is small against the signal
+current. `doc/blocks/frontend.md` gives its figures on the extraction and the schematic against the earlier wide
+stage's.
+
+`rx_tia` and `rx_ctle` are drawn together as `rx_frontend` by one Magic script, `layout/rx_frontend.tcl` (259 by
+60 um, DRC and LVS clean), and every bench simulates its extraction.
+
+![rx_frontend layout](doc/figures/frontend_layout.png)
 
 Every self-biased inverter of the receive path uses pfet_01v8_lvt, so that the front end keeps its current at slow
 silicon, -40 C and 1.71 V, where the regular-threshold devices' thresholds add to more than the supply. `rx_tia` and
@@ -47,7 +53,7 @@ Supplies are `vdd` and `vss` on every block and follow the signal ports.
 | `io_esd` | pad | kit ESD diodes |
 | `rx_tia` | in out | narrow shunt-feedback inverter first stage behind a series resistor |
 | `rx_ctle` | in out ctle2 ctle1 ctle0 | input buffer, then an inverter CTLE with code-switched high-pass paths |
-| `rx_frontend` | in out tia_out ctle2 ctle1 ctle0 | `rx_tia` then `rx_ctle` (parent) |
+| `rx_frontend` | in out tia_out ctle2 ctle1 ctle0 | `rx_tia` then `rx_ctle` (parent), drawn by `layout/rx_frontend.tcl` |
 | `rx_s2d` | in cal coarse4 .. coarse0 outp outn | single-to-differential stage, calibration on a low-pass of its input, 5-bit coarse trim |
 | `rx_slicer` | inp inn ck trim5 .. trim0 q qb | StrongARM, SR latch, 6-bit trim |
 | `rx_demux` | d_even d_odd ck rst q7 .. q0 ck4 | two 1:4 demuxes on one reset divider |
@@ -256,7 +262,8 @@ sets).
 
 ## Set-up and use
 
-You need `ngspice`, `iverilog` and `signoff` on the PATH, Python 3 with `venv`, and `make`. `signoff` is the
+You need `ngspice`, `iverilog`, `magic` and `signoff` on the PATH (signoff also runs `netgen` and `klayout`), the
+SKY130 kit under `$PDK_ROOT`, Python 3 with `venv`, and `make`. `signoff` is the
 project's sign-off command (`signoff help`); only a run whose last line is `SIGNOFF PASS` is signed off. On a fresh
 machine these two commands do all the set-up:
 
@@ -275,7 +282,8 @@ Other targets:
 | `make crossings` | each block's shortest bench and the lane at the eight crossings of the specification's ranges, outside CI, into `doc/crossings.md` (56 minutes on 8 cores for the run of f4251a8); `benches/crossings.py --rerun BENCH CROSSING` runs one case again and names it in the record |
 | `make train` | the logic bench in cocotb on Icarus, training around the model of every corner, with the training trace |
 | `make budget` | the link budget and statistical eye at `tests/cases/parameters_$(CORNER).json` |
-| `make tables`, `make layout`, `make datasheet` | not built yet; each says so and stands in `signoff/pending` |
+| `make layout` | draws `rx_frontend` from `layout/rx_frontend.tcl`, runs `signoff run signoff/rx_frontend.toml` (DRC, LVS, extraction, the block's boost row and its layout fault), then `match` and `ctle` on the extraction at tt, and draws `doc/figures/frontend_layout.png` with KLayout's Python module (`$PYTHON_EXE`) |
+| `make tables`, `make datasheet` | not built yet; each says so and stands in `signoff/pending` |
 
 The lane bench, `benches/lane.py`, serves two signoff benches. As `model` (`--bench model`) it runs the block
 simulations at the corner through the netlists that `signoff` hands it and prints the model's figures. As `lane` it

@@ -433,6 +433,35 @@ sampling offsets.
   second put the slicer input at +1.39 and -0.81 V for -450 and +450 uA at ff, where the model would no longer
   follow the compressed chain, and its code-0 boost was 0.96 dB at ss against the 1 dB row. Both were set aside.
 
+**Drawn front end** (`doc/blocks/frontend.md`, `layout/rx_frontend.tcl`)
+
+- At l = 0.5 um the kit's generator draws `rx_tia`'s feedback resistor with a 0.34 um body, under Magic's 0.35 um
+  minimum (P+ poly.1a), while the KLayout deck passed it. At 0.51 um both pass, so the schematic now says 0.51 um
+  (about 2 ohm more), since LVS holds the length to 1 %.
+- With the four 30 um input MIMs the extraction gave 444 MHz and 9.24 dB at 1 GHz at tt, outside the loss row
+  (5 to 9 dB), against 479 MHz and 8.2 dB on the schematic with wire estimates. The extraction adds about 0.3 pF
+  at the gate, most of it the 49 fF between the NMOS gate bars and the drain bars that the core's gain multiplies,
+  and 155 fF at tia_out against the 18 fF estimated. The plates are now 28 um: 491 MHz and 8.42 dB at tt on the
+  extraction. 27 um gave 517 MHz, too near the row's 520 MHz.
+- The first drawing of `rx_tia` put 170 fF on its output. Drain vias drawn by the script, whose wider enclosures
+  run along the strip and along the bar rather than over the gates, and the generator's shortened drain met1
+  (`viasrc`) took it to 135 fF in `rx_tia` alone.
+- The MIM via stacks sat too near their plates (capm.2b in KLayout, capm.11 in Magic). The landing pads now keep
+  1.2 um from the bottom plate and 1.34 um from the capacitor, and no via2 sits under a top plate (capm.8).
+- `rx_ctle`'s rails on met1 and met2 had no vias between them, so the ring ties on met1 reached nothing and LVS
+  found untied wells while DRC passed. Both rails now carry a row of via1.
+- The kit's MIM stops at 30 um, so the 55 um bias cap is eight equal units whose top plates join on a met4 bar.
+- Two vertical met2 wires of `rx_ctle` overlapped and shorted `bias` to `gate_p0` and `gate_p1` in LVS. The script
+  now checks each vertical wire against those of other nets and stops with an error on an overlap; thirteen wires
+  and resistors stand moved right of their first place by offsets written in the script.
+- Smaller DRC misses on the way: the far-side gate pads of the 0.15 um devices were under the met1 minimum area
+  (every device now has a gate bar on both sides), a poly bar left a 0.025 um gap (poly.2), a strap sat too near
+  the gate vias on met2 (m2.2), and two vias on a one-finger device crowded met1.
+- Magic extracts every finger as a device (807 in `rx_frontend`). With the schematic's units written out one by
+  one, the slicer deck of the block simulations took 385 CPU s against 88 s, which would have pushed CI far past
+  its limit on two cores. The benches now simulate the extraction with parallel fingers merged
+  (`layout/merge_fingers.py`), which gave Magic's netlist's match figures to five digits.
+
 **Transmitter** (`doc/blocks/tx.md`)
 
 - The first divider was clocked by the buffered `ck1gb`, so the 1 Gb/s data changed inside the next `ck1g` high
@@ -505,6 +534,10 @@ edited by hand.
 
 ## Open findings
 
+- Magic's extraction puts a capacitor between the plates of each MIM beside the MIM device itself: 69 fF for a lone
+  28 um MIM in a design-time extraction, 0.088 fF/um², about the met3-to-met4 plate figure, and about 276 fF at
+  `rx_tia`'s gate. The kit's MIM model already holds the capacitance between the plates, so the extracted first
+  stage is about 3 % narrower than the silicon would be. Its rows are judged on the extraction as it is.
 - The CTLE output sits within 5 mV of `rx_s2d`'s replica trip point at every corner and crossing, which is -17 to
   +2.4 mV at the slicer input in mission mode. Offset calibration ties `rx_s2d`'s input to its replica, so it cannot
   see this part, nor the far transmitter's swing against the receive pad's trip point (up to 180 mV at the slicer at

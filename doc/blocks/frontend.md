@@ -16,33 +16,37 @@ With pfet_01v8 the two thresholds add to more than 1.71 V at ss, -40 C (Vtn 0.82
 | rx_ctle | in out ctle2 ctle1 ctle0 vdd vss |
 | rx_frontend | in out tia_out ctle2 ctle1 ctle0 vdd vss |
 
+rx_frontend is the block that is drawn. Every bench simulates its extraction (see Layout below), so the figures in
+this record are from the extracted block unless a table says schematic.
+
 ## rx_tia
 
-The pad reaches rx_tia's gate through a 17 ohm series resistor (six res_high_po_5p73 pieces in parallel). At the gate sit 7.2 pF of cap_mim_m3_1 (four 30 by 30 um plates), the core of 200 tracking units and the feedback resistor, a res_high_po_1p41 of 390 ohm at tt. The stage draws 4.6 mA at tt.
+The pad reaches rx_tia's gate through a 17 ohm series resistor (six res_high_po_5p73 pieces in parallel). At the gate sit 6.3 pF of cap_mim_m3_1 (four 28 by 28 um plates), the core of 200 tracking units and the feedback resistor, a res_high_po_1p41 of 390 ohm at tt (l = 0.51 um, since at 0.5 um the kit's generator draws a body under Magic's minimum width). The stage draws 4.6 mA at tt. The plates were 30 by 30 um until the block was drawn: the extraction added about 0.3 pF at the gate, its Miller share included, and 0.15 pF at rx_tia's output, which took the stage to 444 MHz and 9.2 dB at 1 GHz at tt, outside the loss row, so the plates shrank until the extraction gave 491 MHz.
 
-The two rows on the first stage hold only if the response falls like one pole up to 1 GHz. Its two closed-loop poles add up to the open-loop ones, so the core's own pole with its real load must sit well above 2 GHz: it is 3.25 GHz at tt and 2.39 GHz at ss. Two things put it there. The CTLE no longer hangs its coupling caps and main stage on rx_tia's output, which now sees only the CTLE's four-unit input buffer (about 60 fF), and each tracking unit's NMOS is two fingers that share a drain, which halves the drain junction that dominated the output capacitance. The input pole is then set by capacitance: the MIM plates with the core's gate give 8.4 pF at the gate at 100 MHz, Miller share included.
+The two rows on the first stage hold only if the response falls like one pole up to 1 GHz. Its two closed-loop poles add up to the open-loop ones, so the core's own pole with its real load must sit at 2 GHz or more: it is 2.50 GHz at tt and 1.88 GHz at ss on the extraction (3.41 and 2.50 GHz on the schematic). Two things put it there. The CTLE no longer hangs its coupling caps and main stage on rx_tia's output, which now sees only the CTLE's four-unit input buffer (about 60 fF), and each tracking unit's NMOS is two fingers that share a drain, which halves the drain junction that dominated the output capacitance. The input pole is then set by capacitance: the MIM plates with the core's gate and the wiring give 7.84 pF at the gate at 100 MHz at tt, Miller share included.
 
 The input resistance at DC is (RF + ro)/(1 + gm ro), and 1/gm of the core is most of it. With a fixed capacitance the input pole moves as 1/Rin, and at ss the reactance left at 250 MHz is what fails the match first. At a fixed tt bandwidth that reactance scales with the input resistance, so the core is 200 units, which holds the resistance at the gate to 37.7 ohm at tt and 51.4 ohm at ss, and the series resistor at the pad restores the real part to near 50 ohm at 250 MHz. It is also the secondary resistor of the pad's ESD path, between the kit diodes and the gate. The input resistance seen at the pad is the sum, 55 ohm at tt and 71 ohm at ss.
 
-Figures of the first stage from `benches/tia.sp` (`make tia`; no row takes its figures, so `signoff run` does not run it) and `benches/match.sp`, run with `signoff sim` on the schematic with wire estimates. The previous stage (commit 839d219, 150 units, no MIM, no series resistor) was run through the same decks in a design-time run:
+Figures of the first stage from `benches/tia.sp` (`make tia`; no row takes its figures, but `signoff run` prints them) and `benches/match.sp`, from `signoff sim` runs of commit 1a5e136 on the extracted rx_frontend and, for comparison, on its schematic, which has no wire loads now that the block is drawn. The previous wide stage (commit 839d219, 150 units, no MIM, no series resistor, schematic with wire estimates) was run through the same decks in a design-time run:
 
-| Figure | Narrow stage, tt | ss | ff | Previous stage, tt |
-|---|---|---|---|---|
-| Closed-loop bandwidth, pad current to rx_tia's output | 479 MHz | 326 MHz | 681 MHz | 1270 MHz |
-| Transimpedance at 1 GHz below DC | 8.2 dB | 11.8 dB | 5.3 dB | 0.8 dB |
-| Peaking above DC | none | none | none | 0.8 dB |
-| Transimpedance at DC | 355 ohm | 402 ohm | 310 ohm | 415 ohm |
-| RF | 393 ohm | 453 ohm | 338 ohm | 462 ohm |
-| Voltage gain from gate to output, loaded | 9.4 | 7.8 | 11.0 | 8.9 |
-| Input resistance at the gate | 37.7 ohm | 51.4 ohm | 28.2 ohm | 46.6 ohm |
-| Input resistance at the pad | 55.1 ohm | 71.5 ohm | 43.0 ohm | 46.6 ohm |
-| Capacitance at the gate, 100 MHz | 8.4 pF | 9.2 pF | 7.8 pF | inductive (about 2.7 pF of gate) |
-| Core pole with its load, gate held | 3.25 GHz | 2.39 GHz | 4.61 GHz | 0.59 GHz |
-| Input-referred noise, 100 MHz | 9.4 pA/rtHz | 12.1 pA/rtHz | 7.9 pA/rtHz | 6.9 pA/rtHz |
-| Input-referred noise, 1 GHz | 57 pA/rtHz | 86 pA/rtHz | 38 pA/rtHz | 16 pA/rtHz |
-| Input-referred noise, 1 MHz to 1 GHz | 1.08 uA rms | 1.64 uA rms | 0.74 uA rms | 0.34 uA rms |
+| Figure | Extracted, tt | ss | ff | Schematic, tt | ss | ff | Previous stage, tt |
+|---|---|---|---|---|---|---|---|
+| Closed-loop bandwidth, pad current to rx_tia's output | 491 MHz | 340 MHz | 685 MHz | 528 MHz | 362 MHz | 744 MHz | 1270 MHz |
+| Transimpedance at 1 GHz below DC | 8.4 dB | 12.2 dB | 5.4 dB | 7.3 dB | 10.8 dB | 4.7 dB | 0.8 dB |
+| Peaking above DC | none | none | none | none | none | none | 0.8 dB |
+| RF | 395 ohm | 456 ohm | 340 ohm | 395 ohm | 456 ohm | 340 ohm | 462 ohm |
+| Voltage gain from gate to output, loaded | 9.4 | 7.8 | 11.0 | 9.4 | 7.9 | 11.0 | 8.9 |
+| Input resistance at the gate | 37.8 ohm | 51.6 ohm | 28.2 ohm | 37.8 ohm | 51.5 ohm | 28.3 ohm | 46.6 ohm |
+| Input resistance at the pad | 55.1 ohm | 71.6 ohm | 43.1 ohm | 55.1 ohm | 71.6 ohm | 43.1 ohm | 46.6 ohm |
+| Capacitance at the gate, 100 MHz | 7.84 pF | 8.54 pF | 7.38 pF | 7.53 pF | 8.20 pF | 7.07 pF | inductive (about 2.7 pF of gate) |
+| Core pole with its load, gate held | 2.50 GHz | 1.88 GHz | 3.45 GHz | 3.41 GHz | 2.50 GHz | 4.85 GHz | 0.59 GHz |
+| Input-referred noise, 100 MHz | 9.2 pA/rtHz | 11.7 pA/rtHz | 7.8 pA/rtHz | 9.1 pA/rtHz | 11.4 pA/rtHz | 7.7 pA/rtHz | 6.9 pA/rtHz |
+| Input-referred noise, 1 GHz | 54 pA/rtHz | 82 pA/rtHz | 37 pA/rtHz | 52 pA/rtHz | 78 pA/rtHz | 35 pA/rtHz | 16 pA/rtHz |
+| Input-referred noise, 1 MHz to 1 GHz | 1.04 uA rms | 1.56 uA rms | 0.71 uA rms | 0.98 uA rms | 1.48 uA rms | 0.68 uA rms | 0.34 uA rms |
 
-The noise is from `.noise` without KLU, with ideal current drive into the pad's 100 fF and io_esd and the front end loaded by rx_s2d. A stage whose input resistance is held near 50 ohm for the match can only be made narrow by capacitance, so the core's voltage noise times the input capacitance's admittance sets the noise at high frequency. The narrow stage therefore costs input-referred noise: 1.08 uA rms to 1 GHz at tt against 450 uA of signal current, about three times the wide stage's. It does not buy a larger RF here, because the core's ro, not RF, is most of the numerator of the input resistance.
+The schematic of the drawn block misses the bandwidth row at tt (528 MHz against 380 to 520 MHz): its plates are sized for the extraction, which is what signoff judges.
+
+The noise is from `.noise` without KLU, with ideal current drive into the pad's 100 fF and io_esd and the front end loaded by rx_s2d. A stage whose input resistance is held near 50 ohm for the match can only be made narrow by capacitance, so the core's voltage noise times the input capacitance's admittance sets the noise at high frequency. The narrow stage therefore costs input-referred noise: 1.04 uA rms to 1 GHz at tt against 450 uA of signal current, about three times the wide stage's. It does not buy a larger RF here, because the core's ro, not RF, is most of the numerator of the input resistance.
 
 ## rx_ctle
 
@@ -54,7 +58,68 @@ The code weights the high-pass transconductance rather than moving the RC corner
 
 The bias replica is four short units with a 6.1 pF MIM decoupling cap. The coupling caps push their current into this node, which adds a low-frequency shelf whenever a branch is on.
 
-The boost at code 7 is 18.1 dB at tt and 18.5 dB at ss, and 16.8 to 19.0 dB at every crossing; at code 0 it is 0.4 dB or less everywhere. Against 14 high-pass units the single main unit puts the CTLE's zero near 70 MHz at code 7, so much of that boost is a shelf that starts well below the narrow stage's pole. The model chooses code 3 at tt and ff, 6 at ss and 7 at ss, -40 C.
+The boost at code 7 is 17.5 dB at tt, 17.3 dB at ss and 16.6 dB at ff on the extraction (18.1, 18.5 and 16.9 dB on the schematic), and it was 16.8 to 19.0 dB at every crossing on the schematic with wire estimates (`make crossings` of f4251a8); at code 0 it is 0.7 dB or less everywhere. Against 14 high-pass units the single main unit puts the CTLE's zero near 70 MHz at code 7, so much of that boost is a shelf that starts well below the narrow stage's pole. The model chooses code 3 at tt and ff, 6 at ss and 7 at ss, -40 C.
+
+## Layout
+
+`layout/rx_frontend.tcl` draws the block in batch Magic (`make layout`). It places the kit's device generators in
+loops, straps them on its own metal, flattens the result and labels every port on met2 in the schematic's order.
+rx_tia takes the left 136 um and rx_ctle the right 119 um of a block 259.4 by 60.0 um (15,562 um², the area that
+signoff's LVS reports), 4 um apart. tia_out crosses the gap on one met2 jog from rx_tia's output arm to the CTLE's
+input buffer, which sits at the CTLE's left edge. vss runs along the bottom edge and vdd along the top on met1 and
+met2.
+
+![rx_frontend layout](../figures/frontend_layout.png)
+
+In rx_tia the 400 NMOS fingers (1/1 um) stand in four rows of two 50-finger devices and the 200 PMOS fingers
+(0.9/0.35 um) in one row of two 100-finger devices. Each half row's drain bar ends on one vertical met2 spine
+between the halves, 15 um long, with the feedback resistor beside it, so tia_out's wiring stays short. The four
+input MIMs stand in a row beside the array, each joined to the NMOS gate bars by its own via stack, and the six
+series resistors sit at the input on the left. In rx_ctle the NMOS hang from the vss rail and the PMOS from the vdd
+rail, column by column (input buffer, drive, main stage, the three branches, load, bias, code inverters), with
+horizontal met1 tracks between the rows and the resistors standing above them. The 6.1 pF bias cap is eight
+20 by 18.9 um MIM units over the NMOS row, since one unit stops at 30 um, and the coupling caps stand in a row over
+the PMOS.
+
+| Port | Layer | Where |
+|---|---|---|
+| in | met2 | left edge, 44.4 to 44.9 um up |
+| out, ctle2, ctle1, ctle0 | met2 | right edge, 13.05 to 17.55 um up |
+| tia_out | met2 | the jog between the two halves, x 137.5 to 138.0 um |
+| vdd | met2 over met1 | top rail of rx_tia, joined to rx_ctle's across the gap |
+| vss | met2 over met1 | bottom rail, full width |
+
+Extraction is capacitance only. Capacitance of each node from Magic's extraction (`signoff extract
+signoff/rx_frontend.toml` of commit 1a5e136), summed over every capacitor that touches the node with the MIM devices
+left out, against the wire estimates of the schematic that it replaces:
+
+| Node | Wire estimate | Extracted | Largest parts |
+|---|---|---|---|
+| in, pad side of the series resistor | 4 fF | 12 fF | 6.4 fF to the gate |
+| rx_tia's gate | 10 fF | 538 fF | 452 fF to vss, 49 fF to tia_out |
+| tia_out | 18 fF (8 in rx_tia, 10 in rx_ctle) | 155 fF | 69 fF to vss, 49 fF to the gate, 33 fF to vdd |
+| buffer_sum | 4 fF | 39 fF | |
+| drive | 10 fF | 110 fF | 36 fF to vss, 23 fF to vdd, 12 fF to gate_p2 |
+| sum | 10 fF | 84 fF | 40 fF to vss |
+| out | 6 fF | 25 fF | 14 fF to vss |
+| bias | 6 fF | 348 fF | 324 fF to vss, mostly its met4 bar under the bias cap (held by 6.1 pF) |
+
+tia_out's 155 fF is about the 150 fF that the design review found the first stage's rows could carry, and its
+49 fF to the gate, which the core's gain of 9.4 multiplies, is most of what the extraction added at the gate.
+Magic also puts a capacitor between the plates of each MIM beside the MIM device (69 fF for a lone 28 um MIM in a
+design-time extraction), which the kit's MIM model already holds, so about 276 fF of the gate's figure is counted
+twice and the extracted stage is about 3 % narrower than the silicon would be. drive and sum carry 8 to 11 times
+their estimates, mostly from the coupling caps' shared plate and from the sum track under the bias cap's plate; the
+boost stays above 16.5 dB at every locked corner.
+
+Magic extracts every finger as a device, 807 devices in all, which made a slicer deck with one front end 4.4 times
+slower in a design-time run with the schematic's units written out one by one. The benches of the project's and
+the crossings configurations therefore simulate `build/layout/rx_frontend.spice`, which `layout/merge_fingers.py`
+writes from `signoff extract`'s netlist with each set of parallel fingers of one size and connection as one device
+(`m` and `mult`, so the kit's mismatch scales as for the schematic's units) and every capacitor kept. signoff holds
+that netlist to the schematic and to Magic's own capacitance in each run. It gave the same match figures as Magic's
+netlist to five digits at tt (491.4 MHz, 8.4213 dB). The block's own configuration, `signoff/rx_frontend.toml`,
+runs its row on Magic's netlist as it is.
 
 ## Figures
 
