@@ -232,16 +232,21 @@ proc draw_rx_ctle {} {
     # Device placement
     # Each kit cell is probed once in a scratch cell to learn its size before it is placed.
     set probe 0
-    set mos {{model w l nf left row base} {
+    set extent {{cell} {
         upvar 1 probe probe
-        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf $nf m 1 \
-            guard 1 topc 1 botc 1]
         load rx_ctle_probe
         incr probe 40000
         box $probe 0 $probe 0
         getcell $cell child 0 0
-        set size [box values]
+        lassign [box values] x0 y0 x1 y1
         load rx_ctle_draft
+        return [list [expr {$x0 - $probe}] $y0 [expr {$x1 - $probe}] $y1]
+    }}
+    set mos {{model w l nf left row base} {
+        upvar 1 probe probe extent extent
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf $nf m 1 \
+            guard 1 topc 1 botc 1]
+        set size [apply $extent $cell]
         set halfwidth [expr {([lindex $size 2] - [lindex $size 0]) * 0.0025}]
         set halfheight [expr {([lindex $size 3] - [lindex $size 1]) * 0.0025}]
         set cx [expr {$left + $halfwidth}]
@@ -576,13 +581,7 @@ proc draw_rx_ctle {} {
     set unitwidth 20.0
     set unitlength [format %.3f [expr {3025.0 / 8 / $unitwidth}]]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $unitwidth l $unitlength nx 4 ny 2]
-    load rx_ctle_probe
-    incr probe 40000
-    box $probe 0 $probe 0
-    getcell $cell child 0 0
-    set size [lreplace [box values] 0 0 [expr {[lindex [box values] 0] - $probe}]]
-    lset size 2 [expr {[lindex $size 2] - $probe}]
-    load rx_ctle_draft
+    set size [apply $extent $cell]
     set capwidth [expr {([lindex $size 2] - [lindex $size 0]) * 0.005}]
     set biasx0 0.5
     set biasx1 [expr {$biasx0 + $capwidth}]
@@ -624,13 +623,7 @@ proc draw_rx_ctle {} {
     foreach coupling $couplings {
         lassign $coupling name side column
         set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $side l $side]
-        load rx_ctle_probe
-        incr probe 40000
-        box $probe 0 $probe 0
-        getcell $cell child 0 0
-        set size [lreplace [box values] 0 0 [expr {[lindex [box values] 0] - $probe}]]
-        lset size 2 [expr {[lindex $size 2] - $probe}]
-        load rx_ctle_draft
+        set size [apply $extent $cell]
         set cx [expr {$x - [lindex $size 0] * 0.005}]
         set cy [expr {$capbottom - [lindex $size 1] * 0.005}]
         box [format %.3fum $cx] [format %.3fum $cy] [format %.3fum $cx] [format %.3fum $cy]

@@ -247,7 +247,7 @@ the same CI run; its 30 samples gave the same figures as the `signoff sim` run o
 gives.
 
 Not yet built, and listed in `signoff/pending` with the reason: a slicer trim step that holds at ss, the OpenROAD flow of the
-logic, the layout of `rx_frontend`, and the `tables`, `layout` and `datasheet` targets.
+logic, the boundary windows in its constraints, and the `tables` and `datasheet` targets.
 
 ![Eye at the slicer input, slow corner](doc/figures/lane_eye_ss.png)
 
