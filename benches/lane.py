@@ -260,14 +260,15 @@ def build_deck(header, netlist, channel, vdd, stop, standins, codes, release, fa
     # Run, saving only what the figures read
     # KLU is twice as fast as the default solver on this deck
     vectors = " ".join(VECTORS + ([f"i(v{FAR_CLOCK})"] if far else []))
-    # Source stepping finds the operating point in 500 to 1300 iterations where gmin stepping took 1500 at tt and
-    # failed twice at ff before source stepping (5100 iterations, a minute)
     # At ff with CTLE code 3 source stepping failed, and the transient operating point then ran a transmitter's
-    # res_xhigh_po voltage coefficient off to 1e154. A 1 Gohm shunt at every node, 1 nA a volt, lets source
-    # stepping finish there in 25 s; mid-rail nodesets helped at ff but broke the operating point at tt.
+    # res_xhigh_po voltage coefficient off to 1e154. A 1 Gohm shunt at every node, 1 nA a volt, lets the stepping
+    # finish; mid-rail nodesets helped at ff but broke the operating point at tt. With the extracted front end,
+    # source stepping failed at ff and ss, -40 C and the transient operating point at ff had not finished after
+    # 45 minutes, while dynamic gmin stepping, which ngspice tries first, found it in under 20 s; tt and ss need
+    # neither.
     lines += [".options klu",
               f".options {TRAN_OPTIONS}",
-              ".options gminsteps=0 rshunt=1e9",
+              ".options rshunt=1e9",
               f".tran {TRAN_STEP:.4g} {stop:.4e} 0 {TRAN_MAX_STEP:.4g}",
               ".control",
               f"save {vectors}",
