@@ -398,7 +398,7 @@ def plot_eye(data, figures, path, source, release):
     axes.set_ylabel("slicer input, differential (mV)")
     axes.set_title(f"height {figures['eye_height_mv']:.0f} mV, width {figures['eye_width_ui']:.2f} UI", fontsize=9)
     axes.grid(alpha=0.3)
-    figure.text(0.01, 0.01, f"transistor lane on schematics, {source}", fontsize=6)
+    figure.text(0.01, 0.01, f"transistor lane, rx_frontend extracted and the rest schematic, {source}", fontsize=6)
     figure.tight_layout()
     figure.savefig(path)
 

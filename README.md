@@ -166,42 +166,46 @@ estimates that rest on that noise and jitter. `doc/model.md` describes it.
 
 ## Results
 
-All figures below are from the schematics with junction areas and estimated wire loads. `rx_frontend` is not
-drawn yet, so nothing here is from an extracted layout. Transient runs are noiseless and prove no error rate; each
-lane run compares 128 bits. The tt, ss and ff columns and the ss, -40 C column are from the clean-clone CI run of
-commit 4aac0c0 (`signoff run` of `signoff/armorlane.toml` and of `signoff/armorlane_crossings.toml`, which puts
-the far transmitter at 1.89 V at ss, -40 C), the lane on the codes that the RTL trained on the model at each point.
-The fs, 125 C column is from the same CI run where the crossings configuration runs a bench there (return loss,
-first stage, boost, chain offset, and the model bench's trim step and crosstalk) and otherwise from `make crossings`
-of commit f4251a8, on the same circuits. The chain offset at the locked corners is from a `signoff sim` run of commit 6969946, whose io_esd,
-rx_frontend and rx_s2d are those of today.
+`rx_frontend` is simulated from its extracted layout (capacitance only) in every bench; every other block is its
+schematic with junction areas and estimated wire loads. signoff's own tables call these figures "on the schematic",
+since each bench holds schematic blocks beside the extracted front end. Transient runs are noiseless and prove no
+error rate; each lane run compares 128 bits. The tt, ss and ff columns and the ss, -40 C column are from the
+clean-clone CI run of commit bca4a5f (`signoff run` of `signoff/armorlane.toml` and of
+`signoff/armorlane_crossings.toml`, which puts the far transmitter at 1.89 V at ss, -40 C), the lane on the codes
+that the RTL trained on the model at each point. The fs, 125 C column is from the same CI run where the crossings
+configuration runs a bench there (return loss, boost, chain offset, and the model bench's trim step and
+crosstalk), and otherwise from design-time `signoff sim` runs of bca4a5f on the crossings' configuration that
+`benches/crossings.py` writes. The chain offset at the locked corners is from `signoff sim` runs of 1a5e136, whose
+circuits and layout are those of bca4a5f.
 
 | Row | Specification | tt | ss | ff | ss, -40 C, 1.71 V | fs, 125 C, 1.89 V | Bench |
 |---|---|---|---|---|---|---|---|
 | PRBS7 errors, neighbours toggling | 0 | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 | `lane` |
-| Eye height at the slicer input, differential | 80 mV or more at ss | 642 mV | 347 mV | 1155 mV | 266 mV | 680 mV | `lane` |
-| Eye width at the slicer input | 0.5 UI or more at ss (0.65 stretch) | 0.84 UI | 0.73 UI | 0.86 UI | 0.74 UI | 0.82 UI | `lane` |
-| Threshold margin at the trained phase (own row) | 40 mV or more | 234 mV | 131 mV | 384 mV | 118 mV | 259 mV | `lane` |
-| Even slicer's sampling edge to the odd one's (own row) | 470 to 530 ps | 513 ps | 539 ps | 492 ps | 512 ps | 528 ps | `lane` |
-| Energy per bit, with the clock path's share | 60 pJ/bit or less at tt (30 stretch) | 10.1 pJ/bit | 8.1 pJ/bit | 14.4 pJ/bit | 5.6 pJ/bit | 15.1 pJ/bit | `lane` |
-| Crosstalk penalty at an estimated 1e-12 (model) | 30 % or less | 4.2 % | 11.3 % | 3.8 % | 17.9 % | 4.8 % | `model` |
-| Model against transistors, eye height | 20 % or less | 8.2 % | 13.8 % | 9.8 % | 2.0 % | 14.4 % | `lane` |
-| Model against transistors, eye width | 20 % or less | 2.4 % | 1.4 % | 1.2 % | 6.8 % | 0.0 % | `lane` |
-| Model's eye centre against the transistors' (own row) | 50 ps or less | 17.3 ps | 27.2 ps | 15.1 ps | 15.0 ps | 17.2 ps | `lane` |
-| First stage's bandwidth, pad current to rx_tia's output | 380 to 520 MHz at tt | 479 MHz | 326 MHz | 681 MHz | 395 MHz | 345 MHz | `match` |
-| First stage's transimpedance at 1 GHz below DC | 5 to 9 dB at tt | 8.2 dB | 11.8 dB | 5.3 dB | 10.5 dB | 10.4 dB | `match` |
-| Return loss to 250 MHz, 50 ohm, pad and ESD | -10 dB or better | -16.1 dB | -12.4 dB | -16.7 dB | -14.2 dB | -12.9 dB | `match` |
-| CTLE boost at 1 GHz, code 0 | 1 dB or less at ss | 0.21 dB | -0.51 dB | 0.38 dB | -0.61 dB | -0.07 dB | `ctle` |
-| CTLE boost at 1 GHz, code 7 | 7 dB or more at ss | 18.1 dB | 18.5 dB | 16.9 dB | 18.5 dB | 17.8 dB | `ctle` |
-| Chain offset at the slicer input, no pad current (own row at the crossings) | the fine trim's ±47 mV | -3.5 mV | -2.5 mV | -3.9 mV | +0.5 mV | -15.0 mV | `chain` |
-| Slicer trim step (own row) | 1.2 to 1.8 mV | 1.70 mV | 2.16 mV | 1.66 mV | 0.91 mV | 2.90 mV | `model` |
+| Eye height at the slicer input, differential | 80 mV or more at ss | 683 mV | 261 mV | 1171 mV | 181 mV | 647 mV | `lane` |
+| Eye width at the slicer input | 0.5 UI or more at ss (0.65 stretch) | 0.78 UI | 0.77 UI | 0.85 UI | 0.75 UI | 0.81 UI | `lane` |
+| Threshold margin at the trained phase (own row) | 40 mV or more | 234 mV | 96 mV | 408 mV | 72 mV | 226 mV | `lane` |
+| Even slicer's sampling edge to the odd one's (own row) | 470 to 530 ps | 509 ps | 549 ps | 490 ps | 520 ps | 532 ps | `lane` |
+| Energy per bit, with the clock path's share | 60 pJ/bit or less at tt (30 stretch) | 10.3 pJ/bit | 7.8 pJ/bit | 14.5 pJ/bit | 5.4 pJ/bit | 15.0 pJ/bit | `lane` |
+| Crosstalk penalty at an estimated 1e-12 (model) | 30 % or less | 6.4 % | 19.0 % | 4.3 % | 24.4 % | 7.9 % | `model` |
+| Model against transistors, eye height | 20 % or less | 6.9 % | 1.1 % | 9.9 % | 8.8 % | 14.3 % | `lane` |
+| Model against transistors, eye width | 20 % or less | 1.3 % | 3.9 % | 1.2 % | 4.0 % | 1.2 % | `lane` |
+| Model's eye centre against the transistors' (own row) | 50 ps or less | 14.1 ps | 18.0 ps | 5.0 ps | 6.5 ps | 15.2 ps | `lane` |
+| First stage's bandwidth, pad current to rx_tia's output | 380 to 520 MHz at tt | 491 MHz | 340 MHz | 685 MHz | 410 MHz | 354 MHz | `match` |
+| First stage's transimpedance at 1 GHz below DC | 5 to 9 dB at tt | 8.4 dB | 12.2 dB | 5.4 dB | 10.9 dB | 10.5 dB | `match` |
+| Return loss to 250 MHz, 50 ohm, pad and ESD | -10 dB or better | -16.4 dB | -12.5 dB | -17.0 dB | -14.4 dB | -13.0 dB | `match` |
+| CTLE boost at 1 GHz, code 0 | 1 dB or less at ss | 0.45 dB | -0.63 dB | 0.67 dB | -0.63 dB | 0.03 dB | `ctle` |
+| CTLE boost at 1 GHz, code 7 | 7 dB or more at ss | 17.5 dB | 17.3 dB | 16.6 dB | 17.4 dB | 17.1 dB | `ctle` |
+| CTLE boost at 1 GHz, code 7, rx_frontend alone into rx_s2d (the drawn block's row) | 7 dB or more at ss | | 17.3 dB | | | | `frontend` |
+| Chain offset at the slicer input, no pad current (own row at the crossings) | the fine trim's ±47 mV | -3.5 mV | -2.6 mV | -5.5 mV | +0.4 mV | -15.1 mV | `chain` |
+| Slicer trim step (own row) | 1.2 to 1.8 mV | 1.69 mV | 2.15 mV | 1.67 mV | 0.91 mV | 2.89 mV | `model` |
 | Deskew range | 600 ps or more | 882 ps | 1104 ps | 741 ps | | | `deskew` |
 | Largest and smallest deskew step | 25 ps or less, 0 ps or more | 7.5, 6.5 ps | 9.1, 8.2 ps | 6.3, 5.3 ps | | | `deskew` |
 | Clock edges lost and added while the code ramps | 0 and 0 | 0, 0 | 0, 0 | 0, 0 | | | `deskew` |
-| Duty error at the slicers, smallest clock, worst of 30 mismatch samples (own row) | 3 % or less | 5.69 % (15 of 30 above 3 %) | | | | | `clock` |
-| Slicer offset after trim on the mission path, worst of 30 mismatch samples | 12 mV or less | 4.35 mV, no slicer flagged | | | | | `offset` |
-| Slicer offset before trim, sigma of 30 samples (printed) | | 47.3 mV | | | | | `offset` |
+| Duty error at the slicers, smallest clock, worst of 30 mismatch samples (own row) | 3 % or less | 5.45 % (14 of 30 above 3 %) | | | | | `clock` |
+| Slicer offset after trim on the mission path, worst of 30 mismatch samples | 12 mV or less | 4.67 mV, no slicer flagged | | | | | `offset` |
+| Slicer offset before trim, sigma of 30 samples (printed) | | 53.8 mV | | | | | `offset` |
 | Logic bench failures, calibrations flagged, unknown outputs after reset | 0, 1 or more, 0 | 0, 6, 0 | | | | | `logic` |
+| rx_frontend DRC errors, LVS, area | 0, match | 0 errors in Magic and KLayout, LVS match, 15,562 um² | | | | | `signoff/rx_frontend.toml` |
 
 The first stage's rows are the specification's nominal figures and are held at tt; the other columns show how the
 narrow stage moves with the corner. `doc/blocks/frontend.md` gives its feedback resistance, input resistance and
@@ -213,38 +217,36 @@ figures and its method are in `doc/blocks/deskew.md`.
 
 The locked corners pair slow silicon with heat and fast silicon with cold. `make crossings` runs each block's
 shortest bench once, without mismatch, and the lane at the eight other legal combinations of the specification's
-ranges and writes `doc/crossings.md`. Its run of commit f4251a8 (schematic, the landed circuits) carried 128 bits
-without error in the lane at all eight crossings, with threshold margins of 44 to 808 mV (44 mV at ss with low
-passives, 118 mV at ss, -40 C with the far transmitter at 1.89 V), and held the model's eye height within 1.9 to
-17.6 % of the lane's (17.6 % at ff with high passives, where the chain compresses its largest swings). It met the
-return loss (-12.9 to -16.9 dB), the CTLE boost (16.8 to 19.0 dB at code 7, 0.35 dB or less at code 0) and the
-deskew rows at all eight, and held the chain's offset to -15.0 to +0.5 mV. It missed the even-to-odd sampling
-interval at two crossings (569 ps at ss with low passives, 534 ps at ff, 125 C, 1.71 V), the slicer trim step at
-six (0.73 to 2.90 mV), and the first stage's rows, which the specification gives at tt, at four (345 to 521 MHz and
-7.6 to 10.5 dB over the crossings). The clock bench's drive is set for 83 mV at rx_clk_s2d's input at tt and gave
-18.6 to 86 mV at the crossings, below the lane's own clock there; at 41.6 mV at ss, -40 C it read 10.1 % duty error,
-and at 18.6 mV at ss with low passives rx_clk_s2d did not toggle. These stand in `signoff/pending`. The crossings
-configuration holds the return loss, boost and chain offset at ss, -40 C and fs, 125 C, the lane and its sampling
-interval at ss, -40 C, and the trim step at both.
+ranges and writes `doc/crossings.md`. Its last whole run, of commit f4251a8, was on the schematic with wire
+estimates, before `rx_frontend` was drawn: it carried 128 bits without error in the lane at all eight crossings,
+and it missed the even-to-odd sampling interval at two of them, the slicer trim step at six and the first stage's
+tt rows at four. On the extraction, design-time `signoff sim` runs of bca4a5f at all eight crossings met the
+return loss (-13.0 to -17.3 dB) and the boost (16.2 to 18.3 dB at code 7, 0.52 dB or less at code 0) and held the
+chain's offset to -15.1 to +0.4 mV, with the first stage at 354 to 531 MHz and 7.9 to 10.9 dB. The lane on the
+extraction ran at ss, -40 C (CI), ff, 125 C, 1.71 V and fs, 125 C, 1.89 V: 128 bits without error at each, with
+threshold margins of 72, 137 and 226 mV, and sampling intervals of 520, 536 and 532 ps, the last two outside 470 to
+530 ps. The clock bench's drive is set for 83 mV at rx_clk_s2d's input at tt. These stand in `signoff/pending`. The
+crossings configuration holds the return loss, boost and chain offset at ss, -40 C and fs, 125 C, the lane and its
+sampling interval at ss, -40 C, and the trim step at both.
 
-The trained codes were CTLE 3, 6, 3 and 6 at tt, ss, ff and ss, -40 C (the model's largest eye), coarse codes 16,
-17, 16 and 17, fine trims of 41 and 41, 33 and 33, 40 and 40, and 35 and 34, and delay codes 72, 53, 69 and 64 (the
+The trained codes were CTLE 4, 4, 3 and 4 at tt, ss, ff and ss, -40 C (the model's largest eye), coarse codes 16,
+17, 16 and 17, fine trims of 42 and 41, 33 and 33, 39 and 39, and 35 and 34, and delay codes 71, 52, 68 and 62 (the
 centres of error-free windows on the model). The lane bench prints each code with its reason, and the forwarded
-clock's swing at rx_clk_s2d's input at the lane's code (241, 192, 419 and 179 mV; 83 mV at ss with low passives in
-`make crossings` of f4251a8).
+clock's swing at rx_clk_s2d's input at the lane's code (287, 121, 405 and 114 mV).
 
 The planted faults and what catches them:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `tests/faults/rx_delay_swapped_weight.patch` | delay-line decoder weights of code bits 0 and 1 swapped | `deskew_monotonic` (smallest step -6.2 to -9.0 ps over tt, ss and ff, -9.0 ps at ss, in the CI run of 4aac0c0) |
-| `tests/faults/tx_driver_open_termination.patch` | back-termination capacitors returned to the pad, leaving it open | `crosstalk_penalty` in the model (25.9 to 34.4 % over tt, ss and ff in the CI run of 4aac0c0, at the codes that the model chooses; caught at ss, 34.4 %) |
+| `tests/faults/rx_delay_swapped_weight.patch` | delay-line decoder weights of code bits 0 and 1 swapped | `deskew_monotonic` (smallest step -6.2 to -9.0 ps over tt, ss and ff, -9.0 ps at ss, in the CI run of bca4a5f) |
+| `tests/faults/tx_driver_open_termination.patch` | back-termination capacitors returned to the pad, leaving it open | `crosstalk_penalty` in the model (25.7 to 41.3 % over tt, ss and ff in the CI run of bca4a5f, at the codes that the model chooses; caught at ss, 41.3 %) |
 | `tests/faults/rx_checker_no_runs.patch` | PRBS checker that does not count long runs | `logic_failures` (stuck wires pass) |
+| `tests/faults/rx_frontend_unstrapped_finger.patch` | the drawing script's strap loop for rx_tia's NMOS strips stops one strip short, so eight fingers' sources float | LVS in `signoff/rx_frontend.toml` (27 NMOS groups in the layout against 19, the floating sources on nets of their own; DRC still passes) |
 
 Calibration runs on the mission path, with rx_s2d on a low-pass of the CTLE output, and a coarse trim at rx_s2d
 takes the chain's common spread before each slicer's fine trim (`doc/blocks/slicer.md`). The offset rows come from
-the same CI run; its 30 samples gave the same figures as the `signoff sim` run of ee246c9 that the block record
-gives.
+the same CI run, with the extracted front end under mismatch: 4.67 mV worst after trim and a raw sigma of 53.8 mV,
+against 4.35 and 47.3 mV on the schematic in the CI run of 4aac0c0.
 
 Not yet built, and listed in `signoff/pending` with the reason: a slicer trim step that holds at ss, the OpenROAD flow of the
 logic, the boundary windows in its constraints, and the `tables` and `datasheet` targets.
@@ -252,13 +254,12 @@ logic, the boundary windows in its constraints, and the `tables` and `datasheet`
 ![Eye at the slicer input, slow corner](doc/figures/lane_eye_ss.png)
 
 The eyes at ss (above) and tt (`doc/figures/lane_eye_tt.png`) were drawn by `benches/lane.py --analyse --plot` from
-the lane folders of the clean-clone CI run of 6969946, whose figures are the table's. The channel's loss and
+the lane folders of a clean-clone CI run of bca4a5f, on the extracted front end, whose figures are the table's. The channel's loss and
 crosstalk are in `doc/figures/channel_loss.png` (-3.0 dB, far-end crosstalk -26 dB and near-end crosstalk -21 dB at
 1 GHz, from the ladder in ngspice), and the model's statistical eye and bathtub at tt, CTLE code 7, in
-`doc/figures/budget_eye.png` (`make budget` on the narrow front end's parameter set of d00eb42, not drawn again: the
-sets of this landing move the transimpedance and the noise by under 1 %), and a training trace with the coarse
-codes in `doc/figures/training_trace.png` (`make train`, the RTL around the model of tt, on this landing's parameter
-sets).
+`doc/figures/budget_eye.png` (`make budget` on the narrow front end's parameter set of d00eb42, schematic), and a
+training trace with the coarse codes in `doc/figures/training_trace.png` (`make train`, the RTL around the model of
+tt, on the parameter sets of 74d62fb). Neither was drawn again on the extraction.
 
 ## Set-up and use
 
@@ -296,14 +297,17 @@ give it the run's folder:
     .venv/bin/python benches/lane.py --analyse build/signoff/armorlane.sim.lane/spec/lane/tt --plot eye.png
 
 The parameter sets in `tests/cases/parameters_*.json` are written by `model/blocks.py` at each corner (each file
-says so) and let the logic bench train around the model of every corner without ngspice.
+says so) and let the logic bench train around the model of every corner without ngspice. They were made on the
+schematic of 74d62fb, before `rx_frontend` was drawn; the model and lane benches measure their own on the
+extraction at every run.
 
-Bench times in CPU minutes on one core: the lane bench about 7 at tt and ss and 12 at ff for the transistor lane,
-plus 9 to 11 of block simulations (6 of them the slicer deck behind rx_s2d; the clock deck runs again where the
-chosen CTLE code is not 7) and 1 of model and training; the model bench about 10; the logic bench about 5; the
-deskew bench 9 to 10; the offset bench about 2.5 a sample without mismatch (about 4 of wall time a sample with eight
-at once), 30 samples at tt; the clock bench about 0.4 a sample, 30 samples at tt; `tia`, `match`, `ctle` and `chain` a few
-seconds each. The clean-clone `.ci/run` of commit
-4aac0c0 took 74 minutes alone on 8 cores: 4.8 of tests, 38.5 of the main phase of `signoff run` (the crossings
-configuration ran beside it, 21.1 minutes) and 30.0 of its fault reruns; its figures are the table's.
+Bench times on one core, from the runs of bca4a5f on an otherwise idle machine: the lane bench about 6 minutes at
+tt and 10 at ff, of which about 3 are the block simulations (1.7 of them the slicer deck behind rx_s2d; the clock
+deck runs again where the chosen CTLE code is not 7) and under 1 the model and training; the model bench about 3;
+the logic bench about 5; the deskew bench 9 to 10; the offset bench about 0.6 a sample, 30 samples at tt; the clock
+bench about 0.3 a sample, 30 samples at tt; `tia`, `match`, `ctle`, `chain` and `frontend` a few seconds each; the
+drawing, DRC, LVS and extraction of `rx_frontend` under a minute. The clean-clone `.ci/run` of commit bca4a5f took
+70.9 minutes pinned to two cores (`taskset -c 0,1`: 2.3 of tests, 52.4 of the main phase of `signoff run` with the
+crossings and `rx_frontend` configurations beside it, 15.7 of fault reruns) and 31.0 minutes on the other six cores
+of the same machine at the same time (19.4 of main phase, 8.8 of fault reruns); its figures are the table's.
 Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending`, which `make test` prints.

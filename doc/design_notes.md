@@ -457,6 +457,11 @@ sampling offsets.
 - Smaller DRC misses on the way: the far-side gate pads of the 0.15 um devices were under the met1 minimum area
   (every device now has a gate bar on both sides), a poly bar left a 0.025 um gap (poly.2), a strap sat too near
   the gate vias on met2 (m2.2), and two vias on a one-finger device crowded met1.
+- On the extracted front end the lane's operating point at ff was lost: source stepping failed, and the transient
+  operating point that ngspice then starts had not finished after 45 minutes, so a clean-clone CI run timed the
+  lane out at 50 minutes. The lane had disabled gmin stepping, which had once failed at ff before the 1 Gohm node
+  shunt. With it allowed again, dynamic gmin stepping found the operating point in about 17 s at ff and 19 s at
+  ss, -40 C, and tt and ss converge without stepping as before; the ff lane then ran in 10 CPU minutes.
 - Magic extracts every finger as a device (807 in `rx_frontend`). With the schematic's units written out one by
   one, the slicer deck of the block simulations took 385 CPU s against 88 s, which would have pushed CI far past
   its limit on two cores. The benches now simulate the extraction with parallel fingers merged

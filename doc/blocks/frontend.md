@@ -58,7 +58,7 @@ The code weights the high-pass transconductance rather than moving the RC corner
 
 The bias replica is four short units with a 6.1 pF MIM decoupling cap. The coupling caps push their current into this node, which adds a low-frequency shelf whenever a branch is on.
 
-The boost at code 7 is 17.5 dB at tt, 17.3 dB at ss and 16.6 dB at ff on the extraction (18.1, 18.5 and 16.9 dB on the schematic), and it was 16.8 to 19.0 dB at every crossing on the schematic with wire estimates (`make crossings` of f4251a8); at code 0 it is 0.7 dB or less everywhere. Against 14 high-pass units the single main unit puts the CTLE's zero near 70 MHz at code 7, so much of that boost is a shelf that starts well below the narrow stage's pole. The model chooses code 3 at tt and ff, 6 at ss and 7 at ss, -40 C.
+The boost at code 7 is 17.5 dB at tt, 17.3 dB at ss and 16.6 dB at ff on the extraction (18.1, 18.5 and 16.9 dB on the schematic), and it was 16.8 to 19.0 dB at every crossing on the schematic with wire estimates (`make crossings` of f4251a8); at code 0 it is 0.7 dB or less everywhere. Against 14 high-pass units the single main unit puts the CTLE's zero near 70 MHz at code 7, so much of that boost is a shelf that starts well below the narrow stage's pole. On the extraction the model chooses code 4 at tt, ss and ss, -40 C and code 3 at ff (clean-clone CI of bca4a5f).
 
 ## Layout
 
@@ -123,23 +123,35 @@ runs its row on Magic's netlist as it is.
 
 ## Figures
 
-From `signoff sim` runs of benches/match.sp, benches/tia.sp, benches/ctle.sp and benches/chain.sp on the circuits of commit c52b0ea (the locked corners) and from `make crossings` of commit d842c53 (`doc/crossings.md`, the eight crossings), with rx_s2d as load, schematic with wire estimates. The two commits differ in no circuit or deck that these benches run. Rin at the pad includes the 17 ohm series resistor. The chain offset is the slicer-input offset at zero pad current, code 7, and the far transmitter's shift is what the middle of the far transmitter's swing, at 1.71 or 1.89 V (the worse), adds.
+From `signoff sim` runs of benches/match.sp, benches/tia.sp, benches/ctle.sp and benches/chain.sp on the extracted
+rx_frontend, with rx_s2d as load: the locked corners on commit 1a5e136 through the project's configuration, the
+eight crossings on commit bca4a5f, whose layout and circuits are the same, through the configuration that
+`benches/crossings.py` writes (each bench once, no mismatch). Rin at
+the pad includes the 17 ohm series resistor. The chain offset is the slicer-input offset at zero pad current, code
+7, and the far transmitter's shift is what the middle of the far transmitter's swing adds, with the far
+transmitter at 1.71 V (1.89 V at ss, -40 C).
 
-| Point | Return loss | Rin at the pad | Rin at the gate | rx_tia bandwidth | Loss at 1 GHz | Boost, code 0 | Boost, code 7 | Chain offset | Far transmitter's shift |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | -16.1 dB | 55.1 ohm | 37.7 ohm | 479 MHz | 8.2 dB | 0.21 dB | 18.1 dB | -3.5 mV | +21 mV |
-| ss | -12.4 dB | 71.5 ohm | 51.4 ohm | 326 MHz | 11.8 dB | -0.52 dB | 18.5 dB | -2.5 mV | -14 mV |
-| ff | -16.7 dB | 43.0 ohm | 28.2 ohm | 681 MHz | 5.3 dB | 0.38 dB | 16.9 dB | -3.9 mV | +62 mV |
-| ss, -40 C, 1.71 V, high | -14.2 dB | 63.1 ohm | 43.8 ohm | 395 MHz | 10.5 dB | -0.62 dB | 18.5 dB | +0.5 mV | -14 mV |
-| ff, 125 C, 1.71 V, low | -14.2 dB | 60.7 ohm | 45.3 ohm | 418 MHz | 8.8 dB | 0.31 dB | 16.8 dB | -8.9 mV | +14 mV |
-| ss, 125 C, 1.71 V, low | -14.1 dB | 62.1 ohm | 46.8 ohm | 440 MHz | 9.0 dB | 0.34 dB | 16.8 dB | -1.3 mV | -5 mV |
-| ff, -40 C, 1.89 V, high | -16.9 dB | 51.4 ohm | 32.1 ohm | 486 MHz | 7.8 dB | -0.03 dB | 19.0 dB | -8.8 mV | +150 mV |
-| sf, -40 C, 1.71 V | -15.5 dB | 57.3 ohm | 40.2 ohm | 464 MHz | 8.6 dB | 0.12 dB | 18.5 dB | +0.1 mV | -22 mV |
-| sf, 125 C, 1.89 V | -14.5 dB | 60.9 ohm | 43.1 ohm | 412 MHz | 9.2 dB | 0.22 dB | 18.4 dB | -8.2 mV | +18 mV |
-| fs, -40 C, 1.71 V | -16.8 dB | 52.3 ohm | 35.2 ohm | 521 MHz | 7.6 dB | 0.19 dB | 17.6 dB | -0.8 mV | +27 mV |
-| fs, 125 C, 1.89 V | -12.9 dB | 67.0 ohm | 49.3 ohm | 345 MHz | 10.4 dB | -0.07 dB | 17.8 dB | -14.6 mV | +70 mV |
+| Point | Return loss | Rin at the pad | Rin at the gate | rx_tia bandwidth | Loss at 1 GHz | Core pole | Boost, code 0 | Boost, code 7 | Chain offset | Far transmitter's shift |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -16.4 dB | 55.1 ohm | 37.8 ohm | 491 MHz | 8.4 dB | 2.50 GHz | 0.45 dB | 17.5 dB | -3.5 mV | +21 mV |
+| ss | -12.5 dB | 71.6 ohm | 51.6 ohm | 340 MHz | 12.2 dB | 1.88 GHz | -0.63 dB | 17.3 dB | -2.6 mV | -14 mV |
+| ff | -17.0 dB | 43.1 ohm | 28.2 ohm | 685 MHz | 5.4 dB | 3.45 GHz | 0.67 dB | 16.6 dB | -5.5 mV | +62 mV |
+| ss, -40 C, 1.71 V, high | -14.4 dB | 63.3 ohm | 44.0 ohm | 410 MHz | 10.9 dB | 1.87 GHz | -0.63 dB | 17.4 dB | +0.4 mV | -14 mV |
+| ff, 125 C, 1.71 V, low | -14.4 dB | 60.7 ohm | 45.3 ohm | 428 MHz | 8.9 dB | 2.88 GHz | 0.52 dB | 16.4 dB | -8.3 mV | +14 mV |
+| ss, 125 C, 1.71 V, low | -14.3 dB | 62.3 ohm | 46.9 ohm | 452 MHz | 9.3 dB | 2.09 GHz | 0.51 dB | 16.2 dB | -1.3 mV | -5 mV |
+| ff, -40 C, 1.89 V, high | -17.3 dB | 51.5 ohm | 32.1 ohm | 496 MHz | 8.0 dB | 3.20 GHz | 0.15 dB | 18.3 dB | -11.6 mV | +148 mV |
+| sf, -40 C, 1.71 V | -16.0 dB | 57.1 ohm | 40.0 ohm | 482 MHz | 8.8 dB | 2.24 GHz | 0.37 dB | 17.9 dB | +0.1 mV | -22 mV |
+| sf, 125 C, 1.89 V | -14.8 dB | 60.9 ohm | 43.1 ohm | 424 MHz | 9.4 dB | 2.52 GHz | 0.42 dB | 17.7 dB | -7.8 mV | +17 mV |
+| fs, -40 C, 1.71 V | -17.3 dB | 52.5 ohm | 35.4 ohm | 531 MHz | 7.9 dB | 2.44 GHz | 0.43 dB | 17.1 dB | -1.3 mV | +28 mV |
+| fs, 125 C, 1.89 V | -13.0 dB | 67.3 ohm | 49.5 ohm | 354 MHz | 10.5 dB | 2.72 GHz | 0.03 dB | 17.1 dB | -15.1 mV | +71 mV |
 
-The first stage's locked rows hold at tt (479 MHz, 8.2 dB), where the specification gives its nominal figures. Over the crossings its bandwidth spans 345 to 521 MHz and its loss 7.6 to 10.5 dB, with no peaking anywhere, and the core's pole with its load stays at 2.39 GHz or more. The return loss is -12.4 dB or better at all eleven points, worst at ss and at fs, 125 C.
+The first stage's locked rows hold at tt (491 MHz, 8.4 dB), where the specification gives its nominal figures. Over
+the crossings its bandwidth spans 354 to 531 MHz and its loss 7.9 to 10.9 dB, with no peaking anywhere, and the
+core's pole with its load stays at 1.87 GHz or more. The return loss is -12.5 dB or better at all eleven points,
+worst at ss and at fs, 125 C, and the boost at code 7 is 16.2 dB or more. Before the block was drawn, the schematic
+with wire estimates and 30 um plates (commit c52b0ea and `make crossings` of d842c53) gave 479, 326 and 681 MHz and
+8.2, 11.8 and 5.3 dB at tt, ss and ff, 345 to 521 MHz over the crossings, return loss -12.4 dB or better and 16.8 to
+19.0 dB of boost at code 7.
 
 The forwarded clock at rx_clk_s2d's input swings 446, 219 and 744 mV at tt, ss and ff at code 7 (block simulations). At the lanes' own codes it swings 243 mV at tt (code 3), 193 mV at ss (code 6) and 204 mV at ss, -40 C (code 7); the smallest seen is 83 mV, at ss with low passives at code 5 (`make crossings`, lane). rx_clk_s2d still limits it to full swing there, and the lane carried its bits without error. That is the amplitude for the clock's mismatch run.
 
@@ -179,6 +191,13 @@ The far transmitter centres its swing on the middle of its own supply, and the r
 
 ## Not done
 
-- Block-level transients of the front end were not run for this design; the lane bench runs it at tt, ss, ff and at the eight crossings.
+- Block-level transients of the front end were not run for this design. The lane bench runs its extraction at tt,
+  ss and ff and at ss, -40 C in CI, and at ff, 125 C, 1.71 V and fs, 125 C, 1.89 V in design-time `signoff sim`
+  runs of bca4a5f; the other five crossings ran the lane on the schematic with wire estimates only (`make
+  crossings` of f4251a8).
+- signoff's DRC does not run the density and antenna rules on this block, and the layout has no fill.
 - The series resistor's current rating for ESD and the charged-device case are not analysed.
-- No mismatch run of the CTLE. Its output level relies on the unit trip points matching, and its offset against rx_s2d's replica is not trimmed by the slicer calibration.
+- The offset bench (`benches/offset.sp`) runs rx_frontend, rx_s2d and both slicers under mismatch at code 3 with no pad
+  current over its 30 samples, with the logic's coarse and fine searches, so the CTLE's and rx_tia's spread is
+  trimmed on the mission path. No other bench runs the front end under mismatch: the return loss, the first
+  stage's rows and the boost are judged without it.
