@@ -385,3 +385,29 @@ the CTLE, the offsets, the forwarded clock and the model are answered here.
      - The bench is noiseless, so a coarse trial is 4 ns and 8 decisions and a fine trial 16 ns and 16 decisions,
        the searches 60 ns, and the step limit 30 ps; a sample costs about what the replica bench's did.
      - The clean-clone CI time in the README.
+
+Review of the narrow stage, the mission-path offsets and the corners
+---------------------------------------------------------------------
+
+One reviewer read the landed circuits, decks and lanes. Only the case that the drawn front end answers is entered
+here so far; Z1 to Z6 and Z8 are not entered yet and stand open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z7
+     - The first stage's rows leave about 200 fF for wiring at tia_out: 300 fF more there took the match deck to
+       527 MHz and 9.31 dB at tt, outside both rows.
+     - Moderate
+     - rx_tia's array is folded around one 15 um output spine with the feedback resistor beside it and the CTLE's
+       input buffer across a 4 um gap. The extraction gives 155 fF at tia_out and about 0.3 pF more at the gate,
+       its Miller share included; with the 30 um input MIMs that gave 444 MHz and 9.24 dB at tt, so the MIMs are
+       28 um, which gives 491 MHz and 8.42 dB on the extraction (``doc/blocks/frontend.md``).
+     - ``tia_bandwidth`` and ``tia_loss`` on the extraction at tt in every CI run, and the record's table of node
+       capacitance.
