@@ -310,6 +310,6 @@ drawing, DRC, LVS and extraction of `rx_frontend` under a minute. The clean-clon
 70.9 minutes pinned to two cores (`taskset -c 0,1`: 2.3 of tests, 52.4 of the main phase of `signoff run` with the
 crossings and `rx_frontend` configurations beside it, 15.7 of fault reruns) and 31.0 minutes on the other six cores
 of the same machine at the same time (19.4 of main phase, 8.8 of fault reruns); its figures are the table's. The
-clean-clone run of da3b14b, which changes only records, took 28.8 minutes alone on eight cores (2.4 of tests, 15.9
+clean-clone run of da3b14b, whose changes after bca4a5f are records and the eye plot's label, took 28.8 minutes alone on eight cores (2.4 of tests, 15.9
 of main phase, 9.9 of fault reruns) with the same figures.
 Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending`, which `make test` prints.
