@@ -1,6 +1,6 @@
 # Receiver front end
 
-The front end is rx_tia followed by rx_ctle, joined in rx_frontend, with io_esd at the pad. rx_tia is a deliberately narrow shunt-feedback stage: its closed-loop bandwidth is 479 MHz at tt and its transimpedance at 1 GHz is 8.2 dB below DC, so that with the channel's 3 dB the pair loses about 11 dB at 1 GHz. rx_ctle restores it. This is the low-bandwidth first stage with bandwidth-recovering CTLEs of "A 112-Gb/s -8.2-dBm Sensitivity 4-PAM Linear TIA in 16-nm CMOS With Co-Packaged Photodiodes" (Patel, Sharif-Bakhtiar and Chan Carusone, IEEE JSSC 2022), Section II-C, with the inverter stages of its Section IV. Every stage is an inverter that biases itself at its own trip point, and the stages are DC coupled. Two unit inverters set every size, and every self-biased PMOS is pfet_01v8_lvt:
+The front end is rx_tia followed by rx_ctle, joined in rx_frontend, with io_esd at the pad. rx_tia is a deliberately narrow shunt-feedback stage: its closed-loop bandwidth is 491 MHz at tt and its transimpedance at 1 GHz is 8.4 dB below DC on the extracted layout, so that with the channel's 3 dB the pair loses about 11 dB at 1 GHz. rx_ctle restores it. This is the low-bandwidth first stage with bandwidth-recovering CTLEs of "A 112-Gb/s -8.2-dBm Sensitivity 4-PAM Linear TIA in 16-nm CMOS With Co-Packaged Photodiodes" (Patel, Sharif-Bakhtiar and Chan Carusone, IEEE JSSC 2022), Section II-C, with the inverter stages of its Section IV. Every stage is an inverter that biases itself at its own trip point, and the stages are DC coupled. Two unit inverters set every size, and every self-biased PMOS is pfet_01v8_lvt:
 
 | Unit | NMOS | PMOS | Used in |
 |---|---|---|---|
