@@ -21,6 +21,7 @@ CASES = [
     "test_offset_carry_step",
     "test_flag_closed_eye",
     "test_flag_stuck_wires",
+    "test_count_window",
     "test_flag_no_clock",
     "test_ck4_phase_sweep",
     "test_bus_words_skewed",

@@ -43,28 +43,30 @@ module armorlane_rx_lane (
         end
     end
 
-    // 16-position rotation
+    // 16-position rotation, registered ahead of the word compares
     logic [31:0] history;
     logic [15:0] rotated;
 
     assign history = {word_now, word_before};
-    assign rotated = history[{1'b0, rotation} +: 16];
+
+    always_ff @(posedge ck125 or posedge reset_word) begin
+        if (reset_word) rotated <= '0;
+        else            rotated <= history[{1'b0, rotation} +: 16];
+    end
 
     assign framing_seen = (rotated == FRAMING_WORD);
     assign marker_seen  = (rotated == MARKER_WORD);
 
-    // Whole-word delay
-    logic [15:0] delayed [3];
+    // Whole-word delay; training asks for 0 to 2 words, since it counts marker arrivals over three words
+    logic [15:0] delayed [2];
 
     always_ff @(posedge ck125 or posedge reset_word) begin
         if (reset_word) begin
             delayed[0] <= '0;
             delayed[1] <= '0;
-            delayed[2] <= '0;
         end else begin
             delayed[0] <= rotated;
             delayed[1] <= delayed[0];
-            delayed[2] <= delayed[1];
         end
     end
 
@@ -72,8 +74,7 @@ module armorlane_rx_lane (
         case (word_delay)
             2'd0:    word_out = rotated;
             2'd1:    word_out = delayed[0];
-            2'd2:    word_out = delayed[1];
-            default: word_out = delayed[2];
+            default: word_out = delayed[1];
         endcase
     end
 
@@ -82,7 +83,6 @@ module armorlane_rx_lane (
     logic [22:1] equal_1;
     logic [20:1] equal_2;
     logic [15:0] misses, runs;
-    logic [4:0]  error_sum;
 
     assign stream = {word_now, word_before[15:9]};
 
@@ -94,13 +94,30 @@ module armorlane_rx_lane (
     assign equal_2 = equal_1[21:2] & equal_1[20:1];
     assign runs    = equal_2[16:1] & equal_2[18:3] & equal_2[20:5] & equal_1[22:7];
 
-    assign error_sum = 5'($countones(misses | runs));
-
-    // Ones density of each slicer, even bits from the even slicer
+    // Ones density of each slicer, even bits from the even slicer, of the word before
     logic [3:0] even_sum, odd_sum;
 
-    assign even_sum = 4'($countones(word_now & 16'h5555));
-    assign odd_sum  = 4'($countones(word_now & 16'hAAAA));
+    assign even_sum = 4'($countones(word_before & 16'h5555));
+    assign odd_sum  = 4'($countones(word_before & 16'hAAAA));
+
+    // Compare, count and add, a word apart: every sum reaches its counter two words after word_now held its word
+    logic [15:0] mismatch;
+    logic [4:0]  error_sum;
+    logic [3:0]  even_ones, odd_ones;
+
+    always_ff @(posedge ck125 or posedge reset_word) begin
+        if (reset_word) begin
+            mismatch  <= '0;
+            error_sum <= '0;
+            even_ones <= '0;
+            odd_ones  <= '0;
+        end else begin
+            mismatch  <= misses | runs;
+            error_sum <= 5'($countones(mismatch));
+            even_ones <= even_sum;
+            odd_ones  <= odd_sum;
+        end
+    end
 
     // Window counters
     always_ff @(posedge ck125 or posedge reset_word) begin
@@ -114,8 +131,8 @@ module armorlane_rx_lane (
             ones_odd    <= '0;
         end else if (count_enable) begin
             error_count <= (error_count > 8'd239) ? 8'd255 : error_count + {3'd0, error_sum};
-            ones_even   <= ones_even + {3'd0, even_sum};
-            ones_odd    <= ones_odd + {3'd0, odd_sum};
+            ones_even   <= ones_even + {3'd0, even_ones};
+            ones_odd    <= ones_odd + {3'd0, odd_ones};
         end
     end
 

@@ -80,22 +80,47 @@ module armorlane_rx_registers #(
                         6'h14: timeout_limit <= pwdata[23:0];
                         default: ;
                     endcase
-                    6'h01: delay_codes[7*paddr[5:2] +: 7] <= pwdata[6:0];
-                    6'h02: begin
-                        trims[12*paddr[5:2] +: 6]     <= pwdata[5:0];
-                        trims[12*paddr[5:2] + 6 +: 6] <= pwdata[13:8];
-                    end
-                    6'h05: coarse[5*paddr[5:2] +: 5] <= pwdata[4:0];
+                    // Per-wire codes, one compare a wire rather than a shifter over the whole field
+                    6'h01: for (int w = 0; w < WIRES; w++)
+                        if (paddr[5:2] == 4'(w)) delay_codes[7*w +: 7] <= pwdata[6:0];
+                    6'h02: for (int w = 0; w < WIRES; w++)
+                        if (paddr[5:2] == 4'(w)) trims[12*w +: 12] <= {pwdata[13:8], pwdata[5:0]};
+                    6'h05: for (int w = 0; w < WIRES; w++)
+                        if (paddr[5:2] == 4'(w)) coarse[5*w +: 5] <= pwdata[4:0];
                     default: ;
                 endcase
             end
         end
     end
 
+    // Fields of the wire that paddr names
+    logic [6:0]  wire_delay, wire_start;
+    logic [11:0] wire_trims;
+    logic [5:0]  wire_alignment;
+    logic [7:0]  wire_width;
+    logic [4:0]  wire_coarse;
+
+    always_comb begin
+        wire_delay     = '0;
+        wire_trims     = '0;
+        wire_alignment = '0;
+        wire_start     = '0;
+        wire_width     = '0;
+        wire_coarse    = '0;
+        for (int w = 0; w < WIRES; w++) begin
+            if (paddr[5:2] == 4'(w)) begin
+                wire_delay     = delay_codes[7*w +: 7];
+                wire_trims     = trims[12*w +: 12];
+                wire_alignment = {word_delay[2*w +: 2], rotation[4*w +: 4]};
+                wire_start     = window_start[7*w +: 7];
+                wire_width     = window_width[8*w +: 8];
+                wire_coarse    = coarse[5*w +: 5];
+            end
+        end
+    end
+
     // Read data
     always_comb begin
-        logic [3:0] wire_index;
-        wire_index = paddr[5:2];
         prdata = 32'd0;
         if (psel) begin
             case (paddr[11:6])
@@ -111,11 +136,11 @@ module armorlane_rx_registers #(
                     6'h1C: prdata = 32'(coarse_flags);
                     default: prdata = 32'd0;
                 endcase
-                6'h01: prdata = {25'd0, delay_codes[7*wire_index +: 7]};
-                6'h02: prdata = {18'd0, trims[12*wire_index + 6 +: 6], 2'd0, trims[12*wire_index +: 6]};
-                6'h03: prdata = {26'd0, word_delay[2*wire_index +: 2], rotation[4*wire_index +: 4]};
-                6'h04: prdata = {16'd0, window_width[8*wire_index +: 8], 1'b0, window_start[7*wire_index +: 7]};
-                6'h05: prdata = {27'd0, coarse[5*wire_index +: 5]};
+                6'h01: prdata = {25'd0, wire_delay};
+                6'h02: prdata = {18'd0, wire_trims[11:6], 2'd0, wire_trims[5:0]};
+                6'h03: prdata = {26'd0, wire_alignment};
+                6'h04: prdata = {16'd0, wire_width, 1'b0, wire_start};
+                6'h05: prdata = {27'd0, wire_coarse};
                 default: prdata = 32'd0;
             endcase
         end

@@ -53,6 +53,12 @@ module armorlane_rx_train #(
     localparam logic [2:0] COMMAND_ALIGN = 3'd4;
     localparam int SLICERS = 2 * WIRES;
     localparam int CAL_SETTLE_BITS = $clog2(CAL_SETTLE_WORDS + 1);
+    localparam int WIRE_BITS = $clog2(WIRES);
+
+    // The lanes' counters see a word two words after it was received (compare, count, add), so each window
+    // settles two words longer and counts the same words as without the pipeline
+    localparam int PIPELINE_WORDS = 2;
+    localparam logic [7:0] SETTLE_TIMER = 8'(SETTLE_WORDS - 1 + PIPELINE_WORDS);
 
     // A coarse trial counts one word: 8 decisions of the slicer searched; the flag trial counts both slicers, 16
     localparam logic [6:0] COARSE_SLICER_HALF = 7'd4;
@@ -78,9 +84,10 @@ module armorlane_rx_train #(
     logic [CAL_SETTLE_BITS-1:0] cal_wait;
 
     logic [7*WIRES-1:0]   target;
-    logic [6*SLICERS-1:0] search_code, best_code;
-    logic [6*SLICERS-1:0] best_distance;
-    logic [5*WIRES-1:0]   coarse_code, coarse_even;
+    // One calibration engine, stepped over the wires: both slicers of wire cal_wire
+    logic [WIRE_BITS-1:0] cal_wire;
+    logic [11:0]          search_code, best_code, best_distance;
+    logic [4:0]           coarse_code, coarse_even;
     logic [8*WIRES-1:0]   run_length;
     logic [7*WIRES-1:0]   run_start;
     logic [WIRES-1:0]     locked, seen, framing_before;
@@ -89,32 +96,14 @@ module armorlane_rx_train #(
     assign count_clear  = (state == MEASURE_SETTLE);
     assign count_enable = (state == MEASURE_COUNT);
 
-    // Ones of one slicer in the last window
-    function automatic logic [6:0] ones_of(input int slicer, input logic [7*WIRES-1:0] even,
-                                           input logic [7*WIRES-1:0] odd);
-        return (slicer % 2 == 0) ? even[7*(slicer/2) +: 7] : odd[7*(slicer/2) +: 7];
-    endfunction
-
     // Distance of a ones count from half of the window
     function automatic logic [5:0] imbalance(input logic [6:0] ones);
         return (ones >= 7'd32) ? 6'(ones - 7'd32) : 6'(7'd32 - ones);
     endfunction
 
-    // Ones of the even or the odd slicer of one wire in the last window
-    function automatic logic [6:0] side_ones(input int wire_index, input logic odd_side,
-                                             input logic [7*WIRES-1:0] even, input logic [7*WIRES-1:0] odd);
-        return odd_side ? odd[7*wire_index +: 7] : even[7*wire_index +: 7];
-    endfunction
-
     // Midpoint of two coarse codes, rounded up
     function automatic logic [4:0] midpoint(input logic [4:0] first, input logic [4:0] second);
         return 5'((6'(first) + 6'(second) + 6'd1) >> 1);
-    endfunction
-
-    // Ones of both slicers of one wire in the last window
-    function automatic logic [4:0] wire_ones(input int wire_index, input logic [7*WIRES-1:0] even,
-                                             input logic [7*WIRES-1:0] odd);
-        return 5'(even[7*wire_index +: 7] + odd[7*wire_index +: 7]);
     endfunction
 
     // Codes of the linear check: the search result, one below, one above
@@ -124,19 +113,60 @@ module armorlane_rx_train #(
         return code;
     endfunction
 
-    // Every code at its target
-    logic all_arrived;
+    // Ones of the wire under calibration in the last window, even slicer low
+    logic [13:0] wire_ones;
+    logic [4:0]  both_ones;
+    logic [6:0]  side_ones;
+    logic [11:0] distance, check_codes;
+
     always_comb begin
-        all_arrived = 1'b1;
+        wire_ones = '0;
         for (int w = 0; w < WIRES; w++)
-            if (delay_code[7*w +: 7] != target[7*w +: 7]) all_arrived = 1'b0;
+            if (cal_wire == WIRE_BITS'(w)) wire_ones = {ones_odd[7*w +: 7], ones_even[7*w +: 7]};
     end
 
-    // Imbalance of each slicer in the last window
-    logic [6*SLICERS-1:0] distance;
+    assign both_ones   = 5'(wire_ones[6:0] + wire_ones[13:7]);
+    assign side_ones   = coarse_odd ? wire_ones[13:7] : wire_ones[6:0];
+    assign distance    = {imbalance(wire_ones[13:7]), imbalance(wire_ones[6:0])};
+    assign check_codes = {check_code(search_code[11:6], step), check_code(search_code[5:0], step)};
+
+    // Direction of each code to its target, and every code there
+    logic [WIRES-1:0] code_low, code_high;
+    logic             all_arrived;
     always_comb begin
-        for (int s = 0; s < SLICERS; s++)
-            distance[6*s +: 6] = imbalance(ones_of(s, ones_even, ones_odd));
+        for (int w = 0; w < WIRES; w++) begin
+            code_low[w]  = delay_code[7*w +: 7] < target[7*w +: 7];
+            code_high[w] = delay_code[7*w +: 7] > target[7*w +: 7];
+        end
+        all_arrived = ~|(code_low | code_high);
+    end
+
+    // The engine's codes for the wire under calibration
+    logic [11:0] engine_trims;
+    logic [4:0]  engine_coarse;
+    logic        write_trims, write_coarse;
+    always_comb begin
+        engine_trims  = best_code;
+        engine_coarse = coarse_code;
+        write_trims   = 1'b0;
+        write_coarse  = 1'b0;
+        case (state)
+            COARSE_TRIAL: begin
+                engine_coarse = coarse_code | (5'd1 << step[2:0]);
+                write_coarse  = 1'b1;
+            end
+            COARSE_CHECK: write_coarse = 1'b1;
+            CAL_TRIAL: begin
+                engine_trims = search_code | {2{6'd1 << step[2:0]}};
+                write_trims  = 1'b1;
+            end
+            CHECK_TRIAL: begin
+                engine_trims = check_codes;
+                write_trims  = 1'b1;
+            end
+            CAL_END: write_trims = 1'b1;
+            default: ;
+        endcase
     end
 
     // Error-free run of each wire if the last window was clean, and the centre of its widest window
@@ -183,6 +213,7 @@ module armorlane_rx_train #(
             best_distance <= '0;
             run_length    <= '0;
             run_start     <= '0;
+            cal_wire       <= '0;
             locked         <= '0;
             seen           <= '0;
             framing_before <= '0;
@@ -199,10 +230,14 @@ module armorlane_rx_train #(
 
             // Delay codes move one step per word clock
             for (int w = 0; w < WIRES; w++) begin
-                if (delay_code[7*w +: 7] < target[7*w +: 7])
-                    delay_code[7*w +: 7] <= delay_code[7*w +: 7] + 7'd1;
-                else if (delay_code[7*w +: 7] > target[7*w +: 7])
-                    delay_code[7*w +: 7] <= delay_code[7*w +: 7] - 7'd1;
+                if (code_low[w])       delay_code[7*w +: 7] <= delay_code[7*w +: 7] + 7'd1;
+                else if (code_high[w]) delay_code[7*w +: 7] <= delay_code[7*w +: 7] - 7'd1;
+            end
+
+            // Codes of the wire under calibration
+            for (int w = 0; w < WIRES; w++) begin
+                if (write_trims && cal_wire == WIRE_BITS'(w))  trims[12*w +: 12] <= engine_trims;
+                if (write_coarse && cal_wire == WIRE_BITS'(w)) coarse[5*w +: 5]  <= engine_coarse;
             end
 
             case (state)
@@ -220,6 +255,7 @@ module armorlane_rx_train #(
                         COMMAND_CAL: begin
                             cal          <= 1'b1;
                             trims        <= {SLICERS{6'd32}};
+                            cal_wire     <= '0;
                             search_code  <= '0;
                             coarse_code  <= '0;
                             coarse_odd   <= 1'b0;
@@ -274,21 +310,17 @@ module armorlane_rx_train #(
                     end else cal_wait <= cal_wait - 1'b1;
                 end
 
-                // Two successive approximations of every wire's coarse code at once, one word a trial: the first on
-                // the even slicer's decisions, then the second on the odd slicer's, one after the other
+                // Two successive approximations of one wire's coarse code, one word a trial: the first on the even
+                // slicer's decisions, then the second on the odd slicer's, one after the other
                 COARSE_TRIAL: begin
-                    for (int w = 0; w < WIRES; w++)
-                        coarse[5*w +: 5] <= coarse_code[5*w +: 5] | (5'd1 << step[2:0]);
-                    timer        <= 8'(SETTLE_WORDS - 1);
+                    timer        <= SETTLE_TIMER;
                     return_state <= COARSE_DECIDE;
                     state        <= MEASURE_SETTLE;
                 end
 
                 COARSE_DECIDE: begin
                     // A higher coarse code raises the slicer input, so a trial bit stays only while ones are too few
-                    for (int w = 0; w < WIRES; w++)
-                        if (side_ones(w, coarse_odd, ones_even, ones_odd) < COARSE_SLICER_HALF)
-                            coarse_code[5*w +: 5] <= coarse_code[5*w +: 5] | (5'd1 << step[2:0]);
+                    if (side_ones < COARSE_SLICER_HALF) coarse_code <= coarse_code | (5'd1 << step[2:0]);
                     if (step == 7'd0) state <= COARSE_NEXT;
                     else begin
                         step  <= step - 7'd1;
@@ -307,17 +339,15 @@ module armorlane_rx_train #(
                         step        <= 7'd4;
                         state       <= COARSE_TRIAL;
                     end else begin
-                        for (int w = 0; w < WIRES; w++)
-                            coarse_code[5*w +: 5] <= midpoint(coarse_even[5*w +: 5], coarse_code[5*w +: 5]);
-                        state <= COARSE_CHECK;
+                        coarse_code <= midpoint(coarse_even, coarse_code);
+                        state       <= COARSE_CHECK;
                     end
                 end
 
                 // One more short trial at the final code: code 0 was never tried by the searches, and code 31 only
                 // says that the ones were too few, not by how much
                 COARSE_CHECK: begin
-                    coarse       <= coarse_code;
-                    timer        <= 8'(SETTLE_WORDS - 1);
+                    timer        <= SETTLE_TIMER;
                     return_state <= COARSE_FLAG;
                     state        <= MEASURE_SETTLE;
                 end
@@ -325,30 +355,25 @@ module armorlane_rx_train #(
                 // A wire is out of the coarse range when three quarters of its decisions still lie on one side at an
                 // end code; a wire balanced within the noise at an end code is not flagged
                 COARSE_FLAG: begin
-                    for (int w = 0; w < WIRES; w++)
-                        coarse_flags[w] <= (coarse_code[5*w +: 5] == 5'd31
-                                            && wire_ones(w, ones_even, ones_odd) <= COARSE_QUARTER)
-                                           || (coarse_code[5*w +: 5] == 5'd0
-                                               && wire_ones(w, ones_even, ones_odd)
-                                                  >= COARSE_DECISIONS - COARSE_QUARTER);
+                    coarse_flags[cal_wire] <= (coarse_code == 5'd31 && both_ones <= COARSE_QUARTER)
+                                              || (coarse_code == 5'd0
+                                                  && both_ones >= COARSE_DECISIONS - COARSE_QUARTER);
                     single_word <= 1'b0;
                     step        <= 7'd5;
                     state       <= CAL_TRIAL;
                 end
 
-                // Successive approximation of every fine trim at once
+                // Successive approximation of both fine trims of the wire
                 CAL_TRIAL: begin
-                    for (int s = 0; s < SLICERS; s++)
-                        trims[6*s +: 6] <= search_code[6*s +: 6] | (6'd1 << step[2:0]);
-                    timer        <= 8'(SETTLE_WORDS - 1);
+                    timer        <= SETTLE_TIMER;
                     return_state <= CAL_DECIDE;
                     state        <= MEASURE_SETTLE;
                 end
 
                 CAL_DECIDE: begin
                     // A higher trim code lowers the threshold, so a trial bit stays only while ones are too few
-                    for (int s = 0; s < SLICERS; s++)
-                        if (ones_of(s, ones_even, ones_odd) < 7'd32)
+                    for (int s = 0; s < 2; s++)
+                        if (wire_ones[7*s +: 7] < 7'd32)
                             search_code[6*s +: 6] <= search_code[6*s +: 6] | (6'd1 << step[2:0]);
                     if (step == 7'd0) state <= CHECK_TRIAL;
                     else begin
@@ -359,17 +384,15 @@ module armorlane_rx_train #(
 
                 // Linear check of the neighbouring codes, for the step between 31 and 32
                 CHECK_TRIAL: begin
-                    for (int s = 0; s < SLICERS; s++)
-                        trims[6*s +: 6] <= check_code(search_code[6*s +: 6], step);
-                    timer        <= 8'(SETTLE_WORDS - 1);
+                    timer        <= SETTLE_TIMER;
                     return_state <= CHECK_DECIDE;
                     state        <= MEASURE_SETTLE;
                 end
 
                 CHECK_DECIDE: begin
-                    for (int s = 0; s < SLICERS; s++) begin
+                    for (int s = 0; s < 2; s++) begin
                         if (step == 7'd0 || distance[6*s +: 6] < best_distance[6*s +: 6]) begin
-                            best_code[6*s +: 6]     <= trims[6*s +: 6];
+                            best_code[6*s +: 6]     <= check_codes[6*s +: 6];
                             best_distance[6*s +: 6] <= distance[6*s +: 6];
                         end
                     end
@@ -380,21 +403,29 @@ module armorlane_rx_train #(
                     end
                 end
 
-                // A slicer still unbalanced at an end code is out of range
+                // A slicer still unbalanced at an end code is out of range; then the next wire, or the end
                 CAL_END: begin
-                    for (int s = 0; s < SLICERS; s++) begin
-                        trims[6*s +: 6] <= best_code[6*s +: 6];
-                        offset_flags[s] <= (best_code[6*s +: 6] == 6'd0 || best_code[6*s +: 6] == 6'd63)
-                                           && best_distance[6*s +: 6] > 6'd16;
+                    for (int s = 0; s < 2; s++)
+                        offset_flags[2*cal_wire + s] <= (best_code[6*s +: 6] == 6'd0 || best_code[6*s +: 6] == 6'd63)
+                                                        && best_distance[6*s +: 6] > 6'd16;
+                    if (cal_wire == WIRE_BITS'(WIRES - 1)) begin
+                        cal   <= 1'b0;
+                        state <= FINISH;
+                    end else begin
+                        cal_wire    <= cal_wire + 1'b1;
+                        search_code <= '0;
+                        coarse_code <= '0;
+                        coarse_odd  <= 1'b0;
+                        single_word <= 1'b1;
+                        step        <= 7'd4;
+                        state       <= COARSE_TRIAL;
                     end
-                    cal   <= 1'b0;
-                    state <= FINISH;
                 end
 
                 // Deskew: every code from 0 up, one step per word clock
                 SWEEP_HOME: if (all_arrived) begin
                     step         <= '0;
-                    timer        <= 8'(SETTLE_WORDS - 1);
+                    timer        <= SETTLE_TIMER;
                     return_state <= SWEEP_UPDATE;
                     state        <= MEASURE_SETTLE;
                 end
@@ -414,7 +445,7 @@ module armorlane_rx_train #(
                     else begin
                         step         <= step + 7'd1;
                         target       <= {WIRES{step + 7'd1}};
-                        timer        <= 8'(SETTLE_WORDS - 1);
+                        timer        <= SETTLE_TIMER;
                         return_state <= SWEEP_UPDATE;
                         state        <= MEASURE_SETTLE;
                     end
@@ -435,7 +466,8 @@ module armorlane_rx_train #(
                 ALIGN_ROTATE: begin
                     for (int w = 0; w < WIRES; w++)
                         if (!locked[w]) rotation[4*w +: 4] <= step[3:0];
-                    timer <= 8'd1;
+                    // The lanes register the rotated word, so framing shows a word later
+                    timer <= 8'd2;
                     state <= ALIGN_CHECK;
                 end
 

@@ -6,9 +6,10 @@ from pathlib import Path
 import cocotb
 import numpy as np
 
+from cocotb.triggers import RisingEdge
 from lane_bench import (ALIGN, CTLE, FRAMING, MISSION, PRBS, STATE_ALIGN, STATE_CLOCK, TIMEOUT, UI_S, WIRES,
-                        FaultyWires, Lane, coarse_step_v, default_standin, eye_centres, make_receiver, model_source,
-                        receiver_source, write_json)
+                        FaultyWires, Lane, coarse_step_v, default_standin, eye_centres, fields, make_receiver,
+                        model_source, receiver_source, write_json)
 
 TRIM_STEP_V = 1.5e-3
 # The fine trim's reach either side of code 32 on the stand-in's curve; the model's is a little wider
@@ -283,6 +284,78 @@ async def test_flag_stuck_wires(dut):
               "no_window_on_stuck_wires": result["window"][9][1] == 0 and result["window"][12][1] == 0}
     finish(dut, lane, "flag_stuck_wires", checks,
            {"window_flags": hex(result["window_flags"]), "windows": result["window"]})
+
+
+def word_errors(word_now, word_before):
+    """Checker errors of one received word: PRBS7 recurrence misses, or the end of eight equal bits in a row."""
+    bits = [(word_before >> k) & 1 for k in range(16)] + [(word_now >> k) & 1 for k in range(16)]
+    errors = 0
+    for n in range(16, 32):
+        miss = bits[n] ^ bits[n - 6] ^ bits[n - 7]
+        run = len(set(bits[n - 7:n + 1])) == 1
+        errors += int(miss or run)
+    return errors
+
+
+# Each window settles for 7 words and counts the next 8 words, as the receive registers' guide says
+SETTLE_WORDS, COUNT_WORDS = 7, 8
+
+
+async def watch_windows(dut, wires, windows):
+    """Every count window of the sweep: the lanes' error counts against the words that the window covers.
+
+    A window starts with the first word of count_clear. Its count is the checker errors of the words that word_now
+    held from SETTLE_WORDS to SETTLE_WORDS + COUNT_WORDS - 1 words after that start, whatever the pipeline between
+    word_now and the counter; it is read in the first word after count_enable falls."""
+    history, clear_before, enable_before, start = [], 0, 0, None
+    while True:
+        await RisingEdge(dut.ck125)
+        clear, enable = int(dut.rx.count_clear.value), int(dut.rx.count_enable.value)
+        words = {}
+        for wire in wires:
+            lane = dut.rx.lanes[wire].lane
+            words[wire] = word_errors(lane.word_now.value.to_unsigned(), lane.word_before.value.to_unsigned())
+        history.append(words)
+        index = len(history) - 1
+        if clear and not clear_before:
+            start = index
+        if enable_before and not enable and start is not None:
+            counts = fields(dut.rx.error_count.value.to_unsigned(), 8, WIRES)
+            first = start + SETTLE_WORDS
+            for wire in wires:
+                expected = 0
+                for word in history[first:first + COUNT_WORDS]:
+                    expected = 255 if expected > 239 else expected + word[wire]
+                windows.append((start, wire, int(counts[wire]), expected))
+            start = None
+        clear_before, enable_before = clear, enable
+
+
+@cocotb.test()
+async def test_count_window(dut):
+    """Each sweep window counts exactly the words 7 to 14 after its start, on wires with and without errors."""
+    seed = 18
+    closed = [2, 11]
+    receiver = FaultyWires(make_receiver(seed, standin=default_standin(seed)), closed=closed, seed=seed)
+    lane = Lane(dut, receiver)
+    await lane.reset()
+    lane.start(cocotb)
+    windows = []
+    watched = [0, 2, 11]
+    cocotb.start_soon(watch_windows(dut, watched, windows))
+    result = await lane.train(skip_cal=True)
+    wrong = [window for window in windows if window[2] != window[3]]
+    counted = sum(window[3] > 0 for window in windows)
+    flagged = (1 << 2) | (1 << 11)
+    checks = {"finished": result["done"] and not result["timed_out"],
+              "every_sweep_window_seen": len(windows) == 128 * len(watched),
+              "windows_with_errors_on_the_watched_wires": counted >= 2 * 128,
+              "each_count_covers_its_own_words": not wrong,
+              "window_flags_on_the_closed_wires": result["window_flags"] == flagged,
+              "aligned_where_the_eye_is_open": result["align_flags"] == flagged}
+    finish(dut, lane, "count_window", checks,
+           {"windows": len(windows), "wrong": len(wrong), "first_wrong": wrong[:8],
+            "window_flags": hex(result["window_flags"]), "align_flags": hex(result["align_flags"])})
 
 
 @cocotb.test()
