@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Deskew figures from the code ramp."""
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -12,6 +13,9 @@ NAMES = {"time": "time", "ck_tree": "ck_tree", "ckb_tree": "ckb_tree", "ck_d": "
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--top", type=int, required=True, help="the ramp's highest code")
+    top = parser.parse_args().top
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = folder / "deskew_waves.txt"
     print(f"deskew: reading {path}")
@@ -23,16 +27,14 @@ def main():
         data[key] = raw[name]
     print(f"deskew: {len(data['time'])} time points to {data['time'][-1] * 1e9:.1f} ns")
 
-    result = deskew.figures(data)
+    result = deskew.figures(data, top=top)
     print(f"deskew: clock period {result['period'] * 1e12:.2f} ps")
     for phase in ("ck", "ckb"):
         print(f"deskew: {phase} {result[f'input_edges_{phase}']} input edges, "
               f"{result[f'lost_edges_{phase}']} lost, {result[f'added_edges_{phase}']} added")
-    for code in range(0, 128, 16):
+    for code in sorted(set(range(0, top + 1, max(1, (top + 1) // 8))) | {top}):
         print(f"deskew: code {code} ck_d {result['delay_ck_up'][code] * 1e12:.2f} ps "
               f"ckb_d {result['delay_ckb_up'][code] * 1e12:.2f} ps")
-    print(f"deskew: code 127 ck_d {result['delay_ck_up'][127] * 1e12:.2f} ps "
-          f"ckb_d {result['delay_ckb_up'][127] * 1e12:.2f} ps")
 
     print(f"range_ps = {result['range'] * 1e12:.3f}")
     print(f"max_step_ps = {result['max_step'] * 1e12:.3f}")

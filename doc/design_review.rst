@@ -303,6 +303,14 @@ belong to later work and stand in ``signoff/pending`` where a row or part is mis
        line of an operating-point try that ngspice abandoned; both are mended (design notes).
      - The lane at all eight crossings in ``make crossings`` (0 errors of 128 at each in the run of f4251a8);
        ``tests/test_lane.py`` for the ngspice check.
+   * - X7
+     - The fault reruns took a third of CI, mostly the delay decoder's fault rerunning the 10-minute deskew bench
+       at every corner.
+     - Moderate
+     - The fault is aimed at ``delay_steps``, the same ramp over codes 0 to 15 (``benches/delay_steps.sp``, about
+       50 CPU seconds at tt), whose row ``delay_steps_monotonic`` holds the smallest step at 0 ps or more;
+       ``deskew_monotonic`` stays on the full bench.
+     - The fault in CI; a design-time run at tt gave 6.69 ps without the fault and -7.09 ps with it.
 
 Review of the plan for the narrow first stage and the offsets
 --------------------------------------------------------------

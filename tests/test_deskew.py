@@ -230,10 +230,16 @@ def test_stopped_clock_fails():
 
 
 # the script that signoff runs after the deck
-def run_script(folder):
+def run_script(folder, arguments=("--top", "127")):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "benches/deskew_figures.py")], env=environment,
+    return subprocess.run([sys.executable, str(ROOT / "benches/deskew_figures.py"), *arguments], env=environment,
                           capture_output=True, text=True)
+
+
+def test_script_fails_without_its_top_code(tmp_path):
+    shutil.copy(CASES / "wrdata_good.txt", tmp_path / "deskew_waves.txt")
+    result = run_script(tmp_path, arguments=())
+    assert result.returncode != 0 and "range_ps" not in result.stdout and "--top" in result.stderr
 
 
 def test_script_fails_without_waves(tmp_path):
