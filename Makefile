@@ -13,7 +13,7 @@ EXTRACTION := build/layout/rx_frontend.spice
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup channel lane model match tia ctle deskew offset clock offset200 crossings test signoff pending tables budget train layout datasheet clean
+.PHONY: setup channel lane model match tia ctle deskew offset clock offset200 crossings test signoff pending tables budget train layout cells datasheet clean
 
 # Python environment
 $(VENV)/stamp: requirements.txt
@@ -89,6 +89,22 @@ train: $(VENV)/stamp
 	$(PY) benches/logic.py --corners $(foreach corner,ss ff tt,tests/cases/parameters_$(corner).json) --plot doc/figures/training_trace.png
 
 # Not built yet; each stands in signoff/pending
+# Cell count of each receive part and of both tops: Yosys onto sky130_fd_sc_hd at typical, outside the flow
+TYPICAL_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+PARTS := armorlane_rx_lane armorlane_rx_fifo armorlane_rx_train armorlane_rx_registers armorlane_rx_sequencer \
+	armorlane_rx armorlane_tx
+cells:
+	@mkdir -p build/cells
+	@for part in $(PARTS); do \
+	  yosys -q -l build/cells/$$part.log -p "read_slang rtl/*.sv --top $$part; read_liberty -lib $(TYPICAL_LIBERTY); \
+	    synth -top $$part; dfflibmap -liberty $(TYPICAL_LIBERTY) -dont_use *lpflow*; \
+	    abc -liberty $(TYPICAL_LIBERTY) -dont_use *lpflow*; opt_clean; stat -liberty $(TYPICAL_LIBERTY)" >/dev/null \
+	    || { echo "cells: Yosys failed on $$part"; exit 1; }; \
+	  count=$$(sed -n 's/^ *\([0-9][0-9]*\) .*cells$$/\1/p' build/cells/$$part.log | tail -n 1); \
+	  [ -n "$$count" ] || { echo "cells: no count in build/cells/$$part.log"; exit 1; }; \
+	  echo "cells: $$part $$count"; \
+	done
+
 tables datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 

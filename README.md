@@ -121,20 +121,23 @@ together with the mean of what the far transmitter sends. That mean is the eye's
 as PRBS7. Offset calibration runs in three steps:
 
 1. It raises `cal` and waits CAL_SETTLE_WORDS word clocks, 512 by default (4.1 us at 8 ns a word, eight time
-   constants), for the low-pass to settle. Every fine trim stays at 32 from here until the fine search.
-2. It searches the coarse code of every wire twice by successive approximation from bit 4 down, all wires at
-   once: first on the even slicer's decisions, then on the odd slicer's. Each trial settles for 7 words and then
-   counts one word, 8 decisions of the slicer searched, and the trial bit stays while that slicer gives fewer than
-   4 ones. The wire then takes the midpoint of its two results, rounded up: (even + odd + 1) / 2, dropping the
+   constants), for the low-pass to settle. Every fine trim stays at 32 from here until its wire's fine search.
+   Steps 2 and 3 then run one wire at a time, wire 0 first, in one search engine that all wires share.
+2. It searches the wire's coarse code twice by successive approximation from bit 4 down: first on the even
+   slicer's decisions, then on the odd slicer's. Each trial settles for 7 words and then counts one word, 8
+   decisions of the slicer searched, and the trial bit stays while that slicer gives fewer than 4 ones. The wire then takes the midpoint of its two results, rounded up: (even + odd + 1) / 2, dropping the
    remainder. One more trial of one word at that code sets the wire's bit in COARSE_FLAGS if the code is 31 and
    both slicers together give 4 ones or fewer of their 16 decisions, or the code is 0 and they give 12 or more.
-3. It searches every slicer's fine trim at once by successive approximation on the ones density of 64 decisions a
-   bit, then checks the codes on either side of the result, which covers the step between codes 31 and 32. A slicer
-   still unbalanced at code 0 or 63 sets its bit in OFFSET_FLAGS.
+3. It searches both slicers' fine trims of the wire together by successive approximation on the ones density of
+   64 decisions a bit, then checks the codes on either side of the result, which covers the step between codes 31
+   and 32. A slicer still unbalanced at code 0 or 63 sets its bit in OFFSET_FLAGS.
 
-Offset calibration takes about 780 word clocks (6.2 us), two thirds of it the settling wait. TIMEOUT counts APB
-clocks in each waiting state, so a value you write must cover 6.2 us at your APB clock, 310 clocks at 50 MHz; the
-reset value covers it at any APB clock.
+The word that a lane's counters see is two words old (the checker's mismatch word and its bit count are each
+registered before the add), so every trial waits two more words before its count and counts the same words as the
+7 and 8 above. A wire's searches take 306 word clocks, and offset calibration takes about 5,410 word clocks
+(43.3 us): the settling wait and sixteen wires in turn. TIMEOUT counts APB clocks in each waiting state, so a
+value you write must cover 43.3 us at your APB clock, 2,170 clocks at 50 MHz; the reset value covers it at APB
+clocks up to 1.5 GHz.
 
 Each coarse search balances one slicer, and the two slicers of a wire differ by their own offsets, so the midpoint
 leaves each slicer's fine trim half that difference plus up to one coarse unit, or one and a half units where the
@@ -143,7 +146,9 @@ and unit of 18 mV that is 33 to 42 mV of the fine trim's 47 mV either side. A sl
 OFFSET_FLAGS.
 
 Deskew then moves every wire's delay code from 0 to 127 one step per word clock, counts checker errors over 128
-bits at each code, and moves to the centre of the widest error-free window, again one step per word clock.
+bits at each code, and moves to the centre of the widest error-free window, again one step per word clock. It runs
+on all wires at once, 18 word clocks a code (9 to settle, 8 counted, 1 to decide): about 2,300 word clocks
+(18.4 us) for the sweep.
 
 If you find COARSE_FLAGS set on many wires, first check that the far transmitter sent PRBS7 through calibration. A
 far transmitter that is idle or sends a constant gives the low-pass its idle level, which lies about half the

@@ -1,0 +1,77 @@
+# Receive and transmit logic
+
+## Design
+
+The logic is two tops on two chiplets. `armorlane_tx` holds the 16:8 gearboxes and the mode register.
+`armorlane_rx` holds, for each of the 16 wires, a 4-entry FIFO from `ck4` to `ck250` (`armorlane_rx_fifo`) and the
+word path with its checker and counters (`armorlane_rx_lane`); then the training loops on the word clock
+(`armorlane_rx_train`), the sequencer and the register block on the APB clock, and the crossings between them. The
+README gives the register map and the training sequence; this record covers what sets the logic's size and depth.
+
+### The word path of one wire
+
+| Stage, on `ck125` | Holds | Feeds |
+|---|---|---|
+| `word_now`, `word_before` | the last two received words | the rotation, the checker, the ones counts |
+| `rotated` | the word at the wire's rotation, registered | the framing and marker compares, the whole-word delay |
+| `delayed[0]`, `delayed[1]` | the rotated word one and two words back | `word_out` at word delays 1 and 2 |
+| `mismatch` | PRBS7 recurrence misses or ends of eight equal bits, one bit a received bit | `error_sum` |
+| `error_sum`, `even_ones`, `odd_ones` | the mismatch word's bit count; each slicer's ones of the word before | the window counters |
+| `error_count`, `ones_even`, `ones_odd` | sums over the training's window | `armorlane_rx_train` |
+
+Compare, count and add each take a word, so a counter sees a word two words after `word_now` held it. The training
+settles each window two words longer (9 words, then 8 counted, or 1 in a coarse trial), so a window counts the
+same words as before the pipeline: the 8 words from 7 to 14 words after the window starts. The framing compare
+reads the registered rotated word, so the alignment waits two words at each rotation and locks where two
+successive words match. Training asks for word delays of 0 to 2 only, since it counts marker arrivals over three
+words, so the lane keeps two delayed words; a word delay of 3 gives the same word as 2.
+
+### The offset search engine
+
+Offset calibration runs one wire at a time through one engine: the search and best codes and best distances of the
+wire's two slicers (36 flip-flops) and its coarse codes (10). A wire's searches take 306 word clocks, so the
+calibration takes 512 + 16 x 306 + 2 = 5,410 word clocks, 43.3 us, against 780 (6.2 us) with a search for every
+slicer at once. The deskew sweep stays parallel: stepped over the wires it would take 16 sweeps of about 2,300 word
+clocks each.
+
+## Size
+
+Cell counts from `make cells` (Yosys 0.69, `synth`, then `dfflibmap` and `abc` onto sky130_fd_sc_hd at tt; this is
+not the flow's synthesis, whose count is in the flow table below). Before is the RTL of 41cd9e0, after is the RTL
+of 32da69a.
+
+| Part | Before | After | Instances |
+|---|---|---|---|
+| `armorlane_rx_lane` | 721 | 741 | 16 |
+| `armorlane_rx_fifo` | 138 | 138 | 16 |
+| `armorlane_rx_train` | 13,887 | 8,727 | 1 |
+| `armorlane_rx_registers` | 2,527 | 2,666 | 1 |
+| `armorlane_rx_sequencer` | 306 | 306 | 1 |
+| `armorlane_rx`, flattened | 31,493 | 26,543 | |
+| `armorlane_tx` | | 1,833 | |
+
+The shared engine took 5,160 cells out of the training block. The pipelines added 45 flip-flops a wire (the
+rotated word, the mismatch word, the bit count and the ones counts) and the dropped third delayed word took 16
+away. The register block selects a wire's fields by compare instead of a shifter over the whole field; alone it
+maps to 139 more cells, in the flattened top to 104 fewer. The receive top stays above the 21,000 cells that the
+plan aimed at: the training block keeps about 83 flip-flops a wire (delay code and target, both trims, coarse
+code, the deskew run and window, rotation, word delay, marker and flags) and their next-state logic.
+
+## Flow
+
+Not run on this RTL yet.
+
+## Bench
+
+`benches/logic.py` runs the cocotb cases on Icarus around the receiver model (README, "Logic"). The case
+`count_window` trains a lane with two wires whose eyes are closed (random bits) and watches three wires: at every
+one of the 128 sweep windows it sums the checker errors of the words that `word_now` held from 7 to 14 words after
+the window started, by the checker's definition written again in Python, and compares the sum with the lane's
+count read in the word after the window ends. Under the RTL of 32da69a it passes (384 windows, none wrong). With the
+training's pipeline allowance at 1 word (a count read a word early) or 3 words (a word late), applied to a copy,
+279 and more of the 384 windows differ and the case fails. A framing flag read a word early stops every wire from
+locking, which `training_converges` catches; a framing flag read a word late only slows the alignment, and no
+case catches it.
+
+The logic fault `tests/faults/rx_checker_no_runs.patch` drops the runs from the registered mismatch word. Applied to
+a copy of 32da69a, the stuck-wire case fails.
