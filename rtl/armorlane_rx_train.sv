@@ -71,7 +71,7 @@ module armorlane_rx_train #(
         CAL_TRIAL, CAL_DECIDE, CHECK_TRIAL, CHECK_DECIDE, CAL_END,
         SWEEP_HOME, SWEEP_UPDATE, SWEEP_CENTRE, SWEEP_RAMP,
         ALIGN_ROTATE, ALIGN_CHECK, ALIGN_SWEPT, MARK_START, MARK_WAIT, MARK_COLLECT, MARK_DELAY,
-        MEASURE_SETTLE, MEASURE_COUNT, FINISH
+        MEASURE_SETTLE, MEASURE_COUNT, MEASURE_READ, FINISH
     } state_t;
 
     state_t state, return_state;
@@ -113,16 +113,22 @@ module armorlane_rx_train #(
         return code;
     endfunction
 
-    // Ones of the wire under calibration in the last window, even slicer low
-    logic [13:0] wire_ones;
+    // Ones of the wire under calibration, even slicer low, registered so that a decision starts from a flip-flop;
+    // the window's read word gives the register the finished counts
+    logic [13:0] selected_ones, wire_ones;
     logic [4:0]  both_ones;
     logic [6:0]  side_ones;
     logic [11:0] distance, check_codes;
 
     always_comb begin
-        wire_ones = '0;
+        selected_ones = '0;
         for (int w = 0; w < WIRES; w++)
-            if (cal_wire == WIRE_BITS'(w)) wire_ones = {ones_odd[7*w +: 7], ones_even[7*w +: 7]};
+            if (cal_wire == WIRE_BITS'(w)) selected_ones = {ones_odd[7*w +: 7], ones_even[7*w +: 7]};
+    end
+
+    always_ff @(posedge clock or posedge reset) begin
+        if (reset) wire_ones <= '0;
+        else       wire_ones <= selected_ones;
     end
 
     assign both_ones   = 5'(wire_ones[6:0] + wire_ones[13:7]);
@@ -288,7 +294,7 @@ module armorlane_rx_train #(
 
                 LOAD_WAIT: if (all_arrived) state <= FINISH;
 
-                // Window of SETTLE_WORDS then COUNT_WORDS counted words
+                // Window of SETTLE_WORDS then COUNT_WORDS counted words, then a word to read the counts
                 MEASURE_SETTLE: begin
                     if (timer == 8'd0) begin
                         timer <= single_word ? 8'd0 : 8'(COUNT_WORDS - 1);
@@ -297,9 +303,11 @@ module armorlane_rx_train #(
                 end
 
                 MEASURE_COUNT: begin
-                    if (timer == 8'd0) state <= return_state;
+                    if (timer == 8'd0) state <= MEASURE_READ;
                     else timer <= timer - 8'd1;
                 end
+
+                MEASURE_READ: state <= return_state;
 
                 // Calibration low-pass settling
                 CAL_SETTLE: begin

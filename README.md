@@ -134,10 +134,10 @@ as PRBS7. Offset calibration runs in three steps:
 
 The word that a lane's counters see is two words old (the checker's mismatch word and its bit count are each
 registered before the add), so every trial waits two more words before its count and counts the same words as the
-7 and 8 above. A wire's searches take 306 word clocks, and offset calibration takes about 5,410 word clocks
-(43.3 us): the settling wait and sixteen wires in turn. TIMEOUT counts APB clocks in each waiting state, so a
-value you write must cover 43.3 us at your APB clock, 2,170 clocks at 50 MHz; the reset value covers it at APB
-clocks up to 1.5 GHz.
+7 and 8 above; one more word after the count lets the training read it from a register. A wire's searches take 326
+word clocks, and offset calibration takes about 5,730 word clocks (45.8 us): the settling wait and sixteen wires in
+turn. TIMEOUT counts APB clocks in each waiting state, so a value you write must cover 45.8 us at your APB clock,
+2,300 clocks at 50 MHz; the reset value covers it at APB clocks up to 1.4 GHz.
 
 Each coarse search balances one slicer, and the two slicers of a wire differ by their own offsets, so the midpoint
 leaves each slicer's fine trim half that difference plus up to one coarse unit, or one and a half units where the
@@ -147,8 +147,8 @@ OFFSET_FLAGS.
 
 Deskew then moves every wire's delay code from 0 to 127 one step per word clock, counts checker errors over 128
 bits at each code, and moves to the centre of the widest error-free window, again one step per word clock. It runs
-on all wires at once, 18 word clocks a code (9 to settle, 8 counted, 1 to decide): about 2,300 word clocks
-(18.4 us) for the sweep.
+on all wires at once, 19 word clocks a code (9 to settle, 8 counted, 1 to read, 1 to decide): 2,432 word clocks
+(19.5 us) for the sweep.
 
 If you find COARSE_FLAGS set on many wires, first check that the far transmitter sent PRBS7 through calibration. A
 far transmitter that is idle or sends a constant gives the low-pass its idle level, which lies about half the

@@ -21,7 +21,9 @@ README gives the register map and the training sequence; this record covers what
 
 Compare, count and add each take a word, so a counter sees a word two words after `word_now` held it. The training
 settles each window two words longer (9 words, then 8 counted, or 1 in a coarse trial), so a window counts the
-same words as before the pipeline: the 8 words from 7 to 14 words after the window starts. The framing compare
+same words as before the pipeline: the 8 words from 7 to 14 words after the window starts. A read word follows
+the count, in which the training registers the ones counts of the wire under calibration, so that each search
+decision starts from a flip-flop rather than behind a 16-way select. The framing compare
 reads the registered rotated word, so the alignment waits two words at each rotation and locks where two
 successive words match. Training asks for word delays of 0 to 2 only, since it counts marker arrivals over three
 words, so the lane keeps two delayed words; a word delay of 3 gives the same word as 2.
@@ -29,10 +31,10 @@ words, so the lane keeps two delayed words; a word delay of 3 gives the same wor
 ### The offset search engine
 
 Offset calibration runs one wire at a time through one engine: the search and best codes and best distances of the
-wire's two slicers (36 flip-flops) and its coarse codes (10). A wire's searches take 306 word clocks, so the
-calibration takes 512 + 16 x 306 + 2 = 5,410 word clocks, 43.3 us, against 780 (6.2 us) with a search for every
-slicer at once. The deskew sweep stays parallel: stepped over the wires it would take 16 sweeps of about 2,300 word
-clocks each.
+wire's two slicers (36 flip-flops), its coarse codes (10) and the registered ones counts of the wire (14). A
+wire's searches take 326 word clocks, so the calibration takes 512 + 16 x 326 + 2 = 5,730 word clocks, 45.8 us,
+against 780 (6.2 us) with a search for every slicer at once. The deskew sweep stays parallel: stepped over the
+wires it would take 16 sweeps of 2,432 word clocks each.
 
 ## Size
 
