@@ -419,3 +419,44 @@ here so far; Z1 to Z6 and Z8 are not entered yet and stand open.
        28 um, which gives 491 MHz and 8.42 dB on the extraction (``doc/blocks/frontend.md``).
      - ``tia_bandwidth`` and ``tia_loss`` on the extraction at tt in every CI run, and the record's table of node
        capacitance.
+
+Review of the plan for the routed logic
+---------------------------------------
+
+One reviewer read the changed plan (the receive logic pipelined and shrunk so that both tops route clean in CI)
+against the specification and the built RTL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The cell budget was below the logic that stays per wire: the wires' lanes and FIFOs, the registers and the
+       top's own logic come to about 17,550 cells before any training logic, so the receive top cannot go under
+       about 21,000.
+     - Serious
+     - The budget is about 21,000 cells, set from a synthesis of what stays. The receive top maps to 26,710 cells
+       in ``make cells`` (31,493 before), the training block to 8,647 (13,887); the record gives each part before
+       and after (``doc/blocks/logic.md``). It stays above the aim: the training block keeps about 83 flip-flops a
+       wire with their next-state logic.
+     - ``make cells`` and the flow's own count in the logic record; the flow's CPU time in CI.
+   * - L2
+     - A deskew engine shared over the wires costs sixteen sweeps (278 us), which breaks the time-outs, for about
+       6 % of the cells.
+     - Serious
+     - Deskew stays parallel. Only the offset search shares one engine, stepped over the wires: 45.8 us of
+       calibration, 2,300 APB clocks at 50 MHz, which the README gives with TIMEOUT.
+     - The logic bench's cases with their time-outs: ``flag_transmitter_idle_in_calibration`` calibrates under a
+       TIMEOUT of 4,096 APB clocks (81.9 us) and ends in its flags, not a time-out; ``training_converges`` runs at
+       the reset TIMEOUT around the model at tt, ss and ff.
+   * - L3
+     - Pipelining the error count removes the line that the logic fault patches.
+     - Minor
+     - The patch drops the runs from the registered mismatch word instead.
+     - The fault in CI; on a copy of 32da69a with the patch the stuck-wire case fails.
+

@@ -40,24 +40,25 @@ wires it would take 16 sweeps of 2,432 word clocks each.
 
 Cell counts from `make cells` (Yosys 0.69, `synth`, then `dfflibmap` and `abc` onto sky130_fd_sc_hd at tt; this is
 not the flow's synthesis, whose count is in the flow table below). Before is the RTL of 41cd9e0, after is the RTL
-of 32da69a.
+of 6c2f09f.
 
 | Part | Before | After | Instances |
 |---|---|---|---|
 | `armorlane_rx_lane` | 721 | 741 | 16 |
 | `armorlane_rx_fifo` | 138 | 138 | 16 |
-| `armorlane_rx_train` | 13,887 | 8,727 | 1 |
+| `armorlane_rx_train` | 13,887 | 8,647 | 1 |
 | `armorlane_rx_registers` | 2,527 | 2,666 | 1 |
 | `armorlane_rx_sequencer` | 306 | 306 | 1 |
-| `armorlane_rx`, flattened | 31,493 | 26,543 | |
+| `armorlane_rx`, flattened | 31,493 | 26,710 | |
 | `armorlane_tx` | | 1,833 | |
 
-The shared engine took 5,160 cells out of the training block. The pipelines added 45 flip-flops a wire (the
+The shared engine took 5,240 cells out of the training block. The pipelines added 45 flip-flops a wire (the
 rotated word, the mismatch word, the bit count and the ones counts) and the dropped third delayed word took 16
 away. The register block selects a wire's fields by compare instead of a shifter over the whole field; alone it
-maps to 139 more cells, in the flattened top to 104 fewer. The receive top stays above the 21,000 cells that the
-plan aimed at: the training block keeps about 83 flip-flops a wire (delay code and target, both trims, coarse
-code, the deskew run and window, rotation, word delay, marker and flags) and their next-state logic.
+maps to 139 more cells, in the flattened top to 104 fewer (both on the RTL of 32da69a). The receive top stays
+above the 21,000 cells that the plan aimed at: the training block keeps about 83 flip-flops a wire (delay code
+and target, both trims, coarse code, the deskew run and window, rotation, word delay, marker and flags) and their
+next-state logic, of which the deskew run and window alone are about 230 cells a wire.
 
 ## Flow
 
