@@ -104,10 +104,10 @@ def launch_text(value):
 
 
 def run_launches(config, corner, launches, out, jobs):
-    """Pass or fail of 128 PRBS7 bits at each launch (ns after the nominal ck250 edge), and the ck250 pin delay."""
+    """Pass or fail of 128 PRBS7 bits, and the ck250 pin's delay, at each launch (ns after the nominal ck250 edge)."""
     texts = [launch_text(value) for value in launches]
     runs = signoff_sim(config, "tx", [corner], out, jobs, sweep="launch=" + ",".join(texts))
-    passed, delays = {}, []
+    passed, delays = {}, {}
     for value, text in zip(launches, texts):
         path = runs / f"{corner}_launch_{text}" / "run.log"
         compared, errors, delay = need(printed_figures(path), ["bits_compared", "bit_errors", "ck250_delay_ps"],
@@ -115,10 +115,8 @@ def run_launches(config, corner, launches, out, jobs):
         if compared < 127:
             raise MeasureError(f"{path}: {compared:.0f} bits compared")
         passed[value] = errors == 0
-        delays.append(delay)
-    if max(delays) - min(delays) > 1:
-        raise MeasureError(f"ck250 pin delay moves with the launch at {corner}: {min(delays)} to {max(delays)} ps")
-    return passed, sum(delays) / len(delays)
+        delays[value] = delay / 1000
+    return passed, delays
 
 
 def edges(passed):
@@ -138,27 +136,31 @@ def edges(passed):
 
 
 def serializer_window(config, corner, jobs):
-    """Earliest and latest data change after the ck250 pin edge that still sends every bit, with the failing ends."""
+    """Earliest and latest data change after the ck250 pin edge that still sends every bit, with the failing ends.
+
+    Data switching near the clock moves the ck250 pin by a picosecond or two, so each launch counts from its own
+    run's pin edge."""
     folder = WORK / f"tx_{corner}"
     log(f"serializer window at {corner}: coarse grid of {len(COARSE_LAUNCH_NS)} launches")
-    passed, delay_ps = run_launches(config, corner, COARSE_LAUNCH_NS, folder / "round0", jobs)
+    passed, delays = run_launches(config, corner, COARSE_LAUNCH_NS, folder / "round0", jobs)
     early, late = edges(passed)
     for round_number in range(1, REFINE_ROUNDS + 1):
         points = []
         for low, high in (early, late):
             step = (high - low) / (REFINE_POINTS + 1)
             points += [low + step * (k + 1) for k in range(REFINE_POINTS)]
-        more, delay_again = run_launches(config, corner, points, folder / f"round{round_number}", jobs)
-        if abs(delay_again - delay_ps) > 1:
-            raise MeasureError(f"ck250 pin delay differs between rounds at {corner}")
+        more, more_delays = run_launches(config, corner, points, folder / f"round{round_number}", jobs)
         passed.update(more)
+        delays.update(more_delays)
         early, late = edges(passed)
         log(f"  {corner} round {round_number}: earliest launch between {early[0]:.3f} and {early[1]:.3f} ns, "
             f"latest between {late[0]:.3f} and {late[1]:.3f} ns")
-    delay = delay_ps / 1000
-    return {"earliest": early[1] - delay, "earliest_fails": early[0] - delay,
-            "latest": late[0] - delay, "latest_fails": late[1] - delay, "ck250_pin": delay,
-            "runs": len(passed)}
+    spread = max(delays.values()) - min(delays.values())
+    if spread > 0.01:
+        raise MeasureError(f"the ck250 pin moves by {spread * 1000:.1f} ps with the launch at {corner}")
+    return {"earliest": early[1] - delays[early[1]], "earliest_fails": early[0] - delays[early[0]],
+            "latest": late[0] - delays[late[0]], "latest_fails": late[1] - delays[late[1]],
+            "ck250_pin": sum(delays.values()) / len(delays), "ck250_spread": spread, "runs": len(passed)}
 
 
 # Transmit clocks
@@ -228,8 +230,8 @@ def write_table(path, commit, changed, serializer, clocks, demux, command):
             f"set boundary(serializer_earliest_{corner}) {window['earliest']:.3f}"
             f" ;# {window['earliest_fails']:.3f} failed",
             f"set boundary(serializer_latest_{corner}) {window['latest']:.3f}"
-            f" ;# {window['latest_fails']:.3f} failed, ck250 pin {window['ck250_pin']:.3f} after its nominal edge,"
-            f" {window['runs']} runs",
+            f" ;# {window['latest_fails']:.3f} failed; ck250 pin {window['ck250_pin']:.3f} after its nominal edge"
+            f" (within {window['ck250_spread'] * 1000:.1f} ps), {window['runs']} runs",
         ]
     lines += ["", "# Transmit ck125 rising after ck250 rising at the logic's pins (benches/tx_clocks.sp)"]
     lines += [f"set boundary(tx_ck125_lag_{corner}) {clocks[corner]['rise']:.3f}"
