@@ -30,6 +30,10 @@ COARSE_LAUNCH_NS = [0.5 * step for step in range(9)]
 REFINE_POINTS = 4
 REFINE_ROUNDS = 2
 
+# what the measurements read
+MEASURED_SOURCES = ["circuits", "benches/tx.sp", "benches/tx_clocks.sp", "benches/corner.py", "tests/test_demux.py",
+                    "measure", "flow/boundary_windows.py", LIMITS]
+
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)$")
 
 
@@ -204,8 +208,7 @@ def source_state():
                             text=True).stdout.strip()
     if not commit:
         raise MeasureError("no git commit to name")
-    changed = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "benches", "tests/test_demux.py",
-                              "flow/boundary_windows.py", LIMITS], cwd=ROOT, capture_output=True,
+    changed = subprocess.run(["git", "status", "--porcelain", "--", *MEASURED_SOURCES], cwd=ROOT, capture_output=True,
                              text=True).stdout.split("\n")
     changed = [line[3:] for line in changed if line.strip()]
     return commit, changed
