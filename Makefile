@@ -13,7 +13,7 @@ EXTRACTION := build/layout/rx_frontend.spice
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup channel lane model match tia ctle deskew offset clock offset200 crossings test signoff pending tables budget train layout datasheet clean
+.PHONY: setup channel lane model match tia ctle deskew offset clock offset200 crossings test signoff pending tables budget train flow windows layout datasheet clean
 
 # Python environment
 $(VENV)/stamp: requirements.txt
@@ -87,6 +87,14 @@ budget: $(VENV)/stamp
 # Logic bench and its training trace
 train: $(VENV)/stamp
 	$(PY) benches/logic.py --corners $(foreach corner,ss ff tt,tests/cases/parameters_$(corner).json) --plot doc/figures/training_trace.png
+
+# The kit's OpenROAD flow on both logic tops, side by side with two threads each, and its figures
+flow: $(VENV)/stamp
+	$(PY) benches/flow.py
+
+# The flow's boundary windows, measured on transistors at ss and ff, into flow/boundary_windows.tcl
+windows: $(VENV)/stamp
+	$(PY) flow/boundary_windows.py
 
 # Not built yet; each stands in signoff/pending
 tables datasheet:
