@@ -25,10 +25,15 @@ export FAST_LIB_FILES = $(SKY130_LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export ABC_CLOCK_PERIOD_IN_PS = 4000
 export ADDER_MAP_FILE :=
 
-# Repair margins
+# Repair margins: setup is repaired past zero, since the routed parasitics move the slack by a few tens of ps
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.15
 export TNS_END_PERCENT = 100
+
+# Clock trees: larger sink clusters give the word clock's tree one level less, which the gearbox's path from ck125
+# to ck250 needs
+export CTS_CLUSTER_SIZE = 40
+export CTS_CLUSTER_DIAMETER = 120
 
 # Port budgets follow the built tree: timing repair after the tree runs in POST_CTS_TCL
 export SKIP_CTS_REPAIR_TIMING = 1
