@@ -25,6 +25,11 @@ export FAST_LIB_FILES = $(SKY130_LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export ABC_CLOCK_PERIOD_IN_PS = 4000
 export ADDER_MAP_FILE :=
 
+# Cells: from select, sky130's mux2 and mux4 are slow at the slow corner (about 0.75 ns for mux2_2 and over 1.2 ns
+# for mux4_2), which synthesis against the typical library does not weigh; and-or gates and mux2i take their place
+export DONT_USE_CELLS = sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__mux2_2 sky130_fd_sc_hd__mux2_4 sky130_fd_sc_hd__mux2_8 \
+    sky130_fd_sc_hd__mux4_1 sky130_fd_sc_hd__mux4_2 sky130_fd_sc_hd__mux4_4
+
 # Repair margins: setup is repaired past zero, since the routed parasitics move the slack by a few tens of ps
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.15

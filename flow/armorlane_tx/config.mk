@@ -1,8 +1,8 @@
 # armorlane transmit logic in the kit's flow
 export DESIGN_NAME = armorlane_tx
 
-# Floorplan: about 2,000 cells, room for the port spread of 470 pins
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.55
+# Floorplan: about 2,000 cells packed closely, so that the gearbox's select net and the clock trees stay short
+export CORE_UTILIZATION = 55
+export PLACE_DENSITY = 0.70
 
 include $(dir $(lastword $(MAKEFILE_LIST)))../common.mk
