@@ -40,6 +40,9 @@ export TNS_END_PERCENT = 100
 export CTS_CLUSTER_SIZE = 40
 export CTS_CLUSTER_DIAMETER = 120
 
+# Global routing's layer capacities
+export FASTROUTE_TCL = $(ARMORLANE_ROOT)/flow/fastroute.tcl
+
 # Port budgets follow the built tree: timing repair after the tree runs in POST_CTS_TCL
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(ARMORLANE_ROOT)/flow/post_cts.tcl
