@@ -43,6 +43,9 @@ export CTS_CLUSTER_DIAMETER = 120
 # Global routing's layer capacities
 export FASTROUTE_TCL = $(ARMORLANE_ROOT)/flow/fastroute.tcl
 
+# Antenna diodes with a margin before detailed routing
+export PRE_DETAIL_ROUTE_TCL = $(ARMORLANE_ROOT)/flow/pre_detail_route.tcl
+
 # Port budgets follow the built tree: timing repair after the tree runs in POST_CTS_TCL
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(ARMORLANE_ROOT)/flow/post_cts.tcl

@@ -467,6 +467,22 @@ sampling offsets.
   its limit on two cores. The benches now simulate the extraction with parallel fingers merged
   (`layout/merge_fingers.py`), which gave Magic's netlist's match figures to five digits.
 
+**Receive logic in the flow** (`doc/blocks/logic.md`, `flow/`)
+
+- The receive top of c1a100d (31,493 cells in `make cells`) missed setup at the slow corner by 2.47 ns on 17-cell
+  paths and did not finish detailed routing in a trial outside the project. The error count now takes a registered
+  mismatch word and a registered bit count, the rotated word is registered before the framing and marker
+  compares, and the offset search is one engine stepped over the wires: 26,710 cells.
+- The first route of the pipelined top (32da69a, in a design-time run of `flow/run.sh` with 40 % utilisation)
+  still missed setup by 0.08 ns after repair, on the engine's decisions: a 16-way select of the wire's ones counts,
+  the imbalance and the compare with the best distance in one word. The training now registers the selected counts
+  in a read word after each window; the next run (6c2f09f) closed with +0.31 ns.
+- Detailed routing of that first run began with 17,219 violations, mostly shorts on met1, and took 65 CPU minutes
+  to reach none, 116 with the antenna repair after it. Global routing now offers less of met1 and met2
+  (`flow/fastroute.tcl`), which moved about a third of the wire to met3 and met4: 11,353 violations in the first
+  pass and 40 CPU minutes to none. The repair of antennas after detailed routing then routed twice more (61
+  violations, then 1), another 43 CPU minutes.
+
 **Transmitter** (`doc/blocks/tx.md`)
 
 - The first divider was clocked by the buffered `ck1gb`, so the 1 Gb/s data changed inside the next `ck1g` high
