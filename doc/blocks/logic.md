@@ -62,7 +62,26 @@ next-state logic, of which the deskew run and window alone are about 230 cells a
 
 ## Flow
 
-Not run on this RTL yet.
+`flow/run.sh` runs the kit's stock OpenROAD flow (platform sky130hd) on each top in `build/flow/TOP`, two threads a
+top, with `CORNERS = slow fast` (ss_100C_1v60 and ff_n40C_1v95), the 5 % derate in each top's SDC, the port
+budgets set after the clock tree (`flow/post_cts.tcl`), the crossings bounded by `set_max_delay` with
+`set_false_path -hold`, and the boundary windows from `flow/boundary_windows.tcl`. Global routing offers 0.6 of
+met1 and 0.3 of met2 (`flow/fastroute.tcl`), and antenna diodes go in with a 30 % margin before detailed routing
+(`flow/pre_detail_route.tcl`). The bench `flow` (`benches/flow.py`) prints the worst of both tops.
+
+Runs of the receive top. CPU minutes are the sum of the flow's own step times; the trials ran in folders outside
+the project, several at once on this machine.
+
+| Run | RTL | Settings | Standard cells placed | Setup at slow | Hold at fast | Route violations | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| design-time trial | 32da69a | 40 % utilisation, density 0.55, stock global routing (0.2 on every layer) | 36,780 | -0.084 ns | +0.065 ns | 0 (17,219 after the first pass) | 146 |
+| design-time trial | 6c2f09f | 35 %, density 0.50, pins grouped by wire, met1 0.6 and met2 0.3 | 38,663 | +0.306 ns | +0.076 ns | 0 (11,353) | 107 |
+| the flow work's trial | 32da69a | as above with mux2 and mux4 cells excluded, met1 0.5 and met2 0.4 | 38,554 | +0.232 ns | +0.051 ns | 0 | 115 |
+| design-time trial, stopped | 6c2f09f | 35 %, met1 0.6 and met2 0.3, diodes before detailed routing | | | | 0 in the first detailed pass (23 minutes against 33), 50 antenna violations after it | |
+
+Of the 107 CPU minutes of the second trial, detailed routing took 83: about 40 for its first pass and 43 for two
+more passes that repaired 61 antenna violations and then 1. Global routing took 13 (5 of them pin access),
+placement 6 and the clock tree 1.6. The aim of about 30 CPU minutes for both tops is far off at this size.
 
 ## Bench
 
