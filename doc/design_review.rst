@@ -397,8 +397,8 @@ the CTLE, the offsets, the forwarded clock and the model are answered here.
 Review of the narrow stage, the mission-path offsets and the corners
 ---------------------------------------------------------------------
 
-One reviewer read the landed circuits, decks and lanes. Only the case that the drawn front end answers is entered
-here so far; Z1 to Z6 and Z8 are not entered yet and stand open.
+One reviewer read the landed circuits, decks and lanes. The cases that the drawn front end and the routed logic
+answer are entered here so far; Z1 to Z5 and Z8 are not entered yet and stand open.
 
 .. list-table::
    :header-rows: 1
@@ -409,6 +409,18 @@ here so far; Z1 to Z6 and Z8 are not entered yet and stand open.
      - Severity
      - Fix
      - Covered by
+   * - Z6
+     - The receive logic neither closed timing nor routed within CI's time: 30,830 cells, setup missed by 2.47 ns
+       at the slow corner on 17-cell paths, detailed routing at 19,773 violations after two passes.
+     - Serious
+     - The error count takes a registered mismatch word and a registered bit count, the rotated word is registered
+       before its compares, and the offset search is one engine stepped over the wires, which decides from
+       registered counts: 26,710 cells in ``make cells``. Port budgets follow the tree (``flow/post_cts.tcl``),
+       global routing offers less of met1 and met2, and diodes go in before detailed routing. Design-time runs
+       closed the receive top with +0.31 ns of setup and +0.08 ns of hold and no route violation, but in about 107
+       CPU minutes, not 20 (``doc/blocks/logic.md``).
+     - The four flow rows in CI (``flow`` bench) and the flow's CPU time in the logic record; ``ci_time`` in
+       ``signoff/pending`` while the CPU time stays far above the aim.
    * - Z7
      - The first stage's rows leave about 200 fF for wiring at tia_out: 300 fF more there took the match deck to
        527 MHz and 9.31 dB at tt, outside both rows.
