@@ -89,7 +89,8 @@ placement 6 and the clock tree 1.6. The aim of about 30 CPU minutes for both top
 `count_window` trains a lane with two wires whose eyes are closed (random bits) and watches three wires: at every
 one of the 128 sweep windows it sums the checker errors of the words that `word_now` held from 7 to 14 words after
 the window started, by the checker's definition written again in Python, and compares the sum with the lane's
-count read in the word after the window ends. Under the RTL of 32da69a it passes (384 windows, none wrong). With the
+count read in the word after the window ends. Under the RTL of 32da69a it passes (384 windows, none wrong), and the
+whole bench passes on the RTL of 6c2f09f (14 cases and training_converges at tt, ss and ff, 265 s). With the
 training's pipeline allowance at 1 word (a count read a word early) or 3 words (a word late), applied to a copy,
 279 and more of the 384 windows differ and the case fails. A framing flag read a word early stops every wire from
 locking, which `training_converges` catches; a framing flag read a word late only slows the alignment, and no
