@@ -215,6 +215,7 @@ circuits and layout are those of bca4a5f.
 | Slicer offset after trim on the mission path, worst of 30 mismatch samples | 12 mV or less | 4.67 mV, no slicer flagged | | | | | `offset` |
 | Slicer offset before trim, sigma of 30 samples (printed) | | 53.8 mV | | | | | `offset` |
 | Logic bench failures, calibrations flagged, unknown outputs after reset | 0, 1 or more, 0 | 0, 6, 0 | | | | | `logic` |
+| Logic flow, worst of both tops: setup slack at slow, hold slack at fast, route violations, derate (clean-clone CI of e7f1621 on six cores) | 0 ns or more, 0 ns or more, 0, 5 % | +0.260 ns, +0.055 ns, 0, 5 % | | | | | `flow` |
 | rx_frontend DRC errors, LVS, area | 0, match | 0 errors in Magic and KLayout, LVS match, 15,562 um² | | | | | `signoff/rx_frontend.toml` |
 
 The first stage's rows are the specification's nominal figures and are held at tt; the other columns show how the
