@@ -124,8 +124,10 @@ A second reading of the plan found three more cases.
      - Serious
      - ``rx_demux`` changes ``q`` after ``ck4`` rises and the FIFO captures on ``ck4`` falling; the transmit RTL
        launches on ``ck250`` rising into the serializer's stated window.
-     - The demux test checks the window at tt; the lane captures on ``ck4`` falling. The flow's constraints from
-       the simulated delays are later work. Pending.
+     - The demux test checks the window at tt; the lane captures on ``ck4`` falling. ``make windows`` measures the
+       demux's ``q`` window after ``ck4``, the serializer's input window after ``ck250``, the transmit ``ck125``
+       lag and the ``rx_div`` skew at ss and ff into ``flow/boundary_windows.tcl`` (commit 8a01215), which both
+       tops' constraints read; the ``flow`` bench's slack rows in CI.
 
 Review of the first lane
 ------------------------
