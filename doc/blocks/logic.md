@@ -78,11 +78,16 @@ the project, several at once on this machine.
 | design-time trial | 6c2f09f | 35 %, density 0.50, pins grouped by wire, met1 0.6 and met2 0.3 | 38,663 | +0.306 ns | +0.076 ns | 0 (11,353) | 107 |
 | the flow work's trial | 32da69a | as above with mux2 and mux4 cells excluded, met1 0.5 and met2 0.4 | 38,554 | +0.232 ns | +0.051 ns | 0 | 115 |
 | clean-clone CI of e7f1621, cores 2 to 7 | 6c2f09f | as landed: 35 %, density 0.50, pins grouped, mux2 and mux4 excluded, met1 0.6 and met2 0.3, diodes before detailed routing | 38,508 (25,749 after synthesis), 305,671 um², 41.2 % | +0.260 ns | +0.055 ns | 0 (53, then 3 antenna violations repaired by two more passes) | 104 |
+| design-time trial, `make flow` | 6c2f09f | as landed, with two sites of cell padding in global placement and one in detailed placement | | +0.389 ns | +0.069 ns | 0 | 77 |
 | design-time trial, stopped | 6c2f09f | 35 %, met1 0.6 and met2 0.3, diodes before detailed routing | | | | 0 in the first detailed pass (23 minutes against 33), 50 antenna violations after it | |
 
 Of the 107 CPU minutes of the second trial, detailed routing took 83: about 40 for its first pass and 43 for two
 more passes that repaired 61 antenna violations and then 1. Global routing took 13 (5 of them pin access),
 placement 6 and the clock tree 1.6. The aim of about 30 CPU minutes for both tops is far off at this size.
+
+The padding landed after the CI run of e7f1621: spread cells leave detailed routing fewer crowded pins, and the
+receive top fell from 115 to 77 CPU minutes in trials on the same RTL; the transmit top took 8.6 in the same
+`make flow`. The placed cell count and area of that trial were not kept. The next clean-clone CI gives them.
 
 The transmit top in the same CI run: 2,321 cells after synthesis, 3,206 placed, 28,439 um², 67.6 % utilisation,
 setup +0.263 ns at slow, hold +0.079 ns at fast, no route violation, 10.0 CPU minutes. Both tops ran side by side
