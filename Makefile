@@ -65,12 +65,15 @@ test: $(CHANNEL) $(EXTRACTION)
 	$(PY) -m pytest
 	$(MAKE) --no-print-directory signoff
 
-# The configurations run side by side, each line marked with its configuration
+# The configurations run side by side, each line marked with its configuration. Each has a new block store
+# (model/block_store.py), so the lane and model benches simulate a block deck once a corner.
 signoff: $(CHANNEL) $(EXTRACTION)
 	@pids=""; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
+	  store=$(CURDIR)/build/block_store/$$name; rm -rf $$store; \
 	  echo "== signoff run $$config"; \
-	  bash -o pipefail -c "signoff run $$config 2>&1 | sed -u 's/^/$$name: /'" & pids="$$pids $$!"; \
+	  ARMORLANE_BLOCK_STORE=$$store bash -o pipefail -c "signoff run $$config 2>&1 | sed -u 's/^/$$name: /'" & \
+	  pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	if [ $$status -ne 0 ]; then echo "== a signoff run failed"; exit 1; fi

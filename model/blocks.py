@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import waves  # noqa: E402
-from model import link, training  # noqa: E402
+from model import block_store, link, training  # noqa: E402
 
 UI = 500e-12
 PERIOD = 2 * UI
@@ -75,8 +75,20 @@ def cpu_of_children():
 
 
 def run_deck(folder, name, deck):
-    """Run one deck in batch mode; returns its output and the CPU seconds it took."""
+    """Run one deck in batch mode; returns its output and the CPU seconds it took.
+
+    Within a sign-off run a deck already run with the same text and included files comes from the block store,
+    at no CPU."""
     folder = Path(folder)
+    try:
+        stored = block_store.fetch(deck, name, folder)
+    except (block_store.StoreError, OSError) as error:
+        raise BlockError(f"{name}: {error}") from None
+    if stored is not None:
+        (folder / f"{name}.log").write_text(stored)
+        print(f"{TAG} {name}: the same deck already ran in this sign-off run; its output comes from the block store",
+              flush=True)
+        return stored, 0.0
     (folder / f"{name}.sp").write_text(deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
     before = cpu_of_children()
@@ -85,6 +97,10 @@ def run_deck(folder, name, deck):
     text = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(text)
     check_log(text, result.returncode, folder / f"{name}.log")
+    try:
+        block_store.keep(deck, name, folder, text, cpu)
+    except (block_store.StoreError, OSError) as error:
+        raise BlockError(f"{name}: {error}") from None
     return text, cpu
 
 

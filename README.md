@@ -310,6 +310,12 @@ give it the run's folder:
 
     .venv/bin/python benches/lane.py --analyse build/signoff/armorlane.sim.lane/spec/lane/tt --plot eye.png
 
+Under `make signoff` (and so `make test`), each configuration gets a new block store in `build/block_store/`
+(`model/block_store.py`): a block deck whose text, top-level netlist lines and reached subcircuits match one already
+run in that sign-off run takes its output from the store instead of simulating again, and prints so. The model bench
+thus reuses the lane bench's block simulations at each corner, and a fault planted in the transmitter simulates only
+the decks that reach it. A bench run on its own (`make model`, `signoff sim`) has no store.
+
 The parameter sets in `tests/cases/parameters_*.json` are written by `model/blocks.py` at each corner (each file
 says so) and let the logic bench train around the model of every corner without ngspice. They were made on the
 schematic of 74d62fb, before `rx_frontend` was drawn; the model and lane benches measure their own on the
