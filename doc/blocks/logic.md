@@ -89,6 +89,12 @@ The padding landed after the CI run of e7f1621: spread cells leave detailed rout
 receive top fell from 115 to 77 CPU minutes in trials on the same RTL; the transmit top took 8.6 in the same
 `make flow`. The placed cell count and area of that trial were not kept. The next clean-clone CI gives them.
 
+A trial with the diodes' margin before detailed routing raised from 30 to 60 % (`flow/pre_detail_route.tcl`,
+with the padding, RTL of 1ffff70) did not spare the passes after routing: the global routes held 750 antenna
+violations, repaired with 2,396 diodes and 800 jumpers, the first detailed pass took 56 CPU minutes against the
+21 of every step before it, and 18 antenna violations remained after it. The trial was stopped there and the
+margin stays at 30 %.
+
 The transmit top in the same CI run: 2,321 cells after synthesis, 3,206 placed, 28,439 um², 67.6 % utilisation,
 setup +0.263 ns at slow, hold +0.079 ns at fast, no route violation, 10.0 CPU minutes. Both tops ran side by side
 in 60 minutes of wall time there.
