@@ -324,7 +324,7 @@ extraction at every run.
 Bench times on one core, from the runs of bca4a5f on an otherwise idle machine: the lane bench about 6 minutes at
 tt and 10 at ff, of which about 3 are the block simulations (1.7 of them the slicer deck behind rx_s2d; the clock
 deck runs again where the chosen CTLE code is not 7) and under 1 the model and training; the model bench about 3;
-the logic bench about 5; the deskew bench 9 to 10; the offset bench about 0.6 a sample, 30 samples at tt; the clock
+the logic bench about 5; the deskew bench 9 to 10; the offset bench about 2.4 a sample, 30 samples at tt (a signoff sim of 918abdf on two idle cores); the clock
 bench about 0.3 a sample, 30 samples at tt; `tia`, `match`, `ctle`, `chain` and `frontend` a few seconds each; the
 drawing, DRC, LVS and extraction of `rx_frontend` under a minute. The clean-clone `.ci/run` of commit bca4a5f took
 70.9 minutes pinned to two cores (`taskset -c 0,1`: 2.3 of tests, 52.4 of the main phase of `signoff run` with the
@@ -332,4 +332,8 @@ crossings and `rx_frontend` configurations beside it, 15.7 of fault reruns) and 
 of the same machine at the same time (19.4 of main phase, 8.8 of fault reruns); its figures are the table's. The
 clean-clone run of da3b14b, whose changes after bca4a5f are records and the eye plot's label, took 28.8 minutes alone on eight cores (2.4 of tests, 15.9
 of main phase, 9.9 of fault reruns) with the same figures.
+With the logic's flow in it, CI no longer fits its time: the clean-clone run of 918abdf pinned to two cores did
+not finish within 120 minutes (stopped at 180 minutes in the receive top's detailed routing), and the run on the
+other six cores beside it took 132.0 minutes (5.7 of tests, 118.2 of main phase, 7.1 of fault reruns) with every
+flow row met; `ci_time` in `signoff/pending` gives the split.
 Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending`, which `make test` prints.

@@ -79,6 +79,7 @@ the project, several at once on this machine.
 | the flow work's trial | 32da69a | as above with mux2 and mux4 cells excluded, met1 0.5 and met2 0.4 | 38,554 | +0.232 ns | +0.051 ns | 0 | 115 |
 | clean-clone CI of e7f1621, cores 2 to 7 | 6c2f09f | as landed: 35 %, density 0.50, pins grouped, mux2 and mux4 excluded, met1 0.6 and met2 0.3, diodes before detailed routing | 38,508 (25,749 after synthesis), 305,671 um², 41.2 % | +0.260 ns | +0.055 ns | 0 (53, then 3 antenna violations repaired by two more passes) | 104 |
 | design-time trial, `make flow` | 6c2f09f | as landed, with two sites of cell padding in global placement and one in detailed placement | | +0.389 ns | +0.069 ns | 0 | 77 |
+| clean-clone CI of 918abdf, cores 2 to 7, beside a two-core CI run | 6c2f09f | as landed, with the padding | 38,929 (25,749 after synthesis), 306,921 um², 41.4 % | +0.389 ns | +0.069 ns | 0 (64, then 6 antenna violations repaired by two more passes) | 135 |
 | design-time trial, stopped | 6c2f09f | 35 %, met1 0.6 and met2 0.3, diodes before detailed routing | | | | 0 in the first detailed pass (23 minutes against 33), 50 antenna violations after it | |
 
 Of the 107 CPU minutes of the second trial, detailed routing took 83: about 40 for its first pass and 43 for two
@@ -87,7 +88,10 @@ placement 6 and the clock tree 1.6. The aim of about 30 CPU minutes for both top
 
 The padding landed after the CI run of e7f1621: spread cells leave detailed routing fewer crowded pins, and the
 receive top fell from 115 to 77 CPU minutes in trials on the same RTL; the transmit top took 8.6 in the same
-`make flow`. The placed cell count and area of that trial were not kept. The next clean-clone CI gives them.
+`make flow`. The placed cell count and area of that trial were not kept. In the clean-clone CI of 918abdf the same
+settings gave the same slacks but took 135 CPU minutes for the receive top (107 of them detailed routing) and 19.1
+for the transmit top (3,206 cells placed, 28,439 um², 67.6 %): with two CI runs, each top at two threads and
+other benches on the same cores, the flow's CPU time nearly doubles.
 
 A trial with the diodes' margin before detailed routing raised from 30 to 60 % (`flow/pre_detail_route.tcl`,
 with the padding, RTL of 1ffff70) did not spare the passes after routing: the global routes held 750 antenna
