@@ -2,8 +2,8 @@
 
 The lane bench and the model bench run the same block decks at a corner. Within one sign-off run, a deck whose
 text and included files are the same as one already run takes that run's output from the store instead of
-simulating again. The key is the deck's text with every include replaced by its content, so a patched circuit or
-another corner's header simulates afresh. The store exists only where ARMORLANE_BLOCK_STORE names its folder; the
+simulating again. The key holds the deck, the top-level lines of the files it includes and the subcircuits it
+reaches, so a patched circuit that a deck uses, or another corner's header, simulates afresh. The store exists only where ARMORLANE_BLOCK_STORE names its folder; the
 Makefile's signoff target sets it to a new folder for each configuration.
 """
 import hashlib
@@ -37,14 +37,8 @@ def kit_file(path):
 
 
 def logical_lines(text):
-    """Lines with continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+    """Lines with continuations joined, as model/blocks.py reads a netlist."""
+    return re.sub(r"\n\+", " ", text).splitlines()
 
 
 def instance_of(line):
@@ -120,13 +114,15 @@ def outputs(deck):
     return sorted(set(OUTPUT.findall(deck)))
 
 
-def fetch(deck, name, run_folder):
-    """Copy a stored result into run_folder and return its output text, or None on a miss or without a store."""
+def entry_of(deck, run_folder):
+    """The store entry that a deck run in run_folder would have, or None without a store."""
     store = folder()
-    if store is None:
-        return None
-    entry = store / key(deck, run_folder)
-    if not entry.is_dir():
+    return None if store is None else store / key(deck, run_folder)
+
+
+def fetch(entry, deck, name, run_folder):
+    """Copy a stored result into run_folder and return its output text, or None on a miss or without a store."""
+    if entry is None or not entry.is_dir():
         return None
     try:
         manifest = json.loads((entry / MANIFEST).read_text())
@@ -144,17 +140,15 @@ def fetch(deck, name, run_folder):
     return text
 
 
-def keep(deck, name, run_folder, text, cpu_s):
+def keep(entry, deck, name, run_folder, text, cpu_s):
     """Store a deck's passing result; a concurrent run that stored it first wins."""
-    store = folder()
-    if store is None:
+    if entry is None:
         return
-    store.mkdir(parents=True, exist_ok=True)
-    entry = store / key(deck, run_folder)
+    entry.parent.mkdir(parents=True, exist_ok=True)
     if entry.exists():
         return
     # Built beside the entry and renamed, so that a reader never sees half of one
-    staging = Path(tempfile.mkdtemp(prefix=".staging-", dir=store))
+    staging = Path(tempfile.mkdtemp(prefix=".staging-", dir=entry.parent))
     for file in outputs(deck):
         shutil.copyfile(Path(run_folder) / file, staging / file)
     (staging / "output.txt").write_text(text)

@@ -81,7 +81,8 @@ def run_deck(folder, name, deck):
     at no CPU."""
     folder = Path(folder)
     try:
-        stored = block_store.fetch(deck, name, folder)
+        entry = block_store.entry_of(deck, folder)
+        stored = block_store.fetch(entry, deck, name, folder)
     except (block_store.StoreError, OSError) as error:
         raise BlockError(f"{name}: {error}") from None
     if stored is not None:
@@ -98,7 +99,7 @@ def run_deck(folder, name, deck):
     (folder / f"{name}.log").write_text(text)
     check_log(text, result.returncode, folder / f"{name}.log")
     try:
-        block_store.keep(deck, name, folder, text, cpu)
+        block_store.keep(entry, deck, name, folder, text, cpu)
     except (block_store.StoreError, OSError) as error:
         raise BlockError(f"{name}: {error}") from None
     return text, cpu
