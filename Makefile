@@ -66,16 +66,25 @@ test: $(CHANNEL) $(EXTRACTION)
 	$(MAKE) --no-print-directory signoff
 
 # The configurations run side by side, each line marked with its configuration. Each has a new block store
-# (model/block_store.py), so the lane and model benches simulate a block deck once a corner.
+# (model/block_store.py), so the lane and model benches simulate a block deck once a corner. The logic flow, the
+# longest single run, starts at once beside them: signoff queues the flow bench after the simulations, and the bench
+# waits for this run (ARMORLANE_FLOW_RUN) instead of starting its own.
+FLOW_RUN := $(CURDIR)/build/flow
 signoff: $(CHANNEL) $(EXTRACTION)
-	@pids=""; for config in $(CONFIGS); do \
+	@rm -rf $(FLOW_RUN); mkdir -p $(FLOW_RUN); \
+	echo "== flow/run.sh, beside the configurations (build/flow/run.log)"; \
+	{ flow/run.sh >$(FLOW_RUN)/run.log 2>&1; echo $$? >$(FLOW_RUN)/run.status; } & \
+	flow=$$!; echo $$flow >$(FLOW_RUN)/run.pid; \
+	pids=""; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  store=$(CURDIR)/build/block_store/$$name; rm -rf $$store; \
 	  echo "== signoff run $$config"; \
-	  ARMORLANE_BLOCK_STORE=$$store bash -o pipefail -c "signoff run $$config 2>&1 | sed -u 's/^/$$name: /'" & \
+	  ARMORLANE_FLOW_RUN=$(FLOW_RUN) ARMORLANE_BLOCK_STORE=$$store \
+	    bash -o pipefail -c "signoff run $$config 2>&1 | sed -u 's/^/$$name: /'" & \
 	  pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	wait $$flow; \
 	if [ $$status -ne 0 ]; then echo "== a signoff run failed"; exit 1; fi
 	@$(MAKE) --no-print-directory pending
 

@@ -5,13 +5,19 @@ Runs the kit's OpenROAD flow on both logic tops (flow/run.sh), or reads their fi
 the worst of both tops: setup slack (the slow corner binds), hold slack (the fast corner binds), detailed-route
 violations and the derate of the constraints that the run used; then each top's own figures. An item whose report
 is missing, garbled or without its key prints nothing and fails the bench.
+
+Under make signoff the flow is already running: make starts flow/run.sh beside the configurations, since signoff
+queues this bench after the simulations, and names the run's folder in ARMORLANE_FLOW_RUN. The bench then waits for
+that run's exit status instead of starting another; a run that ended without one fails the bench.
 """
 import argparse
 import json
 import math
+import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -162,6 +168,56 @@ def top_figures(work, top):
     return items
 
 
+# A run that make signoff started: its process, its exit status once it ends, and its log
+RUN_PID = "run.pid"
+RUN_STATUS = "run.status"
+RUN_LOG = "run.log"
+POLL_SECONDS = 20
+
+
+def process_alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def read_integer(path, what):
+    try:
+        return int(Path(path).read_text().strip())
+    except (OSError, ValueError) as error:
+        raise ReportError(f"{path} holds no {what}: {error}") from error
+
+
+def wait_for_run(folder, poll_seconds=POLL_SECONDS, alive=process_alive):
+    """Exit status of the flow run in folder, once it has one, with the run's log printed as it grows."""
+    folder = Path(folder)
+    status_path, log_path = folder / RUN_STATUS, folder / RUN_LOG
+    pid_path = folder / RUN_PID
+    if not pid_path.is_file():
+        raise ReportError(f"{pid_path} not found: no flow run was started there")
+    pid = read_integer(pid_path, "process number")
+    printed = 0
+    while True:
+        # the status comes before the check of the process, which writes it just before it ends
+        finished = status_path.is_file()
+        if log_path.is_file():
+            lines = log_path.read_text(errors="replace").splitlines()
+            for line in lines[printed:]:
+                print(f"  {line}", flush=True)
+            printed = len(lines)
+        if finished:
+            return read_integer(status_path, "exit status")
+        if not alive(pid):
+            if status_path.is_file():
+                return read_integer(status_path, "exit status")
+            raise ReportError(f"the flow run (process {pid}) ended without writing {status_path}")
+        time.sleep(poll_seconds)
+
+
 # The worst of the tops for each judged figure
 WORST = {"setup_slack_ns": min, "hold_slack_ns": min, "route_violations": max, "derate_pct": min}
 
@@ -205,11 +261,23 @@ def main():
     if not arguments.read:
         if Path(arguments.work).resolve() != (ROOT / "build/flow").resolve():
             parser.error("--work names another folder only with --read; flow/run.sh writes build/flow")
-        log("running flow/run.sh " + " ".join(arguments.tops))
-        result = subprocess.run([str(ROOT / "flow/run.sh"), *arguments.tops], cwd=ROOT)
-        flow_failed = result.returncode != 0
+        started = os.environ.get("ARMORLANE_FLOW_RUN")
+        # a copy of the project, as a fault's rerun makes, runs its own flow
+        if started and Path(started).resolve() == (ROOT / "build/flow").resolve():
+            if arguments.tops != TOPS:
+                parser.error("the run that make signoff started holds both tops")
+            log(f"waiting for the flow run that make signoff started ({started}/{RUN_LOG})")
+            try:
+                code = wait_for_run(started)
+            except ReportError as error:
+                log(f"failed: {error}")
+                return 1
+        else:
+            log("running flow/run.sh " + " ".join(arguments.tops))
+            code = subprocess.run([str(ROOT / "flow/run.sh"), *arguments.tops], cwd=ROOT).returncode
+        flow_failed = code != 0
         if flow_failed:
-            log(f"flow/run.sh exited {result.returncode}")
+            log(f"flow/run.sh exited {code}")
 
     per_top = {top: top_figures(arguments.work, top) for top in arguments.tops}
     figures, errors = summarise(per_top)

@@ -98,8 +98,8 @@ let best_odd = 0
 let distance_even = 0
 let distance_odd = 0
 let bit = 0
-let settle = 16e-9
-let decisions = 16
+let settle = 12e-9
+let decisions = 8
 let coarse_settle = 4e-9
 let coarse_decisions = 8
 let stop = 0
@@ -120,11 +120,12 @@ let supply = v(vdd)
 * Twenty-one windows: the raw offset at coarse 16 and fine 32; two searches of the coarse code from bit 4 down,
 * five trials on the even slicer's decisions and five on the odd's, where a trial bit stays while that slicer's ones
 * are under half of a few decisions, as the logic runs them, and the coarse code is their midpoint; six fine trials
-* from bit 5 down on 16 decisions; the result and the fine codes either side, where the nearest to half wins and the
-* result on a tie; and the offset at the trained codes with rx_s2d back on the CTLE output, the mission path. The
-* offsets are searched at 16 mV a decision for 20 ns, 4 mV for 10 ns, then 0.5 mV. The bench is noiseless, so a
-* trial needs fewer decisions than the logic counts (64), and a 30 ps step limit moved the raw offset by 0.24 mV
-* against 15 ps, in 60 % of the time.
+* from bit 5 down on 8 decisions after 12 ns; the result and the fine codes either side, where the nearest to half
+* wins and the result on a tie; and the offset at the trained codes with rx_s2d back on the CTLE output, the mission
+* path. The offsets are searched at 16 mV a decision for 20 ns, 4 mV for 10 ns, then 0.5 mV. The bench is
+* noiseless, so a trial needs fewer decisions than the logic counts (64), and a 30 ps step limit moved the raw
+* offset by 0.24 mV against 15 ps, in 60 % of the time. A fine trial waits for the kickback's share of the threshold
+* to build up: after 8 ns, two of six samples trained one code off.
 while window lt 21
   if (window ge 1) & (window le 5)
     let coarse_trial = coarse_even + 2^(5 - window)

@@ -392,7 +392,7 @@ the CTLE, the offsets, the forwarded clock and the model are answered here.
    * - Y8
      - A coarse search adds CI time.
      - Moderate
-     - The bench is noiseless, so a coarse trial is 4 ns and 8 decisions and a fine trial 16 ns and 16 decisions,
+     - The bench is noiseless, so a coarse trial is 4 ns and 8 decisions and a fine trial 12 ns and 8 decisions,
        the searches 60 ns, and the step limit 30 ps; a sample costs about what the replica bench's did.
      - The clean-clone CI time in the README.
 

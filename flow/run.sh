@@ -24,6 +24,9 @@ if [ ${#tops[@]} -gt 2 ]; then
     exit 2
 fi
 
+# Threads that wait sleep: spinning ones take CPU from the other benches that share the cores
+export OMP_WAIT_POLICY=PASSIVE
+
 # Tools and kit
 : "${FLOW_HOME:?flow: FLOW_HOME is not set}"
 : "${PDK_ROOT:?flow: PDK_ROOT is not set}"

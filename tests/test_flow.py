@@ -163,3 +163,50 @@ def test_derate_forms():
         flow.read_derate(CASES / "final_cells_only.sdc")
     with pytest.raises(flow.ReportError):
         flow.read_derate(CASES / "missing.sdc")
+
+
+# Waiting for the flow run that make signoff started
+def started_run(folder, status=None, log_lines=()):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / flow.RUN_PID).write_text("4242\n")
+    if status is not None:
+        (folder / flow.RUN_STATUS).write_text(status)
+    (folder / flow.RUN_LOG).write_text("".join(f"{line}\n" for line in log_lines))
+    return folder
+
+
+def test_wait_returns_the_status(tmp_path):
+    assert flow.wait_for_run(started_run(tmp_path / "a", "0\n"), 0, alive=lambda pid: False) == 0
+    assert flow.wait_for_run(started_run(tmp_path / "b", "3\n"), 0, alive=lambda pid: False) == 3
+
+
+def test_wait_polls_until_the_status(tmp_path, capsys):
+    folder = started_run(tmp_path, log_lines=["flow: armorlane_tx to finish"])
+    calls = []
+
+    def alive(pid):
+        # the run writes its status and a last line while the bench sleeps
+        calls.append(pid)
+        (folder / flow.RUN_LOG).write_text("flow: armorlane_tx to finish\nflow: armorlane_rx reached finish\n")
+        (folder / flow.RUN_STATUS).write_text("1\n")
+        return True
+
+    assert flow.wait_for_run(folder, 0, alive=alive) == 1
+    assert calls == [4242]
+    printed = capsys.readouterr().out.splitlines()
+    assert printed == ["  flow: armorlane_tx to finish", "  flow: armorlane_rx reached finish"]
+
+
+def test_wait_fails_when_the_run_ended_without_a_status(tmp_path):
+    with pytest.raises(flow.ReportError, match="without writing"):
+        flow.wait_for_run(started_run(tmp_path), 0, alive=lambda pid: False)
+
+
+def test_wait_fails_on_a_garbled_status(tmp_path):
+    with pytest.raises(flow.ReportError, match="exit status"):
+        flow.wait_for_run(started_run(tmp_path, "finished\n"), 0, alive=lambda pid: False)
+
+
+def test_wait_fails_without_a_started_run(tmp_path):
+    with pytest.raises(flow.ReportError, match="no flow run"):
+        flow.wait_for_run(tmp_path, 0, alive=lambda pid: True)

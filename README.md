@@ -282,7 +282,7 @@ machine these two commands do all the set-up:
 | Command | What it does |
 |---|---|
 | `make lane CORNER=tt` | builds the Python environment and the channel, then runs the lane bench at one corner: block simulations, the link model, training in Icarus, the transistor lane and the model's agreement |
-| `make test` | runs the tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | runs the tests, then `signoff run` on every configuration in `signoff/` with the logic flow beside them (the `flow` bench waits for that run), then prints `signoff/pending` |
 
 Other targets:
 
@@ -324,7 +324,8 @@ extraction at every run.
 Bench times on one core, from the runs of bca4a5f on an otherwise idle machine: the lane bench about 6 minutes at
 tt and 10 at ff, of which about 3 are the block simulations (1.7 of them the slicer deck behind rx_s2d; the clock
 deck runs again where the chosen CTLE code is not 7) and under 1 the model and training; the model bench about 3;
-the logic bench about 5; the deskew bench 9 to 10; the offset bench about 2.4 a sample, 30 samples at tt (a signoff sim of 918abdf on two idle cores); the clock
+the logic bench about 5; the deskew bench 9 to 10; the offset bench about 2.4 a sample, 30 samples at tt (a signoff sim of 918abdf on two idle cores), since
+cut to about four fifths by shorter fine trials (`doc/design_notes.md`); the clock
 bench about 0.3 a sample, 30 samples at tt; `tia`, `match`, `ctle`, `chain` and `frontend` a few seconds each; the
 drawing, DRC, LVS and extraction of `rx_frontend` under a minute. The clean-clone `.ci/run` of commit bca4a5f took
 70.9 minutes pinned to two cores (`taskset -c 0,1`: 2.3 of tests, 52.4 of the main phase of `signoff run` with the

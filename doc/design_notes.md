@@ -177,6 +177,11 @@ sampling offsets.
   20 ns, 4 mV for 10 ns, then 0.5 mV), and a fine trial counts 16 decisions after 16 ns, since the bench has no
   noise. The rule that flags a slicer counted 64 decisions; it now takes more than three quarters of the
   decisions on one side, whatever their number.
+- A fine trial of 16 ns and 16 decisions made the offset bench the largest single cost of CI (about 2.4 CPU minutes
+  a sample, 30 samples). With 10 ns and 8 decisions, signoff sim of samples 1 to 4 trained the same codes and printed
+  the same offsets to the last digit as the clean-clone CI of 918abdf; with 8 ns, samples 3 and 4 trained one fine
+  code off (1.83 against 0.50 mV after trim at sample 3), since the kickback's share of the threshold is still
+  building up. A fine trial is now 12 ns and 8 decisions, 420 ns of simulation a sample against 528.
 - The block simulations' slicer deck now runs in the calibration configuration (the front end with no pad
   current, rx_s2d, both slicers clocked), in place of one slicer behind 300 ohm (design review X3). With rx_s2d in
   calibration it failed its settling check by 1.7 mV, and by 2.2 mV with rx_s2d on the CTLE output: behind rx_s2d

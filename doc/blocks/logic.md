@@ -69,6 +69,13 @@ budgets set after the clock tree (`flow/post_cts.tcl`), the crossings bounded by
 met1 and 0.3 of met2 (`flow/fastroute.tcl`), and antenna diodes go in with a 30 % margin before detailed routing
 (`flow/pre_detail_route.tcl`). The bench `flow` (`benches/flow.py`) prints the worst of both tops.
 
+Under `make signoff` the flow starts at once beside the configurations, into `build/flow` with its log in
+`build/flow/run.log`, and the `flow` bench waits for that run's exit status instead of running the flow again:
+signoff queues the bench after the lane, offset, deskew and logic benches, and the receive top alone takes longer
+than all of them on eight cores. A run that ends without a status fails the bench. `make flow` and `signoff sim`
+run the flow inside the bench as before. The flow's threads sleep while they wait (`OMP_WAIT_POLICY=PASSIVE`), so
+that they take no CPU from the benches beside them.
+
 Runs of the receive top. CPU minutes are the sum of the flow's own step times; the trials ran in folders outside
 the project, several at once on this machine.
 

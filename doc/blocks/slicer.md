@@ -163,9 +163,9 @@ decisions than the logic does, and the step limit is 30 ps (0.24 mV on the raw o
    down, five trials on the even slicer's decisions and five on the odd's, each a transient of 4 ns and 8
    decisions, where a trial bit stays while that slicer's ones are under 4. The coarse code is the midpoint of the
    two results, rounded up, so that each slicer's fine trim holds half their difference.
-3. The logic's fine search at that coarse code: six trials from bit 5 down, each of 16 ns and 16 decisions, where a
-   trial bit stays while the ones are under 8; then the result and the codes either side (clamped at 0 and 63),
-   where the one whose ones are nearest 8 wins, the result on a tie. A slicer left at 0 or 63 with more than three
+3. The logic's fine search at that coarse code: six trials from bit 5 down, each of 12 ns of settling and 8
+   decisions, where a trial bit stays while the ones are under 4; then the result and the codes either side
+   (clamped at 0 and 63), where the one whose ones are nearest 4 wins, the result on a tie. A slicer left at 0 or 63 with more than three
    quarters of its decisions on one side is flagged, as the logic flags it. Ones are the mean of q over the
    decisions, since q holds each decision for a whole period.
 4. Offset after trim: the trained codes with cal low, rx_s2d back on the CTLE output, and the same search as in 1.
