@@ -94,6 +94,21 @@ def test_trim_thresholds_hold_each_window_to_its_own_limit():
         blocks.trim_thresholds(time, ck, q, time * 5e5, VDD, starts, average=6, limits=[])
 
 
+def test_trim_thresholds_read_each_window_its_own_limit():
+    """Two windows moving 1.5 mV between halves: each fails only where its own limit is the fine one."""
+    starts = [0.0, 20e-9, 40e-9]
+    time = np.arange(0, 40e-9, 5e-12)
+    ck = square(time, 0.2e-9)
+    q = square(time, 0.4e-9, high_time=1e-9, period=2e-9)
+    moving = time * 5e5
+    coarse, fine = blocks.SETTLED_COARSE, blocks.SETTLED
+    assert len(blocks.trim_thresholds(time, ck, q, moving, VDD, starts, average=6, limits=[coarse, coarse])) == 2
+    with pytest.raises(blocks.BlockError, match="trim window 1: threshold still moving"):
+        blocks.trim_thresholds(time, ck, q, moving, VDD, starts, average=6, limits=[coarse, fine])
+    with pytest.raises(blocks.BlockError, match="trim window 0: threshold still moving"):
+        blocks.trim_thresholds(time, ck, q, moving, VDD, starts, average=6, limits=[fine, coarse])
+
+
 def test_settling_limits_follow_the_windows():
     limits = blocks.settling_limits()
     codes = blocks.calibration_codes()

@@ -262,6 +262,38 @@ def test_analysis_sampling_interval_either_way(tmp_path):
         assert figures["sampling_interval_ps"] == pytest.approx((lane.UI + shift) * 1e12, abs=1)
 
 
+def rewrite_odd_clock(folder, shift_of_edge):
+    """Give each odd clock edge k of a written case its own shift from UI after the even edge before it."""
+    path = folder / "lane.txt"
+    names = path.read_text().splitlines()[0].split()
+    data = np.loadtxt(path, skiprows=1)
+    time = data[:, names.index("time")]
+    t_first = RELEASE - lane.SETTLE
+    first_odd = t_first - 10 * lane.UI + 0.5 * lane.UI + SAMPLE_DELAY + lane.UI
+    # each edge's stretch of time starts in the middle of the low half before it
+    edge = np.floor((time - first_odd + lane.UI / 2) / lane.PERIOD)
+    shift = np.vectorize(shift_of_edge)(edge)
+    data[:, names.index("v(ckb_d)")] = square(time, first_odd + shift, lane.PERIOD)
+    np.savetxt(path, data, fmt="%.9e", header=" ".join(names), comments=" ")
+    return first_odd
+
+
+def test_analysis_sampling_interval_is_the_farthest_from_the_unit_interval_after_the_reset(tmp_path):
+    """Odd edges 35 ps early but one 45 ps late after the receive reset, and one 200 ps late before it.
+
+    Only the interval farthest from the UI, counted from the receive reset, reads 545 ps: against the period the
+    465 ps intervals are farther, and from time 0 the 700 ps interval before the reset is."""
+    lane_case(tmp_path, odd_shift=-35e-12)
+    first_odd = RELEASE - lane.SETTLE - 10 * lane.UI + 1.5 * lane.UI + SAMPLE_DELAY
+    late = int((RELEASE + 10e-9 - first_odd) / lane.PERIOD)
+    early = int((RELEASE - 3e-9 - first_odd) / lane.PERIOD)
+    assert early >= 0
+    rewrite_odd_clock(tmp_path, lambda k: {late: 45e-12, early: 200e-12}.get(int(k), -35e-12))
+    code, figures, output = run_lane(tmp_path)
+    assert code == 0, output
+    assert figures["sampling_interval_ps"] == pytest.approx(545, abs=1)
+
+
 def test_analysis_skewed_neighbours(tmp_path):
     lane_case(tmp_path, skew=-60e-12)
     code, figures, output = run_lane(tmp_path)

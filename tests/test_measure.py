@@ -118,6 +118,16 @@ def test_eye_known_height_width_and_lag():
     assert (best_time - 1.2e-9 - UI / 2 + UI / 2) % UI - UI / 2 == pytest.approx(0, abs=10e-12)
 
 
+def test_eye_width_to_a_sample():
+    """Crossings 40 ps either side of each boundary leave 420 ps open: 84 of the 100 phases a UI, with the grid set
+    half a phase off the crossings so that none falls on one."""
+    bits = prbs.prbs7(140)
+    time, value = nrz(bits, UI, rise=100e-12, amplitude=0.05, delay=1.2e-9,
+                      edge_shift=lambda k: 40e-12 if k % 2 else -40e-12)
+    _, width, _, _ = eye.eye_opening(time, value, bits, UI, t_first=5.0525e-9, count=110, skip_range=(0, 20))
+    assert width == pytest.approx(0.84, abs=0.004)
+
+
 def test_eye_scales_with_amplitude_and_ignores_offset():
     bits = prbs.prbs7(140)
     time, value = nrz(bits, UI, rise=100e-12, amplitude=0.1, delay=0.3e-9)

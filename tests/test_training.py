@@ -300,6 +300,10 @@ def test_bad_inputs_fail(link):
     for coarse in (np.full(16, 32), np.full(16, -1), np.full(15, 16)):
         with pytest.raises(ValueError):
             receiver.step(good, codes, trims, coarse=coarse)
+    # one code would broadcast to every wire
+    for coarse in (np.full(1, 20), 20):
+        with pytest.raises(ValueError, match="coarse needs shape"):
+            receiver.step(good, codes, trims, coarse=coarse)
     with pytest.raises(ValueError):
         Receiver(link, skew_s=np.zeros(3))
     with pytest.raises(ValueError):

@@ -93,6 +93,23 @@ def test_straight_transfer_keeps_the_handwritten_shape():
     assert slicer.max() / ctle.max() < 0.97 * handwritten_parameters.S2D_GAIN
 
 
+def test_through_s2d_on_a_swing_that_ends_high():
+    """A 0.1 V step halfway through a 6 ns swing, which ends high, through the handwritten rx_s2d: a straight
+    transfer and one pole at 2.3 GHz. The output rises as 1 - exp(-t / tau) after the step and is still before it;
+    the padding behind the swing keeps the step back down, where the circular convolution wraps, from the start."""
+    model = Link.from_parameters(handwritten_parameters.parameters())
+    step = 1e-12
+    time = np.arange(6000) * step
+    swing = np.where(time >= 3e-9, 0.1, 0.0)
+    output = model.through_s2d(7, swing, step)
+    gain = handwritten_parameters.S2D_GAIN
+    tau = 1 / (2 * np.pi * 2.3e9)
+    print(f"first ns within {np.abs(output[:1000]).max() * 1e6:.2f} uV; at 5 tau {output[3000 + int(5 * tau / step)]:.5f} V")
+    assert np.abs(output[:1000]).max() < 1e-4
+    assert output[3000 + int(5 * tau / step)] == pytest.approx(0.1 * gain * (1 - np.exp(-5)), rel=0.02)
+    assert output[3000 + int(tau / step)] == pytest.approx(0.1 * gain * (1 - np.exp(-1)), rel=0.05)
+
+
 def test_shape_after_the_ctle_is_the_transimpedance_ratio():
     model = Link.from_parameters(handwritten_parameters.parameters())
     frequency = np.array([0.0, 1e6, 2.3e9, 20e9, 200e9])
@@ -191,6 +208,26 @@ def test_gain_that_disagrees_fails(gain):
     parameters["s2d"] = straight_transfer(gain=gain)
     with pytest.raises(ValueError, match="ratio"):
         link.load_parameters(parameters)
+
+
+def test_transfer_off_its_stored_gain_fails_on_the_slope():
+    """A transfer twice as steep as the stored gains, which still match the transimpedances' ratio: only the
+    slope check sees it."""
+    parameters = flat_parameters()
+    steep = straight_transfer(gain=2 * FLAT_GAIN)
+    parameters["s2d"]["output_v"] = steep["output_v"]
+    with pytest.raises(ValueError, match="slope there"):
+        link.load_parameters(parameters)
+
+
+@pytest.mark.parametrize("where", ["input", "output"])
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+def test_transfer_that_is_not_finite_fails(where, value):
+    sweep = limiter_transfer()
+    points = {"input": list(sweep["input_v"]), "output": list(sweep["output_v"])}
+    points[where][1800] = value
+    with pytest.raises(ValueError, match="not finite"):
+        Transfer(points["input"], points["output"], sweep["supply_v"])
 
 
 @pytest.mark.parametrize("damage", ["falling input", "unequal lengths", "flat output", "nan"])
