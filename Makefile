@@ -108,7 +108,6 @@ flow: $(VENV)/stamp
 windows: $(VENV)/stamp
 	$(PY) flow/boundary_windows.py
 
-# Not built yet; each stands in signoff/pending
 # Cell count of each receive part and of both tops: Yosys onto sky130_fd_sc_hd at typical, outside the flow
 TYPICAL_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 PARTS := armorlane_rx_lane armorlane_rx_fifo armorlane_rx_train armorlane_rx_registers armorlane_rx_sequencer \
@@ -125,7 +124,12 @@ cells:
 	  echo "cells: $$part $$count"; \
 	done
 
-tables datasheet:
+# Device tables at tt, ss and ff into doc/tables/ (generated; each file names its commit)
+tables: $(VENV)/stamp
+	$(PY) benches/tables.py
+
+# Not built yet; it stands in signoff/pending
+datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:
