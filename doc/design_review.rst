@@ -400,7 +400,8 @@ Review of the narrow stage, the mission-path offsets and the corners
 ---------------------------------------------------------------------
 
 One reviewer read the landed circuits, decks and lanes. The cases that the drawn front end and the routed logic
-answer are entered here so far; Z1 to Z5 and Z8 are not entered yet and stand open.
+answer are entered here so far, with Z3's tables and Z8's tests; Z1, Z2, Z4 and Z5 are not entered yet and stand
+open.
 
 .. list-table::
    :header-rows: 1
@@ -411,6 +412,14 @@ answer are entered here so far; Z1 to Z5 and Z8 are not entered yet and stand op
      - Severity
      - Fix
      - Covered by
+   * - Z3
+     - The first stage spends three quarters of the energy: rx_tia's core at gm/ID of 6.0 per volt in the NMOS and
+       3.3 in the PMOS at tt.
+     - Moderate
+     - Not built: the core is not resized. The device tables that a resizing starts from are built (``make
+       tables``), and the front end's record gives the rows that show what half the current would need.
+     - ``energy`` at tt and the first stage's rows once the core is resized; the tables' own tests
+       (``tests/test_tables.py``) for the sweeps' reading.
    * - Z6
      - The receive logic neither closed timing nor routed within CI's time: 30,830 cells, setup missed by 2.47 ns
        at the slow corner on 17-cell paths, detailed routing at 19,773 violations after two passes.
@@ -433,6 +442,15 @@ answer are entered here so far; Z1 to Z5 and Z8 are not entered yet and stand op
        28 um, which gives 491 MHz and 8.42 dB on the extraction (``doc/blocks/frontend.md``).
      - ``tia_bandwidth`` and ``tia_loss`` on the extraction at tt in every CI run, and the record's table of node
        capacitance.
+   * - Z8
+     - Eight slips in the measurement and model code pass the tests.
+     - Moderate
+     - One test for each, a known answer that only the right code gives.
+     - ``tests/test_lane.py`` (the sampling interval against the UI and from the receive reset),
+       ``tests/test_measure.py`` (the eye width to a sample), ``tests/test_transfer.py`` (Transfer's finite check,
+       through_s2d on a swing that ends high, the slope check alone), ``tests/test_training.py`` (one coarse code
+       for every wire) and ``tests/test_blocks.py`` (each trim window's own limit). Each of the eight slips,
+       applied to a scratch copy of the code, failed its test; no patch of them is kept.
 
 Review of the plan for the routed logic
 ---------------------------------------

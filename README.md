@@ -260,7 +260,7 @@ the same CI run, with the extracted front end under mismatch: 4.67 mV worst afte
 against 4.35 and 47.3 mV on the schematic in the CI run of 4aac0c0.
 
 Not yet built, and listed in `signoff/pending` with the reason: a slicer trim step that holds at ss, and the
-`tables` and `datasheet` targets.
+`datasheet` target.
 
 ![Eye at the slicer input, slow corner](doc/figures/lane_eye_ss.png)
 
@@ -298,7 +298,8 @@ Other targets:
 | `make flow` | the kit's OpenROAD flow on both logic tops side by side (`flow/run.sh`, two threads each, into `build/flow/`) and the flow bench's figures (`benches/flow.py`; `--read` reads finished runs) |
 | `make windows` | measures the boundary windows at ss and ff on transistors into `flow/boundary_windows.tcl`, which the flow's constraints read |
 | `make cells` | the cell count of each receive part and of both tops (Yosys onto sky130_fd_sc_hd at tt, outside the flow) |
-| `make tables`, `make datasheet` | not built yet; each says so and stands in `signoff/pending` |
+| `make tables` | gm/ID, current density, intrinsic gain and fT of the four transistors at the lengths the circuits use, and the fan-out-of-four delay of the design's inverters, at tt, ss and ff, into `doc/tables/` (`benches/tables.py`; each file names the commit that made it) |
+| `make datasheet` | not built yet; it says so and stands in `signoff/pending` |
 
 The lane bench, `benches/lane.py`, serves two signoff benches. As `model` (`--bench model`) it runs the block
 simulations at the corner through the netlists that `signoff` hands it and prints the model's figures. As `lane` it

@@ -25,6 +25,16 @@ The pad reaches rx_tia's gate through a 17 ohm series resistor (six res_high_po_
 
 The two rows on the first stage hold only if the response falls like one pole up to 1 GHz. Its two closed-loop poles add up to the open-loop ones, so the core's own pole with its real load must sit at 2 GHz or more: it is 2.50 GHz at tt and 1.88 GHz at ss on the extraction (3.41 and 2.50 GHz on the schematic). Two things put it there. The CTLE no longer hangs its coupling caps and main stage on rx_tia's output, which now sees only the CTLE's four-unit input buffer (about 60 fF), and each tracking unit's NMOS is two fingers that share a drain, which halves the drain junction that dominated the output capacitance. The input pole is then set by capacitance: the MIM plates with the core's gate and the wiring give 7.84 pF at the gate at 100 MHz at tt, Miller share included.
 
+The core works deep in strong inversion, and the device tables (`make tables`, `doc/tables/devices_tt.csv` of
+c55a4a8, from the kit's models at tt, one finger at a drain of 0.9 V) show what that costs. The NMOS, nfet_01v8 at
+L = 1 um, sits at about 6.0 per volt: the row at 6 gives 11.7 uA a um, an intrinsic gain of 80 and an fT of 2.0 GHz.
+The PMOS, pfet_01v8_lvt at L = 0.35 um, sits at about 3.3 per volt, between the rows at 3 (32.5 uA a um, fT 6.9 GHz)
+and 4 (16.9 uA a um). The same gm at half the current needs twice the gm/ID: the row at 12 for the NMOS (2.58 uA a
+um, fT 0.97 GHz) means 2.3 times the width, and about 6.6 per volt for the PMOS (between the rows at 6, 6.34 uA a um,
+and 8, 3.06 uA a um) about 2.6 times. The wider gates could take the place of part of the 6.3 pF of MIM at the
+gate, but the core's fT halves, and its pole with its load must stay at 2 GHz or more. That resizing is not built
+(design review Z3).
+
 The input resistance at DC is (RF + ro)/(1 + gm ro), and 1/gm of the core is most of it. With a fixed capacitance the input pole moves as 1/Rin, and at ss the reactance left at 250 MHz is what fails the match first. At a fixed tt bandwidth that reactance scales with the input resistance, so the core is 200 units, which holds the resistance at the gate to 37.7 ohm at tt and 51.4 ohm at ss, and the series resistor at the pad restores the real part to near 50 ohm at 250 MHz. It is also the secondary resistor of the pad's ESD path, between the kit diodes and the gate. The input resistance seen at the pad is the sum, 55 ohm at tt and 71 ohm at ss.
 
 Figures of the first stage from `benches/tia.sp` (`make tia`; no row takes its figures, but `signoff run` prints them) and `benches/match.sp`, from `signoff sim` runs of commit 1a5e136 on the extracted rx_frontend and, for comparison, on its schematic, which has no wire loads now that the block is drawn. The previous wide stage (commit 839d219, 150 units, no MIM, no series resistor, schematic with wire estimates) was run through the same decks in a design-time run:
