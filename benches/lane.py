@@ -331,6 +331,11 @@ def analyse(data, bits, vdd, stop, release, far_vdd=None):
     figures["eye_height_mv"] = height * 1e3
     figures["eye_width_ui"] = width
 
+    # Common mode of the slicer inputs over the same bits, peak to peak (design review Z2)
+    window = (time >= t_first) & (time <= t_first + count * UI)
+    common = (data["v(slicer_p)"][window] + data["v(slicer_n)"][window]) / 2
+    figures["slicer_common_mode_swing_mv"] = float(np.ptp(common)) * 1e3
+
     # Where the even slicer samples against the eye centre, at the first edge after the receive reset, when the
     # clock has settled
     even_edges = waves.crossings(time, data["v(ck_d)"], vdd / 2, +1)

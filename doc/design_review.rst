@@ -400,8 +400,8 @@ Review of the narrow stage, the mission-path offsets and the corners
 ---------------------------------------------------------------------
 
 One reviewer read the landed circuits, decks and lanes. The cases that the drawn front end and the routed logic
-answer are entered here so far, with Z3's tables and Z8's tests; Z1, Z2, Z4 and Z5 are not entered yet and stand
-open.
+answer are entered here so far, with Z2's figure, Z3's tables and Z8's tests; Z1, Z4 and Z5 are not entered yet
+and stand open.
 
 .. list-table::
    :header-rows: 1
@@ -412,6 +412,13 @@ open.
      - Severity
      - Fix
      - Covered by
+   * - Z2
+     - rx_s2d's two outputs are far from balanced: at ss the slicers' common mode moves by about 110 mV either way
+       with the data.
+     - Moderate
+     - Not built: no balanced single-to-differential stage yet. The lane prints the slicer inputs' common-mode
+       swing, peak to peak over the compared bits (``slicer_common_mode_swing_mv``).
+     - The lane bench at every corner; ``tests/test_lane.py`` gives it a known ripple and a steady common mode.
    * - Z3
      - The first stage spends three quarters of the energy: rx_tia's core at gm/ID of 6.0 per volt in the NMOS and
        3.3 in the PMOS at tt.

@@ -109,7 +109,7 @@ def digital(time, bits, first_edge, ui, edge=50e-12):
 
 
 def lane_case(folder, errors=(), words=None, overhang=False, neighbours=None, cut=None, dip=DIP, skew=0.0,
-              far=None, odd_shift=0.0):
+              far=None, odd_shift=0.0, common=None):
     """Write lane.txt and lane.json of a synthetic run; return the known answers."""
     stop = RELEASE + (lane.CAPTURES + 2.5) * 4 * lane.PERIOD
     time = np.arange(0, stop + STEP / 2, STEP)
@@ -141,7 +141,9 @@ def lane_case(folder, errors=(), words=None, overhang=False, neighbours=None, cu
     centre = bit_start + (dipped + 0.5) * lane.UI
     differential = differential - dip * (np.abs(time - centre) < 100e-12)
 
-    data = {"time": time, "v(slicer_p)": 0.9 + differential / 2, "v(slicer_n)": 0.9 - differential / 2}
+    # common mode: steady unless given as a function of time
+    level = 0.9 if common is None else common(time)
+    data = {"time": time, "v(slicer_p)": level + differential / 2, "v(slicer_n)": level - differential / 2}
     even_rise = bit_start + 0.5 * lane.UI + SAMPLE_DELAY
     data["v(ck_d)"] = square(time, even_rise, 2 * lane.UI)
     data["v(ckb_d)"] = square(time, even_rise + lane.UI + odd_shift, 2 * lane.UI)
@@ -260,6 +262,25 @@ def test_analysis_sampling_interval_either_way(tmp_path):
         code, figures, output = run_lane(tmp_path)
         assert code == 0, output
         assert figures["sampling_interval_ps"] == pytest.approx((lane.UI + shift) * 1e12, abs=1)
+
+
+def test_analysis_slicer_common_mode_swing(tmp_path):
+    """A 12 mV peak-to-peak ripple at 37 MHz over the compared bits, and a 200 mV step before them that the window
+    leaves out: 12 mV. A steady common mode reads 0."""
+    t_first = RELEASE - lane.SETTLE
+
+    def common(time):
+        return 0.9 + 0.006 * np.sin(2 * np.pi * 37e6 * time) + 0.2 * (time < t_first - 1e-9)
+
+    (tmp_path / "ripple").mkdir()
+    lane_case(tmp_path / "ripple", common=common)
+    code, figures, output = run_lane(tmp_path / "ripple")
+    assert code == 0, output
+    assert figures["slicer_common_mode_swing_mv"] == pytest.approx(12, abs=0.2)
+    (tmp_path / "steady").mkdir()
+    lane_case(tmp_path / "steady")
+    _, figures, _ = run_lane(tmp_path / "steady")
+    assert figures["slicer_common_mode_swing_mv"] == pytest.approx(0, abs=1e-3)
 
 
 def rewrite_odd_clock(folder, shift_of_edge):
