@@ -400,8 +400,8 @@ Review of the narrow stage, the mission-path offsets and the corners
 ---------------------------------------------------------------------
 
 One reviewer read the landed circuits, decks and lanes. The cases that the drawn front end and the routed logic
-answer are entered here so far, with Z2's figure, Z3's tables and Z8's tests; Z1, Z4 and Z5 are not entered yet
-and stand open.
+answer are entered here so far, with Z2's figure, Z3's tables, Z4's record and Z8's tests; Z1 and Z5 are not
+entered yet and stand open.
 
 .. list-table::
    :header-rows: 1
@@ -427,6 +427,13 @@ and stand open.
        tables``), and the front end's record gives the rows that show what half the current would need.
      - ``energy`` at tt and the first stage's rows once the core is resized; the tables' own tests
        (``tests/test_tables.py``) for the sweeps' reading.
+   * - Z4
+     - A stale line in the front end's record said that no mismatch run covers the CTLE.
+     - Minor
+     - The record's list of limits says what the offset bench covers: rx_frontend, rx_s2d and both slicers under
+       mismatch at code 3 with no pad current, 30 samples, with the logic's coarse and fine searches; and that no
+       other bench runs the front end under mismatch (``doc/blocks/frontend.md``).
+     - Reading; no test.
    * - Z6
      - The receive logic neither closed timing nor routed within CI's time: 30,830 cells, setup missed by 2.47 ns
        at the slow corner on 17-cell paths, detailed routing at 19,773 violations after two passes.
