@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import eye  # noqa: E402
 from model import blocks  # noqa: E402
-from model.link import Link  # noqa: E402
+from model.link import SAMPLES_PER_UI, Link, worst_case_eye  # noqa: E402
 
 CTLE_CODES = range(8)
 BER = 1e-12
@@ -122,7 +122,15 @@ def agreement(link, code, delay_code, sent, transistor, ui, t_first):
     # clock_rise and the replay both count from the ck1g edge that launches bit 0
     model_phase = wrap(link.clock_rise(delay_code) - centre, ui)
     transistor_phase = transistor["sampling_offset_ps"] * 1e-12
+    # the linear PRBS7 eye beside the worst pattern's, both noiseless (design review Z1)
+    _, linear = link.replay(code, *sequences, start_s=0.0, history=history, linear=True)
+    linear_height, _, _, _ = eye.eye_opening(time, linear, sequences[0], ui, t_first, count,
+                                             (0, length - count - 1))
+    _, victim, _, _ = link.pulse(code)
+    worst, _ = worst_case_eye(victim, SAMPLES_PER_UI)
     return {
+        "model_prbs7_linear_height_mv": linear_height * 1e3,
+        "model_worst_case_height_mv": worst * 1e3,
         "model_replay_height_mv": height * 1e3,
         "model_replay_width_ui": width,
         "model_height_error_pct": abs(height * 1e3 - transistor["eye_height_mv"]) / transistor["eye_height_mv"] * 100,

@@ -400,8 +400,8 @@ Review of the narrow stage, the mission-path offsets and the corners
 ---------------------------------------------------------------------
 
 One reviewer read the landed circuits, decks and lanes. The cases that the drawn front end and the routed logic
-answer are entered here so far, with Z2's figure, Z3's tables, Z4's record and Z8's tests; Z1 and Z5 are not
-entered yet and stand open.
+answer are entered here so far, with Z1's and Z2's figures, Z3's tables, Z4's record and Z8's tests; Z5 is not
+entered yet and stands open.
 
 .. list-table::
    :header-rows: 1
@@ -412,6 +412,17 @@ entered yet and stand open.
      - Severity
      - Fix
      - Covered by
+   * - Z1
+     - Every post-cursor is negative, so a long run is the weakest bit: peak distortion puts the worst-case eye
+       25 % below the PRBS7 eye at ss.
+     - Serious
+     - Not built: the CTLE's zero and the scrambler mode are not changed. The model prints the worst-case eye (peak
+       distortion over the whole pulse at its best phase, noiseless) in the link budget and beside the linear
+       PRBS7 eye of the lane's own sequences in the model stage (``model_worst_case_height_mv``,
+       ``model_prbs7_linear_height_mv``), and ``make budget`` draws it on the eye: 320.0 mV at ss, code 6, on
+       the committed parameter set of ss.
+     - The model and lane benches at every corner; ``tests/test_link.py`` (a pulse with known cursors, both
+       polarities, its best phase) and ``tests/test_model_stage.py`` (a quarter post-cursor beside the PRBS7 eye).
    * - Z2
      - rx_s2d's two outputs are far from balanced: at ss the slicers' common mode moves by about 110 mV either way
        with the data.

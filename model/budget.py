@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from model.link import Link
+from model.link import SAMPLES_PER_UI, Link, worst_case_eye
 
 CONTOURS = (1e-3, 1e-6, 1e-9, 1e-12)
 ROWS = (
@@ -23,6 +23,7 @@ ROWS = (
     ("pulse_peak_v", "pulse peak at the slicer input", "{:.1f} mV", 1e3),
     ("isi_sum_v", "intersymbol interference, sum of cursors", "{:.1f} mV", 1e3),
     ("crosstalk_sum_v", "crosstalk, sum of both neighbours' cursors", "{:.1f} mV", 1e3),
+    ("worst_case_height_v", "worst-case eye height, peak distortion, no noise", "{:.1f} mV", 1e3),
     ("noise_rms_v", "noise at the slicer input", "{:.2f} mV rms", 1e3),
     ("noise_input_rms_a", "noise referred to the pad at DC transimpedance", "{:.2f} uA rms", 1e6),
     ("jitter_rms_s", "clock jitter", "{:.1f} ps rms", 1e12),
@@ -63,6 +64,12 @@ def plot(path, link, code):
     for edge in ("upper_v", "lower_v"):
         eye_axes.plot(offset[opened], quiet[edge][opened] * 1e3, "C0", lw=1)
     eye_axes.plot([], [], "C0", lw=1, label="quiet, 1e-12")
+    # the worst bit pattern's eye, noiseless, at the pulse's best phase
+    _, victim, _, _ = link.pulse(code)
+    worst, _ = worst_case_eye(victim, SAMPLES_PER_UI)
+    for level in (worst / 2, -worst / 2):
+        eye_axes.axhline(level * 1e3, color="C1", ls="--", lw=1)
+    eye_axes.plot([], [], "C1", ls="--", lw=1, label=f"worst pattern, {worst * 1e3:.0f} mV")
     eye_axes.set_xlim(-1, 1)
     eye_axes.set_xlabel("time from the eye centre (UI)")
     eye_axes.set_ylabel("slicer input, differential (mV)")

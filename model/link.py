@@ -357,6 +357,29 @@ def gaussian_q(ber):
     return -ndtri(ber)
 
 
+def worst_case_eye(victim, per_ui):
+    """Peak distortion: the eye height that the worst bit pattern leaves, at the pulse's best phase.
+
+    At each phase the cursors are the pulse every UI over the whole record; the main cursor is the largest, and the
+    worst pattern subtracts every other cursor's magnitude from it. The pulse is one bit of full swing, so a one
+    sits at half the main cursor above the middle and a zero half below, and each loses half the sum: the height
+    is the main cursor less the sum, for either polarity of the pulse. Returns the height and the best phase's
+    sample index within the first UI.
+    """
+    victim = np.asarray(victim, dtype=float)
+    if victim.ndim != 1 or per_ui < 1 or len(victim) < 2 * per_ui:
+        raise ValueError("the pulse needs at least two UI of samples")
+    if not np.all(np.isfinite(victim)):
+        raise ValueError("the pulse holds a value that is not finite")
+    pulse = victim if victim.max() >= -victim.min() else -victim
+    whole = len(pulse) // per_ui * per_ui
+    cursors = pulse[:whole].reshape(-1, per_ui)
+    main = cursors.max(axis=0)
+    heights = 2 * main - np.abs(cursors).sum(axis=0)
+    best = int(np.argmax(heights))
+    return float(heights[best]), best
+
+
 def statistical_eye_from_pulses(time, victim, aggressors, ui, noise_rms, jitter_rms=JITTER_RMS, ber=1e-12,
                                 phase_step=2):
     """Eye at `ber` from a victim pulse and aggressor pulses sampled on one uniform time grid.
@@ -712,6 +735,7 @@ class Link:
         cursor_index = peak + SAMPLES_PER_UI * np.arange(-(peak // SAMPLES_PER_UI),
                                                           (len(victim) - 1 - peak) // SAMPLES_PER_UI + 1)
         isi = np.abs(victim[cursor_index]).sum() - abs(victim[peak])
+        worst_case, _ = worst_case_eye(victim, SAMPLES_PER_UI)
         crosstalk = np.abs(left[cursor_index]).sum() + np.abs(right[cursor_index]).sum()
         noise = self.noise_rms(code)
         return {
@@ -724,6 +748,7 @@ class Link:
             "transimpedance_dc_ohm": abs(zt[0]), "transimpedance_1ghz_ohm": abs(zt[at_ghz]),
             "receiver_boost_db_1ghz": 20 * np.log10(abs(zt[at_ghz]) / abs(zt[0])),
             "pulse_peak_v": abs(victim[peak]), "isi_sum_v": isi, "crosstalk_sum_v": crosstalk,
+            "worst_case_height_v": worst_case,
             "noise_rms_v": noise, "noise_input_rms_a": noise / abs(zt[0]),
             "jitter_rms_s": self.jitter_rms, "receiver_offset_v": p.receiver_offset,
             "quiet_height_v": quiet["height_v"], "quiet_width_ui": quiet["width_ui"],

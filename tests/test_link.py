@@ -442,3 +442,24 @@ def test_unsettled_step_is_extended_by_its_exponential():
     assert extended_time[-1] > 200e-9
     with pytest.raises(ValueError):
         link.settle_step(time, 1.8 * time / time[-1])
+
+
+# Worst-case eye by peak distortion
+def test_worst_case_eye_known_pulse():
+    """Cursors 0.1 before the main and -0.3, -0.1 and 0.05 after it leave 1.0 - 0.55; the main UI peaks at its
+    fourth sample, the best phase, and either polarity of the pulse gives the same height."""
+    per_ui = 10
+    cursors = [0.0, 0.1, None, -0.3, -0.1, 0.05, 0.0]
+    main = 1.0 - 0.5 * np.abs(np.arange(per_ui) - 3) / per_ui
+    pulse = np.concatenate([main if value is None else np.full(per_ui, value) for value in cursors])
+    for sign in (1, -1):
+        height, phase = link.worst_case_eye(sign * pulse, per_ui)
+        assert height == pytest.approx(1.0 - 0.55)
+        assert phase == 3
+
+
+def test_worst_case_eye_garbled_pulse_fails():
+    with pytest.raises(ValueError, match="two UI"):
+        link.worst_case_eye(np.ones(15), 10)
+    with pytest.raises(ValueError, match="not finite"):
+        link.worst_case_eye(np.r_[np.ones(15), np.nan, np.ones(10)], 10)

@@ -17,15 +17,23 @@ STEP = UI / 50
 class PulseLink:
     """A link whose replay is the victim's bits as a square wave of known height, and a known clock."""
 
-    def __init__(self, height=0.4, clock_at=0.0, eye_heights=None):
+    def __init__(self, height=0.4, clock_at=0.0, eye_heights=None, post_cursor=0.0):
         self.height = height
         self.clock_at = clock_at
         self.eye_heights = eye_heights or {}
+        self.post_cursor = post_cursor
 
-    def replay(self, code, victim, left, right, start_s=0.0, history=None):
+    def replay(self, code, victim, left, right, start_s=0.0, history=None, linear=False):
         time = start_s + np.arange(len(victim) * 50) * STEP
         level = np.repeat(np.asarray(victim, dtype=float) - 0.5, 50) * self.height
         return time, level
+
+    def pulse(self, code):
+        """One UI of the height, then a post-cursor of the given share, on the model's own samples a UI."""
+        per_ui = model_stage.SAMPLES_PER_UI
+        victim = np.concatenate([np.zeros(per_ui), np.full(per_ui, self.height),
+                                 np.full(per_ui, self.post_cursor * self.height), np.zeros(2 * per_ui)])
+        return np.arange(len(victim)) * UI / per_ui, victim, 0 * victim, 0 * victim
 
     def clock_rise(self, delay_code):
         return self.clock_at
@@ -49,6 +57,15 @@ def test_agreement_known_answer():
     assert result["model_replay_height_mv"] == pytest.approx(400, rel=1e-3)
     assert result["model_height_error_pct"] == pytest.approx(0, abs=0.2)
     assert result["model_width_error_pct"] == pytest.approx(0, abs=2)
+
+
+def test_worst_case_eye_beside_the_prbs7_eye():
+    """A post-cursor of a quarter of the main: the worst pattern leaves 300 of 400 mV; the square replay's linear
+    PRBS7 eye stays 400."""
+    result = model_stage.agreement(PulseLink(0.4, post_cursor=-0.25), 7, 80, sequences(), transistor(400, 1.0, 0.0),
+                                   UI, 10e-9)
+    assert result["model_worst_case_height_mv"] == pytest.approx(300, rel=1e-6)
+    assert result["model_prbs7_linear_height_mv"] == pytest.approx(400, rel=1e-3)
 
 
 def test_agreement_catches_a_factor_of_two_in_both_orders():
