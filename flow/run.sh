@@ -3,7 +3,8 @@
 #
 #   flow/run.sh [--to synth] [TOP ...]    default: armorlane_tx armorlane_rx, side by side
 #
-# Each top runs afresh in build/flow/TOP (the flow's WORK_HOME) with two threads; its whole output goes to
+# Each top runs afresh in build/flow/TOP (the flow's WORK_HOME) with a thread for every core that the run may use
+# (nproc, which follows taskset), at least two; its whole output goes to
 # build/flow/TOP/flow.log, and its stages are printed as they start and end.
 set -euo pipefail
 
@@ -13,7 +14,7 @@ tops=()
 while [ $# -gt 0 ]; do
     case "$1" in
         --to) target=$2; shift 2 ;;
-        -h|--help) sed -n 2,7p "${BASH_SOURCE[0]}"; exit 0 ;;
+        -h|--help) sed -n 2,8p "${BASH_SOURCE[0]}"; exit 0 ;;
         *) tops+=("$1"); shift ;;
     esac
 done
@@ -26,6 +27,10 @@ fi
 
 # Threads that wait sleep: spinning ones take CPU from the other benches that share the cores
 export OMP_WAIT_POLICY=PASSIVE
+# Detailed routing of the receive top outlasts every bench beside it under make signoff, and then has the cores
+# to itself
+threads=$(nproc)
+[ "$threads" -ge 2 ] || threads=2
 
 # Tools and kit
 : "${FLOW_HOME:?flow: FLOW_HOME is not set}"
@@ -45,7 +50,7 @@ run_top() {
     echo "flow: $top to $target in build/flow/$top"
     local started=$SECONDS
     local status=0
-    make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$config" WORK_HOME="$work" NUM_CORES=2 "$target" \
+    make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$config" WORK_HOME="$work" NUM_CORES="$threads" "$target" \
         >"$work/flow.log" 2>&1 &
     local pid=$!
     # progress from the log while the flow runs

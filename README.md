@@ -295,7 +295,7 @@ Other targets:
 | `make train` | the logic bench in cocotb on Icarus, training around the model of every corner, with the training trace |
 | `make budget` | the link budget and statistical eye at `tests/cases/parameters_$(CORNER).json` |
 | `make layout` | draws `rx_frontend` from `layout/rx_frontend.tcl`, runs `signoff run signoff/rx_frontend.toml` (DRC, LVS, extraction, the block's boost row and its layout fault), then `match` and `ctle` on the extraction at tt, and draws `doc/figures/frontend_layout.png` with KLayout's Python module (`$PYTHON_EXE`) |
-| `make flow` | the kit's OpenROAD flow on both logic tops side by side (`flow/run.sh`, two threads each, into `build/flow/`) and the flow bench's figures (`benches/flow.py`; `--read` reads finished runs) |
+| `make flow` | the kit's OpenROAD flow on both logic tops side by side (`flow/run.sh`, a thread for every core each, into `build/flow/`) and the flow bench's figures (`benches/flow.py`; `--read` reads finished runs) |
 | `make windows` | measures the boundary windows at ss and ff on transistors into `flow/boundary_windows.tcl`, which the flow's constraints read |
 | `make cells` | the cell count of each receive part and of both tops (Yosys onto sky130_fd_sc_hd at tt, outside the flow) |
 | `make tables` | gm/ID, current density, intrinsic gain and fT of the four transistors at the lengths the circuits use, and the fan-out-of-four delay of the design's inverters, at tt, ss and ff, into `doc/tables/` (`benches/tables.py`; each file names the commit that made it) |

@@ -62,8 +62,8 @@ next-state logic, of which the deskew run and window alone are about 230 cells a
 
 ## Flow
 
-`flow/run.sh` runs the kit's stock OpenROAD flow (platform sky130hd) on each top in `build/flow/TOP`, two threads a
-top, with `CORNERS = slow fast` (ss_100C_1v60 and ff_n40C_1v95), the 5 % derate in each top's SDC, the port
+`flow/run.sh` runs the kit's stock OpenROAD flow (platform sky130hd) on each top in `build/flow/TOP`, with a thread
+for every core that the run may use (two on a two-core machine), with `CORNERS = slow fast` (ss_100C_1v60 and ff_n40C_1v95), the 5 % derate in each top's SDC, the port
 budgets set after the clock tree (`flow/post_cts.tcl`), the crossings bounded by `set_max_delay` with
 `set_false_path -hold`, and the boundary windows from `flow/boundary_windows.tcl`. Global routing offers 0.6 of
 met1 and 0.3 of met2 (`flow/fastroute.tcl`), and antenna diodes go in with a 30 % margin before detailed routing
