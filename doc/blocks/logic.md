@@ -87,6 +87,9 @@ the project, several at once on this machine.
 | clean-clone CI of e7f1621, cores 2 to 7 | 6c2f09f | as landed: 35 %, density 0.50, pins grouped, mux2 and mux4 excluded, met1 0.6 and met2 0.3, diodes before detailed routing | 38,508 (25,749 after synthesis), 305,671 um², 41.2 % | +0.260 ns | +0.055 ns | 0 (53, then 3 antenna violations repaired by two more passes) | 104 |
 | design-time trial, `make flow` | 6c2f09f | as landed, with two sites of cell padding in global placement and one in detailed placement | | +0.389 ns | +0.069 ns | 0 | 77 |
 | clean-clone CI of 918abdf, cores 2 to 7, beside a two-core CI run | 6c2f09f | as landed, with the padding | 38,929 (25,749 after synthesis), 306,921 um², 41.4 % | +0.389 ns | +0.069 ns | 0 (64, then 6 antenna violations repaired by two more passes) | 135 |
+| clean-clone CI of 3d9ea7e, pinned to two cores, stopped | 6c2f09f | as landed, the flow started beside the configurations, threads that sleep while they wait | | | | stopped in the first detailed pass | 20.2 up to detailed routing |
+| clean-clone CI of e10a8b0, alone on eight cores | 6c2f09f | as in the row above | 38,929 (25,749 after synthesis), 306,921 um², 41.4 % | +0.389 ns | +0.069 ns | 0 (10,856 after the first iteration; 64 antenna violations, repaired by two more passes) | 137.5 |
+| `make flow` of 0e38ba4 on six cores, alone but for the end of that CI run | 6c2f09f | as above, a thread for every core (six) | 38,929 (25,749 after synthesis), 306,921 um², 41.4 % | +0.389 ns | +0.069 ns | 0 (the same counts at every iteration) | 143.2, in 38 minutes |
 | design-time trial, stopped | 6c2f09f | 35 %, met1 0.6 and met2 0.3, diodes before detailed routing | | | | 0 in the first detailed pass (23 minutes against 33), 50 antenna violations after it | |
 
 Of the 107 CPU minutes of the second trial, detailed routing took 83: about 40 for its first pass and 43 for two
@@ -99,6 +102,15 @@ receive top fell from 115 to 77 CPU minutes in trials on the same RTL; the trans
 settings gave the same slacks but took 135 CPU minutes for the receive top (107 of them detailed routing) and 19.1
 for the transmit top (3,206 cells placed, 28,439 um², 67.6 %): with two CI runs, each top at two threads and
 other benches on the same cores, the flow's CPU time nearly doubles.
+
+The flow's CPU time follows the machine's load, not the threads' waiting alone: with threads that sleep while they
+wait (`OMP_WAIT_POLICY=PASSIVE`), the clean-clone CI of e10a8b0 on eight cores still took 137.5 CPU minutes for the
+receive top and 25.5 for the transmit top, against 77 and 8.6 in a quieter trial of the same settings; its first
+detailed iteration alone took 17.9 CPU minutes there. On two cores the transmit top took 16.2 CPU minutes and the
+receive top 20.2 up to detailed routing. In the eight-core run the receive top, at two threads, ran for 92 minutes
+of wall time, 42 of them after every bench had ended. The flow therefore takes a thread for every core that the run
+may use (`flow/run.sh`): a `make flow` on six cores finished the receive top in 38 minutes, with the same slacks and
+the same violation counts at every detailed iteration as at two threads; the transmit top took 16.5 CPU minutes.
 
 A trial with the diodes' margin before detailed routing raised from 30 to 60 % (`flow/pre_detail_route.tcl`,
 with the padding, RTL of 1ffff70) did not spare the passes after routing: the global routes held 750 antenna
