@@ -112,6 +112,12 @@ of wall time, 42 of them after every bench had ended. The flow therefore takes a
 may use (`flow/run.sh`): a `make flow` on six cores finished the receive top in 38 minutes, with the same slacks and
 the same violation counts at every detailed iteration as at two threads; the transmit top took 16.5 CPU minutes.
 
+Two more trials of the receive top on the RTL of bd01d70, side by side on a loaded machine, were stopped to free
+the cores for CI runs. Global routing that offers 0.2 of met1 and 0.6 of met2 (met1 0.8, met2 0.4 in
+`flow/fastroute.tcl`) failed with congestion (GRT-0116) after placement. Twice the padding at 30 %
+utilisation (four sites in global placement, two in detailed) left 8,940 violations after the first detailed
+iteration against 10,856 as landed, in 22.1 CPU minutes against 27.6 beside it; it was stopped there.
+
 A trial with the diodes' margin before detailed routing raised from 30 to 60 % (`flow/pre_detail_route.tcl`,
 with the padding, RTL of 1ffff70) did not spare the passes after routing: the global routes held 750 antenna
 violations, repaired with 2,396 diodes and 800 jumpers, the first detailed pass took 56 CPU minutes against the
