@@ -105,7 +105,8 @@ def run_ngspice(deck, folder, name):
 
 
 def sweep_deck(header, device, length):
-    """DC sweep of the gate at a fixed drain, source and body at 0; a PMOS sweeps negative voltages."""
+    """DC sweep of the gate at a fixed drain, source and body at 0; a PMOS sweeps negative voltages, from -1.8 V up,
+    so that the swept column rises as the wrdata reader requires."""
     sign = -1 if "pfet" in device else 1
     probe = f"@m.xm1.m{device}"
     quantities = ["id", "gm", "gds", "cgg"]
@@ -119,7 +120,7 @@ def sweep_deck(header, device, length):
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(f"{probe}[{q}]" for q in quantities),
-        f"dc vg 0 {sign * 1.8} {sign * SWEEP_STEP_V}",
+        f"dc vg {min(0, sign * 1.8)} {max(0, sign * 1.8)} {SWEEP_STEP_V}",
         "wrdata sweep.txt " + " ".join(f"{probe}[{q}]" for q in quantities),
         ".endc",
         ".end",
@@ -127,17 +128,19 @@ def sweep_deck(header, device, length):
 
 
 def read_columns(path, count):
-    """Columns of an ngspice wrdata file with its names line; a short or garbled file fails."""
+    """Columns of an ngspice wrdata file (waves.read_wrdata), the swept one first; a short or garbled file fails."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path} not found")
     try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
+        data = waves.read_wrdata(path)
     except ValueError as error:
         raise TableError(f"{path} does not parse: {error}") from error
-    if data.shape[1] != count or data.shape[0] < 10 or not np.all(np.isfinite(data)):
-        raise TableError(f"{path} holds {data.shape} values, not {count} finite columns")
-    return data.T
+    columns = np.array(list(data.values()))
+    if columns.shape[0] != count or columns.shape[1] < 10 or not np.all(np.isfinite(columns)):
+        raise TableError(f"{path} holds {columns.shape[0]} columns of {columns.shape[1]} values, not {count} "
+                         "finite columns")
+    return columns
 
 
 def rows_at_gm_id(gate, current, gm, gds, cgg, targets=GM_ID_ROWS):
@@ -246,7 +249,9 @@ def main():
             for device, values in lengths.items():
                 for length in values:
                     run_ngspice(sweep_deck(header, device, length), folder, "sweep")
-                    gate, current, gm, gds, cgg = read_columns(Path(folder) / "sweep.txt", 5)
+                    columns = read_columns(Path(folder) / "sweep.txt", 5)
+                    # strong inversion last, as rows_at_gm_id reads it: a PMOS sweep ends at 0 V
+                    gate, current, gm, gds, cgg = columns[:, ::-1] if "pfet" in device else columns
                     found = rows_at_gm_id(gate, current, gm, gds, cgg)
                     if not found:
                         raise TableError(f"{device} l={length} at {corner}: no gm/ID row reached")

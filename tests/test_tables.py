@@ -103,7 +103,7 @@ def test_garbled_or_missing_sweep_fails(tmp_path):
         tables.read_columns(tmp_path / "sweep.txt", 5)
     path = tmp_path / "sweep.txt"
     path.write_text(" v-sweep a b\n" + "".join(f"{k} 1 2\n" for k in range(20)))
-    with pytest.raises(tables.TableError, match="not 5"):
+    with pytest.raises(tables.TableError, match="not 5 finite"):
         tables.read_columns(path, 5)
     path.write_text(" v-sweep a b\n" + "".join(f"{k} nan 2\n" for k in range(20)))
     with pytest.raises(tables.TableError):
