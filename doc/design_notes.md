@@ -572,6 +572,6 @@ edited by hand.
   with high passives.
 - The slicer trim step where the coarse and fine bits meet (code 31 to 32) goes back by 0.86 mV at ss and leaves a
   5.3 mV gap at ff. The trim search must tolerate this.
-- A trial of the receive top that offered global routing 0.2 of met1 and 0.6 of met2, to move routes off the
-  crowded met1, failed global routing with congestion (GRT-0116): the cells' pins need met1 for access. The landed
-  0.6 of met1 and 0.3 of met2 stay (`flow/fastroute.tcl`, `doc/blocks/logic.md`).
+- A trial of the receive top whose global routing took 0.8 of met1's capacity and 0.4 of met2's away, to move
+  routes off the crowded met1, failed global routing with congestion (GRT-0116): the cells' pins need met1 for
+  access. The landed adjustments, 0.6 on met1 and 0.3 on met2, stay (`flow/fastroute.tcl`, `doc/blocks/logic.md`).

@@ -65,8 +65,8 @@ next-state logic, of which the deskew run and window alone are about 230 cells a
 `flow/run.sh` runs the kit's stock OpenROAD flow (platform sky130hd) on each top in `build/flow/TOP`, with a thread
 for every core that the run may use (two on a two-core machine), with `CORNERS = slow fast` (ss_100C_1v60 and ff_n40C_1v95), the 5 % derate in each top's SDC, the port
 budgets set after the clock tree (`flow/post_cts.tcl`), the crossings bounded by `set_max_delay` with
-`set_false_path -hold`, and the boundary windows from `flow/boundary_windows.tcl`. Global routing offers 0.6 of
-met1 and 0.3 of met2 (`flow/fastroute.tcl`), and antenna diodes go in with a 30 % margin before detailed routing
+`set_false_path -hold`, and the boundary windows from `flow/boundary_windows.tcl`. Global routing takes 0.6 of
+met1's capacity and 0.3 of met2's away (`flow/fastroute.tcl`), and antenna diodes go in with a 30 % margin before detailed routing
 (`flow/pre_detail_route.tcl`). The bench `flow` (`benches/flow.py`) prints the worst of both tops.
 
 Under `make signoff` the flow starts at once beside the configurations, into `build/flow` with its log in
@@ -113,7 +113,7 @@ may use (`flow/run.sh`): a `make flow` on six cores finished the receive top in 
 the same violation counts at every detailed iteration as at two threads; the transmit top took 16.5 CPU minutes.
 
 Two more trials of the receive top on the RTL of bd01d70, side by side on a loaded machine, were stopped to free
-the cores for CI runs. Global routing that offers 0.2 of met1 and 0.6 of met2 (met1 0.8, met2 0.4 in
+the cores for CI runs. Global routing that takes 0.8 of met1's capacity and 0.4 of met2's away (in
 `flow/fastroute.tcl`) failed with congestion (GRT-0116) after placement. Twice the padding at 30 %
 utilisation (four sites in global placement, two in detailed) left 8,940 violations after the first detailed
 iteration against 10,856 as landed, in 22.1 CPU minutes against 27.6 beside it; it was stopped there.
