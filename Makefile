@@ -108,20 +108,23 @@ flow: $(VENV)/stamp
 windows: $(VENV)/stamp
 	$(PY) flow/boundary_windows.py
 
-# Cell count of each receive part and of both tops: Yosys onto sky130_fd_sc_hd at typical, outside the flow
+# Cell count of the wire slice and its parts, the receive top's own logic around the sixteen slices (kept as black
+# boxes), and the transmit top: Yosys onto sky130_fd_sc_hd at typical, outside the flow
 TYPICAL_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-PARTS := armorlane_rx_lane armorlane_rx_fifo armorlane_rx_train armorlane_rx_registers armorlane_rx_sequencer \
-	armorlane_rx armorlane_tx
+PARTS := armorlane_rx_wire armorlane_rx_lane armorlane_rx_fifo armorlane_rx_train armorlane_rx_registers \
+	armorlane_rx_sequencer armorlane_rx armorlane_tx
 cells:
 	@mkdir -p build/cells
 	@for part in $(PARTS); do \
-	  yosys -q -l build/cells/$$part.log -p "read_slang rtl/*.sv --top $$part; read_liberty -lib $(TYPICAL_LIBERTY); \
+	  blackbox=""; [ $$part = armorlane_rx ] && blackbox="--blackboxed-module armorlane_rx_wire"; \
+	  yosys -q -l build/cells/$$part.log -p "read_slang rtl/*.sv --top $$part $$blackbox; read_liberty -lib $(TYPICAL_LIBERTY); \
 	    synth -top $$part; dfflibmap -liberty $(TYPICAL_LIBERTY) -dont_use *lpflow*; \
 	    abc -liberty $(TYPICAL_LIBERTY) -dont_use *lpflow*; opt_clean; stat -liberty $(TYPICAL_LIBERTY)" >/dev/null \
 	    || { echo "cells: Yosys failed on $$part"; exit 1; }; \
 	  count=$$(sed -n 's/^ *\([0-9][0-9]*\) .*cells$$/\1/p' build/cells/$$part.log | tail -n 1); \
 	  [ -n "$$count" ] || { echo "cells: no count in build/cells/$$part.log"; exit 1; }; \
-	  echo "cells: $$part $$count"; \
+	  if [ $$part = armorlane_rx ]; then echo "cells: $$part $$count, the 16 wire slices among them as black boxes"; \
+	  else echo "cells: $$part $$count"; fi; \
 	done
 
 # Device tables at tt, ss and ff into doc/tables/ (generated; each file names its commit)

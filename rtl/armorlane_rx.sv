@@ -47,33 +47,6 @@ module armorlane_rx #(
     assign pready  = 1'b1;
     assign pslverr = 1'b0;
 
-    // Lanes
-    logic [8*WIRES-1:0]  fifo_data;
-    logic [16*WIRES-1:0] lane_words;
-    logic [8*WIRES-1:0]  error_count;
-    logic [7*WIRES-1:0]  ones_even, ones_odd;
-    logic [WIRES-1:0]    framing_seen, marker_seen;
-    logic [4*WIRES-1:0]  rotation;
-    logic [2*WIRES-1:0]  word_delay;
-    logic                count_clear, count_enable;
-
-    for (genvar w = 0; w < WIRES; w++) begin : lanes
-        armorlane_rx_fifo fifo (
-            .ck4(ck4[w]), .q(demux_q[8*w +: 8]),
-            .ck250(ck250), .reset(reset_fifo),
-            .data(fifo_data[8*w +: 8]), .running()
-        );
-        armorlane_rx_lane lane (
-            .ck250(ck250), .reset_byte(reset_byte), .byte_in(fifo_data[8*w +: 8]),
-            .ck125(ck125), .reset_word(reset_word),
-            .rotation(rotation[4*w +: 4]), .word_delay(word_delay[2*w +: 2]),
-            .count_clear(count_clear), .count_enable(count_enable),
-            .word_out(lane_words[16*w +: 16]), .error_count(error_count[8*w +: 8]),
-            .ones_even(ones_even[7*w +: 7]), .ones_odd(ones_odd[7*w +: 7]),
-            .framing_seen(framing_seen[w]), .marker_seen(marker_seen[w])
-        );
-    end
-
     // Crossings between the APB and word domains
     logic [2:0]           command;
     logic                 request, request_word, acknowledge, acknowledge_apb;
@@ -86,34 +59,78 @@ module armorlane_rx #(
     armorlane_sync acknowledge_sync (.clock(pclk), .reset(reset_apb), .data_in(acknowledge), .data_out(acknowledge_apb));
     armorlane_sync aligned_sync (.clock(pclk), .reset(reset_apb), .data_in(aligned), .data_out(aligned_apb));
 
-    // Loops in the word domain; command and load values hold still while a request is open
-    logic [2*WIRES-1:0] offset_flags;
-    logic [WIRES-1:0]   coarse_flags, window_flags, align_flags;
-    logic [7*WIRES-1:0] window_start;
-    logic [8*WIRES-1:0] window_width;
+    // Shared training on the word clock; command and load values hold still while a request is open
+    logic [7*WIRES-1:0]  ones_even, ones_odd;
+    logic [WIRES-1:0]    arrived, locked, seen, marker;
+    logic [2*WIRES-1:0]  arrival;
+    logic                count_clear, count_enable, window_done, sweeping;
+    logic [6:0]          step;
+    logic                load, cal_start, sweep_clear, centre, align_clear, rotate, align_check, flag_unlocked;
+    logic                mark_clear, mark_active, flag_unseen, apply_delay;
+    logic [1:0]          mark_count, latest;
+    logic [WIRES-1:0]    selected;
+    logic                write_trims, write_coarse, write_coarse_flag, coarse_flag_value, write_offset_flags;
+    logic [11:0]         engine_trims;
+    logic [4:0]          engine_coarse;
+    logic [1:0]          offset_flags_value;
 
     armorlane_rx_train #(.WIRES(WIRES)) train (
         .clock(ck125), .reset(reset_word),
         .command(command), .request(request_word), .acknowledge(acknowledge),
-        .load_delay(load_delay), .load_trims(load_trims), .load_coarse(load_coarse),
-        .error_count(error_count), .ones_even(ones_even), .ones_odd(ones_odd),
-        .framing_seen(framing_seen), .marker_seen(marker_seen),
-        .count_clear(count_clear), .count_enable(count_enable),
-        .delay_code(delay_code), .trims(trims), .coarse(coarse), .cal(cal),
-        .rotation(rotation), .word_delay(word_delay), .aligned(aligned),
-        .offset_flags(offset_flags), .coarse_flags(coarse_flags), .window_flags(window_flags),
-        .align_flags(align_flags), .window_start(window_start), .window_width(window_width)
+        .ones_even(ones_even), .ones_odd(ones_odd), .arrived(arrived), .locked(locked), .seen(seen),
+        .marker(marker), .arrival(arrival),
+        .count_clear(count_clear), .count_enable(count_enable), .window_done(window_done),
+        .sweeping(sweeping), .step(step),
+        .load(load), .cal_start(cal_start), .sweep_clear(sweep_clear), .centre(centre),
+        .align_clear(align_clear), .rotate(rotate), .align_check(align_check), .flag_unlocked(flag_unlocked),
+        .mark_clear(mark_clear), .mark_active(mark_active), .mark_count(mark_count), .flag_unseen(flag_unseen),
+        .apply_delay(apply_delay), .latest(latest),
+        .selected(selected), .write_trims(write_trims), .engine_trims(engine_trims),
+        .write_coarse(write_coarse), .engine_coarse(engine_coarse),
+        .write_coarse_flag(write_coarse_flag), .coarse_flag_value(coarse_flag_value),
+        .write_offset_flags(write_offset_flags), .offset_flags_value(offset_flags_value),
+        .cal(cal), .aligned(aligned)
     );
 
-    // Received bus
+    // Wire slices, each hardened once and placed sixteen times
+    logic [2*WIRES-1:0] offset_flags;
+    logic [WIRES-1:0]   coarse_flags, window_flags, align_flags;
+    logic [4*WIRES-1:0] rotation;
+    logic [2*WIRES-1:0] word_delay;
+    logic [7*WIRES-1:0] window_start;
+    logic [8*WIRES-1:0] window_width;
+
+    for (genvar w = 0; w < WIRES; w++) begin : wires
+        armorlane_rx_wire slice (
+            .ck4(ck4[w]), .demux_q(demux_q[8*w +: 8]),
+            .delay_code(delay_code[7*w +: 7]), .trims(trims[12*w +: 12]), .coarse(coarse[5*w +: 5]),
+            .ck250(ck250), .ck125(ck125),
+            .reset_fifo(reset_fifo), .reset_byte(reset_byte), .reset_word(reset_word),
+            .count_clear(count_clear), .count_enable(count_enable), .window_done(window_done),
+            .sweeping(sweeping), .step(step),
+            .load(load), .load_delay(load_delay[7*w +: 7]), .load_trims(load_trims[12*w +: 12]),
+            .load_coarse(load_coarse[5*w +: 5]),
+            .cal_start(cal_start), .sweep_clear(sweep_clear), .centre(centre),
+            .align_clear(align_clear), .rotate(rotate), .align_check(align_check), .flag_unlocked(flag_unlocked),
+            .mark_clear(mark_clear), .mark_active(mark_active), .mark_count(mark_count),
+            .flag_unseen(flag_unseen), .apply_delay(apply_delay), .latest(latest),
+            .selected(selected[w]), .write_trims(write_trims), .engine_trims(engine_trims),
+            .write_coarse(write_coarse), .engine_coarse(engine_coarse),
+            .write_coarse_flag(write_coarse_flag), .coarse_flag_value(coarse_flag_value),
+            .write_offset_flags(write_offset_flags), .offset_flags_value(offset_flags_value),
+            .rx_word(rx_data[16*w +: 16]), .ones_even(ones_even[7*w +: 7]), .ones_odd(ones_odd[7*w +: 7]),
+            .arrived(arrived[w]), .locked(locked[w]), .seen(seen[w]), .marker(marker[w]),
+            .arrival(arrival[2*w +: 2]), .rotation(rotation[4*w +: 4]), .word_delay(word_delay[2*w +: 2]),
+            .window_start(window_start[7*w +: 7]), .window_width(window_width[8*w +: 8]),
+            .offset_flags(offset_flags[2*w +: 2]), .coarse_flag(coarse_flags[w]), .window_flag(window_flags[w]),
+            .align_flag(align_flags[w])
+        );
+    end
+
+    // Received words are the slices' own registers; valid follows the aligned flag on the same word
     always_ff @(posedge ck125 or posedge reset_word) begin
-        if (reset_word) begin
-            rx_data  <= '0;
-            rx_valid <= 1'b0;
-        end else begin
-            rx_data  <= lane_words;
-            rx_valid <= aligned;
-        end
+        if (reset_word) rx_valid <= 1'b0;
+        else            rx_valid <= aligned;
     end
 
     // Clock detector, sequencer and registers on the APB clock

@@ -13,45 +13,59 @@ module armorlane_rx_train #(
     input  logic [2:0]            command,
     input  logic                  request,
     output logic                  acknowledge,
-    input  logic [7*WIRES-1:0]    load_delay,
-    input  logic [12*WIRES-1:0]   load_trims,
-    input  logic [5*WIRES-1:0]    load_coarse,
 
-    // Lane counters and word detectors
-    input  logic [8*WIRES-1:0]    error_count,
+    // From the wire slices
     input  logic [7*WIRES-1:0]    ones_even,
     input  logic [7*WIRES-1:0]    ones_odd,
-    input  logic [WIRES-1:0]      framing_seen,
-    input  logic [WIRES-1:0]      marker_seen,
+    input  logic [WIRES-1:0]      arrived,
+    input  logic [WIRES-1:0]      locked,
+    input  logic [WIRES-1:0]      seen,
+    input  logic [WIRES-1:0]      marker,
+    input  logic [2*WIRES-1:0]    arrival,
+
+    // Count window and deskew sweep, equal to the state's decode on the same word
     output logic                  count_clear,
     output logic                  count_enable,
+    output logic                  window_done,
+    output logic                  sweeping,
+    output logic [6:0]            step,
 
-    // Codes to the analog, wire w: delay [7w+6:7w], even trim [12w+5:12w], odd trim [12w+11:12w+6],
-    // rx_s2d coarse trim [5w+4:5w] in sign and magnitude (16 and up source, 15 and down sink)
-    output logic [7*WIRES-1:0]    delay_code,
-    output logic [12*WIRES-1:0]   trims,
-    output logic [5*WIRES-1:0]    coarse,
+    // Commands to every slice, a word after the state decided them
+    output logic                  load,
+    output logic                  cal_start,
+    output logic                  sweep_clear,
+    output logic                  centre,
+    output logic                  align_clear,
+    output logic                  rotate,
+    output logic                  align_check,
+    output logic                  flag_unlocked,
+    output logic                  mark_clear,
+    output logic                  mark_active,
+    output logic [1:0]            mark_count,
+    output logic                  flag_unseen,
+    output logic                  apply_delay,
+    output logic [1:0]            latest,
+
+    // Writes of the offset engine to the slice of the wire under calibration
+    output logic [WIRES-1:0]      selected,
+    output logic                  write_trims,
+    output logic [11:0]           engine_trims,
+    output logic                  write_coarse,
+    output logic [4:0]            engine_coarse,
+    output logic                  write_coarse_flag,
+    output logic                  coarse_flag_value,
+    output logic                  write_offset_flags,
+    output logic [1:0]            offset_flags_value,
+
+    // rx_s2d in calibration, and the bus aligned
     output logic                  cal,
-
-    // Alignment of each lane
-    output logic [4*WIRES-1:0]    rotation,
-    output logic [2*WIRES-1:0]    word_delay,
-    output logic                  aligned,
-
-    // Results
-    output logic [2*WIRES-1:0]    offset_flags,
-    output logic [WIRES-1:0]      coarse_flags,
-    output logic [WIRES-1:0]      window_flags,
-    output logic [WIRES-1:0]      align_flags,
-    output logic [7*WIRES-1:0]    window_start,
-    output logic [8*WIRES-1:0]    window_width
+    output logic                  aligned
 );
 
     localparam logic [2:0] COMMAND_LOAD  = 3'd1;
     localparam logic [2:0] COMMAND_CAL   = 3'd2;
     localparam logic [2:0] COMMAND_SWEEP = 3'd3;
     localparam logic [2:0] COMMAND_ALIGN = 3'd4;
-    localparam int SLICERS = 2 * WIRES;
     localparam int CAL_SETTLE_BITS = $clog2(CAL_SETTLE_WORDS + 1);
     localparam int WIRE_BITS = $clog2(WIRES);
 
@@ -59,6 +73,9 @@ module armorlane_rx_train #(
     // settles two words longer and counts the same words as without the pipeline
     localparam int PIPELINE_WORDS = 2;
     localparam logic [7:0] SETTLE_TIMER = 8'(SETTLE_WORDS - 1 + PIPELINE_WORDS);
+
+    // A slice's arrived flag follows a new target two words after the command that set it
+    localparam logic [7:0] ARRIVAL_TIMER = 8'd2;
 
     // A coarse trial counts one word: 8 decisions of the slicer searched; the flag trial counts both slicers, 16
     localparam logic [6:0] COARSE_SLICER_HALF = 7'd4;
@@ -70,31 +87,21 @@ module armorlane_rx_train #(
         CAL_SETTLE, COARSE_TRIAL, COARSE_DECIDE, COARSE_NEXT, COARSE_CHECK, COARSE_FLAG,
         CAL_TRIAL, CAL_DECIDE, CHECK_TRIAL, CHECK_DECIDE, CAL_END,
         SWEEP_HOME, SWEEP_UPDATE, SWEEP_CENTRE, SWEEP_RAMP,
-        ALIGN_ROTATE, ALIGN_CHECK, ALIGN_SWEPT, MARK_START, MARK_WAIT, MARK_COLLECT, MARK_DELAY,
-        MEASURE_SETTLE, MEASURE_COUNT, MEASURE_READ, FINISH
+        ALIGN_ROTATE, ALIGN_CHECK, ALIGN_SETTLE, ALIGN_SWEPT, MARK_START, MARK_WAIT, MARK_COLLECT, MARK_DELAY,
+        MARK_APPLY, MEASURE_SETTLE, MEASURE_COUNT, MEASURE_READ, FINISH
     } state_t;
 
     state_t state, return_state;
     logic [7:0] timer;
-    logic [6:0] step;
     logic [1:0] attempt;
-    logic [1:0] marker_count;
     logic       single_word;
     logic       coarse_odd;
     logic [CAL_SETTLE_BITS-1:0] cal_wait;
 
-    logic [7*WIRES-1:0]   target;
     // One calibration engine, stepped over the wires: both slicers of wire cal_wire
     logic [WIRE_BITS-1:0] cal_wire;
     logic [11:0]          search_code, best_code, best_distance;
     logic [4:0]           coarse_code, coarse_even;
-    logic [8*WIRES-1:0]   run_length;
-    logic [7*WIRES-1:0]   run_start;
-    logic [WIRES-1:0]     locked, seen, framing_before;
-    logic [2*WIRES-1:0]   arrival;
-
-    assign count_clear  = (state == MEASURE_SETTLE);
-    assign count_enable = (state == MEASURE_COUNT);
 
     // Distance of a ones count from half of the window
     function automatic logic [5:0] imbalance(input logic [6:0] ones);
@@ -136,115 +143,101 @@ module armorlane_rx_train #(
     assign distance    = {imbalance(wire_ones[13:7]), imbalance(wire_ones[6:0])};
     assign check_codes = {check_code(search_code[11:6], step), check_code(search_code[5:0], step)};
 
-    // Direction of each code to its target, and every code there
-    logic [WIRES-1:0] code_low, code_high;
-    logic             all_arrived;
-    always_comb begin
-        for (int w = 0; w < WIRES; w++) begin
-            code_low[w]  = delay_code[7*w +: 7] < target[7*w +: 7];
-            code_high[w] = delay_code[7*w +: 7] > target[7*w +: 7];
-        end
-        all_arrived = ~|(code_low | code_high);
-    end
-
-    // The engine's codes for the wire under calibration
-    logic [11:0] engine_trims;
-    logic [4:0]  engine_coarse;
-    logic        write_trims, write_coarse;
-    always_comb begin
-        engine_trims  = best_code;
-        engine_coarse = coarse_code;
-        write_trims   = 1'b0;
-        write_coarse  = 1'b0;
-        case (state)
-            COARSE_TRIAL: begin
-                engine_coarse = coarse_code | (5'd1 << step[2:0]);
-                write_coarse  = 1'b1;
-            end
-            COARSE_CHECK: write_coarse = 1'b1;
-            CAL_TRIAL: begin
-                engine_trims = search_code | {2{6'd1 << step[2:0]}};
-                write_trims  = 1'b1;
-            end
-            CHECK_TRIAL: begin
-                engine_trims = check_codes;
-                write_trims  = 1'b1;
-            end
-            CAL_END: write_trims = 1'b1;
-            default: ;
-        endcase
-    end
-
-    // Error-free run of each wire if the last window was clean, and the centre of its widest window
-    logic [8*WIRES-1:0] run_next;
-    logic [7*WIRES-1:0] start_next, centre;
-    always_comb begin
-        for (int w = 0; w < WIRES; w++) begin
-            run_next[8*w +: 8]   = run_length[8*w +: 8] + 8'd1;
-            start_next[7*w +: 7] = (run_length[8*w +: 8] == 8'd0) ? step : run_start[7*w +: 7];
-            centre[7*w +: 7]     = window_start[7*w +: 7] + 7'((window_width[8*w +: 8] - 8'd1) >> 1);
-        end
-    end
+    // Every slice at its target
+    logic all_arrived;
+    assign all_arrived = &arrived;
 
     // Latest marker arrival
-    logic [1:0] latest;
+    logic [1:0] latest_arrival;
     always_comb begin
-        latest = 2'd0;
+        latest_arrival = 2'd0;
         for (int w = 0; w < WIRES; w++)
-            if (arrival[2*w +: 2] > latest) latest = arrival[2*w +: 2];
+            if (arrival[2*w +: 2] > latest_arrival) latest_arrival = arrival[2*w +: 2];
+    end
+
+    // A window opens on the next word; the count controls below are registered from it so that each equals the
+    // state's decode (MEASURE_SETTLE, MEASURE_COUNT, SWEEP_UPDATE) on the same word
+    logic window_opens;
+    assign window_opens = (state == COARSE_TRIAL) || (state == COARSE_CHECK) || (state == CAL_TRIAL)
+                          || (state == CHECK_TRIAL) || (state == SWEEP_HOME && timer == 8'd0 && all_arrived)
+                          || (state == SWEEP_UPDATE && step != 7'd127);
+
+    always_ff @(posedge clock or posedge reset) begin
+        if (reset) begin
+            count_clear  <= 1'b0;
+            count_enable <= 1'b0;
+            window_done  <= 1'b0;
+        end else begin
+            count_clear  <= window_opens || (state == MEASURE_SETTLE && timer != 8'd0);
+            count_enable <= (state == MEASURE_SETTLE && timer == 8'd0) || (state == MEASURE_COUNT && timer != 8'd0);
+            window_done  <= (state == MEASURE_READ && return_state == SWEEP_UPDATE);
+        end
     end
 
     always_ff @(posedge clock or posedge reset) begin
         if (reset) begin
-            state         <= IDLE;
-            return_state  <= IDLE;
-            timer         <= '0;
-            step          <= '0;
-            attempt       <= '0;
-            marker_count  <= '0;
-            acknowledge   <= 1'b0;
-            target        <= {WIRES{7'd64}};
-            delay_code    <= {WIRES{7'd64}};
-            trims         <= {SLICERS{6'd32}};
-            coarse        <= {WIRES{5'd16}};
-            cal           <= 1'b0;
-            single_word   <= 1'b0;
-            coarse_odd    <= 1'b0;
-            cal_wait      <= '0;
-            coarse_code   <= '0;
-            coarse_even   <= '0;
-            coarse_flags  <= '0;
-            search_code   <= '0;
-            best_code     <= '0;
-            best_distance <= '0;
-            run_length    <= '0;
-            run_start     <= '0;
-            cal_wire       <= '0;
-            locked         <= '0;
-            seen           <= '0;
-            framing_before <= '0;
-            arrival       <= '0;
-            rotation      <= '0;
-            word_delay    <= '0;
-            aligned       <= 1'b0;
-            offset_flags  <= '0;
-            window_flags  <= '0;
-            align_flags   <= '0;
-            window_start  <= '0;
-            window_width  <= '0;
+            state              <= IDLE;
+            return_state       <= IDLE;
+            timer              <= '0;
+            step               <= '0;
+            attempt            <= '0;
+            acknowledge        <= 1'b0;
+            cal                <= 1'b0;
+            single_word        <= 1'b0;
+            coarse_odd         <= 1'b0;
+            cal_wait           <= '0;
+            coarse_code        <= '0;
+            coarse_even        <= '0;
+            search_code        <= '0;
+            best_code          <= '0;
+            best_distance      <= '0;
+            cal_wire           <= '0;
+            sweeping           <= 1'b0;
+            mark_active        <= 1'b0;
+            mark_count         <= '0;
+            aligned            <= 1'b0;
+            load               <= 1'b0;
+            cal_start          <= 1'b0;
+            sweep_clear        <= 1'b0;
+            centre             <= 1'b0;
+            align_clear        <= 1'b0;
+            rotate             <= 1'b0;
+            align_check        <= 1'b0;
+            flag_unlocked      <= 1'b0;
+            mark_clear         <= 1'b0;
+            flag_unseen        <= 1'b0;
+            apply_delay        <= 1'b0;
+            latest             <= '0;
+            selected           <= '0;
+            write_trims        <= 1'b0;
+            engine_trims       <= '0;
+            write_coarse       <= 1'b0;
+            engine_coarse      <= '0;
+            write_coarse_flag  <= 1'b0;
+            coarse_flag_value  <= 1'b0;
+            write_offset_flags <= 1'b0;
+            offset_flags_value <= '0;
         end else begin
 
-            // Delay codes move one step per word clock
-            for (int w = 0; w < WIRES; w++) begin
-                if (code_low[w])       delay_code[7*w +: 7] <= delay_code[7*w +: 7] + 7'd1;
-                else if (code_high[w]) delay_code[7*w +: 7] <= delay_code[7*w +: 7] - 7'd1;
-            end
+            // Commands last one word
+            load               <= 1'b0;
+            cal_start          <= 1'b0;
+            sweep_clear        <= 1'b0;
+            centre             <= 1'b0;
+            align_clear        <= 1'b0;
+            rotate             <= 1'b0;
+            align_check        <= 1'b0;
+            flag_unlocked      <= 1'b0;
+            mark_clear         <= 1'b0;
+            flag_unseen        <= 1'b0;
+            apply_delay        <= 1'b0;
+            write_trims        <= 1'b0;
+            write_coarse       <= 1'b0;
+            write_coarse_flag  <= 1'b0;
+            write_offset_flags <= 1'b0;
 
-            // Codes of the wire under calibration
-            for (int w = 0; w < WIRES; w++) begin
-                if (write_trims && cal_wire == WIRE_BITS'(w))  trims[12*w +: 12] <= engine_trims;
-                if (write_coarse && cal_wire == WIRE_BITS'(w)) coarse[5*w +: 5]  <= engine_coarse;
-            end
+            // The engine's wire, one-hot
+            for (int w = 0; w < WIRES; w++) selected[w] <= (cal_wire == WIRE_BITS'(w));
 
             case (state)
 
@@ -252,38 +245,31 @@ module armorlane_rx_train #(
                 IDLE: if (request != acknowledge) begin
                     case (command)
                         COMMAND_LOAD: begin
-                            target <= load_delay;
-                            trims  <= load_trims;
-                            coarse <= load_coarse;
-                            state  <= LOAD_WAIT;
+                            load  <= 1'b1;
+                            timer <= ARRIVAL_TIMER;
+                            state <= LOAD_WAIT;
                         end
                         // The fine trims stay at no correction while the coarse search runs
                         COMMAND_CAL: begin
-                            cal          <= 1'b1;
-                            trims        <= {SLICERS{6'd32}};
-                            cal_wire     <= '0;
-                            search_code  <= '0;
-                            coarse_code  <= '0;
-                            coarse_odd   <= 1'b0;
-                            offset_flags <= '0;
-                            coarse_flags <= '0;
-                            cal_wait     <= CAL_SETTLE_BITS'(CAL_SETTLE_WORDS - 1);
-                            state        <= CAL_SETTLE;
+                            cal         <= 1'b1;
+                            cal_start   <= 1'b1;
+                            cal_wire    <= '0;
+                            search_code <= '0;
+                            coarse_code <= '0;
+                            coarse_odd  <= 1'b0;
+                            cal_wait    <= CAL_SETTLE_BITS'(CAL_SETTLE_WORDS - 1);
+                            state       <= CAL_SETTLE;
                         end
                         COMMAND_SWEEP: begin
-                            target       <= '0;
-                            run_length   <= '0;
-                            run_start    <= '0;
-                            window_start <= '0;
-                            window_width <= '0;
-                            window_flags <= '0;
-                            state        <= SWEEP_HOME;
+                            sweeping    <= 1'b1;
+                            step        <= '0;
+                            sweep_clear <= 1'b1;
+                            timer       <= ARRIVAL_TIMER;
+                            state       <= SWEEP_HOME;
                         end
                         COMMAND_ALIGN: begin
                             aligned     <= 1'b0;
-                            locked      <= '0;
-                            word_delay  <= '0;
-                            align_flags <= '0;
+                            align_clear <= 1'b1;
                             attempt     <= '0;
                             step        <= '0;
                             state       <= ALIGN_ROTATE;
@@ -292,7 +278,10 @@ module armorlane_rx_train #(
                     endcase
                 end
 
-                LOAD_WAIT: if (all_arrived) state <= FINISH;
+                LOAD_WAIT: begin
+                    if (timer != 8'd0) timer <= timer - 8'd1;
+                    else if (all_arrived) state <= FINISH;
+                end
 
                 // Window of SETTLE_WORDS then COUNT_WORDS counted words, then a word to read the counts
                 MEASURE_SETTLE: begin
@@ -319,11 +308,14 @@ module armorlane_rx_train #(
                 end
 
                 // Two successive approximations of one wire's coarse code, one word a trial: the first on the even
-                // slicer's decisions, then the second on the odd slicer's, one after the other
+                // slicer's decisions, then the second on the odd slicer's, one after the other. A trial's code
+                // reaches the slice a word after this state, inside the window's settling.
                 COARSE_TRIAL: begin
-                    timer        <= SETTLE_TIMER;
-                    return_state <= COARSE_DECIDE;
-                    state        <= MEASURE_SETTLE;
+                    write_coarse  <= 1'b1;
+                    engine_coarse <= coarse_code | (5'd1 << step[2:0]);
+                    timer         <= SETTLE_TIMER;
+                    return_state  <= COARSE_DECIDE;
+                    state         <= MEASURE_SETTLE;
                 end
 
                 COARSE_DECIDE: begin
@@ -355,17 +347,19 @@ module armorlane_rx_train #(
                 // One more short trial at the final code: code 0 was never tried by the searches, and code 31 only
                 // says that the ones were too few, not by how much
                 COARSE_CHECK: begin
-                    timer        <= SETTLE_TIMER;
-                    return_state <= COARSE_FLAG;
-                    state        <= MEASURE_SETTLE;
+                    write_coarse  <= 1'b1;
+                    engine_coarse <= coarse_code;
+                    timer         <= SETTLE_TIMER;
+                    return_state  <= COARSE_FLAG;
+                    state         <= MEASURE_SETTLE;
                 end
 
                 // A wire is out of the coarse range when three quarters of its decisions still lie on one side at an
                 // end code; a wire balanced within the noise at an end code is not flagged
                 COARSE_FLAG: begin
-                    coarse_flags[cal_wire] <= (coarse_code == 5'd31 && both_ones <= COARSE_QUARTER)
-                                              || (coarse_code == 5'd0
-                                                  && both_ones >= COARSE_DECISIONS - COARSE_QUARTER);
+                    write_coarse_flag <= 1'b1;
+                    coarse_flag_value <= (coarse_code == 5'd31 && both_ones <= COARSE_QUARTER)
+                                         || (coarse_code == 5'd0 && both_ones >= COARSE_DECISIONS - COARSE_QUARTER);
                     single_word <= 1'b0;
                     step        <= 7'd5;
                     state       <= CAL_TRIAL;
@@ -373,6 +367,8 @@ module armorlane_rx_train #(
 
                 // Successive approximation of both fine trims of the wire
                 CAL_TRIAL: begin
+                    write_trims  <= 1'b1;
+                    engine_trims <= search_code | {2{6'd1 << step[2:0]}};
                     timer        <= SETTLE_TIMER;
                     return_state <= CAL_DECIDE;
                     state        <= MEASURE_SETTLE;
@@ -392,6 +388,8 @@ module armorlane_rx_train #(
 
                 // Linear check of the neighbouring codes, for the step between 31 and 32
                 CHECK_TRIAL: begin
+                    write_trims  <= 1'b1;
+                    engine_trims <= check_codes;
                     timer        <= SETTLE_TIMER;
                     return_state <= CHECK_DECIDE;
                     state        <= MEASURE_SETTLE;
@@ -413,9 +411,12 @@ module armorlane_rx_train #(
 
                 // A slicer still unbalanced at an end code is out of range; then the next wire, or the end
                 CAL_END: begin
+                    write_trims        <= 1'b1;
+                    engine_trims       <= best_code;
+                    write_offset_flags <= 1'b1;
                     for (int s = 0; s < 2; s++)
-                        offset_flags[2*cal_wire + s] <= (best_code[6*s +: 6] == 6'd0 || best_code[6*s +: 6] == 6'd63)
-                                                        && best_distance[6*s +: 6] > 6'd16;
+                        offset_flags_value[s] <= (best_code[6*s +: 6] == 6'd0 || best_code[6*s +: 6] == 6'd63)
+                                                 && best_distance[6*s +: 6] > 6'd16;
                     if (cal_wire == WIRE_BITS'(WIRES - 1)) begin
                         cal   <= 1'b0;
                         state <= FINISH;
@@ -430,50 +431,43 @@ module armorlane_rx_train #(
                     end
                 end
 
-                // Deskew: every code from 0 up, one step per word clock
-                SWEEP_HOME: if (all_arrived) begin
-                    step         <= '0;
-                    timer        <= SETTLE_TIMER;
-                    return_state <= SWEEP_UPDATE;
-                    state        <= MEASURE_SETTLE;
-                end
-
-                SWEEP_UPDATE: begin
-                    for (int w = 0; w < WIRES; w++) begin
-                        if (error_count[8*w +: 8] == 8'd0) begin
-                            run_length[8*w +: 8] <= run_next[8*w +: 8];
-                            run_start[7*w +: 7]  <= start_next[7*w +: 7];
-                            if (run_next[8*w +: 8] > window_width[8*w +: 8]) begin
-                                window_width[8*w +: 8] <= run_next[8*w +: 8];
-                                window_start[7*w +: 7] <= start_next[7*w +: 7];
-                            end
-                        end else run_length[8*w +: 8] <= '0;
-                    end
-                    if (step == 7'd127) state <= SWEEP_CENTRE;
-                    else begin
-                        step         <= step + 7'd1;
-                        target       <= {WIRES{step + 7'd1}};
+                // Deskew: every code from 0 up, one step per word clock; the slices follow step while sweeping
+                SWEEP_HOME: begin
+                    if (timer != 8'd0) timer <= timer - 8'd1;
+                    else if (all_arrived) begin
                         timer        <= SETTLE_TIMER;
                         return_state <= SWEEP_UPDATE;
                         state        <= MEASURE_SETTLE;
                     end
                 end
 
-                // Centre of the widest error-free window
-                SWEEP_CENTRE: begin
-                    for (int w = 0; w < WIRES; w++) begin
-                        target[7*w +: 7] <= (window_width[8*w +: 8] == 8'd0) ? 7'd64 : centre[7*w +: 7];
-                        window_flags[w]  <= (window_width[8*w +: 8] < 8'd4);
+                // Each slice takes its window's count on this word (window_done)
+                SWEEP_UPDATE: begin
+                    if (step == 7'd127) state <= SWEEP_CENTRE;
+                    else begin
+                        step         <= step + 7'd1;
+                        timer        <= SETTLE_TIMER;
+                        return_state <= SWEEP_UPDATE;
+                        state        <= MEASURE_SETTLE;
                     end
-                    state <= SWEEP_RAMP;
                 end
 
-                SWEEP_RAMP: if (all_arrived) state <= FINISH;
+                // Centre of the widest error-free window; the slices leave the sweep's code a word after taking it
+                SWEEP_CENTRE: begin
+                    centre <= 1'b1;
+                    timer  <= ARRIVAL_TIMER;
+                    state  <= SWEEP_RAMP;
+                end
+
+                SWEEP_RAMP: begin
+                    sweeping <= 1'b0;
+                    if (timer != 8'd0) timer <= timer - 8'd1;
+                    else if (all_arrived) state <= FINISH;
+                end
 
                 // Alignment: one rotation at a time on every wire not yet locked
                 ALIGN_ROTATE: begin
-                    for (int w = 0; w < WIRES; w++)
-                        if (!locked[w]) rotation[4*w +: 4] <= step[3:0];
+                    rotate <= 1'b1;
                     // The lanes register the rotated word, so framing shows a word later
                     timer <= 8'd2;
                     state <= ALIGN_CHECK;
@@ -481,11 +475,10 @@ module armorlane_rx_train #(
 
                 // Framing in two words in a row, so that noise seldom passes for it
                 ALIGN_CHECK: begin
-                    framing_before <= framing_seen;
                     if (timer != 8'd0) timer <= timer - 8'd1;
                     else begin
-                        locked <= locked | (framing_before & framing_seen);
-                        if (step == 7'd15) state <= ALIGN_SWEPT;
+                        align_check <= 1'b1;
+                        if (step == 7'd15) state <= ALIGN_SETTLE;
                         else begin
                             step  <= step + 7'd1;
                             state <= ALIGN_ROTATE;
@@ -493,14 +486,17 @@ module armorlane_rx_train #(
                     end
                 end
 
+                // The last check reaches the slices' locked flags a word later
+                ALIGN_SETTLE: state <= ALIGN_SWEPT;
+
                 ALIGN_SWEPT: begin
                     step <= '0;
                     if (&locked) begin
                         attempt <= '0;
                         state   <= MARK_START;
                     end else if (attempt == 2'd3) begin
-                        align_flags <= ~locked;
-                        state       <= FINISH;
+                        flag_unlocked <= 1'b1;
+                        state         <= FINISH;
                     end else begin
                         // Sweeps count once framing has reached some wire; before that the
                         // sequencer's time-out ends the wait for the far transmitter
@@ -509,45 +505,50 @@ module armorlane_rx_train #(
                     end
                 end
 
-                // Marker arrival on each wire, counted from the first
+                // Marker arrival on each wire, counted from the first; the slices take each arrival themselves
                 MARK_START: begin
-                    seen         <= '0;
-                    arrival      <= '0;
-                    marker_count <= 2'd1;
-                    timer        <= 8'd255;
-                    state        <= MARK_WAIT;
+                    mark_clear  <= 1'b1;
+                    mark_active <= 1'b1;
+                    mark_count  <= 2'd0;
+                    timer       <= 8'd255;
+                    state       <= MARK_WAIT;
                 end
 
                 MARK_WAIT: begin
-                    if (|marker_seen) begin
-                        seen  <= marker_seen;
-                        state <= MARK_COLLECT;
+                    if (|marker) begin
+                        mark_count <= 2'd1;
+                        state      <= MARK_COLLECT;
                     end else if (timer == 8'd0) begin
-                        align_flags <= '1;
+                        mark_active <= 1'b0;
+                        flag_unseen <= 1'b1;
                         state       <= FINISH;
                     end else timer <= timer - 8'd1;
                 end
 
                 MARK_COLLECT: begin
-                    for (int w = 0; w < WIRES; w++)
-                        if (marker_seen[w] && !seen[w]) arrival[2*w +: 2] <= marker_count;
-                    seen <= seen | marker_seen;
-                    if (&(seen | marker_seen)) state <= MARK_DELAY;
-                    else if (marker_count == 2'd3) begin
+                    if (&(seen | marker)) begin
+                        mark_active <= 1'b0;
+                        state       <= MARK_DELAY;
+                    end else if (mark_count == 2'd3) begin
+                        mark_active <= 1'b0;
                         if (attempt == 2'd3) begin
-                            align_flags <= ~(seen | marker_seen);
+                            flag_unseen <= 1'b1;
                             state       <= FINISH;
                         end else begin
                             attempt <= attempt + 2'd1;
                             state   <= MARK_START;
                         end
-                    end else marker_count <= marker_count + 2'd1;
+                    end else mark_count <= mark_count + 2'd1;
                 end
 
-                // Whole-word delays that line the markers up
+                // Whole-word delays that line the markers up, then the bus is aligned once they apply
                 MARK_DELAY: begin
-                    for (int w = 0; w < WIRES; w++)
-                        word_delay[2*w +: 2] <= latest - arrival[2*w +: 2];
+                    apply_delay <= 1'b1;
+                    latest      <= latest_arrival;
+                    state       <= MARK_APPLY;
+                end
+
+                MARK_APPLY: begin
                     aligned <= 1'b1;
                     state   <= FINISH;
                 end

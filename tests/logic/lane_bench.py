@@ -127,6 +127,11 @@ def delay_step_s(receiver):
     return float(getattr(getattr(inner, "link", None), "delay_step_s", 7e-12))
 
 
+def slice_error_counts(dut, wires):
+    """Each wire slice's error counter, by wire."""
+    return np.array([dut.rx.wires[wire].slice.error_count.value.to_unsigned() for wire in wires])
+
+
 def fields(value, width, count):
     return np.array([(value >> (width * i)) & ((1 << width) - 1) for i in range(count)], dtype=int)
 
@@ -241,7 +246,7 @@ class Lane:
             if self.trace is not None and self.cycles % 2 == 0:
                 counting = dut.rx.count_enable.value == 1
                 if self.counting and not counting:
-                    self.window_errors = fields(dut.rx.error_count.value.to_unsigned(), 8, WIRES)
+                    self.window_errors = slice_error_counts(dut, range(WIRES))
                 self.counting = counting
                 self.trace.append((self.cycles * 4.0, codes, trims.copy(), self.window_errors, int(calibration),
                                    coarse))

@@ -87,9 +87,9 @@ module tb_armorlane;
         // which an RTL simulation with no setup time would not notice otherwise
         real written_at [4];
         always @(negedge ck4[w])
-            if (!rx.lanes[w].fifo.reset_write) written_at[rx.lanes[w].fifo.write_index] = $realtime;
+            if (!rx.wires[w].slice.fifo.reset_write) written_at[rx.wires[w].slice.fifo.write_index] = $realtime;
         always @(posedge ck250)
-            if (rx.lanes[w].fifo.running && $realtime - written_at[rx.lanes[w].fifo.read_index] < 1.0)
+            if (rx.wires[w].slice.fifo.running && $realtime - written_at[rx.wires[w].slice.fifo.read_index] < 1.0)
                 crossing_violations = crossing_violations + 1;
     end
 

@@ -9,7 +9,7 @@ import numpy as np
 from cocotb.triggers import RisingEdge
 from lane_bench import (ALIGN, CTLE, FRAMING, MISSION, PRBS, STATE_ALIGN, STATE_CLOCK, TIMEOUT, UI_S, WIRES,
                         FaultyWires, Lane, coarse_step_v, default_standin, eye_centres, fields, make_receiver,
-                        model_source, receiver_source, write_json)
+                        model_source, receiver_source, slice_error_counts, write_json)
 
 TRIM_STEP_V = 1.5e-3
 # The fine trim's reach either side of code 32 on the stand-in's curve; the model's is a little wider
@@ -313,14 +313,14 @@ async def watch_windows(dut, wires, windows):
         clear, enable = int(dut.rx.count_clear.value), int(dut.rx.count_enable.value)
         words = {}
         for wire in wires:
-            lane = dut.rx.lanes[wire].lane
+            lane = dut.rx.wires[wire].slice.lane
             words[wire] = word_errors(lane.word_now.value.to_unsigned(), lane.word_before.value.to_unsigned())
         history.append(words)
         index = len(history) - 1
         if clear and not clear_before:
             start = index
         if enable_before and not enable and start is not None:
-            counts = fields(dut.rx.error_count.value.to_unsigned(), 8, WIRES)
+            counts = slice_error_counts(dut, range(WIRES))
             first = start + SETTLE_WORDS
             for wire in wires:
                 expected = 0
