@@ -565,11 +565,13 @@ edited by hand.
   `rx_tia`'s gate. The kit's MIM model already holds the capacitance between the plates, so the extracted first
   stage is about 3 % narrower than the silicon would be. Its rows are judged on the extraction as it is.
 - The CTLE output sits within 5 mV of `rx_s2d`'s replica trip point at every corner and crossing, which is -17 to
-  +2.4 mV at the slicer input in mission mode. Offset calibration ties `rx_s2d`'s input to its replica, so it cannot
-  see this part, nor the far transmitter's swing against the receive pad's trip point (up to 180 mV at the slicer at
-  ff with high passives, a shift of the eye rather than of the threshold). The lane's threshold margin holds both.
-- The model picks the CTLE code with the largest eye: code 7 at tt, ss and ss, -40 C, code 6 at ff, code 5 at ff
-  with high passives.
+  +2.4 mV at the slicer input in mission mode. Offset calibration no longer uses the replica: `rx_s2d` reads a
+  heavy low-pass of the CTLE output in calibration, so the trims null the whole chain's offset together with the
+  mean of what the far transmitter sends (README, "Logic"). The far transmitter's swing against the receive pad's
+  trip point (up to 180 mV at the slicer at ff with high passives) moves the eye's centre, which that mean follows
+  only for balanced data; the lane's threshold margin holds the rest.
+- The model picks the CTLE code with the largest eye at each corner; in the clean-clone CI of 0b6b92a it chose
+  code 4 at tt and at ss.
 - The slicer trim step where the coarse and fine bits meet (code 31 to 32) goes back by 0.86 mV at ss and leaves a
   5.3 mV gap at ff. The trim search must tolerate this.
 - A trial of the receive top whose global routing took 0.8 of met1's capacity and 0.4 of met2's away, to move

@@ -3,10 +3,47 @@
 ## Design
 
 The logic is two tops on two chiplets. `armorlane_tx` holds the 16:8 gearboxes and the mode register.
-`armorlane_rx` holds, for each of the 16 wires, a 4-entry FIFO from `ck4` to `ck250` (`armorlane_rx_fifo`) and the
-word path with its checker and counters (`armorlane_rx_lane`); then the training loops on the word clock
-(`armorlane_rx_train`), the sequencer and the register block on the APB clock, and the crossings between them. The
-README gives the register map and the training sequence; this record covers what sets the logic's size and depth.
+`armorlane_rx` holds sixteen wire slices (`armorlane_rx_wire`), one a wire, and the logic that all wires share: the
+training's sequencing and its one offset search engine on the word clock (`armorlane_rx_train`), the sequencer and
+the register block on the APB clock, and the crossings between them. A slice holds its wire's 4-entry FIFO from
+`ck4` to `ck250` (`armorlane_rx_fifo`), the word path with its checker and counters (`armorlane_rx_lane`), and the
+wire's own training state. The flow hardens the slice once and places it sixteen times. The README gives the
+register map and the training sequence; this record covers what sets the logic's size and depth.
+
+### The wire slice
+
+Every port of `armorlane_rx_wire` is a flip-flop's output or ends in a flip-flop, so that its timing at the receive
+top rests on the slice's own clock pins and a short route. Its word side runs on `ck125`.
+
+| Port group | Direction | What it carries |
+|---|---|---|
+| `ck4`, `demux_q[7:0]` | in | the wire's demux word, written into the FIFO on `ck4` falling |
+| `delay_code[6:0]`, `trims[11:0]`, `coarse[4:0]` | out | the wire's analog codes, each a flip-flop |
+| `ck250`, `ck125`, `reset_fifo`, `reset_byte`, `reset_word` | in | rx_div's clocks and the three synchronised resets |
+| `count_clear`, `count_enable`, `window_done`, `sweeping`, `step[6:0]` | in | the count window and the deskew sweep, each registered in the training so that it equals the training's state on the same word |
+| `load` ... `latest[1:0]` | in | one-word commands a word after the training decided them, with their values |
+| `selected`, `write_*`, `engine_*`, `*_value` | in | the shared engine's writes, `selected` one-hot on the wire under calibration |
+| `rx_word[15:0]`, `ones_even`, `ones_odd`, `arrived`, `locked`, `seen`, `marker`, `arrival` | out | the received word and what the training reads |
+| `rotation`, `word_delay`, `window_start`, `window_width`, flags | out | what the register block reads |
+
+The slice's training state is its delay code and target, both fine trims and its coarse code, the deskew sweep's
+error-free run and widest window, its rotation and lock, the marker's arrival and its word delay, and its flags:
+518 of its 1,397 cells in `make cells`. The delay code steps toward the sweep's code while the training sweeps and
+toward the wire's own target otherwise, and `arrived` is registered when it holds its aim.
+
+Since the training's commands and the slice's results each take one register more than in one flat block, the
+training keeps every decision on the same words as before:
+
+- An engine write of a trim or a coarse code reaches the slice's codes one word later than before, inside the 9
+  words that each trial settles, so the counted words and the search's word counts do not change.
+- Where the training waits for every wire's delay code to arrive (after a load, before the sweep and at its
+  home), it first holds off two words, so that it never reads an `arrived` from before its own command.
+- The alignment settles one word after the last rotation before it reads the lock, and raises `aligned` one word
+  after the word delays are applied.
+
+Offset calibration still takes 5,730 word clocks (45.8 us) and the deskew sweep 2,432 (19.5 us), as the README
+gives them. The hold-offs, the slices' registered `arrived` and the alignment's two words add a few word clocks each to a
+load, the sweep's two ramps and the alignment; the bench's cases were not timed for it.
 
 ### The word path of one wire
 
@@ -39,26 +76,26 @@ wires it would take 16 sweeps of 2,432 word clocks each.
 ## Size
 
 Cell counts from `make cells` (Yosys 0.69, `synth`, then `dfflibmap` and `abc` onto sky130_fd_sc_hd at tt; this is
-not the flow's synthesis, whose count is in the flow table below). Before is the RTL of 41cd9e0, after is the RTL
-of 6c2f09f.
+not the flow's synthesis, whose count is in the flow table below). The flat column is the RTL of 6c2f09f, before
+the slice; the sliced column is the RTL of a8a537b. In the sliced RTL `make cells` maps the receive top's own logic
+with the sixteen slices as black boxes.
 
-| Part | Before | After | Instances |
+| Part | Flat (6c2f09f) | Sliced (a8a537b) | Instances |
 |---|---|---|---|
-| `armorlane_rx_lane` | 721 | 741 | 16 |
-| `armorlane_rx_fifo` | 138 | 138 | 16 |
-| `armorlane_rx_train` | 13,887 | 8,647 | 1 |
-| `armorlane_rx_registers` | 2,527 | 2,666 | 1 |
+| `armorlane_rx_wire` | | 1,397 | 16 |
+| `armorlane_rx_lane`, in the slice | 741 | 741 | 16 |
+| `armorlane_rx_fifo`, in the slice | 138 | 138 | 16 |
+| `armorlane_rx_train` | 8,647 | 1,304 | 1 |
+| `armorlane_rx_registers` | 2,666 | 2,666 | 1 |
 | `armorlane_rx_sequencer` | 306 | 306 | 1 |
-| `armorlane_rx`, flattened | 31,493 | 26,710 | |
-| `armorlane_tx` | | 1,833 | |
+| `armorlane_rx`, its own logic | | 4,410 | |
+| `armorlane_rx`, flattened | 26,710 | 26,762 (4,410 + 16 x 1,397) | |
+| `armorlane_tx` | 1,833 | 1,833 | |
 
-The shared engine took 5,240 cells out of the training block. The pipelines added 45 flip-flops a wire (the
-rotated word, the mismatch word, the bit count and the ones counts) and the dropped third delayed word took 16
-away. The register block selects a wire's fields by compare instead of a shifter over the whole field; alone it
-maps to 139 more cells, in the flattened top to 104 fewer (both on the RTL of 32da69a). The receive top stays
-above the 21,000 cells that the plan aimed at: the training block keeps about 83 flip-flops a wire (delay code
-and target, both trims, coarse code, the deskew run and window, rotation, word delay, marker and flags) and their
-next-state logic, of which the deskew run and window alone are about 230 cells a wire.
+The per-wire state that left the training block is the slice's 518 cells a wire; the registers that the slice's
+ports need add about 50 cells to the whole. Before the slice, the shared engine took 5,240 cells out of the
+training block (RTL of 41cd9e0 against 6c2f09f: the training block from 13,887 to 8,647 cells), and the register
+block selects a wire's fields by compare instead of a shifter over the whole field.
 
 ## Flow
 
