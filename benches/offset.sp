@@ -77,6 +77,11 @@ rsearch_odd search_odd 0 1e9
 * data input of rx_demux, as the block simulations load the slicer
 .include $ROOT/benches/fixtures/demux_data_input.sp
 
+* solver
+* KLU solves the same matrix as the default sparse solver, about a tenth faster here; over the 30 mismatch samples
+* it printed every figure of the deck to the last digit as before.
+.options klu
+
 .control
 save vdd q_even q_odd search_even search_odd
 * made in the const plot so that they outlive each analysis
@@ -102,6 +107,17 @@ let settle = 12e-9
 let decisions = 8
 let coarse_settle = 4e-9
 let coarse_decisions = 8
+let first_decisions = 2
+let agree = 0
+let count = 0
+let start = 0
+let key = 0
+let found = 0
+let probe = 0
+let stored = 0
+let stored_key = vector(20)
+let stored_even = vector(20)
+let stored_odd = vector(20)
 let stop = 0
 let level = 0
 let level_even = 0
@@ -119,13 +135,18 @@ let supply = v(vdd)
 
 * Twenty-one windows: the raw offset at coarse 16 and fine 32; two searches of the coarse code from bit 4 down,
 * five trials on the even slicer's decisions and five on the odd's, where a trial bit stays while that slicer's ones
-* are under half of a few decisions, as the logic runs them, and the coarse code is their midpoint; six fine trials
-* from bit 5 down on 8 decisions after 12 ns; the result and the fine codes either side, where the nearest to half
-* wins and the result on a tie; and the offset at the trained codes with rx_s2d back on the CTLE output, the mission
-* path. The offsets are searched at 16 mV a decision for 20 ns, 4 mV for 10 ns, then 0.5 mV. The bench is
+* are under half of 8 decisions after 4 ns, as the logic runs them, and the coarse code is their midpoint; six fine
+* trials from bit 5 down on 8 decisions after 12 ns; the result and the fine codes either side, where the nearest to
+* half wins and the result on a tie; and the offset at the trained codes with rx_s2d back on the CTLE output, the
+* mission path. The offsets are searched at 16 mV a decision for 20 ns, 4 mV for 10 ns, then 0.5 mV. The bench is
 * noiseless, so a trial needs fewer decisions than the logic counts (64), and a 30 ps step limit moved the raw
 * offset by 0.24 mV against 15 ps, in 60 % of the time. A fine trial waits for the kickback's share of the threshold
-* to build up: after 8 ns, two of six samples trained one code off.
+* to build up: after 8 ns, two of six samples trained one code off, and the decisions of the same transients from
+* 11 ns would have trained one of the 30 mismatch samples a code apart.
+* A trial at codes that an earlier trial of its kind ran takes that trial's decisions, and a trial whose first two
+* decisions agree on both slicers stops there (both below). Shorter searches (16 mV for 14 ns, 4 mV for 7 ns, the
+* band from 31 to 51 ns) moved the offsets by up to 1.8 mV over the 30 mismatch samples, since the band that a
+* search goes round depends on its path, so the searches keep their length.
 while window lt 21
   if (window ge 1) & (window le 5)
     let coarse_trial = coarse_even + 2^(5 - window)
@@ -203,14 +224,63 @@ while window lt 21
     end
   else
     * decisions at a trial code, the search voltage at zero
-    alter vsearching dc = 0
     if window le 10
-      let stop = coarse_settle + coarse_decisions * 1e-9
+      let start = coarse_settle
+      let count = coarse_decisions
+    else
+      let start = settle
+      let count = decisions
+    end
+    * earlier trial at the same codes
+    * Each window starts from the operating point at its codes, so a trial at codes already simulated would repeat
+    * that transient to the last digit; its decisions are taken from the table instead. A coarse trial and a fine
+    * trial at the same codes settle for different times, so the key keeps them apart.
+    let key = (window ge 11) * 1e6 + coarse_trial * 4096 + trial_even * 64 + trial_odd
+    let found = -1
+    let probe = 0
+    while probe lt stored
+      if stored_key[probe] eq key
+        let found = probe
+      end
+      let probe = probe + 1
+    end
+    if found ge 0
+      let ones_even = stored_even[found]
+      let ones_odd = stored_odd[found]
+    else
+      * first decisions, then all where they differ
+      * The bench is noiseless, so once the threshold has settled a slicer decides the same at every edge; two
+      * decisions that agree stand for all of them. Only a slicer balanced at its code decides both ways, and its
+      * trial runs again to count all. Over the 30 mismatch samples, every trial whose first two decisions agreed had
+      * all 8 the same, so every code and figure came out as with 8 decisions in every trial.
+      alter vsearching dc = 0
+      let stop = start + first_decisions * 1e-9
       tran 5p $&stop 0 30p
-      meas tran high_even avg v(q_even) from=$&coarse_settle to=$&stop
-      meas tran high_odd avg v(q_odd) from=$&coarse_settle to=$&stop
-      let ones_even = floor(coarse_decisions * high_even / supply + 0.5)
-      let ones_odd = floor(coarse_decisions * high_odd / supply + 0.5)
+      * q holds each decision for a whole period, so its mean over the window counts the ones
+      meas tran high_even avg v(q_even) from=$&start to=$&stop
+      meas tran high_odd avg v(q_odd) from=$&start to=$&stop
+      let ones_even = floor(first_decisions * high_even / supply + 0.5)
+      let ones_odd = floor(first_decisions * high_odd / supply + 0.5)
+      let agree = (ones_even eq 0) | (ones_even eq first_decisions)
+      let agree = agree & ((ones_odd eq 0) | (ones_odd eq first_decisions))
+      if agree
+        let ones_even = ones_even * count / first_decisions
+        let ones_odd = ones_odd * count / first_decisions
+      else
+        echo "offset: window $&window first decisions differ, so all $&count are counted"
+        let stop = start + count * 1e-9
+        tran 5p $&stop 0 30p
+        meas tran high_even avg v(q_even) from=$&start to=$&stop
+        meas tran high_odd avg v(q_odd) from=$&start to=$&stop
+        let ones_even = floor(count * high_even / supply + 0.5)
+        let ones_odd = floor(count * high_odd / supply + 0.5)
+      end
+      let stored_key[stored] = key
+      let stored_even[stored] = ones_even
+      let stored_odd[stored] = ones_odd
+      let stored = stored + 1
+    end
+    if window le 10
       echo "offset: coarse window $&window code $&coarse_trial ones $&ones_even $&ones_odd"
       * a higher coarse code raises the slicer input, so a trial bit stays while the ones are too few
       if (window le 5) & (ones_even lt (coarse_decisions / 2))
@@ -220,13 +290,6 @@ while window lt 21
         let coarse_odd = coarse_trial
       end
     else
-      let stop = settle + decisions * 1e-9
-      tran 5p $&stop 0 30p
-      * q holds each decision for a whole period, so its mean over the window counts the ones
-      meas tran high_even avg v(q_even) from=$&settle to=$&stop
-      meas tran high_odd avg v(q_odd) from=$&settle to=$&stop
-      let ones_even = floor(decisions * high_even / supply + 0.5)
-      let ones_odd = floor(decisions * high_odd / supply + 0.5)
       echo "offset: window $&window codes $&trial_even $&trial_odd ones $&ones_even $&ones_odd"
       if window le 16
         if ones_even lt decisions / 2

@@ -15,9 +15,11 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 STEP = 1.5e-3
 
 
-def run_bench(tmp_path, even, odd, hysteresis=0.0, common=0.0, coarse_step=10e-3):
+def run_bench(tmp_path, even, odd, hysteresis=0.0, common=0.0, coarse_step=10e-3, edit=None):
     """The offset deck at tt with stand-in front end, rx_s2d and slicers; its printed figures."""
     deck = (ROOT / "benches/offset.sp").read_text()
+    if edit:
+        deck = edit(deck)
     deck = deck.replace("q_odd qb_odd vdd 0 rx_slicer\n", "q_odd qb_odd vdd 0 rx_slicer_odd\n")
     assert "rx_slicer_odd" in deck
     title, body = deck.split("\n", 1)
@@ -83,3 +85,29 @@ def test_offset_beyond_the_search_prints_no_offset(tmp_path):
     figures, output = run_bench(tmp_path, 400e-3, -5e-3)
     assert "did not settle" in output
     assert "trimmed_mv" not in figures and "raw_mv" not in figures
+
+
+# A negative hysteresis of 2 mV, wider than a trim step, makes each slicer decide both ways at one code or two, as a
+# slicer balanced at its code does. The deck's shortcuts (two decisions where they agree, and a trial at codes
+# already run taken from the table) must train the same codes and print the same figures as every trial counting
+# all 8 decisions afresh.
+@pytest.mark.parametrize("even, odd", [(4.3e-3, -2.6e-3), (-2.6e-3, 4.3e-3)])
+def test_shortcuts_match_every_trial_counting_all_decisions(tmp_path, even, odd):
+    def full_count(deck):
+        for short, full in (("let first_decisions = 2\n", "let first_decisions = 8\n"),
+                            ("while probe lt stored\n", "while probe lt 0\n")):
+            assert short in deck
+            deck = deck.replace(short, full)
+        return deck
+    (tmp_path / "short").mkdir()
+    (tmp_path / "full").mkdir()
+    short, short_output = run_bench(tmp_path / "short", even, odd, hysteresis=-2e-3, common=-47e-3)
+    full, full_output = run_bench(tmp_path / "full", even, odd, hysteresis=-2e-3, common=-47e-3, edit=full_count)
+    assert "first decisions differ" in short_output
+    assert short_output.count("Initial Transient Solution") < full_output.count("Initial Transient Solution")
+    for name in ("coarse_code", "trim_even_code", "trim_odd_code", "flagged_slicers", "raw_mv", "raw_odd_mv",
+                 "trimmed_even_mv", "trimmed_odd_mv"):
+        assert short[name] == full[name], name
+    trials = re.compile(r"^offset: (?:coarse )?window \d+ codes? .*$", re.M)
+    assert len(trials.findall(short_output)) == 19
+    assert trials.findall(short_output) == trials.findall(full_output)
