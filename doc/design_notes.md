@@ -145,6 +145,19 @@ sampling offsets.
 - ngspice control language: `<` and `>` in a `let` line are redirections, and `gt` binds tighter than `-`, so
   comparisons use `lt` and `gt` with parentheses. Vectors made after `op` vanish after the next `tran`, so every
   loop variable is made before `op`.
+- The bench took 26.5 and 27.2 CPU minutes for its 30 samples on three cores here, 45 to 58 in CI. Shorter trials
+  against the deck of 0b6b92a changed figures. Searches of 16 mV a decision for 12, 14 or 16 ns and 4 mV for 6 to 8 ns,
+  with the band over 20 ns from 10 ns after the 4 mV steps, moved the offsets by up to 1.80, 1.75 and 1.70 mV (the raw
+  and trimmed searches alone at the trained codes, 30, 30 and 9 samples), since the band that a search goes round
+  depends on its path; the band over 40 to 58 ns of the same search moved them by up to 0.40 mV. In the old deck's own
+  trial transients, decisions counted from 11 ns would have trained sample 12 one odd code apart, and from 10 ns sample
+  24 too; 2, 3, 4 or 6 decisions in every fine trial changed a code in sample 4 or 12, where a slicer decides both ways
+  at its code, and one decision kept the codes only because the choice nearest to half then always ties. The coarse
+  trials' decisions all agreed from the fourth. These were design-time runs and scripts, not kept: ngspice on the
+  project's kit header with the same extraction and schematics, which printed the old deck's figures to the last digit
+  in all 30 samples. What landed changes no figure: a trial at codes already run takes that trial's decisions, a trial
+  stops after two agreeing decisions, and the solver is KLU (Single-to-differential stages and slicer, Offset bench, Run
+  time).
 
 **Offsets on the mission path** (`doc/blocks/slicer.md`)
 

@@ -171,6 +171,13 @@ decisions than the logic does, and the step limit is 30 ps (0.24 mV on the raw o
 4. Offset after trim: the trained codes with cal low, rx_s2d back on the CTLE output, and the same search as in 1.
    This is the residual on the mission path, with whatever differs between calibration and mission included.
 
+Two shortcuts in steps 2 and 3 leave every result as it would be without them. A trial at codes that an earlier
+trial of its kind already ran takes that trial's decisions, since the transient from the same operating point would
+repeat to the last digit; the two coarse searches mostly try the same codes, and the last three fine trials mostly
+repeat earlier ones. A trial first counts two decisions after its settling; where both slicers' two agree, they
+stand for all 8, and only a trial in which a slicer decides both ways, a slicer balanced at its code, runs again to
+count all 8. The deck uses the KLU solver.
+
 | Figure | What it is |
 |---|---|
 | raw_mv, raw_odd_mv | the input difference at the slicer at which decisions balance, coarse 16 and fine 32, even and odd slicer |
@@ -249,8 +256,74 @@ on the parameter sets of commit ee246c9.
 The deck's searches are tested by tests/test_offset.py around stand-in front end, rx_s2d and slicers with known
 thresholds, coarse unit, trim step and hysteresis (tests/cases/offset/standins.sp): the coarse code, the fine codes,
 raw and trimmed offsets of both slicers in both orders, a 4 mV band around the same middle, two slicers too far
-apart both flagged at opposite end codes, a common offset beyond the coarse range ending at code 0, and an offset
-beyond the search that prints no offset.
+apart both flagged at opposite end codes, a common offset beyond the coarse range ending at code 0, an offset
+beyond the search that prints no offset, and the shortcuts of the Run section against every trial counting all 8
+decisions afresh (stand-in slicers that decide both ways at a code, in both orders: the same codes, figures and
+count in every trial).
+
+### Run time
+
+The shortcuts of the Run section cut the bench's CPU time by 36 to 46 % and change no figure. A sample carries the
+same mismatch in every run, since signoff seeds sample N with N, so you can compare two decks sample by sample with
+`signoff sim signoff/armorlane.toml offset --corner tt --samples 30 -j 3`.
+
+The runs below are of that command at tt, 30 fixed-seed mismatch samples, on rx_frontend's extraction (each set of
+parallel fingers as one device) with the schematics of io_esd, rx_s2d and rx_slicer; signoff names the rows "on
+the schematic", since three of the four blocks are schematics. The old deck is that of commit 0b6b92a, the new one
+that of commit 236f711. Each ran on three cores of a machine whose other cores carried other work, so the times
+move with that load: the first pair ran 40 minutes apart, the second back to back.
+
+| Run | Deck | CPU minutes (user + sys) | Wall minutes |
+|---|---|---|---|
+| First pair, old | 0b6b92a | 26.5 | 8.9 |
+| First pair, new | 236f711 | 16.9 | 5.9 |
+| Second pair, old | 0b6b92a | 27.2 | 9.2 |
+| Second pair, new | 236f711 | 14.8 | 5.1 |
+
+A sample now runs 14.5 transients on average against 21: 5.4 coarse trials of 6 ns against 10 of 12 ns, 7.0 fine
+trials of 14 ns against 9 of 20 ns (two of them, in samples 4 and 12, ran again to count all 8 decisions), and the
+two searches of 60 ns, which are now about half of the bench's time.
+
+The first pair, sample by sample (mV). The second pair printed the same figures. Both decks printed every figure to
+the same six digits in every sample, band_mv included, and flagged no slicer.
+
+| Sample | raw even, old / new | raw odd, old / new | trimmed even, old / new | trimmed odd, old / new | codes (coarse, even, odd), old / new | largest difference |
+|---|---|---|---|---|---|---|
+| 1 | +80.923 / +80.923 | +82.340 / +82.340 | -2.548 / -2.548 | +2.010 / +2.010 | 21, 36, 36 / 21, 36, 36 | 0.000 mV |
+| 2 | +91.400 / +91.400 | +88.339 / +88.339 | -0.377 / -0.377 | -0.342 / -0.342 | 21, 34, 34 / 21, 34, 34 | 0.000 mV |
+| 3 | +51.052 / +51.052 | +47.137 / +47.137 | +0.125 / +0.125 | +0.502 / +0.502 | 18, 40, 40 / 18, 40, 40 | 0.000 mV |
+| 4 | +89.154 / +89.154 | +99.373 / +99.373 | +0.558 / +0.558 | +2.579 / +2.579 | 21, 34, 39 / 21, 34, 39 | 0.000 mV |
+| 5 | -3.849 / -3.849 | -22.564 / -22.564 | +1.996 / +1.996 | -0.296 / -0.296 | 14, 38, 30 / 14, 38, 30 | 0.000 mV |
+| 6 | +26.106 / +26.106 | +19.349 / +19.349 | +0.285 / +0.285 | +0.029 / +0.029 | 17, 35, 33 / 17, 35, 33 | 0.000 mV |
+| 7 | +26.929 / +26.929 | +38.042 / +38.042 | +0.572 / +0.572 | -1.733 / -1.733 | 18, 28, 36 / 18, 28, 36 | 0.000 mV |
+| 8 | +12.333 / +12.333 | +10.204 / +10.204 | +1.881 / +1.881 | -1.504 / -1.504 | 16, 39, 39 / 16, 39, 39 | 0.000 mV |
+| 9 | -48.846 / -48.846 | -34.218 / -34.218 | +3.081 / +3.081 | +1.455 / +1.455 | 13, 25, 33 / 13, 25, 33 | 0.000 mV |
+| 10 | +68.582 / +68.582 | +50.305 / +50.305 | -0.551 / -0.551 | +4.673 / +4.673 | 19, 41, 29 / 19, 41, 29 | 0.000 mV |
+| 11 | -22.568 / -22.568 | -28.247 / -28.247 | -1.069 / -1.069 | +2.527 / +2.527 | 13, 43, 35 / 13, 43, 35 | 0.000 mV |
+| 12 | -65.573 / -65.573 | -50.487 / -50.487 | +3.106 / +3.106 | -1.047 / -1.047 | 12, 23, 35 / 12, 23, 35 | 0.000 mV |
+| 13 | -56.828 / -56.828 | -36.550 / -36.550 | -0.479 / -0.479 | +4.443 / +4.443 | 12, 33, 41 / 12, 33, 41 | 0.000 mV |
+| 14 | +6.142 / +6.142 | +20.942 / +20.942 | +2.710 / +2.710 | -0.264 / -0.264 | 17, 26, 34 / 17, 26, 34 | 0.000 mV |
+| 15 | +68.841 / +68.841 | +70.771 / +70.771 | -0.739 / -0.739 | -0.287 / -0.287 | 20, 36, 36 / 20, 36, 36 | 0.000 mV |
+| 16 | -26.606 / -26.606 | -16.225 / -16.225 | +1.277 / +1.277 | -0.040 / -0.040 | 14, 26, 34 / 14, 26, 34 | 0.000 mV |
+| 17 | +74.375 / +74.375 | +70.063 / +70.063 | +3.674 / +3.674 | -1.039 / -1.039 | 20, 33, 33 / 20, 33, 33 | 0.000 mV |
+| 18 | +50.781 / +50.781 | +42.923 / +42.923 | -0.348 / -0.348 | +0.170 / +0.170 | 19, 34, 30 / 19, 34, 30 | 0.000 mV |
+| 19 | +18.101 / +18.101 | +16.498 / +16.498 | +0.210 / +0.210 | -0.032 / -0.032 | 16, 41, 41 / 16, 41, 41 | 0.000 mV |
+| 20 | +97.176 / +97.176 | +89.618 / +89.618 | -1.180 / -1.180 | +1.955 / +1.955 | 22, 34, 30 / 22, 34, 30 | 0.000 mV |
+| 21 | +1.176 / +1.176 | +4.661 / +4.661 | -1.704 / -1.704 | +0.228 / +0.228 | 16, 34, 34 / 16, 34, 34 | 0.000 mV |
+| 22 | -84.053 / -84.053 | -95.744 / -95.744 | -0.734 / -0.734 | -1.350 / -1.350 | 10, 38, 30 / 10, 38, 30 | 0.000 mV |
+| 23 | -42.304 / -42.304 | -59.568 / -59.568 | -0.839 / -0.839 | -1.254 / -1.254 | 12, 36, 28 / 12, 36, 28 | 0.000 mV |
+| 24 | -4.010 / -4.010 | -2.493 / -2.493 | +0.150 / +0.150 | -0.482 / -0.482 | 14, 41, 41 / 14, 41, 41 | 0.000 mV |
+| 25 | +112.872 / +112.872 | +91.305 / +91.305 | -1.408 / -1.408 | +0.766 / +0.766 | 22, 38, 26 / 22, 38, 26 | 0.000 mV |
+| 26 | -22.296 / -22.296 | -10.314 / -10.314 | -0.339 / -0.339 | -0.354 / -0.354 | 14, 31, 39 / 14, 31, 39 | 0.000 mV |
+| 27 | +18.432 / +18.432 | +9.197 / +9.197 | +0.480 / +0.480 | +3.464 / +3.464 | 16, 42, 35 / 16, 42, 35 | 0.000 mV |
+| 28 | +44.190 / +44.190 | +42.844 / +42.844 | +1.831 / +1.831 | +0.243 / +0.243 | 18, 38, 38 / 18, 38, 38 | 0.000 mV |
+| 29 | +88.146 / +88.146 | +75.082 / +75.082 | -2.324 / -2.324 | +1.466 / +1.466 | 21, 34, 26 / 21, 34, 26 | 0.000 mV |
+| 30 | -7.576 / -7.576 | -7.413 / -7.413 | -0.664 / -0.664 | +2.562 / +2.562 | 14, 41, 43 / 14, 41, 43 | 0.000 mV |
+
+Largest difference over the 30 samples: 0.000 mV, with the same coarse and fine codes in every sample.
+
+The searches keep their 60 ns and the fine trials their 12 ns of settling, since shorter ones moved the figures or
+the codes (see the design notes, Offset bench).
 
 ## Notes for integration
 
