@@ -52,7 +52,7 @@ layout: $(EXTRACTION) $(CHANNEL)
 lane model match tia ctle deskew offset clock: $(CHANNEL) $(EXTRACTION)
 	signoff sim signoff/armorlane.toml $@ --corner $(CORNER)
 
-# The offset bench with 200 mismatch samples, outside CI (about 10 CPU hours); JOBS=N keeps it to N cores
+# The offset bench with 200 mismatch samples, outside CI (about 2 CPU hours at the 30-sample runs' rate); JOBS=N keeps it to N cores
 offset200: $(CHANNEL) $(EXTRACTION)
 	signoff sim signoff/armorlane.toml offset --corner tt --samples 200 --out build/signoff/offset200 $(if $(JOBS),-j $(JOBS))
 

@@ -293,7 +293,7 @@ Other targets:
 |---|---|
 | `make model`, `make match`, `make tia`, `make ctle`, `make deskew`, `make clock` | one bench at one corner (`CORNER=tt`, `ss` or `ff`); `tia` prints the first stage's RF, gain, input resistance and capacitance, core pole and noise |
 | `make offset` | the offset bench with its 30 mismatch samples at tt (`doc/blocks/slicer.md`) |
-| `make offset200` | the offset bench with 200 mismatch samples, outside CI (about 10 CPU hours; `JOBS=N` keeps it to N cores); its run of ee246c9 gave 6.66 mV worst after trim, a raw sigma of 50.9 mV and no slicer flagged (`doc/blocks/slicer.md`) |
+| `make offset200` | the offset bench with 200 mismatch samples, outside CI (about 2 CPU hours at the rate of the 30-sample runs in `doc/blocks/slicer.md`, not timed at 200; `JOBS=N` keeps it to N cores); its run of ee246c9, on an earlier deck, gave 6.66 mV worst after trim, a raw sigma of 50.9 mV and no slicer flagged (`doc/blocks/slicer.md`) |
 | `make crossings` | each block's shortest bench and the lane at the eight crossings of the specification's ranges, outside CI, into `doc/crossings.md` (56 minutes on 8 cores for the run of f4251a8); `benches/crossings.py --rerun BENCH CROSSING` runs one case again and names it in the record |
 | `make train` | the logic bench in cocotb on Icarus, training around the model of every corner, with the training trace |
 | `make budget` | the link budget and statistical eye at `tests/cases/parameters_$(CORNER).json` |

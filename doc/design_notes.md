@@ -145,7 +145,8 @@ sampling offsets.
 - ngspice control language: `<` and `>` in a `let` line are redirections, and `gt` binds tighter than `-`, so
   comparisons use `lt` and `gt` with parentheses. Vectors made after `op` vanish after the next `tran`, so every
   loop variable is made before `op`.
-- The bench took 26.5 and 27.2 CPU minutes for its 30 samples on three cores here, 45 to 58 in CI. Shorter trials
+- The bench took 26.5 and 27.2 CPU minutes for its 30 samples on three cores here; the 45 to 58 minutes given
+  for CI were its folders' wall times summed on a loaded machine, not CPU time. Shorter trials
   against the deck of 0b6b92a changed figures. Searches of 16 mV a decision for 12, 14 or 16 ns and 4 mV for 6 to 8 ns,
   with the band over 20 ns from 10 ns after the 4 mV steps, moved the offsets by up to 1.80, 1.75 and 1.70 mV (the raw
   and trimmed searches alone at the trained codes, 30, 30 and 9 samples), since the band that a search goes round
