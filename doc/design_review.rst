@@ -517,3 +517,69 @@ against the specification and the built RTL.
      - The patch drops the runs from the registered mismatch word instead.
      - The fault in CI; on a copy of 32da69a with the patch the stuck-wire case fails.
 
+
+Review of the hardened wire slice
+---------------------------------
+
+One reviewer read the plan to harden the receive logic as one wire slice placed sixteen times against the
+specification, the built RTL and flow, and the stock flow's support for hardened blocks. The RTL is split into the
+slice (``armorlane_rx_wire``) and the shared training (``armorlane_rx_train``); the slice's run through the flow and
+the receive top around it are not landed yet, so H1 to H5 stand in ``signoff/pending`` (``wire_slice_flow``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - With two corners the stock flow's abstract writes only slow and fast views, while its rule for hardened
+       blocks waits for a typical one, so sixteen slices without a view would leave every path across their edges
+       unconstrained, with a warning only.
+     - Serious
+     - The flow script runs the slice to its abstract and then the receive top with the slice's LEF and both views
+       in the slow and fast library lists; the flow bench fails on an unlinked instance or an unconstrained
+       endpoint in either top.
+     - Pending: the flow bench's test on a run whose slice view is missing comes with the hardened top.
+   * - H2
+     - The slice's own path from ``ck250`` to ``ck125`` is timed once, with both clocks aligned at its pins, and no
+       later run sees it; a skew between the two trees in the top beyond its hold slack mixes words with every
+       slack positive.
+     - Serious
+     - A two-sided skew budget between the slice's ``ck250`` and ``ck125`` pins in its constraints, and the flow
+       bench holds every slice of the top within it at both corners.
+     - Pending: the bench's largest measured skew against the budget.
+   * - H3
+     - A slice routed up to met5 would block the top's met5 straps, and no check runs the power grid.
+     - Serious
+     - The slice routes on met1 to met4 with its grid's pins on met4; the top runs ``check_power_grid`` on both nets
+       and the bench fails on an unconnected instance.
+     - Pending: the bench reads the check's result.
+   * - H4
+     - OpenROAD's abstract carries no antenna values, so the broadcasts along the row of slices pass the antenna
+       check while the layout breaks the rule.
+     - Serious
+     - A run-time copy of the slice's LEF with ``ANTENNAGATEAREA 0.06 ;`` on each input pin, on which the top's
+       repair acts.
+     - Pending: the top's antenna check on that copy.
+   * - H5
+     - The flow's budget came from quiet trials, and the bench would not count the slice's run.
+     - Serious
+     - The budget is set from a clean-clone CI run pinned to two cores, and the bench reads the slice as a third run
+       for every figure.
+     - Pending: the bench's figures name all three runs; ``ci_time`` gives the newest pinned run.
+   * - H6
+     - The slicer inputs' common mode moves with the data, about 2 mV of threshold at ss against a 96 mV margin.
+     - Minor
+     - Beyond the specification: a balanced ``rx_s2d``.
+     - Pending with the datasheet (``datasheet``), which gives the swing at every corner.
+   * - H7
+     - The design notes' open findings said that calibration ties ``rx_s2d``'s input to its replica and that the
+       model picks CTLE code 7.
+     - Minor
+     - The notes now say that calibration reads the low-passed CTLE output, and give the codes that the CI run of
+       0b6b92a chose.
+     - Reading: ``doc/design_notes.md``, "Open findings".
