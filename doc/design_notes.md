@@ -502,6 +502,18 @@ sampling offsets.
   pass and 40 CPU minutes to none. The repair of antennas after detailed routing then routed twice more (61
   violations, then 1), another 43 CPU minutes.
 
+- The receive top around sixteen hardened wire slices (RTL of a8a537b) did not route in this session's design-time
+  trials, kept outside the landed flow. The slice alone passed its flow (100 by 400 um, met1 to met4, 2,071 cells,
+  51.6 %, setup +0.058 ns at slow, hold +0.016 ns at fast, no route violation); at 62 % the legaliser moved cells
+  up to 43 um after the last repair and a FIFO read path lost 0.4 ns. The top failed global routing: with a 15 um
+  halo above the row, the maze router stopped on a net in the first row above the slices (GRT-0183, a heap
+  underflow); with larger dies and halos it ended in congestion (GRT-0116) in the band above the row, where about
+  630 routes cross between the slices' 2,288 word-side pins (143 a slice on a 100 um edge) and the shared engine and
+  registers; routability-driven placement diverged (GPL-0305), since it counts the slices' obstructions as full;
+  buffers at the 560 analog-side outputs filled the rows under the row. One trial reached detailed routing and
+  none after 14 iterations before its antenna repair. The fix still to make: fewer word-side pins a slice, or the
+  pins on two edges, before the top's floorplan.
+
 **Transmitter** (`doc/blocks/tx.md`)
 
 - The first divider was clocked by the buffered `ck1gb`, so the 1 Gb/s data changed inside the next `ck1g` high
