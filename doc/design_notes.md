@@ -502,17 +502,30 @@ sampling offsets.
   pass and 40 CPU minutes to none. The repair of antennas after detailed routing then routed twice more (61
   violations, then 1), another 43 CPU minutes.
 
-- The receive top around sixteen hardened wire slices (RTL of a8a537b) did not route in this session's design-time
-  trials, kept outside the landed flow. The slice alone passed its flow (100 by 400 um, met1 to met4, 2,071 cells,
-  51.6 %, setup +0.058 ns at slow, hold +0.016 ns at fast, no route violation); at 62 % the legaliser moved cells
-  up to 43 um after the last repair and a FIFO read path lost 0.4 ns. The top failed global routing: with a 15 um
-  halo above the row, the maze router stopped on a net in the first row above the slices (GRT-0183, a heap
-  underflow); with larger dies and halos it ended in congestion (GRT-0116) in the band above the row, where about
-  630 routes cross between the slices' 2,288 word-side pins (143 a slice on a 100 um edge) and the shared engine and
-  registers; routability-driven placement diverged (GPL-0305), since it counts the slices' obstructions as full;
-  buffers at the 560 analog-side outputs filled the rows under the row. One trial reached detailed routing and
-  none after 14 iterations before its antenna repair. The fix still to make: fewer word-side pins a slice, or the
-  pins on two edges, before the top's floorplan.
+- The receive top around sixteen hardened wire slices (RTL of a8a537b) did not route in design-time trials, kept
+  outside the landed flow. The slice alone passed its flow (100 by 400 um, met1 to met4, 2,071 cells, 51.6 %,
+  setup +0.058 ns at slow, hold +0.016 ns at fast, no route violation). The top failed global routing: with a
+  15 um halo above the row, the maze router stopped on a net in the first row above the slices (GRT-0183); with
+  larger dies it ended in congestion (GRT-0116) in the band above the row, where about 630 routes cross between the
+  slices' 2,288 word-side pins and the shared engine and registers; routability-driven placement diverged
+  (GPL-0305), since it counts the slices' obstructions as full. Cause: each slice had 95 routes of its own to the
+  shared logic, 48 of them the register block's copies of the wire's codes (load values down, trained codes up).
+- A second set of trials, on RTL not landed, moved each wire's code registers into the slice on the APB side
+  with a registered read word (43 routes of its own a slice; the logic bench passed at tt, ss and ff with 0
+  failures). The slice then needed 120 um of width for its 138 word-side pins (at 100 um global routing overflowed
+  by one route in four cells along its top edge) and passed at setup +0.267 ns, hold +0.046 ns once its resets'
+  removal budget started a flip-flop's clock to output after the clock. The top's first global route had no
+  overflow, but its reroute after the repair that follows stopped on one to three cells of overflow (GRT-0116);
+  with that repair skipped, detailed routing reached no violation in 20 to 28 CPU minutes. It then left 200 to 230
+  antenna violations, 126 of them the analog side's inputs (ports with no diffusion routed 30 um to slice pins of
+  0.06 um^2 of gate, whose diodes could only go above the row); with the channel below the row cut to 4 rows, 85
+  to 88 remained, and each repair pass after detailed routing rerouted from about 18,000 violations and left 60 or
+  more new ones: one trial spent 3 CPU hours in detailed routing without converging. Repeaters every 200 um on the
+  long nets (3,577 of them) made global routing overflow for 50 minutes. Two paths missed setup there, both now
+  mended in that RTL: the read words' select across the row from `paddr` (-1.05 ns) and the latest marker arrival
+  as a chain of sixteen compares (-0.36 ns). What is left: the antenna repair of the top's long nets within the
+  first detailed route, and a skew of up to 0.51 ns between a slice's ck250 and ck125 pins at slow against the
+  slice's budget of 0.40 ns.
 
 **Transmitter** (`doc/blocks/tx.md`)
 
