@@ -207,8 +207,8 @@ not cover. A case whose fix belongs to later work says so, and stands in ``signo
      - Moderate
      - The deskew and lane costs above.
      - The clean-clone CI run of commit e50b75c took 42 minutes on 8 cores (2.6 of tests, 22.5 of the main phase
-       of ``signoff run``, 16.4 of fault reruns), under the 45 allowed and above the 30 aimed at (pending,
-       ``ci_time``). The lane takes 6 to 10 CPU minutes a corner and the deskew bench 9 to 10.
+       of ``signoff run``, 16.4 of fault reruns), under the 45 allowed and above the 30 aimed at (then pending as
+       ``ci_time``; the clean-clone runs of b3750fe took 24.5 minutes on eight cores and 74.5 on two). The lane takes 6 to 10 CPU minutes a corner and the deskew bench 9 to 10.
    * - V10
      - ``m=`` on an instance of the project's own subcircuit does not reach the kit devices inside.
      - Minor
@@ -455,8 +455,8 @@ entered yet and stands open.
        global routing offers less of met1 and met2, and diodes go in before detailed routing. Design-time runs
        closed the receive top with +0.31 ns of setup and +0.08 ns of hold and no route violation, but in about 107
        CPU minutes, not 20 (``doc/blocks/logic.md``).
-     - The four flow rows in CI (``flow`` bench) and the flow's CPU time in the logic record; ``ci_time`` in
-       ``signoff/pending`` while the CPU time stays far above the aim.
+     - The four flow rows in CI (``flow`` bench) and the flow's CPU time in the logic record; the CI times in
+       the README; the flow's CPU aim stands in ``signoff/pending`` as ``wire_slice_flow``.
    * - Z7
      - The first stage's rows leave about 200 fF for wiring at tia_out: 300 fF more there took the match deck to
        527 MHz and 9.31 dB at tt, outside both rows.

@@ -219,7 +219,7 @@ circuits and layout are those of bca4a5f.
 | Slicer offset after trim on the mission path, worst of 30 mismatch samples | 12 mV or less | 4.67 mV, no slicer flagged | | | | | `offset` |
 | Slicer offset before trim, sigma of 30 samples (printed) | | 53.8 mV | | | | | `offset` |
 | Logic bench failures, calibrations flagged, unknown outputs after reset | 0, 1 or more, 0 | 0, 6, 0 | | | | | `logic` |
-| Logic flow, worst of both tops: setup slack at slow, hold slack at fast, route violations, derate (clean-clone CI of cca4276 pinned to two cores) | 0 ns or more, 0 ns or more, 0, 5 % | +0.263 ns, +0.079 ns, 0, 5 % | | | | | `flow` |
+| Logic flow, worst of both tops: setup slack at slow, hold slack at fast, route violations, derate (clean-clone CI of b3750fe pinned to two cores) | 0 ns or more, 0 ns or more, 0, 5 % | +0.263 ns, +0.079 ns, 0, 5 % | | | | | `flow` |
 | rx_frontend DRC errors, LVS, area | 0, match | 0 errors in Magic and KLayout, LVS match, 15,562 um² | | | | | `signoff/rx_frontend.toml` |
 
 The first stage's rows are the specification's nominal figures and are held at tt; the other columns show how the
@@ -339,12 +339,11 @@ of the same machine at the same time (19.4 of main phase, 8.8 of fault reruns); 
 clean-clone run of da3b14b, whose changes after bca4a5f are records and the eye plot's label, took 28.8 minutes alone on eight cores (2.4 of tests, 15.9
 of main phase, 9.9 of fault reruns) with the same figures.
 With the logic's flow in it, CI took 108.7 minutes alone on eight cores for e10a8b0 and 34.4 minutes for 0b6b92a,
-and 112.4 minutes pinned to two cores for 0b6b92a. The newest clean-clone run, of cca4276 (the receive RTL split
-into wire slices, the receive top still routed flat, and the faster offset deck), passed pinned to two cores
-(`taskset -c 0,1`, with an empty HOME and `CI=true`) in 79.7 minutes and 154 CPU minutes (user 152.1, system 1.9,
-from `/usr/bin/time -v` around `.ci/run`): 2.4 minutes of tests, 72.8 of the main phase of `signoff run` and 4.0 of
-fault reruns. A flow trial used four of the machine's other cores during that run. The receive top's flow, which
-`make signoff` starts beside the configurations, took 72 minutes of wall time and 61.5 CPU minutes there, the
-transmit top 17 and 8.3; the offset bench's 30 samples took 28 minutes of summed wall time. No eight-core run of
-this commit was made. `ci_time` in `signoff/pending` gives the runs.
+and 112.4 minutes pinned to two cores for 0b6b92a. The newest clean-clone runs are of b3750fe (the receive RTL split into wire slices, the receive top still
+routed flat), each alone on the machine with an empty HOME and `CI=true`, timed by `/usr/bin/time -v` around
+`.ci/run`. On eight cores it passed in 24.5 minutes and 138.3 CPU minutes (user 135.9, system 2.3): 2.2 minutes of
+tests and 3.0 of fault reruns; the flat receive top took 18 minutes of wall time and 55.2 CPU minutes, the transmit
+top 5 and 7.9. Pinned to two cores (`taskset -c 0,1`) it passed in 74.5 minutes and 143.8 CPU minutes
+(user 142.0, system 1.8); the receive top took 67 minutes of wall time and 57.3 CPU minutes
+there. Both runs are within the bars of 90 minutes on two cores and 30 on eight, so `ci_time` has left `signoff/pending`; the flow's aim of about 45 CPU minutes waits for the hardened slice (`wire_slice_flow`).
 Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending`, which `make test` prints.
