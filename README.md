@@ -339,11 +339,12 @@ of the same machine at the same time (19.4 of main phase, 8.8 of fault reruns); 
 clean-clone run of da3b14b, whose changes after bca4a5f are records and the eye plot's label, took 28.8 minutes alone on eight cores (2.4 of tests, 15.9
 of main phase, 9.9 of fault reruns) with the same figures.
 With the logic's flow in it, CI took 108.7 minutes alone on eight cores for e10a8b0 and 34.4 minutes for 0b6b92a,
-and 112.4 minutes pinned to two cores for 0b6b92a. The newest clean-clone runs are of b3750fe (the receive RTL split into wire slices, the receive top still
-routed flat), each alone on the machine with an empty HOME and `CI=true`, timed by `/usr/bin/time -v` around
-`.ci/run`. On eight cores it passed in 24.5 minutes and 138.3 CPU minutes (user 135.9, system 2.3): 2.2 minutes of
-tests and 3.0 of fault reruns; the flat receive top took 18 minutes of wall time and 55.2 CPU minutes, the transmit
-top 5 and 7.9. Pinned to two cores (`taskset -c 0,1`) it passed in 74.5 minutes and 143.8 CPU minutes
-(user 142.0, system 1.8); the receive top took 67 minutes of wall time and 57.3 CPU minutes
-there. Both runs are within the bars of 90 minutes on two cores and 30 on eight, so `ci_time` has left `signoff/pending`; the flow's aim of about 45 CPU minutes waits for the hardened slice (`wire_slice_flow`).
+and 112.4 minutes pinned to two cores for 0b6b92a. The newest clean-clone runs are of b3750fe (the receive RTL split
+into wire slices, the receive top still routed flat), each alone on the machine with an empty HOME and `CI=true`,
+timed by `/usr/bin/time -v` around `.ci/run`. On eight cores it passed in 24.5 minutes and 138.3 CPU minutes (user
+135.9, system 2.3): 2.2 minutes of tests and 3.0 of fault reruns; the flat receive top took 18 minutes of wall time
+and 55.2 CPU minutes, the transmit top 5 and 7.9. Pinned to two cores (`taskset -c 0,1`) it passed in 74.5 minutes
+and 143.8 CPU minutes (user 142.0, system 1.8); the receive top took 67 minutes of wall time and 57.3 CPU minutes
+there. Both runs are within the bars of 90 minutes on two cores and 30 on eight, so `ci_time` has left
+`signoff/pending`; the flow's aim of about 45 CPU minutes waits for the hardened slice (`wire_slice_flow`).
 Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending`, which `make test` prints.

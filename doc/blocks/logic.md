@@ -2,13 +2,14 @@
 
 ## Design
 
-The logic is two tops on two chiplets. `armorlane_tx` holds the 16:8 gearboxes and the mode register.
-`armorlane_rx` holds sixteen wire slices (`armorlane_rx_wire`), one a wire, and the logic that all wires share: the
-training's sequencing and its one offset search engine on the word clock (`armorlane_rx_train`), the sequencer and
-the register block on the APB clock, and the crossings between them. A slice holds its wire's 4-entry FIFO from
-`ck4` to `ck250` (`armorlane_rx_fifo`), the word path with its checker and counters (`armorlane_rx_lane`), and the
-wire's own training state. The slice is to be hardened once and placed sixteen times; the flow still routes the receive top flat, with
-the slices flattened (`wire_slice_flow` in `signoff/pending`). The README gives the register map and the training sequence; this record covers what sets the logic's size and depth.
+The logic is two tops on two chiplets. `armorlane_tx` holds the 16:8 gearboxes and the mode register. `armorlane_rx`
+holds sixteen wire slices (`armorlane_rx_wire`), one a wire, and the logic that all wires share: the training's
+sequencing and its one offset search engine on the word clock (`armorlane_rx_train`), the sequencer and the register
+block on the APB clock, and the crossings between them. A slice holds its wire's 4-entry FIFO from `ck4` to `ck250`
+(`armorlane_rx_fifo`), the word path with its checker and counters (`armorlane_rx_lane`), and the wire's own
+training state. The slice is to be hardened once and placed sixteen times; the flow still routes the receive top
+flat, with the slices flattened (`wire_slice_flow` in `signoff/pending`). The README gives the register map and the
+training sequence; this record covers what sets the logic's size and depth.
 
 ### The wire slice
 
