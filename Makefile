@@ -100,7 +100,7 @@ budget: $(VENV)/stamp
 train: $(VENV)/stamp
 	$(PY) benches/logic.py --corners $(foreach corner,ss ff tt,tests/cases/parameters_$(corner).json) --plot doc/figures/training_trace.png
 
-# The kit's OpenROAD flow on both logic tops, side by side with a thread a core each, and its figures
+# The kit's OpenROAD flow on the wire slice and both logic tops, a thread a core each, and its figures
 flow: $(VENV)/stamp
 	$(PY) benches/flow.py
 

@@ -1,10 +1,24 @@
 #!/usr/bin/env python3
 """Flow bench.
 
-Runs the kit's OpenROAD flow on both logic tops (flow/run.sh), or reads their finished runs with --read, and prints
-the worst of both tops: setup slack (the slow corner binds), hold slack (the fast corner binds), detailed-route
-violations and the derate of the constraints that the run used; then each top's own figures. An item whose report
-is missing, garbled or without its key prints nothing and fails the bench.
+Runs the kit's OpenROAD flow (flow/run.sh) on three designs, or reads their finished runs with --read: the
+receive wire slice armorlane_rx_wire, hardened once and placed sixteen times in the receive top armorlane_rx, then
+that top and the transmit top armorlane_tx. It prints the worst of the three runs: setup slack (the slow corner
+binds), hold slack (the fast corner binds), detailed-route violations and the derate of the constraints that the run
+used; then each run's own figures. An item whose report is missing, garbled or without its key prints nothing and
+fails the bench.
+
+The slice's run must leave the abstract that the receive top links: its LEF and its slow and fast Liberty views,
+each Liberty view with the slice's cell. A missing, empty or wrong file fails the bench.
+
+Each top's run writes top_checks.txt among its reports, one item a line. A missing report or a line that the bench
+cannot read fails the bench, and so do an unlinked instance, an unconstrained endpoint and a power net that the grid
+check finds unconnected; the receive top must give both VDD and VSS. Each top gives the count of slices that it
+places. A receive top that places all sixteen also gives its skew budget and the clock latency at each slice's ck250
+and ck125 pins at both corners. The skew at a slice is ck125's latency less ck250's; the bench prints the largest
+in size and fails if it exceeds the budget. The receive top is still routed flat, with its slices flattened
+(wire_slice_flow in signoff/pending): it places none, gives no latencies, and the bench says that the skew is not
+judged. The transmit top places no slice and gives none of these.
 
 Under make signoff the flow is already running: make starts flow/run.sh beside the configurations, since signoff
 queues this bench after the simulations, and names the run's folder in ARMORLANE_FLOW_RUN. The bench then waits for
@@ -21,7 +35,11 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-TOPS = ["armorlane_tx", "armorlane_rx"]
+SLICE = "armorlane_rx_wire"
+RECEIVE = "armorlane_rx"
+TRANSMIT = "armorlane_tx"
+# the slice runs first, since the receive top places it
+TOPS = [SLICE, RECEIVE, TRANSMIT]
 PLATFORM = "sky130hd"
 
 SETUP_KEY = "finish__timing__setup__ws"
@@ -37,6 +55,22 @@ DERATE_LINE = re.compile(r"^\s*set_timing_derate\b(.*)$")
 CPU_LINE = re.compile(r"CPU time: user ([0-9.]+) sys ([0-9.]+)")
 # Yosys's count of the synthesised netlist: "   30830 3.03E+05 cells"
 SYNTH_CELLS_LINE = re.compile(r"^\s*([0-9]+)\s+\S+\s+cells\s*$", re.MULTILINE)
+
+# The slice's abstract
+SLICE_VIEWS = [f"{SLICE}.lef", f"{SLICE}_slow.lib", f"{SLICE}_fast.lib"]
+LIBERTY_CELL = re.compile(r'\bcell\s*\(\s*"?' + SLICE + r'"?\s*\)')
+
+# The tops' checks: each item and the words after it
+TOP_CHECKS = "top_checks.txt"
+CHECK_WORDS = {"unlinked_instances": 1, "unconstrained_endpoints": 1, "power_grid": 2, "slices": 1,
+               "skew_budget_ns": 1, "slice_latency": 4}
+ZERO_COUNTS = ["unlinked_instances", "unconstrained_endpoints"]
+POWER_NETS = ["VDD", "VSS"]
+GRID_STATES = ["connected", "unconnected"]
+CORNERS = ["slow", "fast"]
+SLICES = 16
+# a skew equal to the budget passes, whatever the rounding of the report's decimals
+ROUNDING_NS = 1e-9
 
 
 class ReportError(Exception):
@@ -140,9 +174,9 @@ def read_cpu_minutes(logs):
     return seconds / 60
 
 
-def top_figures(work, top):
-    """Each item of one top: its value, or the error that stopped it."""
-    paths = run_paths(work, top)
+def run_figures(work, run):
+    """Each item of one run: its value, or the error that stopped it."""
+    paths = run_paths(work, run)
     report_path = paths["logs"] / "6_report.json"
     route_path = paths["logs"] / "5_2_route.json"
     items = {}
@@ -166,6 +200,169 @@ def top_figures(work, top):
     item("utilisation_pct", lambda: 100 * number(read_json(report_path), UTILISATION_KEY, report_path))
     item("cpu_minutes", lambda: read_cpu_minutes(paths["logs"]))
     return items
+
+
+def slice_view_errors(work):
+    """What is wrong with the slice's abstract, a line a file."""
+    results = run_paths(work, SLICE)["results"]
+    errors = []
+    for name in SLICE_VIEWS:
+        path = results / name
+        if not path.is_file():
+            errors.append(f"{path} not found")
+            continue
+        text = path.read_text(errors="replace")
+        if not text.strip():
+            errors.append(f"{path} is empty")
+        elif name.endswith(".lib") and not LIBERTY_CELL.search(text):
+            errors.append(f"{path} holds no cell ({SLICE})")
+    return errors
+
+
+def finite(word, what):
+    try:
+        value = float(word)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise ValueError(f"{what} '{word}' is not a number")
+    return value
+
+
+def count(word, what):
+    try:
+        return int(word)
+    except ValueError:
+        raise ValueError(f"{what} '{word}' is not a whole number") from None
+
+
+def choice(word, what, choices):
+    if word not in choices:
+        raise ValueError(f"{what} '{word}' is not {' or '.join(choices)}")
+    return word
+
+
+def read_check_line(key, words):
+    """The values of one line of a top's checks."""
+    if key in ZERO_COUNTS or key == "slices":
+        return count(words[0], key)
+    if key == "power_grid":
+        return words[0], choice(words[1], "power grid state", GRID_STATES)
+    if key == "skew_budget_ns":
+        return finite(words[0], key)
+    corner = choice(words[0], "corner", CORNERS)
+    return corner, words[1], finite(words[2], "ck250 latency"), finite(words[3], "ck125 latency")
+
+
+def read_top_checks(path):
+    """Each item of a top's checks with the values of its lines; any line that cannot be read fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path} not found")
+    checks = {key: [] for key in CHECK_WORDS}
+    for index, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        key, values = words[0], words[1:]
+        if key not in CHECK_WORDS:
+            raise ReportError(f"{path} line {index}: unknown item in '{line.strip()}'")
+        if len(values) != CHECK_WORDS[key]:
+            raise ReportError(f"{path} line {index}: {key} takes {CHECK_WORDS[key] + 1} words in all, not "
+                              f"{len(words)}: '{line.strip()}'")
+        try:
+            checks[key].append(read_check_line(key, values))
+        except ValueError as error:
+            raise ReportError(f"{path} line {index}: {error}") from error
+    return checks
+
+
+def judge_skew(checks, figures, fail):
+    """The largest skew between a slice's two clock pins, held within the budget."""
+    budgets = checks["skew_budget_ns"]
+    budget = None
+    if len(budgets) != 1:
+        fail(f"skew_budget_ns given {len(budgets)} times, not once")
+    elif budgets[0] <= 0:
+        fail(f"skew_budget_ns is {budgets[0]}, not above 0")
+    else:
+        budget = budgets[0]
+    # each slice's skew at each corner
+    skews, complete = {}, True
+    for corner, instance, ck250, ck125 in checks["slice_latency"]:
+        if (corner, instance) in skews:
+            fail(f"slice_latency {corner} {instance} given twice")
+            complete = False
+        skews[(corner, instance)] = ck125 - ck250
+    slices = {corner: {instance for at, instance in skews if at == corner} for corner in CORNERS}
+    for corner in CORNERS:
+        if len(slices[corner]) != SLICES:
+            fail(f"slice_latency given for {len(slices[corner])} slices at {corner}, not {SLICES}")
+            complete = False
+    if slices["slow"] != slices["fast"]:
+        fail("slice_latency names other slices at slow than at fast")
+        complete = False
+    if not complete:
+        return
+    (corner, instance), skew = max(skews.items(), key=lambda item: abs(item[1]))
+    figures["slice_skew_ns"] = abs(skew)
+    log(f"largest slice skew: {instance} at {corner}, ck125 less ck250 = {skew:+.4f} ns")
+    if budget is None:
+        return
+    figures["slice_skew_budget_ns"] = budget
+    if abs(skew) > budget + ROUNDING_NS:
+        fail(f"skew {skew:+.4f} ns at {instance} ({corner}) is beyond the budget of {budget:.4f} ns")
+
+
+def check_top(work, top):
+    """Figures and errors of one top's checks."""
+    path = run_paths(work, top)["reports"] / TOP_CHECKS
+    figures, errors = {}, []
+
+    def fail(text):
+        errors.append(f"{top}: {path}: {text}")
+
+    try:
+        checks = read_top_checks(path)
+    except ReportError as error:
+        return figures, [f"{top}: {error}"]
+    # counts that must be zero
+    for key in ZERO_COUNTS:
+        values = checks[key]
+        if len(values) != 1:
+            fail(f"{key} given {len(values)} times, not once")
+            continue
+        figures[f"{top}_{key}"] = values[0]
+        if values[0] != 0:
+            fail(f"{key} is {values[0]}, not 0")
+    # the power grid
+    states = {}
+    for net, state in checks["power_grid"]:
+        if net in states:
+            fail(f"power_grid {net} given twice")
+        states.setdefault(net, []).append(state)
+    for net in POWER_NETS if top == RECEIVE else []:
+        if net not in states:
+            fail(f"no power_grid {net} line")
+    for net, given in states.items():
+        if any(state != "connected" for state in given):
+            fail(f"power grid {net} is unconnected")
+    # the slices' clock skew, where the top places them
+    placed = checks["slices"]
+    if len(placed) != 1:
+        fail(f"slices given {len(placed)} times, not once")
+    elif top == RECEIVE and placed[0] == SLICES:
+        judge_skew(checks, figures, fail)
+    elif top == RECEIVE and placed[0] != 0:
+        fail(f"{placed[0]} slices placed, not {SLICES} or none")
+    elif top != RECEIVE and placed[0] != 0:
+        fail(f"{placed[0]} slices placed, but {top} places none")
+    elif checks["skew_budget_ns"] or checks["slice_latency"]:
+        fail(f"skew_budget_ns or slice_latency given, but {top} places no slice")
+    elif top == RECEIVE:
+        log(f"slice skew not judged: {top} is routed flat, its slices flattened (wire_slice_flow in "
+            "signoff/pending)")
+    return figures, errors
 
 
 # A run that make signoff started: its process, its exit status once it ends, and its log
@@ -218,12 +415,12 @@ def wait_for_run(folder, poll_seconds=POLL_SECONDS, alive=process_alive):
         time.sleep(poll_seconds)
 
 
-# The worst of the tops for each judged figure
+# The worst of the runs for each judged figure
 WORST = {"setup_slack_ns": min, "hold_slack_ns": min, "route_violations": max, "derate_pct": min}
 
 
 def summarise(per_top):
-    """Printed figures and the errors; a judged figure needs every top's value."""
+    """Printed figures and the errors; a judged figure needs every run's value."""
     figures, errors = {}, []
     for name, worst in WORST.items():
         values = [items[name] for items in per_top.values()]
@@ -243,7 +440,7 @@ def summarise(per_top):
 
 
 def format_value(name, value):
-    if name.endswith(("route_violations", "cells")):
+    if name.endswith(("route_violations", "cells", "instances", "endpoints")):
         return f"{value:.0f}"
     if name.endswith("area_um2"):
         return f"{value:.1f}"
@@ -253,7 +450,7 @@ def format_value(name, value):
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--read", action="store_true", help="read the finished runs; run no flow")
-    parser.add_argument("--work", default=str(ROOT / "build/flow"), help="the runs' folder, one a top")
+    parser.add_argument("--work", default=str(ROOT / "build/flow"), help="the runs' folder, one a run")
     parser.add_argument("--tops", nargs="+", default=TOPS, choices=TOPS)
     arguments = parser.parse_args()
 
@@ -265,7 +462,7 @@ def main():
         # a copy of the project, as a fault's rerun makes, runs its own flow
         if started and Path(started).resolve() == (ROOT / "build/flow").resolve():
             if arguments.tops != TOPS:
-                parser.error("the run that make signoff started holds both tops")
+                parser.error("the run that make signoff started holds all three runs")
             log(f"waiting for the flow run that make signoff started ({started}/{RUN_LOG})")
             try:
                 code = wait_for_run(started)
@@ -279,10 +476,20 @@ def main():
         if flow_failed:
             log(f"flow/run.sh exited {code}")
 
-    per_top = {top: top_figures(arguments.work, top) for top in arguments.tops}
+    per_top = {top: run_figures(arguments.work, top) for top in arguments.tops}
     figures, errors = summarise(per_top)
-    for name, value in figures.items():
-        print(f"{name} = {format_value(name, value)}")
+    # the slice's abstract
+    if SLICE in arguments.tops:
+        errors += [f"{SLICE}: {error}" for error in slice_view_errors(arguments.work)]
+    # the tops' checks
+    for top in arguments.tops:
+        if top != SLICE:
+            checked, failed = check_top(arguments.work, top)
+            figures.update(checked)
+            errors += failed
+    # the judged figures first
+    for name in sorted(figures, key=lambda name: name not in WORST and not name.startswith("slice_skew")):
+        print(f"{name} = {format_value(name, figures[name])}")
     for error in errors:
         log(f"failed: {error}")
     return 1 if errors or flow_failed else 0

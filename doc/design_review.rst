@@ -543,7 +543,9 @@ the receive top around it are not landed yet, so H1 to H5 stand in ``signoff/pen
      - The flow script runs the slice to its abstract and then the receive top with the slice's LEF and both views
        in the slow and fast library lists; the flow bench fails on an unlinked instance or an unconstrained
        endpoint in either top.
-     - Pending: the flow bench's test on a run whose slice view is missing comes with the hardened top.
+     - Partly built: the flow runs the slice to its abstract and the bench fails on a missing, empty or wrong slice
+       view, an unlinked instance or an unconstrained endpoint in either top (tests/test_flow.py); the receive top
+       does not yet place the slices (``wire_slice_flow``).
    * - H2
      - The slice's own path from ``ck250`` to ``ck125`` is timed once, with both clocks aligned at its pins, and no
        later run sees it; a skew between the two trees in the top beyond its hold slack mixes words with every
@@ -551,26 +553,33 @@ the receive top around it are not landed yet, so H1 to H5 stand in ``signoff/pen
      - Serious
      - A two-sided skew budget between the slice's ``ck250`` and ``ck125`` pins in its constraints, and the flow
        bench holds every slice of the top within it at both corners.
-     - Pending: the bench's largest measured skew against the budget.
+     - Partly built: the slice's constraints carry the 0.6 ns budget both ways, the word path crosses through a
+       held pair with about a byte period either side, and the bench's skew reading and its failure beyond the
+       budget are tested on small reports; no top places the slices yet, so no skew is measured
+       (``wire_slice_flow``).
    * - H3
      - A slice routed up to met5 would block the top's met5 straps, and no check runs the power grid.
      - Serious
      - The slice routes on met1 to met4 with its grid's pins on met4; the top runs ``check_power_grid`` on both nets
        and the bench fails on an unconnected instance.
-     - Pending: the bench reads the check's result.
+     - Built for the flat tops: ``flow/top_checks.tcl`` runs ``check_power_grid`` on VDD and VSS in both tops and
+       the bench fails on an unconnected net (tests/test_flow.py); the slice routes on met1 to met4 with met4 grid
+       pins; its placement under met5 waits for the hardened top (``wire_slice_flow``).
    * - H4
      - OpenROAD's abstract carries no antenna values, so the broadcasts along the row of slices pass the antenna
        check while the layout breaks the rule.
      - Serious
      - A run-time copy of the slice's LEF with ``ANTENNAGATEAREA 0.06 ;`` on each input pin, on which the top's
        repair acts.
-     - Pending: the top's antenna check on that copy.
+     - Partly built: ``flow/slice_lef.py`` writes the copy, with the slice's own input diodes' area
+       (tests/test_slice_lef.py); no top reads it yet (``wire_slice_flow``).
    * - H5
      - The flow's budget came from quiet trials, and the bench would not count the slice's run.
      - Serious
      - The budget is set from a clean-clone CI run pinned to two cores, and the bench reads the slice as a third run
        for every figure.
-     - Pending: the bench's figures name all three runs; ``ci_time`` gives the newest pinned run.
+     - Built: the bench prints each of the three runs' figures and CPU minutes and the worst of the four rows
+       (tests/test_flow.py); the README gives the newest clean-clone runs.
    * - H6
      - The slicer inputs' common mode moves with the data, about 2 mV of threshold at ss against a 96 mV margin.
      - Minor

@@ -30,6 +30,29 @@ module armorlane_rx_lane (
         else            pair <= {byte_in, pair[15:8]};
     end
 
+    // Word phase on the byte clock: a toggle on ck125 falling, sampled on ck250 rising, changes between the two
+    // samples taken just before each ck250 edge that falls in the middle of a word. Its crossing has a byte period
+    // less the toggle's own hold, so it holds both trees' skew at the slice either way. The toggle resets
+    // synchronously and its samplers not at all, so that no reset flop's slower clock-to-output eats that period.
+    logic word_toggle, toggle_now, toggle_before;
+
+    always_ff @(negedge ck125) word_toggle <= ~word_toggle & ~reset_word;
+
+    always_ff @(posedge ck250) begin
+        toggle_now    <= word_toggle;
+        toggle_before <= toggle_now;
+    end
+
+    // Held pair: the pair that word_now takes, loaded mid-word and still for a whole word around each ck125
+    // edge, so that the two clocks' trees may part by up to about a byte period either way (the pair itself
+    // changes on the very edge that word_now samples)
+    logic [15:0] pair_held;
+
+    always_ff @(posedge ck250 or posedge reset_byte) begin
+        if (reset_byte)                      pair_held <= '0;
+        else if (toggle_now != toggle_before) pair_held <= {byte_in, pair[15:8]};
+    end
+
     // Word history, older word low
     logic [15:0] word_now, word_before;
 
@@ -38,7 +61,7 @@ module armorlane_rx_lane (
             word_now    <= '0;
             word_before <= '0;
         end else begin
-            word_now    <= pair;
+            word_now    <= pair_held;
             word_before <= word_now;
         end
     end

@@ -11,3 +11,6 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export IO_CONSTRAINTS := $(dir $(lastword $(MAKEFILE_LIST)))pins.tcl
 
 include $(dir $(lastword $(MAKEFILE_LIST)))../common.mk
+
+# Links, constraints and both power nets' grid, checked after the final report (flow/top_checks.tcl)
+export POST_FINAL_REPORT_TCL = $(ARMORLANE_ROOT)/flow/top_checks.tcl

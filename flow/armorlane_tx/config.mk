@@ -6,3 +6,6 @@ export CORE_UTILIZATION = 55
 export PLACE_DENSITY = 0.70
 
 include $(dir $(lastword $(MAKEFILE_LIST)))../common.mk
+
+# Links, constraints and both power nets' grid, checked after the final report (flow/top_checks.tcl)
+export POST_FINAL_REPORT_TCL = $(ARMORLANE_ROOT)/flow/top_checks.tcl

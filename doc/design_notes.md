@@ -526,6 +526,27 @@ sampling offsets.
   as a chain of sixteen compares (-0.36 ns). What is left: the antenna repair of the top's long nets within the
   first detailed route, and a skew of up to 0.51 ns between a slice's ck250 and ck125 pins at slow against the
   slice's budget of 0.40 ns.
+- A third set of design-time trials, on the landed RTL with the held pair, closed the slice and not the top. The
+  slice's first runs missed hold on the byte pair into the word register (-0.28 ns with a 0.6 ns skew budget,
+  -0.12 ns with 0.45 ns): hold buffers slow enough to cover the skew at fast took the path's setup room at slow,
+  since `pair` changes on the very edge that `word_now` samples. The pair now crosses through `pair_held`, loaded
+  mid-word. Its phase sampler on ck250 falling missed setup by 0.77 ns (a half byte period less a reset flop's
+  0.86 ns clock to output, its setup and the budget), so the toggle now runs on ck125 falling into ck250 rising
+  flops without reset. Its met5 wires came from the top's global-routing file, which the slice's config named
+  after the include had moved MAKEFILE_LIST; its own met1-to-met4 file fixed it. The slice then passed at setup
+  +0.273 ns, hold +0.098 ns, no route or antenna violation, in 5.1 CPU minutes (landed as the flow's first run).
+- The top around those slices failed in three trials (2,700 um wide, the slices at 160 um pitch, 10 um halos). With
+  the broadcasts entering each slice's left edge, global routing overflowed in the 20 um channels; with every
+  word-side pin on the slices' top edge it overflowed in the band above the row, at 500 and at 950 um of die
+  height: about 700 per-wire routes (ones counts, flags, read fields, load values) converge on the shared logic in
+  the middle of the 2.6 mm row, where the flat top's square die kept them short. Timing after the clock tree
+  missed by 1.98 to 3.60 ns at slow on the training's sums and ANDs over all sixteen slices within one word
+  (`arrived` and `locked` into the training's timer), by 1.94 ns on the sequencer's command into the training and
+  by 1.33 ns on the APB read from `paddr` to `prdata` across the row. A slice output also drove up to a millimetre
+  of wire, since its timing view carries no transition limit (6.2 ns from the slice's ck125 pin); the top's
+  constraints need `set_max_transition`. What the hardened top needs, in RTL: the sums, ANDs and read fields
+  gathered along the row in registered stages (a chain or a tree with one register a stage) instead of one
+  word, with the training's word counts moved to match; that was not built, and the receive top stays flat.
 
 **Transmitter** (`doc/blocks/tx.md`)
 

@@ -7,14 +7,17 @@ holds sixteen wire slices (`armorlane_rx_wire`), one a wire, and the logic that 
 sequencing and its one offset search engine on the word clock (`armorlane_rx_train`), the sequencer and the register
 block on the APB clock, and the crossings between them. A slice holds its wire's 4-entry FIFO from `ck4` to `ck250`
 (`armorlane_rx_fifo`), the word path with its checker and counters (`armorlane_rx_lane`), and the wire's own
-training state. The slice is to be hardened once and placed sixteen times; the flow still routes the receive top
-flat, with the slices flattened (`wire_slice_flow` in `signoff/pending`). The README gives the register map and the
+training state. The flow hardens the slice on its own, to its abstract, but still routes the receive top flat,
+with the slices flattened (`wire_slice_flow` in `signoff/pending`). The README gives the register map and the
 training sequence; this record covers what sets the logic's size and depth.
 
 ### The wire slice
 
-Every port of `armorlane_rx_wire` is a flip-flop's output or ends in a flip-flop, so that its timing at the receive
-top rests on the slice's own clock pins and a short route. Its word side runs on `ck125`.
+Every output of `armorlane_rx_wire` is a flip-flop's, and the analog side's and the register block's inputs end in
+a flip-flop. The training's count-window and sweep commands (`count_enable`, `window_done`, `sweeping`, `step`)
+do not: they enter the slice's own logic ahead of its registers, 4.4 ns of it at slow on the deepest path
+(`sweeping` to `arrived`), so the slice's constraints leave the top 30 % of the word period for them. Its word side
+runs on `ck125`.
 
 | Port group | Direction | What it carries |
 |---|---|---|
@@ -48,14 +51,25 @@ load, the sweep's two ramps and the alignment; the bench's cases were not timed 
 
 ### The word path of one wire
 
-| Stage, on `ck125` | Holds | Feeds |
+| Stage | Holds | Feeds |
 |---|---|---|
-| `word_now`, `word_before` | the last two received words | the rotation, the checker, the ones counts |
+| `pair`, on `ck250` | the last two bytes from the FIFO | `pair_held` |
+| `word_toggle` on `ck125` falling; `toggle_now`, `toggle_before` on `ck250` | the word clock's phase on the byte clock | `pair_held`'s load |
+| `pair_held`, on `ck250` | the byte pair, loaded on the ck250 edge in the middle of each word | `word_now` |
+| `word_now`, `word_before`, on `ck125` | the last two received words | the rotation, the checker, the ones counts |
 | `rotated` | the word at the wire's rotation, registered | the framing and marker compares, the whole-word delay |
 | `delayed[0]`, `delayed[1]` | the rotated word one and two words back | `word_out` at word delays 1 and 2 |
 | `mismatch` | PRBS7 recurrence misses or ends of eight equal bits, one bit a received bit | `error_sum` |
 | `error_sum`, `even_ones`, `odd_ones` | the mismatch word's bit count; each slicer's ones of the word before | the window counters |
 | `error_count`, `ones_even`, `ones_odd` | sums over the training's window | `armorlane_rx_train` |
+
+The byte pair crosses into the word clock through `pair_held`, which changes only on the ck250 edge between two
+ck125 edges, so `word_now` takes it a byte period after it settled and a byte period before it next changes. `pair`
+itself changes on the very edge that `word_now` samples, which left the crossing about 0.3 ns of skew between the
+two trees at fast. The phase comes from a toggle on `ck125` falling, sampled on `ck250` rising: that crossing has
+a byte period shared between setup at slow and hold at fast. `word_now` holds the same pair as before, so the
+lane's words and the training's timing do not change, and the slice's skew budget between its two clock pins is
+0.6 ns either way (`flow/armorlane_rx_wire/skew_budget.tcl`), against the 0.51 ns measured at slow in a trial top.
 
 Compare, count and add each take a word, so a counter sees a word two words after `word_now` held it. The training
 settles each window two words longer (9 words, then 8 counted, or 1 in a coarse trial), so a window counts the
@@ -78,20 +92,21 @@ wires it would take 16 sweeps of 2,432 word clocks each.
 
 Cell counts from `make cells` (Yosys 0.69, `synth`, then `dfflibmap` and `abc` onto sky130_fd_sc_hd at tt; this is
 not the flow's synthesis, whose count is in the flow table below). The flat column is the RTL of 6c2f09f, before
-the slice; the sliced column is the RTL of a8a537b. In the sliced RTL `make cells` maps the receive top's own logic
-with the sixteen slices as black boxes.
+the slice; the sliced column is the RTL of a8a537b; the last column is the RTL that adds the held pair to the word
+path, landed with this record. In the sliced RTL `make cells` maps the receive top's own logic with the sixteen
+slices as black boxes.
 
-| Part | Flat (6c2f09f) | Sliced (a8a537b) | Instances |
-|---|---|---|---|
-| `armorlane_rx_wire` | | 1,397 | 16 |
-| `armorlane_rx_lane`, in the slice | 741 | 741 | 16 |
-| `armorlane_rx_fifo`, in the slice | 138 | 138 | 16 |
-| `armorlane_rx_train` | 8,647 | 1,304 | 1 |
-| `armorlane_rx_registers` | 2,666 | 2,666 | 1 |
-| `armorlane_rx_sequencer` | 306 | 306 | 1 |
-| `armorlane_rx`, its own logic | | 4,410 | |
-| `armorlane_rx`, flattened | 26,710 | 26,762 (4,410 + 16 x 1,397) | |
-| `armorlane_tx` | 1,833 | 1,833 | |
+| Part | Flat (6c2f09f) | Sliced (a8a537b) | Held pair | Instances |
+|---|---|---|---|---|
+| `armorlane_rx_wire` | | 1,397 | 1,459 | 16 |
+| `armorlane_rx_lane`, in the slice | 741 | 741 | 772 | 16 |
+| `armorlane_rx_fifo`, in the slice | 138 | 138 | 138 | 16 |
+| `armorlane_rx_train` | 8,647 | 1,304 | 1,304 | 1 |
+| `armorlane_rx_registers` | 2,666 | 2,666 | 2,666 | 1 |
+| `armorlane_rx_sequencer` | 306 | 306 | 306 | 1 |
+| `armorlane_rx`, its own logic | | 4,410 | 4,426 | |
+| `armorlane_rx`, flattened | 26,710 | 26,762 (4,410 + 16 x 1,397) | 27,770 (4,426 + 16 x 1,459) | |
+| `armorlane_tx` | 1,833 | 1,833 | 1,833 | |
 
 The per-wire state that left the training block is the slice's 518 cells a wire; the registers that the slice's
 ports need add about 50 cells to the whole. Before the slice, the shared engine took 5,240 cells out of the
@@ -105,7 +120,34 @@ for every core that the run may use (two on a two-core machine), with `CORNERS =
 budgets set after the clock tree (`flow/post_cts.tcl`), the crossings bounded by `set_max_delay` with
 `set_false_path -hold`, and the boundary windows from `flow/boundary_windows.tcl`. Global routing takes 0.6 of
 met1's capacity and 0.3 of met2's away (`flow/fastroute.tcl`), and antenna diodes go in with a 30 % margin before detailed routing
-(`flow/pre_detail_route.tcl`). The bench `flow` (`benches/flow.py`) prints the worst of both tops.
+(`flow/pre_detail_route.tcl`). The bench `flow` (`benches/flow.py`) prints the worst of the three runs below.
+
+`flow/run.sh` first runs the wire slice alone to its abstract (`generate_abstract`: LEF and the slow and fast
+timing views), then the transmit top; beside them it runs the receive top, still flat. The slice's run
+(`flow/armorlane_rx_wire/`) is what the hardened top will place:
+
+| Setting | Value | Why |
+|---|---|---|
+| Die | 140 by 360 um | the top's wire pitch of 160 um less a 20 um channel |
+| Pins | analog side (ck4, demux word, codes) on the bottom edge; all 139 others on the top edge, on met2 | the channels between slices in the top then carry no pins |
+| Routing | met1 to met4 (`flow/armorlane_rx_wire/fastroute.tcl`), grid pins on met4 (`pdn.tcl`) | the top's met5 straps cross the slice and join its met4 (design review H3) |
+| Input diodes | a diode on each input but the clocks, at its pin (`port_diodes.tcl`, after global placement) | a top's long net into the slice meets diffusion at its pin |
+| Word-side budgets | inputs 30 % of the word period to the top, outputs 70 % to the top | the commands enter logic in the slice; the outputs feed the training's sums over all wires |
+| ck250 to ck125 | uncertainty of the 0.1 ns jitter, rx_div's skew and the 0.6 ns skew budget, both ways; the held pair's hold one byte period later | design review H2 |
+
+After the slice, `flow/slice_lef.py` writes the copy of its LEF that the hardened top will read, into
+`build/flow/slice_views/`: `ANTENNAGATEAREA 0.06 ;` on every input and the diode's `ANTENNADIFFAREA` (0.4347 um2)
+on every input whose net carries its diode in the slice's final DEF. It fails on an input without its diode, a
+diode on another net or on a clock input, or a missing file (tests/test_slice_lef.py). The receive top does not
+read it yet.
+
+After each top's final report `flow/top_checks.tcl` writes `top_checks.txt` among its reports: instances without a
+library cell (taps and fill left out), the timer's unconstrained endpoints, `check_power_grid` on VDD and VSS,
+the count of slices placed, and where the top places slices their skew budget and each slice's ck250 and ck125
+pin latency at slow and fast. The bench fails on an unlinked instance, an unconstrained endpoint, an unconnected
+grid, a slice view that is missing, empty or without the slice's cell, and a skew beyond the budget; each failure
+has its test in tests/test_flow.py on small reports with known answers. The receive top places no slice yet, so
+the bench prints that the skew is not judged.
 
 Under `make signoff` the flow starts at once beside the configurations, into `build/flow` with its log in
 `build/flow/run.log`, and the `flow` bench waits for that run's exit status instead of running the flow again:
@@ -181,3 +223,10 @@ case catches it.
 
 The logic fault `tests/faults/rx_checker_no_runs.patch` drops the runs from the registered mismatch word. Applied to
 a copy of 32da69a, the stuck-wire case fails.
+
+A design-time `flow/run.sh` of the held-pair RTL on this machine's eight cores, beside other trials, read by
+`benches/flow.py --read`: the slice 1,416 cells after synthesis, 2,337 placed, 18,698 um2, 41.1 %, setup +0.273 ns,
+hold +0.098 ns, no route violation, 5.8 CPU minutes; the flat receive top 26,138 after synthesis, 38,896 placed,
+314,361 um2, 40.9 %, +0.335 ns, +0.116 ns, no route violation, 75.9 CPU minutes in 19 minutes of wall time; the
+transmit top as before, +0.263 ns, +0.079 ns, 9.5 CPU minutes. Both tops' checks gave no unlinked instance, no
+unconstrained endpoint and both nets connected.
