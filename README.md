@@ -220,7 +220,7 @@ circuits and layout are those of bca4a5f.
 | Slicer offset after trim on the mission path, worst of 30 mismatch samples | 12 mV or less | 4.67 mV, no slicer flagged | | | | | `offset` |
 | Slicer offset before trim, sigma of 30 samples (printed) | | 53.8 mV | | | | | `offset` |
 | Logic bench failures, calibrations flagged, unknown outputs after reset | 0, 1 or more, 0 | 0, 6, 0 | | | | | `logic` |
-| Logic flow, worst of the slice and both tops: setup slack at slow, hold slack at fast, route violations, derate (clean-clone CI of b3750fe pinned to two cores) | 0 ns or more, 0 ns or more, 0, 5 % | +0.263 ns, +0.079 ns, 0, 5 % | | | | | `flow` |
+| Logic flow, worst of the slice and both tops: setup slack at slow, hold slack at fast, route violations, derate (clean-clone CI of 6408a6d pinned to two cores) | 0 ns or more, 0 ns or more, 0, 5 % | +0.263 ns, +0.079 ns, 0, 5 % | | | | | `flow` |
 | rx_frontend DRC errors, LVS, area | 0, match | 0 errors in Magic and KLayout, LVS match, 15,562 um² | | | | | `signoff/rx_frontend.toml` |
 
 The first stage's rows are the specification's nominal figures and are held at tt; the other columns show how the
@@ -340,12 +340,15 @@ of the same machine at the same time (19.4 of main phase, 8.8 of fault reruns); 
 clean-clone run of da3b14b, whose changes after bca4a5f are records and the eye plot's label, took 28.8 minutes alone on eight cores (2.4 of tests, 15.9
 of main phase, 9.9 of fault reruns) with the same figures.
 With the logic's flow in it, CI took 108.7 minutes alone on eight cores for e10a8b0 and 34.4 minutes for 0b6b92a,
-and 112.4 minutes pinned to two cores for 0b6b92a. The newest clean-clone runs are of b3750fe (the receive RTL split
-into wire slices, the receive top still routed flat), each alone on the machine with an empty HOME and `CI=true`,
-timed by `/usr/bin/time -v` around `.ci/run`. On eight cores it passed in 24.5 minutes and 138.3 CPU minutes (user
-135.9, system 2.3): 2.2 minutes of tests and 3.0 of fault reruns; the flat receive top took 18 minutes of wall time
-and 55.2 CPU minutes, the transmit top 5 and 7.9. Pinned to two cores (`taskset -c 0,1`) it passed in 74.5 minutes
-and 143.8 CPU minutes (user 142.0, system 1.8); the receive top took 67 minutes of wall time and 57.3 CPU minutes
-there. Both runs are within the bars of 90 minutes on two cores and 30 on eight, so `ci_time` has left
-`signoff/pending`; the flow's aim of about 45 CPU minutes waits for the hardened slice (`wire_slice_flow`).
+and 112.4 minutes pinned to two cores for 0b6b92a. The clean-clone runs of b3750fe (the receive RTL split into wire slices, the
+receive top still routed flat) passed in 24.5 minutes and 138.3 CPU minutes alone on eight cores and in 74.5 minutes
+and 143.8 CPU minutes pinned to two cores. The newest are of 6408a6d (the wire slice hardened on its own as a third
+flow run, the held byte pair, the tops' checks; the receive top still flat), each alone on the machine with an empty
+HOME and `CI=true`, timed by `/usr/bin/time -v` around `.ci/run`. Pinned to two cores (`taskset -c 0,1`) it passed
+in 92.4 minutes and 179.1 CPU minutes (user 177.0, system 2.1), past the bar of 90: the slice took 12 minutes of
+wall time and 5.3 CPU minutes, the transmit top 16 and 9.0 after it, and the flat receive top 85 and 69.0, with one
+antenna violation repaired by a further detailed pass. On eight cores it passed in 31.1 minutes, past the bar of 30, taking 181.6 CPU
+minutes (user 178.9, system 2.8); the receive top took 24 minutes of wall time and 71.9 CPU
+minutes. `ci_time` stands in `signoff/pending` again with these figures; the flow's aim of about 45 CPU minutes
+waits for the hardened receive top (`wire_slice_flow`).
 Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending`, which `make test` prints.
