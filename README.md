@@ -78,7 +78,9 @@ seed on every wire, or framing: the word 16'h00FF with a marker word on all wire
 whole-word delay per wire, a PRBS7 checker that also counts every run of more than 7 equal bits, the offset and
 deskew loops, the training sequencer with its time-outs and clock-present detector, and an APB register block. The
 sequencer and the registers run on the free-running APB clock. Every clock domain asserts reset asynchronously and
-releases it synchronously.
+releases it synchronously. `demux_reset` drives the `rst` of every `rx_demux`. Drive the `rst` of `rx_div` from
+the chip's reset, never from `demux_reset`: the sequencer holds `demux_reset` high until the clock check passes,
+and the clock check counts the `ck125` edges that `rx_div` makes, so on `demux_reset` the lane never trains.
 
 Each wire's FIFO, word path and training state form one wire slice, `armorlane_rx_wire`, which the receive top
 instantiates sixteen times around the shared training engine, sequencer and registers. One script, `flow/run.sh`,
@@ -122,6 +124,11 @@ where it is.
 
 You can write DELAY, TRIM and COARSE before a training that skips the searches; the sequencer's LOAD step moves
 the analog codes to them. Once a training finishes, these three registers read the trained codes.
+The trained delay codes hold only near the temperature and supply of the training, because the forwarded clock
+reaches the slicers through `rx_clk_s2d`, `rx_clkbuf` and `rx_delay`, a path some nanoseconds longer than the
+data's, so its sampling instant drifts with temperature and supply. Codes trained at 25 C and 1.8 V give bit
+errors when held at 125 C and 1.71 V or at -40 C and 1.89 V. Train again (CONTROL bit 0, no reset needed) once
+the temperature or the supply has moved.
 
 Training runs in this order: clock check, divider and FIFO reset, offset calibration, deskew, a second reset with
 framing, and alignment. Before you start a training, put the far transmitter in PRBS7 (its MODE register at 1) and
