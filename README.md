@@ -356,6 +356,10 @@ in 92.4 minutes and 179.1 CPU minutes (user 177.0, system 2.1), past the bar of 
 wall time and 5.3 CPU minutes, the transmit top 16 and 9.0 after it, and the flat receive top 85 and 69.0, with one
 antenna violation repaired by a further detailed pass. On eight cores it passed in 31.1 minutes, past the bar of 30, taking 181.6 CPU
 minutes (user 178.9, system 2.8); the receive top took 24 minutes of wall time and 71.9 CPU
-minutes. `ci_time` stands in `signoff/pending` again with these figures; the flow's aim of about 45 CPU minutes
-waits for the hardened receive top (`wire_slice_flow`).
+minutes. The clean-clone run of 44eef97, whose changes after 6408a6d are documents only, passed pinned to two cores
+in 112.0 minutes and 220.1 CPU minutes (user 217.8, system 2.3), alone on the machine with an empty HOME: the flat
+receive top took 103 minutes of wall time and 83.1 CPU minutes, the transmit top 19 and 10.7, the slice 5.2 CPU
+minutes. The same design thus ran from 92 to 112 minutes on two cores, within 8 minutes of the 120-minute limit.
+`ci_time` stands in `signoff/pending` with these figures; the flow's aim of about 45 CPU minutes waits for the
+hardened receive top (`wire_slice_flow`).
 Every figure not yet met, and every part of the specification not yet built, stands in `signoff/pending`, which `make test` prints.
