@@ -126,9 +126,9 @@ You can write DELAY, TRIM and COARSE before a training that skips the searches; 
 the analog codes to them. Once a training finishes, these three registers read the trained codes.
 The trained delay codes hold only near the temperature and supply of the training, because the forwarded clock
 reaches the slicers through `rx_clk_s2d`, `rx_clkbuf` and `rx_delay`, a path some nanoseconds longer than the
-data's, so its sampling instant drifts with temperature and supply. Codes trained at 25 C and 1.8 V give bit
-errors when held at 125 C and 1.71 V or at -40 C and 1.89 V. Train again (CONTROL bit 0, no reset needed) once
-the temperature or the supply has moved.
+data's, so its sampling instant drifts with temperature and supply. In transistor-lane runs on the extracted front
+end, outside the CI benches, codes trained at 25 C and 1.8 V gave bit errors when held at 125 C and 1.71 V or at
+-40 C and 1.89 V. Train again (CONTROL bit 0, no reset needed) once the temperature or the supply has moved.
 
 Training runs in this order: clock check, divider and FIFO reset, offset calibration, deskew, a second reset with
 framing, and alignment. Before you start a training, put the far transmitter in PRBS7 (its MODE register at 1) and

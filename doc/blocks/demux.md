@@ -6,7 +6,7 @@ rx_demux is built from static transmission-gate master-slave flops (16 transisto
 
 One 2-bit Johnson counter (div4, div4_late) on ck rising divides ck by 4. Its D inputs are NOR gates with the retimed reset (reset_sync, a flop on ck rising), so the counter resets synchronously to 00. A 2-bit Johnson counter has no unused state. The word clock is div4 through a delay pair (L = 0.35 um) and two buffers, and it loads the 8-flop output register q7..q0 in the middle of the shift registers' stable time. ck4 is a parallel buffer of the same node, sized so ck4 rises just before the output flops switch.
 
-rx_div uses the same flops and the same retimed reset circuit, here sampled on ck falling, with its rst driven from the chip's reset and never from the sequencer's demux_reset, which stays high until the clock check has counted rx_div's ck125. A 2-bit Johnson counter gives ck250, and a 4-bit Johnson counter gives ck125. Both reset to zero and are clocked on ck falling, so both outputs come from identical flop and buffer paths and rise together. Falling-edge flops give a duty cycle within 2 % of half, while the same counters on ck rising gave ck250 a duty cycle near 52.6 %, because of the skew between ck_int and ckb_int. The 4-bit counter has unused states, which the reset clears. The test starts it in one of them.
+rx_div uses the same flops and the same retimed reset circuit, here sampled on ck falling, with its rst driven from the chip's reset and never from demux_reset (README, "Logic"). A 2-bit Johnson counter gives ck250, and a 4-bit Johnson counter gives ck125. Both reset to zero and are clocked on ck falling, so both outputs come from identical flop and buffer paths and rise together. Falling-edge flops give a duty cycle within 2 % of half, while the same counters on ck rising gave ck250 a duty cycle near 52.6 %, because of the skew between ck_int and ckb_int. The 4-bit counter has unused states, which the reset clears. The test starts it in one of them.
 
 ### Ports
 
